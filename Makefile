@@ -31,3 +31,14 @@ test: $(DEPS)
 
 clean:
 	rm -rf $(BUILD)
+
+# --- simulation infrastructure and oscillator core (issue 3; owner: core helper) ---
+.PHONY: models sim-core
+# Slim per-corner model includes in build/models/ (kit files referenced in place).
+models: $(DEPS)
+	$(PYTHON) -m whirlo.models
+
+# Core benches: negative resistance (AC) and reduced-Q start-up, with their tests.
+sim-core: models
+	$(PYTHON) -m pytest tests/test_sim.py tests/test_measure.py tests/test_bench_core.py
+# --- end issue 3 block ---
