@@ -24,7 +24,7 @@ sizing: $(DEPS)
 # ROWS may point at another measured-rows file (e.g. tests/cases/rows_pass.csv).
 ROWS ?= $(BUILD)/results/rows.csv
 check: $(DEPS)
-	$(PYTHON) -m whirlo.spec --rows $(ROWS)
+	$(PYTHON) -m whirlo.checker --rows $(ROWS)
 
 test: $(DEPS)
 	$(PYTHON) -m pytest
