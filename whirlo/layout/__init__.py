@@ -1,0 +1,1 @@
+"""Layout generators: rules, drawing helpers and primitive cells (gdstk, um units)."""
