@@ -67,6 +67,40 @@ def judge(report_json: Path, report_text: Path) -> LvsResult:
     return LvsResult(not reasons, reasons, report_text)
 
 
+def subckt_summary(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
+    """Ports and device lines of `.subckt cell` in a SPICE file (continuation lines joined)."""
+    lines, body, ports, found = [], [], [], False
+    for raw in Path(netlist).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, found = [w for w in words[2:] if "=" not in w], True
+        elif found and words[0].lower() == ".ends":
+            return ports, body
+        elif found and not words[0].startswith("."):
+            body.append(line)
+    raise ToolError(f"no complete .subckt {cell} in {netlist}")
+
+
+def _port_only(layout: Path, layout_cell: str, reference: Path, ref_cell: str) -> LvsResult:
+    """Device-less reference (taps, vias, rings): netgen will not compare cells without
+    elements, so check here that the layout has no device either and the same port names."""
+    lp, ldev = subckt_summary(layout, layout_cell)
+    rp, _ = subckt_summary(reference, ref_cell)
+    reasons = []
+    if ldev:
+        reasons.append(f"layout has {len(ldev)} device(s), reference none: {ldev[:3]}")
+    if sorted(lp) != sorted(rp):
+        reasons.append(f"pin mismatch {lp} vs {rp}")
+    return LvsResult(not reasons, reasons, layout)
+
+
 def lvs(layout: Path, layout_cell: str, reference: Path, ref_cell: str | None = None,
         tag: str | None = None) -> LvsResult:
     """Compare `layout_cell` in netlist `layout` with `ref_cell` in `reference` (build/lvs/)."""
@@ -74,6 +108,8 @@ def lvs(layout: Path, layout_cell: str, reference: Path, ref_cell: str | None = 
     for p in (layout, reference):
         if not p.is_file():
             raise ToolError(f"LVS input not found: {p}")
+    if not subckt_summary(reference, ref_cell or layout_cell)[1]:
+        return _port_only(layout, layout_cell, reference, ref_cell or layout_cell)
     out = build_dir("lvs").resolve()
     tag = tag or layout_cell
     text, js = out / f"{tag}.out", out / f"{tag}.json"
