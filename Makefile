@@ -42,3 +42,16 @@ models: $(DEPS)
 sim-core: models
 	$(PYTHON) -m pytest tests/test_sim.py tests/test_measure.py tests/test_bench_core.py
 # --- end issue 3 block ---
+
+# --- issue 5 block: layout primitives and their sign-off (DRC KLayout + Magic, LVS netgen) ---
+.PHONY: layout drc lvs
+layout: $(DEPS)
+	$(PYTHON) -m whirlo.layout.catalog
+
+# One line per cell: cell, KLayout DRC count, Magic DRC count, LVS result, area um^2; exit 1 on error.
+drc: layout
+	$(PYTHON) -m whirlo.verify.signoff drc
+
+lvs: layout
+	$(PYTHON) -m whirlo.verify.signoff lvs
+# --- end issue 5 block ---
