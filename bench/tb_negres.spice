@@ -33,7 +33,7 @@ XMNM nbs nbs 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 Ibs vddb nbs {IBST}
 
 Xcore xin xout vbp en vdd 0 xo_core
-Xboost xout boost ibst vdd 0 xo_boost
+Xboost xin xout boost ibst vdd 0 xo_boost
 Xkick xin xout en enb vdd 0 xo_kick
 Xbank xin xout g0 g1 g2 g3 g4 0 cap_bank
 

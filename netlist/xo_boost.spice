@@ -1,9 +1,13 @@
-* xo_boost: switched kick-start current source into XOUT with an RC-ramped gate (glitch-free hand-over).
+* xo_boost: kick-start aids: switched boost current into XOUT with a slow gate ramp (glitch-free
+* hand-over) and a fast DC-bias resistor XIN-XOUT for the first microseconds.
 *
-* Ports: XOUT  amplifier drain (boost current flows into it)
-*        BOOST high = boost on (start-up); low = ramp the boost current down to zero
+* Ports: XIN   amplifier gate (fast-bias resistor end)
+*        XOUT  amplifier drain (boost current flows into it)
+*        BOOST high = boost on (start-up); low = ramp the boost current down, open the fast bias.
+*              Must be low while the oscillator is disabled (else the fast bias conducts VDD -> VSS
+*              through the kick switches): the control logic raises it with EN.
 *        IBST  reference input: a current sink (10 uA from the bias block) pulls this node; it flows from
-*              the mirror master only while BOOST is high (the pass switch opens it otherwise)
+*              the mirror master only while BOOST is high (SN opens it otherwise)
 *        VDD VSS supplies
 *
 * Sizing:
@@ -13,19 +17,29 @@
 *         the start-up point to -1.20 kohm, at L = 0.5 um 66 uS -> -1.40 kohm (tb_negres, tt 27 C).
 *         With the core NMOS (W 80 / L 0.5) gm ~ 7.6 mS, below gm_opt = w B / C3 ~ 12 mS for the start-up
 *         load (C2 at code 0 ~ 9.7 pF): ideal Vittoz |Re Zc| ~ 1.8 kohm.
-*  SP/SN  BOOST low: SP pulls the master gate vbm to VDD and SN opens the reference path (no 10 uA wasted).
-*  RR/CR  gate ramp: RR = 1 Mohm (4 x 34 um res_xhigh_po_0p35) into CR ~ 1 pF MiM (22 x 22 um:
-*         2 fF/um^2 * 22.15^2 um^2 = 0.98 pF) plus MB's gate (160 um^2 ~ 1.4 pF): tau ~ 2.4 us = 38 periods, so the
-*         boost current falls over several microseconds, slow against one 62.5 ns period (no phase
-*         glitch) and fast against the full-Q envelope time constant (~54 us). Turn-on has the same ramp.
-.subckt xo_boost XOUT BOOST IBST VDD VSS
+*  SG     BOOST high: MB's gate gb joins the master gate vbm directly, so the boost turns on fast (the
+*         master's 10 uA slews the ~4.6 pF gate node 1.1 V in ~0.5 us).
+*  RR/CR  BOOST low: SG opens, SP lifts nu to VDD and gb rises through RR = 2 Mohm (4 x 68 um
+*         res_xhigh_po_0p35, ~7.35 kohm/um) into CR = 3.2 pF MiM (40 x 40 um: 2 fF/um^2 * 40.15^2 um^2)
+*         plus MB's gate (160 um^2 ~ 1.4 pF): tau = 2 Mohm * 4.6 pF ~ 9 us. MB's overdrive is only
+*         ~0.17 V of the 1.1 V gb must travel, so the current falls to zero in ~0.16 tau ~ 1.5 us = 24
+*         periods: slow against one period (no phase glitch), fast against the full-Q envelope (~60 us).
+*  RF/SF  fast DC bias: RF = 100 kohm (res_xhigh_po_0p35 L = 13.6 um) in parallel with the core's 1 Mohm
+*         while BOOST is high: XIN reaches the amplifier's threshold in ~ RF C1 ln(1.8/1.3) = 0.6 us instead
+*         of 6 us, and the amplifier then pulls XOUT from VDD within a period, the step that kicks the
+*         crystal. Its loss across the pins, ~|Zc|^2 / RF = (2.8 kohm)^2 / 100 kohm ~ 80 ohm, is paid only
+*         during start-up, where |Re Zc| ~ 1.3 kohm.
+.subckt xo_boost XIN XOUT BOOST IBST VDD VSS
 XMM vbm vbm VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
 XSN vbm BOOST IBST VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-XSP vbm BOOST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-XRR1 vbm nr1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=34
-XRR2 nr1 nr2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=34
-XRR3 nr2 nr3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=34
-XRR4 nr3 gb VSS sky130_fd_pr__res_xhigh_po_0p35 L=34
-XCR VDD gb sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XSG gb BOOST vbm VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XSP nu BOOST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XRR1 nu nr1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
+XRR2 nr1 nr2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
+XRR3 nr2 nr3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
+XRR4 nr3 gb VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
+XCR VDD gb sky130_fd_pr__cap_mim_m3_1 W=40 L=40 m=1
 XMB XOUT gb VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=64
+XSF XIN BOOST nf0 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
+XRF nf0 XOUT VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.6
 .ends xo_boost

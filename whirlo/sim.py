@@ -105,7 +105,7 @@ def _read_raws(folder: Path) -> dict[str, dict[str, np.ndarray]]:
         raw = RawRead(str(path), verbose=False)
         names = raw.get_trace_names()
         vecs = {n.lower(): np.asarray(raw.get_trace(n).get_wave(0)) for n in names}
-        vecs[names[0].lower()] = np.real(np.asarray(raw.get_axis(0)))  # time or frequency, real
+        vecs[names[0].lower()] = np.real(vecs[names[0].lower()])  # time or frequency axis, real
         out[path.stem] = vecs
     return out
 
