@@ -13,6 +13,7 @@ import gdstk
 from whirlo.layout import rules as R
 
 Box = tuple[float, float, float, float]
+EPS = 1e-6                        # numeric tolerance for float comparisons (um); not a rule
 
 
 class Pin(NamedTuple):
@@ -35,7 +36,7 @@ def snap(v: float) -> float:
 
 def snap_up(v: float) -> float:
     """Round a size (um) up to the grid, so that a derived minimum is never undercut."""
-    return round(math.ceil(v / R.GRID - 1e-6) * R.GRID, 4)
+    return round(math.ceil(v / R.GRID - EPS) * R.GRID, 4)
 
 
 def grow(box: Box, dx: float, dy: float | None = None) -> Box:
@@ -64,9 +65,9 @@ def rect(cell: gdstk.Cell, layer: str, box: Box) -> Box:
 
 def cut_count(span: float, cut: float, space: float) -> int:
     """Number of cuts of size `cut` at `space` that fit in `span` um (0 if none)."""
-    if span < cut - 1e-9:
+    if span < cut - EPS:
         return 0
-    return int(math.floor((span - cut) / (cut + space) + 1e-6)) + 1
+    return int(math.floor((span - cut) / (cut + space) + EPS)) + 1
 
 
 def cuts(cell: gdstk.Cell, layer: str, box: Box, cut: float, space: float,

@@ -11,7 +11,7 @@ from __future__ import annotations
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.geom import (Drawn, cut_count, cuts, fmt, grow, label, rect, snap, subckt)
+from whirlo.layout.geom import (EPS, Drawn, cut_count, cuts, fmt, grow, label, rect, snap, subckt)
 from whirlo.layout.tap import TAP_STRIP_W, tap_strip
 
 MODEL = "sky130_fd_pr__res_xhigh_po"   # + _0p35 ... width suffix
@@ -36,7 +36,7 @@ def res_xhigh_po(w_um: float = 0.35, l_um: float = 10.0, name: str | None = None
 
     Pins R0 (bottom head, met1), R1 (top head, met1), VSUB (p-tap, met1).
     """
-    if not any(abs(w_um - a) < 1e-6 for a in R.RES_W_ALLOWED):
+    if not any(abs(w_um - a) < EPS for a in R.RES_W_ALLOWED):
         raise ValueError(f"res_xhigh_po width {w_um} not in kit widths {R.RES_W_ALLOWED}")
     if l_um < 2 * R.RES_HEAD_ENC_LICON + R.POLY_MIN_W:
         raise ValueError(f"res_xhigh_po length {l_um} um too short")

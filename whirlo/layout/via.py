@@ -8,7 +8,7 @@ from __future__ import annotations
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, Drawn, cuts, height, label, rect, snap, subckt, width
+from whirlo.layout.geom import EPS, Box, Drawn, cuts, height, label, rect, snap, subckt, width
 
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 # cut between METALS[i] and METALS[i+1]: (layer, size, space, enclosure)
@@ -31,7 +31,7 @@ def draw_stack(cell: gdstk.Cell, box: Box, bottom: str = "li1", top: str = "met4
     if hi <= lo:
         raise ValueError(f"via stack needs top above bottom ({bottom} -> {top})")
     for layer in METALS[lo:hi + 1]:
-        if width(box) * height(box) < MIN_AREA[layer] - 1e-9:
+        if width(box) * height(box) < MIN_AREA[layer] - EPS:
             raise ValueError(f"via stack box {box} below {layer} minimum area {MIN_AREA[layer]}")
         b = rect(cell, layer, box)
     for layer, size, space, enc in CUTS[lo:hi]:
