@@ -55,3 +55,11 @@ drc: layout
 lvs: layout
 	$(PYTHON) -m whirlo.verify.signoff lvs
 # --- end issue 5 block ---
+
+# --- issue 3 block: PTAT bias and RMS detector (owner: detector helper) ---
+# Bias start-up/leakage and detector Bessel law, regulated and valid amplitudes over tt/ss/ff x -40/27/125 C;
+# figures in build/results/detector_figures.json.
+.PHONY: sim-detector
+sim-detector: models
+	$(PYTHON) -m pytest tests/test_bias.py tests/test_detector.py
+# --- end issue 3 detector block ---
