@@ -10,6 +10,7 @@
 .include {MODELS}
 .include {NETLIST}/xo_core.spice
 .include {NETLIST}/xo_boost.spice
+.include {NETLIST}/lg_inv.spice
 .include {NETLIST}/xo_kick.spice
 .include {NETLIST}/cap_bank.spice
 .temp {TEMP}

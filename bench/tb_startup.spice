@@ -11,6 +11,7 @@
 .include {MODELS}
 .include {NETLIST}/xo_core.spice
 .include {NETLIST}/xo_boost.spice
+.include {NETLIST}/lg_inv.spice
 .include {NETLIST}/xo_kick.spice
 .include {NETLIST}/cap_bank.spice
 .include {CRYSTAL}
@@ -45,8 +46,8 @@ Cp1 xin 0 1.5p
 Cp2 xout 0 1.5p
 
 .control
-save v(xin) v(xout) i(vdd)
+save v(xin) v(xout) i(vdd) l.xxtal.lxtalm#branch
 tran 0.5n {TSTOP} 0 {TMAX}
-write tran.raw v(xin) v(xout) i(vdd)
+write tran.raw v(xin) v(xout) i(vdd) l.xxtal.lxtalm#branch
 .endc
 .end

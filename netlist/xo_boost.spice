@@ -39,7 +39,6 @@ XRR2 nr1 nr2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XRR3 nr2 nr3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XRR4 nr3 gb VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XCR VDD gb sky130_fd_pr__cap_mim_m3_1 W=40 L=40 m=1
-XMB XOUT gb VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=64
-XSF XIN BOOST nf0 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
-XRF nf0 XOUT VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.6
+XMB nc gb VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=64
+XMC XOUT VSS nc VDD sky130_fd_pr__pfet_01v8 W=400 L=0.25 nf=80
 .ends xo_boost

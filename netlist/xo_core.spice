@@ -23,7 +23,7 @@
 *  SB  nfet switch in series on the XIN side (XIN DC 0.6-0.8 V, gate at VDD: Ron ~ kohm << RB); open while
 *      disabled so the kick switches (xo_kick) can hold XIN = VSS and XOUT = VDD without a DC path.
 .subckt xo_core XIN XOUT VBP EN VDD VSS
-XMN XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=16
+XMN XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 W=240 L=0.6 nf=48
 XMP XOUT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.3 nf=8
 XSB XIN EN nb0 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 XRB1 nb0 nb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=34

@@ -12,4 +12,18 @@
 .subckt xo_kick XIN XOUT EN ENB VDD VSS
 XKN XIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XKP XOUT EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XP1 nk ENB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8
+XP2 XIN d1 nk VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8
+XN1 XIN d1 ns VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8
+XN2 ns d2b XOUT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8
+XR1 EN e1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=29
+XC1 e1 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+XI1 e1 d1b VDD VSS lg_inv
+XI2 d1b d1 VDD VSS lg_inv
+XR2A EN e2a VSS sky130_fd_pr__res_xhigh_po_0p35 L=61
+XR2B e2a e2b VSS sky130_fd_pr__res_xhigh_po_0p35 L=61
+XR2C e2b e2c VSS sky130_fd_pr__res_xhigh_po_0p35 L=61
+XR2D e2c e2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=61
+XC2 e2 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1
+XI3 e2 d2b VDD VSS lg_inv
 .ends xo_kick
