@@ -15,10 +15,14 @@ def xschem_pins(sym_text: str, tag: str) -> list[str]:
     (folder / "whirlo_xo16m.sym").write_text(sym_text)
     (folder / "t.sch").write_text(SCH)
     rc = pdk_path("libs.tech", "xschem", "xschemrc")
+    out = folder / "t.spice"
+    out.unlink(missing_ok=True)
+    # xschem 3.4 exits with status 10 after a successful batch netlist; judge by the netlist it writes.
     subprocess.run([tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
                     f"append XSCHEM_LIBRARY_PATH :{folder}", "-o", str(folder), str(folder / "t.sch")],
-                   cwd=folder, check=True, capture_output=True, timeout=60)
-    m = re.search(r"^\.subckt whirlo_xo16m (.*)$", (folder / "t.spice").read_text(), re.M)
+                   cwd=folder, check=False, capture_output=True, timeout=60)
+    assert out.exists(), "xschem wrote no netlist"
+    m = re.search(r"^\.subckt whirlo_xo16m (.*)$", out.read_text(), re.M)
     assert m, "xschem did not expand the symbol"
     return m.group(1).split()
 
