@@ -1,0 +1,88 @@
+"""Run benches over a corner set in parallel and write their measured rows (build/results/parts/).
+
+`python -m whirlo.flow --set ci --benches tb_negres,tb_startup [--netlist extracted --netlist-dir DIR]`
+prints the wall time of each stage. A failing simulation stops the run with the deck's name: no result is
+silently dropped.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+import time
+from pathlib import Path
+
+from whirlo.benches import Context
+from whirlo.corners import load_set
+from whirlo.pdk import build_dir, repo_root
+from whirlo.rows import merge, write_part
+from whirlo.sim import Job, SimError, run_many
+
+
+def load_bench(name: str):
+    """Import whirlo.benches.<name>; raise SystemExit-worthy ValueError if there is no such bench."""
+    try:
+        return importlib.import_module(f"whirlo.benches.{name}")
+    except ModuleNotFoundError as exc:
+        raise ValueError(f"unknown bench '{name}' (no whirlo/benches/{name}.py)") from exc
+
+
+def _drop_superseded(bench: str, kind: str, corner_set: str) -> None:
+    """Remove this bench's older part files of the same family (corner sets or MC sets): the new run
+    replaces them, so typ and ci results of one bench never both claim the tt corner."""
+    is_mc = corner_set.startswith("mc")
+    for part in build_dir("results", "parts").glob(f"{bench}_{kind}_*.csv"):
+        if part.stem.rsplit("_", 1)[-1].startswith("mc") == is_mc:
+            part.unlink()
+
+
+def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic",
+        netlist_dir: Path | None = None, short: bool = True) -> list:
+    """Run the benches at every corner of the set; write one part file per bench; return all measurements."""
+    netlist_dir = netlist_dir or repo_root() / "netlist"
+    corners = load_set(corner_set)
+    benches = [load_bench(b) for b in bench_names]
+    plan: list[tuple[object, Context, list[Job]]] = []
+    for bench in benches:
+        for corner in corners:
+            ctx = Context(corner, netlist_dir, netlist_kind, short)
+            plan.append((bench, ctx, bench.jobs(ctx)))
+    t0 = time.monotonic()
+    flat = [job for _, _, jobs in plan for job in jobs]
+    results = iter(run_many(flat))
+    print(f"flow: {len(flat)} simulations over {len(corners)} corners in {time.monotonic() - t0:.1f} s wall")
+    everything = []
+    for bench in benches:
+        meas = []
+        for b, ctx, jobs in plan:
+            if b is bench:
+                meas += bench.rows(ctx, [next(results) for _ in jobs])
+        _drop_superseded(bench.NAME, netlist_kind, corner_set)
+        write_part(f"{bench.NAME}_{netlist_kind}_{corner_set}", meas)
+        everything += meas
+    return everything
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Command line entry."""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--set", default="typ")
+    ap.add_argument("--benches", required=True)
+    ap.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
+    ap.add_argument("--netlist-dir", type=Path, default=None)
+    ap.add_argument("--long", action="store_true", help="sign-off transients instead of the CI form")
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    try:
+        meas = run(args.benches.split(","), args.set, args.netlist, args.netlist_dir, not args.long)
+        merge()
+    except (SimError, ValueError) as exc:
+        print(f"flow: error: {exc}", file=sys.stderr)
+        return 2
+    print(f"flow: {len(meas)} measurements from {args.benches} at set '{args.set}' "
+          f"in {time.monotonic() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
