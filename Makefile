@@ -41,6 +41,13 @@ models: $(DEPS)
 # Core benches: negative resistance (AC) and reduced-Q start-up, with their tests.
 sim-core: models
 	$(PYTHON) -m pytest tests/test_sim.py tests/test_measure.py tests/test_bench_core.py
+# Envelope-scaling check: q_scale 10 run predicted from the q_scale 100 run (~20 s on 8 cores).
+.PHONY: startup-q10 startup-corners
+startup-q10: models
+	$(PYTHON) -m pytest -s tests/slow_startup_q10.py
+# tb_negres + reduced-Q tb_startup at the ci corners, full-Q predictions (~2 min); build/results/startup_corners.json
+startup-corners: models
+	$(PYTHON) -m pytest -s tests/slow_startup_corners.py
 # --- end issue 3 block ---
 
 # --- issue 5 block: layout primitives and their sign-off (DRC KLayout + Magic, LVS netgen) ---

@@ -1,5 +1,5 @@
-* xo_boost: kick-start aids: switched boost current into XOUT with a slow gate ramp (glitch-free
-* hand-over) and a fast DC-bias resistor XIN-XOUT for the first microseconds.
+* xo_boost: switched, cascoded boost current into XOUT with a slow gate ramp (glitch-free hand-over).
+* XIN is no longer used inside (kept as a port for pin compatibility).
 *
 * Ports: XIN   amplifier gate (fast-bias resistor end)
 *        XOUT  amplifier drain (boost current flows into it)
@@ -24,11 +24,12 @@
 *         plus MB's gate (160 um^2 ~ 1.4 pF): tau = 2 Mohm * 4.6 pF ~ 9 us. MB's overdrive is only
 *         ~0.17 V of the 1.1 V gb must travel, so the current falls to zero in ~0.16 tau ~ 1.5 us = 24
 *         periods: slow against one period (no phase glitch), fast against the full-Q envelope (~60 us).
-*  RF/SF  fast DC bias: RF = 100 kohm (res_xhigh_po_0p35 L = 13.6 um) in parallel with the core's 1 Mohm
-*         while BOOST is high: XIN reaches the amplifier's threshold in ~ RF C1 ln(1.8/1.3) = 0.6 us instead
-*         of 6 us, and the amplifier then pulls XOUT from VDD within a period, the step that kicks the
-*         crystal. Its loss across the pins, ~|Zc|^2 / RF = (2.8 kohm)^2 / 100 kohm ~ 80 ohm, is paid only
-*         during start-up, where |Re Zc| ~ 1.3 kohm.
+*  MC     cascode (W 400 / L 0.25, gate at VSS, source ~1.05 V): shields MB's gate from XOUT (Cgd feedback
+*         through gb cost ~45 uS of output conductance) and removes MB's gds: XOUT conductance at start-up
+*         206 -> 89 uS and Re(Z) -1.44 -> -1.80 kohm (tb_negres tt 27 C, with the W 240 core). Headroom: XOUT
+*         stays below ~0.9 V for saturation; larger swings are the limiting regime anyway.
+*  (The former fast-bias resistor RF/SF is gone: xo_kick's pin short biases the amplifier in ns, and RF's
+*   loss across the pins, ~30-80 ohm, is no longer paid during growth.)
 .subckt xo_boost XIN XOUT BOOST IBST VDD VSS
 XMM vbm vbm VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
 XSN vbm BOOST IBST VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1

@@ -8,7 +8,10 @@
 *        VDD VSS supplies (1.62-1.98 V)
 *
 * Sizing (f = 16 MHz, w = 2 pi f = 1.005e8 rad/s; C1 = 18 pF, C2 = 10..30 pF, C3 = 1.87 pF):
-*  MN  gm needed: regulated gm ~ 3 gm_crit ~ 1 mS at ~60 uA, i.e. gm/Id ~ 17 /V (moderate inversion; the
+*  MN  W = 240 um, L = 0.6 um (48 fingers of 5 um): at the 0.8 mA boost gm 10.9 mS (gm_opt ~12 mS at code 0)
+*      with gds 72 uS; Re(Z) -1.80 kohm with the cascoded boost (W 80 / L 0.5 gave 7.6 mS, -1.44 kohm).
+*      Gate ~0.6 pF more on C1 than W 80 (C1 18.6 pF measured; the C1 bank could drop 0.6 pF). History:
+*      gm needed: regulated gm ~ 3 gm_crit ~ 1 mS at ~60 uA, i.e. gm/Id ~ 17 /V (moderate inversion; the
 *      weak-inversion ceiling is 1/(n UT) ~ 30 /V), and 6-10 mS at the 0.8 mA boost (gm/Id ~ 10 /V).
 *      Simulated (tt 27 C, Vds 0.9 V), L = 0.5 um:  W=20: 0.90 mS @60uA, 3.7 mS @1mA;  W=40: 1.06 / 5.7 mS;
 *      W=80: 1.19 / 8.4 mS;  W=120: 1.24 / 10.2 mS.  W = 80 um (16 fingers of 5 um) reaches both targets;

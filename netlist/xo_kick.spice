@@ -1,14 +1,22 @@
-* xo_kick: disable-state hold switches that pre-charge the crystal for an enable-step kick.
+* xo_kick: disable-state holds and the enable kick: a rail-to-rail reversal of the crystal voltage, then a
+* pin short at about half a period that both adds a second in-phase step and biases the amplifier in ns.
 *
-* Ports: XIN XOUT crystal pins; EN enable (high = run); ENB its complement; VDD VSS supplies.
-* While disabled (EN low, ENB high) XIN is held at VSS and XOUT at VDD, so the crystal holds 1.8 V. At enable
-* both switches open; when the amplifier turns on, XOUT falls towards the bias point and the change of
-* voltage across the crystal excites its motional arm (dQ = Cm dV; the motional current starts at
-* ~ dV sqrt(Cm/Lm) = 1 V * sqrt(1.78 fF / 55.6 mH) = 0.18 uA, far above the noise floor).
-* There is no DC path while disabled: the core's bias resistor is opened by its EN switch, the core
-* NMOS has VGS = 0 and the PMOS sources have VSD = 0. The switches only fight leakage, so they are
-* minimum devices (W 0.42 / 0.84 um, L 0.15 um; hold resistance ~ 10 kohm, 18 pF pin settles in < 1 us);
-* off-state leakage of such a device is < 1 nA at 125 C, far below the 50 nA budget.
+* Ports: XIN XOUT crystal pins; EN enable (high = run); ENB its complement (drives XP1, ~80 fF); VDD VSS.
+* Needs lg_inv (netlist/lg_inv.spice).
+* Disabled: KN holds XIN = VSS, KP holds XOUT = VDD (V(XIN)-V(XOUT) = -VDD); no DC path (XP1 off, the short's
+*   XN1 off, core/boost sources off), only leakage.
+* EN rises (t = 0): XP1 (gate ENB) with XP2 (gate d1, still low) pulls XIN to VDD in ~5 ns (18 pF, ~5 mA);
+*   the core nfet then pulls XOUT to VSS: the crystal voltage steps -VDD -> +VDD (dV = 3.6 V at 1.8 V).
+* t = tau1 ~ 31 ns ~ T/2 (d1 = EN through XR1 214 kohm into XC1 0.21 pF, 0.69 RC, two inverters): XP2 opens,
+*   XN1 closes; XN2 (gate d2b, high until tau2) is on, so XIN and XOUT are shorted: the amplifier is
+*   diode-connected and settles to its bias point in ns; the crystal voltage steps +VDD -> 0. Half a period
+*   after the first step this step adds in phase: Im0 = sqrt(Cm/Lm) |3.6 + 1.8| V (any tau1 in T/4..3T/4 keeps
+*   > 4 V). Measured (tt, q 100): 89.1 uA against 89.0 uA from the pin-voltage spectrum (test_bench_core),
+*   2.8x a plain 1.8 V step.
+* t = tau2 ~ 0.9 us (d2b = inverted EN through XR2A-D 1.8 Mohm into XC2 0.81 pF): XN2 opens; the boost has
+*   reached its current by then, so the released amplifier is at its start-up bias and grows at once. The
+*   short's ~100 ohm costs 12 % of Im at q 100 (0.1 % at full Q; whirlo/startup_pred.py scales it).
+* EN falls: holds close; d1 and d2b follow after tau1/tau2, never both making the short with XP1 on.
 .subckt xo_kick XIN XOUT EN ENB VDD VSS
 XKN XIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XKP XOUT EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1

@@ -88,7 +88,7 @@ def startup_job(name: str, code: int = 16, netlist: Path | None = None, corner=N
                 q_scale: float | None = None) -> Job:
     """tb_startup job with the reduced-Q nominal crystal (q_scale overrides spec's 100; times scale with it)."""
     k = q_scale or load_crystals()["reduced_q"].q_scale
-    stretch = k / 100.0                   # growth time scales with q_scale; kick and bias delays do not
+    stretch = 100.0 / k                   # growth time scales as 1/q_scale (Lm / k); kick delays do not
     vdd = corner.vdd_v if corner else 1.8
     params = {"CRYSTAL": crystal_include("reduced_q", q_scale=q_scale), "TEN": T_EN_S,
               "THO": T_HO_S * stretch, "TSTOP": T_HO_S * stretch + (T_STOP_S - T_HO_S),
@@ -193,7 +193,7 @@ def startup_figures(res, k: float = 100.0, vdd_v: float = 1.8) -> dict[str, floa
     x = replace(load_crystals()["reduced_q"], q_scale=k)
     win = (t >= T_EN_S - 1e-9) & (t <= T_EN_S + KICK_SPAN_S)
     fig["im_kick_est_a"] = sp.kick_estimate_a(t[win], (xin - xout)[win], F_HZ, x.sim_lm_h, x.sim_cm_f)
-    t_ho = T_HO_S * k / 100
+    t_ho = T_HO_S * 100 / k
     t_end = t[-1] - 2e-6
     t_valid = fig["t_valid_s"] + T_EN_S
     tc, pp = m.envelope(t, xin, 1 / F_HZ)
