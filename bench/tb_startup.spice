@@ -32,12 +32,12 @@ Vg4 g4 0 pwl(0 0 {tho} 0 {tho+1n} {G4})
 Vddb vddb 0 {VDD}
 XMPM vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 W=48 L=0.3 nf=8
 Ireg vbp 0 {IREG}
-XMNS ibst nbs 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-XMNM nbs nbs 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-Ibs vddb nbs {IBST}
+* NBIAS master: 50 unit nfets (W=1 L=4) carrying IBST, matched to the boost cell's 50-unit sink
+XMNM nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=50
+Ibs vddb nbias {IBST}
 
 Xcore xin xout vbp en vdd 0 xo_core
-Xboost xin xout boost ibst vdd 0 xo_boost
+Xboost xin xout boost nbias vdd 0 xo_boost
 Xkick xin xout en enb vdd 0 xo_kick
 Xbank xin xout g0 g1 g2 g3 g4 0 cap_bank
 Xxtal xin xout crystal

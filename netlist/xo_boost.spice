@@ -6,8 +6,9 @@
 *        BOOST high = boost on (start-up); low = ramp the boost current down, open the fast bias.
 *              Must be low while the oscillator is disabled (else the fast bias conducts VDD -> VSS
 *              through the kick switches): the control logic raises it with EN.
-*        IBST  reference input: a current sink (10 uA from the bias block) pulls this node; it flows from
-*              the mirror master only while BOOST is high (SN opens it otherwise)
+*        NBIAS gate of the bias block's NMOS unit mirror (one unit ~0.2 uA per nfet W=1 L=4, PTAT);
+*              MS, 50 units, sinks the 10 uA reference IBST, which flows from the mirror master only
+*              while BOOST is high (SN opens it otherwise)
 *        VDD VSS supplies
 *
 * Sizing:
@@ -30,7 +31,8 @@
 *         stays below ~0.9 V for saturation; larger swings are the limiting regime anyway.
 *  (The former fast-bias resistor RF/SF is gone: xo_kick's pin short biases the amplifier in ns, and RF's
 *   loss across the pins, ~30-80 ohm, is no longer paid during growth.)
-.subckt xo_boost XIN XOUT BOOST IBST VDD VSS
+.subckt xo_boost XIN XOUT BOOST NBIAS VDD VSS
+XMS IBST NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=50
 XMM vbm vbm VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
 XSN vbm BOOST IBST VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 XSG gb BOOST vbm VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
