@@ -45,7 +45,7 @@ sim-core: models
 .PHONY: startup-q10 startup-corners
 startup-q10: models
 	$(PYTHON) -m pytest -s tests/slow_startup_q10.py
-# tb_negres + reduced-Q tb_startup at the ci corners, full-Q predictions (~2 min); build/results/startup_corners.json
+# tb_negres + reduced-Q tb_startup_core at the ci corners, full-Q predictions (~2 min); build/results/startup_corners.json
 startup-corners: models
 	$(PYTHON) -m pytest -s tests/slow_startup_corners.py
 # --- end issue 3 block ---

@@ -1,4 +1,4 @@
-"""Start-up figures at the ci corners (make startup-corners): tb_negres + reduced-Q tb_startup per corner.
+"""Start-up figures at the ci corners (make startup-corners): tb_negres + reduced-Q tb_startup_core per corner.
 
 Writes build/results/startup_corners.json with Re(Z)/70 ohm, tau (full Q), predicted full-Q EN-to-valid,
 boost current and energy per corner, and checks them against spec rows t_valid, e_start, rn_start_x_esr.

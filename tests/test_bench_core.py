@@ -1,4 +1,4 @@
-"""Core benches: negative resistance (tb_negres) and reduced-Q start-up (tb_startup), with planted faults.
+"""Core benches: negative resistance (tb_negres) and reduced-Q core start-up (tb_startup_core), with planted faults.
 
 Figures are written to build/results/core_figures.json. Limits: start-up |Re Z| >= 5 x 70 ohm (max-ESR
 crystal, production margin, REFERENCE.md 2); regulated XIN swing 0.4-0.8 Vpp; steady current <= 150 uA
@@ -86,7 +86,7 @@ def negres_job(name: str, boost: bool, code: int, netlist: Path | None = None, c
 
 def startup_job(name: str, code: int = 16, netlist: Path | None = None, corner=None,
                 q_scale: float | None = None) -> Job:
-    """tb_startup job with the reduced-Q nominal crystal (q_scale overrides spec's 100; times scale with it)."""
+    """tb_startup_core job with the reduced-Q nominal crystal (q_scale overrides spec's 100; times scale with it)."""
     k = q_scale or load_crystals()["reduced_q"].q_scale
     stretch = 100.0 / k                   # growth time scales as 1/q_scale (Lm / k); kick delays do not
     vdd = corner.vdd_v if corner else 1.8
@@ -96,7 +96,7 @@ def startup_job(name: str, code: int = 16, netlist: Path | None = None, corner=N
     if netlist is not None:
         params["NETLIST"] = netlist
     pvt = {"corner": corner.process, "temp_c": corner.temp_c, "vdd_v": vdd} if corner else {}
-    return Job(BENCH / "tb_startup.spice", params=tuple(params.items()), name=name, timeout_s=3000, **pvt)
+    return Job(BENCH / "tb_startup_core.spice", params=tuple(params.items()), name=name, timeout_s=3000, **pvt)
 
 
 def two_port(res) -> dict[str, float]:

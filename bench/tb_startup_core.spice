@@ -1,4 +1,4 @@
-* tb_startup: oscillator start-up from the enable step alone, boost hand-over, steady state.
+* tb_startup_core: core start-up from the enable step alone (fixed bias, no amplitude loop), boost hand-over.
 *
 * DUT: xo_core + xo_boost + xo_kick + cap_bank, crystal BVD model from {CRYSTAL} (written by Python from
 * spec/crystals.toml; reduced Q in CI), 1.0 pF wiring across the pins, 1.5 pF pad/board per pin.
