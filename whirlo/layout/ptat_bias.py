@@ -1,0 +1,362 @@
+"""Layout of cell ptat_bias (netlist/ptat_bias.spice), plus the row/channel assembly helpers that
+rms_det.py shares (candidates for a layout/route.py of their own).
+
+Floorplan (um, origin at the lower left of the nfet row's tap rail):
+  bottom row : nfets and the resistor, body taps aligned on one p-tap rail (VSS, met1);
+  channel    : one horizontal met2 track per net; pins reach it by vertical stubs, met1 from the
+               gate bars (which face the channel), met3 from drain plates / sources / far heads;
+  top row    : pfets mirrored about x (gate bars face down into the channel), one merged nwell,
+               n-tap rail (VDD) and the pfets' p-tap rail (VSS) on top.
+Stubs cross tracks on other layers, so tracks need no ordering; `Channel.check` refuses two
+same-layer stubs that come closer than the metal spacing.
+Matching: lvt N1 (2 fingers) sits between the two halves of N2 (8+8 fingers of W=4, the finger cap
+is 7.5 um), symmetric about N1's centre, with dummy poly at both ends; P1/P2 side by side.
+Ports: met2 track ends at the left edge (EN PBIAS NBIAS), met1 rails at the left edge (VDD VSS).
+"""
+from __future__ import annotations
+
+import math
+import re
+import gdstk
+
+from whirlo.layout import rules as R
+from whirlo.layout.geom import EPS, Box, Drawn, bbox, label, rect, snap, snap_up
+from whirlo.layout.mos import STRIP_W, nfet_01v8, nfet_01v8_lvt, pfet_01v8
+from whirlo.layout.res_xhigh import res_xhigh_po
+from whirlo.pdk import repo_root
+
+# ---- assembly constants (derived from rules, um) ---------------------------------------------------
+INST_GAP = snap_up(R.SDM_SPACE)                        # nsdm/psdm.1 between neighbours' implants
+VIA12_PAD = snap_up(R.VIA2 + 2 * R.M2_ENC_VIA2_1DIR)  # met2 pad holding via1 and via2 (via2.4a)
+STUB3_W = snap_up(R.VIA2 + 2 * R.M3_ENC_VIA2_1DIR)    # met3 stub, encloses via2 (via2.5)
+STUB1_W = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)    # met1 stub, encloses via1 (via.5a)
+TRACK_W = snap_up(max(R.VIA2 + 2 * R.M2_ENC_VIA2, R.VIA1 + 2 * R.M2_ENC_VIA1))   # via2.4 / m2.4
+TRACK_PITCH = snap_up(TRACK_W + 2 * R.M2_SPACE)       # m2.2 with margin for stub ends
+CH_MARGIN = snap_up(2 * R.M3_SPACE)                   # channel to row: stub ends clear of pins
+RAIL_W = snap_up(R.LICON + 2 * R.TAP_ENC_LICON_1DIR)  # = tap strip width (licon.7)
+# met3 pad between via2 and via3: via3.5 enclosure, and square enough for m3.6 minimum area
+PAD3 = snap_up(max(R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR, math.sqrt(R.M3_MIN_AREA)))
+STUB4_W = snap_up(max(R.VIA3 + 2 * R.M4_ENC_VIA3, R.M4_MIN_W))   # met4 stub (m4.3, m4.1)
+STUB_W = {"met1": STUB1_W, "met3": STUB3_W, "met4": STUB4_W}
+STUB_SPACE = {"met1": R.M1_SPACE, "met3": R.M3_SPACE, "met4": R.M4_SPACE}
+XHIGH = "sky130_fd_pr__res_xhigh_po"
+
+
+# ---- placement ------------------------------------------------------------------------------------
+def tf_box(b: Box, dx: float, dy: float, flip: bool) -> Box:
+    """Box of a child placed at (dx, dy), mirrored about x first when flip."""
+    if flip:
+        b = (b[0], -b[3], b[2], -b[1])
+    return (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy))
+
+
+def layer_box(cell: gdstk.Cell, layer: str) -> Box:
+    """Bounding box of all shapes of drawing `layer` in a (primitive) cell."""
+    lay, dt = R.DRAW[layer]
+    pts = [p for poly in cell.polygons if (poly.layer, poly.datatype) == (lay, dt) for p in poly.points]
+    return (min(p[0] for p in pts), min(p[1] for p in pts), max(p[0] for p in pts), max(p[1] for p in pts))
+
+
+def place(top: gdstk.Cell, d: Drawn, x: float, y: float, flip: bool = False) -> dict:
+    """Reference `d` at (x, y) (mirrored about x when flip); return its pins {name: Box} and 'bbox'."""
+    top.add(gdstk.Reference(d.cell, (snap(x), snap(y)), x_reflection=flip))
+    out = {k: tf_box(p.box, x, y, flip) for k, p in d.pins.items()}
+    out["bbox"] = tf_box(bbox(d.cell), x, y, flip)
+    return out
+
+
+def finish(top: gdstk.Cell) -> None:
+    """Flatten and drop the children's pins and labels (their names are not the parent's nets)."""
+    top.flatten()
+    top.remove(*top.labels)
+    top.remove(*[p for p in top.polygons if p.datatype == R.PIN["met1"][1]])
+
+
+# ---- routing --------------------------------------------------------------------------------------
+def _sq(cell: gdstk.Cell, layer: str, x: float, y: float, size: float) -> Box:
+    return rect(cell, layer, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def via_up(cell: gdstk.Cell, x: float, y: float, from_layer: str, to_layer: str = "met3") -> None:
+    """Cut stack centred at (x, y) from `from_layer` (met1/met2) up to `to_layer` (met3/met4),
+    with square pads on the metals in between."""
+    if from_layer == "met1":
+        rect(cell, "met1", (x - STUB1_W / 2, y - R.VIA1 / 2 - R.M1_ENC_VIA1,
+                            x + STUB1_W / 2, y + R.VIA1 / 2 + R.M1_ENC_VIA1))
+        _sq(cell, "via", x, y, R.VIA1)
+    _sq(cell, "met2", x, y, VIA12_PAD)
+    _sq(cell, "via2", x, y, R.VIA2)
+    if to_layer == "met4":
+        _sq(cell, "met3", x, y, PAD3)
+        _sq(cell, "via3", x, y, R.VIA3)
+
+
+class Channel:
+    """Horizontal met2 tracks, one per net, from y0 upwards; vertical stubs from pins to them.
+
+    Stubs from below use met1 or met3, stubs from above met4 (so the two sides never collide)."""
+
+    def __init__(self, y0: float, nets: list[str]):
+        self.y0 = snap(y0)
+        self.y = {n: snap(self.y0 + (i + 0.5) * TRACK_PITCH) for i, n in enumerate(nets)}
+        self.y1 = snap(self.y0 + len(nets) * TRACK_PITCH)
+        self.stubs: list[tuple[str, str, float, float]] = []   # net, layer, x, y at the pin end
+
+    def stub(self, net: str, layer: str, x: float, y_pin: float) -> None:
+        """A vertical met1/met3/met4 stub at x from y_pin (pin connected there) to net's track."""
+        if layer not in STUB_W:
+            raise ValueError(f"stub layer {layer} not in {list(STUB_W)}")
+        self.stubs.append((net, layer, snap(x), snap(y_pin)))
+
+    def shapes(self, s) -> list[tuple[str, Box]]:
+        """Metal shapes of one stub: the vertical, and the met3 pad under a met4 stub's end."""
+        net, layer, x, yp = s
+        w, yt = STUB_W[layer], self.y[net]
+        end = max(w, PAD3 if layer == "met4" else 0.0) / 2
+        y0, y1 = (yp - w / 2, yt + end) if yp < yt else (yt - end, yp + w / 2)
+        out = [(layer, (x - w / 2, y0, x + w / 2, y1))]
+        if layer == "met4":
+            out.append(("met3", (x - PAD3 / 2, yt - PAD3 / 2, x + PAD3 / 2, yt + PAD3 / 2)))
+        return out
+
+    def check(self) -> None:
+        """Raise if shapes of two stubs of different nets on one layer come within spacing."""
+        shp = [(s[0], lay, b) for s in self.stubs for lay, b in self.shapes(s)]
+        for i, (n1, l1, a) in enumerate(shp):
+            for n2, l2, b in shp[i + 1:]:
+                sp = STUB_SPACE[l1] - EPS
+                if l1 == l2 and n1 != n2 and a[0] < b[2] + sp and b[0] < a[2] + sp \
+                        and a[1] < b[3] + sp and b[1] < a[3] + sp:
+                    raise ValueError(f"{l1} stubs of {n1} and {n2} collide at {a} / {b}")
+
+    def draw(self, cell: gdstk.Cell, x_left: float) -> dict[str, Box]:
+        """Draw stubs, their vias at the tracks and the tracks (left end at x_left for ports)."""
+        self.check()
+        for s in self.stubs:
+            net, layer, x, _ = s
+            for lay, b in self.shapes(s):
+                rect(cell, lay, b)
+            yt = self.y[net]
+            _sq(cell, "via" if layer == "met1" else "via2", x, yt, R.VIA1 if layer == "met1" else R.VIA2)
+            if layer == "met4":
+                _sq(cell, "via3", x, yt, R.VIA3)
+        tracks = {}
+        for net, yt in self.y.items():
+            xs = [s[2] for s in self.stubs if s[0] == net]
+            x1 = max(xs) + VIA12_PAD
+            tracks[net] = rect(cell, "met2", (x_left, yt - TRACK_W / 2, x1, yt + TRACK_W / 2))
+        return tracks
+
+
+def connect_fet(ch: Channel, cell: gdstk.Cell, pins: dict, nets: dict, body: str, up: bool) -> None:
+    """Route one placed MOS to its channel (up: device below it). G by a met1 stub from the gate
+    bar (which faces the channel), D from the drain plate and S from the source bus by met3 (from
+    above: met4); S is tied to the body tap by met1 instead when nets['S'] == body."""
+    g, d, s, b = pins["G"], pins["D"], pins["S"], pins["B"]
+    gx = snap((g[0] + g[2]) / 2)
+    vert = "met3" if up else "met4"
+    ch.stub(nets["G"], "met1", gx, g[3] if up else g[1])
+    dx = snap(d[0] + STRIP_W / 2)
+    dy = snap((d[1] + d[3]) / 2)
+    via_up(cell, dx, dy, "met2", vert)
+    ch.stub(nets["D"], vert, dx, dy)
+    if nets["S"] == body:          # fill the m1.2 gap between source bus and tap strip
+        lo, hi = (b, s) if up else (s, b)
+        rect(cell, "met1", (s[0], lo[3], s[2], hi[1]))
+    else:
+        sx, sy = snap(s[0] + STRIP_W / 2), snap((s[1] + s[3]) / 2)
+        via_up(cell, sx, sy, "met1", vert)
+        ch.stub(nets["S"], vert, sx, sy)
+
+
+def dummy_poly(cell: gdstk.Cell, pins: dict, l_um: float, side: int) -> None:
+    """A dummy gate of length l_um beside a placed MOS's diffusion (side -1 left, +1 right), on
+    field oxide (poly.4 from diff) so that it is no transistor; spans the diffusion plus poly.8."""
+    diff = pins["diff"]
+    x = diff[0] - R.POLY_DIFF_SPACE - l_um if side < 0 else diff[2] + R.POLY_DIFF_SPACE
+    rect(cell, "poly", (x, diff[1] - R.POLY_ENDCAP, x + l_um, diff[3] + R.POLY_ENDCAP))
+
+
+def mos_pins(d: Drawn, x: float, y: float, flip: bool, top: gdstk.Cell) -> dict:
+    """Place a MOS primitive and add its diffusion box to the returned pins."""
+    pins = place(top, d, x, y, flip)
+    pins["diff"] = tf_box(layer_box(d.cell, "diff"), x, y, flip)
+    if flip:                      # pfets: their nwell, to merge the row's wells
+        pins["nwell"] = tf_box(layer_box(d.cell, "nwell"), x, y, flip)
+    return pins
+
+
+def rail(cell: gdstk.Cell, boxes: list[Box], x_left: float) -> Box:
+    """One met1 strip through `boxes` (tap strips at one y), from x_left to the last box."""
+    y0, y1 = boxes[0][1], boxes[0][3]
+    return rect(cell, "met1", (x_left, y0, max(b[2] for b in boxes), y1))
+
+
+# ---- reference netlist ----------------------------------------------------------------------------
+def reference(cell_name: str) -> str:
+    """The subcircuit text of netlist/<cell_name>.spice, the file the benches simulate.
+
+    One rewrite: `res_xhigh_po W=<kit width> L=` becomes the width-specific kit device
+    `res_xhigh_po_<w> L=`, the name Magic extracts (tech file: rsubcircuit per kit width); netgen
+    treats the two names as different classes. The rewrite is a no-op once netlist/ uses them.
+    """
+    text = (repo_root() / "netlist" / f"{cell_name}.spice").read_text()
+
+    def sub(m: re.Match) -> str:
+        w = float(m.group(1))
+        if not any(abs(w - a) < EPS for a in R.RES_W_ALLOWED):
+            raise ValueError(f"{cell_name}: res_xhigh_po W={w} is not a kit width")
+        return f"{XHIGH}_{m.group(1).replace('.', 'p')} L="
+    return re.sub(rf"{XHIGH}\s+W=([0-9.]+)\s+L=", sub, text)
+
+
+# ---- ptat_bias ------------------------------------------------------------------------------------
+# (name, generator, finger w, l, nf, D, G, S); body is VSS for nfets, VDD for pfets
+NROW = [
+    ("N2a", nfet_01v8_lvt, 4.0, 1.0, 8, "PBIAS", "NB", "R1T"),
+    ("N1", nfet_01v8_lvt, 4.0, 1.0, 2, "NB", "NB", "VSS"),
+    ("N2b", nfet_01v8_lvt, 4.0, 1.0, 8, "PBIAS", "NB", "R1T"),
+    ("F", nfet_01v8, 2.0, 0.15, 1, "R1B", "EN", "VSS"),
+    ("N3", nfet_01v8, 1.0, 4.0, 1, "NBIAS", "NBIAS", "VSS"),
+    ("MW", nfet_01v8, 0.42, 4.0, 1, "X", "NB", "VSS"),
+    ("MSX", nfet_01v8, 0.42, 0.15, 1, "X", "ENB", "VSS"),
+    ("Y3", nfet_01v8, 0.42, 0.15, 1, "Y", "X", "VSS"),
+    ("Y4", nfet_01v8, 0.42, 0.15, 1, "Y", "ENB", "VSS"),
+    ("MS3", nfet_01v8, 0.42, 2.0, 1, "PBIAS", "Y", "VSS"),
+    ("PD2", nfet_01v8, 0.42, 0.15, 1, "NB", "ENB", "VSS"),
+    ("PD3", nfet_01v8, 0.42, 0.15, 1, "NBIAS", "ENB", "VSS"),
+    ("IN", nfet_01v8, 0.42, 0.15, 1, "ENB", "EN", "VSS"),
+]
+PROW = [
+    ("IP", pfet_01v8, 0.84, 0.15, 1, "ENB", "EN", "VDD"),
+    ("PD1", pfet_01v8, 0.42, 0.15, 1, "PBIAS", "EN", "VDD"),
+    ("P3", pfet_01v8, 1.0, 4.0, 1, "NBIAS", "PBIAS", "VDD"),
+    ("P1", pfet_01v8, 1.0, 4.0, 5, "NB", "PBIAS", "VDD"),
+    ("P2", pfet_01v8, 1.0, 4.0, 5, "PBIAS", "PBIAS", "VDD"),
+    ("PS", pfet_01v8, 1.0, 4.0, 1, "X", "PBIAS", "VDD"),
+    ("Y1", pfet_01v8, 0.42, 1.0, 1, "Y1", "X", "VDD"),
+    ("Y2", pfet_01v8, 0.42, 1.0, 1, "Y", "ENB", "Y1"),
+]
+R1 = (0.35, 9.5)                               # XR1 W, L (um): one segment
+PORTS = ["VDD", "VSS", "EN", "PBIAS", "NBIAS"]
+LVT_L = 1.0                                    # dummy poly length = the lvt pair's L
+# room for a dummy gate beside a row end: poly.4 to its own diff, poly.2 + poly.4 to the next device
+DUMMY_ROOM = snap_up(LVT_L + 2 * R.POLY_DIFF_SPACE + R.POLY_SPACE)
+# left margin of the cell: the VSS tie stubs (met3 over a met2 pad) run there, clear of every pin
+LEFT_MARGIN = snap_up(2 * VIA12_PAD + R.M3_SPACE)
+
+
+def _row(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, room: dict | None = None) -> list:
+    """Place a row of MOS with their body taps at y_tap; return [(spec, pins)].
+
+    room: {device name: extra gap before and after it} (for dummy gates)."""
+    room = room or {}
+    out, x = [], room.get(spec[0][0], 0.0)
+    for s in spec:
+        d = s[1](s[2], s[3], s[4], name=f"ptat_{s[0]}")
+        b = d.pins["B"].box
+        y = y_tap + b[3] if flip else y_tap - b[1]
+        x0 = bbox(d.cell)[0]
+        pins = mos_pins(d, x - x0, y, flip, top)
+        out.append((s, pins))
+        x = pins["bbox"][2] + INST_GAP + room.get(s[0], 0.0)
+    return out
+
+
+def ptat_bias(name: str = "ptat_bias") -> Drawn:
+    """ptat_bias layout; pins VDD VSS (met1 rails) and EN PBIAS NBIAS (met2), left edge."""
+    top = gdstk.Cell(name)
+    nrow = _row(top, NROW, False, 0.0, {"N2a": DUMMY_ROOM, "N2b": DUMMY_ROOM})
+    rail_top = nrow[0][1]["B"][3]
+    res = res_xhigh_po(*R1, name="ptat_R1")
+    rb = bbox(res.cell)
+    rp = place(top, res, nrow[-1][1]["bbox"][2] + INST_GAP - rb[0], rail_top + R.M1_SPACE - rb[1])
+    row_top = max(max(p["bbox"][3] for _, p in nrow), rp["bbox"][3])
+    cha = Channel(row_top + CH_MARGIN, row_nets(NROW) + ["R1T", "R1B", "VSS"])
+    chb = Channel(cha.y1, row_nets(PROW) + ["VSS"])
+    for s, pins in nrow:
+        connect_fet(cha, top, pins, dict(D=s[5], G=s[6], S=s[7]), "VSS", up=True)
+    for side, (s, pins) in ((-1, nrow[0]), (1, nrow[2])):
+        dummy_poly(top, pins, LVT_L, side)
+    # resistor: top head R1 by met1, bottom head R0 by met3 over the body; tap down to the rail
+    r0, r1, sub = rp["R0"], rp["R1"], rp["VSUB"]
+    cha.stub("R1B", "met1", snap((r1[0] + r1[2]) / 2), r1[3])
+    cx, cy = snap((r0[0] + r0[2]) / 2), snap((r0[1] + r0[3]) / 2)
+    via_up(top, cx, cy, "met1")
+    cha.stub("R1T", "met3", cx, cy)
+    rect(top, "met1", (sub[0], rail_top - RAIL_W, sub[2], sub[1]))
+    prow = _row(top, PROW, True, chb.y1 + CH_MARGIN + _prow_reach())
+    for s, pins in prow:
+        connect_fet(chb, top, pins, dict(D=s[5], G=s[6], S=s[7]), "VDD", up=False)
+    merge_nwell(top, prow)
+    vss_n = rail(top, [p["B"] for _, p in nrow] + [(sub[0], rail_top - RAIL_W, sub[2], rail_top)], 0.0)
+    x_left = snap(min(bbox(top)[0], 0.0) - LEFT_MARGIN)
+    vss_p = rail(top, [p["VSUB"] for _, p in prow], x_left)
+    vdd = rail(top, [p["B"] for _, p in prow], x_left)
+    vss_n = rect(top, "met1", (x_left, vss_n[1], vss_n[2], vss_n[3]))
+    _tie_vss(top, cha, chb, vss_n, vss_p)
+    tracks = draw_channels(top, cha, chb, x_left)
+    finish(top)
+    return _pins_and_ref(top, name, tracks, {"VDD": vdd, "VSS": vss_n}, ["EN", "PBIAS", "NBIAS"])
+
+
+def row_nets(spec: list) -> list[str]:
+    """Nets of a MOS row's D, G, S terminals in order of appearance (rails excluded)."""
+    out = []
+    for s in spec:
+        for n in s[5:8]:
+            if n not in out and n not in ("VDD", "VSS"):
+                out.append(n)
+    return out
+
+
+def draw_channels(cell: gdstk.Cell, cha: Channel, chb: Channel, x_left: float) -> dict[str, Box]:
+    """Draw the lower channel (stubs from below) and the upper one (stubs from above); nets on
+    both are joined by met3 jumpers right of every stub. Return the tracks {net: box}, lower first."""
+    used = {s[0] for s in cha.stubs} & {s[0] for s in chb.stubs}
+    x = max(s[2] for s in cha.stubs + chb.stubs) + VIA12_PAD
+    for net in sorted(used, key=lambda n: cha.y[n]):
+        x = snap(x + STUB3_W + R.M3_SPACE)
+        cha.stub(net, "met3", x, chb.y[net])
+        chb.stub(net, "met3", x, cha.y[net])
+    tb = chb.draw(cell, x_left)
+    return {**tb, **cha.draw(cell, x_left)}
+
+
+def _prow_reach() -> float:
+    """Distance from the pfet row's n-tap (bottom edge when mirrored) to its lowest shape: the tallest
+    pfet of the row decides where the mirrored row must start above the channel."""
+    reach = 0.0
+    for s in PROW:
+        d = s[1](s[2], s[3], s[4], name=f"ptat_{s[0]}")
+        reach = max(reach, bbox(d.cell)[3] - d.pins["B"].box[3])
+    return snap(reach)
+
+
+def merge_nwell(top: gdstk.Cell, prow: list) -> None:
+    """One nwell over the whole pfet row (neighbours' wells would otherwise need nwell.2a)."""
+    boxes = [p["nwell"] for _, p in prow]
+    rect(top, "nwell", (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                        max(b[2] for b in boxes), max(b[3] for b in boxes)))
+
+
+def _tie_vss(top: gdstk.Cell, cha: Channel, chb: Channel, vss_n: Box, vss_p: Box) -> None:
+    """Tie the two VSS rails to the channels' VSS tracks with stubs in the left margin."""
+    x = snap(vss_n[0] + VIA12_PAD + VIA12_PAD / 2)
+    for r, lay, ch in ((vss_n, "met3", cha), (vss_p, "met4", chb)):
+        y = snap((r[1] + r[3]) / 2)
+        via_up(top, x, y, "met1", lay)
+        ch.stub("VSS", lay, x, y)
+
+
+def _pins_and_ref(top: gdstk.Cell, name: str, tracks: dict, rails: dict, ports: list) -> Drawn:
+    """Label rails (met1) and port tracks (met2) at their left ends; reference = netlist file."""
+    pins = {}
+    for n, b in rails.items():
+        pins[n] = label(top, n, "met1", (b[0], b[1], b[0] + VIA12_PAD, b[3]))
+    for n in ports:
+        b = tracks[n]
+        pins[n] = label(top, n, "met2", (b[0], b[1], b[0] + VIA12_PAD, b[3]))
+    return Drawn(top, pins, reference(name))
+
+
