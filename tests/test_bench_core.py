@@ -22,6 +22,8 @@ from whirlo import startup_pred as sp
 from whirlo.envelope import full_q_growth_s, kick_current_a
 from whirlo.sim import Job, SimError, run_many
 from whirlo.spec import load_spec
+from whirlo.benches.common import crystal_include, gates, planted_netlist
+from whirlo.benches.common import two_port as _two_port
 
 F_HZ = 16e6
 ESR_MAX_OHM = 70.0
@@ -38,39 +40,6 @@ BENCH = repo_root() / "bench"
 KICK_SPAN_S = 0.12e-6             # pin waveform window of the kick estimate (pull-up, short, settling)
 FIGURES: dict[str, float] = {}
 SPEC = load_spec()
-
-
-def gates(code: int, vdd_v: float = 1.8) -> dict[str, float]:
-    """Trim gate voltages G0..G4 (V) for a trim code 0..31."""
-    if not 0 <= code <= 31:
-        raise ValueError(f"trim code {code} outside 0..31")
-    return {f"G{k}": (vdd_v if code >> k & 1 else 0.0) for k in range(5)}
-
-
-def crystal_include(name: str, rm_ohm: float | None = None, q_scale: float | None = None) -> Path:
-    """Write build/crystal/<name>.spice: subckt `crystal xin xout` from spec/crystals.toml (Rm, q_scale overridable)."""
-    xtal = load_crystals()[name]
-    if rm_ohm is not None:
-        xtal = replace(xtal, rm_ohm=rm_ohm)
-    if q_scale is not None:
-        xtal = replace(xtal, q_scale=q_scale)
-    tag = f"{name}_{xtal.rm_ohm:g}_q{xtal.q_scale:g}"
-    path = build_dir("crystal") / f"{tag}.spice"
-    path.write_text(f".subckt crystal xin xout\n{xtal.spice('xin', 'xout')}\n.ends crystal\n")
-    return path
-
-
-def planted_netlist(tag: str, file: str, old: str, new: str) -> Path:
-    """Copy netlist/ to build/faults/<tag>/ with `old` replaced by `new` in `file`; return the folder."""
-    folder = build_dir("faults", tag)
-    for src in (repo_root() / "netlist").glob("*.spice"):
-        text = src.read_text()
-        if src.name == file:
-            if old not in text:
-                raise AssertionError(f"planted fault: '{old}' not in {file}")
-            text = text.replace(old, new)
-        (folder / src.name).write_text(text)
-    return folder
 
 
 def negres_job(name: str, boost: bool, code: int, netlist: Path | None = None, corner=None) -> Job:
@@ -100,16 +69,8 @@ def startup_job(name: str, code: int = 16, netlist: Path | None = None, corner=N
 
 
 def two_port(res) -> dict[str, float]:
-    """Pierce elements at 16 MHz from the AC-shorted runs: C1, C2, C3 (F), gm, g22 (S)."""
-    f = res.vec("y1", "frequency")
-    i = int(np.argmin(abs(f - F_HZ)))
-    w = 2 * math.pi * f[i]
-    v1, v2 = res.vec("y1", "v(xin)")[i], res.vec("y1", "v(xout)")[i]
-    u1, u2 = res.vec("y2", "v(xin)")[i], res.vec("y2", "v(xout)")[i]
-    y11, y21 = 1 / v1, -1j * w * 1.0 * v2 / v1          # 1 F short on XOUT
-    y22, y12 = 1 / u2, -1j * w * 1.0 * u1 / u2          # 1 F short on XIN
-    return {"c1": (y11 + y12).imag / w, "c2": (y22 + y12).imag / w, "c3": -y12.imag / w,
-            "gm": y21.real, "g22": y22.real}
+    """Pierce elements at 16 MHz (see whirlo.benches.common.two_port)."""
+    return _two_port(res, F_HZ)
 
 
 def negres_ok(rez_ohm: float) -> bool:

@@ -1,0 +1,64 @@
+"""Helpers shared by the benches: trim-gate levels, crystal includes, planted-fault netlist copies,
+and the Pierce two-port read from tb_negres's AC-shorted runs."""
+from __future__ import annotations
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from whirlo.crystal import load_crystals
+from whirlo.pdk import build_dir, repo_root
+
+CODES = 32
+
+
+def gates(code: int, vdd_v: float = 1.8, prefix: str = "G") -> dict[str, float]:
+    """Gate or pin voltages {prefix}0..4 (V) for a trim code 0..31 (bit k high = vdd_v)."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0..{CODES - 1}")
+    return {f"{prefix}{k}": (vdd_v if code >> k & 1 else 0.0) for k in range(5)}
+
+
+def crystal_include(name: str, rm_ohm: float | None = None, q_scale: float | None = None) -> Path:
+    """Write build/crystal/<tag>.spice: subckt `crystal xin xout` from spec/crystals.toml (Rm, q_scale
+    overridable) and return its path."""
+    xtal = load_crystals()[name]
+    if rm_ohm is not None:
+        xtal = replace(xtal, rm_ohm=rm_ohm)
+    if q_scale is not None:
+        xtal = replace(xtal, q_scale=q_scale)
+    tag = f"{name}_{xtal.rm_ohm:g}_q{xtal.q_scale:g}"
+    path = build_dir("crystal") / f"{tag}.spice"
+    path.write_text(f".subckt crystal xin xout\n{xtal.spice('xin', 'xout')}\n.ends crystal\n")
+    return path
+
+
+def planted_netlist(tag: str, file: str, old: str, new: str, src: Path | None = None) -> Path:
+    """Copy a netlist folder to build/faults/<tag>/ with `old` replaced by `new` in `file`; return it.
+
+    The source tree is never touched. Raises AssertionError if `old` is not in the file (a fault that
+    would silently plant nothing)."""
+    folder = build_dir("faults", tag)
+    for path in (src or repo_root() / "netlist").glob("*.spice"):
+        text = path.read_text()
+        if path.name == file:
+            if old not in text:
+                raise AssertionError(f"planted fault: '{old}' not in {file}")
+            text = text.replace(old, new)
+        (folder / path.name).write_text(text)
+    return folder
+
+
+def two_port(res, f_hz: float) -> dict[str, float]:
+    """Pierce elements at f_hz from tb_negres's AC-shorted runs (y1, y2): C1, C2, C3 (F), gm, g22 (S)."""
+    f = res.vec("y1", "frequency")
+    i = int(np.argmin(abs(f - f_hz)))
+    w = 2 * math.pi * f[i]
+    v1, v2 = res.vec("y1", "v(xin)")[i], res.vec("y1", "v(xout)")[i]
+    u1, u2 = res.vec("y2", "v(xin)")[i], res.vec("y2", "v(xout)")[i]
+    y11, y21 = 1 / v1, -1j * w * 1.0 * v2 / v1          # 1 F short on XOUT
+    y22, y12 = 1 / u2, -1j * w * 1.0 * u1 / u2          # 1 F short on XIN
+    return {"c1": (y11 + y12).imag / w, "c2": (y22 + y12).imag / w, "c3": -y12.imag / w,
+            "gm": y21.real, "g22": y22.real}
