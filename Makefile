@@ -70,3 +70,16 @@ lvs: layout
 sim-detector: models
 	$(PYTHON) -m pytest tests/test_bias.py tests/test_detector.py
 # --- end issue 3 detector block ---
+
+# --- issue 5 block: control logic and core pair cells (owner: logic/pair layout helper) ---
+# lg_inv, lg_nor2, xo_ctrl (LVS against the simulated netlist/ files) and xo_pair (sizes parsed from
+# netlist/xo_core.spice, guard-ring continuity); planted faults in tests/test_layout_logic.py,
+# tests/test_layout_xo_pair.py, tests/test_guard_ring.py.
+.PHONY: drc-cells lvs-cells
+drc-cells: $(DEPS)
+	$(PYTHON) -m whirlo.verify.signoff_cells drc
+lvs-cells: $(DEPS)
+	$(PYTHON) -m whirlo.verify.signoff_cells lvs
+drc: drc-cells
+lvs: lvs-cells
+# --- end issue 5 cells block ---

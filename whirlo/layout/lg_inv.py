@@ -13,7 +13,7 @@ import gdstk
 from whirlo.layout import logic as LG
 from whirlo.layout.catalog import register
 from whirlo.layout.geom import Drawn, label, snap, snap_up
-from whirlo.layout.netparse import mos_devices, netlist_path
+from whirlo.layout.netparse import circuit_text, mos_devices, netlist_path
 
 CELL = "lg_inv"
 
@@ -57,7 +57,7 @@ def lg_inv(netlist: Path | None = None) -> Drawn:
     y = LG.m2_strip(cell, c1, yn, fr.vdd[3])
     pins = {"A": label(cell, "A", "met2", pin_top(a, fr)), "Y": label(cell, "Y", "met2", pin_top(y, fr)),
             "VDD": label(cell, "VDD", "met1", fr.vdd), "VSS": label(cell, "VSS", "met1", fr.vss)}
-    return Drawn(cell, pins, Path(path).read_text())
+    return Drawn(cell, pins, circuit_text(path))
 
 
 register(lg_inv)

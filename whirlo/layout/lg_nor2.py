@@ -16,7 +16,7 @@ from whirlo.layout import logic as LG
 from whirlo.layout.catalog import register
 from whirlo.layout.geom import Drawn, label, rect, snap, snap_up
 from whirlo.layout.lg_inv import pin_top, shared_length
-from whirlo.layout.netparse import mos_devices, netlist_path
+from whirlo.layout.netparse import circuit_text, mos_devices, netlist_path
 
 CELL = "lg_nor2"
 
@@ -73,7 +73,7 @@ def lg_nor2(netlist: Path | None = None) -> Drawn:
     pins = {"A": label(cell, "A", "met2", pin_top(a, fr)), "B": label(cell, "B", "met2", pin_top(b, fr)),
             "Y": label(cell, "Y", "met2", pin_top(y, fr)),
             "VDD": label(cell, "VDD", "met1", fr.vdd), "VSS": label(cell, "VSS", "met1", fr.vss)}
-    return Drawn(cell, pins, Path(path).read_text())
+    return Drawn(cell, pins, circuit_text(path))
 
 
 register(lg_nor2)

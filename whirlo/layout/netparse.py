@@ -32,6 +32,12 @@ def netlist_path(cell: str) -> Path:
     return repo_root() / "netlist" / f"{cell}.spice"
 
 
+def circuit_text(path: Path) -> str:
+    """A netlist file without its comment and blank lines (what a simulator or LVS reads)."""
+    lines = [x for x in Path(path).read_text().splitlines() if x.strip() and not x.startswith("*")]
+    return "\n".join(lines) + "\n"
+
+
 def _params(words: list[str]) -> dict[str, str]:
     return {k.lower(): v for k, _, v in (w.partition("=") for w in words if "=" in w)}
 

@@ -6,7 +6,8 @@ rails shared by abutment. Above the row every gate pin's met2 strip is extended:
   - a net whose pins have no other strip between them joins on a met2 jumper just above the row;
   - any other multi-pin net (BOOST) gets its own met3 track with via2 onto each of its strips.
 Pins: every signal port on met2 at the top edge; VDD, VSS on the met1 rails (left/right edges).
-Reference netlist = lg_inv.spice + lg_nor2.spice + xo_ctrl.spice, the files the benches simulate.
+Reference netlist = xo_ctrl.spice + lg_inv.spice + lg_nor2.spice (comments dropped), the files the
+benches simulate.
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ from whirlo.layout.catalog import register
 from whirlo.layout.geom import Drawn, grow, label, rect, snap, snap_up
 from whirlo.layout.lg_inv import lg_inv
 from whirlo.layout.lg_nor2 import lg_nor2
-from whirlo.layout.netparse import netlist_path
+from whirlo.layout.netparse import circuit_text, netlist_path
 from whirlo.verify.lvs import subckt_summary
 
 CELL = "xo_ctrl"
@@ -123,7 +124,8 @@ def xo_ctrl(netlist: Path | None = None) -> Drawn:
     pins = {p: label(cell, p, "met2", b) for p, b in boxes.items()}
     for name, rail in (("VSS", vss), ("VDD", vdd)):
         pins[name] = label(cell, name, "met1", rect(cell, "met1", (0.0, rail[1], width, rail[3])))
-    spice = "".join(netlist_path(g).read_text() for g in GATES) + Path(path).read_text()
+    # xo_ctrl first: its .subckt line names the cell's ports (the catalog's pin check reads it).
+    spice = circuit_text(path) + "".join(circuit_text(netlist_path(g)) for g in GATES)
     return Drawn(cell, pins, spice)
 
 
