@@ -19,6 +19,7 @@ import math
 import re
 import gdstk
 
+from whirlo.layout import catalog
 from whirlo.layout import rules as R
 from whirlo.layout.geom import EPS, Box, Drawn, bbox, label, rect, snap, snap_up
 from whirlo.layout.mos import STRIP_W, nfet_01v8, nfet_01v8_lvt, pfet_01v8
@@ -98,7 +99,7 @@ class Channel:
 
     def __init__(self, y0: float, nets: list[str]):
         self.y0 = snap(y0)
-        self.y = {n: snap(self.y0 + (i + 0.5) * TRACK_PITCH) for i, n in enumerate(nets)}
+        self.y = {n: snap(self.y0 + i * TRACK_PITCH + TRACK_PITCH / 2) for i, n in enumerate(nets)}
         self.y1 = snap(self.y0 + len(nets) * TRACK_PITCH)
         self.stubs: list[tuple[str, str, float, float]] = []   # net, layer, x, y at the pin end
 
@@ -246,14 +247,14 @@ DUMMY_ROOM = snap_up(LVT_L + 2 * R.POLY_DIFF_SPACE + R.POLY_SPACE)
 LEFT_MARGIN = snap_up(2 * VIA12_PAD + R.M3_SPACE)
 
 
-def _row(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, room: dict | None = None) -> list:
+def mos_row(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, room: dict | None = None) -> list:
     """Place a row of MOS with their body taps at y_tap; return [(spec, pins)].
 
     room: {device name: extra gap before and after it} (for dummy gates)."""
     room = room or {}
     out, x = [], room.get(spec[0][0], 0.0)
     for s in spec:
-        d = s[1](s[2], s[3], s[4], name=f"ptat_{s[0]}")
+        d = s[1](s[2], s[3], s[4], name=f"{top.name}_{s[0]}")
         b = d.pins["B"].box
         y = y_tap + b[3] if flip else y_tap - b[1]
         x0 = bbox(d.cell)[0]
@@ -263,10 +264,12 @@ def _row(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, room: dict | Non
     return out
 
 
-def ptat_bias(name: str = "ptat_bias") -> Drawn:
-    """ptat_bias layout; pins VDD VSS (met1 rails) and EN PBIAS NBIAS (met2), left edge."""
+def ptat_bias(name: str = "ptat_bias", nrow_spec: list | None = None) -> Drawn:
+    """ptat_bias layout; pins VDD VSS (met1 rails) and EN PBIAS NBIAS (met2), left edge.
+
+    nrow_spec replaces the nfet row (tests plant faults with it); the reference stays the netlist."""
     top = gdstk.Cell(name)
-    nrow = _row(top, NROW, False, 0.0, {"N2a": DUMMY_ROOM, "N2b": DUMMY_ROOM})
+    nrow = mos_row(top, nrow_spec or NROW, False, 0.0, {"N2a": DUMMY_ROOM, "N2b": DUMMY_ROOM})
     rail_top = nrow[0][1]["B"][3]
     res = res_xhigh_po(*R1, name="ptat_R1")
     rb = bbox(res.cell)
@@ -285,7 +288,7 @@ def ptat_bias(name: str = "ptat_bias") -> Drawn:
     via_up(top, cx, cy, "met1")
     cha.stub("R1T", "met3", cx, cy)
     rect(top, "met1", (sub[0], rail_top - RAIL_W, sub[2], sub[1]))
-    prow = _row(top, PROW, True, chb.y1 + CH_MARGIN + _prow_reach())
+    prow = mos_row(top, PROW, True, chb.y1 + CH_MARGIN + _prow_reach())
     for s, pins in prow:
         connect_fet(chb, top, pins, dict(D=s[5], G=s[6], S=s[7]), "VDD", up=False)
     merge_nwell(top, prow)
@@ -294,10 +297,10 @@ def ptat_bias(name: str = "ptat_bias") -> Drawn:
     vss_p = rail(top, [p["VSUB"] for _, p in prow], x_left)
     vdd = rail(top, [p["B"] for _, p in prow], x_left)
     vss_n = rect(top, "met1", (x_left, vss_n[1], vss_n[2], vss_n[3]))
-    _tie_vss(top, cha, chb, vss_n, vss_p)
+    tie_vss(top, cha, chb, vss_n, vss_p)
     tracks = draw_channels(top, cha, chb, x_left)
     finish(top)
-    return _pins_and_ref(top, name, tracks, {"VDD": vdd, "VSS": vss_n}, ["EN", "PBIAS", "NBIAS"])
+    return pins_and_ref(top, name, tracks, {"VDD": vdd, "VSS": vss_n}, ["EN", "PBIAS", "NBIAS"])
 
 
 def row_nets(spec: list) -> list[str]:
@@ -340,7 +343,7 @@ def merge_nwell(top: gdstk.Cell, prow: list) -> None:
                         max(b[2] for b in boxes), max(b[3] for b in boxes)))
 
 
-def _tie_vss(top: gdstk.Cell, cha: Channel, chb: Channel, vss_n: Box, vss_p: Box) -> None:
+def tie_vss(top: gdstk.Cell, cha: Channel, chb: Channel, vss_n: Box, vss_p: Box) -> None:
     """Tie the two VSS rails to the channels' VSS tracks with stubs in the left margin."""
     x = snap(vss_n[0] + VIA12_PAD + VIA12_PAD / 2)
     for r, lay, ch in ((vss_n, "met3", cha), (vss_p, "met4", chb)):
@@ -349,7 +352,7 @@ def _tie_vss(top: gdstk.Cell, cha: Channel, chb: Channel, vss_n: Box, vss_p: Box
         ch.stub("VSS", lay, x, y)
 
 
-def _pins_and_ref(top: gdstk.Cell, name: str, tracks: dict, rails: dict, ports: list) -> Drawn:
+def pins_and_ref(top: gdstk.Cell, name: str, tracks: dict, rails: dict, ports: list) -> Drawn:
     """Label rails (met1) and port tracks (met2) at their left ends; reference = netlist file."""
     pins = {}
     for n, b in rails.items():
@@ -360,3 +363,8 @@ def _pins_and_ref(top: gdstk.Cell, name: str, tracks: dict, rails: dict, ports: 
     return Drawn(top, pins, reference(name))
 
 
+
+
+def register() -> None:
+    """Add ptat_bias to the layout catalog (make layout / drc / lvs)."""
+    catalog.register(ptat_bias)

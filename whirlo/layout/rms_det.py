@@ -17,16 +17,19 @@ from __future__ import annotations
 
 import gdstk
 
+from whirlo.layout import catalog
 from whirlo.layout import rules as R
 from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, rect, snap, snap_up
 from whirlo.layout.mos import nfet_01v8_lvt, pfet_01v8
 from whirlo.layout.pnp import pnp_05v5_w3p40l3p40
-from whirlo.layout.ptat_bias import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, RAIL_W, STUB4_W,
-                                     TRACK_W, Channel, _pins_and_ref, _row, connect_fet, draw_channels,
-                                     dummy_poly, finish, merge_nwell, place, rail, row_nets, via_up)
+from whirlo.layout.ptat_bias import (CH_MARGIN, DUMMY_ROOM, INST_GAP, LEFT_MARGIN, PAD3, STUB4_W,
+                                     TRACK_W, Channel, connect_fet, draw_channels, dummy_poly, finish,
+                                     merge_nwell, mos_row, pins_and_ref, place, rail, row_nets,
+                                     tie_vss, via_up)
 from whirlo.layout.res_xhigh import res_xhigh_po
 
-UNIT_W, LVT_L = 2.5, 1.0                       # lvt diode unit (two per device, W=5 L=1)
+UNIT_W = 2.5                  # lvt diode unit width (two units per device: W=5)
+LVT_L = 1.0                   # lvt diode length
 NROW = [(f"M{i}{k}", nfet_01v8_lvt, UNIT_W, LVT_L, 1, f"G{i}", f"G{i}", s)
         for k, (i, s) in enumerate([(1, "VS"), (2, "VSS"), (3, "VSV"), (3, "VSV"), (2, "VSS"),
                                     (1, "VS")])]
@@ -35,10 +38,10 @@ PROW = [("BEa", pfet_01v8, 1.0, 4.0, 5, "VE", "PBIAS", "VDD"),
         ("B2", pfet_01v8, 1.0, 4.0, 1, "G2", "PBIAS", "VDD"),
         ("B3", pfet_01v8, 1.0, 4.0, 1, "G3", "PBIAS", "VDD"),
         ("BEb", pfet_01v8, 1.0, 4.0, 5, "VE", "PBIAS", "VDD")]
-# resistors: (name, W, total L, segments, net at the first head, net at the last head)
+# resistors: (name, W, total L, equal segments, net at the first (top) head, net at the last head)
 RES = [("RF1", 0.35, 68.0, 4, "G1", "DET"), ("RF2", 0.35, 68.0, 4, "G2", "REF"),
        ("RF3", 0.35, 68.0, 4, "G3", "REFV"), ("RA", 0.35, 65.0, 4, "VE", "VS"),
-       ("RB", 1.41, 5.6, 1, "VSV", "VS"), ("RC", 1.41, 8.0, 1, "VSS", "VSV")]
+       ("RB", 1.41, 5.6, 1, "VS", "VSV"), ("RC", 1.41, 8.0, 1, "VSV", "VSS")]
 # MiM: (name, side, top-plate net); bottom plates VSS except CS (G1)
 CAPS_A = [("CS", 15.0, "XIN"), ("CR2", 15.0, "G2"), ("CP", 22.0, "G1"), ("CQ2", 22.0, "G2"),
           ("DV", 22.0, "VSV")]
@@ -127,12 +130,7 @@ def _caps_b(cell: gdstk.Cell, chb: Channel, rail_box: Box, y_edge: float) -> Non
     for name, _, net in CAPS_B:
         _, m4 = row[name]
         _free_x(chb, net, "met4", m4[0] + PAD3, m4[2] - PAD3, m4[1] + STUB4_W)
-    _vss_tab_b(cell, row["plate"], rail_box, chb)
-
-
-def _vss_tab_b(cell: gdstk.Cell, plate: Box, rail_box: Box, chb: Channel) -> None:
-    """Row B's VSS plate down to the pfet row's p-tap rail (met3 tab, via stack on the rail)."""
-    _vss_tab(cell, chb, plate, rail_box, up=False)
+    _vss_tab(cell, chb, row["plate"], rail_box, up=False)
 
 
 def _res_chain(cell: gdstk.Cell, cha: Channel, spec: tuple, x: float, rail_box: Box) -> float:
@@ -156,8 +154,8 @@ def _res_chain(cell: gdstk.Cell, cha: Channel, spec: tuple, x: float, rail_box: 
         for xx in (xa, xb):
             rect(cell, "via", (xx - R.VIA1 / 2, y - R.VIA1 / 2, xx + R.VIA1 / 2, y + R.VIA1 / 2))
         rect(cell, "met2", (xa - PAD3 / 2, y - TRACK_W / 2, xb + PAD3 / 2, y + TRACK_W / 2))
-    ends = [(segs[0]["R1"], net_a), (segs[-1]["R1"], net_b)] if n % 2 == 0 else \
-        [(segs[0]["R0"], net_a), (segs[0]["R1"], net_b)]
+    # the chain starts at the first top head; it ends on a top head for even n, else a bottom one
+    ends = [(segs[0]["R1"], net_a), (segs[-1]["R1" if n % 2 == 0 else "R0"], net_b)]
     for head, net in ends:
         hx = snap((head[0] + head[2]) / 2)
         if head[1] > rail_box[3] + rb[3] - rb[1] - R.RES_HEAD_L - R.M1_SPACE:   # a top head
@@ -192,21 +190,24 @@ def _nets(*lists) -> list[str]:
     return out
 
 
-def rms_det(name: str = "rms_det") -> Drawn:
-    """rms_det layout; pins VDD VSS (met1 rails), PBIAS XIN DET REF REFV (met2), left edge."""
+def rms_det(name: str = "rms_det", nrow_spec: list | None = None, res_spec: list | None = None) -> Drawn:
+    """rms_det layout; pins VDD VSS (met1 rails), PBIAS XIN DET REF REFV (met2), left edge.
+
+    nrow_spec / res_spec replace the lvt row / resistor list (tests plant faults with them)."""
+    nrow_spec, res_spec = nrow_spec or NROW, res_spec or RES
     top = gdstk.Cell(name)
-    room = DUMMY = {NROW[0][0]: _dummy_room(), NROW[-1][0]: _dummy_room()}
-    nrow = _row(top, NROW, False, 0.0, room)
+    ends = {nrow_spec[0][0]: DUMMY_ROOM, nrow_spec[-1][0]: DUMMY_ROOM}
+    nrow = mos_row(top, nrow_spec, False, 0.0, ends)
     rail_box = (0.0, nrow[0][1]["B"][1], 0.0, nrow[0][1]["B"][3])
-    x = nrow[-1][1]["bbox"][2] + INST_GAP + DUMMY[NROW[-1][0]]
-    res_nets = [n for r in RES for n in r[4:]]
-    cha = Channel(0.0, [])
-    for spec in RES:
-        x = _res_chain(top, cha, spec, x, rail_box)
-    x = _pnp(top, cha, x, rail_box)
-    row_top = max(p[3] for p in [bbox(top)])
-    a_nets = _nets(row_nets(NROW), res_nets, ["VE", "VSS"], [c[2] for c in CAPS_A], ["G1"])
-    cha = _rebase(cha, Channel(row_top + CH_MARGIN, a_nets))
+    x = nrow[-1][1]["bbox"][2] + INST_GAP + DUMMY_ROOM
+    pending = Channel(0.0, [])            # stubs recorded before the channel height is known
+    for spec in res_spec:
+        x = _res_chain(top, pending, spec, x, rail_box)
+    x = _pnp(top, pending, x, rail_box)
+    a_nets = _nets(row_nets(nrow_spec), [n for r in res_spec for n in r[4:]], ["VE", "VSS"],
+                   [c[2] for c in CAPS_A], ["G1"])
+    cha = Channel(bbox(top)[3] + CH_MARGIN, a_nets)
+    cha.stubs = pending.stubs
     for s, pins in nrow:
         connect_fet(cha, top, pins, dict(D=s[5], G=s[6], S=s[7]), "VSS", up=True)
     for side, (s, pins) in ((-1, nrow[0]), (1, nrow[-1])):
@@ -214,7 +215,7 @@ def rms_det(name: str = "rms_det") -> Drawn:
     vss_n = rail(top, [p["B"] for _, p in nrow] + [(0.0, rail_box[1], x, rail_box[3])], 0.0)
     _caps_a(top, cha, vss_n)
     chb = Channel(cha.y1, _nets(row_nets(PROW), [c[2] for c in CAPS_B], ["VSS"]))
-    prow = _row(top, PROW, True, chb.y1 + CH_MARGIN + _reach())
+    prow = mos_row(top, PROW, True, chb.y1 + CH_MARGIN + _reach())
     for s, pins in prow:
         connect_fet(chb, top, pins, dict(D=s[5], G=s[6], S=s[7]), "VDD", up=False)
     merge_nwell(top, prow)
@@ -225,26 +226,14 @@ def rms_det(name: str = "rms_det") -> Drawn:
 
 def _finish(top: gdstk.Cell, name: str, cha: Channel, chb: Channel, prow: list, vss_n: Box) -> Drawn:
     """Rails to the left edge, VSS ties, channels, flatten, pins."""
-    from whirlo.layout.ptat_bias import _tie_vss
     x_left = snap(min(bbox(top)[0], 0.0) - LEFT_MARGIN)
     vss_p = rail(top, [p["VSUB"] for _, p in prow], x_left)
     vdd = rail(top, [p["B"] for _, p in prow], x_left)
     vss_n = rect(top, "met1", (x_left, vss_n[1], vss_n[2], vss_n[3]))
-    _tie_vss(top, cha, chb, vss_n, vss_p)
+    tie_vss(top, cha, chb, vss_n, vss_p)
     tracks = draw_channels(top, cha, chb, x_left)
     finish(top)
-    return _pins_and_ref(top, name, tracks, {"VDD": vdd, "VSS": vss_n}, PORTS)
-
-
-def _rebase(old: Channel, new: Channel) -> Channel:
-    """Move stubs recorded before the channel's height was known onto the real channel."""
-    new.stubs = list(old.stubs)
-    return new
-
-
-def _dummy_room() -> float:
-    from whirlo.layout.ptat_bias import DUMMY_ROOM
-    return DUMMY_ROOM
+    return pins_and_ref(top, name, tracks, {"VDD": vdd, "VSS": vss_n}, PORTS)
 
 
 def _reach() -> float:
@@ -254,3 +243,8 @@ def _reach() -> float:
         d = s[1](s[2], s[3], s[4], name=f"rms_{s[0]}")
         reach = max(reach, bbox(d.cell)[3] - d.pins["B"].box[3])
     return snap(reach)
+
+
+def register() -> None:
+    """Add rms_det to the layout catalog (make layout / drc / lvs)."""
+    catalog.register(rms_det)
