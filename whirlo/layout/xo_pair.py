@@ -9,7 +9,7 @@ the substrate and the PMOS in its own nwell, so each needs a ring of its own tap
 job — the p+ ring holds the substrate under the amplifier at VSS and collects the carriers the
 logic and the boost inject into the substrate before they reach XIN's high-impedance gate, and the
 n+ ring ties the whole nwell edge to VDD (low well resistance, collects holes), which together is
-the classic double guard against latch-up (LU.2) between the 48-finger NMOS and the PMOS. A
+the classic double guard against latch-up (LU.2) between the large NMOS and the PMOS. A
 single ring round both would be one tap type only and leave the other well tied at one strip.
 
 Layout (um): NMOS fingers in `rows` stacked rows (chosen to make the cell most compact); each row's
@@ -31,7 +31,9 @@ from whirlo.layout import rules as R
 from whirlo.layout.catalog import register
 from whirlo.layout.geom import Box, Drawn, bbox, fmt, grow, label, rect, snap, subckt
 from whirlo.layout.logic import M1_PAD_W, M2_END, M2_W, centre_y, m1_via
-from whirlo.layout.mos import STRIP_W, MosParams, _core
+# _core is the primitive's diffusion/gates/S bus/D plate without its body tap: here the guard
+# ring is the body tap.
+from whirlo.layout.mos import MosParams, _core
 from whirlo.layout.netparse import Device, mos_devices, netlist_path
 from whirlo.layout.tap import TAP_STRIP_W, draw_ring
 
@@ -58,12 +60,8 @@ class Block(NamedTuple):
     outline: Box
 
 
-def _translate(src: gdstk.Cell, dst: gdstk.Cell, dx: float, dy: float) -> None:
-    for poly in src.polygons:
-        dst.add(poly.copy().translate(dx, dy))
-
-
 def _shift(box: Box, dx: float, dy: float) -> Box:
+    """Box moved by (dx, dy) um."""
     return (snap(box[0] + dx), snap(box[1] + dy), snap(box[2] + dx), snap(box[3] + dy))
 
 
@@ -104,6 +102,7 @@ def _ring(cell: gdstk.Cell, blk: Block, kind: str) -> tuple[Box, Box]:
 
 
 def _params(dev: Device, rows: int) -> MosParams:
+    """Per-row finger parameters of a device split over `rows` rows."""
     if dev.nf % rows:
         raise ValueError(f"{dev.name}: nf {dev.nf} not divisible into {rows} rows")
     return MosParams(dev.finger_w_um, dev.l_um, dev.nf // rows)
