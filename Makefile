@@ -71,6 +71,23 @@ sim-detector: models
 	$(PYTHON) -m pytest tests/test_bias.py tests/test_detector.py
 # --- end issue 3 detector block ---
 
+# --- issue 5 block: load capacitor bank cap_bank (owner: load-bank helper) ---
+# cap_bank is signed off in its own run (one large cell: KLayout ~6 s, Magic ~2 s, LVS ~2 s) and joins
+# `make layout`, `make drc` and `make lvs` as an extra prerequisite. netlist/cap_bank.spice is generated.
+.PHONY: cap-bank-netlist layout-cap-bank drc-cap-bank lvs-cap-bank
+cap-bank-netlist: $(DEPS)
+	$(PYTHON) -m whirlo.layout.cap_bank netlist
+layout-cap-bank: $(DEPS)
+	$(PYTHON) -m whirlo.layout.cap_bank layout
+drc-cap-bank: $(DEPS)
+	$(PYTHON) -m whirlo.layout.cap_bank drc
+lvs-cap-bank: $(DEPS)
+	$(PYTHON) -m whirlo.layout.cap_bank lvs
+layout: layout-cap-bank
+drc: drc-cap-bank
+lvs: lvs-cap-bank
+# --- end issue 5 cap_bank block ---
+
 # --- issue 5 block: control logic and core pair cells (owner: logic/pair layout helper) ---
 # lg_inv, lg_nor2, xo_ctrl (LVS against the simulated netlist/ files) and xo_pair (sizes parsed from
 # netlist/xo_core.spice, guard-ring continuity); planted faults in tests/test_layout_logic.py,
