@@ -14,6 +14,12 @@
 .include {NETLIST}/xo_kick.spice
 .include {NETLIST}/cap_bank.spice
 .temp {TEMP}
+* Operating point: the kit's res_xhigh_po body resistance falls with |V| (voltage-coefficient fit
+* 1 + bp2 - bp2 sqrt(1 + (bq2 V Efac)^2), bp2 < 0) and turns negative at tens of volts, so a Newton run can
+* land on a false root with hundreds of volts across the bias resistor (seen at ff/-40C/1.98V with the
+* default solver; KLU and nodesets only moved the failure to another corner). `optran` finds the operating
+* point by a pseudo-transient from the powered-down state, as the circuit itself gets there; the bench
+* module still rejects any point with the pins outside the rails, so a false root is an error, never a number.
 
 Vdd vdd 0 {VDD}
 Ven en 0 {VDD}
@@ -51,6 +57,7 @@ Csh1 xin 0 1e-18
 Csh2 xout 0 1e-18
 
 .control
+optran 0 0 1 100n 10u 0
 op
 let gm = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[gm]
 let gds = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[gds]

@@ -20,7 +20,7 @@ XMB VC REF TL VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XM4 VC D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * integrator with a zero
-XRZ VC VZ VSS sky130_fd_pr__res_xhigh_po W=0.35 L=27
+XRZ VC VZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=27
 XCI VZ VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 m=1
 * current control: MC (set by VC) in series with limiter ML, into the diode MD that VBP mirrors
 XMC LM VC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=1

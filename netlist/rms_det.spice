@@ -21,26 +21,26 @@ XCS XIN G1 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
 XCP G1 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 XB1 G1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM1 G1 G1 VS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=1
-XRF1 G1 DET VSS sky130_fd_pr__res_xhigh_po W=0.35 L=68
+XRF1 G1 DET VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XCF1 DET VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 * regulation replica (gate node loaded like G1: CS+CP to VSS)
 XCR2 G2 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
 XCQ2 G2 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 XB2 G2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=1
-XRF2 G2 REF VSS sky130_fd_pr__res_xhigh_po W=0.35 L=68
+XRF2 G2 REF VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XCF2 REF VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 * clock-valid replica
 XB3 G3 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM3 G3 G3 VSV VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=1
-XRF3 G3 REFV VSS sky130_fd_pr__res_xhigh_po W=0.35 L=68
+XRF3 G3 REFV VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XCF3 REFV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 * offset reference: pnp emitter VE (5 units) and divider VE-RA-VS-RB-VSV-RC-VSS
 XBE VE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=10
 XQE VSS VSS VE sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
-XRA VE VS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=65
-XRB VS VSV VSS sky130_fd_pr__res_xhigh_po W=1.41 L=5.6
-XRC VSV VSS VSS sky130_fd_pr__res_xhigh_po W=1.41 L=8
+XRA VE VS VSS sky130_fd_pr__res_xhigh_po_0p35 L=65
+XRB VS VSV VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.6
+XRC VSV VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=8
 XDS VS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 XDV VSV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 .ends rms_det

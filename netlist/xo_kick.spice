@@ -16,12 +16,16 @@
 * t = tau2 ~ 0.9 us (d2b = inverted EN through XR2A-D 1.8 Mohm into XC2 0.81 pF): XN2 opens; the boost has
 *   reached its current by then, so the released amplifier is at its start-up bias and grows at once. The
 *   short's ~100 ohm costs 12 % of Im at q 100 (0.1 % at full Q; whirlo/startup_pred.py scales it).
+* Leakage: every pfet that stays off on a crystal pin while running is L = 0.35 um. At L = 0.15 um the
+*   W 40 pull-up leaked 0.84 uA at ff/125C (VSG = 0) into XIN, which the 1 Mohm bias resistor turned into a
+*   0.8 V offset between XIN and XOUT (XOUT at 46 mV, Re Z positive); at L = 0.35 um it leaks 14 pA. The
+*   pull-ups are widened to W 96 to keep the ~5 ns edge (pfet current ~ 1/2.3 at the longer L).
 * EN falls: holds close; d1 and d2b follow after tau1/tau2, never both making the short with XP1 on.
 .subckt xo_kick XIN XOUT EN ENB VDD VSS
 XKN XIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XKP XOUT EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-XP1 nk ENB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8
-XP2 XIN d1 nk VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8
+XKP XOUT EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1
+XP1 nk ENB VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.35 nf=16
+XP2 XIN d1 nk VDD sky130_fd_pr__pfet_01v8 W=96 L=0.35 nf=16
 XN1 XIN d1 ns VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8
 XN2 ns d2b XOUT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8
 XR1 EN e1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=29

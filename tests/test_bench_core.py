@@ -109,7 +109,11 @@ def test_negres_boost_margin_and_vittoz(negres):
                    idd_boost_a=res.values["idd"])
     assert negres_ok(res.values["rez"])
     assert res.values["rez"] < -1700     # cascoded boost and W 240 core: ~-1.8 kohm (tt 27 C)
-    assert 17e-12 < el["c1"] < 19e-12 and 1.8e-12 < el["c3"] < 2.0e-12 and 9e-12 < el["c2"] < 11e-12
+    d = SPEC.design
+    # loads against the spec's design values (this bench has no detector coupler on XIN: -0.3 pF)
+    assert el["c1"] == pytest.approx(d["c1_f"], rel=0.05)
+    assert el["c2"] == pytest.approx(d["c2_min_f"], rel=0.10)
+    assert el["c3"] == pytest.approx(load_crystals()["nominal"].c0_f + d["c_pad_across_f"], rel=0.05)
     # the ideal equation ignores the output conductance g22 (~90 uS vs w C2 ~ 1 mS): sim 85-100 % of it
     assert vittoz < res.values["rez"] < 0.85 * vittoz      # both negative
     assert el["g22"] < 120e-6
@@ -128,7 +132,7 @@ def test_negres_regulated_matches_vittoz(negres):
         assert res.values["rez"] < -2 * ESR_MAX_OHM     # sustains the max-ESR crystal with margin
     lsb = (FIGURES["c2_code31_f"] - FIGURES["c2_code0_f"]) / 31
     FIGURES["trim_lsb_f"] = lsb
-    assert 0.6e-12 < lsb < 0.7e-12
+    assert lsb == pytest.approx(SPEC.design["trim_lsb_f"], rel=0.05)
 
 
 def test_negres_planted_shrunk_nmos_fails(negres):
