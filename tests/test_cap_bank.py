@@ -94,10 +94,15 @@ def test_plan_follows_the_spec(p):
     d = load_spec().design
     ld = loads(d, load_crystals()[d["crystal"]].c0_f)
     assert abs(p.c_unit_f / d["trim_lsb_f"] - 1) < 2e-3            # unit = trim LSB (grid-snapped side)
-    assert p.n_c1 == round(ld["mim_c1_f"] / p.c_unit_f) and 20 <= p.n_c1 <= 40
+    assert abs(p.n_c1 - ld["mim_c1_f"] / p.c_unit_f) < 1.5 and 20 <= p.n_c1 <= 40   # nearest rectangle
     assert p.n_c2f == round(ld["mim_c2_fixed_f"] / p.c_unit_f) and 8 <= p.n_c2f <= 20
     assert p.bits == d["trim_bits"]
     assert cb.switch_size(4) == (1.68, 8) and cb.switch_size(0) == (0.84, 1)
+
+
+def test_c1_count_avoids_a_single_row():
+    assert cb.c1_count(28.51) == 28          # 29 is prime: a 1 x 29 row would double the bank's area
+    assert cb.c1_count(30.2) == 30 and cb.c1_count(24.0) == 24
 
 
 def test_unit_capacitance_measured_by_ngspice(p):

@@ -88,6 +88,9 @@ class Plan:
     trim_lsb_f: float
 
 
+C1_ASPECT_MAX = 2          # C1 array rows / cols at most (compact, fits beside the C2 array)
+
+
 def plan() -> Plan:
     """Unit side so that one unit = spec trim LSB; C1 / C2-fixed counts = round(MiM part / unit)."""
     from whirlo.crystal import load_crystals
@@ -99,8 +102,16 @@ def plan() -> Plan:
     ca = d["mim_f_per_um2"]
     side = snap(math.sqrt(d["trim_lsb_f"] / ca) - MIM_DW_UM)
     c_unit = ca * (side + MIM_DW_UM) ** 2
-    return Plan(side, c_unit, round(ld["mim_c1_f"] / c_unit), round(ld["mim_c2_fixed_f"] / c_unit),
+    return Plan(side, c_unit, c1_count(ld["mim_c1_f"] / c_unit), round(ld["mim_c2_fixed_f"] / c_unit),
                 int(d["trim_bits"]), ld["mim_c1_f"], ld["mim_c2_fixed_f"], d["trim_lsb_f"])
+
+
+def c1_count(target_units: float) -> int:
+    """C1 unit count: the count nearest the target whose array is at most C1_ASPECT_MAX : 1 (the C1 array
+    is a full rectangle on one VSS sheet; a prime count would make it a single row)."""
+    ok = [n for n in range(max(1, math.floor(target_units) - 4), math.ceil(target_units) + 5)
+          if (lambda c: n // c <= C1_ASPECT_MAX * c)(_c1_grid(n)[0])]
+    return min(ok, key=lambda n: (abs(n - target_units), n))
 
 
 def trim_group(k: int) -> str:

@@ -50,14 +50,14 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 
 ## Detector at 16 MHz
 
-- Coupler 0.5 pF into 1.7 pF: A_CP = 0.227; adds 0.39 pF to C1.
-- Bias 100 nA: 1/gm = n UT / I = 362 kohm; gate corner 200 kHz, so at 16 MHz the divider is capacitive (the thesis's 1/(w C_P) << 1/gm assumption is replaced by a pF-scale divider) and the gate node is its own filter.
-- DC shift n UT ln I0(A/(n UT)): 13.1 mV at 0.4 Vpp, 43.4 mV at 0.8 Vpp (27 C).
+- Coupler 0.46 pF into 1 pF: A_CP = 0.315; adds 0.32 pF to C1.
+- Bias 200 nA: 1/gm = n UT / I = 181 kohm; gate corner 602 kHz, so at 16 MHz the divider is capacitive (the thesis's 1/(w C_P) << 1/gm assumption is replaced by a pF-scale divider) and the gate node is its own filter.
+- DC shift n UT ln I0(A/(n UT)): 23.5 mV at 0.4 Vpp, 71.8 mV at 0.8 Vpp (27 C).
 
 ## Budgets
 
 - Current: boost 0.833 mA (start-up only); regulated core 77.7 uA; steady total 103 uA. Start-up energy 764 nJ.
-- MiM: C1 bank 15.6 pF, C2 fixed 7 pF, trim 17 pF, total 41.9 pF: 0.0291 mm2; block estimate 0.0351 mm2 against 0.04 mm2.
+- MiM: C1 bank 15.7 pF, C2 fixed 7.8 pF, trim 17 pF, total 42 pF: 0.0292 mm2; block estimate 0.0352 mm2 against 0.04 mm2.
 
 ## Paper checks against the spec
 
@@ -66,11 +66,11 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 | rn_start_x_esr | yes | |Rn| at boost 2013 ohm = 28.8x the 70 ohm max ESR |
 | t_valid | yes | estimated enable-to-valid 412 us (max-ESR 423 us) |
 | i_steady | yes | steady current estimate 103 uA |
-| area_mm2 | yes | area estimate 0.0351 mm2 |
+| area_mm2 | yes | area estimate 0.0352 mm2 |
 | drive_w | yes | drive at 0.8 Vpp with max ESR 18.3 uW |
 | trim_range_ppm | yes | trim range 39.4 ppm |
 | f_err_trim_ppm | yes | half the largest LSB 1.53 ppm |
 | e_start | yes | start-up energy 764 nJ |
 | regulated gm | yes | regulated gm below gm_opt (on the rising side of |Rn|) |
 | nominal CL in trim range | yes | CL = 10 pF at code 15 |
-| detector corner | yes | detector gate corner 200 kHz, far below 16 MHz |
+| detector corner | yes | detector gate corner 602 kHz, far below 16 MHz |
