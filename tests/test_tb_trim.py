@@ -1,0 +1,89 @@
+"""tb_trim flow bench: the trim rows pass at tt, and planted trim faults (a stuck bit, a unit count doubled)
+break monotonicity. Limits come from spec/spec.toml through whirlo.spec.load_spec(); the three decks run
+in parallel (~5 s each: 32 codes in one ngspice session)."""
+from __future__ import annotations
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from whirlo.benches import Context, tb_trim
+from whirlo.benches.common import CODES, planted_netlist
+from whirlo.corners import load_set
+from whirlo.pdk import repo_root
+from whirlo.sim import SimError, run_many
+from whirlo.spec import load_spec
+
+SPEC = load_spec()
+ROWS = ("f_err_trim_ppm", "trim_range_ppm", "trim_nonmono")
+# Planted faults in copies of netlist/cap_bank.spice (build/faults/, the source is never touched):
+# bit 2's switch gate tied to VSS (bit stuck open: code 4 = code 0 in capacitance), and bit 1's capacitor
+# doubled to 4 units (code 3 = 5 units > code 4 = 4 units: the frequency rises from code 3 to 4).
+FAULTS = {
+    "stuck_bit2": ("XS2 nt2 G2 VSS VSS", "XS2 nt2 VSS VSS VSS"),
+    "bit1_double": ("XCT1 XOUT nt1 sky130_fd_pr__cap_mim_m3_1 W=16.435 L=16.435 m=2",
+                    "XCT1 XOUT nt1 sky130_fd_pr__cap_mim_m3_1 W=16.435 L=16.435 m=4"),
+}
+
+
+def _ctx(netlist_dir):
+    return Context(load_set("typ")[0], netlist_dir)
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """{case: (Context, SimResult)} for the good netlist and each planted fault, run in parallel."""
+    cases = {"good": repo_root() / "netlist"}
+    cases.update({tag: planted_netlist(f"tb_trim_{tag}", "cap_bank.spice", old, new)
+                  for tag, (old, new) in FAULTS.items()})
+    ctxs = {tag: _ctx(folder) for tag, folder in cases.items()}
+    jobs = [replace(tb_trim.jobs(ctx)[0], name=f"test_tb_trim_{tag}") for tag, ctx in ctxs.items()]
+    return {tag: (ctxs[tag], res) for tag, res in zip(ctxs, run_many(jobs))}
+
+
+def test_tt_passes_spec_rows(runs):
+    ctx, res = runs["good"]
+    meas = {m.row: m for m in tb_trim.rows(ctx, [res])}
+    assert set(meas) == set(ROWS)
+    for row_id in ROWS:
+        assert SPEC.row(row_id).passes(meas[row_id].value), (row_id, meas[row_id].value)
+    assert meas["trim_nonmono"].value == 0
+
+
+def test_tt_frequency_curve_shape(runs):
+    """Frequency falls with code, LSB shrinks with code (pulling ~ 1/CL^2), target inside the range."""
+    f = tb_trim.freqs_hz(runs["good"][1])
+    assert f.shape == (CODES,)
+    steps = -np.diff(f)
+    assert np.all(steps > 0)
+    assert steps[0] > 3 * steps[-1]
+    target = SPEC.design["f_target_hz"]
+    assert f[-1] < target < f[0]
+
+
+@pytest.mark.parametrize("tag", sorted(FAULTS))
+def test_planted_fault_breaks_monotonicity(runs, tag):
+    ctx, res = runs[tag]
+    meas = {m.row: m.value for m in tb_trim.rows(ctx, [res])}
+    assert meas["trim_nonmono"] > 0
+    assert not SPEC.row("trim_nonmono").passes(meas["trim_nonmono"])
+
+
+def test_figures_on_known_curve():
+    """figures(): best-code error, range and wrong-way count on a hand-made curve (Hz)."""
+    f0 = 16e6
+    f = f0 * (1 + np.array([20.0, 10.0, 0.4, -9.0, -20.0]) * 1e-6)
+    fig = tb_trim.figures(f, f0)
+    assert fig["f_err_trim_ppm"] == pytest.approx(0.4, abs=1e-6)
+    assert fig["trim_range_ppm"] == pytest.approx(40.0, abs=1e-6)
+    assert fig["trim_nonmono"] == 0
+    assert tb_trim.figures(f[[0, 2, 1, 3, 4]], f0)["trim_nonmono"] == 1
+
+
+def test_false_operating_point_is_an_error(runs):
+    """A pin outside the rails at any code raises SimError (never a number)."""
+    _, res = runs["good"]
+    bad = replace(res, values={**res.values, "vxout7": 5.0})
+    with pytest.raises(SimError, match="code 7"):
+        tb_trim.check_op(bad, 1.8)

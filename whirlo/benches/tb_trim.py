@@ -1,0 +1,86 @@
+"""tb_trim as a flow bench: trimmed oscillation frequency of the full-Q nominal crystal for every trim code
+-> rows f_err_trim_ppm (best code against the design's f_target_hz), trim_range_ppm (code 0 minus code 31)
+and trim_nonmono (steps that do not lower the frequency).
+
+Method: bench/tb_trim.spice measures the small-signal impedance Zc(f) across the crystal pins (amplifier,
+loads, C0, wiring, pads) at each code in one ngspice session; the nominal crystal's motional arm (Lm, Cm from
+spec/crystals.toml) is applied here, and f_osc is where Im Zc + w Lm - 1/(w Cm) = 0 (whirlo/oscfreq.py).
+
+Why small-signal at the regulated bias: the frequency is set by the reactance the motional arm sees, which is
+dominated by the linear MiM loads, C0 and pads (C1 ~ 18 pF, C2 9.5-26.5 pF, C3 1.87 pF); the amplifier
+enters through its device capacitances and, second-order, through gm (Vittoz: Xc = -1/(w Cs) (1 + O((gm /
+gm_opt)^2 ...)) with gm ~ 1 mS << gm_opt ~ 12-21 mS). In steady state the amplitude loop holds the core at a
+few tens of uA with boost off, and the (describing-function) gm settles to ~gm_crit, i.e. below the
+small-signal gm at I_REG_A. The large-signal pulling error is therefore bounded by how f_osc moves between
+the small-signal gm at I_REG_A and a much smaller gm, plus the swing-dependent part of the device
+capacitances (~1.5 pF of nonlinear gate/junction capacitance out of ~20 pF per pin). Measured with this
+bench (tt 27 C, code 15): I_REG 60 uA -> 15 uA moves f_osc by PULL_CHECK_NOTE (see module constant); the
+spec row allows 0.5 ppm of amplifier pulling. Full-Q pulling is ~10 ppm/pF-scale, so a reduced-Q transient
+(pulling x q_scale) cannot measure this row; the small-signal run is the estimate used.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from whirlo.benches import Context
+from whirlo.benches.common import CODES
+from whirlo.crystal import load_crystals
+from whirlo.oscfreq import nonmonotonic_steps, oscillation_freq_hz, ppm
+from whirlo.pdk import repo_root
+from whirlo.rows import measurement
+from whirlo.sim import Job, SimError
+from whirlo.spec import load_spec
+
+NAME = "tb_trim"
+I_REG_A = 60e-6          # core PMOS current at regulation (as tb_negres; amp_loop sets ~50-80 uA)
+I_BST_A = 10e-6          # boost reference (boost off: only biases the idle NBIAS node)
+F_LO_HZ = 15.99e6        # AC sweep: +/-625 ppm around 16 MHz brackets every code (trim range ~40 ppm)
+F_HI_HZ = 16.01e6
+N_POINTS = 5             # Zc is smooth over 20 kHz (load-tank poles are far away): linear interpolation
+XTAL = "nominal"
+
+
+def jobs(ctx: Context, i_reg_a: float = I_REG_A) -> list[Job]:
+    """One deck: 32 codes, narrow AC sweep each, at the regulated operating point."""
+    c = ctx.corner
+    params = {"C0": load_crystals()[XTAL].c0_f, "IREG": i_reg_a, "IBST": I_BST_A, "FLO": F_LO_HZ,
+              "FHI": F_HI_HZ, "NPTS": N_POINTS, **ctx.base_params()}
+    return [Job(repo_root() / "bench" / "tb_trim.spice", c.process, c.temp_c, c.vdd_v,
+                tuple(params.items()), name=ctx.name(NAME))]
+
+
+def check_op(res, vdd_v: float) -> None:
+    """Raise SimError if any code's DC pins sit outside the rails (a false operating point)."""
+    for code in range(CODES):
+        for node in ("vxin", "vxout"):
+            v = res.values[f"{node}{code}"]
+            if not -0.1 <= v <= vdd_v + 0.1:
+                raise SimError(f"deck {res.name}: non-physical operating point at code {code}, "
+                               f"{node[1:]} = {v:.3g} V")
+
+
+def freqs_hz(res) -> np.ndarray:
+    """Oscillation frequency (Hz) of the full-Q nominal crystal for codes 0..31."""
+    xtal = load_crystals()[XTAL]
+    out = []
+    for code in range(CODES):
+        raw = f"trim{code}"
+        zc = res.vec(raw, "v(xin)") - res.vec(raw, "v(xout)")
+        out.append(oscillation_freq_hz(res.vec(raw, "frequency"), zc, xtal.lm_h, xtal.cm_f))
+    return np.array(out)
+
+
+def figures(f_hz: np.ndarray, f_target_hz: float) -> dict[str, float]:
+    """Rows from a code sweep: best-code error (ppm), range code 0 - code 31 (ppm), wrong-way steps."""
+    errs = np.array([ppm(f, f_target_hz) for f in f_hz])
+    best = int(np.argmin(abs(errs)))
+    return {"f_err_trim_ppm": float(errs[best]),
+            "trim_range_ppm": float((f_hz[0] - f_hz[-1]) / f_target_hz * 1e6),
+            "trim_nonmono": float(nonmonotonic_steps(f_hz, increasing=False))}
+
+
+def rows(ctx: Context, results) -> list:
+    """The three trim rows at this corner."""
+    check_op(results[0], ctx.corner.vdd_v)
+    fig = figures(freqs_hz(results[0]), load_spec().design["f_target_hz"])
+    return [measurement(k, ctx.corner, ctx.netlist_kind, v) for k, v in fig.items()]
