@@ -44,6 +44,7 @@ ARRAY_ROW_GAP = R.LI_SPACE
 XPIN_W_UM = 2.0
 # S and D stubs of one device: met3 pads (PAD3) of met4 stubs at m3.2, which also clears met3 stubs
 S_STUB_PITCH = PAD3 + R.M3_SPACE
+M3_WIDE_SPACE = 0.4               # m3.3d (Magic): met3 wider than 3 um to unrelated met3
 CAP_VIA_CLEAR = 1.0               # via2 / via stacks kept this far from capm (capm.8 is 0.1)
 RES_SEG_MAX_UM = 40.0             # RR segment length limit: the serpentine is as tall as CR
 
@@ -139,12 +140,15 @@ def mos_array(w_um: float, l_um: float, nf: int, name: str | None = None, kind: 
     pins = {}
     if not s_body:
         xs = snap(s1 + R.M1_SPACE + STUB1_W / 2)   # via_up's met1 pad is the widest
-        ys0 = snap(rs[0]["S"][1] - VIA12_PAD)
+        # S via: beside row 1's tap (clear of every D plate), or below row 0 for a single row
+        yc = snap((taps[1][1] + taps[1][3]) / 2) if rows > 1 else rs[0]["S"][1] - VIA12_PAD / 2
         for sh in rs:
             rect(cell, "met1", (sh["S"][2] - R.GRID, sh["S"][1], xs, sh["S"][3]))
-        sj = rect(cell, "met1", (xs - STUB1_W / 2, ys0, xs + STUB1_W / 2, rs[-1]["S"][3]))
-        pins["S"] = label(cell, "S", "met1", (sj[0], ys0, sj[2], ys0 + VIA12_PAD))
-        x_d0 = snap(xs + VIA12_PAD / 2 + R.M2_SPACE)
+        sj = rect(cell, "met1", (xs - STUB1_W / 2, min(yc - VIA12_PAD / 2, rs[0]["S"][1]),
+                                 xs + STUB1_W / 2, rs[-1]["S"][3]))
+        pins["S"] = label(cell, "S", "met1", (sj[0], yc - VIA12_PAD / 2, sj[2], yc + VIA12_PAD / 2))
+        # S via pads (met2, and met3 under a met4 stub) clear of the drain strap, also on met3
+        x_d0 = snap(xs + max(VIA12_PAD / 2 + R.M2_SPACE, PAD3 / 2 + M3_WIDE_SPACE))
     for sh in rs:
         rect(cell, "met2", (sh["D"][2] - R.GRID, sh["D"][1], x_d0, sh["D"][3]))
     dj = rect(cell, "met2", (x_d0, rs[0]["D"][1], snap(x_d0 + dj_w), rs[-1]["D"][3]))
