@@ -7,16 +7,24 @@ loads, C0, wiring, pads) at each code in one ngspice session; the nominal crysta
 spec/crystals.toml) is applied here, and f_osc is where Im Zc + w Lm - 1/(w Cm) = 0 (whirlo/oscfreq.py).
 
 Why small-signal at the regulated bias: the frequency is set by the reactance the motional arm sees, which is
-dominated by the linear MiM loads, C0 and pads (C1 ~ 18 pF, C2 9.5-26.5 pF, C3 1.87 pF); the amplifier
-enters through its device capacitances and, second-order, through gm (Vittoz: Xc = -1/(w Cs) (1 + O((gm /
-gm_opt)^2 ...)) with gm ~ 1 mS << gm_opt ~ 12-21 mS). In steady state the amplitude loop holds the core at a
-few tens of uA with boost off, and the (describing-function) gm settles to ~gm_crit, i.e. below the
-small-signal gm at I_REG_A. The large-signal pulling error is therefore bounded by how f_osc moves between
-the small-signal gm at I_REG_A and a much smaller gm, plus the swing-dependent part of the device
-capacitances (~1.5 pF of nonlinear gate/junction capacitance out of ~20 pF per pin). Measured with this
-bench (tt 27 C, code 15): I_REG 60 uA -> 15 uA moves f_osc by PULL_CHECK_NOTE (see module constant); the
-spec row allows 0.5 ppm of amplifier pulling. Full-Q pulling is ~10 ppm/pF-scale, so a reduced-Q transient
-(pulling x q_scale) cannot measure this row; the small-signal run is the estimate used.
+dominated by the linear MiM loads, C0 and pads (C1 ~ 18 pF, C2 9.5-26.5 pF, C3 1.87 pF); the amplifier enters
+through its device capacitances and, second-order, through gm (Vittoz: Xc ~ -1/(w Cs) with a correction of
+order (gm / gm_opt)^2, gm ~ 1 mS << gm_opt ~ 12-21 mS). Steady oscillation runs with the boost off and the core
+at the amplitude loop's current, so that is the bias to linearise at; the start-up bias (boost on, gm ~ 10 mS)
+would pull the estimate by tens of ppm. Sensitivities measured with this bench (tt 27 C):
+  * bias: I_REG 60 -> 30 uA moves f_osc by -1.6 ppm at code 15 (15 uA: -2.1 ppm; 150 uA: +8.2 ppm), so the
+    estimate is only as good as the assumed regulated current (amp_loop limits it to ~80-120 uA, regulates
+    below that);
+  * large signal: a reduced-Q (q 100) transient of this same circuit at code 15, fixed 60 uA, compared with
+    this bench's prediction for the same q-scaled crystal (pulling scales with q, so the ppm difference / q
+    is the full-Q error): at small swing (30 uA run, 0.02 Vpp) it agrees within 0.03 ppm; the frequency then falls
+    with amplitude: -0.6 ppm at 0.6 Vpp on XIN (the regulated target), -1.1 ppm at 0.72 Vpp, -2.1 ppm at
+    0.86 Vpp (growing, not yet settled; the XIN DC level sinks from 0.58 to 0.40 V at the fixed current).
+So the small-signal figure is expected ~0.5-1 ppm high at the regulated swing, about the 0.5 ppm the
+f_err_trim_ppm row allows for pulling. In use the code is chosen on the running oscillator, so this offset
+shifts which code is best, not the quantisation error the row bounds.
+Not loaded here (as in tb_negres): the detector coupler on XIN (~0.32 pF, -0.7 ppm) and the squarer's coupler
+on XOUT (~0.2 pF assumed, -0.4 ppm at code 15); both lower every code's frequency by ~1 ppm.
 """
 from __future__ import annotations
 
