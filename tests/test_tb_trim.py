@@ -20,10 +20,15 @@ ROWS = ("f_err_trim_ppm", "trim_range_ppm", "trim_nonmono")
 # Planted faults in copies of netlist/cap_bank.spice (build/faults/, the source is never touched):
 # bit 2's switch gate tied to VSS (bit stuck open: code 4 = code 0 in capacitance), and bit 1's capacitor
 # doubled to 4 units (code 3 = 5 units > code 4 = 4 units: the frequency rises from code 3 to 4).
+def _line(prefix: str) -> str:
+    """The generated cap_bank line starting with prefix (unit sizes follow the spec, so never typed here)."""
+    text = (repo_root() / "netlist" / "cap_bank.spice").read_text()
+    return next(l for l in text.splitlines() if l.startswith(prefix))
+
+
 FAULTS = {
     "stuck_bit2": ("XS2 nt2 G2 VSS VSS", "XS2 nt2 VSS VSS VSS"),
-    "bit1_double": ("XCT1 XOUT nt1 sky130_fd_pr__cap_mim_m3_1 W=16.435 L=16.435 m=2",
-                    "XCT1 XOUT nt1 sky130_fd_pr__cap_mim_m3_1 W=16.435 L=16.435 m=4"),
+    "bit1_double": (_line("XCT1 "), _line("XCT1 ").replace(" m=2", " m=4")),
 }
 
 

@@ -109,6 +109,10 @@ def size(spec: Spec) -> dict:
     s["trim_lsb_max_ppm"] = float(steps.max())
     s["trim_lsb_min_ppm"] = float(steps.min())
     s["f_offset_mid_ppm"] = float(off["mid"] - pz.load_offset_ppm(x.cm_f, x.c0_f, x.cl_f))
+    rel = ppm_codes - pz.load_offset_ppm(x.cm_f, x.c0_f, x.cl_f)     # ppm from the nominal-load frequency
+    s["trim_up_ppm"], s["trim_down_ppm"] = float(rel[0]), float(rel[-1])
+    inside = np.abs(rel[:-1]) <= d["trim_window_ppm"]                 # steps that start inside the window
+    s["trim_lsb_window_ppm"] = float(steps[inside].max())
     s["code_for_nominal_cl"] = int(np.argmin(np.abs(cl_codes - x.cl_f)))
     # Drive level at the regulated target and at the top of the swing row.
     s["drive_uw"] = pz.drive_level_w(x.rm_ohm, f, c1, d["vxin_target_pp_v"] / 2) * 1e6
@@ -137,7 +141,7 @@ def size(spec: Spec) -> dict:
 def asserts(s: dict, spec: Spec) -> list[tuple[str, bool, str]]:
     """Paper checks of the sizing against the spec rows: (row or check, holds, explanation)."""
     r = spec.row
-    lsb_half = s["trim_lsb_max_ppm"] / 2
+    lsb_half = s["trim_lsb_window_ppm"] / 2
     return [
         ("rn_start_x_esr", s["rn_start_x_esr"] >= r("rn_start_x_esr").min,
          f"|Rn| at boost {s['rn_start_ohm']:.0f} ohm = {s['rn_start_x_esr']:.1f}x the {s['rm_worst_ohm']:.0f} ohm max ESR"),
@@ -151,7 +155,9 @@ def asserts(s: dict, spec: Spec) -> list[tuple[str, bool, str]]:
         ("trim_range_ppm", s["trim_range_ppm"] >= r("trim_range_ppm").min,
          f"trim range {s['trim_range_ppm']:.1f} ppm"),
         ("f_err_trim_ppm", lsb_half <= r("f_err_trim_ppm").max,
-         f"half the largest LSB {lsb_half:.2f} ppm"),
+         f"half the largest LSB within +/-{spec.design['trim_window_ppm']:g} ppm: {lsb_half:.2f} ppm"),
+        ("trim window", min(s["trim_up_ppm"], -s["trim_down_ppm"]) >= spec.design["trim_window_ppm"],
+         f"trim reaches {s['trim_up_ppm']:+.1f} / {s['trim_down_ppm']:+.1f} ppm around the nominal load"),
         ("e_start", s["e_start_est_j"] <= r("e_start").max, f"start-up energy {s['e_start_est_j'] * 1e9:.0f} nJ"),
         ("regulated gm", s["gm_reg_s"] < s["gm_opt_s"], "regulated gm below gm_opt (on the rising side of |Rn|)"),
         ("nominal CL in trim range", 0 < s["code_for_nominal_cl"] < 2 ** spec.design["trim_bits"] - 1,

@@ -11,29 +11,29 @@ budgets). Do not edit by hand: change the spec's [design] table and run `make si
 | Rm typ / max ESR | 20.5 / 70 ohm |
 | Lm, Cm, C0 | 55.597 mH, 1.780 fF, 0.87 pF |
 | C1 (XIN, total) | 18 pF |
-| C2 (XOUT) code 0 / mid / 31 | 9.5 pF / 18 pF / 26.5 pF |
+| C2 (XOUT) code 0 / mid / 31 | 9.5 pF / 19.6 pF / 29.6 pF |
 | C3 = C0 + pads | 1.87 pF |
-| CL at mid code | 10.01 pF (crystal specified at 10 pF: code 15) |
+| CL at mid code | 10.38 pF (crystal specified at 10 pF: code 13) |
 
 ## Oscillation condition and negative resistance
 
-- gm_crit = Rm w^2 B^2 / (C1 C2) = 0.335 mS at mid code and max ESR; 0.466 mS at code 31.
-- gm_opt = w B / C3 = 21.1 mS (mid code), 12 mS (code 0); |Rn|max = 1 / (2 w C3 (1 + C3/Cs)) = 2202 ohm (mid), 2045 ohm (code 0).
+- gm_crit = Rm w^2 B^2 / (C1 C2) = 0.359 mS at mid code and max ESR; 0.514 mS at code 31.
+- gm_opt = w B / C3 = 22.7 mS (mid code), 12 mS (code 0); |Rn|max = 1 / (2 w C3 (1 + C3/Cs)) = 2217 ohm (mid), 2045 ohm (code 0).
 - Start-up: boost gm 10 mS at code 0 gives |Rn| = 2013 ohm = 28.8x the max ESR; tau = 2 Lm / (|Rn| - Rm) = 55.8 us (max ESR 57.2 us).
-- Regulated: gm 1.4 mS (= 3 x gm_crit at code 31) gives |Rn| = 291 ohm at mid code, tau = 411 us: this is why start-up needs the boost.
+- Regulated: gm 1.54 mS (= 3 x gm_crit at code 31) gives |Rn| = 300 ohm at mid code, tau = 398 us: this is why start-up needs the boost.
 
 | gm (mS) | \|Rn\| code 0 (ohm) | \|Rn\| mid code (ohm) |
 |---:|---:|---:|
-| 0.25 | 85 | 52 |
-| 0.5 | 171 | 104 |
-| 1 | 340 | 209 |
-| 2 | 665 | 414 |
-| 4 | 1230 | 807 |
-| 6 | 1639 | 1161 |
-| 10 | 2013 | 1707 |
-| 15 | 1993 | 2081 |
-| 25 | 1592 | 2170 |
-| 40 | 1122 | 1816 |
+| 0.25 | 85 | 49 |
+| 0.5 | 171 | 98 |
+| 1 | 340 | 195 |
+| 2 | 665 | 387 |
+| 4 | 1230 | 757 |
+| 6 | 1639 | 1095 |
+| 10 | 2013 | 1635 |
+| 15 | 1993 | 2039 |
+| 25 | 1592 | 2207 |
+| 40 | 1122 | 1905 |
 
 ## Start-up architecture: the decision
 
@@ -44,8 +44,8 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 
 ## Trim and pulling
 
-- Pulling at CL: 7.52 ppm/pF of CL (Abracon quotes 7.55 ppm/pF at C0 + CL = 10.87 pF).
-- 5-bit trim on C2 only (0.55 pF LSB): range 39.4 ppm, LSB 0.51 to 3.06 ppm (mean 1.27); mid-code offset from the nominal load -0.05 ppm. Trim on XOUT alone makes the XOUT/XIN swing ratio (about C1/C2) move with every code: the detector reads each step back (PSIV).
+- Pulling at CL: 7.04 ppm/pF of CL (Abracon quotes 7.55 ppm/pF at C0 + CL = 10.87 pF).
+- 5-bit trim on C2 only (0.65 pF LSB): range 41.9 ppm, LSB 0.49 to 3.58 ppm (mean 1.35); mid-code offset from the nominal load -2.75 ppm. Trim on XOUT alone makes the XOUT/XIN swing ratio (about C1/C2) move with every code: the detector reads each step back (PSIV).
 - Drive level: 3.0 uW at 0.6 Vpp; 18.3 uW at 0.8 Vpp with max ESR.
 
 ## Detector at 16 MHz
@@ -56,8 +56,8 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 
 ## Budgets
 
-- Current: boost 0.833 mA (start-up only); regulated core 77.7 uA; steady total 103 uA. Start-up energy 764 nJ.
-- MiM: C1 bank 15.7 pF, C2 fixed 7.8 pF, trim 17 pF, total 42 pF: 0.0292 mm2; block estimate 0.0352 mm2 against 0.04 mm2.
+- Current: boost 0.833 mA (start-up only); regulated core 85.7 uA; steady total 111 uA. Start-up energy 771 nJ.
+- MiM: C1 bank 15.7 pF, C2 fixed 7.8 pF, trim 20.1 pF, total 45.1 pF: 0.0313 mm2; block estimate 0.0373 mm2 against 0.04 mm2.
 
 ## Paper checks against the spec
 
@@ -65,12 +65,13 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 |---|---|---|
 | rn_start_x_esr | yes | |Rn| at boost 2013 ohm = 28.8x the 70 ohm max ESR |
 | t_valid | yes | estimated enable-to-valid 412 us (max-ESR 423 us) |
-| i_steady | yes | steady current estimate 103 uA |
-| area_mm2 | yes | area estimate 0.0352 mm2 |
+| i_steady | yes | steady current estimate 111 uA |
+| area_mm2 | yes | area estimate 0.0373 mm2 |
 | drive_w | yes | drive at 0.8 Vpp with max ESR 18.3 uW |
-| trim_range_ppm | yes | trim range 39.4 ppm |
-| f_err_trim_ppm | yes | half the largest LSB 1.53 ppm |
-| e_start | yes | start-up energy 764 nJ |
+| trim_range_ppm | yes | trim range 41.9 ppm |
+| f_err_trim_ppm | yes | half the largest LSB within +/-12.5 ppm: 1.00 ppm |
+| trim window | yes | trim reaches +28.2 / -13.8 ppm around the nominal load |
+| e_start | yes | start-up energy 771 nJ |
 | regulated gm | yes | regulated gm below gm_opt (on the rising side of |Rn|) |
-| nominal CL in trim range | yes | CL = 10 pF at code 15 |
+| nominal CL in trim range | yes | CL = 10 pF at code 13 |
 | detector corner | yes | detector gate corner 602 kHz, far below 16 MHz |
