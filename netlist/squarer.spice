@@ -17,7 +17,7 @@
 .subckt squarer VDD VSS EN XOUT CLK
 XIE EN ENB VDD VSS lg_inv
 XCC XOUT A sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
-XRF A VR VSS sky130_fd_pr__res_xhigh_po W=0.35 L=34
+XRF A VR VSS sky130_fd_pr__res_xhigh_po_0p35 L=34
 * trip-point replica (header HR / footer FR), input tied to output
 XHR HR ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 XPR VR VR HR VDD sky130_fd_pr__pfet_01v8 W=1 L=1

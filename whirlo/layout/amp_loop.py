@@ -68,7 +68,7 @@ def split_fingers(gen, fw: float, l_um: float, n: int) -> tuple[float, int]:
     raise ValueError(f"no legal finger split of {gen.__name__} W={fw} L={l_um}")
 
 
-def _row(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, x0: float, room: dict) -> list:
+def row_at(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, x0: float, room: dict) -> list:
     """Place a row of MOS from x0 with body taps at y_tap (as ptat_bias.mos_row, but the start x
     is free); room {inst: extra gap after it}. Return [(spec, pins)]."""
     out, x = [], x0
@@ -87,7 +87,7 @@ def _clear(bar: Box, x: float) -> bool:
     return x + STUB1_W / 2 + R.M1_SPACE <= bar[0] + 1e-6 or x - STUB1_W / 2 - R.M1_SPACE >= bar[2] - 1e-6
 
 
-def _needs_jog(s: tuple) -> bool:
+def needs_jog(s: tuple) -> bool:
     """A single device whose drain column is shadowed by its gate bar (nf > 1 or short L)."""
     d = s[1](s[2], s[3], s[4], name="probe")
     if "DJ" in d.pins:
@@ -95,7 +95,7 @@ def _needs_jog(s: tuple) -> bool:
     return not _clear(d.pins["G"].box, snap(d.pins["D"].box[0] + STRIP_W / 2))
 
 
-def _m1_stubs(ch: Channel, cell: gdstk.Cell, s: tuple, pins: dict, body: str, up: bool,
+def m1_stubs(ch: Channel, cell: gdstk.Cell, s: tuple, pins: dict, body: str, up: bool,
               skip: str = "") -> None:
     """Route a placed MOS to ch with met1 stubs only (up: the device is below ch). D: from the drain
     column, or by a met2 jog right of the device, or from an array's drain strap; S: tied to the tap
@@ -137,7 +137,7 @@ def _m1_stubs(ch: Channel, cell: gdstk.Cell, s: tuple, pins: dict, body: str, up
         ch.stub(nets["S"], "met1", x, y)
 
 
-def _channel_nets(nrow: list, prow: list, extra_bottom: list) -> list:
+def channel_nets(nrow: list, prow: list, extra_bottom: list) -> list:
     """Track order: nets of the bottom row only, nets of both rows, nets of the top row only, so
     that stubs from the two sides can only meet on the shared nets."""
     def nets(rows):
@@ -171,38 +171,41 @@ def amp_loop(name: str = CELL, faults: dict | None = None, drop: str = "") -> Dr
     n, seg = chain_segments(rz["l"], RES_SEG_MAX_UM)
     w_res = float(rz["model"].rsplit("_", 1)[1].replace("p", "."))
     probe = gdstk.Cell("probe")
-    pr = _row(probe, nrow_s[:1], False, 0.0, 0.0, {})
+    pr = row_at(probe, nrow_s[:1], False, 0.0, 0.0, {})
     rail_box = (0.0, pr[0][1]["B"][1], 0.0, pr[0][1]["B"][3])
     pending = Channel(0.0, [])
     x, _ = res_chain(top, pending, f"{name}_RZ", w_res, seg, n, tuple(rz["nodes"][:2]), cap_x,
                      rail_box)
-    nrow = _row(top, nrow_s, False, 0.0, x, {})
+    nrow = row_at(top, nrow_s, False, 0.0, x, {})
     rail_box = nrow[0][1]["B"]
     for s, pins in nrow:
-        _m1_stubs(pending, top, s, pins, "VSS", True, skip="D" if drop == s[0] else "")
+        m1_stubs(pending, top, s, pins, "VSS", True, skip="D" if drop == s[0] else "")
     row_top = max(bbox(top)[3], *(p["bbox"][3] for _, p in nrow))
-    ch = Channel(row_top + CH_MARGIN, _channel_nets(nrow_s, prow_s, list(rz["nodes"][:2])))
+    ch = Channel(row_top + CH_MARGIN, channel_nets(nrow_s, prow_s, list(rz["nodes"][:2])))
     ch.stubs = pending.stubs
-    room = {s[0]: JOG_ROOM for s in prow_s if _needs_jog(s)}
+    room = {s[0]: JOG_ROOM for s in prow_s if needs_jog(s)}
     drawn = [s[1](s[2], s[3], s[4], name=f"{name}_{s[0]}") for s in prow_s]
     y_tap = ch.y1 + CH_MARGIN + reach(drawn)
-    x_top = _slide(ch, prow_s, y_tap, cap_x, room)
-    prow = _row(top, prow_s, True, y_tap, x_top, room)
+    x_top = slide(ch, prow_s, y_tap, cap_x, room)
+    prow = row_at(top, prow_s, True, y_tap, x_top, room)
     for s, pins in prow:
-        _m1_stubs(ch, top, s, pins, "VDD", False)
+        m1_stubs(ch, top, s, pins, "VDD", False)
     merge_nwell(top, prow)
     return _finish(top, name, ch, nrow, prow, rail_box, (x_left, x_vz, cap_x, side))
 
 
-def _slide(ch: Channel, prow_s: list, y_tap: float, x0: float, room: dict) -> float:
-    """First x (from x0, in SLIDE_STEP) at which the top row's stubs meet no other net's stub."""
+def slide(ch: Channel, prow_s: list, y_tap: float, x0: float, room: dict, extra=None) -> float:
+    """First x (from x0, in SLIDE_STEP) at which the top row's stubs meet no other net's stub.
+    extra(ch, prow): adds the stubs a caller draws beside the row (tried with it)."""
     base = list(ch.stubs)
     for k in range(SLIDE_MAX):
         x = snap(x0 + k * SLIDE_STEP)
         probe = gdstk.Cell("probe_top")
         ch.stubs = list(base)
-        for s, pins in _row(probe, prow_s, True, y_tap, x, room):
-            _m1_stubs(ch, probe, s, pins, "VDD", False)
+        for s, pins in row_at(probe, prow_s, True, y_tap, x, room):
+            m1_stubs(ch, probe, s, pins, "VDD", False)
+        if extra:
+            extra(ch, row_at(probe, prow_s, True, y_tap, x, room))
         try:
             ch.check()
             ch.stubs = base
@@ -222,12 +225,7 @@ def _finish(top: gdstk.Cell, name: str, ch: Channel, nrow: list, prow: list, rai
     vss_n = rail(top, [p["B"] for _, p in nrow], x_left)
     vdd = rail(top, [p["B"] for _, p in prow], x_left)
     vss_p = rail(top, [p["VSUB"] for _, p in prow], x_left)
-    # VSS strap: met2 right of every track, via1 onto both VSS rails (extended to it)
-    xs = snap(max(bbox(top)[2], max(t[2] for t in tracks.values()) + R.M2_SPACE) + VIA12_PAD / 2)
-    for r in (vss_n, vss_p):
-        rect(top, "met1", (r[2] - R.GRID, r[1], xs + STUB1_W / 2, r[3]))
-        rect(top, "via", grow((xs, snap((r[1] + r[3]) / 2)) * 2, R.VIA1 / 2))
-    rect(top, "met2", (xs - VIA12_PAD / 2, vss_n[1], xs + VIA12_PAD / 2, vss_p[3]))
+    vss_strap(top, tracks, vss_n, vss_p)
     # CI: capm over the whole device area; the bottom plate reaches the VSS rail by a met3 tab
     # to a via stack left of the capm (CAP_VIA_CLEAR), beside VZ's stack
     yc = snap((vss_n[1] + vss_n[3]) / 2)
@@ -249,6 +247,16 @@ def _finish(top: gdstk.Cell, name: str, ch: Channel, nrow: list, prow: list, rai
         t = tracks[n]
         pins[n] = label(top, n, "met2", (t[0], t[1], t[0] + VIA12_PAD, t[3]))
     return Drawn(top, pins, reference(CELL))
+
+
+def vss_strap(top: gdstk.Cell, tracks: dict, vss_n: Box, vss_p: Box) -> None:
+    """Join the bottom VSS rail and the top row's p-tap rail by a met2 strap right of every
+    track and shape (the rails are extended to it in met1, via1 on both)."""
+    xs = snap(max(bbox(top)[2], max(t[2] for t in tracks.values()) + R.M2_SPACE) + VIA12_PAD / 2)
+    for r in (vss_n, vss_p):
+        rect(top, "met1", (r[2] - R.GRID, r[1], xs + STUB1_W / 2, r[3]))
+        rect(top, "via", grow((xs, snap((r[1] + r[3]) / 2)) * 2, R.VIA1 / 2))
+    rect(top, "met2", (xs - VIA12_PAD / 2, vss_n[1], xs + VIA12_PAD / 2, vss_p[3]))
 
 
 def register() -> None:
