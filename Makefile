@@ -100,3 +100,11 @@ lvs-cells: $(DEPS)
 drc: drc-cells
 lvs: lvs-cells
 # --- end issue 5 cells block ---
+
+# --- issue 3 block: clock-valid comparator and output squarer (owner: valid/squarer helper) ---
+# VALID thresholds, hysteresis, blanking and EN-off over the ci corners + ff/125C and ss/-40C through the
+# real bias and detector; squarer duty/edges/current at 0.4-0.8 Vpp; planted faults in each test file.
+.PHONY: sim-valid-squarer
+sim-valid-squarer: models
+	$(PYTHON) -m pytest tests/test_valid.py tests/test_squarer.py
+# --- end issue 3 valid/squarer block ---

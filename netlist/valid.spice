@@ -1,32 +1,52 @@
-* valid: clock-valid comparator with hysteresis on the detector output (one cell).
+* valid: clock-valid comparator with hysteresis on the detector output, with start-up blanking (one cell).
 *
 * Ports: VDD VSS, EN (high = run), PBIAS / NBIAS (ptat_bias unit mirror gates, ~0.2 uA per unit),
 *   DET  filtered sensing detector output (falls as the XIN amplitude grows, rms_det.spice),
 *   REFV valid replica output (DET = REFV at ~0.34 Vpp at XIN),
-*   VALID logic output (VDD/VSS): high while DET < REFV; low at once when EN is low (NOR with ENB),
-*         goes to xo_ctrl DETOK.
-* Stage 1: PMOS pair (inputs ~0.3-0.5 V, so PMOS input keeps the tail in saturation) with tail of 4 units;
-* DET on the mirror-diode side, so DET < REFV pulls O1 low. Stage 2: nfet with a 1-unit PMOS load, O2 high
-* when O1 low. Hysteresis: while VALID is high a ~0.4-unit sink (MH, gated by MHS; ~1/10 of the tail)
-* pulls extra current at O1, so DET must rise ~2*nUT*atanh(0.1) ~ 7 mV above REFV (a smaller amplitude) before VALID falls again;
-* this keeps the flag from chattering on detector ripple near the threshold.
+*   VALID logic output (VDD/VSS): high while DET < REFV, the blanking time after EN has passed and EN is
+*         high; low at once when EN is low (NOR with ENB); goes to xo_ctrl DETOK.
+* Stage 1: PMOS pair (inputs ~0.3-0.5 V, so PMOS input keeps the tail in saturation), tail 4 units, weak
+* inversion; DET on the mirror-diode side, so DET < REFV pulls O1 low. Each side is 10 unit devices.
+* Stage 2: nfet N2 with a 1-unit PMOS load, O2 high when O1 low.
+* Hysteresis: an 11th unit device MA2 on the DET side is steered into the mirror diode D1 while VALID is high
+* and to a dummy diode otherwise, so the trip moves from DET = REFV (asserting) to DET - REFV = n*UT*ln(1.1)
+* ~3.2 mV at 27 C (deasserting). n*UT scales like the detector's own Bessel-law slope, so in XIN swing the
+* hysteresis is ~35 mV at every temperature, and the deassert level stays above 0.25 Vpp, where DET sits
+* only ~7 mV above REFV. (A current-sink hysteresis at O1 measured ~20 mV of DET: it latched forever.)
+* Blanking: after EN rises DET starts ~0.3 V below REFV (the detector gate caps charge from one bias unit)
+* and takes ~7 us to settle, which would flag VALID with no swing. A weak PMOS source (two W 0.42 L 8 in series,
+* ~0.1 unit, PTAT like the detector's charging) ramps MiM CT from 0 V; VALID is enabled once TB passes the long-L
+* inverter's trip (~15 us after EN). CT is discharged by ENB. The slow TB edge costs < 1 uA of crossover
+* current for a few us once per enable.
 .subckt valid VDD VSS EN PBIAS NBIAS DET REFV VALID
 XIE EN ENB VDD VSS lg_inv
 * stage 1
 XT TL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=4
-XMA D1 DET TL VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
-XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
+XMA D1 DET TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=20
+XMA2 X2 DET TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1
+XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=20
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XM4 O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
-* hysteresis sink (1 unit) switched by the output
-XMH O1 NBIAS HS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=1
-XMHS HS VB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* hysteresis steering of MA2: into D1 while valid (VB high), otherwise into the dummy diode DD, which holds X2
+* near D1's level: steering from VSS instead kicked D1 down at each assert and made VALID chatter (ss 125 C)
+XSH X2 VB D1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XSL X2 VB0 DD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XDD DD DD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * stage 2
 XL O2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XN2 O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
-* O2 is a slow current-limited edge: two inverters square it; NOR with ENB gives the EN reset
 XI1 O2 O3 VDD VSS lg_inv
-XNR O3 ENB VALID VDD VSS lg_nor2
+* start-up blanking timer: TB ramps on CT; RUN = NOR(TBB, ENB) high once the time has passed and EN is high
+XBT1 BT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XBT2 TB PBIAS BT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XCT TB VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XRT TB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTP TBB TB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2
+XTN TBB TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2
+XNR1 TBB ENB RUN VDD VSS lg_nor2
+XIR RUN RUNB VDD VSS lg_inv
+* output: VALID = NOR(O3, RUNB); VB0/VB drive the hysteresis steering
+XNR O3 RUNB VALID VDD VSS lg_nor2
 XI2 VALID VB0 VDD VSS lg_inv
 XI3 VB0 VB VDD VSS lg_inv
 .ends valid
