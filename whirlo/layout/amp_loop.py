@@ -176,14 +176,14 @@ def amp_loop(name: str = CELL, faults: dict | None = None, drop: str = "") -> Dr
     pending = Channel(0.0, [])
     x, _ = res_chain(top, pending, f"{name}_RZ", w_res, seg, n, tuple(rz["nodes"][:2]), cap_x,
                      rail_box)
-    nrow = row_at(top, nrow_s, False, 0.0, x, {})
+    room = {s[0]: JOG_ROOM for s in nrow_s + prow_s if needs_jog(s)}
+    nrow = row_at(top, nrow_s, False, 0.0, x, room)
     rail_box = nrow[0][1]["B"]
     for s, pins in nrow:
         m1_stubs(pending, top, s, pins, "VSS", True, skip="D" if drop == s[0] else "")
     row_top = max(bbox(top)[3], *(p["bbox"][3] for _, p in nrow))
     ch = Channel(row_top + CH_MARGIN, channel_nets(nrow_s, prow_s, list(rz["nodes"][:2])))
     ch.stubs = pending.stubs
-    room = {s[0]: JOG_ROOM for s in prow_s if needs_jog(s)}
     drawn = [s[1](s[2], s[3], s[4], name=f"{name}_{s[0]}") for s in prow_s]
     y_tap = ch.y1 + CH_MARGIN + reach(drawn)
     x_top = slide(ch, prow_s, y_tap, cap_x, room)
