@@ -50,7 +50,7 @@ startup-corners: models
 	$(PYTHON) -m pytest -s tests/slow_startup_corners.py
 # --- end issue 3 block ---
 
-# --- issue 5 block: layout primitives and their sign-off (DRC KLayout + Magic, LVS netgen) ---
+# --- layout: primitives and every block, with their sign-off (DRC KLayout + Magic, LVS netgen) ---
 .PHONY: layout drc lvs
 layout: $(DEPS)
 	$(PYTHON) -m whirlo.layout.catalog
@@ -71,35 +71,10 @@ sim-detector: models
 	$(PYTHON) -m pytest tests/test_bias.py tests/test_detector.py
 # --- end issue 3 detector block ---
 
-# --- issue 5 block: load capacitor bank cap_bank (owner: load-bank helper) ---
-# cap_bank is signed off in its own run (one large cell: KLayout ~6 s, Magic ~2 s, LVS ~2 s) and joins
-# `make layout`, `make drc` and `make lvs` as an extra prerequisite. netlist/cap_bank.spice is generated.
-.PHONY: cap-bank-netlist layout-cap-bank drc-cap-bank lvs-cap-bank
+# netlist/cap_bank.spice is generated from the spec by the bank's layout generator.
+.PHONY: cap-bank-netlist
 cap-bank-netlist: $(DEPS)
 	$(PYTHON) -m whirlo.layout.cap_bank netlist
-layout-cap-bank: $(DEPS)
-	$(PYTHON) -m whirlo.layout.cap_bank layout
-drc-cap-bank: $(DEPS)
-	$(PYTHON) -m whirlo.layout.cap_bank drc
-lvs-cap-bank: $(DEPS)
-	$(PYTHON) -m whirlo.layout.cap_bank lvs
-layout: layout-cap-bank
-drc: drc-cap-bank
-lvs: lvs-cap-bank
-# --- end issue 5 cap_bank block ---
-
-# --- issue 5 block: control logic and core pair cells (owner: logic/pair layout helper) ---
-# lg_inv, lg_nor2, xo_ctrl (LVS against the simulated netlist/ files) and xo_pair (sizes parsed from
-# netlist/xo_core.spice, guard-ring continuity); planted faults in tests/test_layout_logic.py,
-# tests/test_layout_xo_pair.py, tests/test_guard_ring.py.
-.PHONY: drc-cells lvs-cells
-drc-cells: $(DEPS)
-	$(PYTHON) -m whirlo.verify.signoff_cells drc
-lvs-cells: $(DEPS)
-	$(PYTHON) -m whirlo.verify.signoff_cells lvs
-drc: drc-cells
-lvs: lvs-cells
-# --- end issue 5 cells block ---
 
 # --- issue 3 block: clock-valid comparator and output squarer (owner: valid/squarer helper) ---
 # VALID thresholds, hysteresis, blanking and EN-off over the ci corners + ff/125C and ss/-40C through the

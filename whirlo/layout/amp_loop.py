@@ -259,9 +259,4 @@ def vss_strap(top: gdstk.Cell, tracks: dict, vss_n: Box, vss_p: Box) -> None:
     rect(top, "met2", (xs - VIA12_PAD / 2, vss_n[1], xs + VIA12_PAD / 2, vss_p[3]))
 
 
-def register() -> None:
-    """Add amp_loop to the layout catalog (make layout / drc / lvs)."""
-    catalog.register(amp_loop)
 
-
-register()

@@ -88,6 +88,7 @@ class Plan:
     trim_lsb_f: float
 
 
+GRID_ASPECT_MAX = 2         # C2 array rows / cols at most
 C1_ASPECT_MAX = 2          # C1 array rows / cols at most (compact, fits beside the C2 array)
 
 
@@ -127,11 +128,12 @@ def switch_size(k: int) -> tuple[float, int]:
 
 # ---- placement ---------------------------------------------------------------------------------
 def odd_grid(n: int) -> tuple[int, int]:
-    """Smallest odd x odd grid (cols <= rows, most square) with at least n slots."""
+    """Smallest odd x odd grid (cols <= rows, most square, rows at most GRID_ASPECT_MAX x cols) with at
+    least n slots (1 x n is always an odd grid, so without the aspect bound a prime n gave a single row)."""
     best = None
     for slots in range(n, 4 * n + 9):
         for c in range(1, int(math.isqrt(slots)) + 1, 2):
-            if slots % c == 0 and (slots // c) % 2 == 1:
+            if slots % c == 0 and (slots // c) % 2 == 1 and slots // c <= GRID_ASPECT_MAX * c:
                 best = (c, slots // c)
         if best:
             return best
@@ -560,12 +562,6 @@ def netlist_text(p: Plan, f: Floor, name: str = CELL) -> str:
     return "\n".join(head + body) + "\n"
 
 
-def register() -> None:
-    """Add cap_bank to the layout catalog (make layout / drc / lvs), once."""
-    from whirlo.layout import catalog
-
-    if not any(gen is cap_bank for gen, _ in catalog.ENTRIES):
-        catalog.register(cap_bank)
 
 
 def main(argv: list[str]) -> int:
@@ -589,7 +585,6 @@ def main(argv: list[str]) -> int:
         return 0
     from whirlo.verify.signoff import signoff
 
-    register()
     rows = signoff([cap_bank()], what in ("drc", "all"), what in ("lvs", "all"), tag=CELL)
     for r in rows:
         print(r.line())

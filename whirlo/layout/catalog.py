@@ -1,7 +1,6 @@
-"""The primitive cells `make layout` writes and `make drc` / `make lvs` check.
-
-Each entry is a generator call with the parameters to cover (single and multi finger, each device
-kind). Generators of larger cells can add their own entries with `register`.
+"""The cells `make layout` writes and `make drc` / `make lvs` check: the primitives (ENTRIES, one call
+per device kind and finger form) and the blocks of the oscillator (BLOCKS, one generator per cell file,
+each sized from the netlist it is checked against).
 """
 from __future__ import annotations
 
@@ -34,14 +33,27 @@ ENTRIES: list[tuple[Callable[..., Drawn], dict]] = [
 ]
 
 
-def register(gen: Callable[..., Drawn], **params) -> None:
-    """Add a generator call to the catalog (for cells built on the primitives)."""
-    ENTRIES.append((gen, params))
+# Block generators: module whirlo.layout.<name> with a function of the same name (imported on use, so
+# that nothing heavy happens at import of the catalog).
+BLOCKS = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_kick", "ptat_bias", "rms_det",
+          "amp_loop", "squarer", "cap_bank")
 
 
-def build() -> list[Drawn]:
-    """Call every catalog entry; return the drawn cells (names are unique)."""
-    cells = [gen(**params) for gen, params in ENTRIES]
+def blocks(names: tuple[str, ...] = BLOCKS) -> list[Drawn]:
+    """Draw the named blocks; raise ValueError for an unknown name."""
+    import importlib
+
+    out = []
+    for name in names:
+        if name not in BLOCKS:
+            raise ValueError(f"unknown block '{name}'; known: {' '.join(BLOCKS)}")
+        out.append(getattr(importlib.import_module(f"whirlo.layout.{name}"), name)())
+    return out
+
+
+def build(with_blocks: bool = False) -> list[Drawn]:
+    """Call every primitive entry (and, with_blocks, every block); return the drawn cells."""
+    cells = [gen(**params) for gen, params in ENTRIES] + (blocks() if with_blocks else [])
     names = [c.cell.name for c in cells]
     if len(set(names)) != len(names):
         raise ValueError(f"duplicate cell names in catalog: {names}")
@@ -71,8 +83,8 @@ def write(drawn: Drawn, folder: Path | None = None) -> tuple[Path, Path]:
 
 
 def main() -> int:
-    """`make layout`: write every catalog cell to build/layout/."""
-    for d in build():
+    """`make layout`: write every catalog cell (primitives and blocks) to build/layout/."""
+    for d in build(with_blocks=True):
         gds, _ = write(d)
         print(f"wrote {gds.relative_to(build_dir().parent)}")
     return 0

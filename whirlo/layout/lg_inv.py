@@ -11,7 +11,6 @@ from pathlib import Path
 import gdstk
 
 from whirlo.layout import logic as LG
-from whirlo.layout.catalog import register
 from whirlo.layout.geom import Drawn, label, snap, snap_up
 from whirlo.layout.netparse import circuit_text, mos_devices, netlist_path
 
@@ -60,4 +59,3 @@ def lg_inv(netlist: Path | None = None) -> Drawn:
     return Drawn(cell, pins, circuit_text(path))
 
 
-register(lg_inv)

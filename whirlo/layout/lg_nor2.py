@@ -13,7 +13,6 @@ from pathlib import Path
 import gdstk
 
 from whirlo.layout import logic as LG
-from whirlo.layout.catalog import register
 from whirlo.layout.geom import Drawn, label, rect, snap, snap_up
 from whirlo.layout.lg_inv import pin_top, shared_length
 from whirlo.layout.netparse import circuit_text, mos_devices, netlist_path
@@ -76,4 +75,3 @@ def lg_nor2(netlist: Path | None = None) -> Drawn:
     return Drawn(cell, pins, circuit_text(path))
 
 
-register(lg_nor2)

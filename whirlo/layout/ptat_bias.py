@@ -365,6 +365,3 @@ def pins_and_ref(top: gdstk.Cell, name: str, tracks: dict, rails: dict, ports: l
 
 
 
-def register() -> None:
-    """Add ptat_bias to the layout catalog (make layout / drc / lvs)."""
-    catalog.register(ptat_bias)

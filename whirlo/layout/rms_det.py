@@ -245,6 +245,3 @@ def _reach() -> float:
     return snap(reach)
 
 
-def register() -> None:
-    """Add rms_det to the layout catalog (make layout / drc / lvs)."""
-    catalog.register(rms_det)

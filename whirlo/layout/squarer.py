@@ -189,9 +189,4 @@ def _finish(top: gdstk.Cell, name: str, ch: Channel, nrow: list, prow: list, ref
     return Drawn(top, pins, spice)
 
 
-def register() -> None:
-    """Add squarer to the layout catalog (make layout / drc / lvs)."""
-    catalog.register(squarer)
 
-
-register()

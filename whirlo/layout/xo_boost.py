@@ -380,9 +380,4 @@ def _finish(top, name, cha, chb, nrow, prow, xout_dj: Box, capm: Box) -> Drawn:
     return Drawn(top, pins, reference(CELL))
 
 
-def register() -> None:
-    """Add xo_boost to the layout catalog (make layout / drc / lvs)."""
-    catalog.register(xo_boost)
 
-
-register()

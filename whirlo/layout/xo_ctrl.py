@@ -17,7 +17,6 @@ import gdstk
 
 from whirlo.layout import logic as LG
 from whirlo.layout import rules as R
-from whirlo.layout.catalog import register
 from whirlo.layout.geom import Drawn, grow, label, rect, snap, snap_up
 from whirlo.layout.lg_inv import lg_inv
 from whirlo.layout.lg_nor2 import lg_nor2
@@ -129,4 +128,3 @@ def xo_ctrl(netlist: Path | None = None) -> Drawn:
     return Drawn(cell, pins, spice)
 
 
-register(xo_ctrl)

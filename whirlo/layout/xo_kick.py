@@ -215,9 +215,4 @@ def _finish(top, name, cha, chb, nrow, prow, inv_box, refs, straps) -> Drawn:
     return Drawn(top, pins, spice)
 
 
-def register() -> None:
-    """Add xo_kick to the layout catalog (make layout / drc / lvs)."""
-    catalog.register(xo_kick)
 
-
-register()

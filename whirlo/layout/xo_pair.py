@@ -28,7 +28,6 @@ from typing import NamedTuple
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.catalog import register
 from whirlo.layout.geom import Box, Drawn, bbox, fmt, grow, label, rect, snap, subckt
 from whirlo.layout.logic import M1_PAD_W, M2_END, M2_W, centre_y, m1_via
 # _core is the primitive's diffusion/gates/S bus/D plate without its body tap: here the guard
@@ -198,4 +197,3 @@ def xo_pair(netlist: Path | None = None, rows: int | None = None) -> Drawn:
     return min(squat, key=area)
 
 
-register(xo_pair)

@@ -1,7 +1,8 @@
 """One command that checks a set of drawn cells: KLayout DRC, Magic DRC, extraction + LVS.
 
-`python -m whirlo.verify.signoff drc|lvs|all` checks the layout catalog and prints one line per
-cell: cell, KLayout DRC count, Magic DRC count, LVS result, area (um^2); exit 1 on any error.
+`python -m whirlo.verify.signoff drc|lvs|all` checks the layout catalog (primitives and blocks) and
+prints one line per cell: cell, KLayout DRC count, Magic DRC count, LVS result, area (um^2), plus the
+core pair's guard-ring continuity; exit 1 on any error.
 KLayout costs ~3 s of start-up per run, so all cells are placed side by side in one tile cell and
 checked in one run; only if that run finds something is each cell re-run alone to attribute it.
 """
@@ -104,12 +105,20 @@ def main(argv: list[str]) -> int:
     if what not in ("drc", "lvs", "all"):
         print("usage: python -m whirlo.verify.signoff drc|lvs|all", file=sys.stderr)
         return 2
-    rows = signoff(build(), what in ("drc", "all"), what in ("lvs", "all"))
+    from whirlo.verify.guard_ring import check_cell
+
+    drawn = build(with_blocks=True)
+    rows = signoff(drawn, what in ("drc", "all"), what in ("lvs", "all"))
     for r in rows:
         print(r.line())
         for reason in ([] if r.lvs is None else r.lvs.reasons):
             print(f"    {reason}")
     bad = [r.cell for r in rows if not r.ok]
+    pair = next(d for d in drawn if d.cell.name == "xo_pair")
+    for ring in check_cell(pair.cell):
+        print(f"xo_pair guard ring: {ring.line()}")
+        if not ring.ok:
+            bad.append(f"xo_pair {ring.kind}+ ring")
     print(f"{len(rows) - len(bad)}/{len(rows)} cells clean" + (f"; FAIL: {' '.join(bad)}" if bad else ""))
     return 1 if bad else 0
 
