@@ -6,9 +6,11 @@ DEPS := $(BUILD)/.stamp-deps
 PKGS := numpy scipy spicelib gdstk pytest matplotlib
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all deps sizing check test clean
+.PHONY: all deps sizing sim corners corners-full mc mc-full check datasheet views test clean
 
-all: sizing
+# The main job: hand sizing, every bench at typical and at the ci corners, layouts with DRC and LVS,
+# the checker and the datasheet. It fails when any spec row fails or has no measurement.
+all: sizing corners drc lvs area check datasheet
 
 # Idempotent: pip skips what is installed; the stamp avoids re-asking every run.
 $(DEPS): pyproject.toml
@@ -20,6 +22,32 @@ deps: $(DEPS)
 
 sizing: $(DEPS)
 	$(PYTHON) -m whirlo.sizing
+
+# Benches (whirlo/benches/tb_*.py) over a corner set of spec/corners.toml, in parallel over nproc; rows
+# into build/results/parts/ and merged into build/results/rows.csv.
+BENCHES ?= all
+sim: models
+	$(PYTHON) -m whirlo.flow --set typ --benches $(BENCHES)
+corners: models
+	$(PYTHON) -m whirlo.flow --set ci --benches $(BENCHES)
+corners-full: models
+	$(PYTHON) -m whirlo.flow --set full --benches $(BENCHES) --long
+MC_BENCHES ?= tb_detector_mc
+mc: models
+	$(PYTHON) -m whirlo.flow --set mc --benches $(MC_BENCHES)
+mc-full: models
+	$(PYTHON) -m whirlo.flow --set mc-full --benches $(MC_BENCHES)
+
+# Area row: the top cell's drawn boundary (prints every block's area meanwhile).
+.PHONY: area
+area: $(DEPS)
+	$(PYTHON) -m whirlo.area
+
+# Datasheet and hand-over views, generated from the measured rows.
+datasheet: $(DEPS)
+	$(PYTHON) -m whirlo.views.datasheet
+views: $(DEPS)
+	$(PYTHON) -m whirlo.views.build
 
 # ROWS may point at another measured-rows file (e.g. tests/cases/rows_pass.csv).
 ROWS ?= $(BUILD)/results/rows.csv

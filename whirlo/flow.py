@@ -19,6 +19,16 @@ from whirlo.rows import merge, write_part
 from whirlo.sim import Job, SimError, run_many
 
 
+def all_benches() -> list[str]:
+    """Every flow bench: the modules of whirlo/benches/ that define NAME."""
+    folder = Path(__file__).parent / "benches"
+    names = []
+    for path in sorted(folder.glob("tb_*.py")):
+        if hasattr(load_bench(path.stem), "NAME"):
+            names.append(path.stem)
+    return names
+
+
 def load_bench(name: str):
     """Import whirlo.benches.<name>; raise SystemExit-worthy ValueError if there is no such bench."""
     try:
@@ -67,14 +77,15 @@ def main(argv: list[str] | None = None) -> int:
     """Command line entry."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--set", default="typ")
-    ap.add_argument("--benches", required=True)
+    ap.add_argument("--benches", required=True, help="comma-separated bench names, or 'all'")
     ap.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
     ap.add_argument("--netlist-dir", type=Path, default=None)
     ap.add_argument("--long", action="store_true", help="sign-off transients instead of the CI form")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
     try:
-        meas = run(args.benches.split(","), args.set, args.netlist, args.netlist_dir, not args.long)
+        names = all_benches() if args.benches == "all" else args.benches.split(",")
+        meas = run(names, args.set, args.netlist, args.netlist_dir, not args.long)
         merge()
     except (SimError, ValueError) as exc:
         print(f"flow: error: {exc}", file=sys.stderr)
