@@ -19,7 +19,7 @@ from whirlo.pdk import build_dir, repo_root
 from whirlo.sim import Job, run, run_many
 
 BENCH = repo_root() / "bench" / "tb_detector.spice"
-AMPS_V = np.array([0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45])   # XIN peak per step (bench)
+AMPS_V = d.TB_AMPS_V                      # XIN peak per step of the bench
 CASES = [(c, t) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0)]
 SWING_PP_V = (0.4, 0.8)
 VALID_PP_V = (0.25, 0.45)
@@ -27,10 +27,7 @@ BESSEL_TOL_V = 1.5e-3
 SPREAD_MAX = 1.15
 
 
-def curves(values: dict[str, float]) -> dict[str, np.ndarray]:
-    """Arrays det, ref, refv (V) and gate amplitude ag (V peak) per amplitude step from RESULT values."""
-    get = lambda key: np.array([values[f"{key}_{k}"] for k in range(len(AMPS_V))])
-    return {"det": get("det"), "ref": get("ref"), "refv": get("refv"), "ag": get("gpp") / 2}
+curves = d.tb_curves
 
 
 def figures(temp_c: float, c: dict[str, np.ndarray]) -> dict[str, float]:

@@ -98,15 +98,20 @@ def _parse_record(rec: dict, where: str, spec: Spec, seen: set) -> Measurement:
 
 
 def judge(spec: Spec, meas: list[Measurement]) -> list[Verdict]:
-    """Verdict for every row at every (corner, seed) measured for each netlist; absent ones are MISSING."""
+    """Verdict for every row at every (corner, seed) measured for each netlist; absent ones are MISSING.
+
+    Monte Carlo points (a seed) hold only the rows that some seeded measurement covers: a mismatch run
+    measures the rows mismatch governs, not the whole table."""
     by_key = {(m.row, m.corner, m.netlist, m.seed): m for m in meas}
+    mc_rows = {m.row for m in meas if m.seed}
     netlists = sorted({m.netlist for m in meas}) or ["schematic"]
     verdicts = []
     for net in netlists:
         points = sorted({(m.corner, m.seed) for m in meas if m.netlist == net and m.corner != BLOCK_CORNER})
         for row in spec.rows:
             targets = [(BLOCK_CORNER, "")] if row.scope == "block" else [
-                (c, s) for c, s in points if row.temp_c is None or parse_corner(c)[1] == row.temp_c]
+                (c, s) for c, s in points if (row.temp_c is None or parse_corner(c)[1] == row.temp_c)
+                and (not s or row.id in mc_rows)]
             if not targets:
                 targets = [("(none)", "")]
             for corner, seed in targets:

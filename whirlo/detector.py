@@ -53,6 +53,16 @@ def fit_n(amp_g_v, shift_v, temp_c: float) -> float:
     return float(minimize_scalar(cost, bounds=(1.0, 2.5), method="bounded").x)
 
 
+# XIN peak amplitude of each step of bench/tb_detector.spice (its PWL source), V
+TB_AMPS_V = np.array([0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45])
+
+
+def tb_curves(values: dict[str, float]) -> dict[str, np.ndarray]:
+    """Arrays det, ref, refv (V) and gate amplitude ag (V peak) per step from tb_detector's RESULT values."""
+    get = lambda key: np.array([values[f"{key}_{k}"] for k in range(len(TB_AMPS_V))])  # noqa: E731
+    return {"det": get("det"), "ref": get("ref"), "refv": get("refv"), "ag": get("gpp") / 2}
+
+
 def crossing(x, y) -> float:
     """Return the x (linear interpolation) where y first changes sign; NaN if it never does."""
     x = np.asarray(x, dtype=float)

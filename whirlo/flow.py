@@ -20,11 +20,12 @@ from whirlo.sim import Job, SimError, run_many
 
 
 def all_benches() -> list[str]:
-    """Every flow bench: the modules of whirlo/benches/ that define NAME."""
+    """Every corner flow bench: the modules of whirlo/benches/ that define NAME (not the MC_ONLY ones)."""
     folder = Path(__file__).parent / "benches"
     names = []
     for path in sorted(folder.glob("tb_*.py")):
-        if hasattr(load_bench(path.stem), "NAME"):
+        mod = load_bench(path.stem)
+        if hasattr(mod, "NAME") and not getattr(mod, "MC_ONLY", False):
             names.append(path.stem)
     return names
 

@@ -17,9 +17,18 @@ machine's Python 3.11 first; the install is idempotent. They need `PDK_ROOT` set
 and ngspice, magic, netgen and klayout on PATH for the simulation and layout stages; a missing kit or tool
 stops with an error that names it.
 
-Other targets: `make sizing` (hand analysis: build/sizing.json and docs/sizing.md), `make check` (hold
-build/results/rows.csv against the frozen table; `make check ROWS=tests/cases/rows_pass.csv` for the
-hand-written case).
+Other targets:
+
+| target | what |
+|---|---|
+| `make sizing` | hand analysis: build/sizing.json and docs/sizing.md |
+| `make sim` / `make corners` / `make corners-full` | every bench (whirlo/benches/) at typical, at the ci corners, or over all 45 PVT points; rows into build/results/rows.csv |
+| `make mc` / `make mc-full` | Monte Carlo of mismatch, 20 / 60 fixed seeds |
+| `make check` | hold build/results/rows.csv against the frozen table (`make check ROWS=tests/cases/rows_pass.csv` for the hand-written case) |
+| `make layout` / `make drc` / `make lvs` | every cell drawn by whirlo/layout/, KLayout + Magic DRC and netgen LVS, one line per cell |
+| `make area` | block areas and, once the top cell is drawn, the area row |
+| `make views` / `make datasheet` | symbol and Verilog model; docs/datasheet.md from the measured rows |
+| `make startup-q10` / `make startup-corners` | slower start-up checks (envelope scaling, ci corners) |
 
 ## Folder map
 
