@@ -15,6 +15,15 @@
 * pnp_05v5 emitter (CTAT Veb) that also carries the replica currents (PTAT*R): V_tap falls with T so
 * that n*UT*ln(I0(A/(n*UT))) = V_tap holds at a nearly constant A (a PTAT-only offset would let A grow as T).
 * MiM CS is part of the XIN load: ~0.47 pF in series with ~1 pF, ~0.32 pF to VSS seen from XIN.
+* Start-up pre-charge: from 0 V one bias unit needs ~5 us to charge a gate node and its filter (~2.5 pF) to
+* ~0.45 V, and the three nodes, with different capacitance, would cross (DET below REFV: a false valid). For
+* ~0.6-1 us after PBIAS falls, each node gets extra pfet units in proportion to its capacitance (G1, G2 10
+* units for ~2.5 pF, G3 4 units for ~1 pF) and its filter resistor is bypassed, so all three charge together
+* in ~0.5 us and then relax to their bias in < 0.5 us (1/gm ~ 180 kohm at one unit). The pulse comes from a
+* timer inside this cell (its ports carry no enable): one unit charges CTP; while disabled (PBIAS = VDD) MR1
+* over the diode MR2 discharges it (off when enabled: PBIAS ~ VDD - 0.9 V is below two nfet thresholds).
+* The precharge overshoot (n UT ln 11 on DET/REF, ln 5 on REFV) and REFV's faster relaxation both keep DET
+* above REFV: the error is always in the not-valid direction.
 .subckt rms_det VDD VSS PBIAS XIN DET REF REFV
 * sensing detector
 XCS XIN G1 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
@@ -43,4 +52,23 @@ XRB VS VSV VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.6
 XRC VSV VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=8
 XDS VS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 XDV VSV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+* start-up pre-charge timer: PC high (PCB low) until TP passes the long-L inverter's trip
+XBT TP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
+XCT TP VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+XMR1 TP PBIAS MRD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
+XMR2 MRD MRD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
+XTP1 PC TP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2
+XTN1 PC TP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2
+XTP2 PCB PC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTN2 PCB PC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* pre-charge sources (units in proportion to node capacitance) and filter bypasses
+XPB1 P1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=10
+XPS1 G1 PCB P1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XPB2 P2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=10
+XPS2 G2 PCB P2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XPB3 P3 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=4
+XPS3 G3 PCB P3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XFS1 G1 PC DET VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XFS2 G2 PC REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XFS3 G3 PC REFV VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends rms_det

@@ -13,11 +13,12 @@
 * ~3.2 mV at 27 C (deasserting). n*UT scales like the detector's own Bessel-law slope, so in XIN swing the
 * hysteresis is ~35 mV at every temperature, and the deassert level stays above 0.25 Vpp, where DET sits
 * only ~7 mV above REFV. (A current-sink hysteresis at O1 measured ~20 mV of DET: it latched forever.)
-* Blanking: after EN rises DET starts ~0.3 V below REFV (the detector gate caps charge from one bias unit)
-* and takes ~7 us to settle, which would flag VALID with no swing. A weak PMOS source (two W 0.42 L 8 in series,
-* ~0.1 unit, PTAT like the detector's charging) ramps MiM CT from 0 V; VALID is enabled once TB passes the long-L
-* inverter's trip (~15 us after EN). CT is discharged by ENB. The slow TB edge costs < 1 uA of crossover
-* current for a few us once per enable.
+* Blanking: rms_det pre-charges DET, REF and REFV within ~1 us of the bias start (its own timer) and keeps
+* DET above REFV while they settle, but in the first ~0.2 us (bias starting, nodes near 0 V) the comparator
+* has no valid input. Half a unit (two unit pfets in series, PTAT like the detector's charging) ramps MiM CT
+* (10 x 10 um) from 0 V; VALID is enabled once TB passes the long-L inverter's trip (~2 us after EN). CT is
+* discharged by ENB. (Before the pre-charge this timer had to cover ~15 us of detector settling, which held
+* the boost on long after the swing was valid: a 1.8 Vpp overshoot at q_scale 100.)
 .subckt valid VDD VSS EN PBIAS NBIAS DET REFV VALID
 XIE EN ENB VDD VSS lg_inv
 * stage 1
@@ -37,9 +38,9 @@ XL O2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XN2 O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 XI1 O2 O3 VDD VSS lg_inv
 * start-up blanking timer: TB ramps on CT; RUN = NOR(TBB, ENB) high once the time has passed and EN is high
-XBT1 BT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8
-XBT2 TB PBIAS BT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8
-XCT TB VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XBT1 BT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XBT2 TB PBIAS BT VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XCT TB VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 XRT TB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP TBB TB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2
 XTN TBB TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2
