@@ -3,8 +3,9 @@
 * Crystal BVD model from {CRYSTAL} (written from spec/crystals.toml; reduced Q in CI), 1.0 pF wiring across
 * the pins and 1.5 pF pad/board per pin (ideal: bench only). No initial condition: the operating point is
 * the disabled state, the only excitation the EN step at {TEN}. TRIM pins at code levels {T0}..{T4} (V).
-* CLK drives a 50 fF load. Output: tran.raw with v(xin) v(xout) v(clk) v(valid) i(vdd) and the motional
-* current, up to {TSTOP} at max step {TMAX}.
+* CLK drives a 50 fF load. Output: tran.raw with v(xin) v(xout) v(clk) v(valid) v(vdd) i(vdd) and the motional
+* current, up to {TSTOP} at max step {TMAX}; loop.raw with the detector, loop and boost nodes (DET REF REFV
+* VBP BOOST and amp_loop's VC) for the hand-over.
 .include {MODELS}
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/lg_nor2.spice
@@ -38,8 +39,10 @@ Cp2 xout 0 1.5p
 Cclk clk 0 50f
 
 .control
-save v(xin) v(xout) v(clk) v(valid) i(vdd) l.xxtal.lxtalm#branch
+save v(xin) v(xout) v(clk) v(valid) v(vdd) i(vdd) l.xxtal.lxtalm#branch v(xdut.det) v(xdut.ref) v(xdut.refv)
++ v(xdut.vbp) v(xdut.boost) v(xdut.xloop.vc)
 tran 0.5n {TSTOP} 0 {TMAX}
-write tran.raw v(xin) v(xout) v(clk) v(valid) i(vdd) l.xxtal.lxtalm#branch
+write tran.raw v(xin) v(xout) v(clk) v(valid) v(vdd) i(vdd) l.xxtal.lxtalm#branch
+write loop.raw v(xdut.det) v(xdut.ref) v(xdut.refv) v(xdut.vbp) v(xdut.boost) v(xdut.xloop.vc)
 .endc
 .end

@@ -7,23 +7,20 @@ crystal, production margin, REFERENCE.md 2); regulated XIN swing 0.4-0.8 Vpp; st
 from __future__ import annotations
 
 import json
-import math
-from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from whirlo import measure as m
 from whirlo import pierce
 from whirlo.crystal import load_crystals
 from whirlo.pdk import build_dir, repo_root
-from whirlo import startup_pred as sp
-from whirlo.envelope import full_q_growth_s, kick_current_a
-from whirlo.sim import Job, SimError, run_many
+from whirlo.envelope import kick_current_a
+from whirlo.sim import Job, run_many
 from whirlo.spec import load_spec
 from whirlo.benches.common import crystal_include, gates, planted_netlist
 from whirlo.benches.common import two_port as _two_port
+from whirlo.benches.startup_core import predict_full, tau_reduced
+from whirlo.benches.startup_core import startup_figures as _startup_figures
 
 F_HZ = 16e6
 ESR_MAX_OHM = 70.0
@@ -35,9 +32,7 @@ VALID_PP_V = 0.35                  # clock-valid threshold on XIN (design decisi
 SWING_PP_V = (0.4, 1.1)            # XIN swing at the FIXED 60 uA (no amplitude loop in this bench: the
                                    # 0.4-0.8 Vpp row belongs to the loop; W 240 core gives ~0.94 Vpp here)
 I_STEADY_MAX_A = 150e-6
-SETTLE_SPAN_S = 6e-6               # the final envelope may move < 10 % over this span (no slow collapse)
 BENCH = repo_root() / "bench"
-KICK_SPAN_S = 0.12e-6             # pin waveform window of the kick estimate (pull-up, short, settling)
 FIGURES: dict[str, float] = {}
 SPEC = load_spec()
 
@@ -141,45 +136,9 @@ def test_negres_planted_shrunk_nmos_fails(negres):
     assert not negres_ok(rez)
 
 
-def tau_reduced(rez_ohm: float, q_scale: float = 100.0) -> float:
-    """Small-signal growth time constant of the reduced-Q nominal crystal for a given Re(Z), s."""
-    x = replace(load_crystals()["reduced_q"], q_scale=q_scale)
-    if rez_ohm >= 0:       # pierce.tau_growth takes |Rn|: a positive Re(Z) is a loss, never growth
-        raise ValueError(f"Re(Z) = {rez_ohm:.1f} ohm is not negative: no start-up")
-    return pierce.tau_growth(x.sim_lm_h, rez_ohm, x.rm_ohm)
-
-
 def startup_figures(res, k: float = 100.0, vdd_v: float = 1.8) -> dict[str, float]:
-    """Start-up figures of a run at q_scale k from tran.raw: kick (measured and estimated from the pin
-    waveform), release, reduced-Q EN-to-valid, hand-over dip, final swing, frequency, currents, energy."""
-    t = res.vec("tran", "time")
-    xin, xout, idd = res.vec("tran", "v(xin)"), res.vec("tran", "v(xout)"), -res.vec("tran", "i(vdd)")
-    fig = sp.trajectory(t, xin, xout, res.vec("tran", "i(l.xxtal.lxtalm)"), T_EN_S, F_HZ, VALID_PP_V)
-    x = replace(load_crystals()["reduced_q"], q_scale=k)
-    win = (t >= T_EN_S - 1e-9) & (t <= T_EN_S + KICK_SPAN_S)
-    fig["im_kick_est_a"] = sp.kick_estimate_a(t[win], (xin - xout)[win], F_HZ, x.sim_lm_h, x.sim_cm_f)
-    t_ho = T_HO_S * 100 / k
-    t_end = t[-1] - 2e-6
-    t_valid = fig["t_valid_s"] + T_EN_S
-    tc, pp = m.envelope(t, xin, 1 / F_HZ)
-    at_ho = float(np.interp(t_ho, tc, pp))
-    fig.update({
-        "handover_dip": float(pp[(tc > t_ho) & (tc < t_ho + 3e-6)].min() / at_ho),
-        "late_drift": float(np.interp(t_end, tc, pp) / np.interp(t_end - SETTLE_SPAN_S, tc, pp) - 1),
-        "xin_pp_v": m.peak_to_peak(t, xin, t0=t_end), "xout_pp_v": m.peak_to_peak(t, xout, t0=t_end),
-        "f_hz": m.frequency(t, xin, t0=t_end - 2e-6), "i_steady_a": m.mean(t, idd, t0=t_end),
-        "i_boost_a": m.mean(t, idd, t0=T_EN_S + fig["t_rel_s"], t1=t_valid),
-        "energy_to_valid_r_j": m.energy(t, idd, np.full_like(t, vdd_v), t0=T_EN_S, t1=t_valid)})
-    return fig
-
-
-def predict_full(fig: dict, tau_r_s: float, k: float, vdd_v: float = 1.8) -> dict[str, float]:
-    """Full-Q EN-to-valid (s) and energy (J) from a run at q_scale k (whirlo.startup_pred), plus the plain
-    exponential envelope model (whirlo.envelope.full_q_growth_s from the fitted tau and EN intercept)."""
-    t_full = sp.predict_full_q_s(fig["t_rel_s"], fig["t_valid_s"], tau_r_s, fig["im_kick_a"], fig["im_rel_a"], k)
-    t_exp = full_q_growth_s(fig["tau_fit_s"], fig["im0_en_a"], fig["im_valid_a"], k)
-    return {"t_valid_full_s": t_full, "t_valid_full_exp_model_s": t_exp,
-            "energy_full_j": vdd_v * fig["i_boost_a"] * t_full}
+    """Core-bench start-up figures (whirlo.benches.startup_core) with this bench's fixed hand-over time."""
+    return _startup_figures(res, T_EN_S, T_HO_S * 100 / k, VALID_PP_V, k, vdd_v)
 
 
 @pytest.fixture(scope="module")
