@@ -1,0 +1,148 @@
+"""tb_jitter (bench/tb_noise.spice, bench/tb_jitter.spice, whirlo/jitter.py): period jitter of CLK from trnoise
+sources sized by .noise, at tt.
+
+Checks: the row jitter_rms (limit from spec/spec.toml) -- a strict xfail while the squarer's stage 1 is too
+noisy (measured 28 ps at tt 27 C); the static case (squarer at its trip point, only the noise sources): the
+transient's weighted rms at S1 and at the amplifier-noise node agree with tb_noise within STATIC_TOL; same
+seed twice gives the same jitter; planted faults: both noise sources 10x larger (jitter ~10x, fails the row)
+and a trnoise amplitude sized without the factor 2 of the one-sided density (static check fails).
+The transients run in parallel (~1-3 min on 2 free cores).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from whirlo import jitter as jt
+from whirlo.benches import Context, tb_jitter as tj
+from whirlo.corners import load_set
+from whirlo.pdk import repo_root
+from whirlo.sim import run, run_many
+from whirlo.spec import load_spec
+
+ROW = load_spec().row("jitter_rms")
+STATIC_TOL = 0.20        # static case: transient rms within 20 % of the integrated .noise
+SHORT = 48               # periods of the seed and planted-fault runs (~3 us)
+FAULT_SCALE = 10.0
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """tt: noise deck, then static, noisy, noiseless, two same-seed short runs and a 10x-noise short run."""
+    ctx = Context(load_set("typ")[0], repo_root() / "netlist")
+    noise = run(tj.noise_job(ctx))
+    sz = tj.sizing(noise)
+    big = tj.sizing(noise, scale=FAULT_SCALE)
+    jobs = {"static": tj.jitter_job(ctx, sz, "t_static", amp_v=0.0, n_periods=64),
+            "noisy": tj.jitter_job(ctx, sz, "t_noisy"),
+            "quiet": tj.jitter_job(ctx, sz, "t_quiet", noisy=False),
+            "seed_a": tj.jitter_job(ctx, sz, "t_seed_a", n_periods=SHORT),
+            "seed_b": tj.jitter_job(ctx, sz, "t_seed_b", n_periods=SHORT),
+            "x10": tj.jitter_job(ctx, big, "t_x10", n_periods=SHORT)}
+    res = dict(zip(jobs, run_many(list(jobs.values()))))
+    return ctx, noise, sz, res
+
+
+def _jitter(res, key, vdd):
+    return tj.figures(res[key], res["quiet"], vdd)
+
+
+@pytest.mark.xfail(strict=True, reason="squarer stage 1 (W 1/0.42 um, L 1 um at ~1 uA) gives ~28 ps rms "
+                   "period jitter at tt against the 10 ps row: an open design issue for the squarer")
+def test_tt_within_row(runs):
+    ctx, _, _, res = runs
+    meas = tj.rows(ctx, [res["noisy"], res["quiet"]])
+    assert [x.row for x in meas] == ["jitter_rms"]
+    assert ROW.passes(meas[0].value), meas[0].value
+
+
+def test_tt_figures_physical(runs):
+    """The bench measures something: ~16 MHz, full period count, noise above the numerical floor."""
+    ctx, _, _, res = runs
+    fig = _jitter(res, "noisy", ctx.corner.vdd_v)
+    assert fig["period"] == pytest.approx(1 / tj.f0_hz(), rel=1e-4)
+    assert fig["n_periods"] >= tj.N_PERIODS - 2
+    assert fig["jitter_quiet"] < 0.3 * fig["jitter_noisy"]
+    assert 1e-12 < fig["jitter"] < 1e-10
+
+
+def test_static_trnoise_matches_noise(runs):
+    _, noise, sz, res = runs
+    chk = tj.static_check(noise, res["static"], sz)
+    assert chk["s1_tran"] == pytest.approx(chk["s1_noise"], rel=STATIC_TOL)
+    assert chk["nb_tran"] == pytest.approx(chk["nb_noise"], rel=STATIC_TOL)
+
+
+def test_static_check_fails_on_missizing(runs):
+    """Planted: NA = sqrt(S/dt) (the one-sided factor 2 forgotten) is sqrt(2) too large; the stage is linear at
+    its trip point for these mV, so the S1 waveform scales by sqrt(2) -> the static check must fail."""
+    _, noise, sz, res = runs
+    chk = tj.static_check(noise, res["static"], sz)
+    assert abs(math.sqrt(2) * chk["s1_tran"] / chk["s1_noise"] - 1) > STATIC_TOL
+
+
+def test_same_seed_same_jitter(runs):
+    ctx, _, _, res = runs
+    a = _jitter(res, "seed_a", ctx.corner.vdd_v)["jitter_noisy"]
+    b = _jitter(res, "seed_b", ctx.corner.vdd_v)["jitter_noisy"]
+    assert a > 0 and a == pytest.approx(b, rel=1e-9)
+
+
+def test_planted_10x_noise(runs):
+    """Same seed, both sources 10x: the same noise samples scaled, so jitter scales ~10x and fails the row."""
+    ctx, _, _, res = runs
+    one = _jitter(res, "seed_a", ctx.corner.vdd_v)["jitter"]
+    ten = _jitter(res, "x10", ctx.corner.vdd_v)["jitter"]
+    assert 7.0 < ten / one < 13.0, (one, ten)
+    assert not ROW.passes(ten)
+
+
+def test_analytic_estimates_bracket(runs):
+    """sqrt(2) v_n / slope: at the decision node S1 within 40 % of the transient; the XOUT-referred small-signal
+    estimate is low (stage 1's bandwidth at a crossing is far wider than at its static trip point)."""
+    ctx, noise, sz, res = runs
+    est = tj.analytic(noise, res["quiet"], sz, ctx.corner.vdd_v)
+    meas = _jitter(res, "noisy", ctx.corner.vdd_v)["jitter"]
+    assert est["sigma_s1"] == pytest.approx(meas, rel=0.4)
+    assert est["sigma_xout"] < meas
+
+
+# --- pure functions (whirlo/jitter.py) ---------------------------------------------------------------------
+
+def test_trnoise_density_roundtrip_and_psd():
+    """A synthetic trnoise (Gaussian samples every dt, linear interpolation) has S = 2 NA^2 dt below 1/dt."""
+    dt, na = 1e-9, 1e-3
+    rng = np.random.default_rng(3)
+    t = np.arange(20000) * dt
+    f, s = jt.psd(t, rng.normal(0, na, t.size), dt / 4)
+    band = (f > 1e6) & (f < 50e6)
+    assert np.mean(s[band]) == pytest.approx(jt.trnoise_density(na, dt), rel=0.1)
+    assert jt.trnoise_rms(jt.trnoise_density(na, dt), dt) == pytest.approx(na)
+
+
+def test_weighted_power_and_equivalent_white():
+    f = np.linspace(0, 1e9, 200001)
+    period = 1 / 16e6
+    assert jt.weighted_power(f, np.full_like(f, 1e-16), period) == pytest.approx(2e-16 * 1e9, rel=1e-3)
+    # gain 5 flat, input-referred 3e-16 V^2/Hz -> equivalent white is exactly that
+    assert jt.equivalent_white(f[1:], np.full(f.size - 1, 25 * 3e-16), np.full(f.size - 1, 3e-16),
+                               period) == pytest.approx(3e-16)
+    assert jt.period_weight([0.0, 8e6], period) == pytest.approx([0.0, 4.0])
+
+
+def test_fit_single_pole_recovers_pole():
+    f = np.geomspace(1e3, 1e10, 141)
+    s = jt.single_pole(f, 4e-15, 7e5)
+    s0, fp = jt.fit_single_pole(f, s, 1 / 16e6, 16e6 / 30, 160e6)
+    assert fp == pytest.approx(7e5, rel=0.03)
+    assert s0 == pytest.approx(4e-15, rel=0.06)
+
+
+def test_quadrature_and_analytic():
+    assert jt.quadrature_sub(5.0, 3.0) == pytest.approx(4.0)
+    assert jt.quadrature_sub(3.0, 5.0) == 0.0
+    assert jt.jitter_analytic(1e-3, 1e8) == pytest.approx(math.sqrt(2) * 1e-11)
+    with pytest.raises(ValueError):
+        jt.trnoise_rms(1e-16, 0.0)
