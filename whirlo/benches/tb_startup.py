@@ -110,7 +110,9 @@ def steady(res) -> dict[str, float]:
         duty = math.nan
     return {"vxin_pp": m.peak_to_peak(t, res.vec("tran", "v(xin)"), t0=t0),
             "i_steady": m.mean(t, -res.vec("tran", "i(vdd)"), t0=t0), "duty_pct": duty,
-            "drive_w": rm * im_pk ** 2 / 2, "supply_v": m.mean(t, vdd)}
+            "drive_w": rm * im_pk ** 2 / 2,
+            # rounded to 1 uV: the trapezoid mean of a constant 1.98 V reads 1.9800000000000002 (> limit)
+            "supply_v": round(m.mean(t, vdd), 6)}
 
 
 def figures(ctx: Context, results) -> dict[str, float]:
@@ -121,7 +123,11 @@ def figures(ctx: Context, results) -> dict[str, float]:
     return {**fig, **steady(top), "t_valid": t_full, "e_start": e_full, "temp_c": ctx.corner.temp_c}
 
 
+def rows_from(ctx: Context, fig: dict) -> list:
+    """Measurements of the ROWS from a figures() dict."""
+    return [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ROWS]
+
+
 def rows(ctx: Context, results) -> list:
     """The eight tb_startup rows at this corner."""
-    fig = figures(ctx, results)
-    return [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ROWS]
+    return rows_from(ctx, figures(ctx, results))
