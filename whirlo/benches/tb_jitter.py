@@ -49,6 +49,9 @@ T_SETTLE_S = 0.25e-6     # skipped at the start (bias is at its operating point 
 SEED = 1
 RA_OHM = 1e3             # Ra of the amplifier-noise RC in the bench
 CLK_LEVEL = 0.5          # CLK crossing level as a fraction of VDD
+TIMEOUT_S = 1800.0       # per transient: every trnoise sample is a breakpoint and ngspice takes ~4.5 time
+                         # points per DT_S (measured, also in the static run): 1.8e5 points for 160 periods,
+                         # ~3 s per us of simulated time on one loaded core; a busy host needs the margin
 
 
 @dataclass(frozen=True)
@@ -116,7 +119,7 @@ def jitter_job(ctx: Context, sz: Sizing, tag: str, noisy: bool = True, amp_v: fl
               "NAMP": sz.na_amp if noisy else 0.0, "DT": DT_S, "CA": sz.ca_f, "SEED": seed,
               "TSTOP": T_SETTLE_S + n_periods / f0_hz(), **ctx.base_params()}
     return Job(repo_root() / "bench" / "tb_jitter.spice", c.process, c.temp_c, c.vdd_v,
-               tuple(params.items()), name=ctx.name(NAME, tag))
+               tuple(params.items()), name=ctx.name(NAME, tag), timeout_s=TIMEOUT_S)
 
 
 def jobs(ctx: Context) -> list[Job]:
