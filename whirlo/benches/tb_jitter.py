@@ -136,8 +136,9 @@ def clk_periods(res, vdd_v: float) -> np.ndarray:
 def figures(noisy, quiet, vdd_v: float) -> dict[str, float]:
     """Period jitter (s rms): noisy run, noiseless run, and the difference in quadrature; mean period (s)."""
     p_n, p_q = clk_periods(noisy, vdd_v), clk_periods(quiet, vdd_v)
-    if len(p_n) < N_PERIODS // 2:
-        raise SimError(f"deck {noisy.name}: only {len(p_n)} CLK periods")
+    expected = (noisy.vec("j", "time")[-1] - T_SETTLE_S) * f0_hz()
+    if len(p_n) < expected - 3:                      # a missed or extra edge is a failure, not a sample
+        raise SimError(f"deck {noisy.name}: {len(p_n)} CLK periods, expected {expected:.0f}")
     level = CLK_LEVEL * vdd_v
     j_n = m.period_jitter(noisy.vec("j", "time"), noisy.vec("j", "v(clk)"), T_SETTLE_S, None, level)
     j_q = m.period_jitter(quiet.vec("j", "time"), quiet.vec("j", "v(clk)"), T_SETTLE_S, None, level)
