@@ -87,7 +87,9 @@ def test_same_seed_same_jitter(runs):
     ctx, _, _, res = runs
     a = _jitter(res, "seed_a", ctx.corner.vdd_v)["jitter_noisy"]
     b = _jitter(res, "seed_b", ctx.corner.vdd_v)["jitter_noisy"]
-    assert a > 0 and a == pytest.approx(b, rel=1e-9)
+    # Not bit-exact: ngspice's BSIM4 loads run on OpenMP threads, so the summation order (and with it the
+    # time steps) can differ between runs; two same-seed runs read back afterwards differed by 0.2 %.
+    assert a > 0 and a == pytest.approx(b, rel=0.02)
 
 
 def test_planted_10x_noise(runs):
