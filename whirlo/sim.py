@@ -68,7 +68,7 @@ class Job:
     vdd_v: float = 1.8
     params: tuple[tuple[str, object], ...] = ()
     name: str | None = None
-    timeout_s: float = 600.0
+    timeout_s: float = 1200.0
 
 
 def _fmt(value: object) -> str:
