@@ -131,8 +131,11 @@ def run(job: Job) -> SimResult:
     write_spiceinit(folder)
     (folder / "deck.sp").write_text(render(text, job))
     try:
+        # One thread per ngspice: OpenMP model evaluation changes the summation order between runs (the
+        # same trnoise seed gave 0.2 % different jitter), and run_many already fills the cores.
+        env = {**os.environ, "OMP_NUM_THREADS": "1"}
         proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=job.timeout_s)
+                              timeout=job.timeout_s, env=env)
     except subprocess.TimeoutExpired as exc:
         raise SimError(f"deck {name}: no result within {job.timeout_s:g} s") from exc
     log = proc.stdout + "\n" + proc.stderr
