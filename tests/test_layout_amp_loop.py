@@ -7,15 +7,11 @@ import pytest
 from whirlo.layout import amp_loop as A
 from whirlo.layout import rules as R
 from whirlo.layout import xo_boost as X
-from whirlo.layout.catalog import library
 from whirlo.layout.geom import bbox
 from whirlo.layout.netparse import netlist_path
-from whirlo.pdk import build_dir
 from whirlo.verify.drc_klayout import drc_klayout
-from whirlo.verify.drc_magic import drc_magic, magic_args
-from whirlo.verify.extract import TCL
-from whirlo.verify.lvs import lvs
-from whirlo.verify.run import run_tool
+from whirlo.verify.drc_magic import drc_magic
+from whirlo.verify.cell_check import lvs_cell, write_cell
 
 
 # The layout lags its netlist: 341acbd made the loop proportional (50x50 MiM and RZ removed, 5 Mohm and a replica added) in netlist/amp_loop.spice after this
@@ -28,21 +24,12 @@ CAP_SIDE_UM = 50.0
 
 
 def _write(d, tag):
-    out = build_dir("test_amp_loop", tag).resolve()
-    gds = out / f"{d.cell.name}.gds"
-    library([d.cell]).write_gds(gds)
-    ref = out / "ref.spice"
-    ref.write_text(d.spice)
-    return out, gds, ref
+    return write_cell(d, "test_amp_loop", tag)
 
 
 def _lvs(d, tag):
-    """Magic extraction into our own folder, then netgen against the drawn reference."""
-    out, gds, ref = _write(d, tag)
-    env = {"WHIRLO_GDS": str(gds), "WHIRLO_CELLS": d.cell.name, "WHIRLO_MODE": "lvs",
-           "WHIRLO_OUTDIR": str(out)}
-    run_tool("magic", magic_args(TCL), cwd=out, log=out / "extract.log", env=env)
-    return lvs(out / f"{d.cell.name}.spice", d.cell.name, ref, "amp_loop", tag=f"test_amp_loop_{tag}")
+    """Extraction in a folder of our own, then netgen against the drawn reference."""
+    return lvs_cell(d, "test_amp_loop", tag, "amp_loop")
 
 
 @pytest.fixture(scope="module")

@@ -8,35 +8,22 @@ import pytest
 from whirlo.layout import rules as R
 from whirlo.layout import squarer as S
 from whirlo.layout import xo_boost as X
-from whirlo.layout.catalog import library
 from whirlo.layout.geom import bbox
 from whirlo.layout.netparse import circuit_text, netlist_path
-from whirlo.pdk import build_dir
 from whirlo.verify.drc_klayout import drc_klayout
-from whirlo.verify.drc_magic import drc_magic, magic_args
-from whirlo.verify.extract import TCL
-from whirlo.verify.lvs import lvs
-from whirlo.verify.run import run_tool
+from whirlo.verify.drc_magic import drc_magic
+from whirlo.verify.cell_check import lvs_cell, write_cell
 
 AREA_MAX_UM2 = 1100.0              # measured 986 um^2 (33.48 x 29.46 um)
 
 
 def _write(d, tag):
-    out = build_dir("test_squarer_layout", tag).resolve()
-    gds = out / f"{d.cell.name}.gds"
-    library([d.cell]).write_gds(gds)
-    ref = out / "ref.spice"
-    ref.write_text(d.spice)
-    return out, gds, ref
+    return write_cell(d, "test_squarer_layout", tag)
 
 
 def _lvs(d, tag):
-    """Hierarchical Magic extraction into our own folder, then netgen against the reference."""
-    out, gds, ref = _write(d, tag)
-    env = {"WHIRLO_GDS": str(gds), "WHIRLO_CELLS": d.cell.name, "WHIRLO_MODE": "lvs",
-           "WHIRLO_OUTDIR": str(out)}
-    run_tool("magic", magic_args(TCL), cwd=out, log=out / "extract.log", env=env)
-    return lvs(out / f"{d.cell.name}.spice", d.cell.name, ref, "squarer", tag=f"test_squarer_{tag}")
+    """Extraction in a folder of our own, then netgen against the drawn reference."""
+    return lvs_cell(d, "test_squarer_layout", tag, "squarer")
 
 
 @pytest.fixture(scope="module")
