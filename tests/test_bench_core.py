@@ -23,15 +23,15 @@ from whirlo.benches.startup_core import predict_full, tau_reduced
 from whirlo.benches.startup_core import startup_figures as _startup_figures
 
 F_HZ = 16e6
-ESR_MAX_OHM = 70.0
-MARGIN = 5.0                       # |Re Z| >= 5 x ESR at start-up (production practice)
+ESR_MAX_OHM = load_crystals()[load_spec().design["crystal_worst"]].rm_ohm
+MARGIN = load_spec().row("rn_start_x_esr").min   # |Re Z| >= this x max ESR at start-up
 I_REG_A = 60e-6                    # fixed core current until the amplitude loop exists
 I_BST_A = 10e-6                    # boost reference (x80 mirror)
 T_EN_S, T_HO_S, T_STOP_S = 0.1e-6, 4.5e-6, 20e-6   # hand-over ~1.5 us after valid (q 100)
 VALID_PP_V = 0.35                  # clock-valid threshold on XIN (design decisions)
 SWING_PP_V = (0.4, 1.1)            # XIN swing at the FIXED 60 uA (no amplitude loop in this bench: the
                                    # 0.4-0.8 Vpp row belongs to the loop; W 240 core gives ~0.94 Vpp here)
-I_STEADY_MAX_A = 150e-6
+I_STEADY_MAX_A = load_spec().row("i_steady").max
 BENCH = repo_root() / "bench"
 FIGURES: dict[str, float] = {}
 SPEC = load_spec()
