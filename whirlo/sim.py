@@ -148,6 +148,16 @@ def run(job: Job) -> SimResult:
     return result
 
 
+def default_workers() -> int:
+    """Parallel ngspice processes: $WHIRLO_JOBS if set (a shared host), else nproc."""
+    env = os.environ.get("WHIRLO_JOBS", "")
+    if env:
+        if not env.isdigit() or int(env) < 1:
+            raise SimError(f"WHIRLO_JOBS must be a positive integer, not '{env}'")
+        return int(env)
+    return os.cpu_count() or 2
+
+
 def run_many(jobs: list[Job], workers: int | None = None) -> list[SimResult]:
     """Run jobs in parallel (threads around ngspice processes, nproc by default); order kept.
 
@@ -156,7 +166,7 @@ def run_many(jobs: list[Job], workers: int | None = None) -> list[SimResult]:
     names = [job_name(j) for j in jobs]
     if len(set(names)) != len(names):
         raise SimError(f"run folders would collide: {names}")
-    workers = workers or os.cpu_count() or 2
+    workers = workers or default_workers()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, j) for j in jobs]
         errors = [f.exception() for f in futures]
