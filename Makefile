@@ -54,8 +54,9 @@ ROWS ?= $(BUILD)/results/rows.csv
 check: $(DEPS)
 	$(PYTHON) -m whirlo.checker --rows $(ROWS)
 
+# Prints the time per stage (test file) at the end (whirlo/ci_times.py; table also in build/ci/times.json).
 test: $(DEPS)
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -p whirlo.ci_times --durations=25
 
 clean:
 	rm -rf $(BUILD)
