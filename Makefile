@@ -112,3 +112,12 @@ cap-bank-netlist: $(DEPS)
 sim-valid-squarer: models
 	$(PYTHON) -m pytest tests/test_valid.py tests/test_squarer.py
 # --- end issue 3 valid/squarer block ---
+
+# --- issue 7: planted faults CI must catch (owner: faults helper) ---
+# Each fault planted in a copy under build/, its checks run with the clean design as control (tt only,
+# smallest cells); one line per fault, CAUGHT or ESCAPED; exit 1 if any escaped. tests/test_faults.py runs
+# the same in `make test`.
+.PHONY: faults
+faults: models
+	$(PYTHON) -m whirlo.faults
+# --- end issue 7 block ---

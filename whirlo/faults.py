@@ -110,7 +110,7 @@ SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
     "open_diode": ("tb_startup",),
     "c1_missized": ("tb_trim",),
 }
-BENCHES = {"tb_negres": tb_negres, "tb_startup": tb_startup, "tb_trim": tb_trim}
+BENCHES = {"tb_startup": tb_startup, "tb_trim": tb_trim, "tb_negres": tb_negres}     # slowest first
 NMOS_LINE = ("xo_core.spice", "W=240 L=0.6 nf=48", "W=2 L=0.6 nf=1")
 DIODE_LINE = ("rms_det.spice", "XM1 G1 G1 VS VSS", "XM1 NC1 G1 VS VSS")
 C1_LINE = ("cap_bank.spice", "XC1 XIN VSS sky130_fd_pr__cap_mim_m3_1 W=17.88 L=17.88 m=24",
@@ -151,9 +151,9 @@ def sim_tasks() -> tuple[list, Callable[[list], dict]]:
     dirs = {"clean": repo_root() / "netlist", "nmos_shrunk": nmos_shrunk(), "open_diode": open_diode(),
             "c1_missized": c1_missized()}
     plan = []
-    for case, benches in SIM_CASES.items():
-        ctx = Context(corner, dirs[case], "schematic")
-        for b in benches:
+    for b in BENCHES:                  # slowest bench first, so that the pool never waits on one long run
+        for case in (c for c, benches in SIM_CASES.items() if b in benches):
+            ctx = Context(corner, dirs[case], "schematic")
             plan.append((case, b, ctx, [replace(j, name=f"faults_{case}_{j.name}") for j in BENCHES[b].jobs(ctx)]))
     tasks = [(lambda j=j: run(j)) for *_, jobs in plan for j in jobs]
 
@@ -288,26 +288,33 @@ def layout_catch(out: dict, check: str, clean: str, fault: str) -> Catch:
 
 
 # ---- the faults ----------------------------------------------------------------------------------------
+def swap(line: tuple[str, str, str]) -> str:
+    """Planted text of a netlist fault (file, old, new)."""
+    return f"netlist copy {line[0]}: '{line[1]}' -> '{line[2]}'"
+
+
 def results(rows: dict, lay: dict) -> list[Result]:
     """One Result per planted fault, in the brief's order."""
+    from whirlo import faults_layout as fl
+
     return [
-        Result("F1 core NMOS shrunk", "xo_core XMN W=240 nf=48 -> W=2 nf=1 (schematic)",
+        Result("F1 core NMOS shrunk", swap(NMOS_LINE),
                [row_catch(rows, "nmos_shrunk", "rn_start_x_esr"), row_catch(rows, "nmos_shrunk", "t_valid")]),
-        Result("F2 load MiM mis-sized in layout", "cap_bank one C1 unit drawn at 0.9 x side",
+        Result("F2 load MiM mis-sized in layout", f"cap_bank: one C1 unit drawn {fl.MISSIZE_FRACTION:g} x its side",
                [layout_catch(lay, "LVS", "cap_bank", "mim_missized")],
                pending=["pulling row from extraction (helper pex's report, not on main yet)"]),
-        Result("F3 detector diode opened", "rms_det XM1 drain G1 -> floating node (schematic)",
+        Result("F3 detector diode opened", swap(DIODE_LINE),
                [valid_catch(rows, "open_diode"), row_catch(rows, "open_diode", "t_valid")]),
-        Result("F4 MiM generator spacing cut", "cap_bank GAP_SHARED capm.2a 0.84 -> 0.42 um",
+        Result("F4 MiM generator spacing cut", f"cap_bank generator: GAP_SHARED (capm.2a) x {fl.SPACE_CUT_FRACTION:g}",
                [layout_catch(lay, "KLayout DRC", "cap_bank", "mim_space_cut"),
                 layout_catch(lay, "Magic DRC", "cap_bank", "mim_space_cut")]),
-        Result("F5 guard ring deleted", "xo_pair p+ ring taps removed",
+        Result("F5 guard ring deleted", "xo_pair: every p+ guard-ring tap removed",
                [layout_catch(lay, "guard ring", "xo_pair", "ring_deleted")]),
-        Result("F6 net shorted in layout", "xo_pair met2 bar XIN pad to XOUT pad",
+        Result("F6 net shorted in layout", "xo_pair: met2 bar from the XIN pad to the XOUT pad",
                [layout_catch(lay, "LVS", "xo_pair", "net_shorted")]),
-        Result("F7 net opened in layout", "xo_pair vias under the XIN met2 wire removed",
+        Result("F7 net opened in layout", "xo_pair: every via under the XIN met2 wire removed",
                [layout_catch(lay, "LVS", "xo_pair", "net_opened")]),
-        Result("F8 key device mis-sized (schematic)", "cap_bank XC1 (C1 load) m=24 -> m=12",
+        Result("F8 key device mis-sized (schematic)", swap(C1_LINE),
                [row_catch(rows, "c1_missized", r) for r in ("f_err_trim_ppm",)]),
     ]
 

@@ -1,0 +1,64 @@
+"""Planted faults (whirlo/faults.py, `make faults`): every fault CAUGHT by its checks, each check passing on
+the clean design; and the verdict logic itself, on hand-made outcomes (a check that also fails on the clean
+design is no catch, an error is no catch, a fault with no check is not caught).
+
+The full run (`test_every_planted_fault_is_caught`) simulates at tt only and checks the smallest cells:
+~5 min on 2 cores (WHIRLO_JOBS=2)."""
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from whirlo import faults as F
+from whirlo.benches.common import planted_netlist
+from whirlo.pdk import repo_root
+from whirlo.spec import load_spec
+
+
+def test_every_planted_fault_is_caught():
+    res = F.run_faults()
+    for r in res:
+        print(r.line())
+    assert [r.name[:2] for r in res] == [f"F{k}" for k in range(1, 9)]
+    escaped = [r.line() for r in res if not r.caught]
+    assert not escaped, "\n".join(escaped)
+
+
+def _catch(clean_ok: bool, fault_ok: bool, clean_v=1.0, fault_v=2.0, row="t_valid") -> F.Catch:
+    return F.Catch(F.Outcome("c", clean_ok, clean_v), F.Outcome("c", fault_ok, fault_v), F.excess(row))
+
+
+def test_catch_needs_the_clean_design_to_pass():
+    assert _catch(True, False).caught
+    assert not _catch(True, True).caught                 # the fault went unseen
+    lim = load_spec().row("t_valid").max
+    # planted: a row failing on the clean design too is no catch unless the fault is further out
+    assert not _catch(False, False, 1.1 * lim, 1.05 * lim).caught
+    assert _catch(False, False, 1.03 * lim, math.nan).caught
+    no_excess = F.Catch(F.Outcome("drc", False), F.Outcome("drc", False))
+    assert not no_excess.caught                          # layout checks must pass clean
+
+
+def test_error_and_empty_are_not_caught():
+    err = F.Catch(F.Outcome("c", True), None, error="tool missing")
+    assert not err.caught and "ERROR (tool missing)" in err.line()
+    assert not F.Result("F0", "nothing", []).caught
+    line = F.Result("F0", "x", [_catch(True, False)], pending=["y"]).line()
+    assert line.endswith("| CAUGHT") and "not yet run: y" in line
+
+
+def test_excess_is_relative_and_nan_is_infinite():
+    f = F.excess("rn_start_x_esr")                       # min 5 x
+    assert f(6.0) == 0.0 and f(2.5) == pytest.approx(0.5) and f(math.nan) == math.inf
+
+
+def test_netlist_faults_plant_in_copies_only():
+    for old_new in (F.NMOS_LINE, F.DIODE_LINE, F.C1_LINE):
+        src = (repo_root() / "netlist" / old_new[0]).read_text()
+        assert src.count(old_new[1]) == 1, old_new          # the line the fault replaces exists, once
+    folder = F.nmos_shrunk()
+    assert F.NMOS_LINE[2] in (folder / F.NMOS_LINE[0]).read_text()
+    assert F.NMOS_LINE[2] not in (repo_root() / "netlist" / F.NMOS_LINE[0]).read_text()
+    with pytest.raises(AssertionError):
+        planted_netlist("faults_bad", "xo_core.spice", "no such text", "x")

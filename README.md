@@ -28,6 +28,7 @@ Other targets:
 | `make layout` / `make drc` / `make lvs` | every cell drawn by whirlo/layout/, KLayout + Magic DRC and netgen LVS, one line per cell |
 | `make area` | block areas and, once the top cell is drawn, the area row |
 | `make views` / `make datasheet` | symbol and Verilog model; docs/datasheet.md from the measured rows |
+| `make faults` | planted faults (schematic and layout) with the checks that must catch each; one line per fault, exit 1 if any escaped |
 | `make startup-q10` / `make startup-corners` | slower start-up checks (envelope scaling, ci corners) |
 
 ## Folder map
