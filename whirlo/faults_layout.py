@@ -86,13 +86,15 @@ def mim_missized(group: str, name: str) -> Drawn:
 
 @contextmanager
 def _gap_shared(gap_um: float):
-    """cap_bank's capm-to-capm gap on a shared bottom plate set to gap_um inside the block, restored after."""
-    old = cb.GAP_SHARED
-    cb.GAP_SHARED = gap_um
+    """The bank generator's capm-to-capm gap on a shared bottom plate (GAP_SHARED, read by floorplan from
+    its own module, wherever that lives) set to gap_um for the block, restored after."""
+    where = cb.floorplan.__globals__
+    old = where["GAP_SHARED"]
+    where["GAP_SHARED"] = gap_um
     try:
         yield
     finally:
-        cb.GAP_SHARED = old
+        where["GAP_SHARED"] = old
 
 
 def mim_spacing_cut(name: str) -> Drawn:
