@@ -62,3 +62,13 @@ def test_netlist_faults_plant_in_copies_only():
     assert F.NMOS_LINE[2] not in (repo_root() / "netlist" / F.NMOS_LINE[0]).read_text()
     with pytest.raises(AssertionError):
         planted_netlist("faults_bad", "xo_core.spice", "no such text", "x")
+
+
+def test_a_bench_error_stops_only_its_own_rows():
+    """Planted: the clean top-level run timed out; the tb_negres row of the same case is still judged."""
+    rows = {"clean": {"rn_start_x_esr": 25.0, "tb_startup": "tb_startup: no result within 1800 s"},
+            "nmos_shrunk": {"rn_start_x_esr": -0.1, "t_valid": math.nan, "valid_edge_s": math.nan}}
+    assert F.row_catch(rows, "nmos_shrunk", "rn_start_x_esr").caught
+    t = F.row_catch(rows, "nmos_shrunk", "t_valid")
+    assert not t.caught and "clean: tb_startup: no result" in t.line()
+    assert not F.valid_catch(rows, "nmos_shrunk").caught

@@ -163,26 +163,33 @@ def sim_tasks() -> tuple[list, Callable[[list], dict]]:
         for case, b, ctx, jobs in plan:
             res = [next(it) for _ in jobs]
             err = next((r for r in res if isinstance(r, Exception)), None)
-            if isinstance(out[case], str):
-                continue
-            if err is not None:
-                out[case] = f"{b}: {err}"
-                continue
             try:
+                if err is not None:
+                    raise err
                 out[case].update({m.row: m.value for m in BENCHES[b].rows(ctx, res)})
                 if b == "tb_startup":
                     out[case]["valid_edge_s"] = tb_startup.valid_edge_s(res[0], ctx.corner.vdd_v)
-            except Exception as e:    # noqa: BLE001 - a measurement that cannot be made is that check's ERROR
-                out[case] = f"{b}: {type(e).__name__}: {e}"
+            except Exception as e:    # noqa: BLE001 - a run or measurement that fails is that check's ERROR
+                out[case][b] = f"{b}: {type(e).__name__}: {e}"
         return out
     return tasks, rows
 
 
+ROW_BENCH = {"rn_start_x_esr": "tb_negres", "t_valid": "tb_startup", "valid_edge_s": "tb_startup",
+             "f_err_trim_ppm": "tb_trim"}       # the bench whose run gives each figure used here
+
+
+def sim_error(rows: dict, case: str, key: str) -> str:
+    """The error that stopped the bench giving `key` on the clean or the planted netlist ('' if none)."""
+    b = ROW_BENCH[key]
+    return "; ".join(f"{c}: {rows[c][b]}" for c in ("clean", case) if b in rows[c])
+
+
 def row_catch(rows: dict, case: str, row_id: str) -> Catch:
     """Catch of spec row `row_id`: clean vs `case` from sim_tasks' rows."""
-    for c in ("clean", case):
-        if isinstance(rows[c], str):
-            return Catch(Outcome(row_id, False), None, error=f"{c}: {rows[c]}")
+    err = sim_error(rows, case, row_id)
+    if err:
+        return Catch(Outcome(row_id, False), None, error=err)
     return Catch(row_outcome(row_id, rows["clean"][row_id]), row_outcome(row_id, rows[case][row_id]),
                  excess(row_id))
 
@@ -192,9 +199,9 @@ def valid_catch(rows: dict, case: str) -> Catch:
     def outcome(c):
         t = rows[c]["valid_edge_s"]
         return Outcome("VALID asserts", not math.isnan(t), t, "never" if math.isnan(t) else f"at {t * 1e6:.2f} us")
-    for c in ("clean", case):
-        if isinstance(rows[c], str):
-            return Catch(Outcome("VALID asserts", False), None, error=f"{c}: {rows[c]}")
+    err = sim_error(rows, case, "valid_edge_s")
+    if err:
+        return Catch(Outcome("VALID asserts", False), None, error=err)
     return Catch(outcome("clean"), outcome(case))
 
 
