@@ -144,6 +144,23 @@ def run_all(tasks: list[Callable[[], object]]) -> list[object]:
         return list(pool.map(guarded, tasks))
 
 
+# Short form of the top-level start-up: the reduced-Q run stopped SHORT_TSTOP_S after EN instead of the bench's
+# 36 us (the steady rows are not used here). t_valid only reads the run up to VALID plus the 3 us hand-over
+# window after it (startup_core.startup_figures); the clean cell's VALID rises at 9.55 us at tt (measured, run
+# of the full bench on this host: 707 s of CPU), so 14 us gives the same t_valid at ~40 % of the cost, and
+# "never" means "not within 14 us", 1.5x the clean time.
+SHORT_TSTOP_S = 14e-6
+
+
+def short_startup(jobs: list) -> list:
+    """tb_startup's jobs with the transient's TSTOP placeholder cut to SHORT_TSTOP_S (other jobs unchanged).
+    Raises ValueError if no job has a TSTOP (the bench changed: the short form must be revisited)."""
+    out = [replace(j, params=tuple((k, SHORT_TSTOP_S if k == "TSTOP" else v) for k, v in j.params)) for j in jobs]
+    if not any(k == "TSTOP" for j in jobs for k, _ in j.params):
+        raise ValueError("tb_startup jobs have no TSTOP placeholder: revisit faults.SHORT_TSTOP_S")
+    return out
+
+
 def sim_tasks() -> tuple[list, Callable[[list], dict]]:
     """Tasks for every bench of SIM_CASES at tt, and a function turning their results into
     {case: {row: value} | error text} (tb_startup also gives valid_edge_s, nan when VALID never rises)."""
@@ -154,7 +171,8 @@ def sim_tasks() -> tuple[list, Callable[[list], dict]]:
     for b in BENCHES:                  # slowest bench first, so that the pool never waits on one long run
         for case in (c for c, benches in SIM_CASES.items() if b in benches):
             ctx = Context(corner, dirs[case], "schematic")
-            plan.append((case, b, ctx, [replace(j, name=f"faults_{case}_{j.name}") for j in BENCHES[b].jobs(ctx)]))
+            jobs = [replace(j, name=f"faults_{case}_{j.name}") for j in BENCHES[b].jobs(ctx)]
+            plan.append((case, b, ctx, short_startup(jobs) if b == "tb_startup" else jobs))
     tasks = [(lambda j=j: run(j)) for *_, jobs in plan for j in jobs]
 
     def rows(results: list) -> dict:
@@ -198,7 +216,8 @@ def valid_catch(rows: dict, case: str) -> Catch:
     """Catch of 'VALID asserts' in the top-level start-up run (passes when VALID rises at all)."""
     def outcome(c):
         t = rows[c]["valid_edge_s"]
-        return Outcome("VALID asserts", not math.isnan(t), t, "never" if math.isnan(t) else f"at {t * 1e6:.2f} us")
+        never = f"never (run of {SHORT_TSTOP_S * 1e6:g} us)"
+        return Outcome("VALID asserts", not math.isnan(t), t, never if math.isnan(t) else f"at {t * 1e6:.2f} us")
     err = sim_error(rows, case, "valid_edge_s")
     if err:
         return Catch(Outcome("VALID asserts", False), None, error=err)
