@@ -30,7 +30,7 @@ from whirlo.benches.common import planted_netlist
 from whirlo.corners import load_set
 from whirlo.pdk import repo_root
 from whirlo.sim import default_workers, run
-from whirlo.spec import load_spec
+from whirlo.spec import fmt_si, load_spec
 
 
 @dataclass(frozen=True)
@@ -101,7 +101,7 @@ def excess(row_id: str) -> Callable[[float], float]:
 def row_outcome(row_id: str, value: float) -> Outcome:
     """The spec row's verdict on a measured value."""
     row = load_spec().row(row_id)
-    return Outcome(row_id, row.passes(value), value, f"{value:.4g} {row.unit}, limit {row.limit_text()}")
+    return Outcome(row_id, row.passes(value), value, f"{fmt_si(value, row.unit)}, limit {row.limit_text()}")
 
 
 SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
@@ -111,7 +111,8 @@ SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
     "c1_missized": ("tb_trim",),
 }
 BENCHES = {"tb_startup": tb_startup, "tb_trim": tb_trim, "tb_negres": tb_negres}     # slowest first
-NMOS_LINE = ("xo_core.spice", "W=240 L=0.6 nf=48", "W=2 L=0.6 nf=1")
+NMOS_LINE = ("xo_core.spice", "XMN XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 W=240 L=0.6 nf=48",
+             "XMN XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.6 nf=1")
 DIODE_LINE = ("rms_det.spice", "XM1 G1 G1 VS VSS", "XM1 NC1 G1 VS VSS")
 C1_LINE = ("cap_bank.spice", "XC1 XIN VSS sky130_fd_pr__cap_mim_m3_1 W=17.88 L=17.88 m=24",
            "XC1 XIN VSS sky130_fd_pr__cap_mim_m3_1 W=17.88 L=17.88 m=12")
@@ -316,7 +317,12 @@ def layout_catch(out: dict, check: str, clean: str, fault: str) -> Catch:
 # ---- the faults ----------------------------------------------------------------------------------------
 def swap(line: tuple[str, str, str]) -> str:
     """Planted text of a netlist fault (file, old, new)."""
-    return f"netlist copy {line[0]}: '{line[1]}' -> '{line[2]}'"
+    file, old, new = line
+    a, b = old.split(), new.split()
+    if len(a) == len(b):             # name the instance and only the words that changed
+        diff = [(x, y) for x, y in zip(a, b) if x != y]
+        old, new = f"{a[0]} {' '.join(x for x, _ in diff)}", " ".join(y for _, y in diff)
+    return f"netlist copy {file}: {old} -> {new}"
 
 
 def results(rows: dict, lay: dict) -> list[Result]:
