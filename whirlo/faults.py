@@ -1,7 +1,8 @@
 """Planted faults CI must catch (`make faults`, issue 7).
 
 Each fault is planted in a copy (netlists under build/faults/, layouts as new gdstk cells written under
-build/faults/): the source tree is never touched. The checks that must catch it are the project's own: the
+build/faults/): the source tree is never touched. The checks that must catch it are the project's own (layout plants and checks: whirlo/faults_layout.py;
+verdict types: whirlo/faults_verdict.py): the
 flow benches' spec rows (judged by spec.Row.passes), KLayout + Magic DRC, netgen LVS and the guard-ring
 check. Every check also runs on the CLEAN design (the control), so a check that fails whatever is drawn or
 simulated cannot count as a catch:
@@ -21,9 +22,10 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from collections.abc import Callable
-from dataclasses import dataclass, field, replace
+from dataclasses import replace
 from pathlib import Path
 
+from whirlo import faults_layout as fl
 from whirlo.benches import Context
 from whirlo.benches import tb_negres, tb_startup, tb_trim
 from whirlo.benches.common import planted_netlist
@@ -31,57 +33,7 @@ from whirlo.corners import load_set
 from whirlo.pdk import repo_root
 from whirlo.sim import default_workers, run
 from whirlo.spec import fmt_si, load_spec
-
-
-@dataclass(frozen=True)
-class Outcome:
-    """One check on one design: did it pass, the measured figure (nan = never / none) and a short text."""
-    check: str
-    passed: bool
-    value: float = math.nan
-    text: str = ""
-
-
-@dataclass
-class Catch:
-    """One check of a fault: the clean control and the planted outcome (or the error that stopped it)."""
-    clean: Outcome
-    fault: Outcome | None
-    excess: Callable[[float], float] | None = None    # distance beyond the limit, for known failing rows
-    error: str = ""
-
-    @property
-    def caught(self) -> bool:
-        if self.error or self.fault is None or self.fault.passed:
-            return False
-        if self.clean.passed:
-            return True
-        return self.excess is not None and self.excess(self.fault.value) > self.excess(self.clean.value)
-
-    def line(self) -> str:
-        if self.error:
-            return f"{self.clean.check} ERROR ({self.error})"
-        verdict = "FAIL" if not self.fault.passed else "pass"
-        note = "" if self.clean.passed else " [clean fails too]"
-        return f"{self.clean.check} {verdict} ({self.fault.text}; clean {self.clean.text}){note}"
-
-
-@dataclass
-class Result:
-    """A fault's line: what was planted, its checks, checks still to be added (named, not run)."""
-    name: str
-    planted: str
-    catches: list[Catch] = field(default_factory=list)
-    pending: list[str] = field(default_factory=list)
-
-    @property
-    def caught(self) -> bool:
-        return bool(self.catches) and all(c.caught for c in self.catches)
-
-    def line(self) -> str:
-        checks = "; ".join(c.line() for c in self.catches)
-        todo = f"; not yet run: {', '.join(self.pending)}" if self.pending else ""
-        return f"{self.name}: {self.planted} | {checks}{todo} | {'CAUGHT' if self.caught else 'ESCAPED'}"
+from whirlo.faults_verdict import Catch, Outcome, Result
 
 
 # ---- spec rows from the flow benches -----------------------------------------------------------------
@@ -101,7 +53,8 @@ def excess(row_id: str) -> Callable[[float], float]:
 def row_outcome(row_id: str, value: float) -> Outcome:
     """The spec row's verdict on a measured value."""
     row = load_spec().row(row_id)
-    return Outcome(row_id, row.passes(value), value, f"{fmt_si(value, row.unit)}, limit {row.limit_text()}")
+    shown = "none (never reached)" if math.isnan(value) else fmt_si(value, row.unit)
+    return Outcome(row_id, row.passes(value), value, f"{shown}, limit {row.limit_text()}")
 
 
 SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
@@ -226,94 +179,6 @@ def valid_catch(rows: dict, case: str) -> Catch:
 
 
 # ---- layout: DRC, LVS, guard ring on copies of drawn cells --------------------------------------------
-LAYOUT = "faults_layout"        # build/faults_layout/: GDS, references and extractions of this run
-
-
-def drc_outcome(tool: str, res) -> Outcome:
-    """KLayout or Magic DRC verdict: passes with zero violations; text names the worst rules."""
-    rules = ", ".join(sorted(res.by_rule, key=res.by_rule.get, reverse=True)[:2])
-    return Outcome(f"{tool} DRC", res.count == 0, float(res.count), f"{res.count} errors {rules}".strip())
-
-
-def lvs_outcome(res) -> Outcome:
-    """netgen LVS verdict: passes on a unique match without property errors."""
-    return Outcome("LVS", res.ok, math.nan, "match" if res.ok else res.reasons[0])
-
-
-def ring_outcome(checks) -> Outcome:
-    """Guard-ring continuity verdict over both ring types."""
-    bad = [r.line() for r in checks if not r.ok]
-    return Outcome("guard ring", not bad, math.nan, bad[0] if bad else "closed")
-
-
-def layout_cells() -> dict:
-    """The clean cells and their planted copies, {tag: Drawn}."""
-    from whirlo import faults_layout as fl
-    from whirlo.layout.cap_bank import cap_bank
-    from whirlo.layout.xo_pair import xo_pair
-
-    pair, bank = xo_pair(), cap_bank()
-    return {"xo_pair": pair, "cap_bank": bank,
-            "ring_deleted": fl.guard_ring_deleted(pair, "fault_ring_deleted"),
-            "net_shorted": fl.net_shorted(pair, "fault_net_shorted", "XIN", "XOUT"),
-            "net_opened": fl.net_opened(pair, "fault_net_opened", "XIN", "via"),
-            "mim_missized": fl.mim_missized("C1", "fault_mim_missized"),
-            "mim_space_cut": fl.mim_spacing_cut("fault_mim_space_cut")}
-
-
-LVS_CASES = {"xo_pair": "xo_pair", "net_shorted": "xo_pair", "net_opened": "xo_pair",
-             "cap_bank": "cap_bank", "mim_missized": "cap_bank"}       # tag -> reference subcircuit
-DRC_CASES = ("cap_bank", "mim_space_cut")
-
-
-def layout_tasks(cells: dict) -> tuple[list, Callable[[list], dict]]:
-    """Tasks: LVS of LVS_CASES (own folder each), KLayout DRC of each DRC case, one Magic DRC run of both;
-    and a function giving {(check, tag): Outcome | Exception}."""
-    from whirlo.layout.catalog import library
-    from whirlo.pdk import build_dir
-    from whirlo.verify.cell_check import lvs_cell
-    from whirlo.verify.drc_klayout import drc_klayout
-    from whirlo.verify.drc_magic import drc_magic
-
-    gds = build_dir(LAYOUT) / "drc_cases.gds"
-    library([cells[t].cell for t in DRC_CASES]).write_gds(gds)
-    names = {t: cells[t].cell.name for t in DRC_CASES}
-    keys, tasks = [], []
-    for tag, ref in LVS_CASES.items():
-        keys.append(("LVS", tag))
-        tasks.append(lambda tag=tag, ref=ref: lvs_outcome(lvs_cell(cells[tag], LAYOUT, tag, ref)))
-    for tag in DRC_CASES:
-        keys.append(("KLayout DRC", tag))
-        tasks.append(lambda tag=tag: drc_outcome("KLayout", drc_klayout(gds, names[tag], tag=f"{LAYOUT}_{tag}")))
-    keys.append(("Magic DRC", "*"))
-    tasks.append(lambda: drc_magic(gds, list(names.values()), tag=LAYOUT))
-
-    def outcomes(results: list) -> dict:
-        out = dict(zip(keys, results))
-        magic = out.pop(("Magic DRC", "*"))
-        for tag in DRC_CASES:
-            out[("Magic DRC", tag)] = magic if isinstance(magic, Exception) else drc_outcome("Magic", magic[names[tag]])
-        for tag in ("xo_pair", "ring_deleted"):
-            out[("guard ring", tag)] = ring_outcome(check_rings(cells[tag].cell))
-        return out
-    return tasks, outcomes
-
-
-def check_rings(cell):
-    """Guard-ring check of a cell (whirlo.verify.guard_ring)."""
-    from whirlo.verify.guard_ring import check_cell
-    return check_cell(cell)
-
-
-def layout_catch(out: dict, check: str, clean: str, fault: str) -> Catch:
-    """Catch of a layout check: clean cell vs planted copy."""
-    c, f = out[(check, clean)], out[(check, fault)]
-    for tag, o in ((clean, c), (fault, f)):
-        if isinstance(o, Exception):
-            return Catch(Outcome(check, False), None, error=f"{tag}: {type(o).__name__}: {o}")
-    return Catch(c, f)
-
-
 # ---- the faults ----------------------------------------------------------------------------------------
 def swap(line: tuple[str, str, str]) -> str:
     """Planted text of a netlist fault (file, old, new)."""
@@ -327,25 +192,23 @@ def swap(line: tuple[str, str, str]) -> str:
 
 def results(rows: dict, lay: dict) -> list[Result]:
     """One Result per planted fault, in the brief's order."""
-    from whirlo import faults_layout as fl
-
     return [
         Result("F1 core NMOS shrunk", swap(NMOS_LINE),
                [row_catch(rows, "nmos_shrunk", "rn_start_x_esr"), row_catch(rows, "nmos_shrunk", "t_valid")]),
         Result("F2 load MiM mis-sized in layout", f"cap_bank: one C1 unit drawn {fl.MISSIZE_FRACTION:g} x its side",
-               [layout_catch(lay, "LVS", "cap_bank", "mim_missized")],
+               [fl.layout_catch(lay, "LVS", "cap_bank", "mim_missized")],
                pending=["pulling row from extraction (helper pex's report, not on main yet)"]),
         Result("F3 detector diode opened", swap(DIODE_LINE),
                [valid_catch(rows, "open_diode"), row_catch(rows, "open_diode", "t_valid")]),
         Result("F4 MiM generator spacing cut", f"cap_bank generator: GAP_SHARED (capm.2a) x {fl.SPACE_CUT_FRACTION:g}",
-               [layout_catch(lay, "KLayout DRC", "cap_bank", "mim_space_cut"),
-                layout_catch(lay, "Magic DRC", "cap_bank", "mim_space_cut")]),
+               [fl.layout_catch(lay, "KLayout DRC", "cap_bank", "mim_space_cut"),
+                fl.layout_catch(lay, "Magic DRC", "cap_bank", "mim_space_cut")]),
         Result("F5 guard ring deleted", "xo_pair: every p+ guard-ring tap removed",
-               [layout_catch(lay, "guard ring", "xo_pair", "ring_deleted")]),
+               [fl.layout_catch(lay, "guard ring", "xo_pair", "ring_deleted")]),
         Result("F6 net shorted in layout", "xo_pair: met2 bar from the XIN pad to the XOUT pad",
-               [layout_catch(lay, "LVS", "xo_pair", "net_shorted")]),
+               [fl.layout_catch(lay, "LVS", "xo_pair", "net_shorted")]),
         Result("F7 net opened in layout", "xo_pair: every via under the XIN met2 wire removed",
-               [layout_catch(lay, "LVS", "xo_pair", "net_opened")]),
+               [fl.layout_catch(lay, "LVS", "xo_pair", "net_opened")]),
         Result("F8 key device mis-sized (schematic)", swap(C1_LINE),
                [row_catch(rows, "c1_missized", r) for r in ("f_err_trim_ppm",)]),
     ]
@@ -353,9 +216,9 @@ def results(rows: dict, lay: dict) -> list[Result]:
 
 def run_faults() -> list[Result]:
     """Plant every fault, run all checks (clean controls included) in one parallel batch, judge them."""
-    cells = layout_cells()
+    cells = fl.layout_cells()
     st, sim_rows = sim_tasks()
-    lt, lay_out = layout_tasks(cells)
+    lt, lay_out = fl.layout_tasks(cells)
     done = run_all(st + lt)
     return results(sim_rows(done[:len(st)]), lay_out(done[len(st):]))
 

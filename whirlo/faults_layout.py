@@ -1,9 +1,12 @@
-"""Layout faults planted in copies of drawn cells (gdstk, um): the generators and the source tree are never
+"""Layout faults planted in copies of drawn cells (gdstk, um), and the DRC / LVS / guard-ring checks run on
+them and on the clean cells (tasks for whirlo.faults). The generators and the source tree are never
 changed. Each function returns a new Drawn whose reference netlist is the CLEAN one, so LVS compares the
 faulted geometry with what should have been drawn.
 """
 from __future__ import annotations
 
+import math
+from collections.abc import Callable
 from contextlib import contextmanager
 from dataclasses import replace as _replace
 
@@ -11,6 +14,7 @@ import gdstk
 
 from whirlo.layout import cap_bank as cb
 from whirlo.layout import rules as R
+from whirlo.faults_verdict import Catch, Outcome
 from whirlo.layout.geom import Drawn, snap
 
 MISSIZE_FRACTION = 0.9          # mis-sized MiM unit: side drawn at this fraction (keeps every spacing rule)
@@ -102,3 +106,89 @@ def mim_spacing_cut(name: str) -> Drawn:
     SPACE_CUT_FRACTION, as if the rule constant had been mistyped."""
     with _gap_shared(snap(R.CAPM_2A_SPACE * SPACE_CUT_FRACTION)):
         return cb.draw(cb.floorplan(cb.plan()), name)
+
+
+LAYOUT = "faults_layout"        # build/faults_layout/: GDS, references and extractions of this run
+
+
+def drc_outcome(tool: str, res) -> Outcome:
+    """KLayout or Magic DRC verdict: passes with zero violations; text names the worst rules."""
+    rules = ", ".join(sorted(res.by_rule, key=res.by_rule.get, reverse=True)[:2])
+    return Outcome(f"{tool} DRC", res.count == 0, float(res.count), f"{res.count} errors {rules}".strip())
+
+
+def lvs_outcome(res) -> Outcome:
+    """netgen LVS verdict: passes on a unique match without property errors."""
+    return Outcome("LVS", res.ok, math.nan, "match" if res.ok else res.reasons[0])
+
+
+def ring_outcome(checks) -> Outcome:
+    """Guard-ring continuity verdict over both ring types."""
+    bad = [r.line() for r in checks if not r.ok]
+    return Outcome("guard ring", not bad, math.nan, bad[0] if bad else "closed")
+
+
+def layout_cells() -> dict:
+    """The clean cells and their planted copies, {tag: Drawn}."""
+    from whirlo.layout.xo_pair import xo_pair
+
+    pair, bank = xo_pair(), cb.cap_bank()
+    return {"xo_pair": pair, "cap_bank": bank,
+            "ring_deleted": guard_ring_deleted(pair, "fault_ring_deleted"),
+            "net_shorted": net_shorted(pair, "fault_net_shorted", "XIN", "XOUT"),
+            "net_opened": net_opened(pair, "fault_net_opened", "XIN", "via"),
+            "mim_missized": mim_missized("C1", "fault_mim_missized"),
+            "mim_space_cut": mim_spacing_cut("fault_mim_space_cut")}
+
+
+LVS_CASES = {"xo_pair": "xo_pair", "net_shorted": "xo_pair", "net_opened": "xo_pair",
+             "cap_bank": "cap_bank", "mim_missized": "cap_bank"}       # tag -> reference subcircuit
+DRC_CASES = ("cap_bank", "mim_space_cut")
+
+
+def layout_tasks(cells: dict) -> tuple[list, Callable[[list], dict]]:
+    """Tasks: LVS of LVS_CASES (own folder each), KLayout DRC of each DRC case, one Magic DRC run of both;
+    and a function giving {(check, tag): Outcome | Exception}."""
+    from whirlo.layout.catalog import library
+    from whirlo.pdk import build_dir
+    from whirlo.verify.cell_check import lvs_cell
+    from whirlo.verify.drc_klayout import drc_klayout
+    from whirlo.verify.drc_magic import drc_magic
+
+    gds = build_dir(LAYOUT) / "drc_cases.gds"
+    library([cells[t].cell for t in DRC_CASES]).write_gds(gds)
+    names = {t: cells[t].cell.name for t in DRC_CASES}
+    keys, tasks = [], []
+    for tag, ref in LVS_CASES.items():
+        keys.append(("LVS", tag))
+        tasks.append(lambda tag=tag, ref=ref: lvs_outcome(lvs_cell(cells[tag], LAYOUT, tag, ref)))
+    for tag in DRC_CASES:
+        keys.append(("KLayout DRC", tag))
+        tasks.append(lambda tag=tag: drc_outcome("KLayout", drc_klayout(gds, names[tag], tag=f"{LAYOUT}_{tag}")))
+    keys.append(("Magic DRC", "*"))
+    tasks.append(lambda: drc_magic(gds, list(names.values()), tag=LAYOUT))
+
+    def outcomes(results: list) -> dict:
+        out = dict(zip(keys, results))
+        magic = out.pop(("Magic DRC", "*"))
+        for tag in DRC_CASES:
+            out[("Magic DRC", tag)] = magic if isinstance(magic, Exception) else drc_outcome("Magic", magic[names[tag]])
+        for tag in ("xo_pair", "ring_deleted"):
+            out[("guard ring", tag)] = ring_outcome(check_rings(cells[tag].cell))
+        return out
+    return tasks, outcomes
+
+
+def check_rings(cell):
+    """Guard-ring check of a cell (whirlo.verify.guard_ring)."""
+    from whirlo.verify.guard_ring import check_cell
+    return check_cell(cell)
+
+
+def layout_catch(out: dict, check: str, clean: str, fault: str) -> Catch:
+    """Catch of a layout check: clean cell vs planted copy."""
+    c, f = out[(check, clean)], out[(check, fault)]
+    for tag, o in ((clean, c), (fault, f)):
+        if isinstance(o, Exception):
+            return Catch(Outcome(check, False), None, error=f"{tag}: {type(o).__name__}: {o}")
+    return Catch(c, f)
