@@ -20,14 +20,15 @@ from whirlo.verify.extract import extract
 from whirlo.verify.lvs import lvs
 
 SHIFT_UM = 0.2          # planted DRC fault: one trim plate moved this far towards its right neighbour
-BAD_SIDE_UM = 16.0      # planted LVS fault: one unit drawn this size instead of the plan's side
+BAD_SIDE_SHRINK_UM = 1.0  # planted LVS fault: one unit drawn this much smaller than the plan's side
 F_HZ = 16e6             # crystal frequency at which the bank is measured
 
 # C of one MiM unit, and of the extracted bank, by an ngspice .ac at 16 MHz (bench text: ideal sources).
-UNIT_DECK = """* one MiM unit
+UNIT_DECK = """* one stacked MiM unit (m3_1 under m3_2)
 .include {MODELS}
 V1 a 0 dc 0 ac 1
 XC a 0 sky130_fd_pr__cap_mim_m3_1 W={W} L={W} m=1
+XCU 0 a sky130_fd_pr__cap_mim_m3_2 W={W} L={W} m=1
 .control
 ac lin 1 16e6 16e6
 let cu = -imag(i(V1)) / (2 * pi * 16e6)
@@ -82,7 +83,7 @@ def _moved(floor, group: str, dx: float = 0.0, side: float | None = None):
 @pytest.fixture(scope="module")
 def gds(floor):
     cells = [cb.cap_bank(), cb.draw(_moved(floor, "T2", dx=SHIFT_UM), "fault_capm_space"),
-             cb.draw(_moved(floor, "T3", side=BAD_SIDE_UM), "fault_unit_size")]
+             cb.draw(_moved(floor, "T3", side=floor.plan.side_um - BAD_SIDE_SHRINK_UM), "fault_unit_size")]
     path = build_dir("test_cap_bank") / "cap_bank_cases.gds"
     library([c.cell for c in cells]).write_gds(path)
     ref = build_dir("test_cap_bank") / "cap_bank_ref.spice"
@@ -94,7 +95,8 @@ def test_plan_follows_the_spec(p):
     d = load_spec().design
     ld = loads(d, load_crystals()[d["crystal"]].c0_f)
     assert abs(p.c_unit_f / d["trim_lsb_f"] - 1) < 2e-3            # unit = trim LSB (grid-snapped side)
-    assert abs(p.n_c1 - ld["mim_c1_f"] / p.c_unit_f) < 1.5 and 20 <= p.n_c1 <= 40   # nearest rectangle
+    assert abs(p.c1_f / ld["mim_c1_f"] - 1) < 2e-3                  # C1 plates hold the spec's C1 MiM part
+    assert p.c1_side_um <= cb.C1_SIDE_MAX
     assert p.n_c2f == round(ld["mim_c2_fixed_f"] / p.c_unit_f) and 8 <= p.n_c2f <= 20
     assert p.bits == d["trim_bits"]
     assert cb.switch_size(4) == (1.68, 8) and cb.switch_size(0) == (0.84, 1)
@@ -104,9 +106,10 @@ def test_c2_grid_avoids_a_single_row():
     assert cb.odd_grid(43) == (5, 9) and cb.odd_grid(45) == (5, 9)   # 43 is prime: not 1 x 43
 
 
-def test_c1_count_avoids_a_single_row():
-    assert cb.c1_count(28.51) == 28          # 29 is prime: a 1 x 29 row would double the bank's area
-    assert cb.c1_count(30.2) == 30 and cb.c1_count(24.0) == 24
+def test_stacked_unit_doubles_the_density():
+    """Both MiM levels count: one stacked square holds twice the single-level capacitance."""
+    ca = load_spec().design["mim_f_per_um2"]
+    assert cb.stack_c(10.0, ca) == pytest.approx(2 * ca * (10.0 + cb.MIM_DW_UM) ** 2)
 
 
 def test_unit_capacitance_measured_by_ngspice(p):
@@ -117,7 +120,8 @@ def test_unit_capacitance_measured_by_ngspice(p):
 def test_committed_netlist_is_the_generator_output(p, floor):
     text = (repo_root() / "netlist" / cb.NETLIST_NAME).read_text()
     assert text == cb.netlist_text(p, floor), "netlist/cap_bank.spice is stale: python -m whirlo.layout.cap_bank netlist"
-    assert f"m={p.n_c1}" in text and f"C1  = {p.n_c1} units" in text
+    assert f"m={p.n_c1}" in text and f"C1  = {p.n_c1} stacked plates" in text
+    assert text.count(cb.MIM2) >= 2 + p.bits                      # every capacitor has its upper level
 
 
 def test_stale_netlist_check_catches_an_edit(p, floor):
@@ -141,7 +145,7 @@ def test_trim_bits_share_the_array_centre(p, floor):
         assert math.hypot(cx - centre[0], cy - centre[1]) < 1e-6, (k, cx, cy, centre)
     c2f = [u for u in floor.units if u.group == "C2F"]
     cx, cy = _centroid(c2f)
-    pitch = p.side_um + cb.GAP_SEPARATE
+    pitch = p.side_um + cb.GAP_X
     assert len(c2f) == p.n_c2f and math.hypot(cx - centre[0], cy - centre[1]) <= pitch / p.n_c2f + 1e-6
     c1 = [u for u in floor.units if u.group == "C1"]
     a1 = floor.a1_active
@@ -157,15 +161,18 @@ def test_centroid_check_catches_a_swapped_unit(p, floor):
     assert sum(s[0] for s in t1s) != 0 or sum(s[1] for s in t1s) != 0
 
 
+# Capacitance per drawn area of the whole bank: the single-level bank drew 1.25 fF/um^2 (34747 um^2 for
+# 43.6 pF); the stacked one must stay well above what one level could reach even at 100 % plate efficiency.
+MIN_F_PER_UM2 = 2.2e-15
+
+
 def test_array_efficiency(p, gds, floor):
     fig = cb.area_figures(floor, bbox(gds["good"].cell))
-    assert fig["efficiency"] >= 0.6
-    assert fig["cap_um2"] == pytest.approx((p.n_c1 + p.n_c2f + 2 ** p.bits - 1) * p.side_um ** 2)
+    assert fig["f_per_um2"] >= MIN_F_PER_UM2, fig
+    assert fig["cap_um2"] == pytest.approx((p.n_c2f + 2 ** p.bits - 1) * p.side_um ** 2
+                                           + p.n_c1 * p.c1_side_um ** 2)
 
 
-@pytest.mark.xfail(strict=True, reason="known budget violation, tracked: with the 0.65 pF trim LSB the bank "
-                   "draws ~0.035 mm2, above its share (area row minus the spec's area_other_mm2); the fix is "
-                   "a floorplan with the other circuits under the MiM arrays (issue 5)")
 def test_area_fits_its_share_of_the_block(gds, floor):
     fig = cb.area_figures(floor, bbox(gds["good"].cell))
     d = load_spec().design
