@@ -1,0 +1,5 @@
+# Note from the lead (read, act, then delete this file; do not commit it)
+The brief names the devices: cap_mim_m3_1 for the load banks and the 5-bit trim. Stacked cap_mim_m3_2 is a
+departure from the brief's device list: do not use it. Meet the area row with cap_mim_m3_1 only, by a denser
+array (larger units, fewer gaps) and by putting the other circuits under the MiM arrays. Revert commit 82a62b9's
+mim_levels = 2 (keep whatever else in it is good).
