@@ -40,14 +40,15 @@ MARGIN = 1.0                                    # die edge beyond the outermost 
 
 
 # ---- netlist -------------------------------------------------------------------------------------
-def top_ports() -> list[str]:
+def top_ports(netlist: Path | None = None) -> list[str]:
     """Ports of the top subcircuit, in netlist order."""
-    return subckt_summary(netlist_path(CELL), CELL)[0]
+    return subckt_summary(netlist or netlist_path(CELL), CELL)[0]
 
 
-def instances_of_netlist() -> dict[str, tuple[str, dict]]:
-    """{instance: (cell, {cell port: top net})} from netlist/whirlo_xo16m.spice."""
-    _, lines = subckt_summary(netlist_path(CELL), CELL)
+def instances_of_netlist(netlist: Path | None = None) -> dict[str, tuple[str, dict]]:
+    """{instance: (cell, {cell port: top net})} from the top netlist (default netlist/whirlo_xo16m.spice;
+    the cells' own netlists are always read from netlist/)."""
+    _, lines = subckt_summary(netlist or netlist_path(CELL), CELL)
     out = {}
     for line in lines:
         w = line.split()
@@ -72,14 +73,15 @@ class Top:
     missing: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
     boundary: Box = (0.0, 0.0, 0.0, 0.0)
+    shapes: list = field(default_factory=list)      # routing shapes (channels.Shape), net-tagged
 
 
-def load_instances(strict: bool = True) -> tuple[dict, dict]:
+def load_instances(strict: bool = True, netlist: Path | None = None) -> tuple[dict, dict]:
     """Draw every instance of the netlist. strict: raise on a block that cannot be drawn; else return it
     in `missing` ({instance: reason})."""
     insts, missing = {}, {}
     placed = {CAP, *[n for row in FLOOR for n in row]}
-    for name, (cell, nets) in instances_of_netlist().items():
+    for name, (cell, nets) in instances_of_netlist(netlist).items():
         if name not in placed:
             raise ValueError(f"instance {name} ({cell}) is not in the floorplan FLOOR")
         try:
@@ -283,13 +285,18 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
     return rt, pins
 
 
+def _across(a: float, b: float, net: str) -> tuple[float, float]:
+    """A stub's extent across its run, centred on the pin's (a, b): the pin's own size, but at least what
+    holds a via1 and at most the net's track width (a pin along a whole rail needs no wider stub)."""
+    w = min(max(b - a, C.STUB_MIN), max(_width(net), C.STUB_MIN))
+    c = (a + b) / 2
+    return snap(c - w / 2), snap(c + w / 2)
+
+
 def _vstub(rt: C.Router, p: C.PinRef, c: C.Chan) -> None:
     """met2 from a top/bottom pin to its H track (via1 on a met1 pin and at the track)."""
     y0, y1 = c.tracks[p.net]
-    x0, x1 = p.box[0], p.box[2]
-    if x1 - x0 < C.STUB_MIN:
-        xc = (x0 + x1) / 2
-        x0, x1 = snap(xc - C.STUB_MIN / 2), snap(xc + C.STUB_MIN / 2)
+    x0, x1 = _across(p.box[0], p.box[2], p.net)
     if p.side == "B":
         b = (x0, y0, x1, p.box[3])
     else:
@@ -306,10 +313,7 @@ def _vstub(rt: C.Router, p: C.PinRef, c: C.Chan) -> None:
 def _hstub(rt: C.Router, p: C.PinRef, c: C.Chan) -> tuple[float, float]:
     """met1 (or met4) from a left/right pin to its V track; return the stub's y span."""
     x0, x1 = c.tracks[p.net]
-    y0, y1 = p.box[1], p.box[3]
-    if y1 - y0 < C.STUB_MIN:
-        yc = (y0 + y1) / 2
-        y0, y1 = snap(yc - C.STUB_MIN / 2), snap(yc + C.STUB_MIN / 2)
+    y0, y1 = _across(p.box[1], p.box[3], p.net)
     span = (x0, p.box[2]) if p.side == "L" else (p.box[0], x1)
     if span[1] <= span[0]:
         raise ValueError(f"{p.inst}.{p.pin} ({p.side}) {p.box}: track {c.name} {c.tracks[p.net]} on the wrong side")
@@ -352,11 +356,12 @@ def _io_pins(rt: C.Router, pl: Plan, die: Box, io: list[str], insts: dict, rows,
 
 
 # ---- the cell --------------------------------------------------------------------------------------
-def whirlo_xo16m(strict: bool = True) -> Top:
-    """Draw the top cell. strict: every block must draw (else RuntimeError naming it)."""
-    insts, missing = load_instances(strict)
+def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
+    """Draw the top cell of `netlist` (default netlist/whirlo_xo16m.spice). strict: every block must draw
+    (else RuntimeError naming it); not strict: blocks that cannot be drawn are left out and listed."""
+    insts, missing = load_instances(strict, netlist)
     rows = [[n for n in row if n in insts] for row in FLOOR]
-    io = top_ports()
+    io = top_ports(netlist)
     for inst in insts.values():
         inst.origin = (0.0, 0.0)
     pl = plan(insts, rows, io)
@@ -371,11 +376,11 @@ def whirlo_xo16m(strict: bool = True) -> Top:
     rect(top, "pr_boundary", die)
     sub_label(top, "VSS", (die[0], die[1], die[0] + C.PIN_LEN, die[1] + C.PIN_LEN))
     pins = {net: label(top, net, "met2", b) for net, b in io_boxes.items()}
-    drawn = Drawn(top, pins, reference_text())
-    return Top(drawn, insts, missing, problems, die)
+    drawn = Drawn(top, pins, reference_text(netlist))
+    return Top(drawn, insts, missing, problems, die, rt.shapes)
 
 
-def reference_text() -> str:
+def reference_text(netlist: Path | None = None) -> str:
     """The LVS reference: the top netlist and every subcircuit it uses (netlist/ files, as simulated)."""
     seen, order = set(), []
 
@@ -383,15 +388,18 @@ def reference_text() -> str:
         if cell in seen:
             return
         seen.add(cell)
-        _, lines = subckt_summary(netlist_path(cell), cell)
+        _, lines = subckt_summary(path(cell), cell)
         for line in lines:
             last = [w for w in line.split() if "=" not in w][-1]
             if not last.startswith("sky130_"):
                 visit(last)
         order.append(cell)
 
+    def path(cell: str) -> Path:
+        return Path(netlist) if (cell == CELL and netlist) else netlist_path(cell)
+
     visit(CELL)
-    return "".join(Path(netlist_path(c)).read_text() + "\n" for c in order)
+    return "".join(path(c).read_text() + "\n" for c in order)
 
 
 def main(argv: list[str]) -> int:

@@ -1,0 +1,172 @@
+"""Top cell whirlo_xo16m (issue 5) and its LEF (issue 8).
+
+The full top needs every block drawn to its netlist; rms_det, amp_loop and valid are being redrawn (helper
+"cells"), so the generator, its router and the sign-off are held to the partial netlist
+tests/cases/whirlo_xo16m_partial.spice (the same top without Xdet, Xloop, Xvalid): router check clean,
+KLayout and Magic DRC 0, netgen LVS match, and LVS failing on a planted short and a planted open. The full
+top is a strict xfail until those blocks land. The LEF is generated from the partial top and read back.
+"""
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from whirlo.layout import channels as C
+from whirlo.layout import whirlo_xo16m as T
+from whirlo.layout.catalog import library
+from whirlo.layout.geom import rect
+from whirlo.pdk import build_dir, repo_root
+from whirlo.verify.drc_klayout import drc_klayout
+from whirlo.verify.drc_magic import drc_magic
+from whirlo.verify.extract import extract
+from whirlo.verify.lvs import lvs
+from whirlo.views import lef
+from whirlo.views.pins import pin_names
+
+PARTIAL = repo_root() / "tests" / "cases" / "whirlo_xo16m_partial.spice"
+SHORT_NETS = ("TRIM0", "TRIM1")      # planted short: the two pins bridged at the bottom edge
+OPEN_NET = "EN"                      # planted open: its longest channel track removed
+
+
+@pytest.fixture(scope="module")
+def top():
+    return T.whirlo_xo16m(netlist=PARTIAL)
+
+
+def _copy(cell: gdstk.Cell, name: str) -> gdstk.Cell:
+    c = cell.copy(name)
+    return c
+
+
+def _shorted(t) -> gdstk.Cell:
+    """Copy of the top with a met2 bar across two neighbouring bottom-edge pins."""
+    c = _copy(t.drawn.cell, "fault_short")
+    a, b = (t.drawn.pins[n].box for n in SHORT_NETS)
+    rect(c, "met2", (min(a[0], b[0]), a[1], max(a[2], b[2]), a[3]))
+    return c
+
+
+def _opened(t) -> gdstk.Cell:
+    """Copy of the top with the longest channel track (met1) of OPEN_NET removed."""
+    c = _copy(t.drawn.cell, "fault_open")
+    track = max((s for s in t.shapes if s.net == OPEN_NET and s.layer == "met1"),
+                key=lambda s: s.box[2] - s.box[0])
+    lay, dt = T.R.DRAW["met1"]
+    victims = [p for p in c.polygons if (p.layer, p.datatype) == (lay, dt)
+               and all(abs(u - v) < 1e-6 for u, v in zip((*p.bounding_box()[0], *p.bounding_box()[1]), track.box))]
+    assert len(victims) == 1, victims
+    c.remove(*victims)
+    return c
+
+
+@pytest.fixture(scope="module")
+def gds(top):
+    cells = [top.drawn.cell, _shorted(top), _opened(top)]
+    path = build_dir("test_layout_top") / "top_cases.gds"
+    library(cells).write_gds(path)
+    ref = build_dir("test_layout_top") / "ref.spice"
+    ref.write_text(top.drawn.spice)
+    return {"path": path, "ref": ref}
+
+
+def test_partial_top_builds_and_routes_clean(top):
+    assert top.missing == {}
+    assert top.problems == []
+    assert set(top.insts) == {"Xbias", "Xctrl", "Xcore", "Xboost", "Xkick", "Xbank", "Xsq"}
+
+
+def test_router_check_catches_a_planted_overlap():
+    shapes = [C.Shape("met1", (0.0, 0.0, 5.0, 0.32), "A"), C.Shape("met1", (0.0, 0.4, 5.0, 0.72), "B")]
+    assert len(C.check(shapes, {}, [])) == 1                      # 0.08 um apart: under m1.2
+    assert C.check([shapes[0], C.Shape("met1", (0.0, 0.46, 5.0, 0.78), "B")], {}, []) == []
+
+
+def test_pins_on_the_bottom_edge(top):
+    assert list(top.drawn.pins) == pin_names()
+    for name, pin in top.drawn.pins.items():
+        assert pin.layer == "met2" and pin.box[1] == top.boundary[1], name
+
+
+def test_boundary_is_drawn(top):
+    lay, dt = T.R.DRAW["pr_boundary"]
+    (x0, y0), (x1, y1) = top.drawn.cell.bounding_box()
+    boxes = [p.bounding_box() for p in top.drawn.cell.polygons if (p.layer, p.datatype) == (lay, dt)]
+    assert boxes == [((0.0, 0.0), (top.boundary[2], top.boundary[3]))]
+    assert x0 >= 0.0 and y0 >= 0.0 and x1 <= top.boundary[2] and y1 <= top.boundary[3]
+
+
+def test_drc_clean(top, gds):
+    k = drc_klayout(gds["path"], T.CELL, tag="test_layout_top")
+    m = drc_magic(gds["path"], [T.CELL], tag="test_layout_top")[T.CELL]
+    assert k.count == 0, k.by_rule
+    assert m.count == 0, m.by_rule
+
+
+@pytest.fixture(scope="module")
+def nets(gds):
+    return extract(gds["path"], [T.CELL, "fault_short", "fault_open"], "lvs")
+
+
+def test_lvs_matches_the_netlist(nets, gds):
+    r = lvs(nets[T.CELL], T.CELL, gds["ref"], tag="test_layout_top")
+    assert r.ok, r.reasons
+
+
+def test_planted_short_fails_lvs(nets, gds):
+    r = lvs(nets["fault_short"], "fault_short", gds["ref"], T.CELL, tag="test_layout_top_short")
+    assert not r.ok
+    assert any("net count" in x for x in r.reasons), r.reasons     # two nets merged into one
+
+
+def test_planted_open_fails_lvs(nets, gds):
+    r = lvs(nets["fault_open"], "fault_open", gds["ref"], T.CELL, tag="test_layout_top_open")
+    assert not r.ok
+    assert any("net count" in x for x in r.reasons), r.reasons     # one net split into pieces
+
+
+@pytest.mark.xfail(strict=True, raises=RuntimeError,
+                   reason="rms_det and amp_loop layouts predate their netlists and valid has no layout "
+                          "(helper 'cells'): the full top cannot be drawn yet")
+def test_full_top_draws():
+    T.whirlo_xo16m(strict=True)
+
+
+def test_lef_reads_back_against_the_gds(top):
+    path = build_dir("test_layout_top") / "whirlo_xo16m.lef"
+    lef.write(top.drawn, top.boundary, path)
+    a = lef.parse(path.read_text())
+    assert a.name == T.CELL
+    assert a.size == pytest.approx((top.boundary[2], top.boundary[3]))
+    assert list(a.pins) == pin_names()
+    pin_shapes = {}
+    lay, dt = T.R.PIN["met2"]
+    for p in top.drawn.cell.polygons:
+        if (p.layer, p.datatype) == (lay, dt):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            pin_shapes[(round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))] = True
+    for name, (layer, box, _, _) in a.pins.items():
+        assert layer == "met2" and tuple(round(v, 3) for v in box) in pin_shapes, name
+    used = lef.layer_extents(top.drawn.cell)
+    assert set(a.obs) == set(used)
+    for layer, boxes in a.obs.items():
+        for b in boxes:
+            assert all(0.0 <= v <= s for v, s in zip(b, (*a.size, *a.size)))
+        for name, (pl, pb, _, _) in a.pins.items():
+            if pl == layer:
+                assert all(b[1] > pb[3] for b in boxes), (layer, name)   # pins stay reachable
+
+
+def test_lef_parse_rejects_a_truncated_file(top):
+    text = lef.render(lef.abstract(top.drawn, top.boundary))
+    with pytest.raises(ValueError):
+        lef.parse(text.split("  OBS")[0])
+    with pytest.raises(ValueError):
+        lef.parse(text.replace("SIZE", "SIZ"))
+
+
+def test_lef_check_catches_a_moved_pin(top):
+    a = lef.abstract(top.drawn, top.boundary)
+    layer, box, d, u = a.pins["CLK"]
+    a.pins["CLK"] = (layer, (box[0] + 1.0, box[1], box[2] + 1.0, box[3]), d, u)
+    back = lef.parse(lef.render(a))
+    assert back.pins["CLK"][1] != top.drawn.pins["CLK"].box
