@@ -83,10 +83,17 @@ def write(drawn: Drawn, folder: Path | None = None) -> tuple[Path, Path]:
 
 
 def main() -> int:
-    """`make layout`: write every catalog cell (primitives and blocks) to build/layout/."""
+    """`make layout`: write every catalog cell (primitives and blocks) and the top cell to build/layout/
+    (the top with the blocks that can be drawn; the ones that cannot are named)."""
     for d in build(with_blocks=True):
         gds, _ = write(d)
         print(f"wrote {gds.relative_to(build_dir().parent)}")
+    from whirlo.layout.whirlo_xo16m import whirlo_xo16m
+
+    top = whirlo_xo16m(strict=False)
+    gds, _ = write(top.drawn)
+    print(f"wrote {gds.relative_to(build_dir().parent)}" + (f" (PARTIAL: missing {' '.join(top.missing)})"
+                                                             if top.missing else ""))
     return 0
 
 

@@ -119,8 +119,26 @@ def main(argv: list[str]) -> int:
         print(f"xo_pair guard ring: {ring.line()}")
         if not ring.ok:
             bad.append(f"xo_pair {ring.kind}+ ring")
-    print(f"{len(rows) - len(bad)}/{len(rows)} cells clean" + (f"; FAIL: {' '.join(bad)}" if bad else ""))
+    bad += top_line(what)
+    print(f"{len(rows) + 1 - len(bad)}/{len(rows) + 1} cells clean" + (f"; FAIL: {' '.join(bad)}" if bad else ""))
     return 1 if bad else 0
+
+
+def top_line(what: str) -> list[str]:
+    """Sign off the top cell (drawn with every block that can be drawn); print its line, the blocks it
+    lacks and any routing problem; return ['whirlo_xo16m'] unless it is complete and clean."""
+    from whirlo.layout.whirlo_xo16m import whirlo_xo16m
+
+    top = whirlo_xo16m(strict=False)
+    row = signoff([top.drawn], what in ("drc", "all"), what in ("lvs", "all"), tag=top.drawn.cell.name)[0]
+    print(row.line() + (" PARTIAL" if top.missing else ""))
+    for name, why in top.missing.items():
+        print(f"    missing block {name}: {why}")
+    for p in top.problems:
+        print(f"    routing: {p}")
+    for reason in ([] if row.lvs is None else row.lvs.reasons):
+        print(f"    {reason}")
+    return [] if row.ok and not top.missing and not top.problems else [top.drawn.cell.name]
 
 
 if __name__ == "__main__":

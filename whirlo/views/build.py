@@ -1,7 +1,8 @@
 """`make views`: regenerate the hand-over views (symbol, behavioural Verilog) into views/.
 
 The Verilog model's timing defaults come from build/results/rows.csv (typical corner, schematic); the
-LEF needs the top cell's layout, which does not exist yet, and is reported as not built.
+LEF comes from the top cell's layout (whirlo/views/lef.py) and is written only when every block of the
+top is drawn (otherwise reported as not built, with the blocks it lacks).
 """
 from __future__ import annotations
 
@@ -24,7 +25,16 @@ def main() -> int:
     except (SpecError, OSError) as exc:
         print(f"views: Verilog model not written: {exc}", file=sys.stderr)
         return 1
-    print(f"views: LEF not built: there is no top-cell layout of {TOP_CELL} yet")
+    from whirlo.layout.whirlo_xo16m import whirlo_xo16m
+    from whirlo.views import lef
+
+    top = whirlo_xo16m(strict=False)
+    if top.missing or top.problems:
+        print(f"views: LEF not built: the top cell lacks {' '.join(top.missing) or '-'}"
+              f"{' and has routing problems' if top.problems else ''}")
+        return 0
+    lef.write(top.drawn, top.boundary, out / f"{TOP_CELL}.lef")
+    print(f"views: wrote views/{TOP_CELL}.lef")
     return 0
 
 
