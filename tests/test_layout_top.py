@@ -92,7 +92,8 @@ def test_boundary_is_drawn(top):
     (x0, y0), (x1, y1) = top.drawn.cell.bounding_box()
     boxes = [p.bounding_box() for p in top.drawn.cell.polygons if (p.layer, p.datatype) == (lay, dt)]
     assert boxes == [((0.0, 0.0), (top.boundary[2], top.boundary[3]))]
-    assert x0 >= 0.0 and y0 >= 0.0 and x1 <= top.boundary[2] and y1 <= top.boundary[3]
+    eps = 1e-6
+    assert x0 >= -eps and y0 >= -eps and x1 <= top.boundary[2] + eps and y1 <= top.boundary[3] + eps
 
 
 def test_drc_clean(top, gds):

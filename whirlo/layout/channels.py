@@ -33,6 +33,7 @@ PIN_LEN = 1.0                                         # top-level pin shape leng
 IO_PITCH = 2.0                                        # top-level pins along the bottom edge
 PAD3 = snap_up(max(math.sqrt(R.M3_MIN_AREA), R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR))   # met3 pad of a met4 stack
 SIDES = ("L", "R", "T", "B")
+STRIP_ASPECT = 1.5                                    # a pin this much longer than wide is a strip
 PIN_REACH = 0.5                                       # a pin may sit this far inside its block's outline
                                                       # (implants and wells stick out beyond the metal)
 
@@ -92,9 +93,9 @@ class Inst:
             box = (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
             gaps = {"L": snap(box[0] - ox[0]), "R": snap(ox[2] - box[2]), "B": snap(box[1] - ox[1]),
                     "T": snap(ox[3] - box[3])}
-            # a pin strip leaves across its long axis (a square pin: by the smallest gap)
+            # a pin strip leaves across its long axis; a squarish pin by the smallest gap
             h, w = snap(box[3] - box[1]), snap(box[2] - box[0])
-            pref = "TB" if h > w else ("LR" if w > h else "LRTB")
+            pref = "TB" if h > STRIP_ASPECT * w else ("LR" if w > STRIP_ASPECT * h else "LRTB")
             side = min(SIDES, key=lambda s: (gaps[s] > PIN_REACH, s not in pref, gaps[s]))
             if gaps[side] > PIN_REACH:
                 raise ValueError(f"{self.name}.{name}: pin {box} is {gaps[side]:.3f} um inside the outline "

@@ -27,8 +27,11 @@ from whirlo.verify.lvs import subckt_summary
 
 CELL = "whirlo_xo16m"
 CAP = "Xbank"                                   # above channel H0
-FLOOR = (("Xboost", "Xcore", "Xdet"),          # row 0 (hangs from H0): amplifier and its neighbours
-         ("Xsq", "Xbias", "Xkick", "Xctrl", "Xloop", "Xvalid"))
+# A row is a list of slots left to right; a slot is one instance or a tuple stacked top to bottom (blocks
+# in a stack may have pins only on their left and right edges, except the top one's top and the bottom
+# one's bottom edge).
+FLOOR = (("Xkick", "Xcore", "Xboost"),         # row 0 (hangs from H0): the amplifier between its kick and boost
+         ("Xdet", ("Xsq", "Xbias"), "Xctrl", "Xloop", "Xvalid"))   # row 1: detector left, clock far from it
 FLIP_X = {"Xcore"}                              # mirrored: XOUT left (towards the bank's XOUT), XIN right
 # Track widths (um) of the supply and crystal nets (others: C.TW). Track order in every channel from the
 # top: the crystal nets first (under the bank's drops), the clock last, supplies between them and the
@@ -37,6 +40,17 @@ WIDE = {"VDD": 1.2, "VSS": 1.2, "XIN": 0.8, "XOUT": 0.8}
 ORDER = ("XOUT", "XIN", "VSS", "G0", "G1", "G2", "G3", "G4", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4",
          "DET", "REF", "REFV", "PBIAS", "NBIAS", "VBP", "BOOST", "ENB", "EN", "VALID", "VDD", "CLK")
 MARGIN = 1.0                                    # die edge beyond the outermost shapes
+STACK_GAP = 2 * C.CLEAR                         # between blocks stacked in one slot
+
+
+def slot_names(slot) -> tuple:
+    """The instance names of a FLOOR slot (one name or a stack)."""
+    return (slot,) if isinstance(slot, str) else tuple(slot)
+
+
+def row_names(row) -> list[str]:
+    """Every instance name of a row, slot by slot."""
+    return [n for slot in row for n in slot_names(slot)]
 
 
 # ---- netlist -------------------------------------------------------------------------------------
@@ -80,7 +94,7 @@ def load_instances(strict: bool = True, netlist: Path | None = None) -> tuple[di
     """Draw every instance of the netlist. strict: raise on a block that cannot be drawn; else return it
     in `missing` ({instance: reason})."""
     insts, missing = {}, {}
-    placed = {CAP, *[n for row in FLOOR for n in row]}
+    placed = {CAP, *[n for row in FLOOR for n in row_names(row)]}
     for name, (cell, nets) in instances_of_netlist(netlist).items():
         if name not in placed:
             raise ValueError(f"instance {name} ({cell}) is not in the floorplan FLOOR")
@@ -106,6 +120,14 @@ def _order(nets) -> list[str]:
     return sorted(set(nets), key=lambda n: (-rank.get(n, len(ORDER)), n))
 
 
+def _h_order(nets, came: dict) -> list[str]:
+    """H channel track order, low to high: nets reached only from below, then from both sides (or only by
+    the trunk), then only from above. A stub then crosses only tracks of its own side's group, so stubs
+    from above and below can meet only in the middle group (check() names any that do)."""
+    group = {n: (0 if came.get(n) == {"below"} else 2 if came.get(n) == {"above"} else 1) for n in nets}
+    return sorted(_order(nets), key=lambda n: group[n])
+
+
 @dataclass
 class Plan:
     """Channel assignment: H channels 0..rows, V channels {(row, i)}, the trunk; pins per channel."""
@@ -124,34 +146,42 @@ def plan(insts: dict, rows: list[list[str]], io: list[str]) -> Plan:
     v = {(r, i): C.Chan(f"V{r}_{i}", "V") for r, row in enumerate(rows) for i in range(len(row) + 1)}
     trunk = C.Chan("trunk", "V")
     pin_chan, h_nets, v_pins = {}, [set() for _ in h], {}
+    came: list[dict] = [{} for _ in h]             # per H channel: net -> {"above", "below"} of its stubs
     for p in insts[CAP].pins():
         if p.side != "B":
             raise ValueError(f"{CAP}.{p.pin} is on side {p.side}; the bank's pins must face H0 (bottom)")
         pin_chan[(CAP, p.pin)] = h[0]
         h_nets[0].add(p.net)
+        came[0].setdefault(p.net, set()).add("above")
     net_places: dict[str, set] = {}
     for r, row in enumerate(rows):
-        for i, name in enumerate(row):
-            for p in insts[name].pins():
-                key = {"L": ("v", (r, i)), "R": ("v", (r, i + 1)), "T": ("h", r), "B": ("h", r + 1)}[p.side]
-                if key[0] == "h":
-                    pin_chan[(name, p.pin)] = h[key[1]]
-                    h_nets[key[1]].add(p.net)
-                else:
-                    pin_chan[(name, p.pin)] = v[key[1]]
-                    v_pins.setdefault(key[1], []).append(p)
-                net_places.setdefault(p.net, set()).add(key)
+        for i, slot in enumerate(row):
+            for j, name in enumerate(slot):
+                for p in insts[name].pins():
+                    if (p.side == "T" and j > 0) or (p.side == "B" and j < len(slot) - 1):
+                        raise ValueError(f"{name}.{p.pin} on side {p.side} inside the stack {slot}")
+                    key = {"L": ("v", (r, i)), "R": ("v", (r, i + 1)), "T": ("h", r), "B": ("h", r + 1)}[p.side]
+                    if key[0] == "h":
+                        pin_chan[(name, p.pin)] = h[key[1]]
+                        h_nets[key[1]].add(p.net)
+                        came[key[1]].setdefault(p.net, set()).add("below" if p.side == "T" else "above")
+                    else:
+                        pin_chan[(name, p.pin)] = v[key[1]]
+                        v_pins.setdefault(key[1], []).append(p)
+                    net_places.setdefault(p.net, set()).add(key)
     for p in insts[CAP].pins():
         net_places.setdefault(p.net, set()).add(("h", 0))
     for net in io:
         net_places.setdefault(net, set()).add(("h", n))
         h_nets[n].add(net)
+        came[n].setdefault(net, set()).add("below")
     rises = {}
     for key, ps in v_pins.items():
         for p in ps:
             if net_places[p.net] != {("v", key)}:           # the net leaves this V channel
                 rises.setdefault(key, set()).add(p.net)
                 h_nets[key[0]].add(p.net)
+                came[key[0]].setdefault(p.net, set()).add("below")
     span = {}
     for net in set().union(*h_nets):
         idx = [k for k, s in enumerate(h_nets) if net in s]
@@ -160,7 +190,7 @@ def plan(insts: dict, rows: list[list[str]], io: list[str]) -> Plan:
             for k in range(min(idx), max(idx) + 1):
                 h_nets[k].add(net)
     for k, c in enumerate(h):
-        c.nets = _order(h_nets[k])
+        c.nets = _h_order(h_nets[k], came[k])
     for key, c in v.items():
         c.nets = _order({p.net for p in v_pins.get(key, [])})
     trunk.nets = _order(set(span).union(*(v[(r, 0)].nets for r in range(n))))
@@ -175,21 +205,25 @@ def place(insts: dict, rows: list[list[str]], pl: Plan) -> Box:
     # y from the top (0) downward, shifted at the end
     cap = insts[CAP]
     cw, ch = cap.size
-    y = -ch
+    y = snap(-MARGIN - ch)
     cap_y = y
     y = snap(y - pl.h[0].size(w))
     pl.h[0].at = y
     row_x1 = []
     for r, row in enumerate(rows):
-        hmax = max(insts[nm].size[1] for nm in row)
+        hmax = 0.0
         x = trunk_w
-        for i, nm in enumerate(row):
+        for i, slot in enumerate(row):
             if i > 0:
                 pl.v[(r, i)].at = x
                 x = snap(x + pl.v[(r, i)].size(w))
-            bw, bh = insts[nm].size
-            insts[nm].origin = (x, snap(y - bh))
-            x = snap(x + bw)
+            yc = y
+            for nm in slot:
+                bw, bh = insts[nm].size
+                insts[nm].origin = (x, snap(yc - bh))
+                yc = snap(yc - bh - STACK_GAP)
+            hmax = max(hmax, snap(y - yc - STACK_GAP))
+            x = snap(x + max(insts[nm].size[0] for nm in slot))
         pl.v[(r, len(row))].at = x
         if pl.v[(r, len(row))].nets:
             x = snap(x + pl.v[(r, len(row))].size(w))
@@ -197,7 +231,7 @@ def place(insts: dict, rows: list[list[str]], pl: Plan) -> Box:
         y = snap(y - hmax - pl.h[r + 1].size(w))
         pl.h[r + 1].at = y
     # bank: its crystal pins above the amplifier's, inside the die
-    core = [nm for row in rows for nm in row if nm == "Xcore"]
+    core = [nm for row in rows for nm in row_names(row) if nm == "Xcore"]
     cx = 0.0
     if core:
         a = {p.net: p.box for p in insts[core[0]].pins()}
@@ -245,7 +279,7 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
     for (r, i), c in pl.v.items():
         chan = pl.trunk if i == 0 else c
         ys: dict[str, list] = {}
-        for nm in rows[r]:
+        for nm in row_names(rows[r]):
             for p in insts[nm].pins():
                 if pl.pin_chan[(nm, p.pin)] is c:
                     ys.setdefault(p.net, []).append(_hstub(rt, p, chan))
@@ -336,7 +370,7 @@ def _io_pins(rt: C.Router, pl: Plan, die: Box, io: list[str], insts: dict, rows,
     (clear of the stubs that come down into it); return {port: box}."""
     last = pl.h[-1]
     taken = []
-    for nm in rows[-1]:
+    for nm in row_names(rows[-1]):
         for p in insts[nm].pins():
             if pl.pin_chan[(nm, p.pin)] is last:
                 taken.append((p.box[0] - C.IO_PITCH, p.box[2] + C.IO_PITCH))
@@ -360,7 +394,8 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     """Draw the top cell of `netlist` (default netlist/whirlo_xo16m.spice). strict: every block must draw
     (else RuntimeError naming it); not strict: blocks that cannot be drawn are left out and listed."""
     insts, missing = load_instances(strict, netlist)
-    rows = [[n for n in row if n in insts] for row in FLOOR]
+    rows = [[s for s in (tuple(n for n in slot_names(slot) if n in insts) for slot in row) if s]
+            for row in FLOOR]
     io = top_ports(netlist)
     for inst in insts.values():
         inst.origin = (0.0, 0.0)
