@@ -24,7 +24,7 @@ from whirlo.views import lef
 from whirlo.views.pins import pin_names
 
 PARTIAL = repo_root() / "tests" / "cases" / "whirlo_xo16m_partial.spice"
-SHORT_NETS = ("TRIM0", "TRIM1")      # planted short: the two pins bridged at the bottom edge
+SHORT_NETS = ("TRIM0", "TRIM1")      # planted short: the two pins bridged at the left edge
 OPEN_NET = "EN"                      # planted open: its longest channel track removed
 
 
@@ -42,7 +42,7 @@ def _shorted(t) -> gdstk.Cell:
     """Copy of the top with a met2 bar across two neighbouring bottom-edge pins."""
     c = _copy(t.drawn.cell, "fault_short")
     a, b = (t.drawn.pins[n].box for n in SHORT_NETS)
-    rect(c, "met2", (min(a[0], b[0]), a[1], max(a[2], b[2]), a[3]))
+    rect(c, "met2", (a[0], min(a[1], b[1]), a[2], max(a[3], b[3])))
     return c
 
 
@@ -81,10 +81,10 @@ def test_router_check_catches_a_planted_overlap():
     assert C.check([shapes[0], C.Shape("met1", (0.0, 0.46, 5.0, 0.78), "B")], {}, []) == []
 
 
-def test_pins_on_the_bottom_edge(top):
+def test_pins_on_the_left_edge(top):
     assert list(top.drawn.pins) == pin_names()
     for name, pin in top.drawn.pins.items():
-        assert pin.layer == "met2" and pin.box[1] == top.boundary[1], name
+        assert pin.layer == "met2" and pin.box[0] == top.boundary[0], name
 
 
 def test_boundary_is_drawn(top):
@@ -154,7 +154,7 @@ def test_lef_reads_back_against_the_gds(top):
             assert all(0.0 <= v <= s for v, s in zip(b, (*a.size, *a.size)))
         for name, (pl, pb, _, _) in a.pins.items():
             if pl == layer:
-                assert all(b[1] > pb[3] for b in boxes), (layer, name)   # pins stay reachable
+                assert all(b[0] > pb[2] for b in boxes), (layer, name)   # pins stay reachable
 
 
 def test_lef_parse_rejects_a_truncated_file(top):

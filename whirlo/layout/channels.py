@@ -9,8 +9,8 @@ Pins by the block edge they sit on: left -> V(r, i), right -> V(r, i + 1): horiz
 to the track (via1 on a met2 pin and at the track); top -> Hr, bottom -> H(r+1): vertical met2 stub to the
 track (via1 on a met1 pin and at the track); a met4 pin gets a met4 stub and a via3/via2 stack at the track.
 A V track joins its row's channel above (only if the net has anything beyond that V channel). Nets on more
-than one H channel run through the trunk from the highest to the lowest. Top-level pins are met2 stubs from
-the last channel's tracks down to the bottom edge.
+than one H channel run through the trunk from the highest to the lowest. Top-level pins are met2 pads at the
+left edge at the end of a channel track (the caller draws them).
 `check()` holds every drawn routing shape against every other of another net and against the block
 outlines (spacing on the same layer), so a floorplan that would short fails here with the nets named,
 before any DRC or LVS runs.
@@ -29,8 +29,7 @@ TW = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)        # track width: a via1 with 
 SPACE = max(R.M1_SPACE, R.M2_SPACE)                  # m1.2 / m2.2
 STUB_MIN = snap_up(R.VIA1 + 2 * R.M2_ENC_VIA1)       # narrowest stub that holds a via1 (via.4a / m2.4)
 CLEAR = 1.0                                           # routing to block outlines and channel edges
-PIN_LEN = 1.0                                         # top-level pin shape length at the bottom edge
-IO_PITCH = 2.0                                        # top-level pins along the bottom edge
+PIN_LEN = 1.0                                         # substrate label size at the die corner
 PAD3 = snap_up(max(math.sqrt(R.M3_MIN_AREA), R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR))   # met3 pad of a met4 stack
 SIDES = ("L", "R", "T", "B")
 STRIP_ASPECT = 1.5                                    # a pin this much longer than wide is a strip

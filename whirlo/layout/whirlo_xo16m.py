@@ -5,7 +5,8 @@ each cell is drawn by its own generator (whirlo.layout.<cell>.<cell>). Floorplan
 top (its pins on its bottom edge face channel H0), then rows of blocks hanging from the channel above
 them; channel routing by whirlo/layout/channels.py. Adding a block is one name in a FLOOR row (and its
 instance line in the netlist).
-Pins: VDD VSS XIN XOUT EN TRIM0..4 CLK VALID on met2 at the bottom edge; prBoundary on the die outline;
+Pins: VDD VSS XIN XOUT EN TRIM0..4 CLK VALID on met2 at the left edge (each at its track in the first
+channel the net runs in); prBoundary on the die outline;
 the substrate is labelled VSS.
 `python -m whirlo.layout.whirlo_xo16m [layout|drc|lvs|all]` writes build/layout/whirlo_xo16m.gds and
 signs it off (one line, as `make drc lvs` prints for the blocks).
@@ -41,6 +42,7 @@ ORDER = ("XOUT", "XIN", "VSS", "G0", "G1", "G2", "G3", "G4", "TRIM0", "TRIM1", "
          "DET", "REF", "REFV", "PBIAS", "NBIAS", "VBP", "BOOST", "ENB", "EN", "VALID", "VDD", "CLK")
 MARGIN = 1.0                                    # die edge beyond the outermost shapes
 STACK_GAP = 2 * C.CLEAR                         # between blocks stacked in one slot
+IO_PAD = snap(C.CLEAR - 2 * C.SPACE)            # met2 pin pad at the left edge, clear of the trunk's tracks
 
 
 def slot_names(slot) -> tuple:
@@ -137,6 +139,7 @@ class Plan:
     pin_chan: dict            # (inst, pin) -> channel
     rises: dict               # (row, i) -> nets whose V track rises into H[row]
     trunk_span: dict          # net -> (first, last) H channel index
+    io_chan: dict             # port -> H channel index of its pin (the first channel the net is on)
 
 
 def plan(insts: dict, rows: list[list[str]], io: list[str]) -> Plan:
@@ -172,9 +175,7 @@ def plan(insts: dict, rows: list[list[str]], io: list[str]) -> Plan:
     for p in insts[CAP].pins():
         net_places.setdefault(p.net, set()).add(("h", 0))
     for net in io:
-        net_places.setdefault(net, set()).add(("h", n))
-        h_nets[n].add(net)
-        came[n].setdefault(net, set()).add("below")
+        net_places.setdefault(net, set()).add(("io",))     # a port always leaves its V channel
     rises = {}
     for key, ps in v_pins.items():
         for p in ps:
@@ -194,7 +195,13 @@ def plan(insts: dict, rows: list[list[str]], io: list[str]) -> Plan:
     for key, c in v.items():
         c.nets = _order({p.net for p in v_pins.get(key, [])})
     trunk.nets = _order(set(span).union(*(v[(r, 0)].nets for r in range(n))))
-    return Plan(h, v, trunk, pin_chan, rises, span)
+    io_chan = {}
+    for net in io:
+        k = next((k for k, s in enumerate(h_nets) if net in s), None)
+        if k is None:
+            raise ValueError(f"port {net} reaches no channel (no block pin on it)")
+        io_chan[net] = k
+    return Plan(h, v, trunk, pin_chan, rises, span, io_chan)
 
 
 # ---- placement -------------------------------------------------------------------------------------
@@ -366,26 +373,17 @@ def _hstub(rt: C.Router, p: C.PinRef, c: C.Chan) -> tuple[float, float]:
 
 
 def _io_pins(rt: C.Router, pl: Plan, die: Box, io: list[str], insts: dict, rows, touch) -> dict:
-    """Top-level pins on met2 at the bottom edge, one per port, in free x slots of the last channel
-    (clear of the stubs that come down into it); return {port: box}."""
-    last = pl.h[-1]
-    taken = []
-    for nm in row_names(rows[-1]):
-        for p in insts[nm].pins():
-            if pl.pin_chan[(nm, p.pin)] is last:
-                taken.append((p.box[0] - C.IO_PITCH, p.box[2] + C.IO_PITCH))
-    x = snap(pl.trunk.size(WIDE) + C.IO_PITCH)
+    """Top-level pins on met2 at the left edge: each port's track in its first channel runs out to the
+    edge, where a via1 lifts it onto a met2 pad (left of the trunk, C.CLEAR wide). Return {port: box}."""
     out = {}
     for net in io:
-        w = _width(net)
-        while any(a < x + w and x < b for a, b in taken):
-            x = snap(x + C.IO_PITCH / 2)
-        y0, y1 = last.tracks[net]
-        rt.box("met2", (x, die[1], x + w, y1), net)
-        rt.via1((x, y0, x + w, y1), net)
-        touch(last, net, x, x + w)
-        out[net] = (x, die[1], snap(x + w), snap(die[1] + C.PIN_LEN))
-        x = snap(x + w + C.IO_PITCH)
+        c = pl.h[pl.io_chan[net]]
+        y0, y1 = c.tracks[net]
+        b = (die[0], y0, snap(die[0] + IO_PAD), y1)
+        rt.box("met2", b, net)
+        rt.via1(b, net)
+        touch(c, net, die[0], b[2])
+        out[net] = b
     return out
 
 

@@ -3,8 +3,8 @@
 SIZE is the prBoundary; every pin is a PORT with its layer and rectangle (the pin shapes the layout labels,
 xx/16 with the pin's text); pin directions and uses come from whirlo/views/pins.py (the one pin list).
 OBS: for every routing layer the layout uses (li1 .. met5), one rectangle over that layer's extent, except
-on the pins' layer, where it stops short of the pin shapes (SPACING beyond them) so a router can reach
-them. `parse()` reads a LEF back (the test holds it against the GDS).
+on the pins' layer, where it stops short of the edge the pins sit on (SPACING beyond them) so a router can
+reach them. `parse()` reads a LEF back (the test holds it against the GDS).
 """
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ from pathlib import Path
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, Drawn, snap
+from whirlo.layout.geom import EPS, Box, Drawn, snap
 from whirlo.views.pins import PINS
 
 ROUTING = ("li1", "met1", "met2", "met3", "met4", "met5")
@@ -61,13 +61,21 @@ def abstract(drawn: Drawn, boundary: Box) -> Abstract:
     for name in known:
         pin = drawn.pins[name]
         a.pins[name] = (pin.layer, pin.box, DIRECTION[known[name].direction], USE[known[name].kind])
-    pin_layers = {p[0] for p in a.pins.values()}
     for layer, box in layer_extents(drawn.cell).items():
-        if layer in pin_layers:
-            top = max(p[1][3] for p in a.pins.values() if p[0] == layer)
-            box = (box[0], max(box[1], snap(top + SPACING[layer])), box[2], box[3])
+        pins = [p[1] for p in a.pins.values() if p[0] == layer]
+        if pins:
+            box = _clear_of(box, pins, boundary, SPACING[layer])
         a.obs[layer] = [box]
     return a
+
+
+def _clear_of(box: Box, pins: list[Box], boundary: Box, space: float) -> Box:
+    """`box` cut back from the boundary edge the pins sit on (all on one edge), SPACE beyond them."""
+    if all(abs(p[0] - boundary[0]) < EPS for p in pins):
+        return (max(box[0], snap(max(p[2] for p in pins) + space)), box[1], box[2], box[3])
+    if all(abs(p[1] - boundary[1]) < EPS for p in pins):
+        return (box[0], max(box[1], snap(max(p[3] for p in pins) + space)), box[2], box[3])
+    raise ValueError("pins on one layer must all sit on the left or all on the bottom edge")
 
 
 def _num(v: float) -> str:
