@@ -6,15 +6,11 @@ tests/cases/whirlo_xo16m_partial.spice (the same top without Xdet, Xloop, Xvalid
 KLayout and Magic DRC 0, netgen LVS match, and LVS failing on a planted short and a planted open. The full
 top is a strict xfail until those blocks land. The LEF is generated from the partial top and read back.
 """
-from pathlib import Path
-
-import gdstk
 import pytest
 
 from whirlo.layout import channels as C
 from whirlo.layout import whirlo_xo16m as T
 from whirlo.layout.catalog import library
-from whirlo.layout.geom import rect
 from whirlo.pdk import build_dir, repo_root
 from whirlo.verify.drc_klayout import drc_klayout
 from whirlo.verify.drc_magic import drc_magic
@@ -33,35 +29,9 @@ def top():
     return T.whirlo_xo16m(netlist=PARTIAL)
 
 
-def _copy(cell: gdstk.Cell, name: str) -> gdstk.Cell:
-    c = cell.copy(name)
-    return c
-
-
-def _shorted(t) -> gdstk.Cell:
-    """Copy of the top with a met2 bar across two neighbouring bottom-edge pins."""
-    c = _copy(t.drawn.cell, "fault_short")
-    a, b = (t.drawn.pins[n].box for n in SHORT_NETS)
-    rect(c, "met2", (a[0], min(a[1], b[1]), a[2], max(a[3], b[3])))
-    return c
-
-
-def _opened(t) -> gdstk.Cell:
-    """Copy of the top with the longest channel track (met1) of OPEN_NET removed."""
-    c = _copy(t.drawn.cell, "fault_open")
-    track = max((s for s in t.shapes if s.net == OPEN_NET and s.layer == "met1"),
-                key=lambda s: s.box[2] - s.box[0])
-    lay, dt = T.R.DRAW["met1"]
-    victims = [p for p in c.polygons if (p.layer, p.datatype) == (lay, dt)
-               and all(abs(u - v) < 1e-6 for u, v in zip((*p.bounding_box()[0], *p.bounding_box()[1]), track.box))]
-    assert len(victims) == 1, victims
-    c.remove(*victims)
-    return c
-
-
 @pytest.fixture(scope="module")
 def gds(top):
-    cells = [top.drawn.cell, _shorted(top), _opened(top)]
+    cells = [top.drawn.cell, T.plant_short(top, *SHORT_NETS), T.plant_open(top, OPEN_NET)]
     path = build_dir("test_layout_top") / "top_cases.gds"
     library(cells).write_gds(path)
     ref = build_dir("test_layout_top") / "ref.spice"

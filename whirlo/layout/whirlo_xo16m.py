@@ -413,6 +413,28 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     return Top(drawn, insts, missing, problems, die, rt.shapes)
 
 
+def plant_short(t: Top, a: str, b: str, name: str = "fault_short") -> gdstk.Cell:
+    """Copy of the top cell with a met2 bar joining the pins of ports `a` and `b` (both on the left edge):
+    a planted short for LVS (issue 7)."""
+    c = t.drawn.cell.copy(name)
+    pa, pb = t.drawn.pins[a].box, t.drawn.pins[b].box
+    rect(c, "met2", (pa[0], min(pa[1], pb[1]), pa[2], max(pa[3], pb[3])))
+    return c
+
+
+def plant_open(t: Top, net: str, name: str = "fault_open") -> gdstk.Cell:
+    """Copy of the top cell without the longest channel track (met1) of `net`: a planted open (issue 7)."""
+    c = t.drawn.cell.copy(name)
+    track = max((s for s in t.shapes if s.net == net and s.layer == "met1"), key=lambda s: s.box[2] - s.box[0])
+    lay, dt = R.DRAW["met1"]
+    hit = [p for p in c.polygons if (p.layer, p.datatype) == (lay, dt)
+           and all(abs(u - v) < 1e-6 for u, v in zip((*p.bounding_box()[0], *p.bounding_box()[1]), track.box))]
+    if len(hit) != 1:
+        raise ValueError(f"{net}: {len(hit)} polygons match its track {track.box}; cannot plant the open")
+    c.remove(*hit)
+    return c
+
+
 def reference_text(netlist: Path | None = None) -> str:
     """The LVS reference: the top netlist and every subcircuit it uses (netlist/ files, as simulated)."""
     seen, order = set(), []
