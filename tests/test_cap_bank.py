@@ -249,7 +249,9 @@ def test_generator_hygiene(gds):
     from test_layout_rules import _bare_floats
     from whirlo.layout import rules as R
 
-    assert _bare_floats(Path(cb.__file__)) == []
+    folder = Path(cb.__file__).parent
+    for name in ("cap_bank.py", "cap_bank_plan.py", "cap_bank_draw.py"):
+        assert _bare_floats(folder / name) == [], name
     d = gds["good"]
     for poly in d.cell.polygons:
         for v in poly.points.flatten():

@@ -141,3 +141,17 @@ def test_lef_check_catches_a_moved_pin(top):
     a.pins["CLK"] = (layer, (box[0] + 1.0, box[1], box[2] + 1.0, box[3]), d, u)
     back = lef.parse(lef.render(a))
     assert back.pins["CLK"][1] != top.drawn.pins["CLK"].box
+
+
+def test_generator_hygiene(top):
+    """No bare rule numbers in the top's generator files; every vertex of the top's own shapes on grid."""
+    from pathlib import Path
+
+    from test_layout_rules import _bare_floats
+
+    folder = Path(T.__file__).parent
+    for name in ("whirlo_xo16m.py", "top_floor.py", "channels.py", "xo_core.py"):
+        assert _bare_floats(folder / name) == [], name
+    for poly in top.drawn.cell.polygons:
+        for v in poly.points.flatten():
+            assert abs(v / T.R.GRID - round(v / T.R.GRID)) < 1e-6, v

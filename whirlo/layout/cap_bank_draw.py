@@ -1,0 +1,318 @@
+"""Drawing of the cap_bank floorplan (cap_bank_plan.py): stacked plates and their contacts, the A2 tabs,
+tracks, buses and XOUT drops, the dummy ring, the A1 sheets and XIN drop, the switch column. gdstk, um.
+"""
+from __future__ import annotations
+
+import gdstk
+
+from whirlo.layout import rules as R
+from whirlo.layout.cap_bank_plan import (A1_TIE_PITCH, BAND, BUS_PITCH, BUS_W, CONTACT_KEEP,
+                                         DROP, DROP_CLEAR, DUMMY_W, GAP_TAB, GAP_X, M5_INSET, MARGIN, PAD4,
+                                         PIN_DATATYPE, PIN_L, PLATE_VIA3_ENC, STUB_W, SW_GAP, SW_L_UM, TAB3_W,
+                                         TAB_CENTRE, TAB_M5_DEPTH, TIE_C, TRACK_OFF, TRACK_PITCH, TRACK_W,
+                                         VIA3_PITCH, VIA4_PITCH, XOUT_W, Floor, Plan, Unit, _strips_box,
+                                         bottom_net, bus_nets, switch_size)
+from whirlo.layout.geom import EPS, Box, bbox, cut_count, grow, rect, snap, snap_up
+from whirlo.layout.mos import nfet_01v8
+
+# ---- drawing: contacts ---------------------------------------------------------------------------
+def _grid(box: Box, cut: float, pitch: float, enc: float) -> list[Box]:
+    """Square cuts of size `cut` at `pitch`, centred in `box` shrunk by `enc` (at least one)."""
+    inner = grow(box, -enc)
+    nx = max(1, cut_count(inner[2] - inner[0], cut, pitch - cut))
+    ny = max(1, cut_count(inner[3] - inner[1], cut, pitch - cut))
+    x0 = snap((inner[0] + inner[2]) / 2 - ((nx - 1) * pitch + cut) / 2)
+    y0 = snap((inner[1] + inner[3]) / 2 - ((ny - 1) * pitch + cut) / 2)
+    return [(snap(x0 + i * pitch), snap(y0 + j * pitch), snap(x0 + i * pitch + cut), snap(y0 + j * pitch + cut))
+            for i in range(nx) for j in range(ny)]
+
+
+def _overlaps(a: Box, b: Box) -> bool:
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def plate_contacts(box: Box, m5_inset: float = M5_INSET) -> tuple[list[Box], list[Box]]:
+    """(via3 boxes in capm, via4 boxes in cap2m) of one stacked plate; no via3 under a via4 (Magic cap2m.8)."""
+    v4 = _grid(box, R.VIA4, VIA4_PITCH, snap_up(m5_inset + R.M5_ENC_VIA4))
+    keep = [grow(b, CONTACT_KEEP) for b in v4]
+    v3 = [b for b in _grid(box, R.VIA3, VIA3_PITCH, PLATE_VIA3_ENC) if not any(_overlaps(b, k) for k in keep)]
+    return v3, v4
+
+
+def _plate(cell: gdstk.Cell, box: Box, m5_inset: float = M5_INSET) -> None:
+    """capm and cap2m on `box` with their contact arrays (met3/met4/met5 are drawn by the caller)."""
+    rect(cell, "capm", box)
+    rect(cell, "cap2m", box)
+    v3, v4 = plate_contacts(box, m5_inset)
+    for b in v3:
+        rect(cell, "via3", b)
+    for b in v4:
+        rect(cell, "via4", b)
+
+
+def _stack(cell: gdstk.Cell, cx: float, cy: float, with_via2: bool = True) -> Box:
+    """via2 (optional), via3 and via4 stacked at (cx, cy) with a met4 pad; return the pad box."""
+    if with_via2:
+        rect(cell, "via2", (cx - R.VIA2 / 2, cy - R.VIA2 / 2, cx + R.VIA2 / 2, cy + R.VIA2 / 2))
+    rect(cell, "via3", (cx - R.VIA3 / 2, cy - R.VIA3 / 2, cx + R.VIA3 / 2, cy + R.VIA3 / 2))
+    rect(cell, "via4", (cx - R.VIA4 / 2, cy - R.VIA4 / 2, cx + R.VIA4 / 2, cy + R.VIA4 / 2))
+    return (snap(cx - PAD4 / 2), snap(cy - PAD4 / 2), snap(cx + PAD4 / 2), snap(cy + PAD4 / 2))
+
+
+def _poly(cell: gdstk.Cell, layer: str, shapes: list, minus: list | None = None) -> None:
+    """Draw the union of boxes `shapes` minus boxes `minus` on `layer` (grid-snapped polygons)."""
+    a = [gdstk.rectangle(b[:2], b[2:]) for b in shapes]
+    out = gdstk.boolean(a, [gdstk.rectangle(b[:2], b[2:]) for b in (minus or [])], "not")
+    lay, dt = R.DRAW[layer]
+    for poly in out:
+        cell.add(gdstk.Polygon([(snap(x), snap(y)) for x, y in poly.points], layer=lay, datatype=dt))
+
+
+# ---- drawing: A2 ---------------------------------------------------------------------------------
+def _tab(cell: gdstk.Cell, u: Unit) -> tuple[float, float, list]:
+    """Islands (met3, met5), tab stack and, for a dummy, its met4 patch. Return (via2 x, via2 y, boxes
+    to cut out of the XOUT sheet)."""
+    x0, y0, x1, y1 = u.box
+    cx, cy = snap((x0 + x1) / 2), snap(y0 - TAB_CENTRE)
+    pad = _stack(cell, cx, cy)
+    _poly(cell, "met3", [grow(u.box, R.M3_ENC_CAPM), (cx - TAB3_W / 2, cy - TAB3_W / 2, cx + TAB3_W / 2, y0)])
+    rect(cell, "met5", (x0 + M5_INSET, snap(y0 - TAB_M5_DEPTH), x1 - M5_INSET, y1 - M5_INSET))
+    if u.group == "D":
+        patch = grow(u.box, R.M4_ENC_CAP2M)
+        _poly(cell, "met4", [patch, pad, (pad[0], pad[1], pad[2], patch[1])])
+        return cx, cy, [grow(u.box, R.CAP2M_M4_SPACE), grow(pad, R.CAP2M_2B_SPACE)]
+    rect(cell, "met4", pad)
+    return cx, cy, [grow(pad, R.M4_WIDE_SPACE)]
+
+
+def track_y(p: Plan, row_y0: float, net: str) -> float:
+    """Bottom y of the met1 track of `net` under an A2 row whose plates start at row_y0."""
+    return snap(row_y0 + TRACK_OFF + bus_nets(p).index(net) * TRACK_PITCH)
+
+
+def bus_x(f: Floor, net: str) -> float:
+    """Left x of the vertical met2 bus of `net`."""
+    return snap(f.a2_outer[2] + MARGIN + bus_nets(f.plan).index(net) * BUS_PITCH)
+
+
+def _via1(cell: gdstk.Cell, cx: float, cy: float) -> None:
+    rect(cell, "via", (cx - R.VIA1 / 2, cy - R.VIA1 / 2, cx + R.VIA1 / 2, cy + R.VIA1 / 2))
+
+
+def xout_drops(f: Floor) -> list[float]:
+    """Centre x of the XOUT drops: in the bottom row gap, between two bottom-row units that are not dummies
+    (a dummy's met4 patch cuts the XOUT sheet round it), clear of the tab stubs."""
+    cols, rows = f.a2_grid
+    u = f.plan.side_um
+    px = snap(u + GAP_X)
+    bottom = [f.a2_slots.get((i - cols // 2, -(rows // 2)), "D") for i in range(cols)]
+    out = [snap(i * px + u + GAP_X / 2) for i in range(cols - 1) if "D" not in bottom[i:i + 2]]
+    if not out:
+        raise ValueError("no XOUT drop: every bottom-row gap is next to a dummy")
+    return out
+
+
+def draw_a2(cell: gdstk.Cell, f: Floor) -> dict:
+    """C2F + trim array with its routing to the buses; return {net: (lowest, highest) track bottom y}."""
+    p = f.plan
+    units = [u for u in f.units if u.array == "A2"]
+    holes, spans, rows = [], {}, {}
+    for u in units:
+        if u.ring:
+            continue
+        _plate(cell, u.box)
+        cx, cy, hole = _tab(cell, u)
+        holes += hole
+        net = bottom_net(u.group)
+        rows.setdefault(u.box[1], set()).add(net)
+        ty = track_y(p, u.box[1], net)
+        rect(cell, "met2", (cx - STUB_W / 2, cy - STUB_W / 2, cx + STUB_W / 2, ty + TRACK_W))
+        _via1(cell, cx, snap(ty + TRACK_W / 2))
+    for y0, nets in rows.items():
+        for net in nets:
+            ty = track_y(p, y0, net)
+            rect(cell, "met1", (f.a2_active[0], ty, bus_x(f, net) + BUS_W, ty + TRACK_W))
+            _via1(cell, snap(bus_x(f, net) + BUS_W / 2), snap(ty + TRACK_W / 2))
+            lo, hi = spans.get(net, (ty, ty))
+            spans[net] = (min(lo, ty), max(hi, ty))
+    ring = [u for u in units if u.ring]
+    _draw_ring(cell, ring, f.a2_outer)
+    sheet = grow(f.a2_active, R.M4_ENC_CAP2M)
+    # XOUT drops: met4 sheet tongue down into the bottom row gap, via3 to a met3 pad, via2 to met2
+    ymid = snap(f.a2_active[1] - GAP_TAB / 2)
+    tongues = []
+    for x in xout_drops(f):
+        pad = (x - DROP / 2, ymid - DROP / 2, x + DROP / 2, ymid + DROP / 2)
+        tongues.append((pad[0], pad[1], pad[2], sheet[1]))
+        rect(cell, "met3", pad)
+        rect(cell, "via3", (x - R.VIA3 / 2, ymid - R.VIA3 / 2, x + R.VIA3 / 2, ymid + R.VIA3 / 2))
+        rect(cell, "via2", (x - R.VIA2 / 2, ymid - R.VIA2 / 2, x + R.VIA2 / 2, ymid + R.VIA2 / 2))
+        rect(cell, "met2", (x - XOUT_W / 2, f.bottom, x + XOUT_W / 2, ymid + STUB_W / 2))
+    _poly(cell, "met4", [sheet, *tongues], holes)
+    return spans
+
+
+def _draw_ring(cell: gdstk.Cell, ring: list[Unit], outer: Box) -> None:
+    """Dummy strips (capm + cap2m, contacted) with met3, met4 and met5 frames on VSS; the frames are tied
+    in the band outside the strips by stacked plain via3 + via4."""
+    strips = _strips_box(ring)
+    inner = grow(strips, -DUMMY_W)
+    _frame(cell, outer, grow(inner, -R.M3_ENC_CAPM), "met3")
+    _frame(cell, outer, grow(inner, -R.M4_ENC_CAP2M), "met4")
+    _frame(cell, outer, grow(inner, M5_INSET), "met5")
+    for u in ring:
+        _plate(cell, u.box, m5_inset=snap((DUMMY_W - R.VIA4) / 2 - R.M5_ENC_VIA4))
+    # tie stacks in the band, centred across it, every VIA4_PITCH along it
+    c = TIE_C
+    for (x0, y0, x1, y1), along_x in (((outer[0] + c, outer[1] + c, outer[2] - c, outer[1] + c), True),
+                                      ((outer[0] + c, outer[3] - c, outer[2] - c, outer[3] - c), True),
+                                      ((outer[0] + c, outer[1] + c, outer[0] + c, outer[3] - c), False),
+                                      ((outer[2] - c, outer[1] + c, outer[2] - c, outer[3] - c), False)):
+        span = (x1 - x0) if along_x else (y1 - y0)
+        n = max(2, int(span // VIA4_PITCH) + 1)
+        for i in range(1, n - 1) if not along_x else range(n):
+            t = i * span / (n - 1)
+            _stack(cell, snap(x0 + t) if along_x else x0, y0 if along_x else snap(y0 + t), with_via2=False)
+
+
+def _frame(cell: gdstk.Cell, outer: Box, inner: Box, layer: str) -> None:
+    """A rectangular ring of `layer` between inner and outer boxes (one polygon)."""
+    _poly(cell, layer, [outer], [inner])
+
+
+# ---- drawing: A1 ---------------------------------------------------------------------------------
+def draw_a1(cell: gdstk.Cell, f: Floor) -> Box:
+    """C1: met3 and met5 sheets (VSS) tied by met4 pads in the top band, met4 XIN sheet; XIN drop below the
+    lower-left corner. Return the XIN pin box (met2)."""
+    for u in f.units:
+        if u.array == "A1":
+            _plate(cell, u.box)
+    rect(cell, "met3", f.a1_outer)
+    rect(cell, "met5", (f.a1_outer[0], f.a1_outer[1], f.a1_outer[2], f.a1_outer[3]))
+    sheet = grow(f.a1_active, R.M4_ENC_CAP2M)
+    yc = snap(f.a1_active[3] + R.CAP2M_M4_SPACE + PAD4 / 2)
+    span = f.a1_active[2] - f.a1_active[0] - PAD4
+    n = max(2, int(span // A1_TIE_PITCH) + 1)
+    for i in range(n):
+        pad = _stack(cell, snap(f.a1_active[0] + PAD4 / 2 + i * span / (n - 1)), yc, with_via2=False)
+        rect(cell, "met4", pad)
+    # XIN: met4 tongue down from the sheet's lower-left corner past the met3 sheet to a met3 pad
+    x = snap(f.a1_active[0] + DROP / 2)
+    yd = snap(f.a1_outer[1] - DROP_CLEAR - DROP / 2)
+    _poly(cell, "met4", [sheet, (x - DROP / 2, yd - DROP / 2, x + DROP / 2, sheet[1])])
+    rect(cell, "met3", (x - DROP / 2, yd - DROP / 2, x + DROP / 2, yd + DROP / 2))
+    rect(cell, "via3", (x - R.VIA3 / 2, yd - R.VIA3 / 2, x + R.VIA3 / 2, yd + R.VIA3 / 2))
+    rect(cell, "via2", (x - R.VIA2 / 2, yd - R.VIA2 / 2, x + R.VIA2 / 2, yd + R.VIA2 / 2))
+    return rect(cell, "met2", (x - XOUT_W / 2, f.bottom, x + XOUT_W / 2, yd + STUB_W / 2))
+
+
+# ---- drawing: switches -------------------------------------------------------------------------
+def _copy(cell: gdstk.Cell, src: gdstk.Cell, dx: float, dy: float) -> None:
+    """Copy the drawing polygons of `src` (not pin shapes, not labels) into `cell`, moved by dx, dy."""
+    for poly in src.get_polygons():
+        if poly.datatype != PIN_DATATYPE:
+            cell.add(gdstk.Polygon([(snap(x + dx), snap(y + dy)) for x, y in poly.points],
+                                   layer=poly.layer, datatype=poly.datatype))
+
+
+def _move(box: Box, dx: float, dy: float) -> Box:
+    return (snap(box[0] + dx), snap(box[1] + dy), snap(box[2] + dx), snap(box[3] + dy))
+
+
+def track_bands(f: Floor) -> list[tuple[float, float]]:
+    """y ranges (um) taken by the met1 tracks of the A2 rows (with m1.2 spacing on both sides)."""
+    n = len(bus_nets(f.plan))
+    rows = sorted({u.box[1] for u in f.units if u.array == "A2" and not u.ring})
+    return [(snap(track_y(f.plan, y0, "VSS") - R.M1_SPACE),
+             snap(track_y(f.plan, y0, "VSS") + (n - 1) * TRACK_PITCH + TRACK_W + R.M1_SPACE)) for y0 in rows]
+
+
+def _clear_of_tracks(f: Floor, ys: list[float]) -> float:
+    """Smallest upward shift (um) that moves every met1 link centred at ys out of the A2 track bands."""
+    half = TRACK_W / 2
+    for band in track_bands(f):
+        for y in ys:
+            if y + half > band[0] + EPS and y - half < band[1] - EPS:
+                return snap(band[1] + half - y)
+    return 0.0
+
+
+def switch_x(f: Floor) -> float:
+    """Left x of the switch column: right of the D-link landing column."""
+    return snap(link_x(f) + BUS_W + MARGIN)
+
+
+def link_x(f: Floor) -> float:
+    """Left x of the met2 landing where the D links step from met1 to met2 (right of the buses)."""
+    return snap(bus_x(f, bus_nets(f.plan)[-1]) + BUS_PITCH + MARGIN)
+
+
+def _place_switches(cell: gdstk.Cell, f: Floor) -> list:
+    """Switch cells stacked bottom (bit 0) to top under A1's lower-left corner, each moved up until its
+    met1 links (D and B) clear the A2 track bands; return [(k, pins, box)]."""
+    x_left = switch_x(f)
+    y = snap(f.a1_outer[1] + MARGIN)
+    placed = []
+    for k in range(f.plan.bits):
+        w, nf = switch_size(k)
+        d = nfet_01v8(w, SW_L_UM, nf)
+        x0, y0, x1, y1 = bbox(d.cell)
+        dx, dy = snap(x_left - x0), snap(y - y0)
+        links = [(d.pins["D"].box[1] + d.pins["D"].box[3]) / 2, (d.pins["B"].box[1] + d.pins["B"].box[3]) / 2]
+        while (shift := _clear_of_tracks(f, [snap(v + dy) for v in links])) > 0:
+            dy = snap(dy + shift)
+        _copy(cell, d.cell, dx, dy)
+        placed.append((k, {n: _move(pin.box, dx, dy) for n, pin in d.pins.items()},
+                       _move((x0, y0, x1, y1), dx, dy)))
+        y = snap(dy + y1 + SW_GAP)
+    return placed
+
+
+def draw_switches(cell: gdstk.Cell, f: Floor, spans: dict) -> dict:
+    """Switch column under A1, linked to the buses; draws the buses. Return the G and VSS pin boxes.
+
+    D: bus -> via1 -> met1 across the other buses -> via1 -> met2 into the D plate.
+    S and B: met1 joined; B by met1 left across the buses to the VSS bus (via1).
+    G: met1 right to its own met2 lane, which runs down to the bank's bottom edge.
+    spans: {net: (lowest, highest) track bottom y} from the A2 routing.
+    """
+    placed = _place_switches(cell, f)
+    right = max(b[2] for _, _, b in placed)
+    f.sw_box = (min(b[0] for _, _, b in placed), min(b[1] for _, _, b in placed),
+                snap(right + MARGIN + f.plan.bits * BUS_PITCH), max(b[3] for _, _, b in placed))
+    x_land = link_x(f)
+    pins, lo = {}, dict(spans)
+    for k, pn, box in placed:
+        s, b, g, dr = pn["S"], pn["B"], pn["G"], pn["D"]
+        rect(cell, "met1", (s[0], b[3], s[2], s[1]))                      # S to body tap
+        vb = snap((b[1] + b[3]) / 2)
+        bv = bus_x(f, "VSS")
+        rect(cell, "met1", (bv, vb - TRACK_W / 2, b[0] + TRACK_W, vb + TRACK_W / 2))
+        _via1(cell, snap(bv + BUS_W / 2), vb)
+        yc = snap((dr[1] + dr[3]) / 2)
+        bx = bus_x(f, f"nt{k}")
+        rect(cell, "met1", (bx, yc - TRACK_W / 2, x_land + BUS_W, yc + TRACK_W / 2))
+        _via1(cell, snap(bx + BUS_W / 2), yc)
+        _via1(cell, snap(x_land + BUS_W / 2), yc)
+        rect(cell, "met2", (x_land, yc - BUS_W / 2, dr[0] + BUS_W, yc + BUS_W / 2))
+        lo[f"nt{k}"] = (min(lo[f"nt{k}"][0], yc - TRACK_W / 2), lo[f"nt{k}"][1])
+        lane = snap(right + MARGIN + k * BUS_PITCH)
+        gy = snap((g[1] + g[3]) / 2)
+        rect(cell, "met1", (g[2] - R.M1_MIN_W, gy - TRACK_W / 2, lane + BUS_W, gy + TRACK_W / 2))
+        _via1(cell, snap(lane + BUS_W / 2), gy)
+        pins[f"G{k}"] = rect(cell, "met2", (lane, f.bottom, lane + BUS_W, gy + BUS_W / 2))
+    for net, (y0, y1) in lo.items():
+        bx = bus_x(f, net)
+        top = max(y1 + TRACK_W, f.a1_outer[3]) if net == "VSS" else y1 + TRACK_W
+        rect(cell, "met2", (bx, f.bottom if net == "VSS" else y0, bx + BUS_W, top))
+    pins["VSS"] = (bus_x(f, "VSS"), f.bottom, bus_x(f, "VSS") + BUS_W, snap(f.bottom + PIN_L))
+    return pins
+
+
+def draw_joint(cell: gdstk.Cell, f: Floor) -> None:
+    """met3 from the A2 frame over the bus column to A1's met3 sheet (VSS), via2 onto the VSS bus."""
+    j = (f.a2_outer[2] - BAND, f.a1_outer[1], f.a1_outer[0] + R.M3_ENC_CAPM, f.a1_outer[3])
+    rect(cell, "met3", j)
+    bx = bus_x(f, "VSS")
+    for b in _grid((bx, j[1], bx + BUS_W, j[3]), R.VIA2, VIA4_PITCH, R.M2_ENC_VIA2_1DIR):
+        rect(cell, "via2", b)
