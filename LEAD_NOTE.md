@@ -7,3 +7,5 @@ mim_levels = 2 (keep whatever else in it is good).
 Also (07:40): helper "cells" landed on main: rms_det, amp_loop, valid redrawn/drawn (LVS clean), xo_kick and
 xo_boost compacted, an outline contract (prBoundary, VSS p-tap label, edge pins). `git merge main` to pick it up.
 The 0.04 mm2 area row is a hard target: your partial top is ~0.061 mm2.
+
+Also (07:50): more of helper cells on main (ptat_bias redrawn 1169 um2; ptat_bias and amp_loop draw nothing above met2 so they can sit under the bank's MiMs). git merge main.

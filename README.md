@@ -25,9 +25,9 @@ Other targets:
 | `make sim` / `make corners` / `make corners-full` | every bench (whirlo/benches/) at typical, at the ci corners, or over all 45 PVT points; rows into build/results/rows.csv |
 | `make mc` / `make mc-full` | Monte Carlo of mismatch, 20 / 60 fixed seeds |
 | `make check` | hold build/results/rows.csv against the frozen table (`make check ROWS=tests/cases/rows_pass.csv` for the hand-written case) |
-| `make layout` / `make drc` / `make lvs` | every cell drawn by whirlo/layout/, KLayout + Magic DRC and netgen LVS, one line per cell |
-| `make area` | block areas and, once the top cell is drawn, the area row |
-| `make views` / `make datasheet` | symbol and Verilog model; docs/datasheet.md from the measured rows |
+| `make layout` / `make drc` / `make lvs` | every cell drawn by whirlo/layout/ and the top cell whirlo_xo16m (whirlo/layout/whirlo_xo16m.py, channel-routed), KLayout + Magic DRC and netgen LVS, one line per cell; a top that lacks a block is marked PARTIAL and fails |
+| `make area` | block areas and the area row from the top cell's prBoundary (written only when every block is drawn) |
+| `make views` / `make datasheet` | symbol, Verilog model and LEF (from the complete top); docs/datasheet.md from the measured rows |
 | `make startup-q10` / `make startup-corners` | slower start-up checks (envelope scaling, ci corners) |
 
 ## Folder map
