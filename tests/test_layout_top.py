@@ -6,11 +6,13 @@ tests/cases/whirlo_xo16m_partial.spice (the same top without Xdet, Xloop, Xvalid
 KLayout and Magic DRC 0, netgen LVS match, and LVS failing on a planted short and a planted open. The full
 top is a strict xfail until those blocks land. The LEF is generated from the partial top and read back.
 """
+import gdstk
 import pytest
 
 from whirlo.layout import channels as C
 from whirlo.layout import whirlo_xo16m as T
 from whirlo.layout.catalog import library
+from whirlo.layout.geom import rect
 from whirlo.pdk import build_dir, repo_root
 from whirlo.verify.drc_klayout import drc_klayout
 from whirlo.verify.drc_magic import drc_magic
@@ -49,6 +51,17 @@ def test_router_check_catches_a_planted_overlap():
     shapes = [C.Shape("met1", (0.0, 0.0, 5.0, 0.32), "A"), C.Shape("met1", (0.0, 0.4, 5.0, 0.72), "B")]
     assert len(C.check(shapes, {}, [])) == 1                      # 0.08 um apart: under m1.2
     assert C.check([shapes[0], C.Shape("met1", (0.0, 0.46, 5.0, 0.78), "B")], {}, []) == []
+
+
+def test_same_name_check_catches_two_different_cells():
+    a, b = gdstk.Cell("twin"), gdstk.Cell("twin")
+    rect(a, "met1", (0.0, 0.0, 1.0, 1.0))
+    rect(b, "met1", (0.0, 0.0, 2.0, 1.0))
+    pa, pb = gdstk.Cell("pa"), gdstk.Cell("pb")
+    pa.add(gdstk.Reference(a))
+    pb.add(gdstk.Reference(b))
+    assert C.same_name_conflicts([pa, pb]) == ["twin"]
+    assert C.same_name_conflicts([pa, pa.copy("pc", deep_copy=False)]) == []
 
 
 def test_pins_on_the_left_edge(top):

@@ -202,3 +202,19 @@ def check(shapes: list[Shape], outlines: dict[str, Box], pin_boxes: list[tuple[s
                     out.append(f"{s.layer} {s.net} {s.box} enters block {inst} {o} away from its pins")
     return out
 
+
+def _shape_key(c: gdstk.Cell) -> tuple:
+    """A cell's own shapes and references, as comparable numbers."""
+    return (tuple(sorted((p.layer, p.datatype, *(round(v, 4) for v in p.points.flatten())) for p in c.polygons)),
+            tuple(sorted((r.cell.name, *(round(v, 4) for v in r.origin)) for r in c.references)))
+
+
+def same_name_conflicts(cells: list[gdstk.Cell]) -> list[str]:
+    """Names under which two different cells hide in the hierarchy of `cells` (a GDS keeps one of them,
+    so one block would silently be drawn with another block's sub-cell): compared by their own shapes."""
+    by_name: dict[str, dict] = {}
+    for top in cells:
+        for c in [top, *top.dependencies(True)]:
+            by_name.setdefault(c.name, {})[id(c)] = c
+    return [n for n, objs in by_name.items()
+            if len(objs) > 1 and len({_shape_key(c) for c in objs.values()}) > 1]

@@ -127,6 +127,8 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     outlines = {n: i.outline() for n, i in insts.items()}
     pin_boxes = [(n, p.box) for n, i in insts.items() for p in i.pins()]
     problems = C.check(rt.shapes, outlines, pin_boxes)
+    problems += [f"two different cells named {n} in the blocks" for n in
+                 C.same_name_conflicts([i.drawn.cell for i in insts.values()])]
     rect(top, "pr_boundary", die)
     sub_label(top, "VSS", (die[0], die[1], die[0] + C.PIN_LEN, die[1] + C.PIN_LEN))
     pins = {net: label(top, net, "met2", b) for net, b in io_boxes.items()}
