@@ -164,6 +164,7 @@ def test_centroid_check_catches_a_swapped_unit(p, floor):
 # Capacitance per drawn area of the whole bank: the single-level bank drew 1.25 fF/um^2 (34747 um^2 for
 # 43.6 pF); the stacked one must stay well above what one level could reach even at 100 % plate efficiency.
 MIN_F_PER_UM2 = 2.2e-15
+MIN_FREE_UM2 = 3000.0    # room under A1 for the top cell (41 x 81 um drawn)
 
 
 def test_array_efficiency(p, gds, floor):
@@ -261,3 +262,30 @@ def test_generator_hygiene(gds):
     assert d.spice.count(".subckt cap_bank XIN XOUT G0 G1 G2 G3 G4 VSS") == 1
 
 
+
+
+def _low_shapes_in(cell, free) -> list:
+    """Shapes of `cell` below met3 (devices, li1, met1, met2 and their cuts) that reach into the box `free`."""
+    from whirlo.layout import rules as R
+
+    low = {R.DRAW[k] for k in ("diff", "tap", "poly", "li1", "met1", "met2", "nwell", "via", "via2", "mcon")}
+    out = []
+    for p in cell.get_polygons():
+        if (p.layer, p.datatype) in low:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            if x0 < free[2] and free[0] < x1 and y0 < free[3] and free[1] < y1:
+                out.append(((p.layer, p.datatype), (x0, y0, x1, y1)))
+    return out
+
+
+def test_free_region_under_c1_is_empty_below_met3(gds):
+    """The region the top cell may fill under A1 holds none of the bank's shapes below met3; a met1 shape
+    planted in it is found."""
+    from whirlo.layout.geom import rect
+
+    free = cb.free_under()
+    assert (free[2] - free[0]) * (free[3] - free[1]) >= MIN_FREE_UM2
+    assert _low_shapes_in(gds["good"].cell, free) == []
+    planted = gds["good"].cell.copy("planted_free")
+    rect(planted, "met1", (free[0] + 1.0, free[1] + 1.0, free[0] + 2.0, free[1] + 2.0))
+    assert len(_low_shapes_in(planted, free)) == 1

@@ -58,6 +58,14 @@ def draw(f: Floor, name: str = CELL) -> Drawn:
     return Drawn(cell, pins, netlist_text(p, f, name))
 
 
+def free_under() -> Box:
+    """The part of the bank (cell coordinates, um) that holds nothing below met3: A1's footprint right of the
+    switch column, under A1's met3 VSS sheet, for circuits of the top cell drawn on li1/met1/met2 only."""
+    f = floorplan(plan())
+    draw(f)
+    return f.free_under
+
+
 def ports(p: Plan) -> list[str]:
     return ["XIN", "XOUT", *[f"G{k}" for k in range(p.bits)], "VSS"]
 
