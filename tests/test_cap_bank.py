@@ -185,6 +185,13 @@ def magic(gds):
     return drc_magic(gds["path"], ["cap_bank", "fault_capm_space"], tag="test_cap_bank")
 
 
+def test_no_plate_straddles_a_low_layer(gds):
+    """capm.10 / cap2m.10 (checked by neither kit deck): only met2 crosses the edges of the plates."""
+    from whirlo.verify.capm_straddle import straddles
+
+    assert straddles(gds["good"].cell) == {}
+
+
 def test_drc_clean(gds, magic):
     assert drc_klayout(gds["path"], "cap_bank", tag="test_cap_bank").count == 0
     assert magic["cap_bank"].count == 0, magic["cap_bank"].by_rule

@@ -168,3 +168,11 @@ def test_generator_hygiene(top):
     for poly in top.drawn.cell.polygons:
         for v in poly.points.flatten():
             assert abs(v / T.R.GRID - round(v / T.R.GRID)) < 1e-6, v
+
+
+def test_top_routing_adds_no_capm_straddle(top):
+    """The top's capm.10 count is the sum of its blocks' own (its channels never run met1 under a plate)."""
+    from whirlo.verify.capm_straddle import count
+
+    assert count(top.drawn.cell) == sum(count(i.drawn.cell) for i in top.insts.values())
+

@@ -9,7 +9,7 @@ from whirlo.layout import rules as R
 from whirlo.layout.cap_bank_plan import (A1_TIE_PITCH, BAND, BUS_PITCH, BUS_W, CONTACT_KEEP,
                                          DROP, DROP_CLEAR, DUMMY_W, GAP_TAB, GAP_X, M5_INSET, MARGIN, PAD4,
                                          PIN_DATATYPE, PIN_L, PLATE_VIA3_ENC, STUB_W, SW_GAP, SW_L_UM, TAB3_W,
-                                         TAB_CENTRE, TAB_M5_DEPTH, TIE_C, TRACK_OFF, TRACK_PITCH, TRACK_W,
+                                         TAB_CENTRE, TAB_M5_DEPTH, TIE_C, TRACK_PITCH, TRACK_W, RING_GAP,
                                          VIA3_PITCH, VIA4_PITCH, XOUT_W, Floor, Plan, Unit, _strips_box,
                                          bottom_net, bus_nets, switch_size)
 from whirlo.layout.geom import EPS, Box, bbox, cut_count, grow, rect, snap, snap_up
@@ -86,8 +86,11 @@ def _tab(cell: gdstk.Cell, u: Unit) -> tuple[float, float, list]:
 
 
 def track_y(p: Plan, row_y0: float, net: str) -> float:
-    """Bottom y of the met1 track of `net` under an A2 row whose plates start at row_y0."""
-    return snap(row_y0 + TRACK_OFF + bus_nets(p).index(net) * TRACK_PITCH)
+    """Bottom y of the met1 track of `net` for the A2 row whose plates start at row_y0: in the row gap below
+    the row (no capm above it), the tracks centred in the gap."""
+    n = len(bus_nets(p))
+    off = snap((GAP_TAB - (n - 1) * TRACK_PITCH - TRACK_W) / 2)
+    return snap(row_y0 - GAP_TAB + off + bus_nets(p).index(net) * TRACK_PITCH)
 
 
 def bus_x(f: Floor, net: str) -> float:
@@ -126,13 +129,22 @@ def draw_a2(cell: gdstk.Cell, f: Floor) -> dict:
         net = bottom_net(u.group)
         rows.setdefault(u.box[1], set()).add(net)
         ty = track_y(p, u.box[1], net)
-        rect(cell, "met2", (cx - STUB_W / 2, cy - STUB_W / 2, cx + STUB_W / 2, ty + TRACK_W))
+        rect(cell, "met2", (cx - STUB_W / 2, min(cy - STUB_W / 2, ty), cx + STUB_W / 2,
+                            max(cy + STUB_W / 2, ty + TRACK_W)))
         _via1(cell, cx, snap(ty + TRACK_W / 2))
+    # tracks: met1 in the row gap, met2 under the ring's right strip and band (capm.10: no met1 may reach
+    # under a plate's edge), met1 again across the bus column to their bus
+    x1 = snap(f.a2_active[2] + RING_GAP / 2)
+    x2 = snap(f.a2_outer[2] + MARGIN / 2)
     for y0, nets in rows.items():
         for net in nets:
             ty = track_y(p, y0, net)
-            rect(cell, "met1", (f.a2_active[0], ty, bus_x(f, net) + BUS_W, ty + TRACK_W))
-            _via1(cell, snap(bus_x(f, net) + BUS_W / 2), snap(ty + TRACK_W / 2))
+            yc = snap(ty + TRACK_W / 2)
+            rect(cell, "met1", (f.a2_active[0], ty, x1 + TRACK_W / 2, ty + TRACK_W))
+            rect(cell, "met2", (x1 - TRACK_W / 2, ty, x2 + TRACK_W / 2, ty + TRACK_W))
+            rect(cell, "met1", (x2 - TRACK_W / 2, ty, bus_x(f, net) + BUS_W, ty + TRACK_W))
+            for x in (x1, x2, snap(bus_x(f, net) + BUS_W / 2)):
+                _via1(cell, x, yc)
             lo, hi = spans.get(net, (ty, ty))
             spans[net] = (min(lo, ty), max(hi, ty))
     ring = [u for u in units if u.ring]
@@ -238,8 +250,9 @@ def _clear_of_tracks(f: Floor, ys: list[float]) -> float:
 
 
 def switch_x(f: Floor) -> float:
-    """Left x of the switch column: right of the D-link landing column."""
-    return snap(link_x(f) + BUS_W + MARGIN)
+    """Left x of the switch column: inside A1's first plate column (capm.10: the switches stay wholly under
+    one plate)."""
+    return snap(f.a1_active[0] + MARGIN)
 
 
 def link_x(f: Floor) -> float:
@@ -272,12 +285,19 @@ def draw_switches(cell: gdstk.Cell, f: Floor, spans: dict) -> dict:
     """Switch column under A1, linked to the buses; draws the buses. Return the G and VSS pin boxes.
 
     D: bus -> via1 -> met1 across the other buses -> via1 -> met2 into the D plate.
-    S and B: met1 joined; B by met1 left across the buses to the VSS bus (via1).
+    S and B: met1 joined; B: VSS bus -> met1 across the buses -> via1 -> met2 -> via1 onto the tap.
+    Only met2 crosses A1's plate edge (capm.10); the column must lie under one plate (checked).
     G: met1 right to its own met2 lane, which runs down to the bank's bottom edge.
     spans: {net: (lowest, highest) track bottom y} from the A2 routing.
     """
     placed = _place_switches(cell, f)
     right = max(b[2] for _, _, b in placed)
+    col = (min(b[0] for _, _, b in placed), min(b[1] for _, _, b in placed), snap(right + MARGIN +
+                                                                                   f.plan.bits * BUS_PITCH),
+           max(b[3] for _, _, b in placed))
+    if not any(u.box[0] <= col[0] and u.box[1] <= col[1] and col[2] <= u.box[2] and col[3] <= u.box[3]
+               for u in f.units if u.array == "A1"):
+        raise ValueError(f"switch column {col} is not under one A1 plate (capm.10)")
     f.sw_box = (min(b[0] for _, _, b in placed), min(b[1] for _, _, b in placed),
                 snap(right + MARGIN + f.plan.bits * BUS_PITCH), max(b[3] for _, _, b in placed))
     x_land = link_x(f)
@@ -287,8 +307,10 @@ def draw_switches(cell: gdstk.Cell, f: Floor, spans: dict) -> dict:
         rect(cell, "met1", (s[0], b[3], s[2], s[1]))                      # S to body tap
         vb = snap((b[1] + b[3]) / 2)
         bv = bus_x(f, "VSS")
-        rect(cell, "met1", (bv, vb - TRACK_W / 2, b[0] + TRACK_W, vb + TRACK_W / 2))
-        _via1(cell, snap(bv + BUS_W / 2), vb)
+        rect(cell, "met1", (bv, vb - TRACK_W / 2, x_land + BUS_W, vb + TRACK_W / 2))
+        rect(cell, "met2", (x_land, vb - BUS_W / 2, b[0] + BUS_W, vb + BUS_W / 2))
+        for x in (snap(bv + BUS_W / 2), snap(x_land + BUS_W / 2), snap(b[0] + BUS_W / 2)):
+            _via1(cell, x, vb)
         yc = snap((dr[1] + dr[3]) / 2)
         bx = bus_x(f, f"nt{k}")
         rect(cell, "met1", (bx, yc - TRACK_W / 2, x_land + BUS_W, yc + TRACK_W / 2))

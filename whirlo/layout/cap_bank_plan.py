@@ -65,8 +65,7 @@ DROP = snap_up(max(R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR, R.VIA2 + 2 * R.M3_ENC_VIA2_1
 DROP_CLEAR = snap_up(max(R.CAPM_M3_SPACE, R.CAPM_2B_SPACE + R.M3_ENC_CAPM))
 # A2 routing under the rows: met1 tracks (one per bottom net) and met2 stubs / buses.
 TRACK_W = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)
-TRACK_PITCH = snap_up(TRACK_W + 2 * R.M1_SPACE)
-TRACK_OFF = 0.5                            # first track above the row's plate bottom
+TRACK_PITCH = snap_up(TRACK_W + R.M1_SPACE)
 STUB_W = snap_up(R.VIA2 + 2 * R.M2_ENC_VIA2_1DIR + 2 * R.GRID)  # met2 under via2 (via2.4a) and via1
 BUS_W = STUB_W
 BUS_PITCH = snap_up(BUS_W + 2 * R.M2_SPACE)
@@ -272,7 +271,8 @@ def floorplan(p: Plan) -> Floor:
     c1c, c1r = p.c1_grid
     s1, q = p.c1_side_um, snap(p.c1_side_um + GAP_A1)
     w1, h1 = snap((c1c - 1) * q + s1), snap((c1r - 1) * q + s1)
-    x0 = snap(f.a2_outer[2] + 2 * MARGIN + len(bus_nets(p)) * BUS_PITCH + R.M3_ENC_CAPM)
+    # bus column, then the landing column where links step from met1 to met2 before A1's plate edge
+    x0 = snap(f.a2_outer[2] + 3 * MARGIN + len(bus_nets(p)) * BUS_PITCH + BUS_W + R.M3_ENC_CAPM)
     y1 = snap(f.a2_outer[3] - A1_TIE)
     f.a1_active = (x0, snap(y1 - h1), snap(x0 + w1), y1)
     for i in range(c1c):
