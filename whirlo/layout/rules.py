@@ -114,6 +114,7 @@ CAPM_2B_SPACE = 1.2               # capm.2b (bottom plate to bottom plate)
 M3_ENC_CAPM = 0.14                # capm.3
 CAPM_ENC_VIA3 = 0.14              # capm.4
 CAPM_VIA3_SPACE = 0.14            # capm.5
+CAPM_VIA2_SPACE = 0.10           # capm.8 (capm to via2)
 CAPM_M3_SPACE = 1.34              # capm.11 (Magic 1.34; KLayout 0.5)
 
 # ---- precision poly resistor (res_xhigh_po) ------------------------------------------------------

@@ -1,0 +1,312 @@
+"""Netlist-driven block generator: a cell drawn from netlist/<cell>.spice and a floorplan of bands.
+
+A plan is a list of `Band`s, bottom to top. Each band is
+  bottom row : nfets, resistors, the pnp (body taps on one p-tap rail, VSS), pins facing up;
+  channel    : met2 tracks, one per net used in the band (channel.py);
+  top row    : pfets mirrored (gates face the channel), one nwell, n-tap rail VDD, p-tap rail VSS;
+  MiM row    : the band's caps side by side over the devices (met3 bottom plate, capm, met4 top
+               plate). Under a capm only li/met1/met2 are drawn, so each cap reaches the channel
+               tracks below it in the gap on its right: the bottom plate by a met3 tab with a via2,
+               the top plate by a met4 strap to a via3/via2 stack capm.11 clear of both caps.
+Nets in several bands join on met1 spine columns left of the bands; port tracks run to the left
+edge, where the pins are (met2). Every device of the netlist must appear in the plan exactly once
+(a part "XM1:2" draws half the fingers and must appear twice; "XR1@4" draws 4 segments), else
+ValueError. Sizes are read from the netlist, never from the plan.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from whirlo.layout import rules as R
+from whirlo.layout.channel import (STUB_PITCH, TRACK_END, Channel, draw_spine, order_tracks,
+                                   spine_columns)
+from whirlo.layout.flat import Dev, flat_devices, reference
+from whirlo.layout.geom import Box, Drawn, bbox, grow, label, rect, snap, snap_up, sub_label
+from whirlo.layout.mim_row import CAP_HALO, cap_row
+from whirlo.layout.units import STUB_W, Unit, mos_unit, pnp_unit, res_unit
+from whirlo.layout.tap import TAP_STRIP_W
+
+INST_GAP = snap_up(R.SDM_SPACE)            # unit to unit: nsdm/psdm.1 between their implants
+CH_MARGIN = snap_up(R.M2_SPACE + R.GRID)   # row's last met2 to the first track (m2.2)
+SLIDE_MAX = 80                             # top-row shifts tried to break cyclic track constraints
+BAND_GAP = snap_up(R.SDM_SPACE)            # top row's p-tap implant to the next band's (psdm.1)
+SPINE_MARGIN = snap_up(R.M1_SPACE + STUB_W / 2 + R.M2_SPACE)
+PIN_LEN = snap_up(2 * TRACK_END)           # pin shape length at a track's left end
+
+
+@dataclass
+class Band:
+    """Entries of the bottom row, the top row and the MiM row (instance names)."""
+    bottom: list = field(default_factory=list)
+    top: list = field(default_factory=list)
+    caps: list = field(default_factory=list)
+
+
+def dummy_room(l_um: float) -> float:
+    """x room of a dummy gate beside a device: poly.4 to its diff, poly.2 + poly.4 onwards."""
+    return snap_up(l_um + 2 * R.POLY_DIFF_SPACE + R.POLY_SPACE)
+
+
+def _split(dev: Dev, k: int) -> tuple[int, float]:
+    """(fingers, finger W) of one of k equal parts of a MOS: k divides the finger count, or a
+    single finger is cut into k narrower ones (same total W and L; netgen adds parallel W)."""
+    if dev.count % k == 0:
+        return dev.count // k, dev.w
+    w = snap(dev.w / k)
+    if dev.count == 1 and abs(w * k - dev.w) < 1e-6 and w >= R.FET_MIN_W:
+        return 1, w
+    raise ValueError(f"{dev.name}: {dev.count} x W={dev.w} does not split into {k} equal parts")
+
+
+class _Plan:
+    """Entries resolved against the netlist; counts parts so that every device is drawn once."""
+
+    def __init__(self, cell: str, faults: dict):
+        self.ports, self.devs = flat_devices(cell)
+        self.faults = faults
+        self.drawn: dict[str, int] = {}
+        self.parts: dict[str, int] = {}
+
+    def unit(self, entry: str, tag: str, top: bool) -> tuple[Unit, str]:
+        name, _, segs = entry.partition("@")
+        name, _, k = name.partition(":")
+        if name not in self.devs:
+            raise ValueError(f"plan entry {entry}: no device {name} in the netlist")
+        dev, k = self.devs[name], int(k or 1)
+        if self.parts.setdefault(name, k) != k:
+            raise ValueError(f"{name} split in {self.parts[name]} and {k} parts")
+        self.drawn[name] = self.drawn.get(name, 0) + 1
+        f = self.faults.get(name, {})
+        if dev.kind in ("nfet", "nfet_lvt", "pfet"):
+            if (dev.kind == "pfet") != top:
+                raise ValueError(f"{name}: pfets go in top rows, nfets in bottom rows")
+            count, fw = _split(dev, k)
+            nets = dict(zip("DGS", dev.nodes[:3]))
+            for t in f.get("drop", ""):
+                nets[t] = None
+            body = "VDD" if top else "VSS"
+            return mos_unit(tag, dev, count, nets, body, f.get("w", fw)), "mos"
+        if top or k != 1:
+            raise ValueError(f"{name}: {dev.kind} only whole, in bottom rows")
+        if dev.kind == "res":
+            return res_unit(tag, dev, int(segs or 2), "VSS", f.get("l")), "res"
+        if dev.kind == "pnp":
+            return pnp_unit(tag, dev, "VSS"), "pnp"
+        raise ValueError(f"{name}: a {dev.kind} goes in a band's caps list")
+
+    def check_complete(self) -> None:
+        bad = [n for n, d in self.devs.items()
+               if self.drawn.get(n, 0) != self.parts.get(n, 1)]
+        if bad:
+            raise ValueError(f"plan draws these devices not exactly once: {bad}")
+
+
+def _place_row(top: gdstk.Cell, entries: list, y_rail: float, flip: bool, x0: float) -> dict:
+    """Place units [(unit, dummy left, dummy right)] left to right from x0 with their rail band
+    at y_rail (mirrored about x when flip). Return pins [(net, x, y)], edge (top of a bottom row,
+    bottom of a top row), x1 (after the last unit) and the placed units [(unit, dx, dy)]."""
+    x, pins, placed = x0, [], []
+    for u, left, right in entries:
+        room = dummy_room(u.l)
+        x = snap(x + (room if left else 0.0))
+        b = bbox(u.cell)
+        dx = snap(x - b[0])
+        dy = snap(y_rail + u.tap[3]) if flip else snap(y_rail - u.tap[1])
+        top.add(gdstk.Reference(u.cell, (dx, dy), x_reflection=flip))
+        s = -1 if flip else 1
+        pins += [(n, snap(px + dx), snap(s * py + dy)) for n, px, py in u.pins if n]
+        placed.append((u, dx, dy))
+        for side in [-1] * left + [1] * right:
+            _dummy_gate(top, u, dx, dy, flip, side)
+        x = snap(b[2] + dx + INST_GAP + (room if right else 0.0))
+    edge = (min(dy - bbox(u.cell)[3] for u, _, dy in placed) if flip
+            else max(dy + bbox(u.cell)[3] for u, _, dy in placed))
+    return {"pins": pins, "edge": snap(edge), "x1": x, "placed": placed}
+
+
+def _dummy_gate(top: gdstk.Cell, u: Unit, dx: float, dy: float, flip: bool, side: int) -> None:
+    """Dummy poly on field beside a placed unit's diffusion (poly.4 from it), of the unit's L."""
+    if u.diff is None:
+        raise ValueError("a dummy gate needs a MOS beside it")
+    d = (u.diff[0], -u.diff[3], u.diff[2], -u.diff[1]) if flip else u.diff
+    d = (d[0] + dx, d[1] + dy, d[2] + dx, d[3] + dy)
+    x = d[2] + R.POLY_DIFF_SPACE if side > 0 else d[0] - R.POLY_DIFF_SPACE - u.l
+    rect(top, "poly", (x, d[1] - R.POLY_ENDCAP, x + u.l, d[3] + R.POLY_ENDCAP))
+
+
+def _units(pl: _Plan, entries: list, tag: str, top: bool) -> list:
+    """[(unit, dummy gate left, dummy gate right)]; "[XM1" / "XM1]" ask for the dummies."""
+    return [(pl.unit(e.strip("[]"), f"{tag}{k}", top)[0], e.startswith("["), e.endswith("]"))
+            for k, e in enumerate(entries)]
+
+
+def _reach(units: list, flip: bool) -> float:
+    """Rail band to the unit's far side towards the channel (mirrored) or below its rail."""
+    us = [u for u, _, _ in units]
+    if flip:
+        return snap(max(bbox(u.cell)[3] - u.tap[3] for u in us))
+    return snap(max(u.tap[1] - bbox(u.cell)[1] for u in us))
+
+
+def _bottom(top: gdstk.Cell, units: list, y0: float) -> dict:
+    """Bottom row on its VSS rail, with a tie riser right of the row; pins face up."""
+    y_rail = snap(y0 + _reach(units, False))
+    row = _place_row(top, units, y_rail, False, 0.0)
+    xt = snap(row["x1"] + STUB_W / 2)
+    x_rail0 = min(u.tap[0] + dx for u, dx, _ in row["placed"])
+    rail = rect(top, "met1", (x_rail0, y_rail, xt + STUB_W / 2, y_rail + TAP_STRIP_W))
+    rect(top, "met1", (xt - STUB_W / 2, y_rail, xt + STUB_W / 2, row["edge"]))
+    row["pins"].append(("VSS", xt, row["edge"]))
+    row["rail"] = rail
+    row["x1"] = snap(xt + STUB_W / 2)
+    return row
+
+
+def _top(top: gdstk.Cell, units: list, y_rail: float, x0: float) -> dict:
+    """Top row (mirrored) on its n-tap rail at y_rail; VDD and VSS (p-tap) rails tied by risers
+    right of the row; one nwell over the row; pins face down."""
+    row = _place_row(top, units, y_rail, True, x0)
+    x1 = snap(row["x1"] + STUB_W / 2)
+    x2 = snap(x1 + STUB_PITCH)
+    xs = [u.tap[0] + dx for u, dx, _ in row["placed"]]
+    sub = [(u.sub[0] + dx, dy - u.sub[3], u.sub[2] + dx, dy - u.sub[1]) for u, dx, dy in row["placed"]]
+    rect(top, "met1", (min(xs), y_rail, x1 + STUB_W / 2, y_rail + TAP_STRIP_W))
+    rect(top, "met1", (min(xs), sub[0][1], x2 + STUB_W / 2, sub[0][3]))
+    rect(top, "met1", (x1 - STUB_W / 2, row["edge"], x1 + STUB_W / 2, y_rail + TAP_STRIP_W))
+    rect(top, "met1", (x2 - STUB_W / 2, row["edge"], x2 + STUB_W / 2, sub[0][3]))
+    row["pins"] += [("VDD", x1, row["edge"]), ("VSS", x2, row["edge"])]
+    wells = [_nwell(u, dx, dy) for u, dx, dy in row["placed"]]
+    rect(top, "nwell", (min(w[0] for w in wells), min(w[1] for w in wells),
+                        max(w[2] for w in wells), max(w[3] for w in wells)))
+    row["far"] = snap(max(dy - bbox(u.cell)[1] for u, _, dy in row["placed"]))
+    row["x1"] = snap(x2 + STUB_W / 2)
+    return row
+
+
+def _nwell(u: Unit, dx: float, dy: float) -> Box:
+    lay, dt = R.DRAW["nwell"]
+    boxes = [p.bounding_box() for p in u.cell.polygons if (p.layer, p.datatype) == (lay, dt)]
+    y0, y1 = min(b[0][1] for b in boxes), max(b[1][1] for b in boxes)
+    return (min(b[0][0] for b in boxes) + dx, dy - y1, max(b[1][0] for b in boxes) + dx, dy - y0)
+
+
+def _slide(units: list, below: list, nets: list) -> tuple[float, list]:
+    """First x shift of the top row (STUB_PITCH steps) whose stubs give acyclic track order."""
+    probe = _place_row(gdstk.Cell("probe"), units, 0.0, True, 0.0)
+    above = _pins_x(probe["pins"]) + [("VDD", probe["x1"] + STUB_W / 2),
+                                       ("VSS", probe["x1"] + STUB_W / 2 + STUB_PITCH)]
+    for k in range(SLIDE_MAX):
+        dx = snap(k * STUB_PITCH)
+        order = order_tracks(below, [(n, x + dx) for n, x in above], nets)
+        if order is not None:
+            return dx, order
+    raise ValueError(f"no top-row shift up to {SLIDE_MAX} steps gives an acyclic track order")
+
+
+def _pins_x(pins: list) -> list:
+    return [(n, x) for n, x, _ in pins]
+
+
+def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float,
+          extra: list) -> tuple[Channel, float, float]:
+    """Draw one band from y0 (extra: nets given a track without any stub); return its channel,
+    its top y and its right x."""
+    ub, ut = _units(pl, band.bottom, f"{tag}b", False), _units(pl, band.top, f"{tag}t", True)
+    caps = [(c, pl.devs[c]) for c in band.caps]
+    for c, d in caps:
+        if d.kind != "mim":
+            raise ValueError(f"{c} is not a MiM")
+        pl.drawn[c] = pl.drawn.get(c, 0) + 1
+    bot = _bottom(top, ub, y0) if ub else {"pins": [], "edge": y0, "x1": 0.0}
+    nets = list(dict.fromkeys([p[0] for p in bot["pins"]] + [n for u, _, _ in ut for n, _, _ in u.pins if n]
+                              + (["VDD", "VSS"] if ut else []) + [n for _, d in caps for n in d.nodes] + extra))
+    dx, order = _slide(ut, _pins_x(bot["pins"]), nets) if ut else (0.0, order_tracks(_pins_x(bot["pins"]), [], nets))
+    ch = Channel(snap(bot["edge"] + CH_MARGIN), order)
+    ch.stubs = [(n, x, y, True) for n, x, y in bot["pins"]]
+    x_end, y_end = bot["x1"], ch.y1
+    if ut:
+        trow = _top(top, ut, snap(ch.y1 + CH_MARGIN + _reach(ut, True)), dx)
+        ch.stubs += [(n, x, y, False) for n, x, y in trow["pins"]]
+        x_end, y_end = max(x_end, trow["x1"]), trow["far"]
+    _check_stubs(ch.stubs)
+    if caps:
+        spec = [(c, d.w, d.l, d.nodes[0], d.nodes[1]) for c, d in caps]
+        ch.landings, xc, yc = cap_row(top, spec, 0.0, ch.y, (y0 + y_end) / 2, snap(y0 + CAP_HALO))
+        x_end, y_end = max(x_end, xc), max(y_end, yc + CAP_HALO)
+    return ch, snap(y_end), x_end
+
+
+def _check_stubs(stubs: list) -> None:
+    """Stubs from one side must keep a stub pitch from each other (units guarantee it)."""
+    for side in (True, False):
+        s = sorted((x, n) for n, x, _, b in stubs if b == side)
+        for (xa, na), (xb, nb) in zip(s, s[1:]):
+            if xb - xa < STUB_PITCH - 1e-6 and (na != nb or xb > xa):
+                raise ValueError(f"stubs of {na} and {nb} {xb - xa:.3f} um apart")
+
+
+def block(cell: str, plan: list, name: str | None = None, faults: dict | None = None) -> Drawn:
+    """Draw `cell` (netlist/<cell>.spice) to `plan` (list of Band). faults: {instance: {"w": finger
+    W um | "l": resistor L um | "drop": "DGS" terminals left unrouted}}, planted LVS faults.
+    Returns the cell (named `name`), its pins and the reference netlist (the netlist file)."""
+    pl = _Plan(cell, faults or {})
+    name = name or cell
+    top = gdstk.Cell(name)
+    chans, y, x_end = [], 0.0, 0.0
+    used = {n for d in pl.devs.values() for n in d.nodes}
+    idle = [p for p in pl.ports if p not in used]     # ports the netlist leaves unconnected
+    for i, band in enumerate(plan):
+        ch, y_top, xb = _band(top, pl, band, f"{name}_{i}", y, [] if i else idle)
+        chans.append(ch)
+        y, x_end = snap(y_top + BAND_GAP), max(x_end, xb)
+    pl.check_complete()
+    top.flatten()
+    top.remove(*top.labels)
+    top.remove(*[p for p in top.polygons if p.datatype == R.PIN["met1"][1]])
+    pins = _route(top, chans, pl.ports)
+    tap = _first_ptap(top)
+    sub_label(top, "VSS", tap)
+    rect(top, "pr_boundary", bbox(top))
+    return Drawn(top, pins, reference(cell))
+
+
+def _route(top: gdstk.Cell, chans: list, ports: list) -> dict:
+    """Spine columns for nets in several channels, tracks (ports to the left edge), pins."""
+    where: dict[str, list[int]] = {}
+    for i, ch in enumerate(chans):
+        for n in ch.order:
+            where.setdefault(n, []).append(i)
+    missing = [p for p in ports if p not in where]
+    if missing:
+        raise ValueError(f"ports without any connection in the plan: {missing}")
+    spans = {n: (min(chans[i].y[n] for i in ix), max(chans[i].y[n] for i in ix))
+             for n, ix in where.items() if len(ix) > 1}
+    cols = spine_columns(spans, -snap_up(R.M1_SPACE + STUB_W / 2 + TRACK_END))
+    x_edge = snap(min(cols.values(), default=0.0) - SPINE_MARGIN - STUB_W / 2)
+    for n, x in cols.items():
+        draw_spine(top, x, [chans[i].y[n] for i in where[n]])
+    pins = {}
+    for i, ch in enumerate(chans):
+        left = {n: (x_edge + TRACK_END if n in ports else cols[n]) for n in ch.order
+                if n in ports or n in cols}
+        tracks = ch.draw(top, left)
+        for n in ports:
+            if n in tracks and n not in pins:
+                t = tracks[n]
+                pins[n] = label(top, n, "met2", (t[0], t[1], t[0] + PIN_LEN, t[3]))
+    return pins
+
+
+def _first_ptap(cell: gdstk.Cell) -> Box:
+    """A p-tap of the cell (tap inside psdm) for the substrate label."""
+    tl, td = R.DRAW["tap"]
+    pl, pd = R.DRAW["psdm"]
+    psdm = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (pl, pd)]
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == (tl, td):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            if any(a[0] <= x0 and a[1] <= y0 and x1 <= b[0] and y1 <= b[1] for a, b in psdm):
+                return (x0, y0, x1, y1)
+    raise ValueError("cell has no p-tap for its substrate label")

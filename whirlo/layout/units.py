@@ -1,0 +1,164 @@
+"""Routable device units of the block generator: one kit device (or a part of one) with every
+terminal brought to its top edge on met1, so that a channel above it reaches each terminal by a
+straight vertical met1 stub (gdstk, um; drawn for a bottom row, mirrored for a top row).
+
+A MOS unit is the mos.py primitive plus two risers: the drain plate (met2) runs right past every
+met1 shape to a via1 and a met1 riser; a source that is not the body leaves its bus on the left by a
+met1 riser; a source equal to the body is tied to the tap. The gate leaves from its bar centre.
+A resistor unit is a serpentine of equal res_xhigh_po segments (heads joined by met2 jumpers, an
+even count so both ends are top heads), each segment's p-tap dropped to the row rail.
+The pnp unit brings its emitter up in met2 over its rings; base and collector rings go to the rail.
+Only li, met1 and met2 are used, so a unit may sit under a MiM.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from whirlo.layout import rules as R
+from whirlo.layout.flat import Dev
+from whirlo.layout.geom import Box, bbox, grow, rect, snap, snap_up
+from whirlo.layout.mos import MosParams, nmos, pfet_01v8
+from whirlo.layout.pnp import pnp_05v5_w3p40l3p40
+from whirlo.layout.res_xhigh import res_xhigh_po
+from whirlo.layout.tap import TAP_STRIP_W
+
+STUB_W = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)        # met1 stub/riser: encloses via1 (via.5a)
+VIA_PAD_H = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1)           # riser end around its via1 (via.4a)
+M2_PAD_H = snap_up(R.VIA1 + 2 * R.M2_ENC_VIA1)            # met2 run around a via1 (m2.4)
+M2_PAD_END = snap_up(R.VIA1 / 2 + R.M2_ENC_VIA1_1DIR)     # met2 end beyond a via1 centre (m2.5)
+RISER_CLEAR = snap_up(R.M1_SPACE + STUB_W / 2)            # riser centre to the nearest other met1
+M2_JUMP_W = snap_up(max(R.VIA1 + 2 * R.M2_ENC_VIA1, R.M2_MIN_W))   # resistor head jumper (m2.4)
+PIN_LAYER = 16                                            # datatype of pin shapes (not copied)
+
+
+@dataclass
+class Unit:
+    """A drawn unit: its cell, stub pins [(net, x, y)] on its top edge, the rail band `tap`
+    (x0, y0, x1, y1) it aligns on, the pfet p-tap band `sub`, the diffusion and L (dummies)."""
+    cell: gdstk.Cell
+    pins: list
+    tap: Box
+    sub: Box | None = None
+    diff: Box | None = None
+    l: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+
+def _copy(src: gdstk.Cell, dst: gdstk.Cell) -> None:
+    """Copy the drawing shapes of a primitive (not its pin shapes or labels)."""
+    for p in src.polygons:
+        if p.datatype != PIN_LAYER:
+            dst.add(p.copy())
+
+
+def _met1_boxes(cell: gdstk.Cell) -> list[Box]:
+    lay, dt = R.DRAW["met1"]
+    out = []
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == (lay, dt):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            out.append((x0, y0, x1, y1))
+    return out
+
+
+def _via1(cell: gdstk.Cell, x: float, y: float) -> None:
+    rect(cell, "via", grow((x, y, x, y), R.VIA1 / 2))
+
+
+def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float | None = None) -> Unit:
+    """A MOS part of `count` fingers of dev (finger width fw, default dev.w). nets: D G S;
+    body: the rail net (VSS for nfets, VDD for pfets); the netlist's bulk must equal it."""
+    if dev.nodes[3] != body:
+        raise ValueError(f"{dev.name}: bulk {dev.nodes[3]} is not the row rail {body}")
+    p = MosParams(fw or dev.w, dev.l, count)
+    prim = pfet_01v8(p.w_um, p.l_um, p.nf, name="probe") if dev.kind == "pfet" else \
+        nmos(p, lvt=dev.kind == "nfet_lvt", name="probe")
+    cell = gdstk.Cell(name)
+    _copy(prim.cell, cell)
+    pin = {k: v.box for k, v in prim.pins.items()}
+    g, d, s, b = pin["G"], pin["D"], pin["S"], pin["B"]
+    taps = [b] + ([pin["VSUB"]] if "VSUB" in pin else [])
+    gx = snap((g[0] + g[2]) / 2)
+    m1 = [x for x in _met1_boxes(prim.cell) if x not in taps] + [(gx - STUB_W / 2, g[1], gx + STUB_W / 2, g[3])]
+    top = bbox(prim.cell)[3]
+    pins = [(nets["G"], gx, g[1])]
+    # drain: plate run right past all met1, via1, riser to the top edge
+    xr = snap(max(x[2] for x in m1) + RISER_CLEAR)
+    yd = snap((d[1] + d[3]) / 2)
+    rect(cell, "met2", (d[2] - R.GRID, yd - M2_PAD_H / 2, xr + M2_PAD_END, yd + M2_PAD_H / 2))
+    _via1(cell, xr, yd)
+    rect(cell, "met1", (xr - STUB_W / 2, yd - VIA_PAD_H / 2, xr + STUB_W / 2, top))
+    pins.append((nets["D"], xr, top))
+    if nets["S"] == body:                    # source on the tap: fill the m1.2 gap
+        rect(cell, "met1", (s[0], b[3] - R.GRID, s[2], s[1] + R.GRID))
+    else:                                    # source: bus run left past all met1, riser
+        xl = snap(min(x[0] for x in m1) - RISER_CLEAR)
+        rect(cell, "met1", (xl - STUB_W / 2, s[1], s[0] + R.GRID, s[3]))
+        rect(cell, "met1", (xl - STUB_W / 2, s[1], xl + STUB_W / 2, top))
+        pins.append((nets["S"], xl, top))
+    diff = _layer_box(prim.cell, "diff")
+    return Unit(cell, pins, b, pin.get("VSUB"), diff, dev.l)
+
+
+def _layer_box(cell: gdstk.Cell, layer: str) -> Box:
+    lay, dt = R.DRAW[layer]
+    pts = [q for p in cell.polygons if (p.layer, p.datatype) == (lay, dt) for q in p.points]
+    return (min(q[0] for q in pts), min(q[1] for q in pts), max(q[0] for q in pts), max(q[1] for q in pts))
+
+
+def res_unit(name: str, dev: Dev, segments: int, rail: str, l_total: float | None = None) -> Unit:
+    """dev drawn as `segments` (even) equal series segments; l_total overrides the length (planted
+    faults). Pins: first segment's top head (dev r0), last segment's top head (dev r1)."""
+    if dev.nodes[2] != rail:
+        raise ValueError(f"{dev.name}: body {dev.nodes[2]} is not the row rail {rail}")
+    if segments < 2 or segments % 2:
+        raise ValueError(f"{dev.name}: segment count must be even, not {segments}")
+    seg = snap((l_total or dev.l) / segments)
+    if abs(seg * segments - (l_total or dev.l)) > 1e-6:
+        raise ValueError(f"{dev.name}: L={dev.l} does not split into {segments} grid segments")
+    prim = res_xhigh_po(dev.w, seg, name="probe")
+    rb = bbox(prim.cell)
+    pin = {k: v.box for k, v in prim.pins.items()}
+    cell = gdstk.Cell(name)
+    pitch = snap(rb[2] - rb[0] + snap_up(R.SDM_SPACE))
+    y_rail1 = snap(rb[1] - R.M1_SPACE)
+    for i in range(segments):
+        cell.add(gdstk.Reference(prim.cell, (i * pitch, 0.0)))
+        sub = pin["VSUB"]
+        rect(cell, "met1", (sub[0] + i * pitch, y_rail1 - R.GRID, sub[2] + i * pitch, sub[1]))
+    for i in range(segments - 1):           # bottom heads join 0-1, 2-3 ...; top heads 1-2, 3-4 ...
+        h = pin["R0"] if i % 2 == 0 else pin["R1"]
+        y = snap((h[1] + h[3]) / 2)
+        xa, xb = snap((h[0] + h[2]) / 2 + i * pitch), snap((h[0] + h[2]) / 2 + (i + 1) * pitch)
+        _via1(cell, xa, y)
+        _via1(cell, xb, y)
+        rect(cell, "met2", (xa - M2_PAD_END, y - M2_JUMP_W / 2, xb + M2_PAD_END, y + M2_JUMP_W / 2))
+    cell.flatten()
+    h1 = pin["R1"]
+    xc = snap((h1[0] + h1[2]) / 2)
+    pins = [(dev.nodes[0], xc, h1[1]), (dev.nodes[1], snap(xc + (segments - 1) * pitch), h1[1])]
+    tap = (rb[0], y_rail1 - TAP_STRIP_W, snap(rb[2] + (segments - 1) * pitch), y_rail1)
+    return Unit(cell, pins, tap)
+
+
+def pnp_unit(name: str, dev: Dev, rail: str) -> Unit:
+    """The 3.4 um vertical pnp; base and collector must both be the rail net. Pin: emitter."""
+    c, b, e = dev.nodes
+    if c != rail or b != rail or dev.count != 1:
+        raise ValueError(f"{dev.name}: drawn only with base = collector = {rail}, m = 1")
+    prim = pnp_05v5_w3p40l3p40(name="probe")
+    pin = {k: v.box for k, v in prim.pins.items()}
+    cell = gdstk.Cell(name)
+    _copy(prim.cell, cell)
+    base, coll, em = pin["B"], pin["C"], pin["E"]
+    rect(cell, "met1", (base[0], coll[3] - R.GRID, base[0] + STUB_W, base[1] + R.GRID))   # B to C
+    top = bbox(prim.cell)[3]
+    xe, ye = snap((em[0] + em[2]) / 2), snap((em[1] + em[3]) / 2)
+    y_pin = snap(top + R.M1_SPACE + VIA_PAD_H / 2)
+    _via1(cell, xe, ye)
+    _via1(cell, xe, y_pin)
+    rect(cell, "met2", (xe - M2_PAD_H / 2, ye - M2_PAD_END, xe + M2_PAD_H / 2, y_pin + M2_PAD_END))
+    rect(cell, "met1", (xe - STUB_W / 2, y_pin - VIA_PAD_H / 2, xe + STUB_W / 2, y_pin + VIA_PAD_H / 2))
+    return Unit(cell, [(e, xe, y_pin - VIA_PAD_H / 2)], coll)
