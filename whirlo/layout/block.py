@@ -20,11 +20,11 @@ from dataclasses import dataclass, field
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.channel import (STUB_PITCH, TRACK_END, Channel, draw_spine, order_tracks,
+from whirlo.layout.channel import (STUB_PITCH, TRACK_END, Channel, assign_rows, draw_spine,
                                    spine_columns)
 from whirlo.layout.flat import Dev, flat_devices, reference
 from whirlo.layout.geom import Box, Drawn, bbox, grow, label, rect, snap, snap_up, sub_label
-from whirlo.layout.mim_row import CAP_HALO, cap_row
+from whirlo.layout.mim_row import CAP_HALO, cap_row, landing_xs
 from whirlo.layout.units import STUB_W, Unit, mos_unit, pnp_unit, res_unit
 from whirlo.layout.tap import TAP_STRIP_W
 
@@ -72,29 +72,41 @@ class _Plan:
     def unit(self, entry: str, tag: str, top: bool) -> tuple[Unit, str]:
         name, _, segs = entry.partition("@")
         name, _, k = name.partition(":")
-        if name not in self.devs:
-            raise ValueError(f"plan entry {entry}: no device {name} in the netlist")
+        chain = name.split("+")
+        if any(n not in self.devs for n in chain):
+            raise ValueError(f"plan entry {entry}: a device is not in the netlist")
+        if len(chain) > 1:
+            return self._chain(chain, tag, int(segs or 2), top)
+        self.drawn[name] = self.drawn.get(name, 0) + 1
         dev, k = self.devs[name], int(k or 1)
         if self.parts.setdefault(name, k) != k:
             raise ValueError(f"{name} split in {self.parts[name]} and {k} parts")
-        self.drawn[name] = self.drawn.get(name, 0) + 1
         f = self.faults.get(name, {})
         if dev.kind in ("nfet", "nfet_lvt", "pfet"):
-            if (dev.kind == "pfet") != top:
-                raise ValueError(f"{name}: pfets go in top rows, nfets in bottom rows")
+            if dev.kind == "pfet" and not top:
+                raise ValueError(f"{name}: pfets go in top rows")
             count, fw = _split(dev, k)
             nets = dict(zip("DGS", dev.nodes[:3]))
             for t in f.get("drop", ""):
                 nets[t] = None
-            body = "VDD" if top else "VSS"
+            body = "VDD" if dev.kind == "pfet" else "VSS"
             return mos_unit(tag, dev, count, nets, body, f.get("w", fw)), "mos"
         if top or k != 1:
             raise ValueError(f"{name}: {dev.kind} only whole, in bottom rows")
         if dev.kind == "res":
-            return res_unit(tag, dev, int(segs or 2), "VSS", f.get("l")), "res"
+            return res_unit(tag, [dev], int(segs or 2), "VSS", f.get("l")), "res"
         if dev.kind == "pnp":
             return pnp_unit(tag, dev, "VSS"), "pnp"
         raise ValueError(f"{name}: a {dev.kind} goes in a band's caps list")
+
+    def _chain(self, names: list, tag: str, segs: int, top: bool) -> tuple[Unit, str]:
+        """Resistors in series drawn as one serpentine (netgen adds series segments)."""
+        if top or any(self.devs[n].kind != "res" for n in names):
+            raise ValueError(f"{'+'.join(names)}: only resistors chain, in bottom rows")
+        for n in names:
+            self.drawn[n] = self.drawn.get(n, 0) + 1
+        l_fault = self.faults.get(names[0], {}).get("l")
+        return res_unit(tag, [self.devs[n] for n in names], segs, "VSS", l_fault), "res"
 
     def check_complete(self) -> None:
         bad = [n for n, d in self.devs.items()
@@ -110,7 +122,7 @@ def _place_row(top: gdstk.Cell, entries: list, y_rail: float, flip: bool, x0: fl
     x, pins, placed = x0, [], []
     for u, left, right in entries:
         room = dummy_room(u.l)
-        x = snap(x + (room if left else 0.0))
+        x = snap(x + u.halo + (room if left else 0.0))
         b = bbox(u.cell)
         dx = snap(x - b[0])
         dy = snap(y_rail + u.tap[3]) if flip else snap(y_rail - u.tap[1])
@@ -120,7 +132,7 @@ def _place_row(top: gdstk.Cell, entries: list, y_rail: float, flip: bool, x0: fl
         placed.append((u, dx, dy))
         for side in [-1] * left + [1] * right:
             _dummy_gate(top, u, dx, dy, flip, side)
-        x = snap(b[2] + dx + INST_GAP + (room if right else 0.0))
+        x = snap(b[2] + dx + INST_GAP + u.halo + (room if right else 0.0))
     edge = (min(dy - bbox(u.cell)[3] for u, _, dy in placed) if flip
             else max(dy + bbox(u.cell)[3] for u, _, dy in placed))
     return {"pins": pins, "edge": snap(edge), "x1": x, "placed": placed}
@@ -165,23 +177,28 @@ def _bottom(top: gdstk.Cell, units: list, y0: float) -> dict:
 
 
 def _top(top: gdstk.Cell, units: list, y_rail: float, x0: float) -> dict:
-    """Top row (mirrored) on its n-tap rail at y_rail; VDD and VSS (p-tap) rails tied by risers
-    right of the row; one nwell over the row; pins face down."""
+    """Top row (mirrored) on its tap rail at y_rail, pins facing down. pfets: one nwell, n-tap
+    rail VDD and p-tap rail VSS, tied by two risers right of the row; nfets: p-tap rail VSS."""
     row = _place_row(top, units, y_rail, True, x0)
-    x1 = snap(row["x1"] + STUB_W / 2)
-    x2 = snap(x1 + STUB_PITCH)
-    xs = [u.tap[0] + dx for u, dx, _ in row["placed"]]
-    sub = [(u.sub[0] + dx, dy - u.sub[3], u.sub[2] + dx, dy - u.sub[1]) for u, dx, dy in row["placed"]]
-    rect(top, "met1", (min(xs), y_rail, x1 + STUB_W / 2, y_rail + TAP_STRIP_W))
-    rect(top, "met1", (min(xs), sub[0][1], x2 + STUB_W / 2, sub[0][3]))
-    rect(top, "met1", (x1 - STUB_W / 2, row["edge"], x1 + STUB_W / 2, y_rail + TAP_STRIP_W))
-    rect(top, "met1", (x2 - STUB_W / 2, row["edge"], x2 + STUB_W / 2, sub[0][3]))
-    row["pins"] += [("VDD", x1, row["edge"]), ("VSS", x2, row["edge"])]
-    wells = [_nwell(u, dx, dy) for u, dx, dy in row["placed"]]
-    rect(top, "nwell", (min(w[0] for w in wells), min(w[1] for w in wells),
-                        max(w[2] for w in wells), max(w[3] for w in wells)))
+    kinds = {u.sub is not None for u, _, _ in units}
+    if len(kinds) > 1:
+        raise ValueError("a top row holds pfets only or nfets only")
+    rails = [("VDD" if kinds == {True} else "VSS", (y_rail, y_rail + TAP_STRIP_W))]
+    if kinds == {True}:
+        u, _, dy = row["placed"][0]
+        rails.append(("VSS", (dy - u.sub[3], dy - u.sub[1])))
+        wells = [_nwell(u, dx, dy) for u, dx, dy in row["placed"]]
+        rect(top, "nwell", (min(w[0] for w in wells), min(w[1] for w in wells),
+                            max(w[2] for w in wells), max(w[3] for w in wells)))
+    x_rail0 = min(u.tap[0] + dx for u, dx, _ in row["placed"])
+    x = snap(row["x1"] + STUB_W / 2)
+    for net, (ya, yb) in rails:
+        rect(top, "met1", (x_rail0, ya, x + STUB_W / 2, yb))
+        rect(top, "met1", (x - STUB_W / 2, row["edge"], x + STUB_W / 2, yb))
+        row["pins"].append((net, x, row["edge"]))
+        x = snap(x + STUB_PITCH)
     row["far"] = snap(max(dy - bbox(u.cell)[1] for u, _, dy in row["placed"]))
-    row["x1"] = snap(x2 + STUB_W / 2)
+    row["x1"] = snap(x - STUB_PITCH + STUB_W / 2)
     return row
 
 
@@ -192,38 +209,50 @@ def _nwell(u: Unit, dx: float, dy: float) -> Box:
     return (min(b[0][0] for b in boxes) + dx, dy - y1, max(b[1][0] for b in boxes) + dx, dy - y0)
 
 
-def _slide(units: list, below: list, nets: list) -> tuple[float, list]:
-    """First x shift of the top row (STUB_PITCH steps) whose stubs give acyclic track order."""
-    probe = _place_row(gdstk.Cell("probe"), units, 0.0, True, 0.0)
-    above = _pins_x(probe["pins"]) + [("VDD", probe["x1"] + STUB_W / 2),
-                                       ("VSS", probe["x1"] + STUB_W / 2 + STUB_PITCH)]
-    for k in range(SLIDE_MAX):
+def _slide(units: list, below: list, fixed: list, nets: list, anchored: set) -> tuple[float, dict]:
+    """First x shift of the top row (STUB_PITCH steps) whose stubs give acyclic track constraints;
+    return it and the track rows. fixed: other elements [(net, x)] on the tracks (landings);
+    anchored nets run to the left edge (no row sharing to their left)."""
+    above = _pins_x(_top(gdstk.Cell("probe"), units, 0.0, 0.0)["pins"]) if units else []
+    for k in range(SLIDE_MAX if units else 1):
         dx = snap(k * STUB_PITCH)
-        order = order_tracks(below, [(n, x + dx) for n, x in above], nets)
-        if order is not None:
-            return dx, order
-    raise ValueError(f"no top-row shift up to {SLIDE_MAX} steps gives an acyclic track order")
+        shifted = [(n, x + dx) for n, x in above]
+        rows = assign_rows(below, shifted, _spans(below + shifted + fixed, nets, anchored))
+        if rows is not None:
+            return dx, rows
+    raise ValueError(f"no top-row shift up to {SLIDE_MAX} steps gives acyclic track constraints")
+
+
+def _spans(elems: list, nets: list, anchored: set) -> dict:
+    """x span of each net's track: its elements, from -inf for anchored nets."""
+    out = {}
+    for n in nets:
+        xs = [x for m, x in elems if m == n]
+        out[n] = (float("-inf") if n in anchored or not xs else min(xs), max(xs, default=0.0))
+    return out
 
 
 def _pins_x(pins: list) -> list:
     return [(n, x) for n, x, _ in pins]
 
 
-def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float,
-          extra: list) -> tuple[Channel, float, float]:
-    """Draw one band from y0 (extra: nets given a track without any stub); return its channel,
-    its top y and its right x."""
+def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float, extra: list,
+          anchored: set) -> tuple[Channel, float, float]:
+    """Draw one band from y0 (extra: nets given a track without any stub; anchored: nets whose
+    tracks run to the left edge); return its channel, its top y and its right x."""
     ub, ut = _units(pl, band.bottom, f"{tag}b", False), _units(pl, band.top, f"{tag}t", True)
     caps = [(c, pl.devs[c]) for c in band.caps]
     for c, d in caps:
         if d.kind != "mim":
             raise ValueError(f"{c} is not a MiM")
         pl.drawn[c] = pl.drawn.get(c, 0) + 1
+    spec = [(c, d.w, d.l, d.nodes[0], d.nodes[1]) for c, d in caps]
     bot = _bottom(top, ub, y0) if ub else {"pins": [], "edge": y0, "x1": 0.0}
-    nets = list(dict.fromkeys([p[0] for p in bot["pins"]] + [n for u, _, _ in ut for n, _, _ in u.pins if n]
-                              + (["VDD", "VSS"] if ut else []) + [n for _, d in caps for n in d.nodes] + extra))
-    dx, order = _slide(ut, _pins_x(bot["pins"]), nets) if ut else (0.0, order_tracks(_pins_x(bot["pins"]), [], nets))
-    ch = Channel(snap(bot["edge"] + CH_MARGIN), order)
+    above = [p[0] for p in _top(gdstk.Cell("probe"), ut, 0.0, 0.0)["pins"]] if ut else []
+    lands = landing_xs(spec, 0.0)
+    nets = list(dict.fromkeys([p[0] for p in bot["pins"]] + above + [n for n, _ in lands] + extra))
+    dx, rows = _slide(ut, _pins_x(bot["pins"]), lands, nets, anchored | set(extra))
+    ch = Channel(snap(bot["edge"] + CH_MARGIN), rows)
     ch.stubs = [(n, x, y, True) for n, x, y in bot["pins"]]
     x_end, y_end = bot["x1"], ch.y1
     if ut:
@@ -232,10 +261,32 @@ def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float,
         x_end, y_end = max(x_end, trow["x1"]), trow["far"]
     _check_stubs(ch.stubs)
     if caps:
-        spec = [(c, d.w, d.l, d.nodes[0], d.nodes[1]) for c, d in caps]
         ch.landings, xc, yc = cap_row(top, spec, 0.0, ch.y, (y0 + y_end) / 2, snap(y0 + CAP_HALO))
+        if sorted(ch.landings) != sorted(lands):
+            raise ValueError("cap landings differ from the ones the channel was packed for")
         x_end, y_end = max(x_end, xc), max(y_end, yc + CAP_HALO)
     return ch, snap(y_end), x_end
+
+
+def _band_nets(pl: _Plan, band: Band) -> set:
+    """Nets a band's channel may carry, from the netlist alone (a superset of its stubs)."""
+    out = set()
+    for entries, top in ((band.bottom, False), (band.top, True)):
+        for e in entries:
+            for name in e.strip("[]").partition("@")[0].partition(":")[0].split("+"):
+                d = pl.devs[name]
+                if d.kind == "res":
+                    out |= set(d.nodes[:2])
+                elif d.kind == "pnp":
+                    out.add(d.nodes[2])
+                else:
+                    body = "VDD" if d.kind == "pfet" else "VSS"
+                    out |= {d.nodes[0], d.nodes[1]} | ({d.nodes[2]} - {body}) | {body}
+        if entries:
+            out.add("VSS")
+    for c in band.caps:
+        out |= set(pl.devs[c].nodes)
+    return out
 
 
 def _check_stubs(stubs: list) -> None:
@@ -257,23 +308,27 @@ def block(cell: str, plan: list, name: str | None = None, faults: dict | None = 
     chans, y, x_end = [], 0.0, 0.0
     used = {n for d in pl.devs.values() for n in d.nodes}
     idle = [p for p in pl.ports if p not in used]     # ports the netlist leaves unconnected
+    per_band = [_band_nets(pl, b) for b in plan]
+    anchored = set(pl.ports) | {n for n in set().union(*per_band)
+                                if sum(n in b for b in per_band) > 1}
     for i, band in enumerate(plan):
-        ch, y_top, xb = _band(top, pl, band, f"{name}_{i}", y, [] if i else idle)
+        ch, y_top, xb = _band(top, pl, band, f"{name}_{i}", y, [] if i else idle, anchored)
         chans.append(ch)
         y, x_end = snap(y_top + BAND_GAP), max(x_end, xb)
     pl.check_complete()
     top.flatten()
     top.remove(*top.labels)
     top.remove(*[p for p in top.polygons if p.datatype == R.PIN["met1"][1]])
-    pins = _route(top, chans, pl.ports)
+    pins = _route(top, chans, pl.ports, anchored)
     tap = _first_ptap(top)
     sub_label(top, "VSS", tap)
     rect(top, "pr_boundary", bbox(top))
     return Drawn(top, pins, reference(cell))
 
 
-def _route(top: gdstk.Cell, chans: list, ports: list) -> dict:
-    """Spine columns for nets in several channels, tracks (ports to the left edge), pins."""
+def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set) -> dict:
+    """Spine columns for nets in several channels, tracks (ports to the left edge), pins.
+    Only `anchored` nets (packed without row sharing to their left) may run left."""
     where: dict[str, list[int]] = {}
     for i, ch in enumerate(chans):
         for n in ch.order:
@@ -283,6 +338,8 @@ def _route(top: gdstk.Cell, chans: list, ports: list) -> dict:
         raise ValueError(f"ports without any connection in the plan: {missing}")
     spans = {n: (min(chans[i].y[n] for i in ix), max(chans[i].y[n] for i in ix))
              for n, ix in where.items() if len(ix) > 1}
+    if set(spans) - anchored:
+        raise ValueError(f"nets in several bands not foreseen by the plan pass: {set(spans) - anchored}")
     cols = spine_columns(spans, -snap_up(R.M1_SPACE + STUB_W / 2 + TRACK_END))
     x_edge = snap(min(cols.values(), default=0.0) - SPINE_MARGIN - STUB_W / 2)
     for n, x in cols.items():

@@ -2,11 +2,11 @@
 vertical met1 stubs, and a spine of vertical met1 columns left of the bands that joins a net's
 tracks in several channels (gdstk, um).
 
-A channel has one track per net. A stub from the row below runs up from its pin to its net's track;
-one from the row above runs down. Two stubs of different nets closer than a stub pitch in x fix the
-order of their tracks (the lower row's net must lie below): the tracks are ordered by a topological
-sort of these constraints, and `order_tracks` returns None when they form a cycle (the caller then
-shifts the upper row). Only met1 and met2 are used, so a channel may run under a MiM.
+A channel has one track per net; nets whose x spans do not overlap share a row of tracks. A stub
+from the row below runs up from its pin to its net's track; one from the row above runs down. Two
+stubs of different nets closer than a stub pitch in x fix the order of their tracks (the lower row's
+net must lie below); `assign_rows` packs the rows under these constraints and returns None when they
+form a cycle (the caller then shifts the upper row). Only met1 and met2 are used, so a channel may run under a MiM.
 """
 from __future__ import annotations
 
@@ -26,49 +26,52 @@ TRACK_END = snap_up(max(M2_PAD_END, R.VIA2 / 2 + R.M2_ENC_VIA2_1DIR))   # track 
 SPINE_GAP = snap_up(R.M1_SPACE + VIA_PAD_H)             # y gap of two nets sharing a spine column
 
 
-def order_tracks(below: list, above: list, nets: list[str]) -> list[str] | None:
-    """Track order (lowest first) of `nets` for stubs below [(net, x)] and above [(net, x)], or
-    None if the constraints are cyclic. Nets reached only from below come first (stable)."""
-    succ = {n: set() for n in nets}
+TRACK_GAP = snap_up(2 * TRACK_END + R.M2_SPACE)        # x gap of two nets sharing a track (m2.2)
+
+
+def assign_rows(below: list, above: list, spans: dict) -> dict | None:
+    """Track row of every net of `spans` {net: (x0, x1)} (lowest row 0) for stubs below
+    [(net, x)] and above [(net, x)], or None if the order constraints are cyclic. Nets whose
+    spans keep TRACK_GAP apart share a row (left-edge packing, constraints respected)."""
+    pred = {n: set() for n in spans}
     for nb, xb in below:
         for na, xa in above:
             if na != nb and abs(xa - xb) < STUB_PITCH - 1e-6:
-                succ[nb].add(na)
-    indeg = {n: 0 for n in nets}
-    for n in nets:
-        for m in succ[n]:
-            indeg[m] += 1
-    up = {n for n, _ in above}
-    low = {n for n, _ in below}
-    rank = {n: (n in up) - (n in low) for n in nets}
-    order, ready = [], sorted((n for n in nets if indeg[n] == 0), key=lambda n: (rank[n], nets.index(n)))
-    while ready:
-        n = ready.pop(0)
-        order.append(n)
-        for m in succ[n]:
-            indeg[m] -= 1
-            if indeg[m] == 0:
-                ready.append(m)
-        ready.sort(key=lambda k: (rank[k], nets.index(k)))
-    return order if len(order) == len(nets) else None
+                pred[na].add(nb)
+    rows, r = {}, 0
+    while len(rows) < len(spans):
+        ready = sorted((n for n in spans if n not in rows and all(rows.get(p, r) < r for p in pred[n])),
+                       key=lambda n: (spans[n][0], spans[n][1], n))
+        if not ready:
+            return None
+        end = None
+        for n in ready:
+            if end is None or spans[n][0] - end >= TRACK_GAP - 1e-6:
+                rows[n], end = r, spans[n][1]
+        r += 1
+    return rows
 
 
 @dataclass
 class Channel:
-    """Tracks from y0 upwards in `order`; stubs [(net, x, y_pin, from_below)]; cuts [(net, x)]
-    (via2 landings of MiM plates), both added by the block; tracks span all their elements."""
+    """Track rows from y0 upwards, {net: row}; stubs [(net, x, y_pin, from_below)] and landings
+    [(net, x)] (via2 of MiM plates), both added by the block; a track spans its elements."""
     y0: float
-    order: list
+    rows: dict
     stubs: list = field(default_factory=list)
     landings: list = field(default_factory=list)
 
     @property
+    def order(self) -> list:
+        return list(self.rows)
+
+    @property
     def y(self) -> dict:
-        return {n: snap(self.y0 + (i + 0.5) * TRACK_PITCH) for i, n in enumerate(self.order)}
+        return {n: snap(self.y0 + (r + 0.5) * TRACK_PITCH) for n, r in self.rows.items()}
 
     @property
     def y1(self) -> float:
-        return snap(self.y0 + len(self.order) * TRACK_PITCH)
+        return snap(self.y0 + (max(self.rows.values(), default=-1) + 1) * TRACK_PITCH)
 
     def xs(self, net: str) -> list[float]:
         return [s[1] for s in self.stubs if s[0] == net] + [c[1] for c in self.landings if c[0] == net]
@@ -87,13 +90,12 @@ class Channel:
         for net in self.order:
             xs = self.xs(net)
             x0 = left.get(net, min(xs, default=None))
-            if x0 is None or (not xs and net not in left):
+            if x0 is None:
                 raise ValueError(f"channel track {net} has nothing on it")
             x1 = max(xs + [x0])
             out[net] = rect(cell, "met2", (x0 - TRACK_END, ys[net] - TRACK_W / 2, x1 + TRACK_END,
                                            ys[net] + TRACK_W / 2))
         return out
-
 
     def _vias(self, cell: gdstk.Cell, net: str, xs: list[float]) -> None:
         """One via1 per stub on the net's track; stubs of one net closer than a stub pitch (one

@@ -30,6 +30,17 @@ TRACK_INSET = snap_up(M4_INSET + STRAP4_W / 2 + MARGIN)
 CAP_HALO = snap_up((R.CAPM_M3_SPACE + R.M3_ENC_CAPM) / 2 + MARGIN)   # half the capm gap across bands
 
 
+def landing_xs(caps: list, x0: float) -> list:
+    """[(net, x)] of the via2 landings of caps [(name, w, l, top net, bottom net)] placed from x0
+    (what cap_row will draw; the channel packs its tracks with them)."""
+    out, x = [], x0
+    for _, w, _, net_t, net_b in caps:
+        x1 = snap(x + w)
+        out += [(net_b, snap(x1 + VIA2_X)), (net_t, snap(x1 + PAD_X))]
+        x = snap(x1 + CAP_GAP)
+    return out
+
+
 def cap_row(cell: gdstk.Cell, caps: list, x0: float, ys: dict, y_centre: float,
             y_floor: float) -> tuple[list, float, float]:
     """Draw caps [(name, w, l, top net, bottom net)] from x0 with their connections to tracks at

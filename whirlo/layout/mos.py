@@ -120,8 +120,10 @@ def _core(cell: gdstk.Cell, p: MosParams, implant: str) -> dict:
 
 
 def _body_tap(cell: gdstk.Cell, s_bus: Box, kind: str) -> tuple[Box, Box]:
-    """Tap strip under the S bus (met1 spacing m1.2); return (tap box, implant box)."""
-    y1 = snap(s_bus[1] - R.M1_SPACE)
+    """Tap strip under the S bus (met1 spacing m1.2) and difftap.3 below the diffusion (whose
+    bottom is y = 0; a wide finger's centred contacts can leave the bus above it); return
+    (tap box, implant box)."""
+    y1 = snap(min(s_bus[1] - R.M1_SPACE, -R.DIFF_SPACE))
     box = (s_bus[0], y1 - TAP_STRIP_W, s_bus[2], y1)
     return box, tap_strip(cell, box, kind)
 

@@ -4,8 +4,8 @@
 Bands, bottom to top:
   0: the lvt diodes as a common-centroid row M1 M2 M3 M3 M2 M1 (halves of W 2.5, one orientation,
      dummy gates at both ends) beside the filter resistors RF1 RF2, under the matched bias units
-     B1 B2 B3 between the halves of the pnp bias BE; MiMs CS CP CF1 (sensing path);
-  1: RF3, RA, RB, RC and the pnp QE under the pre-charge sources of G1; MiMs CR2 CQ2 CF2 CT;
+     B1 B2 B3 between the halves of the pnp bias BE; MiMs CS CP (sensing gate), CR2, CT;
+  1: RF3, RA, RB, RC and the pnp QE under the pre-charge sources of G1; MiMs CQ2 CF1 CF2;
   2: the pre-charge timer, its switches and sources; MiMs CF3 DS DV.
 CS is the only cap whose bottom plate (G1) is not VSS; it sits over the sensing path's own devices.
 """
@@ -19,10 +19,10 @@ PLAN = [
     Band(bottom=["XRF1@8", "XRF2@8", "[XM1:2", "XM2:2", "XM3:2", "XM3:2", "XM2:2", "XM1:2]",
                  "XFS1", "XFS2", "XFS3"],
          top=["XBE:2", "XB1", "XB2", "XB3", "XBE:2"],
-         caps=["XCS", "XCP", "XCF1"]),
+         caps=["XCS", "XCP", "XCR2", "XCT"]),
     Band(bottom=["XRF3@8", "XRA@8", "XRB@2", "XRC@2", "XQE"],
          top=["XPB1", "XPS1", "XPB3", "XPS3"],
-         caps=["XCR2", "XCQ2", "XCF2", "XCT"]),
+         caps=["XCQ2", "XCF1", "XCF2"]),
     Band(bottom=["XMR1", "XMR2", "XTN1", "XTN2"],
          top=["XPB2", "XPS2", "XBT", "XTP1", "XTP2"],
          caps=["XCF3", "XDS", "XDV"]),

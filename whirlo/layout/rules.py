@@ -125,9 +125,11 @@ RES_HEAD_L = 2.16                 # licon.1c + li.5: poly contact head length (M
 RES_HEAD_ENC_LICON = 0.08         # li.5 / licon.8a: head encloses the slot
 RES_W_ALLOWED = (0.35, 0.69, 1.41, 2.85, 5.73)   # discrete widths with kit models (_0p35 ...)
 URPM_ENC_POLY = 0.20              # rpm.3: urpm enclosure of the resistor poly
+URPM_SPACE = 0.84                # urpm.2
 URPM_MIN_W = 1.27                 # urpm.1a
 NPC_ENC_RES = 0.095               # npc enclosure of the resistor poly (Magic cifoutput)
 PSDM_ENC_RES = 0.11               # psdm enclosure of the resistor poly (Magic cifoutput)
+RES_RES_SPACE = 0.21             # poly.2 (Magic): precision resistor to precision resistor
 RES_DIFF_SPACE = 0.48             # poly.9: resistor to diffusion/tap
 RES_NDIFF_SPACE = 0.525           # rpm.3 + rpm.6 + nsd.5a: resistor to N+ diffusion
 

@@ -5,31 +5,31 @@ straight vertical met1 stub (gdstk, um; drawn for a bottom row, mirrored for a t
 A MOS unit is the mos.py primitive plus two risers: the drain plate (met2) runs right past every
 met1 shape to a via1 and a met1 riser; a source that is not the body leaves its bus on the left by a
 met1 riser; a source equal to the body is tied to the tap. The gate leaves from its bar centre.
-A resistor unit is a serpentine of equal res_xhigh_po segments (heads joined by met2 jumpers, an
-even count so both ends are top heads), each segment's p-tap dropped to the row rail.
+A resistor unit is a serpentine of equal res_xhigh_po segments side by side under one implant
+(heads joined in met1, an even count so both ends are top heads) over its own p-tap strip.
 The pnp unit brings its emitter up in met2 over its rings; base and collector rings go to the rail.
 Only li, met1 and met2 are used, so a unit may sit under a MiM.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import gdstk
 
 from whirlo.layout import rules as R
 from whirlo.layout.flat import Dev
-from whirlo.layout.geom import Box, bbox, grow, rect, snap, snap_up
+from whirlo.layout.geom import Box, bbox, cut_count, cuts, grow, rect, snap, snap_up
 from whirlo.layout.mos import MosParams, nmos, pfet_01v8
 from whirlo.layout.pnp import pnp_05v5_w3p40l3p40
-from whirlo.layout.res_xhigh import res_xhigh_po
-from whirlo.layout.tap import TAP_STRIP_W
+from whirlo.layout.tap import TAP_STRIP_W, tap_strip
 
 STUB_W = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)        # met1 stub/riser: encloses via1 (via.5a)
 VIA_PAD_H = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1)           # riser end around its via1 (via.4a)
 M2_PAD_H = snap_up(R.VIA1 + 2 * R.M2_ENC_VIA1)            # met2 run around a via1 (m2.4)
 M2_PAD_END = snap_up(R.VIA1 / 2 + R.M2_ENC_VIA1_1DIR)     # met2 end beyond a via1 centre (m2.5)
 RISER_CLEAR = snap_up(R.M1_SPACE + STUB_W / 2)            # riser centre to the nearest other met1
-M2_JUMP_W = snap_up(max(R.VIA1 + 2 * R.M2_ENC_VIA1, R.M2_MIN_W))   # resistor head jumper (m2.4)
+# two resistor units side by side keep urpm.2 between their urpm (beyond the row's implant gap)
+RES_HALO = snap_up(max(R.URPM_SPACE - snap_up(R.SDM_SPACE), 0.0) / 2)
 PIN_LAYER = 16                                            # datatype of pin shapes (not copied)
 
 
@@ -43,7 +43,7 @@ class Unit:
     sub: Box | None = None
     diff: Box | None = None
     l: float = 0.0
-    extra: dict = field(default_factory=dict)
+    halo: float = 0.0             # extra x room on both sides beyond the row's unit gap
 
 
 def _copy(src: gdstk.Cell, dst: gdstk.Cell) -> None:
@@ -108,39 +108,63 @@ def _layer_box(cell: gdstk.Cell, layer: str) -> Box:
     return (min(q[0] for q in pts), min(q[1] for q in pts), max(q[0] for q in pts), max(q[1] for q in pts))
 
 
-def res_unit(name: str, dev: Dev, segments: int, rail: str, l_total: float | None = None) -> Unit:
-    """dev drawn as `segments` (even) equal series segments; l_total overrides the length (planted
-    faults). Pins: first segment's top head (dev r0), last segment's top head (dev r1)."""
-    if dev.nodes[2] != rail:
-        raise ValueError(f"{dev.name}: body {dev.nodes[2]} is not the row rail {rail}")
-    if segments < 2 or segments % 2:
-        raise ValueError(f"{dev.name}: segment count must be even, not {segments}")
-    seg = snap((l_total or dev.l) / segments)
-    if abs(seg * segments - (l_total or dev.l)) > 1e-6:
-        raise ValueError(f"{dev.name}: L={dev.l} does not split into {segments} grid segments")
-    prim = res_xhigh_po(dev.w, seg, name="probe")
-    rb = bbox(prim.cell)
-    pin = {k: v.box for k, v in prim.pins.items()}
+def res_unit(name: str, devs: list, segments: int, rail: str, l_total: float | None = None) -> Unit:
+    """Resistors `devs` (one, or a series chain r1 -> next r0 of one width) drawn as `segments`
+    (even) equal res_xhigh_po segments side by side at the resistor spacing, under one urpm / psdm
+    / npc, heads joined in met1 (bottom 0-1, top 1-2, ...), over a p-tap strip (the row rail).
+    l_total overrides the total length (planted faults). Pins: both chain ends, on top heads."""
+    w = devs[0].w
+    for a, b in zip(devs, devs[1:]):
+        if a.nodes[1] != b.nodes[0] or b.w != w:
+            raise ValueError(f"{a.name} -> {b.name}: not a series chain of one width")
+    for d in devs:
+        if d.nodes[2] != rail:
+            raise ValueError(f"{d.name}: body {d.nodes[2]} is not the row rail {rail}")
+    total = l_total or sum(d.l for d in devs)
+    seg = snap(total / segments)
+    if segments < 2 or segments % 2 or abs(seg * segments - total) > 1e-6:
+        raise ValueError(f"{devs[0].name}: L={total} does not split into an even {segments} segments")
+    pitch = snap_up(max(w + R.RES_RES_SPACE, R.RES_LICON_W + R.RES_LICON_SPACE))
     cell = gdstk.Cell(name)
-    pitch = snap(rb[2] - rb[0] + snap_up(R.SDM_SPACE))
-    y_rail1 = snap(rb[1] - R.M1_SPACE)
+    ov, heads = R.RES_HEAD_ENC_LICON, []
     for i in range(segments):
-        cell.add(gdstk.Reference(prim.cell, (i * pitch, 0.0)))
-        sub = pin["VSUB"]
-        rect(cell, "met1", (sub[0] + i * pitch, y_rail1 - R.GRID, sub[2] + i * pitch, sub[1]))
-    for i in range(segments - 1):           # bottom heads join 0-1, 2-3 ...; top heads 1-2, 3-4 ...
-        h = pin["R0"] if i % 2 == 0 else pin["R1"]
-        y = snap((h[1] + h[3]) / 2)
-        xa, xb = snap((h[0] + h[2]) / 2 + i * pitch), snap((h[0] + h[2]) / 2 + (i + 1) * pitch)
-        _via1(cell, xa, y)
-        _via1(cell, xb, y)
-        rect(cell, "met2", (xa - M2_PAD_END, y - M2_JUMP_W / 2, xb + M2_PAD_END, y + M2_JUMP_W / 2))
-    cell.flatten()
-    h1 = pin["R1"]
-    xc = snap((h1[0] + h1[2]) / 2)
-    pins = [(dev.nodes[0], xc, h1[1]), (dev.nodes[1], snap(xc + (segments - 1) * pitch), h1[1])]
-    tap = (rb[0], y_rail1 - TAP_STRIP_W, snap(rb[2] + (segments - 1) * pitch), y_rail1)
-    return Unit(cell, pins, tap)
+        x = snap(i * pitch)
+        bot = _res_head(cell, x, w, ov - R.RES_HEAD_L, ov)
+        top = _res_head(cell, x, w, seg - ov, seg - ov + R.RES_HEAD_L)
+        rect(cell, "poly", (x, ov, x + w, seg - ov))
+        rect(cell, "poly_res", (x, 0.0, x + w, seg))
+        heads.append((bot, top))
+    for i in range(segments - 1):                 # bottom heads 0-1, 2-3 ...; top heads 1-2, 3-4 ...
+        a, b = heads[i][i % 2], heads[i + 1][i % 2]
+        rect(cell, "met1", (a[0], a[1], b[2], a[3]))
+    poly = (0.0, ov - R.RES_HEAD_L, snap((segments - 1) * pitch + w), seg - ov + R.RES_HEAD_L)
+    rect(cell, "npc", grow(poly, R.NPC_ENC_RES))
+    psdm = rect(cell, "psdm", grow(poly, R.PSDM_ENC_RES))
+    rect(cell, "urpm", grow(poly, max(R.URPM_ENC_POLY, (R.URPM_MIN_W - (poly[2] - poly[0])) / 2),
+                             R.URPM_ENC_POLY))
+    # body p-tap below, poly.9 from the heads; its implant joined to the resistors' (psdm.1)
+    y1 = snap(poly[1] - R.RES_DIFF_SPACE)
+    tap = (poly[0], y1 - TAP_STRIP_W, poly[2], y1)
+    timp = tap_strip(cell, tap, "p")
+    rect(cell, "psdm", (timp[0], timp[3] - R.GRID, timp[2], psdm[1] + R.GRID))
+    t0, t1 = heads[0][1], heads[-1][1]
+    pins = [(devs[0].nodes[0], snap((t0[0] + t0[2]) / 2), t0[1]),
+            (devs[-1].nodes[1], snap((t1[0] + t1[2]) / 2), t1[1])]
+    return Unit(cell, pins, tap, halo=RES_HALO)
+
+
+def _res_head(cell: gdstk.Cell, x: float, w: float, y0: float, y1: float) -> Box:
+    """Contact head of a resistor segment (poly x..x+w, y0..y1): slots, li, mcon; met1 box."""
+    rect(cell, "poly", (x, y0, x + w, y1))
+    e = R.RES_HEAD_ENC_LICON
+    n = cut_count(w - 2 * e, R.RES_LICON_W, R.RES_LICON_SPACE)
+    p = R.RES_LICON_W + R.RES_LICON_SPACE
+    x0 = snap(x + w / 2 - ((n - 1) * p + R.RES_LICON_W) / 2)
+    for i in range(n):
+        rect(cell, "licon1", (x0 + i * p, y0 + e, x0 + i * p + R.RES_LICON_W, y1 - e))
+    li = rect(cell, "li1", (x, y0, x + w, y1))
+    cuts(cell, "mcon", li, R.MCON, R.MCON_SPACE, R.M1_ENC_MCON_1DIR, R.M1_ENC_MCON_1DIR)
+    return rect(cell, "met1", li)
 
 
 def pnp_unit(name: str, dev: Dev, rail: str) -> Unit:
