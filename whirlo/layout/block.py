@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.channel import (STUB_PITCH, TRACK_END, Channel, assign_rows, draw_spine,
+from whirlo.layout.channel import (STUB_PITCH, TRACK_END, TRACK_PITCH, Channel, assign_rows, draw_spine,
                                    spine_columns)
 from whirlo.layout.flat import Dev, flat_devices, reference
 from whirlo.layout.geom import Box, Drawn, bbox, grow, label, rect, snap, snap_up, sub_label
@@ -30,7 +30,8 @@ from whirlo.layout.tap import TAP_STRIP_W
 
 INST_GAP = snap_up(R.SDM_SPACE)            # unit to unit: nsdm/psdm.1 between their implants
 CH_MARGIN = snap_up(R.M2_SPACE + R.GRID)   # row's last met2 to the first track (m2.2)
-SLIDE_MAX = 80                             # top-row shifts tried to break cyclic track constraints
+SLIDE_MAX = 80                             # top-row shifts tried (cyclic constraints, channel height)
+SLIDE_ROW_COST = 20.0                      # um of shift worth one um of channel height (band widths ~20x)
 BAND_GAP = snap_up(R.SDM_SPACE)            # top row's p-tap implant to the next band's (psdm.1)
 SPINE_MARGIN = snap_up(R.M1_SPACE + STUB_W / 2 + R.M2_SPACE)
 PIN_LEN = snap_up(2 * TRACK_END)           # pin shape length at a track's left end
@@ -42,6 +43,7 @@ class Band:
     bottom: list = field(default_factory=list)
     top: list = field(default_factory=list)
     caps: list = field(default_factory=list)
+    cap_x: float = 0.0            # x of the MiM row's left end (um; 0 = the rows' left end)
 
 
 def dummy_room(l_um: float) -> float:
@@ -210,17 +212,22 @@ def _nwell(u: Unit, dx: float, dy: float) -> Box:
 
 
 def _slide(units: list, below: list, fixed: list, nets: list, anchored: set) -> tuple[float, dict]:
-    """First x shift of the top row (STUB_PITCH steps) whose stubs give acyclic track constraints;
-    return it and the track rows. fixed: other elements [(net, x)] on the tracks (landings);
+    """x shift of the top row (STUB_PITCH steps) that gives the lowest channel (ties: the least
+    shift) with acyclic track constraints; return it and the track rows. fixed: other elements [(net, x)] on the tracks (landings);
     anchored nets run to the left edge (no row sharing to their left)."""
     above = _pins_x(_top(gdstk.Cell("probe"), units, 0.0, 0.0)["pins"]) if units else []
+    best = None
     for k in range(SLIDE_MAX if units else 1):
         dx = snap(k * STUB_PITCH)
         shifted = [(n, x + dx) for n, x in above]
         rows = assign_rows(below, shifted, _spans(below + shifted + fixed, nets, anchored))
         if rows is not None:
-            return dx, rows
-    raise ValueError(f"no top-row shift up to {SLIDE_MAX} steps gives acyclic track constraints")
+            cost = (max(rows.values(), default=0) + 1) * TRACK_PITCH * SLIDE_ROW_COST + dx
+            if best is None or cost < best[0]:
+                best = (cost, dx, rows)
+    if best is None:
+        raise ValueError(f"no top-row shift up to {SLIDE_MAX} steps gives acyclic track constraints")
+    return best[1], best[2]
 
 
 def _spans(elems: list, nets: list, anchored: set) -> dict:
@@ -249,7 +256,7 @@ def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float, extra: li
     spec = [(c, d.w, d.l, d.nodes[0], d.nodes[1]) for c, d in caps]
     bot = _bottom(top, ub, y0) if ub else {"pins": [], "edge": y0, "x1": 0.0}
     above = [p[0] for p in _top(gdstk.Cell("probe"), ut, 0.0, 0.0)["pins"]] if ut else []
-    lands = landing_xs(spec, 0.0)
+    lands = landing_xs(spec, band.cap_x)
     nets = list(dict.fromkeys([p[0] for p in bot["pins"]] + above + [n for n, _ in lands] + extra))
     dx, rows = _slide(ut, _pins_x(bot["pins"]), lands, nets, anchored | set(extra))
     ch = Channel(snap(bot["edge"] + CH_MARGIN), rows)
@@ -261,7 +268,7 @@ def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float, extra: li
         x_end, y_end = max(x_end, trow["x1"]), trow["far"]
     _check_stubs(ch.stubs)
     if caps:
-        ch.landings, xc, yc = cap_row(top, spec, 0.0, ch.y, (y0 + y_end) / 2, snap(y0 + CAP_HALO))
+        ch.landings, xc, yc = cap_row(top, spec, band.cap_x, ch.y, (y0 + y_end) / 2, snap(y0 + CAP_HALO))
         if sorted(ch.landings) != sorted(lands):
             raise ValueError("cap landings differ from the ones the channel was packed for")
         x_end, y_end = max(x_end, xc), max(y_end, yc + CAP_HALO)

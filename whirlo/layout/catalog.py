@@ -36,7 +36,7 @@ ENTRIES: list[tuple[Callable[..., Drawn], dict]] = [
 # Block generators: module whirlo.layout.<name> with a function of the same name (imported on use, so
 # that nothing heavy happens at import of the catalog).
 BLOCKS = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_kick", "ptat_bias", "rms_det",
-          "amp_loop", "squarer", "cap_bank")
+          "amp_loop", "valid", "squarer", "cap_bank")
 
 
 def blocks(names: tuple[str, ...] = BLOCKS) -> list[Drawn]:

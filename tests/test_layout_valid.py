@@ -1,0 +1,52 @@
+"""valid layout (netlist-driven block generator, logic gates flattened): DRC-clean in KLayout (mr
+deck, feol/beol/offgrid) and Magic drc(full), LVS-clean against netlist/valid.spice with the logic
+cells' files, pins at the edge, MiM CT over the devices, the input pair in common centroid; a
+planted fault (the hysteresis unit MA2 drawn wider) fails LVS."""
+import pytest
+
+from whirlo.layout import valid as V
+from whirlo.layout.flat import flat_devices, reference
+from whirlo.verify.layout_geom import capm_boxes, edge_pins_ok, outline_without
+from whirlo.verify.signoff import signoff
+
+AREA_MAX_UM2 = 1900.0              # measured 1733 um^2
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return V.valid()
+
+
+def test_drc_and_lvs_clean(drawn):
+    (row,) = signoff([drawn], do_drc=True, do_lvs=True, tag="test_valid")
+    assert row.klayout == 0, row.line()
+    assert row.magic == 0, row.line()
+    assert row.lvs.ok, row.lvs.reasons
+    assert 500.0 < row.area_um2 < AREA_MAX_UM2, row.line()
+
+
+def test_reference_and_pins_are_the_netlist(drawn):
+    ports, _ = flat_devices("valid")
+    assert drawn.spice == reference("valid")
+    assert "lg_nor2" in drawn.spice and "lg_inv" in drawn.spice
+    assert edge_pins_ok(drawn, ports) == []
+
+
+def test_mim_costs_no_area(drawn):
+    """CT lies inside the outline of the rows and channels (over devices and tracks)."""
+    (cap,) = capm_boxes(drawn.cell)
+    x0, y0, x1, y1 = outline_without(drawn.cell, ("capm", "met3", "met4", "via3", "pr_boundary"))
+    assert x0 <= cap[0] and cap[2] <= x1 and y0 <= cap[1] and cap[3] <= y1
+
+
+def test_input_pair_is_common_centroid():
+    row = [e.strip("[]") for e in V.PAIR]
+    pos = {n: [i for i, e in enumerate(row) if e == n] for n in ("XMA:4", "XMB:4")}
+    assert len(pos["XMA:4"]) == len(pos["XMB:4"]) == 4
+    assert sum(pos["XMA:4"]) == sum(pos["XMB:4"])
+
+
+def test_lvs_catches_a_hysteresis_unit_of_other_width():
+    (row,) = signoff([V.valid(faults={"XMA2": {"w": 0.84}})], do_drc=False, do_lvs=True,
+                     tag="test_valid_fault_w")
+    assert not row.lvs.ok and any("propert" in r for r in row.lvs.reasons), row.lvs.reasons

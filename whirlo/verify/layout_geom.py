@@ -1,0 +1,65 @@
+"""Geometric checks on drawn cells (pure functions of the gdstk cell; um): pins at the edge, MiMs
+over the devices, outline layers. Used by the layout tests and the block sign-off."""
+from __future__ import annotations
+
+import gdstk
+
+from whirlo.layout import rules as R
+from whirlo.layout.geom import Box, bbox
+
+
+def layer_boxes(cell: gdstk.Cell, layer: str) -> list[Box]:
+    """Bounding boxes of the shapes of drawing `layer` (a key of rules.DRAW)."""
+    lay, dt = R.DRAW[layer]
+    out = []
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == (lay, dt):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            out.append((x0, y0, x1, y1))
+    return out
+
+
+def capm_boxes(cell: gdstk.Cell) -> list[Box]:
+    return layer_boxes(cell, "capm")
+
+
+def _overlap(a: Box, b: Box) -> float:
+    w, h = min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1])
+    return w * h if w > 0 and h > 0 else 0.0
+
+
+def outline_without(cell: gdstk.Cell, layers: tuple) -> Box:
+    """Bounding box of the cell's drawing shapes on every layer but `layers` (keys of rules.DRAW)."""
+    skip = {R.DRAW[k] for k in layers}
+    pts = [q for p in cell.polygons if (p.layer, p.datatype) not in skip and p.datatype != 16
+           for q in p.bounding_box()]
+    return (min(q[0] for q in pts), min(q[1] for q in pts), max(q[0] for q in pts), max(q[1] for q in pts))
+
+
+def covered_fraction(cell: gdstk.Cell, layer: str, cover: list[Box]) -> float:
+    """Share of the area of `layer`'s shapes lying under the boxes `cover` (assumed disjoint)."""
+    shapes = layer_boxes(cell, layer)
+    total = sum((b[2] - b[0]) * (b[3] - b[1]) for b in shapes)
+    if total == 0:
+        raise ValueError(f"cell {cell.name} has no {layer}")
+    return sum(_overlap(s, c) for s in shapes for c in cover) / total
+
+
+def edge_pins_ok(drawn, ports: list[str]) -> list[str]:
+    """Problems with a block's pins: names other than `ports`, a layer other than met1/met2, a pin
+    not on the cell's outline, no prBoundary equal to the outline. Empty list = fine."""
+    out = []
+    if sorted(drawn.pins) != sorted(ports):
+        out.append(f"pins {sorted(drawn.pins)} != ports {sorted(ports)}")
+    x0, y0, x1, y1 = bbox(drawn.cell)
+    for n, p in drawn.pins.items():
+        b = p.box
+        if p.layer not in ("met1", "met2"):
+            out.append(f"{n} on {p.layer}")
+        if not (abs(b[0] - x0) < 1e-6 or abs(b[2] - x1) < 1e-6 or abs(b[1] - y0) < 1e-6
+                or abs(b[3] - y1) < 1e-6):
+            out.append(f"{n} not at the cell edge: {b}")
+    pr = layer_boxes(drawn.cell, "pr_boundary")
+    if len(pr) != 1 or any(abs(a - b) > 1e-6 for a, b in zip(pr[0], (x0, y0, x1, y1))):
+        out.append(f"prBoundary {pr} is not the outline")
+    return out
