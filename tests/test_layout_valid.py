@@ -6,7 +6,7 @@ import pytest
 
 from whirlo.layout import valid as V
 from whirlo.layout.flat import flat_devices, reference
-from whirlo.verify.layout_geom import capm_boxes, edge_pins_ok, outline_without
+from whirlo.verify.layout_geom import capm_boxes, edge_pins_ok, device_outline
 from whirlo.verify.signoff import signoff
 
 AREA_MAX_UM2 = 1900.0              # measured 1733 um^2
@@ -33,9 +33,9 @@ def test_reference_and_pins_are_the_netlist(drawn):
 
 
 def test_mim_costs_no_area(drawn):
-    """CT lies inside the outline of the rows and channels (over devices and tracks)."""
+    """CT lies within the devices' outline: it costs no area of its own."""
     (cap,) = capm_boxes(drawn.cell)
-    x0, y0, x1, y1 = outline_without(drawn.cell, ("capm", "met3", "met4", "via3", "pr_boundary"))
+    x0, y0, x1, y1 = device_outline(drawn.cell)
     assert x0 <= cap[0] and cap[2] <= x1 and y0 <= cap[1] and cap[3] <= y1
 
 

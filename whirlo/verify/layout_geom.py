@@ -28,11 +28,9 @@ def _overlap(a: Box, b: Box) -> float:
     return w * h if w > 0 and h > 0 else 0.0
 
 
-def outline_without(cell: gdstk.Cell, layers: tuple) -> Box:
-    """Bounding box of the cell's drawing shapes on every layer but `layers` (keys of rules.DRAW)."""
-    skip = {R.DRAW[k] for k in layers}
-    pts = [q for p in cell.polygons if (p.layer, p.datatype) not in skip and p.datatype != 16
-           for q in p.bounding_box()]
+def device_outline(cell: gdstk.Cell) -> Box:
+    """Bounding box of the cell's devices (diff, tap, poly): where a MiM costs no area of its own."""
+    pts = [q for k in ("diff", "tap", "poly") for b in layer_boxes(cell, k) for q in (b[:2], b[2:])]
     return (min(q[0] for q in pts), min(q[1] for q in pts), max(q[0] for q in pts), max(q[1] for q in pts))
 
 

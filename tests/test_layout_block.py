@@ -1,0 +1,73 @@
+"""The netlist-driven block generator (whirlo/layout/block.py, channel.py, flat.py) without tools:
+plans must draw every netlist device exactly once, track rows respect the stub constraints and
+share rows only between disjoint spans, and the geometric checks catch planted faults."""
+import dataclasses
+
+import pytest
+
+from whirlo.layout import valid as V
+from whirlo.layout.block import Band, block
+from whirlo.layout.channel import TRACK_GAP, assign_rows
+from whirlo.layout.flat import flat_devices
+from whirlo.layout.geom import Pin
+from whirlo.verify.layout_geom import capm_boxes, edge_pins_ok, device_outline
+
+
+
+def test_logic_instances_are_expanded_with_their_nets():
+    _, devs = flat_devices("valid")
+    inv = devs["XIE/XMN"]
+    assert inv.kind == "nfet" and inv.nodes == ("ENB", "EN", "VSS", "VSS")
+    assert devs["XNR1/XMPB"].nodes[2] == "XNR1/np"          # internal net kept apart
+
+
+def test_rows_follow_the_stub_constraints():
+    # a (below) and b (above) at one x: a's track must lie under b's; c is far away and shares
+    rows = assign_rows([("a", 1.0)], [("b", 1.0)], {"a": (0.0, 2.0), "b": (0.0, 3.0),
+                                                   "c": (3.0 + TRACK_GAP, 9.0)})
+    assert rows["a"] < rows["b"] and rows["c"] == rows["a"]
+
+
+def test_cyclic_constraints_are_reported():
+    below, above = [("a", 1.0), ("b", 5.0)], [("b", 1.0), ("a", 5.0)]
+    assert assign_rows(below, above, {"a": (0.0, 5.0), "b": (0.0, 5.0)}) is None
+
+
+def test_overlapping_spans_never_share_a_row():
+    rows = assign_rows([], [], {"a": (0.0, 4.0), "b": (4.0, 8.0), "c": (float("-inf"), 4.2)})
+    assert len(set(rows.values())) == 3
+
+
+def test_a_device_left_out_of_the_plan_is_an_error():
+    plan = [dataclasses.replace(V.PLAN[0], bottom=V.PLAN[0].bottom[1:]), *V.PLAN[1:]]
+    with pytest.raises(ValueError, match="XM3"):
+        block("valid", plan)
+
+
+def test_a_device_drawn_twice_is_an_error():
+    plan = [dataclasses.replace(V.PLAN[0], bottom=V.PLAN[0].bottom + ["XM3"]), *V.PLAN[1:]]
+    with pytest.raises(ValueError, match="XM3"):
+        block("valid", plan)
+
+
+def test_a_split_that_changes_the_size_is_refused():
+    plan = [dataclasses.replace(V.PLAN[0], bottom=["XM3:3", "XM3:3", "XM3:3"] + V.PLAN[0].bottom[1:]),
+            *V.PLAN[1:]]
+    with pytest.raises(ValueError, match="XM3"):
+        block("valid", plan)
+
+
+def test_edge_pin_check_catches_an_inner_pin():
+    d = V.valid()
+    ports, _ = flat_devices("valid")
+    assert edge_pins_ok(d, ports) == []
+    b = d.pins["EN"].box
+    moved = dict(d.pins, EN=Pin("met2", (b[0] + 5.0, b[1], b[2] + 5.0, b[3])))   # planted
+    assert any("EN" in p for p in edge_pins_ok(d._replace(pins=moved), ports))
+
+
+def test_outline_check_catches_a_cap_beside_the_rows():
+    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], cap_x=200.0)]                # planted
+    d = block("valid", plan)
+    (cap,) = capm_boxes(d.cell)
+    assert cap[2] > device_outline(d.cell)[2]
