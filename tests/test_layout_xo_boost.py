@@ -14,7 +14,7 @@ from whirlo.verify.drc_klayout import drc_klayout
 from whirlo.verify.drc_magic import drc_magic
 from whirlo.verify.cell_check import lvs_cell, write_cell
 
-AREA_MAX_UM2 = 5000.0              # measured 4711 um^2 (76.3 x 61.8 um), of which 1600 um^2 capm
+AREA_MAX_UM2 = 4300.0              # measured 4026 um^2 (4-row MB/MC arrays; 4711 with 2 rows), 1600 um^2 capm
 CAP_SIDE_UM = 40.0
 
 

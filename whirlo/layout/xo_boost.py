@@ -10,7 +10,7 @@ Floorplan (um, origin at the lower left of MS):
                its VDD top plate by met4 into channel B;
   channels   : A (bottom row, met1/met3 stubs), B (top row, met4 stubs), see ptat_bias.Channel;
   top row    : SP, the mirror master MM right beside the boost MB (same orientation), the cascode
-               MC; MB and MC are 2-row finger arrays in one nwell with n-tap rows; MC's drain rows
+               MC; MB and MC are 4-row finger arrays (as wide as the bottom row) in one nwell with n-tap rows; MC's drain rows
                join on a wide met2 strap that leaves through the top edge as pin XOUT (~0.8 mA).
 Ports: met2 track ends at the left edge (BOOST NBIAS), met1 rails (VDD VSS) at the left edge,
 XOUT (met2, top edge), XIN (met2, bottom-left corner; the netlist leaves it unconnected).
@@ -276,8 +276,8 @@ def edge_pins(top: gdstk.Cell, tracks: dict, rails: dict, ports: list, x_left: f
 
 # ---- xo_boost -------------------------------------------------------------------------------------
 MS_ROWS = 10                      # 50 units in 10 rows of 5: as tall as the RR serpentine
-MB_ROWS = 2                       # boost and cascode arrays: 2 rows each
-MC_ROWS = 2
+MB_ROWS = 4                       # boost and cascode arrays: 4 rows each (folded over the bottom row)
+MC_ROWS = 4
 
 
 def _specs(devs: dict, faults: dict) -> tuple[list, list]:
