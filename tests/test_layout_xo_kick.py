@@ -12,7 +12,7 @@ from whirlo.verify.drc_klayout import drc_klayout
 from whirlo.verify.drc_magic import drc_magic
 from whirlo.verify.cell_check import lvs_cell, write_cell
 
-AREA_MAX_UM2 = 5600.0              # measured 5318 um^2 (83.4 x 63.8 um)
+AREA_MAX_UM2 = 4000.0              # measured 3696 um^2 (74.1 x 49.9 um; MiMs over R1 R2), was 5318
 
 
 def _write(d, tag):

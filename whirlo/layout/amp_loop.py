@@ -27,3 +27,9 @@ PLAN = [
 def amp_loop(name: str = CELL, faults: dict | None = None) -> Drawn:
     """amp_loop layout; pins VDD VSS EN PBIAS NBIAS DET REF VBP (met2, left edge)."""
     return block(CELL, PLAN, name, faults)
+
+
+# The first amp_loop generator's row helpers moved to m1_rows.py; squarer.py still imports them
+# from here (its owner can switch the import to whirlo.layout.m1_rows).
+from whirlo.layout.m1_rows import (JOG_ROOM, m1_stubs, needs_jog, row_at, slide,  # noqa: E402,F401
+                                   split_fingers, vss_strap)

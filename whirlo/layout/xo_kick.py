@@ -4,8 +4,8 @@ array/routing helpers of xo_boost.py; the three lg_inv stay instances (hierarchi
 Floorplan (um):
   bottom row : KN, the short pair N2 and N1 (finger arrays, drains joined on wide met2 straps),
                the inverters XI3 XI1 XI2 abutted (shared rails), the RC delays: R1 and R2 as
-               serpentines of equal res_xhigh_po segments, MiMs C1 and C2 on one VSS bottom plate
-               row each (bottom plates dropped to the VSS rail, top plates by met4 into channel A);
+               serpentines of equal res_xhigh_po segments, with the MiMs C1 and C2 over them (bottom
+               plates dropped to the VSS rail, top plates by met4 into channel A);
   channels   : A (bottom row), B (top row), see ptat_bias.Channel;
   top row    : KP, the pull-up pair P1, P2 (2-row arrays in one nwell), P2 right-aligned with N1.
 Crystal pins (mA during the kick): XIN leaves P2's drain strap (wide met2) through the top edge and
@@ -35,7 +35,7 @@ from whirlo.layout.xo_boost import (CAP_VIA_CLEAR, M3_WIDE_SPACE, S_STUB_PITCH, 
 
 CELL = "xo_kick"
 XPIN_W_UM = 4.0                   # ~5 mA kick edges (5 ns) on the crystal pins; ~1 mA/um met2/met3
-RES_SEG_MAX_UM = 32.0             # serpentine height ~ the MiM column
+RES_SEG_MAX_UM = 16.0             # serpentine as tall as the N arrays + C2; the MiMs over it
 ARRAY_ROWS = {"XP1": 2, "XP2": 2, "XN1": 2, "XN2": 2}
 STRAP_CLEAR = snap_up(PAD3 + M3_WIDE_SPACE)  # strap to a neighbour's stub pads (m3.3d)
 INV_PAD_DY = snap_up(R.M1_SPACE + STUB1_W)  # inverter A via1 pad above the VDD rail (m1.2)
@@ -154,10 +154,11 @@ def xo_kick(name: str = CELL, faults: dict | None = None, drop_via: bool = False
     x = snap(p["XN1"]["bbox"][2] + STRAP_CLEAR)
     insts = [(k, devs[k]["nodes"][:2]) for k in ("XI3", "XI1", "XI2")]
     refs, inv_box, x = _inverters(top, pending, insts, x, rail_box, drop_via)
+    x_res = x
     x = _resistors(top, pending, devs, x, rail_box)
-    cap_stubs = []
-    x = _caps(top, cap_stubs, [(devs[c]["w"], devs[c]["nodes"][0]) for c in ("XC1", "XC2")], x,
-              rail_box)
+    cap_stubs = []                         # the MiMs sit over the resistors (met1/met2 only there)
+    x = _caps(top, cap_stubs, [(devs[c]["w"], devs[c]["nodes"][0]) for c in ("XC1", "XC2")],
+              snap(x_res + R.CAPM_M3_SPACE), rail_box)      # capm.11 from the inverters' met3 tie
     row_top = max(bbox(top)[3], *(q["bbox"][3] for q in p.values()))
     cha = Channel(row_top + CH_MARGIN, ["ENB", "EN", "d1", "d1b", "d2b", "e1", "e2", "ns", "XOUT",
                                         "VDD", "VSS", "XIN"])
