@@ -71,3 +71,25 @@ def test_outline_check_catches_a_cap_beside_the_rows():
     d = block("valid", plan)
     (cap,) = capm_boxes(d.cell)
     assert cap[2] > device_outline(d.cell)[2]
+
+
+OUTLINED = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_kick", "ptat_bias", "rms_det",
+            "amp_loop", "valid")
+
+
+@pytest.mark.parametrize("name", OUTLINED)
+def test_block_outline_contract(name):
+    """Pins on met1/met2 at the prBoundary, and (but for the abutting logic cells) the substrate
+    labelled VSS: what the top floorplan relies on."""
+    from whirlo.layout.catalog import blocks
+    from whirlo.layout.netparse import netlist_path
+    from whirlo.verify.lvs import subckt_summary
+    from whirlo.layout import rules as R
+
+    (d,) = blocks((name,))
+    # xo_pair draws the core pair of netlist/xo_core.spice: its own five pins
+    ports = (["XIN", "XOUT", "VBP", "VDD", "VSS"] if name == "xo_pair"
+             else subckt_summary(netlist_path(name), name)[0])
+    assert edge_pins_ok(d, ports) == []
+    subs = [lb.text for lb in d.cell.labels if (lb.layer, lb.texttype) == R.SUB_PIN]
+    assert subs == ([] if name.startswith("lg_") else ["VSS"])

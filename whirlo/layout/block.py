@@ -23,7 +23,7 @@ from whirlo.layout import rules as R
 from whirlo.layout.channel import (STUB_PITCH, TRACK_END, TRACK_PITCH, Channel, assign_rows, draw_spine,
                                    spine_columns)
 from whirlo.layout.flat import Dev, flat_devices, reference
-from whirlo.layout.geom import Box, Drawn, bbox, grow, label, rect, snap, snap_up, sub_label
+from whirlo.layout.geom import Box, Drawn, bbox, label, outline, rect, snap, snap_up
 from whirlo.layout.mim_row import CAP_HALO, cap_row, landing_xs
 from whirlo.layout.units import STUB_W, Unit, mos_unit, pnp_unit, res_unit
 from whirlo.layout.tap import TAP_STRIP_W
@@ -327,9 +327,7 @@ def block(cell: str, plan: list, name: str | None = None, faults: dict | None = 
     top.remove(*top.labels)
     top.remove(*[p for p in top.polygons if p.datatype == R.PIN["met1"][1]])
     pins = _route(top, chans, pl.ports, anchored)
-    tap = _first_ptap(top)
-    sub_label(top, "VSS", tap)
-    rect(top, "pr_boundary", bbox(top))
+    outline(top)
     return Drawn(top, pins, reference(cell))
 
 
@@ -361,16 +359,3 @@ def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set) -> dict:
                 t = tracks[n]
                 pins[n] = label(top, n, "met2", (t[0], t[1], t[0] + PIN_LEN, t[3]))
     return pins
-
-
-def _first_ptap(cell: gdstk.Cell) -> Box:
-    """A p-tap of the cell (tap inside psdm) for the substrate label."""
-    tl, td = R.DRAW["tap"]
-    pl, pd = R.DRAW["psdm"]
-    psdm = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (pl, pd)]
-    for p in cell.polygons:
-        if (p.layer, p.datatype) == (tl, td):
-            (x0, y0), (x1, y1) = p.bounding_box()
-            if any(a[0] <= x0 and a[1] <= y0 and x1 <= b[0] and y1 <= b[1] for a, b in psdm):
-                return (x0, y0, x1, y1)
-    raise ValueError("cell has no p-tap for its substrate label")

@@ -126,3 +126,26 @@ def fmt(v: float) -> str:
 def subckt(name: str, ports: list[str], lines: list[str]) -> str:
     """Reference subcircuit text: `.subckt name ports`, device lines, `.ends`."""
     return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends", ""])
+
+
+def ptap_box(cell: gdstk.Cell) -> Box:
+    """A p-tap of the cell, references included (tap shape inside a psdm shape)."""
+    tl, td = R.DRAW["tap"]
+    pl, pd = R.DRAW["psdm"]
+    polys = cell.get_polygons()
+    psdm = [p.bounding_box() for p in polys if (p.layer, p.datatype) == (pl, pd)]
+    for p in polys:
+        if (p.layer, p.datatype) == (tl, td):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            if any(a[0] <= x0 and a[1] <= y0 and x1 <= b[0] and y1 <= b[1] for a, b in psdm):
+                return (x0, y0, x1, y1)
+    raise ValueError(f"cell {cell.name} has no p-tap for its substrate label")
+
+
+def outline(cell: gdstk.Cell, box: Box | None = None, sub: str | None = "VSS") -> Box:
+    """Mark a block's outline: prBoundary on `box` (default: the bounding box) and, unless sub is
+    None, the substrate under one of its p-taps labelled `sub` (the top cell's outline contract)."""
+    if sub:
+        sub_label(cell, sub, ptap_box(cell))
+    b = rect(cell, "pr_boundary", box or bbox(cell))
+    return b

@@ -11,7 +11,7 @@ from pathlib import Path
 import gdstk
 
 from whirlo.layout import logic as LG
-from whirlo.layout.geom import Drawn, label, snap, snap_up
+from whirlo.layout.geom import Drawn, label, outline, snap, snap_up
 from whirlo.layout.netparse import circuit_text, mos_devices, netlist_path
 
 CELL = "lg_inv"
@@ -56,6 +56,7 @@ def lg_inv(netlist: Path | None = None) -> Drawn:
     y = LG.m2_strip(cell, c1, yn, fr.vdd[3])
     pins = {"A": label(cell, "A", "met2", pin_top(a, fr)), "Y": label(cell, "Y", "met2", pin_top(y, fr)),
             "VDD": label(cell, "VDD", "met1", fr.vdd), "VSS": label(cell, "VSS", "met1", fr.vss)}
+    outline(cell, (0.0, 0.0, fr.width, fr.vdd[3]), sub=None)    # abutment frame (substrate: parent)
     return Drawn(cell, pins, circuit_text(path))
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import gdstk
 
 from whirlo.layout import logic as LG
-from whirlo.layout.geom import Drawn, label, rect, snap, snap_up
+from whirlo.layout.geom import Drawn, label, outline, rect, snap, snap_up
 from whirlo.layout.lg_inv import pin_top, shared_length
 from whirlo.layout.netparse import circuit_text, mos_devices, netlist_path
 
@@ -72,6 +72,7 @@ def lg_nor2(netlist: Path | None = None) -> Drawn:
     pins = {"A": label(cell, "A", "met2", pin_top(a, fr)), "B": label(cell, "B", "met2", pin_top(b, fr)),
             "Y": label(cell, "Y", "met2", pin_top(y, fr)),
             "VDD": label(cell, "VDD", "met1", fr.vdd), "VSS": label(cell, "VSS", "met1", fr.vss)}
+    outline(cell, (0.0, 0.0, fr.width, fr.vdd[3]), sub=None)    # abutment frame (substrate: parent)
     return Drawn(cell, pins, circuit_text(path))
 
 

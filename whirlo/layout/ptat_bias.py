@@ -21,7 +21,7 @@ import gdstk
 
 from whirlo.layout import catalog
 from whirlo.layout import rules as R
-from whirlo.layout.geom import EPS, Box, Drawn, bbox, label, rect, snap, snap_up
+from whirlo.layout.geom import EPS, Box, Drawn, bbox, label, outline, rect, snap, snap_up
 from whirlo.layout.mos import STRIP_W, nfet_01v8, nfet_01v8_lvt, pfet_01v8
 from whirlo.layout.res_xhigh import res_xhigh_po
 from whirlo.pdk import repo_root
@@ -300,7 +300,9 @@ def ptat_bias(name: str = "ptat_bias", nrow_spec: list | None = None) -> Drawn:
     tie_vss(top, cha, chb, vss_n, vss_p)
     tracks = draw_channels(top, cha, chb, x_left)
     finish(top)
-    return pins_and_ref(top, name, tracks, {"VDD": vdd, "VSS": vss_n}, ["EN", "PBIAS", "NBIAS"])
+    drawn = pins_and_ref(top, name, tracks, {"VDD": vdd, "VSS": vss_n}, ["EN", "PBIAS", "NBIAS"])
+    outline(top)
+    return drawn
 
 
 def row_nets(spec: list) -> list[str]:

@@ -23,7 +23,7 @@ import gdstk
 
 from whirlo.layout import catalog
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, rect, snap, snap_up
+from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, outline, rect, snap, snap_up
 from whirlo.layout.logic import M1_PAD_W, M2_W, m1_via
 from whirlo.layout.mos import STRIP_W, MosParams, _core, nfet_01v8, pfet_01v8
 from whirlo.layout.netparse import netlist_path
@@ -377,6 +377,7 @@ def _finish(top, name, cha, chb, nrow, prow, xout_dj: Box, capm: Box) -> Drawn:
     xin = rect(top, "met2", (x_left, y0 - R.M2_SPACE - VIA12_PAD, x_left + VIA12_PAD,
                              y0 - R.M2_SPACE))
     pins["XIN"] = label(top, "XIN", "met2", xin)
+    outline(top)
     return Drawn(top, pins, reference(CELL))
 
 

@@ -17,7 +17,7 @@ import gdstk
 
 from whirlo.layout import logic as LG
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Drawn, grow, label, rect, snap, snap_up
+from whirlo.layout.geom import Drawn, grow, label, outline, rect, snap, snap_up
 from whirlo.layout.lg_inv import lg_inv
 from whirlo.layout.lg_nor2 import lg_nor2
 from whirlo.layout.netparse import circuit_text, netlist_path
@@ -125,6 +125,7 @@ def xo_ctrl(netlist: Path | None = None) -> Drawn:
         pins[name] = label(cell, name, "met1", rect(cell, "met1", (0.0, rail[1], width, rail[3])))
     # xo_ctrl first: its .subckt line names the cell's ports (the catalog's pin check reads it).
     spice = circuit_text(path) + "".join(circuit_text(netlist_path(g)) for g in GATES)
+    outline(cell, (0.0, 0.0, width, vdd[3]))     # the abutment frame of the row
     return Drawn(cell, pins, spice)
 
 

@@ -22,7 +22,7 @@ import gdstk
 
 from whirlo.layout import catalog
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, rect, snap, snap_up
+from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, outline, rect, snap, snap_up
 from whirlo.layout.lg_inv import lg_inv
 from whirlo.layout.mos import nfet_01v8, pfet_01v8
 from whirlo.layout.netparse import circuit_text, netlist_path
@@ -213,6 +213,7 @@ def _finish(top, name, cha, chb, nrow, prow, inv_box, refs, straps) -> Drawn:
     pins["XOUT"] = label(top, "XOUT", "met2", (xo[0], y0, xo[2], y0 + VIA12_PAD))
     pins["XIN"] = label(top, "XIN", "met2", (xi[0], y1 - VIA12_PAD, xi[2], y1))
     spice = circuit_text(netlist_path(CELL)) + circuit_text(netlist_path("lg_inv"))
+    outline(top)
     return Drawn(top, pins, spice)
 
 

@@ -28,7 +28,7 @@ from typing import NamedTuple
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, Drawn, bbox, fmt, grow, label, rect, snap, subckt
+from whirlo.layout.geom import Box, Drawn, bbox, fmt, grow, label, outline, rect, snap, subckt
 from whirlo.layout.logic import M1_PAD_W, M2_END, M2_W, centre_y, m1_via
 # _core is the primitive's diffusion/gates/S bus/D plate without its body tap: here the guard
 # ring is the body tap.
@@ -144,6 +144,7 @@ def draw(mn: Device, mp: Device, rows: int) -> Drawn:
             "VBP": label(cell, "VBP", "met2", _end(vbp, "top")),
             "VDD": label(cell, "VDD", "met1", ring_side(p_out, "top")),
             "VSS": label(cell, "VSS", "met1", ring_side(n_out, "bottom"))}
+    outline(cell)
     return Drawn(cell, pins, reference(mn, mp))
 
 

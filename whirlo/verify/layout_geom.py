@@ -43,21 +43,26 @@ def covered_fraction(cell: gdstk.Cell, layer: str, cover: list[Box]) -> float:
     return sum(_overlap(s, c) for s in shapes for c in cover) / total
 
 
+# A pin counts as at the edge within the overhang of wells and implants past the metal outline
+# (nwell over its n-tap 0.18 um, implant 0.125 um): metal can reach it from outside the block.
+EDGE_TOL_UM = 0.5
+
+
 def edge_pins_ok(drawn, ports: list[str]) -> list[str]:
-    """Problems with a block's pins: names other than `ports`, a layer other than met1/met2, a pin
-    not on the cell's outline, no prBoundary equal to the outline. Empty list = fine."""
+    """Problems with a block's outline contract: pin names other than `ports`, a pin layer other
+    than met1/met2, no single prBoundary, a pin farther than EDGE_TOL_UM inside the prBoundary.
+    Empty list = fine."""
     out = []
     if sorted(drawn.pins) != sorted(ports):
         out.append(f"pins {sorted(drawn.pins)} != ports {sorted(ports)}")
-    x0, y0, x1, y1 = bbox(drawn.cell)
+    pr = layer_boxes(drawn.cell, "pr_boundary")
+    if len(pr) != 1:
+        return out + [f"{len(pr)} prBoundary shapes"]
+    x0, y0, x1, y1 = pr[0]
     for n, p in drawn.pins.items():
         b = p.box
         if p.layer not in ("met1", "met2"):
             out.append(f"{n} on {p.layer}")
-        if not (abs(b[0] - x0) < 1e-6 or abs(b[2] - x1) < 1e-6 or abs(b[1] - y0) < 1e-6
-                or abs(b[3] - y1) < 1e-6):
+        if min(b[0] - x0, x1 - b[2], b[1] - y0, y1 - b[3]) > EDGE_TOL_UM:
             out.append(f"{n} not at the cell edge: {b}")
-    pr = layer_boxes(drawn.cell, "pr_boundary")
-    if len(pr) != 1 or any(abs(a - b) > 1e-6 for a, b in zip(pr[0], (x0, y0, x1, y1))):
-        out.append(f"prBoundary {pr} is not the outline")
     return out
