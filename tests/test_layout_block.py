@@ -93,3 +93,15 @@ def test_block_outline_contract(name):
     assert edge_pins_ok(d, ports) == []
     subs = [lb.text for lb in d.cell.labels if (lb.layer, lb.texttype) == R.SUB_PIN]
     assert subs == ([] if name.startswith("lg_") else ["VSS"])
+
+
+def test_route_rows_reference_rejects_a_non_kit_resistor_width(monkeypatch, tmp_path):
+    """The first generators' reference reader (xo_boost, xo_kick) still refuses a resistor width
+    that has no kit subcircuit (it could not be extracted as such)."""
+    from whirlo.layout import route_rows
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "x.spice").write_text(
+        ".subckt x A B\nXR A B B sky130_fd_pr__res_xhigh_po W=0.5 L=3\n.ends\n")
+    monkeypatch.setattr(route_rows, "repo_root", lambda: tmp_path)
+    with pytest.raises(ValueError):
+        route_rows.reference("x")

@@ -35,6 +35,7 @@ SLIDE_ROW_COST = 20.0                      # um of shift worth one um of channel
 BAND_GAP = snap_up(R.SDM_SPACE)            # top row's p-tap implant to the next band's (psdm.1)
 SPINE_MARGIN = snap_up(R.M1_SPACE + STUB_W / 2 + R.M2_SPACE)
 PIN_LEN = snap_up(2 * TRACK_END)           # pin shape length at a track's left end
+FINGER_W_MAX = 5.0                         # widest finger drawn: rows stay low, S/D contacts short
 
 
 @dataclass
@@ -53,13 +54,20 @@ def dummy_room(l_um: float) -> float:
 
 def _split(dev: Dev, k: int) -> tuple[int, float]:
     """(fingers, finger W) of one of k equal parts of a MOS: k divides the finger count, or a
-    single finger is cut into k narrower ones (same total W and L; netgen adds parallel W)."""
+    single finger is cut into k narrower ones; a finger wider than FINGER_W_MAX is then cut into
+    equal narrower ones (same total W and L; netgen adds parallel W)."""
     if dev.count % k == 0:
-        return dev.count // k, dev.w
-    w = snap(dev.w / k)
-    if dev.count == 1 and abs(w * k - dev.w) < 1e-6 and w >= R.FET_MIN_W:
-        return 1, w
-    raise ValueError(f"{dev.name}: {dev.count} x W={dev.w} does not split into {k} equal parts")
+        count, w = dev.count // k, dev.w
+    else:
+        count, w = 1, snap(dev.w / k)
+        if dev.count != 1 or abs(w * k - dev.w) > 1e-6 or w < R.FET_MIN_W:
+            raise ValueError(f"{dev.name}: {dev.count} x W={dev.w} does not split into {k} equal parts")
+    cut = 1
+    while w / cut > FINGER_W_MAX + 1e-9 or abs(snap(w / cut) * cut - w) > 1e-6:
+        cut += 1
+        if w / cut < R.FET_MIN_W:
+            raise ValueError(f"{dev.name}: finger W={w} has no equal grid split below {FINGER_W_MAX}")
+    return count * cut, snap(w / cut)
 
 
 class _Plan:

@@ -1,5 +1,5 @@
 """Row helpers with met1-only stubs (from the first amp_loop generator), kept for squarer.py: rows
-placed from a free x, stubs that reach a ptat_bias.Channel on met1 only (jogging a shadowed drain
+placed from a free x, stubs that reach a route_rows.Channel on met1 only (jogging a shadowed drain
 right in met2), a top-row slide that avoids stub collisions, and a met2 strap joining two VSS rails.
 New blocks use whirlo/layout/block.py instead.
 """
@@ -10,7 +10,7 @@ import gdstk
 from whirlo.layout import rules as R
 from whirlo.layout.geom import Box, bbox, grow, rect, snap, snap_up
 from whirlo.layout.mos import STRIP_W
-from whirlo.layout.ptat_bias import INST_GAP, STUB1_W, TRACK_W, VIA12_PAD, Channel, layer_box, mos_pins
+from whirlo.layout.route_rows import INST_GAP, STUB1_W, TRACK_W, VIA12_PAD, Channel, layer_box, mos_pins
 
 JOG_ROOM = snap_up(R.M1_SPACE + STUB1_W)     # room right of a device whose drain jogs (m1.2)
 SLIDE_STEP = snap_up(TRACK_W)     # top-row search step along x
@@ -31,7 +31,7 @@ def split_fingers(gen, fw: float, l_um: float, n: int) -> tuple[float, int]:
 
 
 def row_at(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, x0: float, room: dict) -> list:
-    """Place a row of MOS from x0 with body taps at y_tap (as ptat_bias.mos_row, but the start x
+    """Place a row of MOS from x0 with body taps at y_tap (as route_rows.mos_row, but the start x
     is free); room {inst: extra gap after it}. Return [(spec, pins)]."""
     out, x = [], x0
     for s in spec:

@@ -1,13 +1,18 @@
 """Layout of cell rms_det (netlist/rms_det.spice), drawn by the netlist-driven block generator
-(whirlo/layout/block.py): every device under the cell's own MiMs.
+(whirlo/layout/block.py): every device under the cell's own MiMs (5789 um^2; 8812 with the MiMs
+beside the devices).
 
 Bands, bottom to top:
-  0: the lvt diodes as a common-centroid row M1 M2 M3 M3 M2 M1 (halves of W 2.5, one orientation,
-     dummy gates at both ends) beside the filter resistors RF1 RF2, under the matched bias units
-     B1 B2 B3 between the halves of the pnp bias BE; MiMs CS CP (sensing gate), CR2, CT;
-  1: RF3, RA, RB, RC and the pnp QE under the pre-charge sources of G1; MiMs CQ2 CF1 CF2;
-  2: the pre-charge timer, its switches and sources; MiMs CF3 DS DV.
-CS is the only cap whose bottom plate (G1) is not VSS; it sits over the sensing path's own devices.
+  0: the filter resistors RF1 RF2 and the lvt diodes as a common-centroid row M1 M2 M3 M3 M2 M1
+     (halves of W 2.5, one orientation, dummy gates at both ends), the filter bypasses FS1-3, under
+     the matched bias units B1 B2 B3 between the halves of the pnp bias BE; MiMs CS CP CR2 CT;
+  1: RF3, the divider RA RB RC and the pnp QE under the pre-charge sources PB1 PS1 PB3 PS3;
+     MiMs CQ2 CF1 CF2;
+  2: the pre-charge timer (MR1 MR2, the long-L inverter TN1/TP1, TN2/TP2, BT) and PB2 PS2;
+     MiMs CF3 DS DV.
+Only CS has a signal on its bottom plate (G1, ~0.1 V at 16 MHz); it lies over band 0's left end.
+Estimate: at most ~0.5 fF of met3-to-met2/poly overlap to the replica gates (~1.5 pF each), i.e.
+<0.1 mV of ripple there and a square-law shift of REF far below 1 uV.
 """
 from __future__ import annotations
 

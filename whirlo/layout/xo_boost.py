@@ -1,4 +1,4 @@
-"""Layout of cell xo_boost (netlist/xo_boost.spice) on the row/channel helpers of ptat_bias.py,
+"""Layout of cell xo_boost (netlist/xo_boost.spice) on the row/channel helpers of route_rows.py,
 plus the multi-row MOS array and routing helpers that xo_kick.py shares.
 
 Floorplan (um, origin at the lower left of MS):
@@ -8,7 +8,7 @@ Floorplan (um, origin at the lower left of MS):
                (RR heads, MS gate) and join locally in met2 (MS drain to SN source, IBST), so no
                met3 comes within capm.11 of the cap; CR's gb plate rises by a met3 tab on its right,
                its VDD top plate by met4 into channel B;
-  channels   : A (bottom row, met1/met3 stubs), B (top row, met4 stubs), see ptat_bias.Channel;
+  channels   : A (bottom row, met1/met3 stubs), B (top row, met4 stubs), see route_rows.Channel;
   top row    : SP, the mirror master MM right beside the boost MB (same orientation), the cascode
                MC; MB and MC are 4-row finger arrays (as wide as the bottom row) in one nwell with n-tap rows; MC's drain rows
                join on a wide met2 strap that leaves through the top edge as pin XOUT (~0.8 mA).
@@ -27,7 +27,7 @@ from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, outline, rec
 from whirlo.layout.logic import M1_PAD_W, M2_W, m1_via
 from whirlo.layout.mos import STRIP_W, MosParams, _core, nfet_01v8, pfet_01v8
 from whirlo.layout.netparse import netlist_path
-from whirlo.layout.ptat_bias import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, STUB1_W, STUB3_W, STUB4_W,
+from whirlo.layout.route_rows import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, STUB1_W, STUB3_W, STUB4_W,
                                      TRACK_W, VIA12_PAD, Channel, draw_channels, finish,
                                      merge_nwell, mos_row, place, rail, reference, tie_vss,
                                      via_up)
@@ -252,7 +252,7 @@ def free_stub(ch: Channel, net: str, layer: str, lo: float, hi: float, y_pin: fl
 
 
 def reach(devs: list) -> float:
-    """Mirrored row: from the n-tap edge to the lowest shape (see ptat_bias._prow_reach)."""
+    """Mirrored row: from the n-tap edge to the lowest shape (the tallest unit decides where the mirrored row starts)."""
     return snap(max(bbox(d.cell)[3] - d.pins["B"].box[3] for d in devs))
 
 

@@ -1,4 +1,4 @@
-"""Layout of cell xo_kick (netlist/xo_kick.spice) on the row/channel helpers of ptat_bias.py and the
+"""Layout of cell xo_kick (netlist/xo_kick.spice) on the row/channel helpers of route_rows.py and the
 array/routing helpers of xo_boost.py; the three lg_inv stay instances (hierarchical LVS).
 
 Floorplan (um):
@@ -6,7 +6,7 @@ Floorplan (um):
                the inverters XI3 XI1 XI2 abutted (shared rails), the RC delays: R1 and R2 as
                serpentines of equal res_xhigh_po segments, with the MiMs C1 and C2 over them (bottom
                plates dropped to the VSS rail, top plates by met4 into channel A);
-  channels   : A (bottom row), B (top row), see ptat_bias.Channel;
+  channels   : A (bottom row), B (top row), see route_rows.Channel;
   top row    : KP, the pull-up pair P1, P2 (2-row arrays in one nwell), P2 right-aligned with N1.
 Crystal pins (mA during the kick): XIN leaves P2's drain strap (wide met2) through the top edge and
 reaches N1's drain strap on a wide met3 strap straight down across both channels (stubs of other
@@ -26,7 +26,7 @@ from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, outline, rec
 from whirlo.layout.lg_inv import lg_inv
 from whirlo.layout.mos import nfet_01v8, pfet_01v8
 from whirlo.layout.netparse import circuit_text, netlist_path
-from whirlo.layout.ptat_bias import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, STUB1_W, STUB3_W,
+from whirlo.layout.route_rows import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, STUB1_W, STUB3_W,
                                      VIA12_PAD, Channel, draw_channels, finish, merge_nwell,
                                      mos_row, rail, tie_vss, via_up)
 from whirlo.layout.xo_boost import (CAP_VIA_CLEAR, M3_WIDE_SPACE, S_STUB_PITCH, chain_segments, connect,
