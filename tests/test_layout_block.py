@@ -105,3 +105,14 @@ def test_route_rows_reference_rejects_a_non_kit_resistor_width(monkeypatch, tmp_
     monkeypatch.setattr(route_rows, "repo_root", lambda: tmp_path)
     with pytest.raises(ValueError):
         route_rows.reference("x")
+
+
+@pytest.mark.parametrize("name,stackable", (("ptat_bias", True), ("amp_loop", True), ("valid", False)))
+def test_cells_without_mim_use_nothing_above_met2(name, stackable):
+    """ptat_bias and amp_loop may be placed under the cap bank's MiMs at the top level: nothing of
+    theirs above met2. valid (its own MiM CT) shows the check failing."""
+    from whirlo.layout.catalog import blocks
+    from whirlo.verify.layout_geom import layers_above_met2
+
+    (d,) = blocks((name,))
+    assert (layers_above_met2(d.cell) == []) == stackable

@@ -19,6 +19,11 @@ def layer_boxes(cell: gdstk.Cell, layer: str) -> list[Box]:
     return out
 
 
+def layers_above_met2(cell: gdstk.Cell) -> list[str]:
+    """Layers above met2 that the cell draws (a cell with none may sit under a MiM array)."""
+    return [k for k in ("via2", "met3", "via3", "met4", "capm") if layer_boxes(cell, k)]
+
+
 def capm_boxes(cell: gdstk.Cell) -> list[Box]:
     return layer_boxes(cell, "capm")
 

@@ -1,0 +1,33 @@
+# Block layouts from the netlist (whirlo/layout/block.py)
+
+`ptat_bias`, `rms_det`, `amp_loop` and `valid` are drawn by one generator from their netlist files and a
+floorplan (`PLAN`) in their own module; a new cell needs only a module of the same shape and an entry in
+`whirlo/layout/catalog.py` (`BLOCKS`).
+
+```python
+PLAN = [Band(bottom=["XR1@8", "[XM1:2", "XM2:2", "XM2:2", "XM1:2]"], top=["XB1", "XB2"], caps=["XC1"])]
+def mycell(name="mycell", faults=None): return block("mycell", PLAN, name, faults)
+```
+
+| entry | meaning |
+|---|---|
+| `XM1` | the whole device, sizes from the netlist (fingers = nf x m; fingers wider than 5 um cut equally) |
+| `XM1:2` | one of 2 equal parts (fingers split; a single finger cut in width); must appear twice |
+| `[XM1` / `XM1]` | a dummy gate (the device's L) left / right of it |
+| `XR1@8` | a resistor as 8 equal segments (even); `XR1+XR2@8` a series chain as one serpentine |
+| `XIE/XMN` | a transistor of a logic-cell instance (lg_inv, lg_nor2 are expanded, LVS flattens them) |
+| `caps=[...]` | MiMs over the band, left to right from `cap_x` |
+
+Band: bottom row (nfets, resistors, pnp) on a VSS p-tap rail, a channel of met2 tracks reached by met1 stubs,
+a top row mirrored (pfets in one nwell with VDD and VSS rails, or nfets). Nets in several bands join on met1
+spine columns left of the bands; ports leave on met2 at the left edge. Under a MiM only li/met1/met2 are
+drawn; each cap connects in the gap on its right (bottom plate: met3 tab + via2; top plate: met4 strap to a
+via3/via2 stack capm.11 clear of both caps). Every netlist device must be drawn exactly once (else
+ValueError). `faults={"XM2": {"w": 2.0}}`, `{"XR1": {"l": 60}}`, `{"XMC": {"drop": "D"}}` plant LVS faults.
+
+Outline contract (all blocks of this owner, `tests/test_layout_block.py`): one prBoundary, the substrate
+labelled VSS on a p-tap, pins on met1/met2 at the boundary. `ptat_bias` and `amp_loop` draw nothing above
+met2, so the top level may place them under the cap bank's MiMs.
+
+LVS note: the kit's netgen setup adds parallel MOS widths (`parallel {w add}`), so LVS checks the total W of
+parallel fingers, not the finger width itself; the generator takes finger widths from the netlist.
