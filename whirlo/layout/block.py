@@ -15,17 +15,16 @@ ValueError. Sizes are read from the netlist, never from the plan.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
 import gdstk
 
 from whirlo.layout import rules as R
 from whirlo.layout.channel import (STUB_PITCH, TRACK_END, TRACK_PITCH, Channel, assign_rows, draw_spine,
                                    spine_columns)
-from whirlo.layout.flat import Dev, flat_devices, reference
+from whirlo.layout.block_plan import Band, Plan, band_nets
+from whirlo.layout.flat import reference
 from whirlo.layout.geom import Box, Drawn, bbox, label, outline, rect, snap, snap_up
 from whirlo.layout.mim_row import CAP_HALO, cap_row, landing_xs
-from whirlo.layout.units import STUB_W, Unit, mos_unit, pnp_unit, res_unit
+from whirlo.layout.units import STUB_W, Unit
 from whirlo.layout.tap import TAP_STRIP_W
 
 INST_GAP = snap_up(R.SDM_SPACE)            # unit to unit: nsdm/psdm.1 between their implants
@@ -35,94 +34,11 @@ SLIDE_ROW_COST = 20.0                      # um of shift worth one um of channel
 BAND_GAP = snap_up(R.SDM_SPACE)            # top row's p-tap implant to the next band's (psdm.1)
 SPINE_MARGIN = snap_up(R.M1_SPACE + STUB_W / 2 + R.M2_SPACE)
 PIN_LEN = snap_up(2 * TRACK_END)           # pin shape length at a track's left end
-FINGER_W_MAX = 5.0                         # widest finger drawn: rows stay low, S/D contacts short
-
-
-@dataclass
-class Band:
-    """Entries of the bottom row, the top row and the MiM row (instance names)."""
-    bottom: list = field(default_factory=list)
-    top: list = field(default_factory=list)
-    caps: list = field(default_factory=list)
-    cap_x: float = 0.0            # x of the MiM row's left end (um; 0 = the rows' left end)
 
 
 def dummy_room(l_um: float) -> float:
     """x room of a dummy gate beside a device: poly.4 to its diff, poly.2 + poly.4 onwards."""
     return snap_up(l_um + 2 * R.POLY_DIFF_SPACE + R.POLY_SPACE)
-
-
-def _split(dev: Dev, k: int) -> tuple[int, float]:
-    """(fingers, finger W) of one of k equal parts of a MOS: k divides the finger count, or a
-    single finger is cut into k narrower ones; a finger wider than FINGER_W_MAX is then cut into
-    equal narrower ones (same total W and L; netgen adds parallel W)."""
-    if dev.count % k == 0:
-        count, w = dev.count // k, dev.w
-    else:
-        count, w = 1, snap(dev.w / k)
-        if dev.count != 1 or abs(w * k - dev.w) > 1e-6 or w < R.FET_MIN_W:
-            raise ValueError(f"{dev.name}: {dev.count} x W={dev.w} does not split into {k} equal parts")
-    cut = 1
-    while w / cut > FINGER_W_MAX + 1e-9 or abs(snap(w / cut) * cut - w) > 1e-6:
-        cut += 1
-        if w / cut < R.FET_MIN_W:
-            raise ValueError(f"{dev.name}: finger W={w} has no equal grid split below {FINGER_W_MAX}")
-    return count * cut, snap(w / cut)
-
-
-class _Plan:
-    """Entries resolved against the netlist; counts parts so that every device is drawn once."""
-
-    def __init__(self, cell: str, faults: dict):
-        self.ports, self.devs = flat_devices(cell)
-        self.faults = faults
-        self.drawn: dict[str, int] = {}
-        self.parts: dict[str, int] = {}
-
-    def unit(self, entry: str, tag: str, top: bool) -> tuple[Unit, str]:
-        name, _, segs = entry.partition("@")
-        name, _, k = name.partition(":")
-        chain = name.split("+")
-        if any(n not in self.devs for n in chain):
-            raise ValueError(f"plan entry {entry}: a device is not in the netlist")
-        if len(chain) > 1:
-            return self._chain(chain, tag, int(segs or 2), top)
-        self.drawn[name] = self.drawn.get(name, 0) + 1
-        dev, k = self.devs[name], int(k or 1)
-        if self.parts.setdefault(name, k) != k:
-            raise ValueError(f"{name} split in {self.parts[name]} and {k} parts")
-        f = self.faults.get(name, {})
-        if dev.kind in ("nfet", "nfet_lvt", "pfet"):
-            if dev.kind == "pfet" and not top:
-                raise ValueError(f"{name}: pfets go in top rows")
-            count, fw = _split(dev, k)
-            nets = dict(zip("DGS", dev.nodes[:3]))
-            for t in f.get("drop", ""):
-                nets[t] = None
-            body = "VDD" if dev.kind == "pfet" else "VSS"
-            return mos_unit(tag, dev, count, nets, body, f.get("w", fw)), "mos"
-        if top or k != 1:
-            raise ValueError(f"{name}: {dev.kind} only whole, in bottom rows")
-        if dev.kind == "res":
-            return res_unit(tag, [dev], int(segs or 2), "VSS", f.get("l")), "res"
-        if dev.kind == "pnp":
-            return pnp_unit(tag, dev, "VSS"), "pnp"
-        raise ValueError(f"{name}: a {dev.kind} goes in a band's caps list")
-
-    def _chain(self, names: list, tag: str, segs: int, top: bool) -> tuple[Unit, str]:
-        """Resistors in series drawn as one serpentine (netgen adds series segments)."""
-        if top or any(self.devs[n].kind != "res" for n in names):
-            raise ValueError(f"{'+'.join(names)}: only resistors chain, in bottom rows")
-        for n in names:
-            self.drawn[n] = self.drawn.get(n, 0) + 1
-        l_fault = self.faults.get(names[0], {}).get("l")
-        return res_unit(tag, [self.devs[n] for n in names], segs, "VSS", l_fault), "res"
-
-    def check_complete(self) -> None:
-        bad = [n for n, d in self.devs.items()
-               if self.drawn.get(n, 0) != self.parts.get(n, 1)]
-        if bad:
-            raise ValueError(f"plan draws these devices not exactly once: {bad}")
 
 
 def _place_row(top: gdstk.Cell, entries: list, y_rail: float, flip: bool, x0: float) -> dict:
@@ -158,7 +74,7 @@ def _dummy_gate(top: gdstk.Cell, u: Unit, dx: float, dy: float, flip: bool, side
     rect(top, "poly", (x, d[1] - R.POLY_ENDCAP, x + u.l, d[3] + R.POLY_ENDCAP))
 
 
-def _units(pl: _Plan, entries: list, tag: str, top: bool) -> list:
+def _units(pl: Plan, entries: list, tag: str, top: bool) -> list:
     """[(unit, dummy gate left, dummy gate right)]; "[XM1" / "XM1]" ask for the dummies."""
     return [(pl.unit(e.strip("[]"), f"{tag}{k}", top)[0], e.startswith("["), e.endswith("]"))
             for k, e in enumerate(entries)]
@@ -251,7 +167,7 @@ def _pins_x(pins: list) -> list:
     return [(n, x) for n, x, _ in pins]
 
 
-def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float, extra: list,
+def _band(top: gdstk.Cell, pl: Plan, band: Band, tag: str, y0: float, extra: list,
           anchored: set) -> tuple[Channel, float, float]:
     """Draw one band from y0 (extra: nets given a track without any stub; anchored: nets whose
     tracks run to the left edge); return its channel, its top y and its right x."""
@@ -283,27 +199,6 @@ def _band(top: gdstk.Cell, pl: _Plan, band: Band, tag: str, y0: float, extra: li
     return ch, snap(y_end), x_end
 
 
-def _band_nets(pl: _Plan, band: Band) -> set:
-    """Nets a band's channel may carry, from the netlist alone (a superset of its stubs)."""
-    out = set()
-    for entries, top in ((band.bottom, False), (band.top, True)):
-        for e in entries:
-            for name in e.strip("[]").partition("@")[0].partition(":")[0].split("+"):
-                d = pl.devs[name]
-                if d.kind == "res":
-                    out |= set(d.nodes[:2])
-                elif d.kind == "pnp":
-                    out.add(d.nodes[2])
-                else:
-                    body = "VDD" if d.kind == "pfet" else "VSS"
-                    out |= {d.nodes[0], d.nodes[1]} | ({d.nodes[2]} - {body}) | {body}
-        if entries:
-            out.add("VSS")
-    for c in band.caps:
-        out |= set(pl.devs[c].nodes)
-    return out
-
-
 def _check_stubs(stubs: list) -> None:
     """Stubs from one side must keep a stub pitch from each other (units guarantee it)."""
     for side in (True, False):
@@ -317,13 +212,13 @@ def block(cell: str, plan: list, name: str | None = None, faults: dict | None = 
     """Draw `cell` (netlist/<cell>.spice) to `plan` (list of Band). faults: {instance: {"w": finger
     W um | "l": resistor L um | "drop": "DGS" terminals left unrouted}}, planted LVS faults.
     Returns the cell (named `name`), its pins and the reference netlist (the netlist file)."""
-    pl = _Plan(cell, faults or {})
+    pl = Plan(cell, faults or {})
     name = name or cell
     top = gdstk.Cell(name)
     chans, y, x_end = [], 0.0, 0.0
     used = {n for d in pl.devs.values() for n in d.nodes}
     idle = [p for p in pl.ports if p not in used]     # ports the netlist leaves unconnected
-    per_band = [_band_nets(pl, b) for b in plan]
+    per_band = [band_nets(pl, b) for b in plan]
     anchored = set(pl.ports) | {n for n in set().union(*per_band)
                                 if sum(n in b for b in per_band) > 1}
     for i, band in enumerate(plan):

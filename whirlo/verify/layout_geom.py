@@ -5,7 +5,7 @@ from __future__ import annotations
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, bbox
+from whirlo.layout.geom import Box
 
 
 def layer_boxes(cell: gdstk.Cell, layer: str) -> list[Box]:

@@ -1,6 +1,6 @@
 # Block layouts from the netlist (whirlo/layout/block.py)
 
-`ptat_bias`, `rms_det`, `amp_loop` and `valid` are drawn by one generator from their netlist files and a
+`ptat_bias`, `rms_det`, `amp_loop` and `valid` are drawn by one generator (block.py, plans resolved in block_plan.py) from their netlist files and a
 floorplan (`PLAN`) in their own module; a new cell needs only a module of the same shape and an entry in
 `whirlo/layout/catalog.py` (`BLOCKS`).
 
