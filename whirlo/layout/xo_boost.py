@@ -1,4 +1,4 @@
-"""Layout of cell xo_boost (netlist/xo_boost.spice) on the row/channel helpers of ptat_bias.py,
+"""Layout of cell xo_boost (netlist/xo_boost.spice) on the row/channel helpers of route_rows.py,
 plus the multi-row MOS array and routing helpers that xo_kick.py shares.
 
 Floorplan (um, origin at the lower left of MS):
@@ -8,9 +8,9 @@ Floorplan (um, origin at the lower left of MS):
                (RR heads, MS gate) and join locally in met2 (MS drain to SN source, IBST), so no
                met3 comes within capm.11 of the cap; CR's gb plate rises by a met3 tab on its right,
                its VDD top plate by met4 into channel B;
-  channels   : A (bottom row, met1/met3 stubs), B (top row, met4 stubs), see ptat_bias.Channel;
+  channels   : A (bottom row, met1/met3 stubs), B (top row, met4 stubs), see route_rows.Channel;
   top row    : SP, the mirror master MM right beside the boost MB (same orientation), the cascode
-               MC; MB and MC are 2-row finger arrays in one nwell with n-tap rows; MC's drain rows
+               MC; MB and MC are 4-row finger arrays (as wide as the bottom row) in one nwell with n-tap rows; MC's drain rows
                join on a wide met2 strap that leaves through the top edge as pin XOUT (~0.8 mA).
 Ports: met2 track ends at the left edge (BOOST NBIAS), met1 rails (VDD VSS) at the left edge,
 XOUT (met2, top edge), XIN (met2, bottom-left corner; the netlist leaves it unconnected).
@@ -23,11 +23,11 @@ import gdstk
 
 from whirlo.layout import catalog
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, rect, snap, snap_up
+from whirlo.layout.geom import Box, Drawn, bbox, cuts, grow, label, outline, rect, snap, snap_up
 from whirlo.layout.logic import M1_PAD_W, M2_W, m1_via
 from whirlo.layout.mos import STRIP_W, MosParams, _core, nfet_01v8, pfet_01v8
 from whirlo.layout.netparse import netlist_path
-from whirlo.layout.ptat_bias import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, STUB1_W, STUB3_W, STUB4_W,
+from whirlo.layout.route_rows import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, STUB1_W, STUB3_W, STUB4_W,
                                      TRACK_W, VIA12_PAD, Channel, draw_channels, finish,
                                      merge_nwell, mos_row, place, rail, reference, tie_vss,
                                      via_up)
@@ -252,7 +252,7 @@ def free_stub(ch: Channel, net: str, layer: str, lo: float, hi: float, y_pin: fl
 
 
 def reach(devs: list) -> float:
-    """Mirrored row: from the n-tap edge to the lowest shape (see ptat_bias._prow_reach)."""
+    """Mirrored row: from the n-tap edge to the lowest shape (the tallest unit decides where the mirrored row starts)."""
     return snap(max(bbox(d.cell)[3] - d.pins["B"].box[3] for d in devs))
 
 
@@ -276,8 +276,8 @@ def edge_pins(top: gdstk.Cell, tracks: dict, rails: dict, ports: list, x_left: f
 
 # ---- xo_boost -------------------------------------------------------------------------------------
 MS_ROWS = 10                      # 50 units in 10 rows of 5: as tall as the RR serpentine
-MB_ROWS = 2                       # boost and cascode arrays: 2 rows each
-MC_ROWS = 2
+MB_ROWS = 4                       # boost and cascode arrays: 4 rows each (folded over the bottom row)
+MC_ROWS = 4
 
 
 def _specs(devs: dict, faults: dict) -> tuple[list, list]:
@@ -377,6 +377,7 @@ def _finish(top, name, cha, chb, nrow, prow, xout_dj: Box, capm: Box) -> Drawn:
     xin = rect(top, "met2", (x_left, y0 - R.M2_SPACE - VIA12_PAD, x_left + VIA12_PAD,
                              y0 - R.M2_SPACE))
     pins["XIN"] = label(top, "XIN", "met2", xin)
+    outline(top)
     return Drawn(top, pins, reference(CELL))
 
 
