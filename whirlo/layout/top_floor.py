@@ -12,6 +12,10 @@ from whirlo.layout import channels as C
 from whirlo.layout.geom import Box, snap
 
 
+JOG = 0.5                                   # a stub's layer change this far outside its pin (m1.2 + pad)
+INTO = 0.1                                  # a stub overlaps its pin's outer end by this much (same layer)
+
+
 @dataclass(frozen=True)
 class Style:
     """Top-cell choices: cap block (above H0), block whose crystal pins the cap's are centred over, track
@@ -254,39 +258,61 @@ def _across(a: float, b: float, net: str, st: "Style") -> tuple[float, float]:
     return snap(c - w / 2), snap(c + w / 2)
 
 
+def _out(p: C.PinRef) -> tuple[float, Box]:
+    """Where a stub changes layer for a pin: (coordinate along the stub, pad box across) JOG beyond the pin's
+    outer end, outside the block (a block may keep its own metal close behind its pin shape, so neither a
+    via nor another layer's metal may land on the pin)."""
+    b, h = p.box, C.TW / 2
+    at = {"L": b[0] - JOG, "R": b[2] + JOG, "B": b[1] - JOG, "T": b[3] + JOG}[p.side]
+    return snap(at), ((snap(at - h), b[1], snap(at + h), b[3]) if p.side in "LR" else
+                      (b[0], snap(at - h), b[2], snap(at + h)))
+
+
 def _vstub(rt: C.Router, p: C.PinRef, c: C.Chan, st: "Style") -> None:
-    """met2 from a top/bottom pin to its H track (via1 on a met1 pin and at the track)."""
+    """met2 from a top/bottom pin to its H track (a met1 pin first runs out JOG on met1 to a via1)."""
     y0, y1 = c.tracks[p.net]
     x0, x1 = _across(p.box[0], p.box[2], p.net, st)
-    if p.side == "B":
-        b = (x0, y0, x1, p.box[3])
-    else:
-        b = (x0, p.box[1], x1, y1)
+    edge = p.box[1] if p.side == "B" else p.box[3]
     if p.layer == "met1":
-        rt.box("met2", (x0, p.box[1], x1, p.box[3]), p.net)
-        rt.via1((x0, p.box[1], x1, p.box[3]), p.net)
-    elif p.layer != "met2":
+        at, _ = _out(p)
+        h = C.TW / 2
+        into = INTO if p.side == "B" else -INTO              # overlap the pin's own layer a little
+        rt.box("met1", (x0, min(edge + into, at - h), x1, max(edge + into, at + h)), p.net)
+        rt.via1((x0, at - h, x1, at + h), p.net)
+        edge = at + h if p.side == "B" else at - h          # the met2 covers the via pad
+    elif p.layer == "met2":
+        edge = edge + (INTO if p.side == "B" else -INTO)
+    else:
         raise ValueError(f"{p.inst}.{p.pin}: top/bottom pin on {p.layer} (met1/met2 only)")
-    rt.box("met2", b, p.net)
+    rt.box("met2", (x0, y0, x1, edge) if p.side == "B" else (x0, edge, x1, y1), p.net)
     rt.via1((x0, y0, x1, y1), p.net)
 
 
 def _hstub(rt: C.Router, p: C.PinRef, c: C.Chan, st: "Style") -> tuple[float, float]:
-    """met1 (or met4) from a left/right pin to its V track; return the stub's y span."""
+    """met1 (or met4) from a left/right pin to its V track; a met2 pin first runs out JOG on met2 to a via1.
+    Return the stub's y span."""
     x0, x1 = c.tracks[p.net]
     y0, y1 = _across(p.box[1], p.box[3], p.net, st)
-    span = (x0, p.box[2]) if p.side == "L" else (p.box[0], x1)
-    if span[1] <= span[0]:
-        raise ValueError(f"{p.inst}.{p.pin} ({p.side}) {p.box}: track {c.name} {c.tracks[p.net]} on the wrong side")
+    edge = p.box[0] if p.side == "L" else p.box[2]
+    if p.layer in ("met1", "met4"):
+        edge = edge + (INTO if p.side == "L" else -INTO)     # overlap the pin's own layer a little
     if p.layer == "met4":
+        span = (x0, edge) if p.side == "L" else (edge, x1)
         rt.box("met4", (span[0], y0, span[1], y1), p.net)
         rt.stack4(snap((x0 + x1) / 2), snap((y0 + y1) / 2), p.net)
         return y0, y1
     if p.layer == "met2":
-        rt.box("met2", (p.box[0], y0, p.box[2], y1), p.net)
-        rt.via1((p.box[0], y0, p.box[2], y1), p.net)
+        at = _out(p)[0]
+        h = C.TW / 2
+        into = INTO if p.side == "L" else -INTO
+        rt.box("met2", (min(edge + into, at - h), y0, max(edge + into, at + h), y1), p.net)
+        rt.via1((at - h, y0, at + h, y1), p.net)
+        edge = at + h if p.side == "L" else at - h          # the met1 covers the via pad
     elif p.layer != "met1":
         raise ValueError(f"{p.inst}.{p.pin}: left/right pin on {p.layer}")
+    span = (x0, edge) if p.side == "L" else (edge, x1)
+    if span[1] <= span[0]:
+        raise ValueError(f"{p.inst}.{p.pin} ({p.side}) {p.box}: track {c.name} {c.tracks[p.net]} on the wrong side")
     rt.box("met1", (span[0], y0, span[1], y1), p.net)
     rt.via1((x0, y0, x1, y1), p.net)
     return y0, y1

@@ -32,8 +32,11 @@ CAP = "Xbank"                                   # above channel H0
 # A row is a list of slots left to right; a slot is one instance or a tuple stacked top to bottom (blocks
 # in a stack may have pins only on their left and right edges, except the top one's top and the bottom
 # one's bottom edge).
-FLOOR = (("Xkick", "Xcore", "Xboost"),         # row 0 (hangs from H0): the amplifier between its kick and boost
-         ("Xdet", ("Xsq", "Xbias"), "Xctrl", "Xloop", "Xvalid"))   # row 1: detector left, clock far from it
+# Row 0 (hangs from H0, under the bank's pins): the amplifier between its kick and boost, the trim logic
+# under the bank's G pins. Row 1: the detector at the left (its XIN on the trunk), the squarer at the far
+# end of a stack from it, the loop at the right.
+FLOOR = (("Xkick", "Xcore", "Xboost", "Xctrl"),
+         ("Xdet", ("Xvalid", "Xbias", "Xsq"), "Xloop"))
 FLIP_X = {"Xcore"}                              # mirrored: XOUT left (towards the bank's XOUT), XIN right
 # Track widths (um) of the supply and crystal nets (others: C.TW). Track order in every channel from the
 # top: the crystal nets first (under the bank's drops), the clock last, supplies between them and the
