@@ -1,10 +1,6 @@
-"""Top cell whirlo_xo16m (issue 5) and its LEF (issue 8).
-
-The full top needs every block drawn to its netlist; rms_det, amp_loop and valid are being redrawn (helper
-"cells"), so the generator, its router and the sign-off are held to the partial netlist
-tests/cases/whirlo_xo16m_partial.spice (the same top without Xdet, Xloop, Xvalid): router check clean,
-KLayout and Magic DRC 0, netgen LVS match, and LVS failing on a planted short and a planted open. The full
-top is a strict xfail until those blocks land. The LEF is generated from the partial top and read back.
+"""Top cell whirlo_xo16m (issue 5) and its LEF (issue 8), drawn from netlist/whirlo_xo16m.spice with every
+block: router check clean, KLayout and Magic DRC 0, netgen LVS match against the netlists the benches
+simulate, LVS failing on a planted short and a planted open, the LEF read back against the GDS.
 """
 import gdstk
 import pytest
@@ -13,7 +9,7 @@ from whirlo.layout import channels as C
 from whirlo.layout import whirlo_xo16m as T
 from whirlo.layout.catalog import library
 from whirlo.layout.geom import rect
-from whirlo.pdk import build_dir, repo_root
+from whirlo.pdk import build_dir
 from whirlo.verify.drc_klayout import drc_klayout
 from whirlo.verify.drc_magic import drc_magic
 from whirlo.verify.extract import extract
@@ -21,14 +17,13 @@ from whirlo.verify.lvs import lvs
 from whirlo.views import lef
 from whirlo.views.pins import pin_names
 
-PARTIAL = repo_root() / "tests" / "cases" / "whirlo_xo16m_partial.spice"
 SHORT_NETS = ("TRIM0", "TRIM1")      # planted short: the two pins bridged at the left edge
 OPEN_NET = "EN"                      # planted open: its longest channel track removed
 
 
 @pytest.fixture(scope="module")
 def top():
-    return T.whirlo_xo16m(netlist=PARTIAL)
+    return T.whirlo_xo16m()
 
 
 @pytest.fixture(scope="module")
@@ -41,10 +36,10 @@ def gds(top):
     return {"path": path, "ref": ref}
 
 
-def test_partial_top_builds_and_routes_clean(top):
+def test_top_builds_every_instance_and_routes_clean(top):
     assert top.missing == {}
     assert top.problems == []
-    assert set(top.insts) == {"Xbias", "Xctrl", "Xcore", "Xboost", "Xkick", "Xbank", "Xsq"}
+    assert set(top.insts) == set(T.instances_of_netlist())
 
 
 def test_router_check_catches_a_planted_overlap():
@@ -108,11 +103,20 @@ def test_planted_open_fails_lvs(nets, gds):
     assert any("net count" in x for x in r.reasons), r.reasons     # one net split into pieces
 
 
-@pytest.mark.xfail(strict=True, raises=RuntimeError,
-                   reason="rms_det and amp_loop layouts predate their netlists and valid has no layout "
-                          "(helper 'cells'): the full top cannot be drawn yet")
-def test_full_top_draws():
-    T.whirlo_xo16m(strict=True)
+def test_a_block_that_cannot_be_drawn_is_named(monkeypatch):
+    """strict: a block whose generator fails stops the top with its name; not strict: it is listed."""
+    real = T.draw_cell
+
+    def broken(cell):
+        if cell == "squarer":
+            raise KeyError("planted")
+        return real(cell)
+
+    monkeypatch.setattr(T, "draw_cell", broken)
+    with pytest.raises(RuntimeError, match="Xsq"):
+        T.load_instances(strict=True)
+    _, missing = T.load_instances(strict=False)
+    assert list(missing) == ["Xsq"]
 
 
 def test_lef_reads_back_against_the_gds(top):
