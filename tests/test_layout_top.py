@@ -180,3 +180,11 @@ def test_top_routing_adds_no_capm_straddle(top):
 
     assert count(top.drawn.cell) == sum(count(i.drawn.cell) for i in top.insts.values())
 
+
+
+def test_committed_lef_is_current(top):
+    """views/whirlo_xo16m.lef is what `make views` writes from today's top (regenerate it when this fails)."""
+    from whirlo.pdk import repo_root
+
+    committed = (repo_root() / "views" / f"{T.CELL}.lef").read_text()
+    assert committed == lef.render(lef.abstract(top.drawn, top.boundary))
