@@ -29,7 +29,6 @@ def drawn_um2(cell) -> float:
 
 def main() -> int:
     """Print block areas; write the area row from the top cell if it exists."""
-    total = 0.0
     for name in BLOCKS:
         try:
             d = blocks((name,))[0]
@@ -37,13 +36,13 @@ def main() -> int:
             print(f"area: {name:12s} cannot be drawn: {err!r}")
             continue
         a = drawn_um2(d.cell)
-        total += a
         print(f"area: {d.cell.name:12s} {a:10.0f} um2")
-    print(f"area: sum of block boundaries {total:.0f} um2 = {total * 1e-6:.4f} mm2 (before any stacking of "
-          "circuits under the MiM arrays)")
     from whirlo.layout.whirlo_xo16m import whirlo_xo16m
 
     top = whirlo_xo16m(strict=False)
+    used = sum(drawn_um2(i.drawn.cell) for i in top.insts.values())
+    print(f"area: the top's {len(top.insts)} instances {used:.0f} um2 = {used * 1e-6:.4f} mm2 (outlines, before "
+          "channels and packing)")
     mm2 = drawn_um2(top.drawn.cell) * 1e-6
     if top.missing:
         print(f"area: top cell boundary {mm2:.4f} mm2 WITHOUT {' '.join(top.missing)} (cannot be drawn yet): "
