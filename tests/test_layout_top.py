@@ -175,11 +175,20 @@ def test_generator_hygiene(top):
 
 
 def test_top_routing_adds_no_capm_straddle(top):
-    """The top's capm.10 count is the sum of its blocks' own (its channels never run met1 under a plate)."""
-    from whirlo.verify.capm_straddle import count
+    """No shape the top draws itself (channels, stubs, pins) straddles the edge of any plate in the top
+    (capm.10; the blocks' own counts are theirs: python -m whirlo.verify.capm_straddle)."""
+    from whirlo.verify.capm_straddle import PLATES, straddles
 
-    assert count(top.drawn.cell) == sum(count(i.drawn.cell) for i in top.insts.values())
-
+    probe = gdstk.Cell("own_shapes_and_plates")
+    for p in top.drawn.cell.polygons:
+        probe.add(p.copy())
+    for plate in PLATES:
+        lay, dt = T.R.DRAW[plate]
+        for p in top.drawn.cell.get_polygons(layer=lay, datatype=dt):
+            probe.add(p)
+    assert straddles(probe) == {}
+    rect(probe, "met1", (50.0, 0.0, 50.5, 300.0))     # planted: a met1 line across the whole die
+    assert straddles(probe) != {}
 
 
 def test_committed_lef_is_current(top):

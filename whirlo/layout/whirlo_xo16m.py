@@ -33,10 +33,10 @@ CAP = "Xbank"                                   # above channel H0
 # in a stack may have pins only on their left and right edges, except the top one's top and the bottom
 # one's bottom edge).
 # Row 0 (hangs from H0, under the bank's pins): the amplifier between its kick and boost, the trim logic
-# under the bank's G pins. Row 1: the detector at the left (its XIN on the trunk), the squarer at the far
-# end of a stack from it, the loop at the right.
+# under the bank's G pins. Row 1: the squarer at the bottom of the left stack (its CLK leaves on the trunk
+# at the left edge, 69 um of wire, nowhere near the detector), the detector in the middle, the loop right.
 FLOOR = (("Xkick", "Xcore", "Xboost", "Xctrl"),
-         ("Xdet", ("Xvalid", "Xbias", "Xsq"), "Xloop"))
+         (("Xvalid", "Xbias", "Xsq"), "Xdet", "Xloop"))
 FLIP_X = {"Xcore"}                              # mirrored: XOUT left (towards the bank's XOUT), XIN right
 # Track widths (um) of the supply and crystal nets (others: C.TW). Track order in every channel from the
 # top: the crystal nets first (under the bank's drops), the clock last, supplies between them and the
