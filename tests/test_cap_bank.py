@@ -24,11 +24,10 @@ BAD_SIDE_SHRINK_UM = 1.0  # planted LVS fault: one unit drawn this much smaller 
 F_HZ = 16e6             # crystal frequency at which the bank is measured
 
 # C of one MiM unit, and of the extracted bank, by an ngspice .ac at 16 MHz (bench text: ideal sources).
-UNIT_DECK = """* one stacked MiM unit (m3_1 under m3_2)
+UNIT_DECK = """* one MiM unit
 .include {MODELS}
 V1 a 0 dc 0 ac 1
 XC a 0 sky130_fd_pr__cap_mim_m3_1 W={W} L={W} m=1
-XCU 0 a sky130_fd_pr__cap_mim_m3_2 W={W} L={W} m=1
 .control
 ac lin 1 16e6 16e6
 let cu = -imag(i(V1)) / (2 * pi * 16e6)
@@ -106,10 +105,16 @@ def test_c2_grid_avoids_a_single_row():
     assert cb.odd_grid(43) == (5, 9) and cb.odd_grid(45) == (5, 9)   # 43 is prime: not 1 x 43
 
 
-def test_stacked_unit_doubles_the_density():
-    """Both MiM levels count: one stacked square holds twice the single-level capacitance."""
+def test_unit_capacitance_formula():
+    """C = Ca (W + dw)^2, the kit model's area term (tt)."""
     ca = load_spec().design["mim_f_per_um2"]
-    assert cb.stack_c(10.0, ca) == pytest.approx(2 * ca * (10.0 + cb.MIM_DW_UM) ** 2)
+    assert cb.unit_c(10.0, ca) == pytest.approx(ca * (10.0 + cb.MIM_DW_UM) ** 2)
+
+
+def test_only_cap_mim_m3_1():
+    """The brief's device list: the bank holds cap_mim_m3_1 only (no stacked m3_2)."""
+    text = (repo_root() / "netlist" / cb.NETLIST_NAME).read_text()
+    assert "cap_mim_m3_2" not in text and "sky130_fd_pr__cap_mim_m3_1" in text
 
 
 def test_unit_capacitance_measured_by_ngspice(p):
@@ -120,8 +125,7 @@ def test_unit_capacitance_measured_by_ngspice(p):
 def test_committed_netlist_is_the_generator_output(p, floor):
     text = (repo_root() / "netlist" / cb.NETLIST_NAME).read_text()
     assert text == cb.netlist_text(p, floor), "netlist/cap_bank.spice is stale: python -m whirlo.layout.cap_bank netlist"
-    assert f"m={p.n_c1}" in text and f"C1  = {p.n_c1} stacked plates" in text
-    assert text.count(cb.MIM2) >= 2 + p.bits                      # every capacitor has its upper level
+    assert f"m={p.n_c1}" in text and f"C1  = {p.n_c1} plates" in text
 
 
 def test_stale_netlist_check_catches_an_edit(p, floor):
@@ -161,10 +165,10 @@ def test_centroid_check_catches_a_swapped_unit(p, floor):
     assert sum(s[0] for s in t1s) != 0 or sum(s[1] for s in t1s) != 0
 
 
-# Capacitance per drawn area of the whole bank: the single-level bank drew 1.25 fF/um^2 (34747 um^2 for
-# 43.6 pF); the stacked one must stay well above what one level could reach even at 100 % plate efficiency.
-MIN_F_PER_UM2 = 2.2e-15
-MIN_FREE_UM2 = 3000.0    # room under A1 for the top cell (41 x 81 um drawn)
+# Capacitance per drawn area of the whole bank: the first layout drew 1.25 fF/um^2 (34747 um^2 for 43.6 pF);
+# this one 1.38 (31685 um^2), with its tracks in the row gaps (capm.10) and the switches under C1.
+MIN_F_PER_UM2 = 1.35e-15
+MIN_FREE_UM2 = 5000.0    # room under A1 for the top cell (~45 x 141 um drawn)
 
 
 def test_array_efficiency(p, gds, floor):

@@ -36,7 +36,7 @@ def _with_design(**changes):
 
 @pytest.mark.parametrize("changes, failing", [
     ({"gm_boost_s": 0.8e-3}, {"rn_start_x_esr", "t_valid"}),              # boost too weak
-    ({"c1_f": 80e-12}, {"area_mm2"}),                                       # far too much MiM (stacked)
+    ({"c1_f": 40e-12}, {"area_mm2"}),                                       # far too much MiM
     ({"trim_lsb_f": 0.2e-12}, {"trim_range_ppm"}),                          # trim range too small
     ({"gm_over_id_reg": 5.0}, {"i_steady"}),                                # regulated core in strong inversion
 ])

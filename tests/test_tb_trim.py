@@ -26,11 +26,9 @@ def _line(prefix: str) -> str:
     return next(l for l in text.splitlines() if l.startswith(prefix))
 
 
-# Bit 1 is a stacked pair (XCT1 on met3-met4, XCT1U on met4-met5, adjacent lines): both levels are doubled.
-_BIT1 = _line("XCT1 ") + "\n" + _line("XCT1U ")
 FAULTS = {
     "stuck_bit2": ("XS2 nt2 G2 VSS VSS", "XS2 nt2 VSS VSS VSS"),
-    "bit1_double": (_BIT1, _BIT1.replace(" m=2", " m=4")),
+    "bit1_double": (_line("XCT1 "), _line("XCT1 ").replace(" m=2", " m=4")),
 }
 
 

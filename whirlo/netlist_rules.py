@@ -2,7 +2,7 @@
 
 No ideal element may stay inside a block: independent sources (V, I), controlled sources (E, F, G, H),
 behavioural sources (B), switches (S, W), model-less or bare R, L, C, diodes or transistors. Every instance
-is an X call of a kit device named in KIT_DEVICES below or of a subcircuit defined in netlist/.
+is an X call of a kit device named in DEVELOPERS.md or of a subcircuit defined in netlist/.
 """
 from __future__ import annotations
 
@@ -11,8 +11,7 @@ from pathlib import Path
 
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
-    "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2", "sky130_fd_pr__res_xhigh_po",
-    "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__pnp_05v5_W3p40L3p40",
 } | {f"sky130_fd_pr__res_xhigh_po_{w}" for w in ("0p35", "0p69", "1p41", "2p85", "5p73")}
 FORBIDDEN_DOT = (".model", ".param", ".func", ".control", ".include", ".lib", ".option", ".options")
 

@@ -133,7 +133,7 @@ def size(spec: Spec) -> dict:
     mim_total = ld["mim_c1_f"] + ld["mim_c2_fixed_f"] + ld["mim_trim_f"] + ld["mim_det_f"]
     s.update(mim_c1_f=ld["mim_c1_f"], mim_c2_fixed_f=ld["mim_c2_fixed_f"], mim_trim_f=ld["mim_trim_f"],
              mim_total_f=mim_total)
-    s["area_mim_mm2"] = mim_total / (d["mim_f_per_um2"] * d["mim_levels"]) / d["mim_array_efficiency"] * 1e-6
+    s["area_mim_mm2"] = mim_total / d["mim_f_per_um2"] / d["mim_array_efficiency"] * 1e-6
     s["area_mm2_est"] = s["area_mim_mm2"] + d["area_other_mm2"]
     return s
 

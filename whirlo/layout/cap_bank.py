@@ -1,19 +1,17 @@
 """Pierce load capacitor bank `cap_bank` (gdstk, um): layout generator and its netlist, both from the spec.
 
-Ports XIN XOUT G0..G4 VSS (bench order). Every capacitor is a STACKED MiM: a cap_mim_m3_1 (met3 bottom,
-capm, met4 top) under a cap_mim_m3_2 of the same size (met4 bottom, cap2m, met5 top); the kit models both
-with the same Ca and dw, so the stack doubles the capacitance per area (the bank is the block's area).
-  A2 (left): C2F + trim + dummies, interleaved in one common-centroid array of ONE unit size (the unit
-      stack = trim LSB). Middle plates (met4) are one XOUT sheet; each unit's met3 and met5 plates are its
-      own island pair (bottom net: VSS for C2F and dummies, ntk for trim bit k), joined by a via3/via4
-      stack in a tab below the unit, whose via2 drops onto a met1 track of its net under the row.
-      Bit k = 2^k units; its switch, an nfet_01v8 of W = 0.84 um * 2^k (gate Gk), grounds ntk.
-  A1 (right): C1, a few large stacked plates: met3 and met5 sheets on VSS, the met4 sheet is XIN.
+Ports XIN XOUT G0..G4 VSS (bench order). All capacitors are cap_mim_m3_1 (met3 bottom, capm, met4 top).
+  A2 (left): C2F + trim + dummies interleaved in one common-centroid array of ONE unit size (the trim LSB).
+      The top plates (met4) are one XOUT sheet; each unit's met3 bottom plate is its own island (VSS for C2F
+      and dummies, ntk for trim bit k) with a tab below it whose via2 drops onto a met1 track of its net in
+      the row gap (no plate over a track: capm.10). Bit k = 2^k units; its switch, an nfet_01v8 of
+      W = 0.84 um * 2^k (gate Gk), grounds ntk.
+  A1 (right): C1 as C1_GRID large plates on one met3 VSS sheet under a met4 XIN sheet.
 A2 is odd x odd with bit 0 in the centre and every other group in point-symmetric pairs, so every trim
-bit's centroid is the array centre. A2 is ringed by dummy strips (all plates VSS). C1 is one fixed
-capacitor (no ratio to hold), so it has no dummies.
-Under the arrays only li/met1/met2 are used: A2 holds its tracks, A1's met3 VSS sheet shields the switch
-column and leaves the rest of its footprint free for the top cell's circuits (Floor.free_under).
+bit's centroid is the array centre; dummy strips (both plates VSS) ring it. C1 is one fixed capacitor (no
+ratio to hold), so it has no dummies. Under the arrays only li/met1/met2 are used: A2 holds its tracks, A1's
+met3 VSS sheet shields the switch column (wholly under one plate) and leaves the rest of its footprint
+free (free_under). Only met2 crosses a plate edge (capm.10, checked by whirlo/verify/capm_straddle.py).
 Pins, all on met2 at the bank's bottom edge: XIN (drop beside A1), XOUT (drops in A2's bottom row gap),
 VSS (bus), G0..G4. `python -m whirlo.layout.cap_bank netlist` rewrites netlist/cap_bank.spice.
 """
@@ -25,13 +23,13 @@ import gdstk
 
 from whirlo.layout.cap_bank_draw import draw_a1, draw_a2, draw_joint, draw_switches, xout_drops
 from whirlo.layout.cap_bank_plan import (C1_GRID, C1_SIDE_MAX, CELL, DUMMY_W, FF, GAP_A1, GAP_TAB, GAP_X,
-                                         MIM, MIM2, MIM_DW_UM, NETLIST_NAME, NFET, PF, PIN_L, SW_L_UM,
-                                         SW_W_LSB_UM, XOUT_W, Floor, Plan, Unit, assign_c2, floorplan, levels,
-                                         odd_grid, plan, stack_c, switch_size)
+                                         MIM, MIM_DW_UM, NETLIST_NAME, NFET, PF, PIN_L, SW_L_UM, SW_W_LSB_UM,
+                                         XOUT_W, Floor, Plan, Unit, assign_c2, floorplan, odd_grid, plan,
+                                         switch_size, unit_c)
 from whirlo.layout.geom import Box, Drawn, bbox, fmt, label, snap
 
-__all__ = ["C1_GRID", "C1_SIDE_MAX", "DUMMY_W", "GAP_A1", "GAP_TAB", "GAP_X", "MIM", "MIM2", "MIM_DW_UM",
-           "Floor", "Plan", "Unit", "assign_c2", "floorplan", "odd_grid", "plan", "stack_c", "switch_size"]
+__all__ = ["C1_GRID", "C1_SIDE_MAX", "DUMMY_W", "GAP_A1", "GAP_TAB", "GAP_X", "MIM", "MIM_DW_UM", "Floor",
+           "Plan", "Unit", "assign_c2", "floorplan", "odd_grid", "plan", "switch_size", "unit_c"]
 
 
 # ---- the cell ----------------------------------------------------------------------------------
@@ -100,35 +98,27 @@ def netlist_text(p: Plan, f: Floor, name: str = CELL) -> str:
         "*",
         "* Ports: XIN XOUT crystal pins; G0..G4 trim-bit switch gates (high = bit's capacitor connected to VSS;",
         "*        the control logic holds them low while the boost is on, so start-up sees code 0); VSS ground.",
-        "* Every capacitor is a stack: cap_mim_m3_1 (met3-capm-met4) under cap_mim_m3_2 (met4-cap2m-met5) of the",
-        "*   same size; the middle plate (met4) is XIN or XOUT, the outer plates (met3, met5) VSS or ntk.",
-        f"* A2 unit: W = L = {u} um per level, C = 2 Ca (W + dw)^2 = {cu / FF:.1f} fF "
-        f"(Ca {cu / levels() / (p.side_um + MIM_DW_UM) ** 2 / FF:.2f} fF/um^2, dw {MIM_DW_UM} um, kit tt);",
+        f"* One MiM unit for C2F and the trim: W = L = {u} um, C = Ca (W + dw)^2 = {cu / FF:.1f} fF "
+        f"(Ca {cu / (p.side_um + MIM_DW_UM) ** 2 / FF:.2f} fF/um^2, dw {MIM_DW_UM} um, kit tt);",
         f"*   spec trim LSB {p.trim_lsb_f / FF:.1f} fF.",
-        f"* C1  = {p.n_c1} stacked plates of {s1} um = {p.c1_f / PF:.3f} pF (spec MiM part of C1 "
-        f"{p.mim_c1_f / PF:.3f} pF).",
+        f"* C1  = {p.n_c1} plates of {s1} um = {p.c1_f / PF:.3f} pF (spec MiM part of C1 {p.mim_c1_f / PF:.3f} pF), "
+        "bottom plates (met3) on VSS.",
         f"* C2F = {p.n_c2f} units = {p.n_c2f * cu / PF:.3f} pF (spec MiM part of C2 at code 0 "
-        f"{p.mim_c2_fixed_f / PF:.3f} pF), outer plates on VSS.",
-        f"* Trim: bit k = 2^k units, middle plate on XOUT, outer plates on ntk; code {n_trim} adds "
-        f"{n_trim * cu / PF:.3f} pF.",
+        f"{p.mim_c2_fixed_f / PF:.3f} pF), bottom on VSS.",
+        f"* Trim: bit k = 2^k units, top plate on XOUT, bottom on ntk; code {n_trim} adds {n_trim * cu / PF:.3f} pF.",
         f"*   Switch k: nfet_01v8 W = {fmt(SW_W_LSB_UM)} um * 2^k, L = {fmt(SW_L_UM)} (equal w Ron C for all bits).",
         f"* Layout: C2F + trim interleaved in a {cols} x {rows} common-centroid array (bit 0 in the centre, every",
         "*   bit's centroid on the centre) ringed by dummy strips; interior dummies fill the array (all dummy",
         "*   plates VSS). Dummies are listed so that LVS sees every plate.",
     ]
     lines = [f"XC1 XIN VSS {MIM} W={s1} L={s1} m={p.n_c1}",
-             f"XC1U VSS XIN {MIM2} W={s1} L={s1} m={p.n_c1}",
-             f"XC2F XOUT VSS {MIM} W={u} L={u} m={p.n_c2f}",
-             f"XC2FU VSS XOUT {MIM2} W={u} L={u} m={p.n_c2f}"]
-    for k in range(p.bits):
-        lines += [f"XCT{k} XOUT nt{k} {MIM} W={u} L={u} m={2 ** k}",
-                  f"XCT{k}U nt{k} XOUT {MIM2} W={u} L={u} m={2 ** k}"]
+             f"XC2F XOUT VSS {MIM} W={u} L={u} m={p.n_c2f}"]
+    lines += [f"XCT{k} XOUT nt{k} {MIM} W={u} L={u} m={2 ** k}" for k in range(p.bits)]
     sizes: dict[tuple[float, float], int] = {}
     for s in dummy_sizes(f):
         sizes[s] = sizes.get(s, 0) + 1
     for i, ((w, l), n) in enumerate(sorted(sizes.items())):
-        lines += [f"XD{i} VSS VSS {MIM} W={fmt(w)} L={fmt(l)} m={n}",
-                  f"XD{i}U VSS VSS {MIM2} W={fmt(w)} L={fmt(l)} m={n}"]
+        lines.append(f"XD{i} VSS VSS {MIM} W={fmt(w)} L={fmt(l)} m={n}")
     for k in range(p.bits):
         w, nf = switch_size(k)
         lines.append(f"XS{k} nt{k} G{k} VSS VSS {NFET} W={fmt(w * nf)} L={fmt(SW_L_UM)} nf={nf}")

@@ -1,62 +1,26 @@
-"""Drawing of the cap_bank floorplan (cap_bank_plan.py): stacked plates and their contacts, the A2 tabs,
-tracks, buses and XOUT drops, the dummy ring, the A1 sheets and XIN drop, the switch column. gdstk, um.
+"""Drawing of the cap_bank floorplan (cap_bank_plan.py): plates and their via3 contacts, the A2 islands,
+tabs, tracks, buses and XOUT drops, the dummy ring, the A1 sheets and XIN drop, the switch column. gdstk, um.
 """
 from __future__ import annotations
 
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.cap_bank_plan import (A1_TIE_PITCH, BAND, BUS_PITCH, BUS_W, CONTACT_KEEP,
-                                         DROP, DROP_CLEAR, DUMMY_W, GAP_TAB, GAP_X, M5_INSET, MARGIN, PAD4,
-                                         PIN_DATATYPE, PIN_L, PLATE_VIA3_ENC, STUB_W, SW_GAP, SW_L_UM, TAB3_W,
-                                         TAB_CENTRE, TAB_M5_DEPTH, TIE_C, TRACK_PITCH, TRACK_W, RING_GAP,
-                                         VIA3_PITCH, VIA4_PITCH, XOUT_W, Floor, Plan, Unit, _strips_box,
-                                         bottom_net, bus_nets, switch_size)
-from whirlo.layout.geom import EPS, Box, bbox, cut_count, grow, rect, snap, snap_up
+from whirlo.layout.cap_bank_plan import (BAND, BUS_PITCH, BUS_W, CAPM_VIA2_SPACE, DROP, DROP_CLEAR, DUMMY_VIA3_DX,
+                                         DUMMY_W, GAP_DROP, GAP_TAB, GAP_X, M4_INSET, MARGIN, PIN_DATATYPE,
+                                         PIN_L, PLATE_VIA3_ENC, RING_GAP, STUB_W, SW_GAP, SW_L_UM, TAB_DEPTH,
+                                         TAB_W, TRACK_PITCH, TRACK_W, VIA3_PITCH, XOUT_W, Floor, Plan, Unit,
+                                         _strips_box, bottom_net, bus_nets, switch_size)
+from whirlo.layout.geom import EPS, Box, bbox, cuts, grow, rect, snap
 from whirlo.layout.mos import nfet_01v8
 
-# ---- drawing: contacts ---------------------------------------------------------------------------
-def _grid(box: Box, cut: float, pitch: float, enc: float) -> list[Box]:
-    """Square cuts of size `cut` at `pitch`, centred in `box` shrunk by `enc` (at least one)."""
-    inner = grow(box, -enc)
-    nx = max(1, cut_count(inner[2] - inner[0], cut, pitch - cut))
-    ny = max(1, cut_count(inner[3] - inner[1], cut, pitch - cut))
-    x0 = snap((inner[0] + inner[2]) / 2 - ((nx - 1) * pitch + cut) / 2)
-    y0 = snap((inner[1] + inner[3]) / 2 - ((ny - 1) * pitch + cut) / 2)
-    return [(snap(x0 + i * pitch), snap(y0 + j * pitch), snap(x0 + i * pitch + cut), snap(y0 + j * pitch + cut))
-            for i in range(nx) for j in range(ny)]
+JOINT_VIA_SPACE = 1.0       # sparse via2 from the VSS bus up into the joint
 
-
-def _overlaps(a: Box, b: Box) -> bool:
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-def plate_contacts(box: Box, m5_inset: float = M5_INSET) -> tuple[list[Box], list[Box]]:
-    """(via3 boxes in capm, via4 boxes in cap2m) of one stacked plate; no via3 under a via4 (Magic cap2m.8)."""
-    v4 = _grid(box, R.VIA4, VIA4_PITCH, snap_up(m5_inset + R.M5_ENC_VIA4))
-    keep = [grow(b, CONTACT_KEEP) for b in v4]
-    v3 = [b for b in _grid(box, R.VIA3, VIA3_PITCH, PLATE_VIA3_ENC) if not any(_overlaps(b, k) for k in keep)]
-    return v3, v4
-
-
-def _plate(cell: gdstk.Cell, box: Box, m5_inset: float = M5_INSET) -> None:
-    """capm and cap2m on `box` with their contact arrays (met3/met4/met5 are drawn by the caller)."""
+# ---- drawing: plates -----------------------------------------------------------------------------
+def _plate(cell: gdstk.Cell, box: Box) -> None:
+    """capm with its sparse via3 array (met3 and met4 are drawn by the caller)."""
     rect(cell, "capm", box)
-    rect(cell, "cap2m", box)
-    v3, v4 = plate_contacts(box, m5_inset)
-    for b in v3:
-        rect(cell, "via3", b)
-    for b in v4:
-        rect(cell, "via4", b)
-
-
-def _stack(cell: gdstk.Cell, cx: float, cy: float, with_via2: bool = True) -> Box:
-    """via2 (optional), via3 and via4 stacked at (cx, cy) with a met4 pad; return the pad box."""
-    if with_via2:
-        rect(cell, "via2", (cx - R.VIA2 / 2, cy - R.VIA2 / 2, cx + R.VIA2 / 2, cy + R.VIA2 / 2))
-    rect(cell, "via3", (cx - R.VIA3 / 2, cy - R.VIA3 / 2, cx + R.VIA3 / 2, cy + R.VIA3 / 2))
-    rect(cell, "via4", (cx - R.VIA4 / 2, cy - R.VIA4 / 2, cx + R.VIA4 / 2, cy + R.VIA4 / 2))
-    return (snap(cx - PAD4 / 2), snap(cy - PAD4 / 2), snap(cx + PAD4 / 2), snap(cy + PAD4 / 2))
+    cuts(cell, "via3", box, R.VIA3, VIA3_PITCH - R.VIA3, PLATE_VIA3_ENC, PLATE_VIA3_ENC)
 
 
 def _poly(cell: gdstk.Cell, layer: str, shapes: list, minus: list | None = None) -> None:
@@ -68,29 +32,41 @@ def _poly(cell: gdstk.Cell, layer: str, shapes: list, minus: list | None = None)
         cell.add(gdstk.Polygon([(snap(x), snap(y)) for x, y in poly.points], layer=lay, datatype=dt))
 
 
+def _cut(cell: gdstk.Cell, layer: str, size: float, cx: float, cy: float) -> Box:
+    return rect(cell, layer, (cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2))
+
+
 # ---- drawing: A2 ---------------------------------------------------------------------------------
 def _tab(cell: gdstk.Cell, u: Unit) -> tuple[float, float, list]:
-    """Islands (met3, met5), tab stack and, for a dummy, its met4 patch. Return (via2 x, via2 y, boxes
-    to cut out of the XOUT sheet)."""
-    x0, y0, x1, y1 = u.box
-    cx, cy = snap((x0 + x1) / 2), snap(y0 - TAB_CENTRE)
-    pad = _stack(cell, cx, cy)
-    _poly(cell, "met3", [grow(u.box, R.M3_ENC_CAPM), (cx - TAB3_W / 2, cy - TAB3_W / 2, cx + TAB3_W / 2, y0)])
-    rect(cell, "met5", (x0 + M5_INSET, snap(y0 - TAB_M5_DEPTH), x1 - M5_INSET, y1 - M5_INSET))
-    if u.group == "D":
-        patch = grow(u.box, R.M4_ENC_CAP2M)
-        _poly(cell, "met4", [patch, pad, (pad[0], pad[1], pad[2], patch[1])])
-        return cx, cy, [grow(u.box, R.CAP2M_M4_SPACE), grow(pad, R.CAP2M_2B_SPACE)]
-    rect(cell, "met4", pad)
-    return cx, cy, [grow(pad, R.M4_WIDE_SPACE)]
+    """met3 island with its tab below and the tab's via2; a dummy also gets a via3 in the tab and a met4
+    patch (its top plate tied to its bottom plate, VSS). Return (via2 x, via2 y, boxes to cut out of the
+    XOUT sheet)."""
+    x0, y0, x1, _ = u.box
+    cx = snap((x0 + x1) / 2)
+    rect(cell, "met3", grow(u.box, R.M3_ENC_CAPM))
+    vx0 = snap(cx + DUMMY_VIA3_DX)
+    right = vx0 + R.VIA3 + R.M3_ENC_VIA3_1DIR if u.group == "D" else cx + TAB_W / 2
+    rect(cell, "met3", (cx - TAB_W / 2, y0 - TAB_DEPTH, right, y0))
+    cy = snap(y0 - CAPM_VIA2_SPACE - R.VIA2 / 2)
+    _cut(cell, "via2", R.VIA2, cx, cy)
+    if u.group != "D":
+        return cx, cy, []
+    vy = snap(y0 - R.CAPM_VIA3_SPACE)
+    v3 = rect(cell, "via3", (vx0, vy - R.VIA3, vx0 + R.VIA3, vy))
+    top = grow(u.box, -M4_INSET)
+    pad = grow(v3, R.M4_ENC_VIA3 + R.GRID)
+    patch = (min(top[0], pad[0]), pad[1], max(top[2], pad[2]), top[3])
+    _poly(cell, "met4", [top, (pad[0], pad[1], pad[2], y0 + M4_INSET + R.M4_MIN_W)])
+    return cx, cy, [grow(patch, R.M4_WIDE_SPACE)]
 
 
 def track_y(p: Plan, row_y0: float, net: str) -> float:
     """Bottom y of the met1 track of `net` for the A2 row whose plates start at row_y0: in the row gap below
-    the row (no capm above it), the tracks centred in the gap."""
+    the row (no capm above it, capm.10), the tracks centred in the gap."""
     n = len(bus_nets(p))
-    off = snap((GAP_TAB - (n - 1) * TRACK_PITCH - TRACK_W) / 2)
-    return snap(row_y0 - GAP_TAB + off + bus_nets(p).index(net) * TRACK_PITCH)
+    gap = GAP_DROP if abs(row_y0) < EPS else GAP_TAB
+    off = snap((gap - (n - 1) * TRACK_PITCH - TRACK_W) / 2)
+    return snap(row_y0 - gap + off + bus_nets(p).index(net) * TRACK_PITCH)
 
 
 def bus_x(f: Floor, net: str) -> float:
@@ -99,7 +75,7 @@ def bus_x(f: Floor, net: str) -> float:
 
 
 def _via1(cell: gdstk.Cell, cx: float, cy: float) -> None:
-    rect(cell, "via", (cx - R.VIA1 / 2, cy - R.VIA1 / 2, cx + R.VIA1 / 2, cy + R.VIA1 / 2))
+    _cut(cell, "via", R.VIA1, cx, cy)
 
 
 def xout_drops(f: Floor) -> list[float]:
@@ -147,44 +123,36 @@ def draw_a2(cell: gdstk.Cell, f: Floor) -> dict:
                 _via1(cell, x, yc)
             lo, hi = spans.get(net, (ty, ty))
             spans[net] = (min(lo, ty), max(hi, ty))
-    ring = [u for u in units if u.ring]
-    _draw_ring(cell, ring, f.a2_outer)
-    sheet = grow(f.a2_active, R.M4_ENC_CAP2M)
+    _draw_ring(cell, [u for u in units if u.ring], f.a2_outer)
+    sheet = grow(f.a2_active, -M4_INSET)
     # XOUT drops: met4 sheet tongue down into the bottom row gap, via3 to a met3 pad, via2 to met2
-    ymid = snap(f.a2_active[1] - GAP_TAB / 2)
+    ymid = snap(f.a2_active[1] - GAP_DROP / 2)
     tongues = []
     for x in xout_drops(f):
         pad = (x - DROP / 2, ymid - DROP / 2, x + DROP / 2, ymid + DROP / 2)
         tongues.append((pad[0], pad[1], pad[2], sheet[1]))
         rect(cell, "met3", pad)
-        rect(cell, "via3", (x - R.VIA3 / 2, ymid - R.VIA3 / 2, x + R.VIA3 / 2, ymid + R.VIA3 / 2))
-        rect(cell, "via2", (x - R.VIA2 / 2, ymid - R.VIA2 / 2, x + R.VIA2 / 2, ymid + R.VIA2 / 2))
+        _cut(cell, "via3", R.VIA3, x, ymid)
+        _cut(cell, "via2", R.VIA2, x, ymid)
         rect(cell, "met2", (x - XOUT_W / 2, f.bottom, x + XOUT_W / 2, ymid + STUB_W / 2))
     _poly(cell, "met4", [sheet, *tongues], holes)
     return spans
 
 
 def _draw_ring(cell: gdstk.Cell, ring: list[Unit], outer: Box) -> None:
-    """Dummy strips (capm + cap2m, contacted) with met3, met4 and met5 frames on VSS; the frames are tied
-    in the band outside the strips by stacked plain via3 + via4."""
+    """Dummy strips (capm, contacted) with a met3 frame under them and a met4 frame over them, both VSS,
+    tied by via3 in the band outside the strips (capm.5 from them)."""
     strips = _strips_box(ring)
     inner = grow(strips, -DUMMY_W)
     _frame(cell, outer, grow(inner, -R.M3_ENC_CAPM), "met3")
-    _frame(cell, outer, grow(inner, -R.M4_ENC_CAP2M), "met4")
-    _frame(cell, outer, grow(inner, M5_INSET), "met5")
+    _frame(cell, outer, grow(inner, M4_INSET), "met4")
     for u in ring:
-        _plate(cell, u.box, m5_inset=snap((DUMMY_W - R.VIA4) / 2 - R.M5_ENC_VIA4))
-    # tie stacks in the band, centred across it, every VIA4_PITCH along it
-    c = TIE_C
-    for (x0, y0, x1, y1), along_x in (((outer[0] + c, outer[1] + c, outer[2] - c, outer[1] + c), True),
-                                      ((outer[0] + c, outer[3] - c, outer[2] - c, outer[3] - c), True),
-                                      ((outer[0] + c, outer[1] + c, outer[0] + c, outer[3] - c), False),
-                                      ((outer[2] - c, outer[1] + c, outer[2] - c, outer[3] - c), False)):
-        span = (x1 - x0) if along_x else (y1 - y0)
-        n = max(2, int(span // VIA4_PITCH) + 1)
-        for i in range(1, n - 1) if not along_x else range(n):
-            t = i * span / (n - 1)
-            _stack(cell, snap(x0 + t) if along_x else x0, y0 if along_x else snap(y0 + t), with_via2=False)
+        _plate(cell, u.box)
+    b = grow(strips, R.CAPM_VIA3_SPACE - R.M3_ENC_VIA3_1DIR)
+    e, e_end = R.M3_ENC_VIA3_1DIR, R.M3_ENC_VIA3_1DIR + R.VIA3_SPACE
+    for box, ex, ey in (((outer[0], outer[1], outer[2], b[1]), e, e), ((outer[0], b[3], outer[2], outer[3]), e, e),
+                        ((outer[0], b[1], b[0], b[3]), e, e_end), ((b[2], b[1], outer[2], b[3]), e, e_end)):
+        cuts(cell, "via3", box, R.VIA3, VIA3_PITCH - R.VIA3, ex, ey)
 
 
 def _frame(cell: gdstk.Cell, outer: Box, inner: Box, layer: str) -> None:
@@ -194,27 +162,20 @@ def _frame(cell: gdstk.Cell, outer: Box, inner: Box, layer: str) -> None:
 
 # ---- drawing: A1 ---------------------------------------------------------------------------------
 def draw_a1(cell: gdstk.Cell, f: Floor) -> Box:
-    """C1: met3 and met5 sheets (VSS) tied by met4 pads in the top band, met4 XIN sheet; XIN drop below the
-    lower-left corner. Return the XIN pin box (met2)."""
+    """C1: one met3 sheet (VSS) under the plates, met4 XIN sheet over them; XIN drop below the lower-left
+    corner. Return the XIN pin box (met2)."""
     for u in f.units:
         if u.array == "A1":
             _plate(cell, u.box)
     rect(cell, "met3", f.a1_outer)
-    rect(cell, "met5", (f.a1_outer[0], f.a1_outer[1], f.a1_outer[2], f.a1_outer[3]))
-    sheet = grow(f.a1_active, R.M4_ENC_CAP2M)
-    yc = snap(f.a1_active[3] + R.CAP2M_M4_SPACE + PAD4 / 2)
-    span = f.a1_active[2] - f.a1_active[0] - PAD4
-    n = max(2, int(span // A1_TIE_PITCH) + 1)
-    for i in range(n):
-        pad = _stack(cell, snap(f.a1_active[0] + PAD4 / 2 + i * span / (n - 1)), yc, with_via2=False)
-        rect(cell, "met4", pad)
+    sheet = grow(f.a1_active, -M4_INSET)
     # XIN: met4 tongue down from the sheet's lower-left corner past the met3 sheet to a met3 pad
     x = snap(f.a1_active[0] + DROP / 2)
     yd = snap(f.a1_outer[1] - DROP_CLEAR - DROP / 2)
     _poly(cell, "met4", [sheet, (x - DROP / 2, yd - DROP / 2, x + DROP / 2, sheet[1])])
     rect(cell, "met3", (x - DROP / 2, yd - DROP / 2, x + DROP / 2, yd + DROP / 2))
-    rect(cell, "via3", (x - R.VIA3 / 2, yd - R.VIA3 / 2, x + R.VIA3 / 2, yd + R.VIA3 / 2))
-    rect(cell, "via2", (x - R.VIA2 / 2, yd - R.VIA2 / 2, x + R.VIA2 / 2, yd + R.VIA2 / 2))
+    _cut(cell, "via3", R.VIA3, x, yd)
+    _cut(cell, "via2", R.VIA2, x, yd)
     return rect(cell, "met2", (x - XOUT_W / 2, f.bottom, x + XOUT_W / 2, yd + STUB_W / 2))
 
 
@@ -336,5 +297,5 @@ def draw_joint(cell: gdstk.Cell, f: Floor) -> None:
     j = (f.a2_outer[2] - BAND, f.a1_outer[1], f.a1_outer[0] + R.M3_ENC_CAPM, f.a1_outer[3])
     rect(cell, "met3", j)
     bx = bus_x(f, "VSS")
-    for b in _grid((bx, j[1], bx + BUS_W, j[3]), R.VIA2, VIA4_PITCH, R.M2_ENC_VIA2_1DIR):
-        rect(cell, "via2", b)
+    cuts(cell, "via2", (bx, j[1], bx + BUS_W, j[3]), R.VIA2, JOINT_VIA_SPACE, (BUS_W - R.VIA2) / 2,
+         R.M2_ENC_VIA2_1DIR)

@@ -11,8 +11,7 @@ from whirlo.layout import rules as R
 from whirlo.layout.geom import Box, grow, snap, snap_up
 
 CELL = "cap_bank"
-MIM = "sky130_fd_pr__cap_mim_m3_1"       # met3 - capm - met4
-MIM2 = "sky130_fd_pr__cap_mim_m3_2"      # met4 - cap2m - met5
+MIM = "sky130_fd_pr__cap_mim_m3_1"       # met3 (bottom) - capm - met4 (top)
 NFET = "sky130_fd_pr__nfet_01v8"
 NETLIST_NAME = "cap_bank.spice"
 
@@ -22,50 +21,41 @@ C1_SIDE_MAX = 30.0        # largest MiM side: the kit's device generator limit (
 SW_W_LSB_UM = 0.84        # bit-0 switch width; bit k is 2^k x so w*Ron*C (the bit's Q ~ 24) is the same for all
 SW_FINGER_MAX_UM = 1.68   # finger width cap: keeps the switch cells short
 SW_L_UM = R.POLY_MIN_W    # minimum L: lowest Ron per width
-DUMMY_W = 2.6             # dummy strip width: holds a via4 with cap2m.4 and the met5 inset on either side
-A2_WIDE = True            # A2 with more columns than rows (the bank is wider than tall)
-C1_GRID = (2, 3)          # C1 plates, columns x rows (side from the spec's C1, at most C1_SIDE_MAX)
+DUMMY_W = 2.0             # dummy strip width: gives edge units a capm neighbour at the array gap at little area
+A2_GRID = (7, 7)          # A2 columns x rows (odd x odd, >= the units): square, as wide as A1 is tall
+C1_GRID = (2, 5)          # C1 plates, columns x rows (side from the spec's C1, at most C1_SIDE_MAX)
+MAX_TRACKS = 6            # bottom-plate nets of A2 (VSS + one per trim bit): the row gap holds their tracks
 
 # ---- rules not in rules.py -----------------------------------------------------------------------
 CAPM_VIA2_SPACE = 0.14    # capm.8: via2 to capm (Magic checks 0.10 from via2 grown by via2.4 0.04)
 
 # ---- derived sizes (um) --------------------------------------------------------------------------
-PAD4 = snap_up(R.VIA4 + 2 * R.M4_ENC_VIA4)                   # met4 pad round one via4 (via4.4)
-M5_INSET = 0.5                                                # met5 island edge inside cap2m
-V4_INSET = snap_up(M5_INSET + R.M5_ENC_VIA4)                 # via4 inside cap2m: met5 encloses it (m5.3)
-VIA4_PITCH = 4.0                                              # sparse via4: plate R is negligible at 16 MHz
 VIA3_PITCH = 1.2                                              # sparse via3 (mimcc) in capm
 PLATE_VIA3_ENC = 2 * R.CAPM_ENC_VIA3                          # via3 well inside capm (capm.4 is 0.14)
-CONTACT_KEEP = R.VIA3_SPACE                                   # via3 kept this far from any via4 (cap2m.8)
-# Column gap of A2: separate met3 islands (capm.3 + capm.2b + capm.3; capm.3 + capm.11 Magic), a dummy's met4
-# patch to its neighbour's cap2m (cap2m.3 + cap2m.11), met5 islands (m5.2 less two insets).
-GAP_X = snap_up(max(2 * R.M3_ENC_CAPM + R.CAPM_2B_SPACE, R.M3_ENC_CAPM + R.CAPM_M3_SPACE,
-                    R.M4_ENC_CAP2M + R.CAP2M_M4_SPACE, R.M5_SPACE - 2 * M5_INSET))
-# Tab below an A2 unit: met4 pad at cap2m.11 from the unit's cap2m; via4, via3 and via2 stacked in it.
-TAB_PAD_TOP = R.CAP2M_M4_SPACE                                # pad top below the unit's bottom edge
-TAB_CENTRE = snap(TAB_PAD_TOP + PAD4 / 2)                     # via stack centre below the unit's bottom edge
-TAB3_W = snap_up(max(R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR, R.VIA2 + 2 * R.M3_ENC_VIA2_1DIR, R.M3_MIN_W))
-TAB_M5_DEPTH = snap(TAB_CENTRE + R.VIA4 / 2 + R.M5_ENC_VIA4)  # met5 island bottom below the unit's bottom
-# Row gap (tab side): pad to the next row's cap2m (cap2m.11), met5 island to the next island (m5.2), met3 tab
-# to the next capm (capm.11 Magic).
-GAP_TAB = snap_up(max(TAB_PAD_TOP + PAD4 + R.CAP2M_M4_SPACE, TAB_M5_DEPTH + R.M5_SPACE - M5_INSET,
-                      TAB_CENTRE + TAB3_W / 2 + R.CAPM_M3_SPACE))
-GAP_A1 = snap_up(max(R.CAPM_2A_SPACE, R.CAP2M_2A_SPACE))     # A1 plates share all sheets
-# Ring: strip to array as a column gap; tie band outside the strip: plain via3 and via4 stacked on a met4
-# ring, at capm.5 / cap2m.5 from the strip.
+M4_INSET = R.CAPM_ENC_VIA3                                    # met4 sheet edge inside the outer plates
+# Column gap of A2: separate met3 islands (capm.3 + capm.2b + capm.3; capm.3 + capm.11 Magic).
+GAP_X = snap_up(max(2 * R.M3_ENC_CAPM + R.CAPM_2B_SPACE, R.M3_ENC_CAPM + R.CAPM_M3_SPACE))
+# Tab below an A2 unit: via2 at capm.8 from the plate (m3 enclosure via2.5), or a dummy's via3 at capm.5.
+TAB_DEPTH = snap_up(max(CAPM_VIA2_SPACE + R.VIA2 + R.M3_ENC_VIA2_1DIR,
+                        R.CAPM_VIA3_SPACE + R.VIA3 + R.M3_ENC_VIA3_1DIR))
+TAB_W = snap_up(R.VIA2 + 2 * R.M3_ENC_VIA2_1DIR + 2 * R.GRID)   # via2 with via2.5 enclosure across
+DUMMY_VIA3_DX = snap_up(TAB_W / 2 + R.M3_SPACE)                 # interior dummy's tie via3, right of via2
+# A2 routing: met1 tracks (one per bottom net) in the row gaps, where no plate is above them (capm.10).
+TRACK_W = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)
+TRACK_PITCH = snap_up(TRACK_W + R.M1_SPACE)
+TRACK_MARGIN = 0.2                                            # tracks from the plate edges above and below
+# Row gap (tab side): tab to the next plate (capm.11), tab to the next bottom plate (capm.2b), the tracks.
+GAP_TAB = snap_up(max(TAB_DEPTH + R.CAPM_M3_SPACE, TAB_DEPTH + R.CAPM_2B_SPACE + R.M3_ENC_CAPM,
+                      (MAX_TRACKS - 1) * TRACK_PITCH + TRACK_W + 2 * TRACK_MARGIN))
+GAP_A1 = R.CAPM_2A_SPACE                                      # A1 plates share the met3 sheet
+# Ring: strip to array as a column gap; tie band outside the strip: via3 at capm.5, met3 via3.5 around it.
 RING_GAP = GAP_X
-TIE_C = snap_up(R.M5_ENC_VIA4 + R.VIA4 / 2)                 # tie stack centre from the band's outer edge
-BAND = snap_up(TIE_C + R.VIA4 / 2 + max(R.CAPM_VIA3_SPACE, R.CAP2M_VIA4_SPACE))
-# A1 tie band (met5 and met3 sheets joined through met4 pads): pads at cap2m.11 from the XIN sheet's cap2m.
-A1_TIE = snap_up(R.CAP2M_M4_SPACE + PAD4 + R.M4_ENC_CAP2M)
-A1_TIE_PITCH = 10.0                                           # pads along the band
-# XIN drop beside A1: met4 strap past the met3 sheet to a met3 pad at capm.11 / capm.2b_a from it.
+BAND = snap_up(R.CAPM_VIA3_SPACE + R.VIA3 + R.M3_ENC_VIA3_1DIR)
+# XIN / XOUT drops: met4 tongue to a met3 pad at capm.11 / capm.2b_a from the plates and sheets, via2 down.
 DROP = snap_up(max(R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR, R.VIA2 + 2 * R.M3_ENC_VIA2_1DIR, R.M4_MIN_W,
                    math.sqrt(R.M3_MIN_AREA)))                # square met3 pad: m3.6 minimum area
 DROP_CLEAR = snap_up(max(R.CAPM_M3_SPACE, R.CAPM_2B_SPACE + R.M3_ENC_CAPM))
-# A2 routing under the rows: met1 tracks (one per bottom net) and met2 stubs / buses.
-TRACK_W = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)
-TRACK_PITCH = snap_up(TRACK_W + R.M1_SPACE)
+GAP_DROP = snap_up(max(GAP_TAB, 2 * DROP_CLEAR + DROP))      # A2's bottom row gap holds the XOUT drops
 STUB_W = snap_up(R.VIA2 + 2 * R.M2_ENC_VIA2_1DIR + 2 * R.GRID)  # met2 under via2 (via2.4a) and via1
 BUS_W = STUB_W
 BUS_PITCH = snap_up(BUS_W + 2 * R.M2_SPACE)
@@ -80,7 +70,7 @@ PF = 1e-12                                 # farad per pF (netlist header)
 
 @dataclass(frozen=True)
 class Plan:
-    """Bank sizes from the spec: A2 unit side (um), unit C (F, both levels), counts, C1 plates, targets."""
+    """Bank sizes from the spec: A2 unit side (um), unit C (F), counts, C1 plates, targets."""
     side_um: float
     c_unit_f: float
     n_c2f: int
@@ -97,33 +87,23 @@ class Plan:
 
     @property
     def c1_f(self) -> float:
-        return self.n_c1 * stack_c(self.c1_side_um)
+        return self.n_c1 * unit_c(self.c1_side_um)
 
 
-GRID_ASPECT_MAX = 2         # A2 array long side / short side at most
+GRID_ASPECT_MAX = 2         # A2 array long side / short side at most (odd_grid)
 
 
-def levels() -> int:
-    """Stacked MiM levels from the spec (mim_levels): the netlist and drawing below hold two."""
-    from whirlo.spec import load_spec
-
-    n = int(load_spec().design["mim_levels"])
-    if n != 2:
-        raise ValueError(f"cap_bank draws m3_1 under m3_2 (2 levels); spec mim_levels = {n}")
-    return n
-
-
-def stack_c(side_um: float, ca: float | None = None) -> float:
-    """C (F) of one stacked square of capm side `side_um`: levels x Ca (W + dw)^2 (kit model, tt)."""
+def unit_c(side_um: float, ca: float | None = None) -> float:
+    """C (F) of one square MiM of capm side `side_um`: Ca (W + dw)^2 (kit model, tt)."""
     if ca is None:
         from whirlo.spec import load_spec
         ca = load_spec().design["mim_f_per_um2"]
-    return levels() * ca * (side_um + MIM_DW_UM) ** 2
+    return ca * (side_um + MIM_DW_UM) ** 2
 
 
 def plan() -> Plan:
-    """Unit side so that one stacked unit = spec trim LSB; C2F count = round(MiM part / unit); C1 plates
-    of C1_GRID with the side that gives the spec's MiM part of C1."""
+    """Unit side so that one unit = spec trim LSB; C2F count = round(MiM part / unit); C1 plates of C1_GRID
+    with the side that gives the spec's MiM part of C1."""
     from whirlo.crystal import load_crystals
     from whirlo.sizing import loads
     from whirlo.spec import load_spec
@@ -131,12 +111,14 @@ def plan() -> Plan:
     d = load_spec().design
     ld = loads(d, load_crystals()[d["crystal"]].c0_f)
     ca = d["mim_f_per_um2"]
-    side = snap(math.sqrt(d["trim_lsb_f"] / (levels() * ca)) - MIM_DW_UM)
-    c_unit = stack_c(side, ca)
+    side = snap(math.sqrt(d["trim_lsb_f"] / ca) - MIM_DW_UM)
+    c_unit = unit_c(side, ca)
     n1 = C1_GRID[0] * C1_GRID[1]
-    s1 = snap(math.sqrt(ld["mim_c1_f"] / (n1 * levels() * ca)) - MIM_DW_UM)
+    s1 = snap(math.sqrt(ld["mim_c1_f"] / (n1 * ca)) - MIM_DW_UM)
     if s1 > C1_SIDE_MAX:
         raise ValueError(f"C1 plate side {s1} um above {C1_SIDE_MAX}: use more plates (C1_GRID)")
+    if int(d["trim_bits"]) + 1 > MAX_TRACKS:
+        raise ValueError(f"{d['trim_bits']} trim bits need more than the {MAX_TRACKS} tracks of a row gap")
     return Plan(side, c_unit, round(ld["mim_c2_fixed_f"] / c_unit), int(d["trim_bits"]), C1_GRID, s1,
                 ld["mim_c1_f"], ld["mim_c2_fixed_f"], d["trim_lsb_f"])
 
@@ -204,7 +186,7 @@ def assign_c2(cols: int, rows: int, counts: dict[str, int],
 # ---- floorplan ---------------------------------------------------------------------------------
 @dataclass
 class Unit:
-    """One stacked plate (capm = cap2m box, um): group (C1, C2F, Tk, D = dummy), array, dummy-ring flag."""
+    """One plate (capm box, um): group (C1, C2F, Tk, D = dummy), array, dummy-ring flag."""
     box: Box
     group: str
     array: str
@@ -246,10 +228,12 @@ def _strips_box(ring: list[Unit]) -> Box:
 
 
 def a2_shape(p: Plan) -> tuple[int, int]:
-    """A2 columns x rows (odd x odd, long side along x when A2_WIDE)."""
+    """A2 columns x rows: A2_GRID (odd x odd) if the units fit it, else the smallest odd grid."""
     counts = 1 + p.n_c2f + sum(2 ** k for k in range(1, p.bits))
-    c, r = odd_grid(counts)
-    return (r, c) if A2_WIDE else (c, r)
+    c, r = A2_GRID
+    if c % 2 and r % 2 and c * r >= counts:
+        return c, r
+    return odd_grid(counts)
 
 
 def floorplan(p: Plan) -> Floor:
@@ -265,7 +249,7 @@ def floorplan(p: Plan) -> Floor:
         x, y = (i + cols // 2) * px, (j + rows // 2) * py
         f.units.append(Unit((x, y, snap(x + u), snap(y + u)), g, "A2"))
     f.a2_active = (0.0, 0.0, snap((cols - 1) * px + u), snap((rows - 1) * py + u))
-    ring2 = _dummy_ring(f.a2_active, (RING_GAP, GAP_TAB, RING_GAP, RING_GAP), "A2")
+    ring2 = _dummy_ring(f.a2_active, (RING_GAP, GAP_DROP, RING_GAP, RING_GAP), "A2")
     f.units += ring2
     f.a2_outer = grow(_strips_box(ring2), BAND)
     c1c, c1r = p.c1_grid
@@ -273,14 +257,13 @@ def floorplan(p: Plan) -> Floor:
     w1, h1 = snap((c1c - 1) * q + s1), snap((c1r - 1) * q + s1)
     # bus column, then the landing column where links step from met1 to met2 before A1's plate edge
     x0 = snap(f.a2_outer[2] + 3 * MARGIN + len(bus_nets(p)) * BUS_PITCH + BUS_W + R.M3_ENC_CAPM)
-    y1 = snap(f.a2_outer[3] - A1_TIE)
+    y1 = snap(f.a2_outer[3] - R.M3_ENC_CAPM)
     f.a1_active = (x0, snap(y1 - h1), snap(x0 + w1), y1)
     for i in range(c1c):
         for j in range(c1r):
             x, y = snap(x0 + i * q), snap(f.a1_active[1] + j * q)
             f.units.append(Unit((x, y, snap(x + s1), snap(y + s1)), "C1", "A1"))
-    a = grow(f.a1_active, R.M3_ENC_CAPM)
-    f.a1_outer = (a[0], a[1], a[2], snap(f.a1_active[3] + A1_TIE))
+    f.a1_outer = grow(f.a1_active, R.M3_ENC_CAPM)
     f.bottom = snap(min(f.a2_outer[1], f.a1_outer[1] - 2 * DROP_CLEAR - DROP) - PIN_L)
     return f
 
@@ -291,10 +274,10 @@ def bus_nets(p: Plan) -> list[str]:
 
 
 def bottom_net(group: str) -> str:
-    """Net of a plate's met3 and met5 plates by group."""
+    """Net of a plate's bottom (met3) by group."""
     return f"nt{group[1:]}" if group.startswith("T") else "VSS"
 
 
 def top_net(group: str) -> str:
-    """Net of a plate's middle (capm top / cap2m bottom, met4) by group."""
+    """Net of a plate's top (capm, met4) by group."""
     return {"C1": "XIN", "D": "VSS"}.get(group, "XOUT")

@@ -136,21 +136,6 @@ RES_NDIFF_SPACE = 0.525           # rpm.3 + rpm.6 + nsd.5a: resistor to N+ diffu
 # ---- vertical pnp (pnp_05v5_W3p40L3p40) ----------------------------------------------------------
 PNP_EMITTER = 3.40                # kit device size: emitter p+ diff square (a = 11.56 um^2 recognised)
 
-# ---- met4/met5 stack for the second MiM (cap_mim_m3_2: met4 bottom, cap2m, met5 top) ------------
+# ---- met4 / met5 --------------------------------------------------------------------------------------
 M4_WIDE_SPACE = 0.40              # m4.5ab: spacing of met4 wider than 3 um
-VIA4 = 0.80                       # via4.1: via4 size (exact)
-VIA4_SPACE = 0.80                 # via4.2
-M4_ENC_VIA4 = 0.19                # via4.4
-M5_ENC_VIA4 = 0.31                # m5.3
-M5_MIN_W = 1.60                   # m5.1
 M5_SPACE = 1.60                   # m5.2
-M5_MIN_AREA = 4.0                 # m5.4
-CAP2M_MIN_W = 1.0                 # cap2m.1
-CAP2M_2A_SPACE = 0.84             # cap2m.2a (cap2m to cap2m)
-CAP2M_2B_SPACE = 1.2              # cap2m.2b (met4 bottom plate to bottom plate)
-M4_ENC_CAP2M = 0.14               # cap2m.3
-CAP2M_ENC_VIA4 = 0.20             # cap2m.4
-CAP2M_VIA4_SPACE = 0.20           # cap2m.5
-CAP2M_VIA3_SPACE = 0.08           # cap2m.8 (Magic: via3 not in capm to cap2m; via4 in cap2m must not
-                                  # overlap via3 in capm)
-CAP2M_M4_SPACE = 1.34             # cap2m.11 (Magic 1.34; KLayout 0.5): cap2m to met4 not under it
