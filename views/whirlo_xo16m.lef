@@ -6,7 +6,7 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 235.215 BY 268.150 ;
+  SIZE 235.215 BY 329.340 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
@@ -106,17 +106,15 @@ MACRO whirlo_xo16m
   END VALID
   OBS
     LAYER li1 ;
-      RECT 11.355 2.125 233.060 211.210 ;
+      RECT 11.355 2.125 233.060 209.340 ;
     LAYER met1 ;
-      RECT 0.000 2.125 234.190 248.540 ;
+      RECT 0.000 2.125 234.190 306.350 ;
     LAYER met2 ;
-      RECT 0.860 2.125 234.215 267.150 ;
+      RECT 0.860 2.125 234.215 328.340 ;
     LAYER met3 ;
-      RECT 8.915 2.020 205.870 267.150 ;
+      RECT 8.915 2.020 216.590 328.340 ;
     LAYER met4 ;
-      RECT 8.760 2.300 205.870 267.150 ;
-    LAYER met5 ;
-      RECT 10.560 175.550 205.870 267.150 ;
+      RECT 8.760 2.300 216.310 328.340 ;
   END
 END whirlo_xo16m
 
