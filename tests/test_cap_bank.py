@@ -75,7 +75,7 @@ def _moved(floor, group: str, dx: float = 0.0, side: float | None = None):
     i = next(i for i, u in enumerate(f.units) if u.group == group and u.box[2] < f.a2_active[2] - 1.0)
     b = f.units[i].box
     s = side or (b[2] - b[0])
-    f.units[i] = cb.Unit((b[0] + dx, b[1], b[0] + dx + s, b[1] + s), group, "A2")
+    f.units[i] = cb.Unit((b[0] + dx, b[1], b[0] + dx + s, b[1] + s), group, f.units[i].col)
     return f
 
 
@@ -94,15 +94,25 @@ def test_plan_follows_the_spec(p):
     d = load_spec().design
     ld = loads(d, load_crystals()[d["crystal"]].c0_f)
     assert abs(p.c_unit_f / d["trim_lsb_f"] - 1) < 2e-3            # unit = trim LSB (grid-snapped side)
-    assert abs(p.c1_f / ld["mim_c1_f"] - 1) < 2e-3                  # C1 plates hold the spec's C1 MiM part
-    assert p.c1_side_um <= cb.C1_SIDE_MAX
-    assert p.n_c2f == round(ld["mim_c2_fixed_f"] / p.c_unit_f) and 8 <= p.n_c2f <= 20
+    assert abs(p.c1_f / ld["mim_c1_f"] - 1) < 1e-3                  # C1 plates hold the spec's C1 MiM part
+    assert abs(p.c2_fixed_f / ld["mim_c2_fixed_f"] - 1) < 1e-3      # C2P + the C2F units in A2
+    cols, rows = p.grid
+    assert cols % 2 == rows % 2 == 1 and p.n_c2a == cols * rows - (2 ** p.bits - 1) >= 0
+    for q in p.plates:                                             # capm.6 (the lead's 20) on every plate
+        assert max(q.w, q.h) <= cb.ASPECT_MAX * min(q.w, q.h), q
     assert p.bits == d["trim_bits"]
     assert cb.switch_size(4) == (1.68, 8) and cb.switch_size(0) == (0.84, 1)
 
 
-def test_c2_grid_avoids_a_single_row():
-    assert cb.odd_grid(43) == (5, 9) and cb.odd_grid(45) == (5, 9)   # 43 is prime: not 1 x 43
+def test_canopy_placement_is_checked(floor):
+    """The straps need C2P under the XOUT drop: a canopy shifted right by one plate fails with a reason."""
+    from whirlo.layout.cap_bank_canopy import check_canopy
+
+    assert [n for n, _ in check_canopy(floor)] == ["C2P", "C1a", "C1b"]
+    f = cb.floorplan(floor.plan)
+    f.canopy = {n: (b[0] + 60.0, b[1], b[2] + 60.0, b[3]) for n, b in f.canopy.items()}
+    with pytest.raises(ValueError, match="XOUT drop"):
+        check_canopy(f)
 
 
 def test_unit_capacitance_formula():
@@ -125,12 +135,19 @@ def test_unit_capacitance_measured_by_ngspice(p):
 def test_committed_netlist_is_the_generator_output(p, floor):
     text = (repo_root() / "netlist" / cb.NETLIST_NAME).read_text()
     assert text == cb.netlist_text(p, floor), "netlist/cap_bank.spice is stale: python -m whirlo.layout.cap_bank netlist"
-    assert f"m={p.n_c1}" in text and f"C1  = {p.n_c1} plates" in text
+    assert f"m={p.n_c2a}" in text and "XC1a XIN VSS" in text and "XC2P XOUT VSS" in text
 
 
 def test_stale_netlist_check_catches_an_edit(p, floor):
     text = cb.netlist_text(p, floor)
-    assert text.replace(f"m={p.n_c1}", f"m={p.n_c1 + 1}") != text
+    assert text.replace(f"m={p.n_c2a}", f"m={p.n_c2a + 1}") != text
+
+
+def test_netlist_does_not_depend_on_the_canopy_placement(p, floor):
+    """The top cell moves the canopy; the netlist the benches simulate must not change with it."""
+    f = cb.floorplan(p)
+    f.canopy = {n: (b[0] + 7.0, b[1] - 5.0, b[2] + 7.0, b[3] - 5.0) for n, b in f.canopy.items()}
+    assert cb.netlist_text(p, f) == cb.netlist_text(p, floor)
 
 
 def _centroid(units):
@@ -148,16 +165,24 @@ def test_trim_bits_share_the_array_centre(p, floor):
         cx, cy = _centroid(units)
         assert math.hypot(cx - centre[0], cy - centre[1]) < 1e-6, (k, cx, cy, centre)
     c2f = [u for u in floor.units if u.group == "C2F"]
-    cx, cy = _centroid(c2f)
-    pitch = p.side_um + cb.GAP_X
-    assert len(c2f) == p.n_c2f and math.hypot(cx - centre[0], cy - centre[1]) <= pitch / p.n_c2f + 1e-6
-    c1 = [u for u in floor.units if u.group == "C1"]
-    a1 = floor.a1_active
-    assert len(c1) == p.n_c1 and _centroid(c1) == pytest.approx(((a1[0] + a1[2]) / 2, (a1[1] + a1[3]) / 2))
+    assert len(c2f) == p.n_c2a
+    if c2f:
+        cx, cy = _centroid(c2f)
+        assert math.hypot(cx - centre[0], cy - centre[1]) < 1e-6
+
+
+def test_every_outer_unit_edge_has_a_dummy_segment(p, floor):
+    """Ring: one dummy segment per outer unit edge, at the array's gap, each within capm.6 (aspect <= 20)."""
+    cols, rows = p.grid
+    ring = [u for u in floor.units if u.group == "D"]
+    assert len(ring) == 2 * (cols + rows)
+    for u in ring:
+        w, h = u.box[2] - u.box[0], u.box[3] - u.box[1]
+        assert max(w, h) <= cb.ASPECT_MAX * min(w, h) and min(w, h) == pytest.approx(cb.DUMMY_W)
 
 
 def test_centroid_check_catches_a_swapped_unit(p, floor):
-    slots = dict(floor.a2_slots)
+    slots = dict(floor.slots)
     t1 = next(s for s, g in slots.items() if g == "T1")
     other = next(s for s, g in slots.items() if g == "T4" and s != (-t1[0], -t1[1]))
     slots[t1], slots[other] = "T4", "T1"
@@ -165,23 +190,25 @@ def test_centroid_check_catches_a_swapped_unit(p, floor):
     assert sum(s[0] for s in t1s) != 0 or sum(s[1] for s in t1s) != 0
 
 
-# Capacitance per drawn area of the whole bank: the first layout drew 1.25 fF/um^2 (34747 um^2 for 43.6 pF);
-# this one 1.38 (31685 um^2), with its tracks in the row gaps (capm.10) and the switches under C1.
-MIN_F_PER_UM2 = 1.35e-15
-MIN_FREE_UM2 = 5000.0    # room under A1 for the top cell (~45 x 141 um drawn)
+# Capacitance per drawn area of the body (trim array, ring, buses, switches): 1.45 fF/um^2 (15.7k um^2 for
+# 22.8 pF); the canopy's plates are drawn whole over the top's islands. The bank of 608028a (units for C1
+# and C2F too) drew 1.38 fF/um^2 over 31.7k um^2 and left no room under its plates but one 45 x 141 strip.
+MIN_BODY_F_PER_UM2 = 1.40e-15
+MIN_EFFICIENCY = 0.80     # plate area over body + canopy area
 
 
-def test_array_efficiency(p, gds, floor):
-    fig = cb.area_figures(floor, bbox(gds["good"].cell))
-    assert fig["f_per_um2"] >= MIN_F_PER_UM2, fig
-    assert fig["cap_um2"] == pytest.approx((p.n_c2f + 2 ** p.bits - 1) * p.side_um ** 2
-                                           + p.n_c1 * p.c1_side_um ** 2)
+def test_array_efficiency(p, floor):
+    fig = cb.area_figures(floor, floor.body)
+    assert fig["body_f_per_um2"] >= MIN_BODY_F_PER_UM2, fig
+    assert fig["efficiency"] >= MIN_EFFICIENCY, fig
+    assert fig["a2_um2"] == pytest.approx((p.n_c2a + 2 ** p.bits - 1) * p.side_um ** 2)
 
 
-def test_area_fits_its_share_of_the_block(gds, floor):
-    fig = cb.area_figures(floor, bbox(gds["good"].cell))
-    d = load_spec().design
-    assert fig["drawn_um2"] * 1e-6 <= load_spec().row("area_mm2").max - d["area_other_mm2"]
+def test_pins_on_the_body_bottom_edge(gds, floor):
+    d = gds["good"]
+    for name, pin in d.pins.items():
+        assert pin.layer == "met2" and pin.box[1] == floor.bottom, name
+        assert floor.body[0] <= pin.box[0] and pin.box[2] <= floor.body[2], name
 
 
 @pytest.fixture(scope="module")
@@ -271,32 +298,3 @@ def test_generator_hygiene(gds):
     texts = {lab.text for lab in d.cell.labels}
     assert set(d.pins) == texts == {"XIN", "XOUT", "G0", "G1", "G2", "G3", "G4", "VSS"}
     assert d.spice.count(".subckt cap_bank XIN XOUT G0 G1 G2 G3 G4 VSS") == 1
-
-
-
-
-def _low_shapes_in(cell, free) -> list:
-    """Shapes of `cell` below met3 (devices, li1, met1, met2 and their cuts) that reach into the box `free`."""
-    from whirlo.layout import rules as R
-
-    low = {R.DRAW[k] for k in ("diff", "tap", "poly", "li1", "met1", "met2", "nwell", "via", "via2", "mcon")}
-    out = []
-    for p in cell.get_polygons():
-        if (p.layer, p.datatype) in low:
-            (x0, y0), (x1, y1) = p.bounding_box()
-            if x0 < free[2] and free[0] < x1 and y0 < free[3] and free[1] < y1:
-                out.append(((p.layer, p.datatype), (x0, y0, x1, y1)))
-    return out
-
-
-def test_free_region_under_c1_is_empty_below_met3(gds):
-    """The region the top cell may fill under A1 holds none of the bank's shapes below met3; a met1 shape
-    planted in it is found."""
-    from whirlo.layout.geom import rect
-
-    free = cb.free_under()
-    assert (free[2] - free[0]) * (free[3] - free[1]) >= MIN_FREE_UM2
-    assert _low_shapes_in(gds["good"].cell, free) == []
-    planted = gds["good"].cell.copy("planted_free")
-    rect(planted, "met1", (free[0] + 1.0, free[1] + 1.0, free[0] + 2.0, free[1] + 2.0))
-    assert len(_low_shapes_in(planted, free)) == 1

@@ -1,19 +1,17 @@
 """Pierce load capacitor bank `cap_bank` (gdstk, um): layout generator and its netlist, both from the spec.
 
 Ports XIN XOUT G0..G4 VSS (bench order). All capacitors are cap_mim_m3_1 (met3 bottom, capm, met4 top).
-  A2 (left): C2F + trim + dummies interleaved in one common-centroid array of ONE unit size (the trim LSB).
-      The top plates (met4) are one XOUT sheet; each unit's met3 bottom plate is its own island (VSS for C2F
-      and dummies, ntk for trim bit k) with a tab below it whose via2 drops onto a met1 track of its net in
-      the row gap (no plate over a track: capm.10). Bit k = 2^k units; its switch, an nfet_01v8 of
-      W = 0.84 um * 2^k (gate Gk), grounds ntk.
-  A1 (right): C1 as C1_GRID large plates on one met3 VSS sheet under a met4 XIN sheet.
-A2 is odd x odd with bit 0 in the centre and every other group in point-symmetric pairs, so every trim
-bit's centroid is the array centre; dummy strips (both plates VSS) ring it. C1 is one fixed capacitor (no
-ratio to hold), so it has no dummies. Under the arrays only li/met1/met2 are used: A2 holds its tracks, A1's
-met3 VSS sheet shields the switch column (wholly under one plate) and leaves the rest of its footprint
-free (free_under). Only met2 crosses a plate edge (capm.10, checked by whirlo/verify/capm_straddle.py).
-Pins, all on met2 at the bank's bottom edge: XIN (drop beside A1), XOUT (drops in A2's bottom row gap),
-VSS (bus), G0..G4. `python -m whirlo.layout.cap_bank netlist` rewrites netlist/cap_bank.spice.
+  body   (cap_bank_draw.py) the 5-bit binary trim in a common-centroid array A2 of one unit size (the trim
+         LSB): bit 0 in the centre, every other bit in point-symmetric pairs, so every bit's centroid is the
+         array centre; the slots left over hold C2F units. A ring of dummy segments (both plates VSS) gives
+         every outer unit a capm neighbour at the array's gap. Bottom plates: met3 islands with a via2 tab,
+         met2 tracks under the plates, met1 buses below the ring, switch k (nfet_01v8, W = 0.84 um * 2^k)
+         grounds bus ntk. All pins on met2 at the body's bottom edge.
+  canopy (cap_bank_canopy.py) C1 as plates C1a, C1b (top XIN) and the rest of C2's fixed part as plate C2P
+         (top XOUT), one row of equal height on one met3 VSS sheet, placed by the top cell over circuit
+         islands (standalone: under the body).
+`python -m whirlo.layout.cap_bank netlist` rewrites netlist/cap_bank.spice (it depends on the spec and the
+plan only, never on where the top cell puts the canopy).
 """
 from __future__ import annotations
 
@@ -21,47 +19,44 @@ import sys
 
 import gdstk
 
-from whirlo.layout.cap_bank_draw import draw_a1, draw_a2, draw_joint, draw_switches, xout_drops
-from whirlo.layout.cap_bank_plan import (C1_GRID, C1_SIDE_MAX, CELL, DUMMY_W, FF, GAP_A1, GAP_TAB, GAP_X,
-                                         MIM, MIM_DW_UM, NETLIST_NAME, NFET, PF, PIN_L, SW_L_UM, SW_W_LSB_UM,
-                                         XOUT_W, Floor, Plan, Unit, assign_c2, floorplan, odd_grid, plan,
-                                         switch_size, unit_c)
+from whirlo.layout.cap_bank_canopy import draw_canopy
+from whirlo.layout.cap_bank_draw import draw_a2, draw_buses, draw_pins, draw_ring, draw_switches
+from whirlo.layout.cap_bank_plan import (ASPECT_MAX, CELL, DUMMY_W, FF, GAP_X, GAP_Y, MIM, MIM_DW_UM, NETLIST_NAME, NFET,
+                                         PF, SW_L_UM, SW_W_LSB_UM, Floor, Plan, Unit, assign_c2, floorplan, plan,
+                                         plate_c, switch_size, unit_c)
 from whirlo.layout.geom import Box, Drawn, bbox, fmt, label, snap
 
-__all__ = ["C1_GRID", "C1_SIDE_MAX", "DUMMY_W", "GAP_A1", "GAP_TAB", "GAP_X", "MIM", "MIM_DW_UM", "Floor",
-           "Plan", "Unit", "assign_c2", "floorplan", "odd_grid", "plan", "switch_size", "unit_c"]
+__all__ = ["ASPECT_MAX", "DUMMY_W", "GAP_X", "GAP_Y", "MIM", "MIM_DW_UM", "Floor", "Plan", "Unit", "assign_c2", "floorplan",
+           "plan", "plate_c", "switch_size", "unit_c"]
 
 
 # ---- the cell ----------------------------------------------------------------------------------
-def cap_bank(name: str = CELL) -> Drawn:
-    """The bank cell from the spec. Pins on met2 at the bottom edge: XIN XOUT G0..G4 VSS."""
-    return draw(floorplan(plan()), name)
+def cap_bank(name: str = CELL, canopy: dict | None = None) -> Drawn:
+    """The bank cell from the spec; canopy: {plate name: capm box in cell coordinates} (default: the
+    standalone row under the body). Pins on met2 at the body's bottom edge: XIN XOUT G0..G4 VSS."""
+    f = floorplan(plan())
+    if canopy is not None:
+        f.canopy = dict(canopy)
+    return draw(f, name)
 
 
 def draw(f: Floor, name: str = CELL) -> Drawn:
     """Draw a floorplan (tests plant faults by editing one); the reference netlist comes from f.plan."""
-    p = f.plan
     cell = gdstk.Cell(name)
-    spans = draw_a2(cell, f)
-    xin = draw_a1(cell, f)
-    draw_joint(cell, f)
-    sw = draw_switches(cell, f, spans)
-    xd = xout_drops(f)[len(xout_drops(f)) // 2]
-    pins = {"XIN": label(cell, "XIN", "met2", (xin[0], xin[1], xin[2], xin[1] + PIN_L)),
-            "XOUT": label(cell, "XOUT", "met2", (xd - XOUT_W / 2, f.bottom, xd + XOUT_W / 2, f.bottom + PIN_L))}
-    for k in range(p.bits):
-        g = sw[f"G{k}"]
-        pins[f"G{k}"] = label(cell, f"G{k}", "met2", (g[0], g[1], g[2], g[1] + PIN_L))
-    pins["VSS"] = label(cell, "VSS", "met2", sw["VSS"])
-    return Drawn(cell, pins, netlist_text(p, f, name))
+    draw_a2(cell, f)
+    draw_ring(cell, f)
+    draw_buses(cell, f)
+    boxes = draw_switches(cell, f)
+    boxes.update(draw_pins(cell, f))
+    draw_canopy(cell, f)
+    pins = {n: label(cell, n, "met2", (b[0], f.bottom, b[2], snap(f.bottom + (b[3] - b[1]))))
+            for n, b in ((n, boxes[n]) for n in ports(f.plan))}
+    return Drawn(cell, pins, netlist_text(f.plan, f, name))
 
 
-def free_under() -> Box:
-    """The part of the bank (cell coordinates, um) that holds nothing below met3: A1's footprint right of the
-    switch column, under A1's met3 VSS sheet, for circuits of the top cell drawn on li1/met1/met2 only."""
-    f = floorplan(plan())
-    draw(f)
-    return f.free_under
+def body_box() -> Box:
+    """The body's box in cell coordinates (what the top cell routes around)."""
+    return floorplan(plan()).body
 
 
 def ports(p: Plan) -> list[str]:
@@ -73,24 +68,27 @@ def dummy_sizes(f: Floor) -> list[tuple[float, float]]:
     return [(snap(u.box[2] - u.box[0]), snap(u.box[3] - u.box[1])) for u in f.units if u.group == "D"]
 
 
-def area_figures(f: Floor, drawn_box: Box) -> dict:
-    """Capacitor (active plate) area, dummy plate area, drawn bbox area (um^2), the efficiency (plate
-    footprint over drawn area) and the capacitance density (F/um^2 of drawn area)."""
-    plates = sum((u.box[2] - u.box[0]) * (u.box[3] - u.box[1]) for u in f.units if u.group != "D")
-    dummies = sum(w * l for w, l in dummy_sizes(f))
-    drawn = (drawn_box[2] - drawn_box[0]) * (drawn_box[3] - drawn_box[1])
+def area_figures(f: Floor, body: Box) -> dict:
+    """Plate areas (um^2): A2 units, canopy plates, dummies; the body's drawn area and its capacitance
+    density; the efficiency of body + canopy (plate area over the area they cover)."""
     p = f.plan
-    c = p.c1_f + (p.n_c2f + 2 ** p.bits - 1) * p.c_unit_f
-    return {"cap_um2": plates, "dummy_um2": dummies, "drawn_um2": drawn, "efficiency": plates / drawn,
-            "c_total_f": c, "f_per_um2": c / drawn}
+    a2 = sum((u.box[2] - u.box[0]) * (u.box[3] - u.box[1]) for u in f.units if u.group != "D")
+    can = sum(q.w * q.h for q in p.plates)
+    dummies = sum(w * l for w, l in dummy_sizes(f))
+    drawn = (body[2] - body[0]) * (body[3] - body[1])
+    c_body = (p.n_c2a + 2 ** p.bits - 1) * p.c_unit_f
+    return {"a2_um2": a2, "canopy_um2": can, "dummy_um2": dummies, "body_um2": drawn,
+            "body_efficiency": a2 / drawn, "body_f_per_um2": c_body / drawn,
+            "efficiency": (a2 + can) / (drawn + can), "c_total_f": c_body + p.c1_f + p.c_of("C2P")}
 
 
 def netlist_text(p: Plan, f: Floor, name: str = CELL) -> str:
     """The bank's SPICE subcircuit (netlist/cap_bank.spice), with the sizing in the header comment."""
-    u, s1 = fmt(p.side_um), fmt(p.c1_side_um)
+    u = fmt(p.side_um)
     cu = p.c_unit_f
     n_trim = 2 ** p.bits - 1
-    cols, rows = f.a2_grid
+    cols, rows = p.grid
+    c2p = next(q for q in p.plates if q.group == "C2P")
     head = [
         f"* {name}: Pierce load capacitors: C1 on XIN (fixed), C2 on XOUT (fixed part + {p.bits}-bit binary trim).",
         "* GENERATED by whirlo/layout/cap_bank.py from spec/spec.toml [design] -- do not edit;",
@@ -98,21 +96,21 @@ def netlist_text(p: Plan, f: Floor, name: str = CELL) -> str:
         "*",
         "* Ports: XIN XOUT crystal pins; G0..G4 trim-bit switch gates (high = bit's capacitor connected to VSS;",
         "*        the control logic holds them low while the boost is on, so start-up sees code 0); VSS ground.",
-        f"* One MiM unit for C2F and the trim: W = L = {u} um, C = Ca (W + dw)^2 = {cu / FF:.1f} fF "
-        f"(Ca {cu / (p.side_um + MIM_DW_UM) ** 2 / FF:.2f} fF/um^2, dw {MIM_DW_UM} um, kit tt);",
-        f"*   spec trim LSB {p.trim_lsb_f / FF:.1f} fF.",
-        f"* C1  = {p.n_c1} plates of {s1} um = {p.c1_f / PF:.3f} pF (spec MiM part of C1 {p.mim_c1_f / PF:.3f} pF), "
-        "bottom plates (met3) on VSS.",
-        f"* C2F = {p.n_c2f} units = {p.n_c2f * cu / PF:.3f} pF (spec MiM part of C2 at code 0 "
-        f"{p.mim_c2_fixed_f / PF:.3f} pF), bottom on VSS.",
+        f"* Trim unit: W = L = {u} um, C = Ca (W + dw)(L + dw) = {cu / FF:.1f} fF (Ca {cu / (p.side_um + MIM_DW_UM) ** 2 / FF:.2f}"
+        f" fF/um^2, dw {MIM_DW_UM} um, kit tt); spec trim LSB {p.trim_lsb_f / FF:.1f} fF.",
+        f"* C1  = plates {' + '.join(f'{q.name} {fmt(q.w)} x {fmt(q.h)}' for q in p.plates if q.group == 'C1')} um"
+        f" = {p.c1_f / PF:.3f} pF (spec MiM part of C1 {p.mim_c1_f / PF:.3f} pF), bottom (met3) on VSS.",
+        f"* C2 fixed = plate C2P {fmt(c2p.w)} x {fmt(c2p.h)} um + {p.n_c2a} units in the trim array = "
+        f"{p.c2_fixed_f / PF:.3f} pF (spec MiM part of C2 at code 0 {p.mim_c2_fixed_f / PF:.3f} pF), bottom on VSS.",
         f"* Trim: bit k = 2^k units, top plate on XOUT, bottom on ntk; code {n_trim} adds {n_trim * cu / PF:.3f} pF.",
         f"*   Switch k: nfet_01v8 W = {fmt(SW_W_LSB_UM)} um * 2^k, L = {fmt(SW_L_UM)} (equal w Ron C for all bits).",
-        f"* Layout: C2F + trim interleaved in a {cols} x {rows} common-centroid array (bit 0 in the centre, every",
-        "*   bit's centroid on the centre) ringed by dummy strips; interior dummies fill the array (all dummy",
-        "*   plates VSS). Dummies are listed so that LVS sees every plate.",
+        f"* Layout: trim + C2F units in a {cols} x {rows} common-centroid array (bit 0 in the centre, every bit's",
+        "*   centroid on the centre) in a ring of dummy segments (both plates VSS), listed so that LVS sees every",
+        "*   plate; C1a, C1b, C2P are large plates the top cell lays over circuit islands.",
     ]
-    lines = [f"XC1 XIN VSS {MIM} W={s1} L={s1} m={p.n_c1}",
-             f"XC2F XOUT VSS {MIM} W={u} L={u} m={p.n_c2f}"]
+    lines = [f"XC{q.name[1:]} {'XIN' if q.group == 'C1' else 'XOUT'} VSS {MIM} W={fmt(q.w)} L={fmt(q.h)} m=1"
+             for q in p.plates]
+    lines += [f"XC2F XOUT VSS {MIM} W={u} L={u} m={p.n_c2a}"] if p.n_c2a else []
     lines += [f"XCT{k} XOUT nt{k} {MIM} W={u} L={u} m={2 ** k}" for k in range(p.bits)]
     sizes: dict[tuple[float, float], int] = {}
     for s in dummy_sizes(f):
@@ -141,10 +139,9 @@ def main(argv: list[str]) -> int:
     if what == "layout":
         d = cap_bank()
         gds, _ = write(d)
-        fig = area_figures(floorplan(plan()), bbox(d.cell))
-        print(f"wrote {gds.name}: drawn {fig['drawn_um2']:.0f} um^2, plates {fig['cap_um2']:.0f} um^2, "
-              f"efficiency {fig['efficiency']:.3f}, {fig['c_total_f'] / PF:.2f} pF, "
-              f"{fig['f_per_um2'] / FF:.2f} fF/um^2 drawn")
+        f = floorplan(plan())
+        fig = area_figures(f, f.body)
+        print(f"wrote {gds.name}: bbox {bbox(d.cell)}; " + ", ".join(f"{k} {v:.4g}" for k, v in fig.items()))
         return 0
     from whirlo.verify.signoff import signoff
 
