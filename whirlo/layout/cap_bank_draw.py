@@ -12,7 +12,7 @@ import gdstk
 
 from whirlo.layout import rules as R
 from whirlo.layout.cap_bank_plan import (BUS_W, CAPM_VIA2_MAGIC, GAP_X, GAP_Y, DROP, M4_INSET, MARGIN, PIN_DATATYPE, PIN_L, PIN_W,
-                                         PLATE_VIA3_ENC, STUB_W, SW_CELL_H, SW_L_UM, SW_PITCH, TAB_DEPTH, TAB_W,
+                                         PLATE_VIA3_ENC, STUB_W, SW_CELL_H, SW_L_UM, SW_PITCH, SW_START, TAB_DEPTH, TAB_W,
                                          TONGUE_W, TRACK_PITCH, TRACK_W, TRACK_X0, VIA3_PITCH, Floor, Unit,
                                          bottom_net, bus_nets, pitch, switch_size, track_x)
 from whirlo.layout.geom import EPS, Box, bbox, cuts, grow, rect, snap
@@ -121,9 +121,10 @@ def _bands(f: Floor) -> list[tuple[float, float]]:
 
 
 def switch_xs(f: Floor, widths: list[float]) -> list[float]:
-    """Left x of each switch cell: right of the XIN drop, the cell and its tap lane clear of the track bands
+    """Left x of each switch cell: SW_START right of the XIN drop (the amplifier's XIN pin below lands
+    there in the top: stubs from above and below must not meet), the cell and its tap lane clear of the track bands
     (their lanes cross the buses where the tracks land)."""
-    x = snap(f.x_in + DROP / 2 + 2 * MARGIN)
+    x = snap(f.x_in + SW_START)
     lane = R.M2_SPACE + STUB_W                          # the tap's lane left of the cell
     out = []
     for w in widths:

@@ -36,6 +36,7 @@ A2_GRID = (7, 5)          # A2 columns x rows (odd x odd): 35 slots = 31 trim un
 CANOPY_H = 60.0           # height of every large plate: islands up to ~57 um tall fit under one
 C1_SPLIT = (0.43, 0.57)   # C1 plates (left to right) as fractions of C1: C1a holds amp_loop, C1b ptat_bias
 SPLIT_TOL = 1e-9           # C1_SPLIT must add up to 1 within this
+XOUT_COL = 0              # the XOUT tongue leaves A2 right of this column (over plate C2P, left in the top)
 DUMMY_W = R.CAPM_MIN_W    # ring dummy segment width (capm.1); one segment per unit edge keeps capm.6
 
 # ---- derived sizes (um) --------------------------------------------------------------------------
@@ -69,6 +70,7 @@ STRAP_W = 2.0                              # met3 / met4 straps between canopy a
 PIN_W = 1.0                                # met2 pin width at the bottom edge (XIN, XOUT, VSS)
 MARGIN = 1.0                               # clearance between parts (frame, buses, switch row, edge)
 SW_PITCH = 8.0                             # switch cells along the switch row
+SW_START = 12.0                            # first switch this far right of the XIN drop
 PIN_L = 1.0                                # pin shape length at the bank's bottom edge
 PIN_DATATYPE = 16                          # xx/16: pin shapes of primitives, not copied into this cell
 CANOPY_GAP = 12.0                          # standalone: body bottom edge to the canopy (the top's H0)
@@ -311,8 +313,7 @@ def floorplan(p: Plan) -> Floor:
         f.bus_y[net] = y
         y = snap(y - R.M1_SPACE)
     f.sw_y = snap(y - MARGIN)
-    c_out = cols // 2 - 1                                         # XOUT tongue left of the centre column
-    f.x_out = snap((c_out + 1) * px - GAP_X / 2)
+    f.x_out = snap((XOUT_COL + 1) * px - GAP_X / 2)
     f.x_in = snap(f.x_out + px)
     f.drop_y = snap(f.sw_y - DROP / 2)
     f.bottom = snap(f.sw_y - SW_CELL_H - MARGIN - PIN_L)

@@ -50,17 +50,30 @@ class PinRef:
 
 @dataclass
 class Inst:
-    """A placed block: instance name, its drawn cell, pin -> net map, mirror about its vertical axis."""
+    """A placed block: instance name, its drawn cell, pin -> net map, mirror about its vertical axis, and
+    optionally the box (cell coordinates) that stands for the block in the floorplan instead of its bounding
+    box (the load bank: its body; the canopy plates it draws elsewhere are the top's concern)."""
     name: str
     drawn: Drawn
     nets: dict
     flip_x: bool = False
     origin: tuple = (0.0, 0.0)
+    body: Box | None = None
+
+    def _box(self) -> Box:
+        return self.body or bbox(self.drawn.cell)
 
     @property
     def size(self) -> tuple[float, float]:
-        x0, y0, x1, y1 = bbox(self.drawn.cell)
+        x0, y0, x1, y1 = self._box()
         return snap(x1 - x0), snap(y1 - y0)
+
+    def to_cell(self, x: float, y: float) -> tuple[float, float]:
+        """Top coordinates -> cell coordinates (not mirrored blocks only)."""
+        if self.flip_x:
+            raise ValueError(f"{self.name}: to_cell of a mirrored block")
+        x0, y0, _, _ = self._box()
+        return snap(x - self.origin[0] + x0), snap(y - self.origin[1] + y0)
 
     def outline(self) -> Box:
         w, h = self.size
@@ -68,12 +81,12 @@ class Inst:
 
     def _xy(self, x: float, y: float) -> tuple[float, float]:
         """Cell coordinates -> top coordinates (origin = outline lower-left)."""
-        x0, y0, x1, _ = bbox(self.drawn.cell)
+        x0, y0, x1, _ = self._box()
         lx = (x1 - x) if self.flip_x else (x - x0)
         return snap(self.origin[0] + lx), snap(self.origin[1] + y - y0)
 
     def place(self, top: gdstk.Cell) -> None:
-        x0, y0, x1, _ = bbox(self.drawn.cell)
+        x0, y0, x1, _ = self._box()
         if self.flip_x:
             ref = gdstk.Reference(self.drawn.cell, (self.origin[0] + x1, self.origin[1] - y0),
                                   rotation=math.pi, x_reflection=True)

@@ -18,9 +18,9 @@ INTO = 0.1                                  # a stub overlaps its pin's outer en
 
 @dataclass(frozen=True)
 class Style:
-    """Top-cell choices: cap block (above H0), block whose crystal pins the cap's are centred over, track
-    order (top to bottom), track widths {net: um}, die margin, gap in a stack, left-edge pin pad length."""
-    cap: str
+    """Top-cell choices: cap block above H0 (None: none), block whose crystal pins the cap's are centred over,
+    track order (top to bottom), track widths {net: um}, die margin, gap in a stack, left-edge pin pad length."""
+    cap: str | None
     align: str
     order: tuple
     wide: dict
@@ -74,7 +74,7 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
     trunk = C.Chan("trunk", "V")
     pin_chan, h_nets, v_pins = {}, [set() for _ in h], {}
     came: list[dict] = [{} for _ in h]             # per H channel: net -> {"above", "below"} of its stubs
-    for p in insts[st.cap].pins():
+    for p in (insts[st.cap].pins() if st.cap else []):
         if p.side != "B":
             raise ValueError(f"{st.cap}.{p.pin} is on side {p.side}; the bank's pins must face H0 (bottom)")
         pin_chan[(st.cap, p.pin)] = h[0]
@@ -96,7 +96,7 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
                         pin_chan[(name, p.pin)] = v[key[1]]
                         v_pins.setdefault(key[1], []).append(p)
                     net_places.setdefault(p.net, set()).add(key)
-    for p in insts[st.cap].pins():
+    for p in (insts[st.cap].pins() if st.cap else []):
         net_places.setdefault(p.net, set()).add(("h", 0))
     for net in io:
         net_places.setdefault(net, set()).add(("io",))     # a port always leaves its V channel
@@ -129,21 +129,25 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
 
 
 # ---- placement -------------------------------------------------------------------------------------
-def place(insts: dict, rows: list[list[str]], pl: Plan, st: "Style") -> Box:
-    """Set every instance origin and channel position; return the die box (lower-left at 0, 0)."""
+def place(insts: dict, rows: list[list[str]], pl: Plan, st: "Style", shift: dict | None = None) -> Box:
+    """Set every instance origin and channel position; return the die box (lower-left at 0, 0).
+    shift: {row: um} moves a row's first slot right of the trunk by that much (the top aligns rows with it)."""
     w = st.wide
     trunk_w = pl.trunk.size(w)
+    shift = shift or {}
     # y from the top (0) downward, shifted at the end
-    cap = insts[st.cap]
-    cw, ch = cap.size
-    y = snap(-st.margin - ch)
-    cap_y = y
+    y = snap(-st.margin)
+    if st.cap:
+        cap = insts[st.cap]
+        cw, ch = cap.size
+        y = snap(y - ch)
+        cap_y = y
     y = snap(y - pl.h[0].size(w))
     pl.h[0].at = y
     row_x1 = []
     for r, row in enumerate(rows):
         hmax = 0.0
-        x = trunk_w
+        x = snap(trunk_w + shift.get(r, 0.0))
         for i, slot in enumerate(row):
             if i > 0:
                 pl.v[(r, i)].at = x
@@ -161,18 +165,19 @@ def place(insts: dict, rows: list[list[str]], pl: Plan, st: "Style") -> Box:
         row_x1.append(x)
         y = snap(y - hmax - pl.h[r + 1].size(w))
         pl.h[r + 1].at = y
-    # bank: its crystal pins above the amplifier's, inside the die
-    core = [nm for row in rows for nm in row_names(row) if nm == st.align]
-    cx = 0.0
-    if core:
-        a = {p.net: p.box for p in insts[core[0]].pins()}
-        cap.origin = (0.0, cap_y)
-        b = {p.net: p.box for p in cap.pins()}
-        cx = snap(sum((a[n][0] + a[n][2]) / 2 - (b[n][0] + b[n][2]) / 2 for n in ("XIN", "XOUT")) / 2)
     x1 = max(row_x1)
-    cx = min(max(cx, trunk_w), max(x1 - cw, trunk_w))
-    cap.origin = (cx, cap_y)
-    x1 = max(x1, snap(cx + cw))
+    if st.cap:
+        # bank: its crystal pins above the amplifier's, inside the die
+        core = [nm for row in rows for nm in row_names(row) if nm == st.align]
+        cx = 0.0
+        if core:
+            a = {p.net: p.box for p in insts[core[0]].pins()}
+            cap.origin = (0.0, cap_y)
+            b = {p.net: p.box for p in cap.pins()}
+            cx = snap(sum((a[n][0] + a[n][2]) / 2 - (b[n][0] + b[n][2]) / 2 for n in ("XIN", "XOUT")) / 2)
+        cx = min(max(cx, trunk_w), max(x1 - cw, trunk_w))
+        cap.origin = (cx, cap_y)
+        x1 = max(x1, snap(cx + cw))
     dy = -y
     for inst in insts.values():
         inst.origin = (inst.origin[0], snap(inst.origin[1] + dy))

@@ -21,22 +21,30 @@ from pathlib import Path
 import gdstk
 
 from whirlo.layout import channels as C
+from whirlo.layout import top_canopy as TC
 from whirlo.layout import top_floor as F
+from whirlo.layout.cap_bank import body_box
 from whirlo.layout import rules as R
 from whirlo.layout.geom import EPS, Box, Drawn, label, rect, snap, sub_label
 from whirlo.layout.netparse import netlist_path
 from whirlo.verify.lvs import subckt_summary
 
 CELL = "whirlo_xo16m"
-CAP = "Xbank"                                   # above channel H0
-# A row is a list of slots left to right; a slot is one instance or a tuple stacked top to bottom (blocks
-# in a stack may have pins only on their left and right edges, except the top one's top and the bottom
-# one's bottom edge).
-# Row 0 (hangs from H0, under the bank's pins): the amplifier between its kick and boost, the trim logic
-# under the bank's G pins. Row 1: the squarer at the bottom of the left stack (its CLK leaves on the trunk
-# at the left edge, 69 um of wire, nowhere near the detector), the detector in the middle, the loop right.
-FLOOR = (("Xkick", "Xcore", "Xboost", "Xctrl"),
-         (("Xvalid", "Xbias", "Xsq"), "Xdet", "Xloop"))
+CAP = "Xbank"                                   # the load bank: body in a row, canopy plates over frames
+# A row is a list of slots left to right; a slot is one instance, a canopy frame (a plate name of CANOPY) or
+# a tuple stacked top to bottom (blocks in a stack may have pins only on their left and right edges, except
+# the top one's top and the bottom one's bottom edge).
+# Row 0: the bank's body (its pins on its bottom edge face H1), the detector and the valid comparator beside
+# it. Row 1: the canopy (C2P, C1a, C1b, plates of the bank over circuit islands: the amplifier under C2P
+# right under the bank's XIN / XOUT drops, the loop and the bias under C1), the trim logic under the bank's
+# G pins. Row 2: the kick, the boost, the squarer (its CLK leaves on the trunk at the bottom, far from the
+# detector and from XIN). A block drops in under a plate by naming it in CANOPY (it must draw nothing above
+# met2; frames.py), anywhere else by naming it in FLOOR.
+CANOPY = {"C2P": ("Xcore",), "C1a": ("Xloop",), "C1b": ("Xbias",)}
+CANOPY_ROW = 1
+FLOOR = ((CAP, ("Xdet", "Xvalid")),
+         ("C2P", "C1a", "C1b", "Xctrl"),
+         ("Xkick", "Xboost", "Xsq"))
 FLIP_X = {"Xcore"}                              # mirrored: XOUT left (towards the bank's XOUT), XIN right
 # Track widths (um) of the supply and crystal nets (others: C.TW). Track order in every channel from the
 # top: the crystal nets first (under the bank's drops), the clock last, supplies between them and the
@@ -48,7 +56,7 @@ MARGIN = 1.0                                    # die edge beyond the outermost 
 STACK_GAP = 2 * C.CLEAR                         # between blocks stacked in one slot
 IO_PAD = snap(C.CLEAR - 2 * C.SPACE)            # met2 pin pad at the left edge, clear of the trunk's tracks
 MM2_PER_UM2 = 1e-6
-STYLE = F.Style(CAP, "Xcore", ORDER, WIDE, MARGIN, STACK_GAP, IO_PAD)
+STYLE = F.Style(None, "Xcore", ORDER, WIDE, MARGIN, STACK_GAP, IO_PAD)
 
 
 # ---- netlist -------------------------------------------------------------------------------------
@@ -92,7 +100,7 @@ def load_instances(strict: bool = True, netlist: Path | None = None) -> tuple[di
     """Draw every instance of the netlist. strict: raise on a block that cannot be drawn; else return it
     in `missing` ({instance: reason})."""
     insts, missing = {}, {}
-    placed = {CAP, *[n for row in FLOOR for n in F.row_names(row)]}
+    placed = {CAP, *[n for row in FLOOR for n in F.row_names(row)], *[m for ms in CANOPY.values() for m in ms]}
     for name, (cell, nets) in instances_of_netlist(netlist).items():
         if name not in placed:
             raise ValueError(f"instance {name} ({cell}) is not in the floorplan FLOOR")
@@ -107,7 +115,7 @@ def load_instances(strict: bool = True, netlist: Path | None = None) -> tuple[di
         unpinned = [p for p in nets if p not in d.pins]
         if unpinned and strict:
             raise ValueError(f"{name}: ports {unpinned} of {cell} have no layout pin")
-        insts[name] = C.Inst(name, d, used, flip_x=name in FLIP_X)
+        insts[name] = C.Inst(name, d, used, flip_x=name in FLIP_X, body=body_box() if name == CAP else None)
     return insts, missing
 
 
@@ -116,19 +124,27 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     """Draw the top cell of `netlist` (default netlist/whirlo_xo16m.spice). strict: every block must draw
     (else RuntimeError naming it); not strict: blocks that cannot be drawn are left out and listed."""
     insts, missing = load_instances(strict, netlist)
-    rows = [[s for s in (tuple(n for n in F.slot_names(slot) if n in insts) for slot in row) if s]
+    if CAP not in insts:
+        raise RuntimeError(f"the bank {CAP} cannot be drawn: {missing.get(CAP)}")
+    fr = TC.frames(insts, CANOPY, WIDE)
+    rinsts = TC.router_insts(insts, fr)
+    rows = [[s for s in (tuple(n for n in F.slot_names(slot) if n in rinsts) for slot in row) if s]
             for row in FLOOR]
     io = top_ports(netlist)
-    for inst in insts.values():
+    for inst in rinsts.values():
         inst.origin = (0.0, 0.0)
-    pl = F.plan(insts, rows, io, STYLE)
-    die = F.place(insts, rows, pl, STYLE)
+    pl = F.plan(rinsts, rows, io, STYLE)
+    F.place(rinsts, rows, pl, STYLE)
+    d = TC.row_shift(rinsts, CAP, STYLE.align, fr)
+    cap_row = next(r for r, row in enumerate(rows) if CAP in F.row_names(row))
+    die = F.place(rinsts, rows, pl, STYLE, {CANOPY_ROW: d} if d > 0 else {cap_row: -d})
+    TC.draw_bank(insts[CAP], fr)
     top = gdstk.Cell(CELL)
-    for inst in insts.values():
+    for inst in rinsts.values():
         inst.place(top)
-    rt, io_boxes = F.route(top, insts, rows, pl, die, io, STYLE)
-    outlines = {n: i.outline() for n, i in insts.items()}
-    pin_boxes = [(n, p.box) for n, i in insts.items() for p in i.pins()]
+    rt, io_boxes = F.route(top, rinsts, rows, pl, die, io, STYLE)
+    outlines = {n: i.outline() for n, i in rinsts.items()}
+    pin_boxes = [(n, p.box) for n, i in rinsts.items() for p in i.pins()]
     problems = C.check(rt.shapes, outlines, pin_boxes)
     problems += [f"two different cells named {n} in the blocks" for n in
                  C.same_name_conflicts([i.drawn.cell for i in insts.values()])]
