@@ -264,21 +264,39 @@ def _bank_c(net, tag: str) -> dict:
     return out
 
 
-def test_extracted_loads_against_the_spec(p, gds):
+PAR_TOL_F = 0.05e-12      # measured bank wiring parasitic vs the spec's c_bank_*_par_f (re-measure beyond)
+
+
+def test_extracted_loads_against_the_spec(p, gds, floor):
+    """C-only extraction, Magic's met4-over-plate term taken out (mim_overlap.py), simulated at 16 MHz: the
+    bank's own wiring parasitic is what the spec says it is, and MiM + wiring is the C1 / C2 share the
+    spec leaves to the bank."""
+    from whirlo.pdk import pdk_path
+    from whirlo.verify.mim_overlap import overlap_f_per_um2, remove_overlap
+
     nets = extract(gds["path"], ["cap_bank"], "c")
-    ext = _bank_c(nets["cap_bank"], "ext")
+    coef = overlap_f_per_um2(pdk_path("libs.tech", "magic", "sky130A.tech"))
+    pairs = cb.overlap_pairs(floor, gds["good"].cell, coef)
+    fixed = build_dir("test_cap_bank") / "cap_bank_c_no_overlap.spice"
+    fixed.write_text(remove_overlap(nets["cap_bank"].read_text(), pairs))
+    raw = _bank_c(nets["cap_bank"], "raw")
+    ext = _bank_c(fixed, "ext")
     sch = _bank_c(repo_root() / "netlist" / cb.NETLIST_NAME, "sch")
     d = load_spec().design
     ld = loads(d, load_crystals()[d["crystal"]].c0_f)
     lsb = (ext["xout_31"] - ext["xout_0"]) / 31
-    fig = {"schematic": sch, "extracted": ext, "spec_mim_c1": ld["mim_c1_f"],
-           "spec_mim_c2_code0": ld["mim_c2_fixed_f"], "spec_trim_lsb": d["trim_lsb_f"], "extracted_lsb": lsb,
-           "parasitic_xin": ext["xin_0"] - sch["xin_0"], "parasitic_xout_code0": ext["xout_0"] - sch["xout_0"]}
+    fig = {"schematic": sch, "extracted_raw": raw, "extracted": ext, "overlap_term": {"-".join(k): v for k, v in pairs.items()},
+           "spec_mim_c1": ld["mim_c1_f"], "spec_mim_c2_code0": ld["mim_c2_fixed_f"], "spec_trim_lsb": d["trim_lsb_f"],
+           "extracted_lsb": lsb, "parasitic_xin": ext["xin_0"] - sch["xin_0"],
+           "parasitic_xout_code0": ext["xout_0"] - sch["xout_0"]}
     (build_dir("test_cap_bank") / "extracted_loads.json").write_text(json.dumps(fig, indent=1))
     print(json.dumps(fig, indent=1))
-    assert abs(ext["xin_0"] / ld["mim_c1_f"] - 1) < 0.08
-    assert abs(ext["xout_0"] / ld["mim_c2_fixed_f"] - 1) < 0.15
-    assert abs(lsb / d["trim_lsb_f"] - 1) < 0.08
+    assert abs(fig["parasitic_xin"] - d["c_bank_xin_par_f"]) < PAR_TOL_F
+    assert abs(fig["parasitic_xout_code0"] - d["c_bank_xout_par_f"]) < PAR_TOL_F
+    assert abs(ext["xin_0"] / (ld["mim_c1_f"] + d["c_bank_xin_par_f"]) - 1) < 0.01
+    assert abs(ext["xout_0"] / (ld["mim_c2_fixed_f"] + d["c_bank_xout_par_f"]) - 1) < 0.01
+    assert abs(lsb / d["trim_lsb_f"] - 1) < 0.03
+    assert raw["xin_0"] - ext["xin_0"] > 0.5e-12          # the term is real in Magic's output (0.65 pF on C1)
 
 
 def test_generator_hygiene(gds):
@@ -289,12 +307,16 @@ def test_generator_hygiene(gds):
     from whirlo.layout import rules as R
 
     folder = Path(cb.__file__).parent
-    for name in ("cap_bank.py", "cap_bank_plan.py", "cap_bank_draw.py"):
+    for name in ("cap_bank.py", "cap_bank_plan.py", "cap_bank_draw.py", "cap_bank_canopy.py", "frames.py",
+                 "top_canopy.py"):
         assert _bare_floats(folder / name) == [], name
     d = gds["good"]
     for poly in d.cell.polygons:
         for v in poly.points.flatten():
             assert abs(v / R.GRID - round(v / R.GRID)) < 1e-6, v
     texts = {lab.text for lab in d.cell.labels}
-    assert set(d.pins) == texts == {"XIN", "XOUT", "G0", "G1", "G2", "G3", "G4", "VSS"}
+    assert set(d.pins) == {"XIN", "XOUT", "G0", "G1", "G2", "G3", "G4", "VSS"}
+    assert texts == set(d.pins) | {f"nt{k}" for k in range(5)}        # + the buses' plain labels
+    port_layers = {R.PIN[n] for n in R.PIN}
+    assert all((lab.layer, lab.texttype) not in port_layers for lab in d.cell.labels if lab.text.startswith("nt"))
     assert d.spice.count(".subckt cap_bank XIN XOUT G0 G1 G2 G3 G4 VSS") == 1

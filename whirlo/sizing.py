@@ -51,8 +51,9 @@ def loads(d: dict, xtal_c0_f: float) -> dict:
     c3 = xtal_c0_f + d["c_pad_across_f"]
     cl = {k: pz.series_c(d["c1_f"], v) + d["c_pad_across_f"] for k, v in c2.items()}
     c_det = detector(d, d["vxin_target_pp_v"])["c_added_f"]
-    mim_c1 = d["c1_f"] - d["c_pin_f"] - d["c_dev_xin_f"] - c_det
-    mim_c2_fixed = d["c2_min_f"] - d["c_pin_f"] - d["c_dev_xout_f"]
+    # the bank's own wiring (extracted, without Magic's met4-over-plate term) is part of C1 and C2 too
+    mim_c1 = d["c1_f"] - d["c_pin_f"] - d["c_dev_xin_f"] - c_det - d["c_bank_xin_par_f"]
+    mim_c2_fixed = d["c2_min_f"] - d["c_pin_f"] - d["c_dev_xout_f"] - d["c_bank_xout_par_f"]
     mim_trim = n_codes * d["trim_lsb_f"]
     return {"c2": c2, "c3": c3, "cl": cl, "n_codes": n_codes, "mim_c1_f": mim_c1,
             "mim_c2_fixed_f": mim_c2_fixed, "mim_trim_f": mim_trim,

@@ -22,7 +22,7 @@ import gdstk
 from whirlo.layout.cap_bank_canopy import draw_canopy
 from whirlo.layout.cap_bank_draw import draw_a2, draw_buses, draw_pins, draw_ring, draw_switches
 from whirlo.layout.cap_bank_plan import (ASPECT_MAX, CELL, DUMMY_W, FF, GAP_X, GAP_Y, MIM, MIM_DW_UM, NETLIST_NAME, NFET,
-                                         PF, SW_L_UM, SW_W_LSB_UM, Floor, Plan, Unit, assign_c2, floorplan, plan,
+                                         PF, SW_L_UM, SW_W_LSB_UM, Floor, Plan, Unit, assign_c2, bottom_net, floorplan, plan,
                                          plate_c, switch_size, unit_c)
 from whirlo.layout.geom import Box, Drawn, bbox, fmt, label, snap
 
@@ -80,6 +80,19 @@ def area_figures(f: Floor, body: Box) -> dict:
     return {"a2_um2": a2, "canopy_um2": can, "dummy_um2": dummies, "body_um2": drawn,
             "body_efficiency": a2 / drawn, "body_f_per_um2": c_body / drawn,
             "efficiency": (a2 + can) / (drawn + can), "c_total_f": c_body + p.c1_f + p.c_of("C2P")}
+
+
+def overlap_pairs(f: Floor, cell: gdstk.Cell, f_per_um2: float) -> dict:
+    """{(top net, bottom net): F} of met4-over-plate area capacitance that Magic adds to each plate
+    (whirlo/verify/mim_overlap.py): A2 units (XOUT over VSS / ntk) and the canopy plates; dummies are VSS-VSS."""
+    from whirlo.verify.mim_overlap import met4_over
+
+    out: dict = {}
+    boxes = [(("XOUT", bottom_net(u.group)), u.box) for u in f.units if u.group != "D"]
+    boxes += [(("XIN" if q.group == "C1" else "XOUT", "VSS"), f.canopy[q.name]) for q in f.plan.plates]
+    for key, box in boxes:
+        out[key] = out.get(key, 0.0) + met4_over(cell, box) * f_per_um2
+    return out
 
 
 def netlist_text(p: Plan, f: Floor, name: str = CELL) -> str:

@@ -103,9 +103,14 @@ def draw_ring(cell: gdstk.Cell, f: Floor) -> None:
 
 # ---- buses, switches, pins ---------------------------------------------------------------------------
 def draw_buses(cell: gdstk.Cell, f: Floor) -> None:
+    """met1 buses below the ring; the bottom-plate nets ntk get a plain text label (not a port) so that
+    extracted netlists name them (parasitic read-out per bit)."""
+    tl, tt = R.LABEL["met1"]
     for net in bus_nets(f.plan):
         y = f.bus_y[net]
-        rect(cell, "met1", (f.frame[0], y, f.frame[2], y + BUS_W))
+        b = rect(cell, "met1", (f.frame[0], y, f.frame[2], y + BUS_W))
+        if net != "VSS":
+            cell.add(gdstk.Label(net, (b[0], snap(y + BUS_W / 2)), layer=tl, texttype=tt))
 
 
 def _lane(cell: gdstk.Cell, x: float, y0: float, y1: float) -> Box:

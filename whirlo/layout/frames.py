@@ -15,7 +15,7 @@ import gdstk
 
 from whirlo.layout import channels as C
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, cuts, rect, snap
+from whirlo.layout.geom import EPS, Box, cuts, rect, snap
 
 PAD = 1.5                  # blocks from the frame's left / top edge: room for a met1 pin's jog and via1
 GAP = 2.0                  # between blocks stacked in a frame
@@ -49,9 +49,9 @@ class Frame:
             mw, mh = m.size
             m.origin = (snap(self.origin[0] + PAD), snap(y - mh))
             y = snap(y - mh - GAP)
-            if mw + 2 * PAD > self.w + 1e-9:
+            if mw + 2 * PAD > self.w + EPS:
                 raise ValueError(f"{m.name} ({mw} um wide) does not fit under plate {self.name} ({self.w} um)")
-        if y + GAP < self.origin[1] + PAD - 1e-9:
+        if y + GAP < self.origin[1] + PAD - EPS:
             raise ValueError(f"{[m.name for m in self.members]} do not fit under plate {self.name} ({self.h} um)")
 
     def _ext(self, m: C.Inst, p: C.PinRef) -> tuple[Box, list]:
