@@ -167,28 +167,59 @@ def test_generator_hygiene(top):
     from test_layout_rules import _bare_floats
 
     folder = Path(T.__file__).parent
-    for name in ("whirlo_xo16m.py", "top_floor.py", "channels.py", "xo_core.py"):
+    for name in ("whirlo_xo16m.py", "top_floor.py", "channels.py", "xo_core.py", "frames.py", "top_canopy.py"):
         assert _bare_floats(folder / name) == [], name
     for poly in top.drawn.cell.polygons:
         for v in poly.points.flatten():
             assert abs(v / T.R.GRID - round(v / T.R.GRID)) < 1e-6, v
 
 
-def test_top_routing_adds_no_capm_straddle(top):
-    """No shape the top draws itself (channels, stubs, pins) straddles the edge of any plate in the top
-    (capm.10; the blocks' own counts are theirs: python -m whirlo.verify.capm_straddle)."""
-    from whirlo.verify.capm_straddle import PLATES, straddles
+def _bank_plates(top) -> list:
+    """The bank's capm polygons in top coordinates."""
+    cap = T.R.DRAW["capm"]
+    return [p for ref in top.drawn.cell.references if ref.cell.name == "cap_bank"
+            for p in ref.get_polygons() if (p.layer, p.datatype) == cap]
 
-    probe = gdstk.Cell("own_shapes_and_plates")
-    for p in top.drawn.cell.polygons:
-        probe.add(p.copy())
-    for plate in PLATES:
-        lay, dt = T.R.DRAW[plate]
-        for p in top.drawn.cell.get_polygons(layer=lay, datatype=dt):
+
+def test_bank_plates_straddle_nothing_in_the_top(top):
+    """capm.10 (in neither kit deck): no shape of the whole top (blocks under the canopy, routing, pins)
+    straddles the edge of one of the bank's plates; a met1 line planted across the die is caught. (The
+    blocks' own MiMs over their own shapes are their count: python -m whirlo.verify.capm_straddle.)"""
+    from whirlo.verify.capm_straddle import straddles
+
+    cap = T.R.DRAW["capm"]
+    probe = gdstk.Cell("bank_plates_and_everything")
+    for p in _bank_plates(top):
+        probe.add(p)
+    for p in top.drawn.cell.get_polygons():
+        if (p.layer, p.datatype) != cap:
             probe.add(p)
     assert straddles(probe) == {}
-    rect(probe, "met1", (50.0, 0.0, 50.5, 300.0))     # planted: a met1 line across the whole die
+    rect(probe, "met1", (50.0, 0.0, 50.5, top.boundary[3]))     # planted: a met1 line across the whole die
     assert straddles(probe) != {}
+
+
+def test_islands_lie_under_their_plates(top):
+    """Every block named in CANOPY sits wholly inside one plate of the bank (its outline in the plate's capm
+    box, the pad room left for the pins' met1 jogs)."""
+    from whirlo.layout.frames import PAD
+
+    boxes = [p.bounding_box() for p in _bank_plates(top)]
+    for plate, members in T.CANOPY.items():
+        for m in members:
+            o = top.insts[m].outline()
+            inside = [b for b in boxes if b[0][0] + PAD - 1e-6 <= o[0] and b[0][1] <= o[1]
+                      and o[2] <= b[1][0] and o[3] <= b[1][1] - PAD + 1e-6]
+            assert len(inside) == 1, (plate, m, o)
+
+
+def test_a_block_drawing_above_met2_cannot_go_under_a_plate(top):
+    """The detector draws MiMs (met3, capm, met4): naming it under a plate fails with its name."""
+    from whirlo.layout import top_canopy as TC
+
+    with pytest.raises(ValueError, match="Xdet draws"):
+        TC.frames(top.insts, {"C1b": ("Xdet",)}, T.WIDE)
+    assert TC.frames(top.insts, T.CANOPY, T.WIDE)                # the real canopy passes
 
 
 def test_committed_lef_is_current(top):

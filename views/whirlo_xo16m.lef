@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 235.215 BY 329.340 ;
+  SIZE 241.145 BY 283.080 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 161.770 0.720 162.970 ;
+        RECT 0.000 274.840 0.720 276.040 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 170.470 0.720 171.670 ;
+        RECT 0.000 278.940 0.720 280.140 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 171.810 0.720 172.610 ;
+        RECT 0.000 280.280 0.720 281.080 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 172.750 0.720 173.550 ;
+        RECT 0.000 159.515 0.720 160.315 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 163.570 0.720 163.890 ;
+        RECT 0.000 276.640 0.720 276.960 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 167.710 0.720 168.030 ;
+        RECT 0.000 154.475 0.720 154.795 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 167.250 0.720 167.570 ;
+        RECT 0.000 154.015 0.720 154.335 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 166.790 0.720 167.110 ;
+        RECT 0.000 153.555 0.720 153.875 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 166.330 0.720 166.650 ;
+        RECT 0.000 153.095 0.720 153.415 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 165.870 0.720 166.190 ;
+        RECT 0.000 152.635 0.720 152.955 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 76.575 0.720 76.895 ;
+        RECT 0.000 78.435 0.720 78.755 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 163.110 0.720 163.430 ;
+        RECT 0.000 276.180 0.720 276.500 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 11.355 2.125 233.060 209.340 ;
+      RECT 12.915 3.450 232.265 260.905 ;
     LAYER met1 ;
-      RECT 0.000 2.125 234.190 306.350 ;
+      RECT 0.000 1.000 235.245 281.080 ;
     LAYER met2 ;
-      RECT 0.860 2.125 234.215 328.340 ;
+      RECT 0.860 1.000 240.085 281.080 ;
     LAYER met3 ;
-      RECT 8.915 2.020 216.590 328.340 ;
+      RECT 10.100 3.310 240.145 273.840 ;
     LAYER met4 ;
-      RECT 8.760 2.300 216.310 328.340 ;
+      RECT 10.120 3.590 240.145 273.820 ;
   END
 END whirlo_xo16m
 
