@@ -40,9 +40,9 @@ def main() -> int:
     from whirlo.layout.whirlo_xo16m import whirlo_xo16m
 
     top = whirlo_xo16m(strict=False)
-    used = sum(drawn_um2(i.drawn.cell) for i in top.insts.values())
-    print(f"area: the top's {len(top.insts)} instances {used:.0f} um2 = {used * 1e-6:.4f} mm2 (outlines, before "
-          "channels and packing)")
+    used = sum((b[2] - b[0]) * (b[3] - b[1]) for b in top.footprints.values())
+    print(f"area: the top's {len(top.footprints)} footprints (blocks, bank body, canopy plates with their islands) "
+          f"{used:.0f} um2 = {used * 1e-6:.4f} mm2, before channels and packing")
     mm2 = drawn_um2(top.drawn.cell) * 1e-6
     if top.missing:
         print(f"area: top cell boundary {mm2:.4f} mm2 WITHOUT {' '.join(top.missing)} (cannot be drawn yet): "
