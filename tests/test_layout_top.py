@@ -213,6 +213,20 @@ def test_islands_lie_under_their_plates(top):
             assert len(inside) == 1, (plate, m, o)
 
 
+def test_the_amplifier_ground_ties_to_the_plates(top):
+    """The canopy's VSS sheet drops onto the core's own VSS stub just below plate C2P (the load capacitors'
+    ground current returns into the amplifier's source, not round through the bank's pin); the check
+    that a tie lands on a met2 VSS stub fails on a stub of another net."""
+    from whirlo.layout import top_canopy as TC
+
+    vias = top.ties
+    core = top.insts["Xcore"].outline()
+    assert len(vias) == 1 and core[0] < vias[0][0] < core[2] and vias[0][3] < core[1]
+    assert TC.uncovered(vias, top.shapes) == []
+    other = [C.Shape(s.layer, s.box, "EN") for s in top.shapes]
+    assert TC.uncovered(vias, other) == vias
+
+
 def test_a_block_drawing_above_met2_cannot_go_under_a_plate(top):
     """The detector draws MiMs (met3, capm, met4): naming it under a plate fails with its name."""
     from whirlo.layout import top_canopy as TC

@@ -31,12 +31,14 @@ __all__ = ["ASPECT_MAX", "DUMMY_W", "GAP_X", "GAP_Y", "MIM", "MIM_DW_UM", "Floor
 
 
 # ---- the cell ----------------------------------------------------------------------------------
-def cap_bank(name: str = CELL, canopy: dict | None = None) -> Drawn:
+def cap_bank(name: str = CELL, canopy: dict | None = None, ties: list | None = None) -> Drawn:
     """The bank cell from the spec; canopy: {plate name: capm box in cell coordinates} (default: the
-    standalone row under the body). Pins on met2 at the body's bottom edge: XIN XOUT G0..G4 VSS."""
+    standalone row under the body); ties: [(x, plate edge y, side)] VSS ties of the canopy sheet onto the
+    top's met2 (cap_bank_canopy.py). Pins on met2 at the body's bottom edge: XIN XOUT G0..G4 VSS."""
     f = floorplan(plan())
     if canopy is not None:
         f.canopy = dict(canopy)
+    f.ties = list(ties or [])
     return draw(f, name)
 
 

@@ -18,8 +18,8 @@ import gdstk
 
 from whirlo.layout import rules as R
 from whirlo.layout.cap_bank_draw import plate, poly
-from whirlo.layout.cap_bank_plan import DROP, M4_INSET, MARGIN, STRAP_W, Floor
-from whirlo.layout.geom import EPS, Box, grow, snap
+from whirlo.layout.cap_bank_plan import CAPM_VIA2_MAGIC, DROP, M4_INSET, MARGIN, STRAP_W, Floor
+from whirlo.layout.geom import EPS, Box, grow, rect, snap
 
 
 def check_canopy(f: Floor) -> list[tuple[str, Box]]:
@@ -77,3 +77,25 @@ def draw_canopy(cell: gdstk.Cell, f: Floor) -> None:
     poly(cell, "met4", xout)
     if run_y - h < y1 + R.M4_WIDE_SPACE or run_y + h > f.bottom - R.M4_WIDE_SPACE:
         raise ValueError(f"XIN run at {run_y} does not fit between the canopy {y1} and the body {f.bottom}")
+    for x, y, side in f.ties:
+        draw_tie(cell, x, y, side)
+
+
+def tie_via(x: float, y: float, side: str) -> Box:
+    """The via2 of a VSS tie at plate edge y: capm.8 (as Magic measures it) outside the edge."""
+    s = -1 if side == "B" else 1
+    c = snap(y + s * (CAPM_VIA2_MAGIC + R.VIA2 / 2))
+    return (snap(x - R.VIA2 / 2), snap(c - R.VIA2 / 2), snap(x + R.VIA2 / 2), snap(c + R.VIA2 / 2))
+
+
+def draw_tie(cell: gdstk.Cell, x: float, y: float, side: str) -> None:
+    """The canopy's met3 sheet reaches out across the plate edge to a via2 onto the island's own VSS stub
+    (met2, the top's): the plates' ground current returns straight into the island (the amplifier's
+    source) instead of around through the bank's VSS pin."""
+    if side not in ("B", "T"):
+        raise ValueError(f"tie side {side!r}: only bottom / top edges carry a met2 stub across the edge")
+    v = tie_via(x, y, side)
+    rect(cell, "via2", v)
+    e = R.M3_ENC_VIA2_1DIR
+    y_in = y + (1 if side == "B" else -1) * R.M3_ENC_CAPM
+    rect(cell, "met3", (v[0] - e, min(y_in, v[1] - e), v[2] + e, max(y_in, v[3] + e)))

@@ -238,6 +238,8 @@ class Floor:
     drop_y: float = 0.0                           # drop pads' centre y
     bottom: float = 0.0                           # the body's bottom edge (pins end there)
     canopy: dict = field(default_factory=dict)    # plate name -> capm box (cell coordinates)
+    ties: list = field(default_factory=list)      # (x, plate edge y, side "B"/"T"): VSS via2 just outside a
+                                                  # plate edge onto the top's met2 VSS stub of an island
 
     @property
     def body(self) -> Box:

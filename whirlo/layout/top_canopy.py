@@ -51,12 +51,35 @@ def row_shift(rinsts: dict, cap: str, align: str, fr: dict) -> float:
     return snap(_mid(rinsts[cap].pins()) - _mid(holder.pins()))
 
 
-def draw_bank(bank: C.Inst, fr: dict) -> None:
-    """Redraw the bank with its plates on the frames (top coordinates -> the bank's cell coordinates)."""
+def ties(fr: dict) -> list:
+    """(x, plate edge y, side) in top coordinates of every island VSS pin on a plate's top or bottom edge:
+    the router's met2 stub from it crosses the edge, so the canopy's VSS sheet can drop onto it there."""
+    out = []
+    for f in fr.values():
+        o = f.outline()
+        for p in f.pins():
+            if p.net == "VSS" and p.side in "TB":
+                out.append((snap((p.box[0] + p.box[2]) / 2), o[1] if p.side == "B" else o[3], p.side))
+    return out
+
+
+def draw_bank(bank: C.Inst, fr: dict) -> list:
+    """Redraw the bank with its plates on the frames and its VSS ties (top coordinates -> the bank's cell
+    coordinates); return the ties' via2 boxes in top coordinates (the caller checks its stubs hold them)."""
+    from whirlo.layout.cap_bank_canopy import tie_via
+
     canopy = {}
     for name, f in fr.items():
         o = f.outline()
         x0, y0 = bank.to_cell(o[0], o[1])
         x1, y1 = bank.to_cell(o[2], o[3])
         canopy[name] = (x0, y0, x1, y1)
-    bank.drawn = cap_bank(canopy=canopy)
+    tt = ties(fr)
+    bank.drawn = cap_bank(canopy=canopy, ties=[(*bank.to_cell(x, y), s) for x, y, s in tt])
+    return [tie_via(x, y, s) for x, y, s in tt]
+
+
+def uncovered(vias: list, shapes: list) -> list:
+    """Tie vias not inside a met2 VSS routing shape (a tie must land on the island's own stub)."""
+    return [v for v in vias if not any(s.layer == "met2" and s.net == "VSS" and s.box[0] <= v[0] and s.box[1] <= v[1]
+                                       and v[2] <= s.box[2] and v[3] <= s.box[3] for s in shapes)]

@@ -94,6 +94,7 @@ class Top:
     problems: list = field(default_factory=list)
     boundary: Box = (0.0, 0.0, 0.0, 0.0)
     shapes: list = field(default_factory=list)      # routing shapes (channels.Shape), net-tagged
+    ties: list = field(default_factory=list)        # via2 boxes of the canopy's VSS ties (top coordinates)
     footprints: dict = field(default_factory=dict)  # what the router placed: blocks, the bank's body, the
                                                     # canopy frames (blocks under a plate inside theirs)
 
@@ -140,7 +141,7 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     d = TC.row_shift(rinsts, CAP, STYLE.align, fr)
     cap_row = next(r for r, row in enumerate(rows) if CAP in F.row_names(row))
     die = F.place(rinsts, rows, pl, STYLE, {CANOPY_ROW: d} if d > 0 else {cap_row: -d})
-    TC.draw_bank(insts[CAP], fr)
+    tie_vias = TC.draw_bank(insts[CAP], fr)
     top = gdstk.Cell(CELL)
     for inst in rinsts.values():
         inst.place(top)
@@ -148,13 +149,14 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     outlines = {n: i.outline() for n, i in rinsts.items()}
     pin_boxes = [(n, p.box) for n, i in rinsts.items() for p in i.pins()]
     problems = C.check(rt.shapes, outlines, pin_boxes)
+    problems += [f"canopy VSS tie {v} lands on no met2 VSS stub" for v in TC.uncovered(tie_vias, rt.shapes)]
     problems += [f"two different cells named {n} in the blocks" for n in
                  C.same_name_conflicts([i.drawn.cell for i in insts.values()])]
     rect(top, "pr_boundary", die)
     sub_label(top, "VSS", (die[0], die[1], die[0] + C.PIN_LEN, die[1] + C.PIN_LEN))
     pins = {net: label(top, net, "met2", b) for net, b in io_boxes.items()}
     drawn = Drawn(top, pins, reference_text(netlist))
-    return Top(drawn, insts, missing, problems, die, rt.shapes, outlines)
+    return Top(drawn, insts, missing, problems, die, rt.shapes, tie_vias, outlines)
 
 
 def plant_short(t: Top, a: str, b: str, name: str = "fault_short") -> gdstk.Cell:
