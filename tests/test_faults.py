@@ -54,14 +54,18 @@ def test_excess_is_relative_and_nan_is_infinite():
 
 
 def test_netlist_faults_plant_in_copies_only():
-    for old_new in (F.NMOS_LINE, F.DIODE_LINE, F.C1_LINE):
-        src = (repo_root() / "netlist" / old_new[0]).read_text()
-        assert src.count(old_new[1]) == 1, old_new          # the line the fault replaces exists, once
+    for make in (F.nmos_line, F.diode_line, F.c1_line):
+        file, old, new = make()
+        assert old != new and (repo_root() / "netlist" / file).read_text().count(old) == 1, old
+    file, old, new = F.nmos_line()
+    assert "W=2 " in new and new.endswith("nf=1")
     folder = F.nmos_shrunk()
-    assert F.NMOS_LINE[2] in (folder / F.NMOS_LINE[0]).read_text()
-    assert F.NMOS_LINE[2] not in (repo_root() / "netlist" / F.NMOS_LINE[0]).read_text()
+    assert new in (folder / file).read_text()
+    assert new not in (repo_root() / "netlist" / file).read_text()
     with pytest.raises(AssertionError):
         planted_netlist("faults_bad", "xo_core.spice", "no such text", "x")
+    with pytest.raises(AssertionError):
+        F.resized("xo_core.spice", "XMN", Q=2.0)          # planted: a parameter the line does not have
 
 
 def test_a_bench_error_stops_only_its_own_rows():

@@ -11,8 +11,9 @@ simulated cannot count as a catch:
   strictly further outside the limit (nan, "never", counts as furthest) and the line says so.
 A fault is CAUGHT when every check listed for it catches it; a check that errors counts as not catching.
 
-Short forms (CI): every simulation at tt/27C/1.80V only; DRC/LVS on the smallest drawn cell holding the
-fault (xo_pair for the ring, short and open; cap_bank for the MiM faults) until the top cell is drawn.
+Short forms (CI): every simulation at tt/27C/1.80V only (the top-level start-up cut to 14 us); DRC/LVS on
+the smallest drawn cell holding the fault: xo_pair for the ring, cap_bank for the MiM faults, the top cell
+whirlo_xo16m for the routing short and open (planted by the top generator's plant_short / plant_open).
 
 `python -m whirlo.faults` prints one line per fault and exits 1 if any escaped.
 """
@@ -64,26 +65,58 @@ SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
     "c1_missized": ("tb_trim",),
 }
 BENCHES = {"tb_startup": tb_startup, "tb_trim": tb_trim, "tb_negres": tb_negres}     # slowest first
-NMOS_LINE = ("xo_core.spice", "XMN XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 W=240 L=0.6 nf=48",
-             "XMN XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.6 nf=1")
-DIODE_LINE = ("rms_det.spice", "XM1 G1 G1 VS VSS", "XM1 NC1 G1 VS VSS")
-C1_LINE = ("cap_bank.spice", "XC1 XIN VSS sky130_fd_pr__cap_mim_m3_1 W=17.88 L=17.88 m=24",
-           "XC1 XIN VSS sky130_fd_pr__cap_mim_m3_1 W=17.88 L=17.88 m=12")
+def instance_line(file: str, inst: str) -> str:
+    """The line of instance `inst` in netlist/<file> (exactly one; raises AssertionError otherwise)."""
+    hits = [ln for ln in (repo_root() / "netlist" / file).read_text().splitlines() if ln.split()[:1] == [inst]]
+    if len(hits) != 1:
+        raise AssertionError(f"planted fault: {len(hits)} lines of instance {inst} in netlist/{file}")
+    return hits[0]
+
+
+def resized(file: str, inst: str, **scale: float) -> tuple[str, str, str]:
+    """(file, line, line with each KEY=value multiplied by scale[KEY]) for instance `inst`; integer
+    parameters (nf, m) stay integers (at least 1)."""
+    line = instance_line(file, inst)
+    words = []
+    for w in line.split():
+        k, _, v = w.partition("=")
+        if k in scale:
+            x = float(v) * scale.pop(k)
+            w = f"{k}={max(1, round(x)) if k in ('nf', 'm') else float(f'{x:.4g}'):g}"
+        words.append(w)
+    if scale:
+        raise AssertionError(f"planted fault: {inst} in {file} has no parameter {list(scale)}")
+    return file, line, " ".join(words)
+
+
+def nmos_line() -> tuple[str, str, str]:
+    """Fault 1: the core NMOS (xo_core XMN) shrunk 120x in width, one finger (a ~W 2 um device)."""
+    return resized("xo_core.spice", "XMN", W=1 / 120, nf=1 / 48)
+
+
+def diode_line() -> tuple[str, str, str]:
+    """Fault 3: the sensing detector diode XM1's drain moved from its gate node G1 to a floating node."""
+    line = instance_line("rms_det.spice", "XM1")
+    if line.split()[1:3] != ["G1", "G1"]:
+        raise AssertionError(f"planted fault: rms_det XM1 is not the G1 diode: {line}")
+    return "rms_det.spice", line, line.replace("XM1 G1 G1", "XM1 NC1 G1", 1)
+
+
+def c1_line() -> tuple[str, str, str]:
+    """Schematic fault: one of the two XIN load plates (cap_bank XC1a) drawn at half its width."""
+    return resized("cap_bank.spice", "XC1a", W=0.5)
 
 
 def nmos_shrunk() -> Path:
-    """Fault 1: the core NMOS (xo_core XMN) shrunk from W 240 nf 48 to W 2 nf 1."""
-    return planted_netlist("faults_nmos_shrunk", *NMOS_LINE)
+    return planted_netlist("faults_nmos_shrunk", *nmos_line())
 
 
 def open_diode() -> Path:
-    """Fault 3: the sensing detector diode XM1 opened (its drain on a floating node instead of G1)."""
-    return planted_netlist("faults_open_diode", *DIODE_LINE)
+    return planted_netlist("faults_open_diode", *diode_line())
 
 
 def c1_missized() -> Path:
-    """Schematic fault: the XIN load bank C1 (cap_bank XC1) mis-sized, 24 units -> 12."""
-    return planted_netlist("faults_c1_missized", *C1_LINE)
+    return planted_netlist("faults_c1_missized", *c1_line())
 
 
 def run_all(tasks: list[Callable[[], object]]) -> list[object]:
@@ -193,23 +226,23 @@ def swap(line: tuple[str, str, str]) -> str:
 def results(rows: dict, lay: dict) -> list[Result]:
     """One Result per planted fault, in the brief's order."""
     return [
-        Result("F1 core NMOS shrunk", swap(NMOS_LINE),
+        Result("F1 core NMOS shrunk", swap(nmos_line()),
                [row_catch(rows, "nmos_shrunk", "rn_start_x_esr"), row_catch(rows, "nmos_shrunk", "t_valid")]),
-        Result("F2 load MiM mis-sized in layout", f"cap_bank: one C1 unit drawn {fl.MISSIZE_FRACTION:g} x its side",
+        Result("F2 load MiM mis-sized in layout", f"cap_bank: XIN load plate {fl.MISSIZED_PLATE} drawn {fl.MISSIZE_FRACTION:g} x its width",
                [fl.layout_catch(lay, "LVS", "cap_bank", "mim_missized")],
                pending=["pulling row from extraction (helper pex's report, not on main yet)"]),
-        Result("F3 detector diode opened", swap(DIODE_LINE),
+        Result("F3 detector diode opened", swap(diode_line()),
                [valid_catch(rows, "open_diode"), row_catch(rows, "open_diode", "t_valid")]),
-        Result("F4 MiM generator spacing cut", f"cap_bank generator: GAP_SHARED (capm.2a) x {fl.SPACE_CUT_FRACTION:g}",
+        Result("F4 MiM generator spacing cut", f"cap_bank generator: unit gap GAP_X (capm.2b + capm.3) x {fl.SPACE_CUT_FRACTION:g}",
                [fl.layout_catch(lay, "KLayout DRC", "cap_bank", "mim_space_cut"),
                 fl.layout_catch(lay, "Magic DRC", "cap_bank", "mim_space_cut")]),
         Result("F5 guard ring deleted", "xo_pair: every p+ guard-ring tap removed",
                [fl.layout_catch(lay, "guard ring", "xo_pair", "ring_deleted")]),
-        Result("F6 net shorted in layout", "xo_pair: met2 bar from the XIN pad to the XOUT pad",
-               [fl.layout_catch(lay, "LVS", "xo_pair", "net_shorted")]),
-        Result("F7 net opened in layout", "xo_pair: every via under the XIN met2 wire removed",
-               [fl.layout_catch(lay, "LVS", "xo_pair", "net_opened")]),
-        Result("F8 key device mis-sized (schematic)", swap(C1_LINE),
+        Result("F6 net shorted in layout", f"top: met2 bar joining pins {' and '.join(fl.TOP_SHORT)}",
+               [fl.layout_catch(lay, "LVS", "top", "top_shorted")]),
+        Result("F7 net opened in layout", f"top: longest met1 channel track of {fl.TOP_OPEN} removed",
+               [fl.layout_catch(lay, "LVS", "top", "top_opened")]),
+        Result("F8 key device mis-sized (schematic)", swap(c1_line()),
                [row_catch(rows, "c1_missized", r) for r in ("f_err_trim_ppm",)]),
     ]
 

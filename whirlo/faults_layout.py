@@ -8,7 +8,7 @@ from __future__ import annotations
 import math
 from collections.abc import Callable
 from contextlib import contextmanager
-from dataclasses import replace as _replace
+from dataclasses import replace
 
 import gdstk
 
@@ -17,8 +17,9 @@ from whirlo.layout import rules as R
 from whirlo.faults_verdict import Catch, Outcome
 from whirlo.layout.geom import Drawn, snap
 
-MISSIZE_FRACTION = 0.9          # mis-sized MiM unit: side drawn at this fraction (keeps every spacing rule)
-SPACE_CUT_FRACTION = 0.5        # MiM generator spacing cut: capm-to-capm gap at this fraction of capm.2a
+MISSIZED_PLATE = "C1a"          # the XIN load plate drawn at the wrong size
+MISSIZE_FRACTION = 0.9          # its width drawn at this fraction (keeps every spacing rule)
+SPACE_CUT_FRACTION = 0.5        # MiM generator spacing cut: unit-to-unit gap at this fraction
 
 
 def _layer(cell: gdstk.Cell, name: str) -> list[gdstk.Polygon]:
@@ -51,60 +52,51 @@ def guard_ring_deleted(d: Drawn, name: str) -> Drawn:
     return out
 
 
-def net_shorted(d: Drawn, name: str, a: str, b: str) -> Drawn:
-    """An L-shaped bar on pin a's metal from pin a's pad to pin b's pad: nets a and b shorted."""
-    pa, pb = d.pins[a], d.pins[b]
-    if pa.layer != pb.layer:
-        raise ValueError(f"short {a}-{b}: pins on {pa.layer} and {pb.layer}, need one layer")
-    cell, out = renamed(d, name)
-    lay, dt = R.DRAW[pa.layer]
-    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = pa.box, pb.box
-    cell.add(gdstk.rectangle((min(ax0, bx0), ay0), (max(ax1, bx1), ay1), layer=lay, datatype=dt))
-    cell.add(gdstk.rectangle((bx0, min(ay0, by0)), (bx1, max(ay1, by1)), layer=lay, datatype=dt))
-    return out
+TOP_SHORT = ("XIN", "XOUT")     # top-level short: the crystal pins bridged at the left edge
+TOP_OPEN = "DET"                # top-level open: the detector output's longest channel track removed
 
 
-def net_opened(d: Drawn, name: str, pin: str, via_layer: str) -> Drawn:
-    """Every `via_layer` cut under the metal polygons that touch pin's pad removed: the pin's wire stays,
-    but no longer reaches the devices below it."""
-    p = d.pins[pin]
-    cell, out = renamed(d, name)
-    wire = _touching(_layer(cell, p.layer), p.box)
-    cuts = [c for c in _layer(cell, via_layer) if gdstk.boolean(c, wire, "and")]
-    if not cuts:
-        raise AssertionError(f"planted fault: no {via_layer} under pin {pin}'s wire")
-    cell.remove(*cuts)
-    return out
+def top_faults() -> dict:
+    """The top cell and two planted copies by the top generator's own plant_short / plant_open,
+    {tag: Drawn} with the clean top's reference netlist."""
+    from whirlo.layout import whirlo_xo16m as T
+
+    top = T.whirlo_xo16m()
+    if top.missing or top.problems:
+        raise RuntimeError(f"top cell incomplete: missing {list(top.missing)}, problems {top.problems[:3]}")
+    d = top.drawn
+    return {"top": d, "top_shorted": Drawn(T.plant_short(top, *TOP_SHORT, name="fault_top_short"), d.pins, d.spice),
+            "top_opened": Drawn(T.plant_open(top, TOP_OPEN, name="fault_top_open"), d.pins, d.spice)}
 
 
-def mim_missized(group: str, name: str) -> Drawn:
-    """cap_bank with one plate of `group` (C1: a XIN load unit) drawn MISSIZE_FRACTION of the unit side."""
-    f = cb.floorplan(cb.plan())
-    i = next(i for i, u in enumerate(f.units) if u.group == group and not u.ring)
-    x0, y0, x1, _ = f.units[i].box
-    side = snap((x1 - x0) * MISSIZE_FRACTION)
-    f.units[i] = _replace(f.units[i], box=(x0, y0, snap(x0 + side), snap(y0 + side)))
-    d = cb.draw(f, name)
+def mim_missized(name: str) -> Drawn:
+    """cap_bank drawn from a plan whose canopy plate MISSIZED_PLATE (part of C1 on XIN) is MISSIZE_FRACTION
+    of its width; the reference stays the clean bank's netlist."""
+    p = cb.plan()
+    plates = tuple(replace(q, w=snap(q.w * MISSIZE_FRACTION)) if q.name == MISSIZED_PLATE else q for q in p.plates)
+    if plates == p.plates:
+        raise AssertionError(f"planted fault: no canopy plate {MISSIZED_PLATE} in the bank's plan")
+    d = cb.draw(cb.floorplan(replace(p, plates=plates)), name)
     return Drawn(d.cell, d.pins, cb.cap_bank().spice)
 
 
 @contextmanager
-def _gap_shared(gap_um: float):
-    """The bank generator's capm-to-capm gap on a shared bottom plate (GAP_SHARED, read by floorplan from
-    its own module, wherever that lives) set to gap_um for the block, restored after."""
-    where = cb.floorplan.__globals__
-    old = where["GAP_SHARED"]
-    where["GAP_SHARED"] = gap_um
+def _constant(fn, name: str, value: float):
+    """Module constant `name` as read by function `fn` (its own module's globals) set to value, restored after."""
+    where = fn.__globals__
+    old = where[name]
+    where[name] = value
     try:
         yield
     finally:
-        where["GAP_SHARED"] = old
+        where[name] = old
 
 
 def mim_spacing_cut(name: str) -> Drawn:
-    """cap_bank drawn by its generator with the C1 array's capm gap (GAP_SHARED, capm.2a) cut by
-    SPACE_CUT_FRACTION, as if the rule constant had been mistyped."""
-    with _gap_shared(snap(R.CAPM_2A_SPACE * SPACE_CUT_FRACTION)):
+    """cap_bank drawn by its generator with the gap between MiM units on separate bottom plates (GAP_X: capm.2b
+    plus the met3 enclosures, read by the floorplan) cut to SPACE_CUT_FRACTION, as if the constant were mistyped."""
+    old = cb.floorplan.__globals__["GAP_X"]
+    with _constant(cb.floorplan, "GAP_X", snap(old * SPACE_CUT_FRACTION)):
         return cb.draw(cb.floorplan(cb.plan()), name)
 
 
@@ -129,19 +121,18 @@ def ring_outcome(checks) -> Outcome:
 
 
 def layout_cells() -> dict:
-    """The clean cells and their planted copies, {tag: Drawn}."""
+    """The clean cells and their planted copies, {tag: Drawn}: the ring and MiM faults in the smallest cell
+    holding them (xo_pair, cap_bank), the routing short and open in the top (the only cell with that routing)."""
     from whirlo.layout.xo_pair import xo_pair
 
     pair, bank = xo_pair(), cb.cap_bank()
     return {"xo_pair": pair, "cap_bank": bank,
             "ring_deleted": guard_ring_deleted(pair, "fault_ring_deleted"),
-            "net_shorted": net_shorted(pair, "fault_net_shorted", "XIN", "XOUT"),
-            "net_opened": net_opened(pair, "fault_net_opened", "XIN", "via"),
-            "mim_missized": mim_missized("C1", "fault_mim_missized"),
-            "mim_space_cut": mim_spacing_cut("fault_mim_space_cut")}
+            "mim_missized": mim_missized("fault_mim_missized"),
+            "mim_space_cut": mim_spacing_cut("fault_mim_space_cut"), **top_faults()}
 
 
-LVS_CASES = {"xo_pair": "xo_pair", "net_shorted": "xo_pair", "net_opened": "xo_pair",
+LVS_CASES = {"top": "whirlo_xo16m", "top_shorted": "whirlo_xo16m", "top_opened": "whirlo_xo16m",
              "cap_bank": "cap_bank", "mim_missized": "cap_bank"}       # tag -> reference subcircuit
 DRC_CASES = ("cap_bank", "mim_space_cut")
 
