@@ -54,7 +54,7 @@ def test_excess_is_relative_and_nan_is_infinite():
 
 
 def test_netlist_faults_plant_in_copies_only():
-    for make in (F.nmos_line, F.diode_line, F.c1_line):
+    for make in (F.nmos_line, F.diode_line, F.msb_line):
         file, old, new = make()
         assert old != new and (repo_root() / "netlist" / file).read_text().count(old) == 1, old
     file, old, new = F.nmos_line()

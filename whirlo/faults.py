@@ -62,7 +62,7 @@ SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
     "clean": ("tb_negres", "tb_startup", "tb_trim"),
     "nmos_shrunk": ("tb_negres", "tb_startup"),
     "open_diode": ("tb_startup",),
-    "c1_missized": ("tb_trim",),
+    "msb_missized": ("tb_trim",),
 }
 BENCHES = {"tb_startup": tb_startup, "tb_trim": tb_trim, "tb_negres": tb_negres}     # slowest first
 def instance_line(file: str, inst: str) -> str:
@@ -102,9 +102,9 @@ def diode_line() -> tuple[str, str, str]:
     return "rms_det.spice", line, line.replace("XM1 G1 G1", "XM1 NC1 G1", 1)
 
 
-def c1_line() -> tuple[str, str, str]:
-    """Schematic fault: one of the two XIN load plates (cap_bank XC1a) drawn at half its width."""
-    return resized("cap_bank.spice", "XC1a", W=0.5)
+def msb_line() -> tuple[str, str, str]:
+    """Schematic fault: the trim MSB capacitor (cap_bank XCT4, 16 units) mis-sized to 8 units."""
+    return resized("cap_bank.spice", "XCT4", m=0.5)
 
 
 def nmos_shrunk() -> Path:
@@ -115,8 +115,8 @@ def open_diode() -> Path:
     return planted_netlist("faults_open_diode", *diode_line())
 
 
-def c1_missized() -> Path:
-    return planted_netlist("faults_c1_missized", *c1_line())
+def msb_missized() -> Path:
+    return planted_netlist("faults_msb_missized", *msb_line())
 
 
 def run_all(tasks: list[Callable[[], object]]) -> list[object]:
@@ -153,7 +153,7 @@ def sim_tasks() -> tuple[list, Callable[[list], dict]]:
     {case: {row: value} | error text} (tb_startup also gives valid_edge_s, nan when VALID never rises)."""
     corner = load_set("typ")[0]
     dirs = {"clean": repo_root() / "netlist", "nmos_shrunk": nmos_shrunk(), "open_diode": open_diode(),
-            "c1_missized": c1_missized()}
+            "msb_missized": msb_missized()}
     plan = []
     for b in BENCHES:                  # slowest bench first, so that the pool never waits on one long run
         for case in (c for c, benches in SIM_CASES.items() if b in benches):
@@ -181,7 +181,7 @@ def sim_tasks() -> tuple[list, Callable[[list], dict]]:
 
 
 ROW_BENCH = {"rn_start_x_esr": "tb_negres", "t_valid": "tb_startup", "valid_edge_s": "tb_startup",
-             "f_err_trim_ppm": "tb_trim"}       # the bench whose run gives each figure used here
+             "trim_nonmono": "tb_trim"}       # the bench whose run gives each figure used here
 
 
 def sim_error(rows: dict, case: str, key: str) -> str:
@@ -242,8 +242,8 @@ def results(rows: dict, lay: dict) -> list[Result]:
                [fl.layout_catch(lay, "LVS", "top", "top_shorted")]),
         Result("F7 net opened in layout", f"top: longest met1 channel track of {fl.TOP_OPEN} removed",
                [fl.layout_catch(lay, "LVS", "top", "top_opened")]),
-        Result("F8 key device mis-sized (schematic)", swap(c1_line()),
-               [row_catch(rows, "c1_missized", r) for r in ("f_err_trim_ppm",)]),
+        Result("F8 key device mis-sized (schematic)", swap(msb_line()),
+               [row_catch(rows, "msb_missized", "trim_nonmono")]),
     ]
 
 
