@@ -18,8 +18,9 @@ from __future__ import annotations
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.channel import (STUB_PITCH, TRACK_END, TRACK_PITCH, Channel, assign_rows, draw_spine,
-                                   spine_columns)
+from whirlo.layout.channel import (STUB_PITCH, TRACK_END, TRACK_PITCH, TRACK_W, Channel, assign_rows,
+                                   draw_spine, pitch, spine_columns, stub_w, track_end)
+from whirlo.layout.em import wire_w
 from whirlo.layout.block_plan import Band, Plan, band_nets
 from whirlo.layout.flat import reference
 from whirlo.layout.geom import Box, Drawn, bbox, label, outline, rect, snap, snap_up
@@ -54,7 +55,7 @@ def _place_row(top: gdstk.Cell, entries: list, y_rail: float, flip: bool, x0: fl
         dy = snap(y_rail + u.tap[3]) if flip else snap(y_rail - u.tap[1])
         top.add(gdstk.Reference(u.cell, (dx, dy), x_reflection=flip))
         s = -1 if flip else 1
-        pins += [(n, snap(px + dx), snap(s * py + dy)) for n, px, py in u.pins if n]
+        pins += [(n, snap(px + dx), snap(s * py + dy), i) for n, px, py, i in u.pins if n]
         placed.append((u, dx, dy))
         for side in [-1] * left + [1] * right:
             _dummy_gate(top, u, dx, dy, flip, side)
@@ -96,7 +97,7 @@ def _bottom(top: gdstk.Cell, units: list, y0: float) -> dict:
     x_rail0 = min(u.tap[0] + dx for u, dx, _ in row["placed"])
     rail = rect(top, "met1", (x_rail0, y_rail, xt + STUB_W / 2, y_rail + TAP_STRIP_W))
     rect(top, "met1", (xt - STUB_W / 2, y_rail, xt + STUB_W / 2, row["edge"]))
-    row["pins"].append(("VSS", xt, row["edge"]))
+    row["pins"].append(("VSS", xt, row["edge"], 0.0))
     row["rail"] = rail
     row["x1"] = snap(xt + STUB_W / 2)
     return row
@@ -121,7 +122,7 @@ def _top(top: gdstk.Cell, units: list, y_rail: float, x0: float) -> dict:
     for net, (ya, yb) in rails:
         rect(top, "met1", (x_rail0, ya, x + STUB_W / 2, yb))
         rect(top, "met1", (x - STUB_W / 2, row["edge"], x + STUB_W / 2, yb))
-        row["pins"].append((net, x, row["edge"]))
+        row["pins"].append((net, x, row["edge"], 0.0))
         x = snap(x + STUB_PITCH)
     row["far"] = snap(max(dy - bbox(u.cell)[1] for u, _, dy in row["placed"]))
     row["x1"] = snap(x - STUB_PITCH + STUB_W / 2)
@@ -135,16 +136,18 @@ def _nwell(u: Unit, dx: float, dy: float) -> Box:
     return (min(b[0][0] for b in boxes) + dx, dy - y1, max(b[1][0] for b in boxes) + dx, dy - y0)
 
 
-def _slide(units: list, below: list, fixed: list, nets: list, anchored: set) -> tuple[float, dict]:
+def _slide(units: list, below: list, fixed: list, nets: list, anchored: set,
+           ends: dict) -> tuple[float, dict]:
     """x shift of the top row (STUB_PITCH steps) that gives the lowest channel (ties: the least
-    shift) with acyclic track constraints; return it and the track rows. fixed: other elements [(net, x)] on the tracks (landings);
-    anchored nets run to the left edge (no row sharing to their left)."""
+    shift) with acyclic track constraints; return it and the track rows. below: the bottom row's
+    stubs [(net, x, width)]; fixed: other elements [(net, x)] on the tracks (landings); anchored
+    nets run to the left edge (no row sharing to their left); ends: wide tracks' ends {net: um}."""
     above = _pins_x(_top(gdstk.Cell("probe"), units, 0.0, 0.0)["pins"]) if units else []
     best = None
     for k in range(SLIDE_MAX if units else 1):
         dx = snap(k * STUB_PITCH)
-        shifted = [(n, x + dx) for n, x in above]
-        rows = assign_rows(below, shifted, _spans(below + shifted + fixed, nets, anchored))
+        shifted = [(n, x + dx, w) for n, x, w in above]
+        rows = assign_rows(below, shifted, _spans(below + shifted + fixed, nets, anchored), ends)
         if rows is not None:
             cost = (max(rows.values(), default=0) + 1) * TRACK_PITCH * SLIDE_ROW_COST + dx
             if best is None or cost < best[0]:
@@ -158,19 +161,21 @@ def _spans(elems: list, nets: list, anchored: set) -> dict:
     """x span of each net's track: its elements, from -inf for anchored nets."""
     out = {}
     for n in nets:
-        xs = [x for m, x in elems if m == n]
+        xs = [e[1] for e in elems if e[0] == n]
         out[n] = (float("-inf") if n in anchored or not xs else min(xs), max(xs, default=0.0))
     return out
 
 
 def _pins_x(pins: list) -> list:
-    return [(n, x) for n, x, _ in pins]
+    """Stub elements [(net, x, width)] of pins [(net, x, y, current)]."""
+    return [(n, x, stub_w(i)) for n, x, _, i in pins]
 
 
 def _band(top: gdstk.Cell, pl: Plan, band: Band, tag: str, y0: float, extra: list,
-          anchored: set) -> tuple[Channel, float, float]:
+          anchored: set, widths: dict) -> tuple[Channel, float, float, list]:
     """Draw one band from y0 (extra: nets given a track without any stub; anchored: nets whose
-    tracks run to the left edge); return its channel, its top y and its right x."""
+    tracks run to the left edge; widths: track widths of wide nets); return its channel, its top
+    y, its right x and its caps to draw over the whole block ([] unless band.caps_over)."""
     ub, ut = _units(pl, band.bottom, f"{tag}b", False), _units(pl, band.top, f"{tag}t", True)
     caps = [(c, pl.devs[c]) for c in band.caps]
     for c, d in caps:
@@ -182,61 +187,97 @@ def _band(top: gdstk.Cell, pl: Plan, band: Band, tag: str, y0: float, extra: lis
     above = [p[0] for p in _top(gdstk.Cell("probe"), ut, 0.0, 0.0)["pins"]] if ut else []
     lands = landing_xs(spec, band.cap_x)
     nets = list(dict.fromkeys([p[0] for p in bot["pins"]] + above + [n for n, _ in lands] + extra))
-    dx, rows = _slide(ut, _pins_x(bot["pins"]), lands, nets, anchored | set(extra))
-    ch = Channel(snap(bot["edge"] + CH_MARGIN), rows)
-    ch.stubs = [(n, x, y, True) for n, x, y in bot["pins"]]
+    ends = {n: track_end(w) for n, w in widths.items()}
+    dx, rows = _slide(ut, _pins_x(bot["pins"]), lands, nets, anchored | set(extra), ends)
+    ch = Channel(snap(bot["edge"] + CH_MARGIN), rows, widths={n: w for n, w in widths.items() if n in rows})
+    ch.stubs = [(n, x, y, True, i) for n, x, y, i in bot["pins"]]
     x_end, y_end = bot["x1"], ch.y1
     if ut:
         trow = _top(top, ut, snap(ch.y1 + CH_MARGIN + _reach(ut, True)), dx)
-        ch.stubs += [(n, x, y, False) for n, x, y in trow["pins"]]
+        ch.stubs += [(n, x, y, False, i) for n, x, y, i in trow["pins"]]
         x_end, y_end = max(x_end, trow["x1"]), trow["far"]
     _check_stubs(ch.stubs)
-    if caps:
+    later = []
+    if caps and band.caps_over:
+        later = [(spec, band.cap_x, ch, lands)]
+    elif caps:
         ch.landings, xc, yc = cap_row(top, spec, band.cap_x, ch.y, (y0 + y_end) / 2, snap(y0 + CAP_HALO))
         if sorted(ch.landings) != sorted(lands):
             raise ValueError("cap landings differ from the ones the channel was packed for")
         x_end, y_end = max(x_end, xc), max(y_end, yc + CAP_HALO)
-    return ch, snap(y_end), x_end
+    return ch, snap(y_end), x_end, later
 
 
 def _check_stubs(stubs: list) -> None:
-    """Stubs from one side must keep a stub pitch from each other (units guarantee it)."""
+    """Stubs from one side must keep their pitch from each other (units guarantee it)."""
     for side in (True, False):
-        s = sorted((x, n) for n, x, _, b in stubs if b == side)
-        for (xa, na), (xb, nb) in zip(s, s[1:]):
-            if xb - xa < STUB_PITCH - 1e-6 and (na != nb or xb > xa):
+        s = sorted((x, n, stub_w(i)) for n, x, _, b, i in stubs if b == side)
+        for (xa, na, wa), (xb, nb, wb) in zip(s, s[1:]):
+            if xb - xa < pitch(wa, wb) - 1e-6 and (na != nb or xb > xa):
                 raise ValueError(f"stubs of {na} and {nb} {xb - xa:.3f} um apart")
 
 
-def block(cell: str, plan: list, name: str | None = None, faults: dict | None = None) -> Drawn:
+def _caps_over(top: gdstk.Cell, later: list, y_top: float) -> float:
+    """Caps of `caps_over` bands over the block's height [0, y_top], each covering its own
+    channel's tracks; return the top y of the highest capm (plus its halo)."""
+    y_end = y_top
+    for spec, cap_x, ch, lands in later:
+        ch.landings, _, yc = cap_row(top, spec, cap_x, ch.y, y_top / 2, CAP_HALO)
+        if sorted(ch.landings) != sorted(lands):
+            raise ValueError("cap landings differ from the ones the channel was packed for")
+        y_end = max(y_end, yc + CAP_HALO)
+    return y_end
+
+
+def _check_caps_apart(top: gdstk.Cell) -> None:
+    """Every two capm shapes keep the across-band gap (capm.2b/capm.11 with margin): caps over
+    the whole block must not land on another band's caps."""
+    lay, dt = R.DRAW["capm"]
+    boxes = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == (lay, dt)]
+    for i, (a0, a1) in enumerate(boxes):
+        for b0, b1 in boxes[i + 1:]:
+            gap = max(b0[0] - a1[0], a0[0] - b1[0], b0[1] - a1[1], a0[1] - b1[1])
+            if gap < 2 * CAP_HALO - 1e-6:
+                raise ValueError(f"MiMs {gap:.2f} um apart at {a0}, {b0}")
+
+
+def block(cell: str, plan: list, name: str | None = None, faults: dict | None = None,
+          currents: dict | None = None) -> Drawn:
     """Draw `cell` (netlist/<cell>.spice) to `plan` (list of Band). faults: {instance: {"w": finger
     W um | "l": resistor L um | "drop": "DGS" terminals left unrouted}}, planted LVS faults.
+    currents: {MOS instance: A}, the larger of its DC and RMS drain current; its nets become wide
+    (met1/met2 and via1 counts sized by whirlo/layout/em.py, from unit risers to the pins).
     Returns the cell (named `name`), its pins and the reference netlist (the netlist file)."""
-    pl = Plan(cell, faults or {})
+    pl = Plan(cell, faults or {}, currents)
     name = name or cell
     top = gdstk.Cell(name)
-    chans, y, x_end = [], 0.0, 0.0
+    chans, later, y, x_end = [], [], 0.0, 0.0
     used = {n for d in pl.devs.values() for n in d.nodes}
     idle = [p for p in pl.ports if p not in used]     # ports the netlist leaves unconnected
     per_band = [band_nets(pl, b) for b in plan]
     anchored = set(pl.ports) | {n for n in set().union(*per_band)
                                 if sum(n in b for b in per_band) > 1}
+    widths = {n: w for n in used if (w := wire_w(pl.net_current(n), TRACK_W)) > TRACK_W}
     for i, band in enumerate(plan):
-        ch, y_top, xb = _band(top, pl, band, f"{name}_{i}", y, [] if i else idle, anchored)
+        ch, y_top, xb, lt = _band(top, pl, band, f"{name}_{i}", y, [] if i else idle, anchored, widths)
         chans.append(ch)
+        later += lt
         y, x_end = snap(y_top + BAND_GAP), max(x_end, xb)
+    _caps_over(top, later, snap(y - BAND_GAP))
     pl.check_complete()
     top.flatten()
     top.remove(*top.labels)
     top.remove(*[p for p in top.polygons if p.datatype == R.PIN["met1"][1]])
-    pins = _route(top, chans, pl.ports, anchored)
+    _check_caps_apart(top)
+    pins = _route(top, chans, pl.ports, anchored, widths, pl)
     outline(top)
     return Drawn(top, pins, reference(cell))
 
 
-def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set) -> dict:
+def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set, widths: dict, pl: Plan) -> dict:
     """Spine columns for nets in several channels, tracks (ports to the left edge), pins.
-    Only `anchored` nets (packed without row sharing to their left) may run left."""
+    Only `anchored` nets (packed without row sharing to their left) may run left; wide nets
+    (widths {net: um}) get columns of their track width."""
     where: dict[str, list[int]] = {}
     for i, ch in enumerate(chans):
         for n in ch.order:
@@ -248,13 +289,16 @@ def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set) -> dict:
              for n, ix in where.items() if len(ix) > 1}
     if set(spans) - anchored:
         raise ValueError(f"nets in several bands not foreseen by the plan pass: {set(spans) - anchored}")
-    cols = spine_columns(spans, -snap_up(R.M1_SPACE + STUB_W / 2 + TRACK_END))
-    x_edge = snap(min(cols.values(), default=0.0) - SPINE_MARGIN - STUB_W / 2)
+    x_right = -snap_up(R.M1_SPACE + max([STUB_W] + [widths.get(n, 0.0) for n in spans]) / 2 + TRACK_END)
+    cols = spine_columns(spans, x_right, widths)
+    x_edge = snap(min([x - max(STUB_W, widths.get(n, 0.0)) / 2 for n, x in cols.items()], default=-STUB_W / 2)
+                  - SPINE_MARGIN)
     for n, x in cols.items():
-        draw_spine(top, x, [chans[i].y[n] for i in where[n]])
+        draw_spine(top, x, [chans[i].y[n] for i in where[n]], widths.get(n, STUB_W),
+                   widths.get(n, TRACK_W), pl.net_current(n))
     pins = {}
     for i, ch in enumerate(chans):
-        left = {n: (x_edge + TRACK_END if n in ports else cols[n]) for n in ch.order
+        left = {n: (x_edge + track_end(ch.w(n)) if n in ports else cols[n]) for n in ch.order
                 if n in ports or n in cols}
         tracks = ch.draw(top, left)
         for n in ports:

@@ -19,6 +19,7 @@ class Band:
     top: list = field(default_factory=list)
     caps: list = field(default_factory=list)
     cap_x: float = 0.0            # x of the MiM row's left end (um; 0 = the rows' left end)
+    caps_over: bool = False       # caps placed after all bands, over the block's whole height
 
 
 def _split(dev: Dev, k: int) -> tuple[int, float]:
@@ -42,11 +43,22 @@ def _split(dev: Dev, k: int) -> tuple[int, float]:
 class Plan:
     """Entries resolved against the netlist; counts parts so that every device is drawn once."""
 
-    def __init__(self, cell: str, faults: dict):
+    def __init__(self, cell: str, faults: dict, currents: dict | None = None):
         self.ports, self.devs = flat_devices(cell)
         self.faults = faults
+        self.currents = currents or {}
+        for n in self.currents:
+            if n not in self.devs or self.devs[n].kind not in ("nfet", "nfet_lvt", "pfet"):
+                raise ValueError(f"current given for {n}: not a MOS of {cell}")
         self.drawn: dict[str, int] = {}
         self.parts: dict[str, int] = {}
+
+    def net_current(self, net: str) -> float:
+        """Current of a net (A): the larger of the summed drain and summed source currents of the
+        MOS devices given a current (`currents` {device: A}, DC or RMS, whichever is larger)."""
+        d = sum(i for n, i in self.currents.items() if self.devs[n].nodes[0] == net)
+        s = sum(i for n, i in self.currents.items() if self.devs[n].nodes[2] == net)
+        return max(d, s)
 
     def unit(self, entry: str, tag: str, top: bool) -> tuple[Unit, str]:
         name, _, segs = entry.partition("@")
@@ -69,7 +81,8 @@ class Plan:
             for t in f.get("drop", ""):
                 nets[t] = None
             body = "VDD" if dev.kind == "pfet" else "VSS"
-            return mos_unit(tag, dev, count, nets, body, f.get("w", fw)), "mos"
+            return mos_unit(tag, dev, count, nets, body, f.get("w", fw),
+                            self.currents.get(name, 0.0) / k), "mos"
         if top or k != 1:
             raise ValueError(f"{name}: {dev.kind} only whole, in bottom rows")
         if dev.kind == "res":

@@ -16,7 +16,8 @@ import gdstk
 
 from whirlo.layout import rules as R
 from whirlo.layout.geom import Box, rect, snap, snap_up
-from whirlo.layout.units import M2_PAD_END, STUB_W, VIA_PAD_H
+from whirlo.layout.em import wire_w
+from whirlo.layout.units import M2_PAD_END, STUB_W, VIA_PAD_H, via_array
 
 TRACK_W = snap_up(max(R.VIA1 + 2 * R.M2_ENC_VIA1, R.VIA2 + 2 * R.M2_ENC_VIA2))   # m2.4 / via2.4
 # pitch: met2 spacing (m2.2), and the ends of two facing stubs (via1 pads) keep m1.2
@@ -29,14 +30,37 @@ SPINE_GAP = snap_up(R.M1_SPACE + VIA_PAD_H)             # y gap of two nets shar
 TRACK_GAP = snap_up(2 * TRACK_END + R.M2_SPACE)        # x gap of two nets sharing a track (m2.2)
 
 
-def assign_rows(below: list, above: list, spans: dict) -> dict | None:
+def stub_w(i_a: float) -> float:
+    """Width of a met1 stub carrying i_a (A): STUB_W, or wider for a wide net (em.py)."""
+    return wire_w(i_a, STUB_W)
+
+
+def pitch(wa: float, wb: float) -> float:
+    """Closest x of two met1 stubs of other nets, widths wa and wb (m1.2); STUB_PITCH for two
+    minimum stubs."""
+    return snap_up((wa + wb) / 2 + R.M1_SPACE)
+
+
+def track_end(w: float) -> float:
+    """A track's met2 beyond its outermost element: a via's end enclosure, or half a wide stub."""
+    return snap_up(max(TRACK_END, w / 2))
+
+
+def _sw(e: tuple) -> float:
+    return e[2] if len(e) > 2 else STUB_W
+
+
+def assign_rows(below: list, above: list, spans: dict, ends: dict | None = None) -> dict | None:
     """Track row of every net of `spans` {net: (x0, x1)} (lowest row 0) for stubs below
-    [(net, x)] and above [(net, x)], or None if the order constraints are cyclic. Nets whose
-    spans keep TRACK_GAP apart share a row (left-edge packing, constraints respected)."""
+    [(net, x[, width])] and above (same), or None if the order constraints are cyclic. Nets whose
+    spans keep their track ends ({net: um}, default TRACK_END) and m2.2 apart share a row
+    (left-edge packing, constraints respected)."""
+    ends = ends or {}
     pred = {n: set() for n in spans}
-    for nb, xb in below:
-        for na, xa in above:
-            if na != nb and abs(xa - xb) < STUB_PITCH - 1e-6:
+    for eb in below:
+        for ea in above:
+            nb, xb, na, xa = eb[0], eb[1], ea[0], ea[1]
+            if na != nb and abs(xa - xb) < pitch(_sw(ea), _sw(eb)) - 1e-6:
                 pred[na].add(nb)
     rows, r = {}, 0
     while len(rows) < len(spans):
@@ -44,34 +68,48 @@ def assign_rows(below: list, above: list, spans: dict) -> dict | None:
                        key=lambda n: (spans[n][0], spans[n][1], n))
         if not ready:
             return None
-        end = None
+        end, last = None, None
         for n in ready:
-            if end is None or spans[n][0] - end >= TRACK_GAP - 1e-6:
-                rows[n], end = r, spans[n][1]
+            gap = ends.get(last, TRACK_END) + ends.get(n, TRACK_END) + R.M2_SPACE
+            if end is None or spans[n][0] - end >= snap_up(gap) - 1e-6:
+                rows[n], end, last = r, spans[n][1], n
         r += 1
     return rows
 
 
 @dataclass
 class Channel:
-    """Track rows from y0 upwards, {net: row}; stubs [(net, x, y_pin, from_below)] and landings
-    [(net, x)] (via2 of MiM plates), both added by the block; a track spans its elements."""
+    """Track rows from y0 upwards, {net: row}; stubs [(net, x, y_pin, from_below, current A)] and
+    landings [(net, x)] (via2 of MiM plates), both added by the block; a track spans its elements.
+    widths: track width of the wide nets {net: um} (others TRACK_W); a row is as tall as its
+    widest track plus m2.2."""
     y0: float
     rows: dict
     stubs: list = field(default_factory=list)
     landings: list = field(default_factory=list)
+    widths: dict = field(default_factory=dict)
 
     @property
     def order(self) -> list:
         return list(self.rows)
 
+    def w(self, net: str) -> float:
+        return self.widths.get(net, TRACK_W)
+
+    def _heights(self) -> list[float]:
+        n = max(self.rows.values(), default=-1) + 1
+        return [max([TRACK_PITCH] + [snap_up(self.w(k) + R.M2_SPACE) for k, r in self.rows.items() if r == i])
+                for i in range(n)]
+
     @property
     def y(self) -> dict:
-        return {n: snap(self.y0 + (r + 0.5) * TRACK_PITCH) for n, r in self.rows.items()}
+        h = self._heights()
+        base = [snap(self.y0 + sum(h[:i])) for i in range(len(h))]
+        return {n: snap(base[r] + h[r] / 2) for n, r in self.rows.items()}
 
     @property
     def y1(self) -> float:
-        return snap(self.y0 + (max(self.rows.values(), default=-1) + 1) * TRACK_PITCH)
+        return snap(self.y0 + sum(self._heights()))
 
     def xs(self, net: str) -> list[float]:
         return [s[1] for s in self.stubs if s[0] == net] + [c[1] for c in self.landings if c[0] == net]
@@ -80,26 +118,47 @@ class Channel:
         """Stubs with their via1, tracks from left[net] (or their first element) to their last;
         return {net: track box}."""
         ys = self.y
-        for net, x, yp, below in self.stubs:
-            yt = ys[net]
-            y0, y1 = (yp, yt + VIA_PAD_H / 2) if below else (yt - VIA_PAD_H / 2, yp)
-            rect(cell, "met1", (x - STUB_W / 2, y0, x + STUB_W / 2, y1))
+        for net, x, yp, below, i in self.stubs:
+            yt, ws = ys[net], stub_w(i)
+            h = self.w(net) if ws > STUB_W else VIA_PAD_H
+            y0, y1 = (yp, yt + h / 2) if below else (yt - h / 2, yp)
+            rect(cell, "met1", (x - ws / 2, y0, x + ws / 2, y1))
         for net in self.order:
-            self._vias(cell, net, sorted({s[1] for s in self.stubs if s[0] == net}))
+            self._vias(cell, net, sorted({(s[1], s[4]) for s in self.stubs if s[0] == net}))
         out = {}
         for net in self.order:
             xs = self.xs(net)
             x0 = left.get(net, min(xs, default=None))
             if x0 is None:
                 raise ValueError(f"channel track {net} has nothing on it")
-            x1 = max(xs + [x0])
-            out[net] = rect(cell, "met2", (x0 - TRACK_END, ys[net] - TRACK_W / 2, x1 + TRACK_END,
-                                           ys[net] + TRACK_W / 2))
+            x1, e, w = max(xs + [x0]), track_end(self.w(net)), self.w(net)
+            out[net] = rect(cell, "met2", (x0 - e, ys[net] - w / 2, x1 + e, ys[net] + w / 2))
         return out
 
-    def _vias(self, cell: gdstk.Cell, net: str, xs: list[float]) -> None:
-        """One via1 per stub on the net's track; stubs of one net closer than a stub pitch (one
-        from each side) are bridged in met1 at the track and share a via (via.2, m1.2)."""
+    def _vias(self, cell: gdstk.Cell, net: str, stubs: list[tuple[float, float]]) -> None:
+        """via1 on the net's track under each stub [(x, current)]: a minimum stub gets one cut; stubs
+        of one net closer than their pitch (one from each side) are bridged in met1 at the track
+        and share a via (via.2, m1.2); a wide stub gets an array over its overlap with the track."""
+        if all(stub_w(i) <= STUB_W for _, i in stubs):
+            return self._vias_narrow(cell, net, [x for x, _ in stubs])
+        yt, wt = self.y[net], self.w(net)
+        groups: list[list[tuple[float, float]]] = []
+        for x, i in stubs:
+            if groups and x - groups[-1][-1][0] < pitch(stub_w(groups[-1][-1][1]), stub_w(i)) - 1e-6:
+                groups[-1].append((x, i))
+            else:
+                groups.append([(x, i)])
+        for g in groups:
+            x0 = min(x - stub_w(i) / 2 for x, i in g)
+            x1 = max(x + stub_w(i) / 2 for x, i in g)
+            total = sum(i for _, i in g)
+            if len(g) > 1 or stub_w(total) > STUB_W:
+                rect(cell, "met1", (x0, yt - wt / 2, x1, yt + wt / 2))
+                via_array(cell, (x0, yt - wt / 2, x1, yt + wt / 2), total, f"track {net}")
+            else:
+                self._vias_narrow(cell, net, [g[0][0]])
+
+    def _vias_narrow(self, cell: gdstk.Cell, net: str, xs: list[float]) -> None:
         yt, last = self.y[net], None
         for a, b in zip(xs, xs[1:]):
             if b - a < STUB_PITCH - 1e-6:
@@ -110,26 +169,45 @@ class Channel:
                 last = x
 
 
-def spine_columns(spans: dict[str, tuple[float, float]], x_right: float) -> dict[str, float]:
-    """x of a met1 column per net {net: (y_lo, y_hi)}, packed leftwards from x_right: nets whose
-    y spans are SPINE_GAP apart share a column."""
-    cols: list[list[tuple[float, float]]] = []
-    out = {}
+def spine_columns(spans: dict[str, tuple[float, float]], x_right: float,
+                  widths: dict | None = None) -> dict[str, float]:
+    """x of a met1 column per net {net: (y_lo, y_hi)}, packed leftwards from x_right (centre of
+    the first column of minimum width): nets whose pads at the track heights keep m1.2 share a
+    column (two minimum nets: SPINE_GAP between their spans); a column is as wide as its widest
+    net (widths {net: um}: a wide net's column and pads are its track width)."""
+    widths = widths or {}
+    pad = {n: (widths[n] if widths.get(n, STUB_W) > STUB_W else VIA_PAD_H) for n in spans}
+    cols: list[list[tuple[float, float, float]]] = []
+    member: dict[str, int] = {}
     for net in sorted(spans, key=lambda n: spans[n][0]):
         lo, hi = spans[net]
         for k, used in enumerate(cols):
-            if all(hi + SPINE_GAP <= a or lo - SPINE_GAP >= b for a, b in used):
-                used.append((lo, hi))
+            if all(hi + (pad[net] + p) / 2 + R.M1_SPACE <= a + 1e-6 or lo - (pad[net] + p) / 2 - R.M1_SPACE >= b - 1e-6
+                   for a, b, p in used):
+                used.append((lo, hi, pad[net]))
                 break
         else:
-            cols.append([(lo, hi)])
+            cols.append([(lo, hi, pad[net])])
             k = len(cols) - 1
-        out[net] = snap(x_right - k * STUB_PITCH)
-    return out
+        member[net] = k
+    cw = [max([STUB_W] + [widths.get(n, STUB_W) for n, k in member.items() if k == c]) for c in range(len(cols))]
+    xc, right = [], snap(x_right + STUB_W / 2)
+    for w in cw:
+        x = snap(right - w / 2)
+        xc.append(x)
+        right = snap(x - w / 2 - R.M1_SPACE)
+    return {n: xc[k] for n, k in member.items()}
 
 
-def draw_spine(cell: gdstk.Cell, x: float, ys: list[float]) -> None:
-    """A met1 column at x through the track heights ys, with a via1 on each."""
-    rect(cell, "met1", (x - STUB_W / 2, min(ys) - VIA_PAD_H / 2, x + STUB_W / 2, max(ys) + VIA_PAD_H / 2))
+def draw_spine(cell: gdstk.Cell, x: float, ys: list[float], w: float = STUB_W, wt: float = TRACK_W,
+               i_a: float = 0.0) -> None:
+    """A met1 column at x through the track heights ys, with a via1 on each; a wide net's column
+    (w wide, tracks wt wide, current i_a) has a via1 array on each track."""
+    if w <= STUB_W:
+        rect(cell, "met1", (x - STUB_W / 2, min(ys) - VIA_PAD_H / 2, x + STUB_W / 2, max(ys) + VIA_PAD_H / 2))
+        for y in ys:
+            rect(cell, "via", (x - R.VIA1 / 2, y - R.VIA1 / 2, x + R.VIA1 / 2, y + R.VIA1 / 2))
+        return
+    rect(cell, "met1", (x - w / 2, min(ys) - wt / 2, x + w / 2, max(ys) + wt / 2))
     for y in ys:
-        rect(cell, "via", (x - R.VIA1 / 2, y - R.VIA1 / 2, x + R.VIA1 / 2, y + R.VIA1 / 2))
+        via_array(cell, (x - w / 2, y - wt / 2, x + w / 2, y + wt / 2), i_a, "spine")

@@ -93,8 +93,9 @@ def _gate_bar(cell: gdstk.Cell, p: MosParams, y0: float) -> Box:
     return rect(cell, "met1", m1)
 
 
-def _core(cell: gdstk.Cell, p: MosParams, implant: str) -> dict:
-    """Diffusion, contacts, gates, S bus and D plate; return pin boxes and the S bus box."""
+def _core(cell: gdstk.Cell, p: MosParams, implant: str, bus_w: float = BUS_W) -> dict:
+    """Diffusion, contacts, gates, S bus (bus_w tall: a wide source net) and D plate; return pin
+    boxes and the S bus box."""
     xd = snap(2 * END_W + p.nf * p.l_um + (p.nf - 1) * SD_W)
     diff = rect(cell, "diff", (0.0, 0.0, xd, p.w_um))
     rect(cell, implant, grow(diff, R.SDM_ENC_DIFF))
@@ -107,7 +108,7 @@ def _core(cell: gdstk.Cell, p: MosParams, implant: str) -> dict:
                          top + R.M1_SPACE + R.M1_ENC_MCON))
     g = _gate_bar(cell, p, y_gate)
     bus_y1 = snap(min(s[1] for s in strips[1::2]) - R.M1_SPACE)
-    bus = rect(cell, "met1", (strips[0][0], bus_y1 - BUS_W, strips[-1][2], bus_y1))
+    bus = rect(cell, "met1", (strips[0][0], bus_y1 - max(bus_w, BUS_W), strips[-1][2], bus_y1))
     for s in strips[0::2]:
         rect(cell, "met1", (s[0], bus_y1, s[2], s[3]))
     d_strips = strips[1::2]
@@ -144,12 +145,13 @@ def _name(kind: str, p: MosParams) -> str:
     return f"{kind}_w{fmt(p.w_um)}_l{fmt(p.l_um)}_nf{p.nf}".replace(".", "p")
 
 
-def nmos(p: MosParams, lvt: bool = False, name: str | None = None) -> Drawn:
-    """nfet_01v8 (lvt=False) or nfet_01v8_lvt with a p-tap body strip. Pins D G S B."""
+def nmos(p: MosParams, lvt: bool = False, name: str | None = None, bus_w: float = BUS_W) -> Drawn:
+    """nfet_01v8 (lvt=False) or nfet_01v8_lvt with a p-tap body strip. Pins D G S B. bus_w: S bus
+    height (um), wider for a source current beyond the minimum bus's (whirlo/layout/em.py)."""
     kind = "nfet_lvt" if lvt else "nfet"
     name = name or _name(kind, p)
     cell = gdstk.Cell(name)
-    pins = _core(cell, p, "nsdm")
+    pins = _core(cell, p, "nsdm", bus_w)
     if lvt:
         rect(cell, "lvtn", grow(pins["diff"], R.LVTN_ENC_GATE))
     tap, imp = _body_tap(cell, pins["S"], "p")
@@ -170,15 +172,16 @@ def nfet_01v8_lvt(w_um: float = 1.0, l_um: float = 0.15, nf: int = 1,
     return nmos(MosParams(w_um, l_um, nf), lvt=True, name=name)
 
 
-def pfet_01v8(w_um: float = 1.0, l_um: float = 0.15, nf: int = 1, name: str | None = None) -> Drawn:
+def pfet_01v8(w_um: float = 1.0, l_um: float = 0.15, nf: int = 1, name: str | None = None,
+              bus_w: float = BUS_W) -> Drawn:
     """pfet_01v8 in its own nwell with an n-tap body B, and a p-tap VSUB below the nwell.
 
-    Pins D G S B VSUB (met1, D on met2).
+    Pins D G S B VSUB (met1, D on met2). bus_w: S bus height (um), as for nmos.
     """
     p = MosParams(w_um, l_um, nf)
     name = name or _name("pfet", p)
     cell = gdstk.Cell(name)
-    pins = _core(cell, p, "psdm")
+    pins = _core(cell, p, "psdm", bus_w)
     ntap, nimp = _body_tap(cell, pins["S"], "n")
     _abut(cell, "nsdm", nimp, grow(pins["diff"], R.SDM_ENC_DIFF))
     g = pins["G"]

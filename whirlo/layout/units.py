@@ -17,9 +17,10 @@ from dataclasses import dataclass
 import gdstk
 
 from whirlo.layout import rules as R
+from whirlo.layout.em import cuts_needed, wire_w
 from whirlo.layout.flat import Dev
 from whirlo.layout.geom import Box, bbox, cut_count, cuts, grow, rect, snap, snap_up
-from whirlo.layout.mos import MosParams, nmos, pfet_01v8
+from whirlo.layout.mos import BUS_W, MosParams, nmos, pfet_01v8
 from whirlo.layout.pnp import pnp_05v5_w3p40l3p40
 from whirlo.layout.tap import TAP_STRIP_W, tap_strip
 
@@ -35,7 +36,7 @@ PIN_LAYER = 16                                            # datatype of pin shap
 
 @dataclass
 class Unit:
-    """A drawn unit: its cell, stub pins [(net, x, y)] on its top edge, the rail band `tap`
+    """A drawn unit: its cell, stub pins [(net, x, y, current A)] on its top edge, the rail band `tap`
     (x0, y0, x1, y1) it aligns on, the pfet p-tap band `sub`, the diffusion and L (dummies)."""
     cell: gdstk.Cell
     pins: list
@@ -67,14 +68,21 @@ def _via1(cell: gdstk.Cell, x: float, y: float) -> None:
     rect(cell, "via", grow((x, y, x, y), R.VIA1 / 2))
 
 
-def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float | None = None) -> Unit:
+def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float | None = None,
+             i_a: float = 0.0) -> Unit:
     """A MOS part of `count` fingers of dev (finger width fw, default dev.w). nets: D G S;
-    body: the rail net (VSS for nfets, VDD for pfets); the netlist's bulk must equal it."""
+    body: the rail net (VSS for nfets, VDD for pfets); the netlist's bulk must equal it.
+    i_a: DC (or RMS) current of the part through D and S (A); beyond one via1 and a minimum
+    riser (whirlo/layout/em.py) the drain and source leave on wide risers with via arrays, the S bus
+    is widened, and a source on the body net gets a riser of its own instead of the tie to the tap
+    (the tap rail then carries no device current). Pins [(net, x, y, current A)]."""
     if dev.nodes[3] != body:
         raise ValueError(f"{dev.name}: bulk {dev.nodes[3]} is not the row rail {body}")
+    ws, wide = wire_w(i_a, STUB_W), cuts_needed(i_a) > 1
     p = MosParams(fw or dev.w, dev.l, count)
-    prim = pfet_01v8(p.w_um, p.l_um, p.nf, name="probe") if dev.kind == "pfet" else \
-        nmos(p, lvt=dev.kind == "nfet_lvt", name="probe")
+    bus_w = wire_w(i_a, BUS_W)
+    prim = pfet_01v8(p.w_um, p.l_um, p.nf, name="probe", bus_w=bus_w) if dev.kind == "pfet" else \
+        nmos(p, lvt=dev.kind == "nfet_lvt", name="probe", bus_w=bus_w)
     cell = gdstk.Cell(name)
     _copy(prim.cell, cell)
     pin = {k: v.box for k, v in prim.pins.items()}
@@ -83,23 +91,51 @@ def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float |
     gx = snap((g[0] + g[2]) / 2)
     m1 = [x for x in _met1_boxes(prim.cell) if x not in taps] + [(gx - STUB_W / 2, g[1], gx + STUB_W / 2, g[3])]
     top = bbox(prim.cell)[3]
-    pins = [(nets["G"], gx, g[1])]
+    pins = [(nets["G"], gx, g[1], 0.0)]
     # drain: plate run right past all met1, via1, riser to the top edge
-    xr = snap(max(x[2] for x in m1) + RISER_CLEAR)
-    yd = snap((d[1] + d[3]) / 2)
-    rect(cell, "met2", (d[2] - R.GRID, yd - M2_PAD_H / 2, xr + M2_PAD_END, yd + M2_PAD_H / 2))
-    _via1(cell, xr, yd)
-    rect(cell, "met1", (xr - STUB_W / 2, yd - VIA_PAD_H / 2, xr + STUB_W / 2, top))
-    pins.append((nets["D"], xr, top))
-    if nets["S"] == body:                    # source on the tap: fill the m1.2 gap
+    if wide:
+        xr = snap(max(x[2] for x in m1) + R.M1_SPACE + ws / 2)
+        _wide_drain(cell, dev.name, d, xr, ws, top, i_a)
+    else:
+        xr = snap(max(x[2] for x in m1) + RISER_CLEAR)
+        yd = snap((d[1] + d[3]) / 2)
+        rect(cell, "met2", (d[2] - R.GRID, yd - M2_PAD_H / 2, xr + M2_PAD_END, yd + M2_PAD_H / 2))
+        _via1(cell, xr, yd)
+        rect(cell, "met1", (xr - STUB_W / 2, yd - VIA_PAD_H / 2, xr + STUB_W / 2, top))
+    pins.append((nets["D"], xr, top, i_a))
+    if nets["S"] == body and not wide:       # source on the tap: fill the m1.2 gap
         rect(cell, "met1", (s[0], b[3] - R.GRID, s[2], s[1] + R.GRID))
     else:                                    # source: bus run left past all met1, riser
-        xl = snap(min(x[0] for x in m1) - RISER_CLEAR)
-        rect(cell, "met1", (xl - STUB_W / 2, s[1], s[0] + R.GRID, s[3]))
-        rect(cell, "met1", (xl - STUB_W / 2, s[1], xl + STUB_W / 2, top))
-        pins.append((nets["S"], xl, top))
+        xl = snap(min(x[0] for x in m1) - (R.M1_SPACE + ws / 2 if wide else RISER_CLEAR))
+        rect(cell, "met1", (xl - ws / 2, s[1], s[0] + R.GRID, s[3]))
+        rect(cell, "met1", (xl - ws / 2, s[1], xl + ws / 2, top))
+        pins.append((nets["S"], xl, top, i_a))
     diff = _layer_box(prim.cell, "diff")
     return Unit(cell, pins, b, pin.get("VSUB"), diff, dev.l)
+
+
+def _wide_drain(cell: gdstk.Cell, dev: str, d: Box, xr: float, ws: float, top: float, i_a: float) -> None:
+    """Drain of a wide part: the met2 plate (as tall as the S/D strips) run right under a riser
+    ws wide at xr, joined by a via1 array over the plate's height; ValueError if the plate is
+    narrower than the line the current needs or the array holds too few cuts."""
+    if d[3] - d[1] < ws - 1e-6:
+        raise ValueError(f"{dev}: drain plate {d[3] - d[1]:.2f} um tall, {i_a * 1e3:.2f} mA needs {ws} um")
+    via = (xr - ws / 2, d[1], xr + ws / 2, d[3])
+    rect(cell, "met2", (d[2] - R.GRID, d[1], via[2], d[3]))
+    rect(cell, "met1", (via[0], d[1], via[2], top))
+    via_array(cell, via, i_a, dev)
+
+
+def via_array(cell: gdstk.Cell, box: Box, i_a: float, what: str) -> int:
+    """via1 cuts filling `box` (met1 and met2 both cover it; enclosure via.5a / m2.5 on every side);
+    ValueError if fewer than em.cuts_needed(i_a). Returns the cut count."""
+    enc = max(R.M1_ENC_VIA1_1DIR, R.M2_ENC_VIA1_1DIR)
+    n = (cut_count(box[2] - box[0] - 2 * enc, R.VIA1, R.VIA1_SPACE)
+         * cut_count(box[3] - box[1] - 2 * enc, R.VIA1, R.VIA1_SPACE))
+    if n < cuts_needed(i_a):
+        raise ValueError(f"{what}: {n} via1 cuts fit, {i_a * 1e3:.2f} mA needs {cuts_needed(i_a)}")
+    cuts(cell, "via", box, R.VIA1, R.VIA1_SPACE, enc, enc)
+    return n
 
 
 def _layer_box(cell: gdstk.Cell, layer: str) -> Box:
@@ -148,8 +184,8 @@ def res_unit(name: str, devs: list, segments: int, rail: str, l_total: float | N
     timp = tap_strip(cell, tap, "p")
     rect(cell, "psdm", (timp[0], timp[3] - R.GRID, timp[2], psdm[1] + R.GRID))
     t0, t1 = heads[0][1], heads[-1][1]
-    pins = [(devs[0].nodes[0], snap((t0[0] + t0[2]) / 2), t0[1]),
-            (devs[-1].nodes[1], snap((t1[0] + t1[2]) / 2), t1[1])]
+    pins = [(devs[0].nodes[0], snap((t0[0] + t0[2]) / 2), t0[1], 0.0),
+            (devs[-1].nodes[1], snap((t1[0] + t1[2]) / 2), t1[1], 0.0)]
     return Unit(cell, pins, tap, halo=RES_HALO)
 
 
@@ -185,4 +221,4 @@ def pnp_unit(name: str, dev: Dev, rail: str) -> Unit:
     _via1(cell, xe, y_pin)
     rect(cell, "met2", (xe - M2_PAD_H / 2, ye - M2_PAD_END, xe + M2_PAD_H / 2, y_pin + M2_PAD_END))
     rect(cell, "met1", (xe - STUB_W / 2, y_pin - VIA_PAD_H / 2, xe + STUB_W / 2, y_pin + VIA_PAD_H / 2))
-    return Unit(cell, [(e, xe, y_pin - VIA_PAD_H / 2)], coll)
+    return Unit(cell, [(e, xe, y_pin - VIA_PAD_H / 2, 0.0)], coll)
