@@ -18,9 +18,9 @@ from __future__ import annotations
 import gdstk
 
 from whirlo.layout import rules as R
-from whirlo.layout.channel import (STUB_PITCH, TRACK_END, TRACK_PITCH, TRACK_W, Channel, assign_rows,
+from whirlo.layout.channel import (STUB_PITCH, TRACK_END, TRACK_PITCH, Channel, assign_rows,
                                    draw_spine, pitch, spine_columns, stub_w, track_end)
-from whirlo.layout.em import wire_w
+from whirlo.layout.flows import widths
 from whirlo.layout.block_plan import Band, Plan, band_nets
 from whirlo.layout.flat import reference
 from whirlo.layout.geom import Box, Drawn, bbox, label, outline, rect, snap, snap_up
@@ -90,9 +90,12 @@ def _reach(units: list, flip: bool) -> float:
 
 
 def _bottom(top: gdstk.Cell, units: list, y0: float) -> dict:
-    """Bottom row on its VSS rail, with a tie riser right of the row; pins face up."""
+    """Bottom row on its tap rail, pins face up: nfets and resistors on a VSS p-tap rail with a
+    tie riser right of the row, or pfets as in a top row (_rails)."""
     y_rail = snap(y0 + _reach(units, False))
     row = _place_row(top, units, y_rail, False, 0.0)
+    if any(u.sub is not None for u, _, _ in units):
+        return _rails(top, row, units, y_rail, False)
     xt = snap(row["x1"] + STUB_W / 2)
     x_rail0 = min(u.tap[0] + dx for u, dx, _ in row["placed"])
     rail = rect(top, "met1", (x_rail0, y_rail, xt + STUB_W / 2, y_rail + TAP_STRIP_W))
@@ -104,36 +107,45 @@ def _bottom(top: gdstk.Cell, units: list, y0: float) -> dict:
 
 
 def _top(top: gdstk.Cell, units: list, y_rail: float, x0: float) -> dict:
-    """Top row (mirrored) on its tap rail at y_rail, pins facing down. pfets: one nwell, n-tap
-    rail VDD and p-tap rail VSS, tied by two risers right of the row; nfets: p-tap rail VSS."""
+    """Top row (mirrored) on its tap rail at y_rail, pins facing down (_rails)."""
     row = _place_row(top, units, y_rail, True, x0)
+    row = _rails(top, row, units, y_rail, True)
+    row["far"] = snap(max(dy - bbox(u.cell)[1] for u, _, dy in row["placed"]))
+    return row
+
+
+def _rails(top: gdstk.Cell, row: dict, units: list, y_rail: float, flip: bool) -> dict:
+    """Rails of a placed row whose tap band lies at y_rail. pfets: one nwell, n-tap rail VDD and
+    p-tap rail VSS (beyond it, away from the channel), tied by two risers right of the row;
+    nfets: p-tap rail VSS. The risers run to the row's channel edge."""
     kinds = {u.sub is not None for u, _, _ in units}
     if len(kinds) > 1:
-        raise ValueError("a top row holds pfets only or nfets only")
+        raise ValueError("a row with pfets holds pfets only")
     rails = [("VDD" if kinds == {True} else "VSS", (y_rail, y_rail + TAP_STRIP_W))]
     if kinds == {True}:
         u, _, dy = row["placed"][0]
-        rails.append(("VSS", (dy - u.sub[3], dy - u.sub[1])))
-        wells = [_nwell(u, dx, dy) for u, dx, dy in row["placed"]]
+        rails.append(("VSS", (dy - u.sub[3], dy - u.sub[1]) if flip else (dy + u.sub[1], dy + u.sub[3])))
+        wells = [_nwell(u, dx, dy, flip) for u, dx, dy in row["placed"]]
         rect(top, "nwell", (min(w[0] for w in wells), min(w[1] for w in wells),
                             max(w[2] for w in wells), max(w[3] for w in wells)))
     x_rail0 = min(u.tap[0] + dx for u, dx, _ in row["placed"])
     x = snap(row["x1"] + STUB_W / 2)
     for net, (ya, yb) in rails:
         rect(top, "met1", (x_rail0, ya, x + STUB_W / 2, yb))
-        rect(top, "met1", (x - STUB_W / 2, row["edge"], x + STUB_W / 2, yb))
+        span = (row["edge"], yb) if flip else (ya, row["edge"])
+        rect(top, "met1", (x - STUB_W / 2, span[0], x + STUB_W / 2, span[1]))
         row["pins"].append((net, x, row["edge"], 0.0))
         x = snap(x + STUB_PITCH)
-    row["far"] = snap(max(dy - bbox(u.cell)[1] for u, _, dy in row["placed"]))
     row["x1"] = snap(x - STUB_PITCH + STUB_W / 2)
     return row
 
 
-def _nwell(u: Unit, dx: float, dy: float) -> Box:
+def _nwell(u: Unit, dx: float, dy: float, flip: bool = True) -> Box:
     lay, dt = R.DRAW["nwell"]
     boxes = [p.bounding_box() for p in u.cell.polygons if (p.layer, p.datatype) == (lay, dt)]
     y0, y1 = min(b[0][1] for b in boxes), max(b[1][1] for b in boxes)
-    return (min(b[0][0] for b in boxes) + dx, dy - y1, max(b[1][0] for b in boxes) + dx, dy - y0)
+    x0, x1 = min(b[0][0] for b in boxes) + dx, max(b[1][0] for b in boxes) + dx
+    return (x0, dy - y1, x1, dy - y0) if flip else (x0, dy + y0, x1, dy + y1)
 
 
 def _slide(units: list, below: list, fixed: list, nets: list, anchored: set,
@@ -257,9 +269,10 @@ def block(cell: str, plan: list, name: str | None = None, faults: dict | None = 
     per_band = [band_nets(pl, b) for b in plan]
     anchored = set(pl.ports) | {n for n in set().union(*per_band)
                                 if sum(n in b for b in per_band) > 1}
-    widths = {n: w for n in used if (w := wire_w(pl.net_current(n), TRACK_W)) > TRACK_W}
+    where = {n: [k for k, b in enumerate(per_band) if n in b] for n in set().union(*per_band)}
+    sizes = widths(pl, plan, where)
     for i, band in enumerate(plan):
-        ch, y_top, xb, lt = _band(top, pl, band, f"{name}_{i}", y, [] if i else idle, anchored, widths)
+        ch, y_top, xb, lt = _band(top, pl, band, f"{name}_{i}", y, [] if i else idle, anchored, sizes[0][i])
         chans.append(ch)
         later += lt
         y, x_end = snap(y_top + BAND_GAP), max(x_end, xb)
@@ -269,15 +282,17 @@ def block(cell: str, plan: list, name: str | None = None, faults: dict | None = 
     top.remove(*top.labels)
     top.remove(*[p for p in top.polygons if p.datatype == R.PIN["met1"][1]])
     _check_caps_apart(top)
-    pins = _route(top, chans, pl.ports, anchored, widths, pl)
+    pins = _route(top, chans, pl.ports, anchored, where, sizes)
     outline(top)
     return Drawn(top, pins, reference(cell))
 
 
-def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set, widths: dict, pl: Plan) -> dict:
+def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set, planned: dict, sizes: tuple) -> dict:
     """Spine columns for nets in several channels, tracks (ports to the left edge), pins.
-    Only `anchored` nets (packed without row sharing to their left) may run left; wide nets
-    (widths {net: um}) get columns of their track width."""
+    Only `anchored` nets (packed without row sharing to their left) may run left. planned: {net:
+    bands that may carry it}; sizes: flows.widths() of the wide nets (column widths, junction
+    currents, the band of a port's pin)."""
+    _, col_w, junction, pin_band = sizes
     where: dict[str, list[int]] = {}
     for i, ch in enumerate(chans):
         for n in ch.order:
@@ -289,20 +304,24 @@ def _route(top: gdstk.Cell, chans: list, ports: list, anchored: set, widths: dic
              for n, ix in where.items() if len(ix) > 1}
     if set(spans) - anchored:
         raise ValueError(f"nets in several bands not foreseen by the plan pass: {set(spans) - anchored}")
-    x_right = -snap_up(R.M1_SPACE + max([STUB_W] + [widths.get(n, 0.0) for n in spans]) / 2 + TRACK_END)
-    cols = spine_columns(spans, x_right, widths)
-    x_edge = snap(min([x - max(STUB_W, widths.get(n, 0.0)) / 2 for n, x in cols.items()], default=-STUB_W / 2)
+    wide = {n: w for n, w in col_w.items() if n in spans}
+    pads = {n: max(chans[i].w(n) for i in where[n]) for n in wide}
+    x_right = -snap_up(R.M1_SPACE + max([STUB_W] + list(wide.values())) / 2 + TRACK_END)
+    cols = spine_columns(spans, x_right, wide, pads)
+    x_edge = snap(min([x - wide.get(n, STUB_W) / 2 for n, x in cols.items()], default=-STUB_W / 2)
                   - SPINE_MARGIN)
     for n, x in cols.items():
-        draw_spine(top, x, [chans[i].y[n] for i in where[n]], widths.get(n, STUB_W),
-                   widths.get(n, TRACK_W), pl.net_current(n))
+        cur = [junction[n][planned[n].index(i)] if n in junction else 0.0 for i in where[n]]
+        draw_spine(top, x, [chans[i].y[n] for i in where[n]], wide.get(n, STUB_W),
+                   [chans[i].w(n) for i in where[n]], cur)
     pins = {}
     for i, ch in enumerate(chans):
         left = {n: (x_edge + track_end(ch.w(n)) if n in ports else cols[n]) for n in ch.order
                 if n in ports or n in cols}
         tracks = ch.draw(top, left)
         for n in ports:
-            if n in tracks and n not in pins:
+            home = pin_band.get(n, i) if pin_band.get(n) in where.get(n, []) else where[n][0]
+            if n in tracks and n not in pins and i == home:
                 t = tracks[n]
                 pins[n] = label(top, n, "met2", (t[0], t[1], t[0] + PIN_LEN, t[3]))
     return pins

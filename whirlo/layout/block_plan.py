@@ -53,13 +53,6 @@ class Plan:
         self.drawn: dict[str, int] = {}
         self.parts: dict[str, int] = {}
 
-    def net_current(self, net: str) -> float:
-        """Current of a net (A): the larger of the summed drain and summed source currents of the
-        MOS devices given a current (`currents` {device: A}, DC or RMS, whichever is larger)."""
-        d = sum(i for n, i in self.currents.items() if self.devs[n].nodes[0] == net)
-        s = sum(i for n, i in self.currents.items() if self.devs[n].nodes[2] == net)
-        return max(d, s)
-
     def unit(self, entry: str, tag: str, top: bool) -> tuple[Unit, str]:
         name, _, segs = entry.partition("@")
         name, _, k = name.partition(":")
@@ -74,8 +67,6 @@ class Plan:
             raise ValueError(f"{name} split in {self.parts[name]} and {k} parts")
         f = self.faults.get(name, {})
         if dev.kind in ("nfet", "nfet_lvt", "pfet"):
-            if dev.kind == "pfet" and not top:
-                raise ValueError(f"{name}: pfets go in top rows")
             count, fw = _split(dev, k)
             nets = dict(zip("DGS", dev.nodes[:3]))
             for t in f.get("drop", ""):

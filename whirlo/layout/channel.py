@@ -16,7 +16,7 @@ import gdstk
 
 from whirlo.layout import rules as R
 from whirlo.layout.geom import Box, rect, snap, snap_up
-from whirlo.layout.em import wire_w
+from whirlo.layout.em import cuts_needed, wire_w
 from whirlo.layout.units import M2_PAD_END, STUB_W, VIA_PAD_H, via_array
 
 TRACK_W = snap_up(max(R.VIA1 + 2 * R.M2_ENC_VIA1, R.VIA2 + 2 * R.M2_ENC_VIA2))   # m2.4 / via2.4
@@ -31,8 +31,8 @@ TRACK_GAP = snap_up(2 * TRACK_END + R.M2_SPACE)        # x gap of two nets shari
 
 
 def stub_w(i_a: float) -> float:
-    """Width of a met1 stub carrying i_a (A): STUB_W, or wider for a wide net (em.py)."""
-    return wire_w(i_a, STUB_W)
+    """Width of a met1 stub carrying i_a (A, either sign): STUB_W, or wider for a wide net (em.py)."""
+    return wire_w(abs(i_a), STUB_W)
 
 
 def pitch(wa: float, wb: float) -> float:
@@ -120,7 +120,7 @@ class Channel:
         ys = self.y
         for net, x, yp, below, i in self.stubs:
             yt, ws = ys[net], stub_w(i)
-            h = self.w(net) if ws > STUB_W else VIA_PAD_H
+            h = self.w(net) if self.w(net) > TRACK_W else VIA_PAD_H
             y0, y1 = (yp, yt + h / 2) if below else (yt - h / 2, yp)
             rect(cell, "met1", (x - ws / 2, y0, x + ws / 2, y1))
         for net in self.order:
@@ -139,7 +139,9 @@ class Channel:
         """via1 on the net's track under each stub [(x, current)]: a minimum stub gets one cut; stubs
         of one net closer than their pitch (one from each side) are bridged in met1 at the track
         and share a via (via.2, m1.2); a wide stub gets an array over its overlap with the track."""
-        if all(stub_w(i) <= STUB_W for _, i in stubs):
+        if self.w(net) <= TRACK_W:
+            if any(cuts_needed(abs(i)) > 1 for _, i in stubs):
+                raise ValueError(f"track {net}: a stub needs several via1 on a minimum track")
             return self._vias_narrow(cell, net, [x for x, _ in stubs])
         yt, wt = self.y[net], self.w(net)
         groups: list[list[tuple[float, float]]] = []
@@ -151,8 +153,8 @@ class Channel:
         for g in groups:
             x0 = min(x - stub_w(i) / 2 for x, i in g)
             x1 = max(x + stub_w(i) / 2 for x, i in g)
-            total = sum(i for _, i in g)
-            if len(g) > 1 or stub_w(total) > STUB_W:
+            total = sum(abs(i) for _, i in g)
+            if len(g) > 1 or cuts_needed(total) > 1:
                 rect(cell, "met1", (x0, yt - wt / 2, x1, yt + wt / 2))
                 via_array(cell, (x0, yt - wt / 2, x1, yt + wt / 2), total, f"track {net}")
             else:
@@ -170,13 +172,14 @@ class Channel:
 
 
 def spine_columns(spans: dict[str, tuple[float, float]], x_right: float,
-                  widths: dict | None = None) -> dict[str, float]:
+                  widths: dict | None = None, pads: dict | None = None) -> dict[str, float]:
     """x of a met1 column per net {net: (y_lo, y_hi)}, packed leftwards from x_right (centre of
     the first column of minimum width): nets whose pads at the track heights keep m1.2 share a
     column (two minimum nets: SPINE_GAP between their spans); a column is as wide as its widest
-    net (widths {net: um}: a wide net's column and pads are its track width)."""
-    widths = widths or {}
-    pad = {n: (widths[n] if widths.get(n, STUB_W) > STUB_W else VIA_PAD_H) for n in spans}
+    net (widths {net: um}, default STUB_W); pads {net: um} the pad height at its tracks (default
+    VIA_PAD_H)."""
+    widths, pads = widths or {}, pads or {}
+    pad = {n: pads.get(n, VIA_PAD_H) for n in spans}
     cols: list[list[tuple[float, float, float]]] = []
     member: dict[str, int] = {}
     for net in sorted(spans, key=lambda n: spans[n][0]):
@@ -199,15 +202,20 @@ def spine_columns(spans: dict[str, tuple[float, float]], x_right: float,
     return {n: xc[k] for n, k in member.items()}
 
 
-def draw_spine(cell: gdstk.Cell, x: float, ys: list[float], w: float = STUB_W, wt: float = TRACK_W,
-               i_a: float = 0.0) -> None:
-    """A met1 column at x through the track heights ys, with a via1 on each; a wide net's column
-    (w wide, tracks wt wide, current i_a) has a via1 array on each track."""
-    if w <= STUB_W:
+def draw_spine(cell: gdstk.Cell, x: float, ys: list[float], w: float = STUB_W,
+               tracks: list[float] | None = None, currents: list[float] | None = None) -> None:
+    """A met1 column at x through the track heights ys, with a via1 on each; a column w wide
+    (a wide net: tracks, the track widths at ys; currents, the current through each junction, A)
+    has a via1 array over each track."""
+    currents = currents or [0.0] * len(ys)
+    if w <= STUB_W and all(cuts_needed(abs(i)) <= 1 for i in currents):
         rect(cell, "met1", (x - STUB_W / 2, min(ys) - VIA_PAD_H / 2, x + STUB_W / 2, max(ys) + VIA_PAD_H / 2))
         for y in ys:
             rect(cell, "via", (x - R.VIA1 / 2, y - R.VIA1 / 2, x + R.VIA1 / 2, y + R.VIA1 / 2))
         return
-    rect(cell, "met1", (x - w / 2, min(ys) - wt / 2, x + w / 2, max(ys) + wt / 2))
-    for y in ys:
-        via_array(cell, (x - w / 2, y - wt / 2, x + w / 2, y + wt / 2), i_a, "spine")
+    tracks = tracks or [TRACK_W] * len(ys)
+    lo = min(y - t / 2 for y, t in zip(ys, tracks))
+    hi = max(y + t / 2 for y, t in zip(ys, tracks))
+    rect(cell, "met1", (x - w / 2, lo, x + w / 2, hi))
+    for y, t, i in zip(ys, tracks, currents):
+        via_array(cell, (x - w / 2, y - t / 2, x + w / 2, y + t / 2), i, "spine")

@@ -17,7 +17,6 @@ from __future__ import annotations
 import math
 
 from whirlo.layout import rules as R
-from whirlo.layout.geom import snap_up
 
 J_M12_A_PER_UM = 0.65e-3           # met1 / met2 line limit (open_pdks estimate, see above)
 CUT_SIDE = {"via": R.VIA1, "via2": R.VIA2}
@@ -29,10 +28,16 @@ def wire_w(i_a: float, w_min: float) -> float:
     w_min; ValueError beyond WIDE_W_MAX (the wide-metal spacing rules are not drawn)."""
     if i_a < 0:
         raise ValueError(f"negative current {i_a} A")
-    w = max(w_min, snap_up(i_a / J_M12_A_PER_UM))
+    w = max(w_min, even_up(i_a / J_M12_A_PER_UM))
     if w > WIDE_W_MAX:
         raise ValueError(f"{i_a * 1e3:.2f} mA needs a {w:.2f} um line, above the {WIDE_W_MAX} um drawn here")
     return w
+
+
+def even_up(v: float) -> float:
+    """v (um) rounded up to an even number of grid steps, so that a line centred on the grid has
+    its edges on the grid too."""
+    return round(math.ceil(v / (2 * R.GRID) - 1e-6) * 2 * R.GRID, 4)
 
 
 def cuts_needed(i_a: float, via: str = "via") -> int:

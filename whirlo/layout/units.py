@@ -75,10 +75,12 @@ def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float |
     i_a: DC (or RMS) current of the part through D and S (A); beyond one via1 and a minimum
     riser (whirlo/layout/em.py) the drain and source leave on wide risers with via arrays, the S bus
     is widened, and a source on the body net gets a riser of its own instead of the tie to the tap
-    (the tap rail then carries no device current). Pins [(net, x, y, current A)]."""
+    (the tap rail then carries no device current). Pins [(net, x, y, current A)], the current
+    signed as flowing into the net (a pfet's drain and an nfet's source deliver)."""
     if dev.nodes[3] != body:
         raise ValueError(f"{dev.name}: bulk {dev.nodes[3]} is not the row rail {body}")
     ws, wide = wire_w(i_a, STUB_W), cuts_needed(i_a) > 1
+    sd = i_a if dev.kind == "pfet" else -i_a
     p = MosParams(fw or dev.w, dev.l, count)
     bus_w = wire_w(i_a, BUS_W)
     prim = pfet_01v8(p.w_um, p.l_um, p.nf, name="probe", bus_w=bus_w) if dev.kind == "pfet" else \
@@ -102,14 +104,14 @@ def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float |
         rect(cell, "met2", (d[2] - R.GRID, yd - M2_PAD_H / 2, xr + M2_PAD_END, yd + M2_PAD_H / 2))
         _via1(cell, xr, yd)
         rect(cell, "met1", (xr - STUB_W / 2, yd - VIA_PAD_H / 2, xr + STUB_W / 2, top))
-    pins.append((nets["D"], xr, top, i_a))
+    pins.append((nets["D"], xr, top, sd))
     if nets["S"] == body and not wide:       # source on the tap: fill the m1.2 gap
         rect(cell, "met1", (s[0], b[3] - R.GRID, s[2], s[1] + R.GRID))
     else:                                    # source: bus run left past all met1, riser
         xl = snap(min(x[0] for x in m1) - (R.M1_SPACE + ws / 2 if wide else RISER_CLEAR))
         rect(cell, "met1", (xl - ws / 2, s[1], s[0] + R.GRID, s[3]))
         rect(cell, "met1", (xl - ws / 2, s[1], xl + ws / 2, top))
-        pins.append((nets["S"], xl, top, i_a))
+        pins.append((nets["S"], xl, top, -sd))
     diff = _layer_box(prim.cell, "diff")
     return Unit(cell, pins, b, pin.get("VSUB"), diff, dev.l)
 
@@ -132,8 +134,8 @@ def via_array(cell: gdstk.Cell, box: Box, i_a: float, what: str) -> int:
     enc = max(R.M1_ENC_VIA1_1DIR, R.M2_ENC_VIA1_1DIR)
     n = (cut_count(box[2] - box[0] - 2 * enc, R.VIA1, R.VIA1_SPACE)
          * cut_count(box[3] - box[1] - 2 * enc, R.VIA1, R.VIA1_SPACE))
-    if n < cuts_needed(i_a):
-        raise ValueError(f"{what}: {n} via1 cuts fit, {i_a * 1e3:.2f} mA needs {cuts_needed(i_a)}")
+    if n < cuts_needed(abs(i_a)):
+        raise ValueError(f"{what}: {n} via1 cuts fit, {abs(i_a) * 1e3:.2f} mA needs {cuts_needed(abs(i_a))}")
     cuts(cell, "via", box, R.VIA1, R.VIA1_SPACE, enc, enc)
     return n
 

@@ -29,7 +29,7 @@ from whirlo.layout.netparse import circuit_text, netlist_path
 from whirlo.layout.route_rows import (CH_MARGIN, INST_GAP, LEFT_MARGIN, PAD3, STUB1_W, STUB3_W,
                                      VIA12_PAD, Channel, draw_channels, finish, merge_nwell,
                                      mos_row, rail, tie_vss, via_up)
-from whirlo.layout.xo_boost import (CAP_VIA_CLEAR, M3_WIDE_SPACE, S_STUB_PITCH, chain_segments, connect,
+from whirlo.layout.mos_array import (CAP_VIA_CLEAR, M3_WIDE_SPACE, S_STUB_PITCH, chain_segments, connect,
                                     device_lines, edge_pins, fingers, free_stub, mim_plate,
                                     mos_array, reach, res_chain, tie_vdd)
 
