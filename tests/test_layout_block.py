@@ -116,3 +116,73 @@ def test_cells_without_mim_use_nothing_above_met2(name, stackable):
 
     (d,) = blocks((name,))
     assert (layers_above_met2(d.cell) == []) == stackable
+
+
+# ---- wide nets (em.py, flows.py) ------------------------------------------------------------------
+def test_em_widths_and_cuts():
+    from whirlo.layout.em import cuts_needed, wire_w
+    assert wire_w(1.1e-3, 0.28) == pytest.approx(1.70)       # 1.1 mA / 0.65 mA/um, even grid steps
+    assert wire_w(1e-6, 0.28) == 0.28                         # small currents: the minimum
+    assert cuts_needed(1.1e-3) == 12 and cuts_needed(50e-6) == 1
+    with pytest.raises(ValueError):
+        wire_w(2.5e-3, 0.28)                                  # beyond the wide-metal rule
+
+
+def _boost_sizes(plan, currents):
+    from whirlo.layout.block_plan import Plan, band_nets
+    from whirlo.layout.flows import widths
+    pl = Plan("xo_boost", {}, currents)
+    per = [band_nets(pl, b) for b in plan]
+    where = {n: [k for k, b in enumerate(per) if n in b] for n in set().union(*per)}
+    return widths(pl, plan, where)
+
+
+def test_boost_current_stays_in_one_band():
+    from whirlo.layout import xo_boost as X
+    tracks, cols, _, pins = _boost_sizes(X.PLAN, X.CURRENTS)
+    assert {"XOUT", "VDD", "nc"} <= set(tracks[0]) and not any(tracks[1:])
+    assert cols == {} and pins["XOUT"] == 0
+
+
+def test_boost_split_over_bands_runs_half_along_the_spine():
+    """MB/MC halves in two bands: the spine carries the half band 1 delivers to the pins in
+    band 0; nc balances in each band, so its spine carries nothing."""
+    from whirlo.layout import xo_boost as X
+    plan = [Band(bottom=["XMB:2", "XMC:2", "XMM"], top=["XSP"]),
+            Band(bottom=[X.RR, "XSN", "XSG"], top=["XMB:2", "XMC:2"]), *X.PLAN[2:],
+            Band(bottom=["XMS:5"])]
+    from whirlo.layout.block_plan import Plan, band_nets
+    from whirlo.layout.flows import flows
+    pl = Plan("xo_boost", {}, X.CURRENTS)
+    per = [band_nets(pl, b) for b in plan]
+    where = {n: [k for k, b in enumerate(per) if n in b] for n in set().union(*per)}
+    _, spine, _, _ = flows(pl, plan, where)
+    assert spine["VDD"] == pytest.approx(X.BOOST_I_EM_A / 2)
+    assert spine["XOUT"] == pytest.approx(X.BOOST_I_EM_A / 2)
+    assert spine["nc"] == pytest.approx(0.0)
+
+
+def test_unbalanced_currents_are_an_error():
+    from whirlo.layout import xo_boost as X
+    with pytest.raises(ValueError, match="nc"):
+        _boost_sizes(X.PLAN, {"XMB": X.BOOST_I_EM_A})          # MC left out: nc does not balance
+
+
+def test_too_few_via_cuts_are_an_error():
+    import gdstk
+    from whirlo.layout.units import via_array
+    cell = gdstk.Cell("v")
+    assert via_array(cell, (0.0, 0.0, 1.0, 1.0), 0.2e-3, "ok") >= 3
+    with pytest.raises(ValueError, match="via1"):
+        via_array(cell, (0.0, 0.0, 0.4, 0.4), 0.2e-3, "planted")   # room for one cut, 3 needed
+
+
+@pytest.mark.parametrize("name", ("ptat_bias", "amp_loop", "rms_det", "valid", "xo_boost"))
+def test_generator_cells_draw_above_met2_only_their_own_mims(name):
+    """Every cell of the block generator may sit under the cap bank but for its own MiMs (the
+    planted stray met3 in test_layout_xo_boost shows the check failing)."""
+    from whirlo.layout.catalog import blocks
+    from whirlo.verify.layout_geom import above_met2_outside_mims
+
+    (d,) = blocks((name,))
+    assert above_met2_outside_mims(d.cell) == []

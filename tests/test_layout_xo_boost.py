@@ -1,30 +1,26 @@
-"""xo_boost layout: drawn with the sizes of netlist/xo_boost.spice, DRC-clean (KLayout mr deck with
-feol/beol/offgrid, Magic drc(full)), LVS-clean against that very file, the ramp MiM above the
-devices; planted faults (boost device drawn at another finger width, IBST via left out) fail LVS.
-Checks run in build/test_xo_boost/ (own extraction folder: no collision with parallel runs)."""
-import re
-
+"""xo_boost layout (netlist-driven block generator with wide nets): DRC-clean in KLayout (mr deck,
+feol/beol/offgrid) and Magic drc(full), LVS-clean against netlist/xo_boost.spice itself, nothing above
+met2 but its own MiM CR (over the devices), the boost current's nets drawn to the electromigration
+width, and that width's design current covering the simulated boost current. Planted faults: MB
+drawn at another finger width fails LVS; the cell drawn without its currents fails the width check;
+a stray met3 fails the above-met2 check; a doubled boost device exceeds the design current."""
+import gdstk
 import pytest
 
+from whirlo.faults_detector import faulted_netlist
 from whirlo.layout import rules as R
 from whirlo.layout import xo_boost as X
-from whirlo.layout.geom import bbox
-from whirlo.layout.netparse import netlist_path
-from whirlo.verify.drc_klayout import drc_klayout
-from whirlo.verify.drc_magic import drc_magic
-from whirlo.verify.cell_check import lvs_cell, write_cell
+from whirlo.layout.block import block
+from whirlo.layout.em import wire_w
+from whirlo.layout.flat import flat_devices, reference
+from whirlo.pdk import repo_root
+from whirlo.sim import Job, run
+from whirlo.verify.layout_geom import above_met2_outside_mims, capm_boxes, device_outline, edge_pins_ok
+from whirlo.verify.signoff import signoff
 
-AREA_MAX_UM2 = 4300.0              # measured 4026 um^2 (4-row MB/MC arrays; 4711 with 2 rows), 1600 um^2 capm
-CAP_SIDE_UM = 40.0
-
-
-def _write(d, tag):
-    return write_cell(d, "test_xo_boost", tag)
-
-
-def _lvs(d, tag):
-    """Extraction in a folder of our own, then netgen against the drawn reference."""
-    return lvs_cell(d, "test_xo_boost", tag, "xo_boost")
+AREA_MAX_UM2 = 3200.0              # measured 3034 um^2 (4026 on the first generator)
+BENCH = repo_root() / "bench" / "tb_boost_dc.spice"
+WORST = dict(corner="fs", temp_c=125.0, vdd_v=1.98)   # largest boost current of the 45 PVT points
 
 
 @pytest.fixture(scope="module")
@@ -32,54 +28,59 @@ def drawn():
     return X.xo_boost()
 
 
-def test_drc_clean(drawn):
-    _, gds, _ = _write(drawn, "drc")
-    k = drc_klayout(gds, drawn.cell.name, tag="test_xo_boost")
-    m = drc_magic(gds, [drawn.cell.name], tag="test_xo_boost")[drawn.cell.name]
-    assert k.count == 0, k.by_rule
-    assert m.count == 0, m.by_rule
+def test_drc_and_lvs_clean(drawn):
+    (row,) = signoff([drawn], do_drc=True, do_lvs=True, tag="test_xo_boost")
+    assert row.klayout == 0, row.line()
+    assert row.magic == 0, row.line()
+    assert row.lvs.ok, row.lvs.reasons
+    assert 1600.0 < row.area_um2 < AREA_MAX_UM2, row.line()
 
 
-def test_lvs_clean_against_the_netlist_file(drawn):
-    assert drawn.spice == netlist_path("xo_boost").read_text()
-    res = _lvs(drawn, "good")
-    assert res.ok, res.reasons
+def test_reference_and_pins_are_the_netlist(drawn):
+    ports, _ = flat_devices("xo_boost")
+    assert drawn.spice == reference("xo_boost")
+    assert edge_pins_ok(drawn, ports) == []
 
 
-def test_area_and_pins(drawn):
-    x0, y0, x1, y1 = bbox(drawn.cell)
-    assert CAP_SIDE_UM ** 2 < (x1 - x0) * (y1 - y0) < AREA_MAX_UM2
-    assert sorted(drawn.pins) == sorted(["XIN", "XOUT", "BOOST", "NBIAS", "VDD", "VSS"])
-    assert drawn.pins["XOUT"].box[2] - drawn.pins["XOUT"].box[0] >= X.XPIN_W_UM - 1e-6
+def test_nothing_above_met2_but_its_own_mim(drawn):
+    assert above_met2_outside_mims(drawn.cell) == []
+    stray = drawn.cell.copy("xo_boost_stray")
+    stray.add(gdstk.rectangle((0, 0), (1, 1), *R.DRAW["met3"]))            # planted
+    assert len(above_met2_outside_mims(stray)) == 1
 
 
-def test_ramp_cap_sits_over_devices(drawn):
-    """capm overlaps diffusion/poly area of RR and MS (the cap costs no area of its own)."""
-    flat = drawn.cell.copy("flat").flatten()
-    capm = [p for p in flat.polygons if (p.layer, p.datatype) == R.DRAW["capm"]]
-    assert len(capm) == 1
-    (cx0, cy0), (cx1, cy1) = capm[0].bounding_box()
-    assert abs(cx1 - cx0 - CAP_SIDE_UM) < 1e-6
-    under = [p for p in flat.polygons if (p.layer, p.datatype) in (R.DRAW["poly"], R.DRAW["diff"])
-             and cx0 < p.bounding_box()[0][0] and p.bounding_box()[1][0] < cx1
-             and cy0 < p.bounding_box()[0][1] and p.bounding_box()[1][1] < cy1]
-    assert len(under) > 50
+def test_mim_lies_over_the_devices(drawn):
+    (cap,) = capm_boxes(drawn.cell)
+    x0, y0, x1, y1 = device_outline(drawn.cell)
+    assert x0 <= cap[0] and cap[2] <= x1 and y0 <= cap[1] and cap[3] <= y1
 
 
-def test_sizes_come_from_the_netlist():
-    devs = X.device_lines("xo_boost")
-    text = netlist_path("xo_boost").read_text()
-    w, nf = (float(v) for v in re.search(r"^XMB .* W=([0-9.]+) L=[0-9.]+ nf=(\d+)", text, re.M).groups())
-    assert X.fingers(devs["XMB"]) == (w / nf, nf)
-    assert X.fingers(devs["XMS"])[1] == int(re.search(r"^XMS .* m=(\d+)", text, re.M).group(1))
+def _pin_w(d, net):
+    b = d.pins[net].box
+    return b[3] - b[1]
+
+
+def test_boost_nets_are_drawn_wide(drawn):
+    """The XOUT and VDD pins (their tracks carry the whole boost current) have the EM width;
+    the cell drawn without its currents (planted) has not."""
+    need = wire_w(X.BOOST_I_EM_A, 0.0)
+    assert _pin_w(drawn, "XOUT") >= need - 1e-6 and _pin_w(drawn, "VDD") >= need - 1e-6
+    bare = block(X.CELL, X.PLAN, "xo_boost_bare", None, None)
+    assert _pin_w(bare, "XOUT") < need
 
 
 def test_lvs_catches_a_boost_device_of_other_width():
-    fw, _ = X.fingers(X.device_lines("xo_boost")["XMB"])
-    res = _lvs(X.xo_boost(faults={"XMB": fw - 0.5}), "badw")
-    assert not res.ok and any("propert" in r for r in res.reasons), res.reasons
+    (row,) = signoff([X.xo_boost(faults={"XMB": {"w": 4.5}})], do_drc=False, do_lvs=True,
+                     tag="test_xo_boost_fault_w")
+    assert not row.lvs.ok and any("propert" in r for r in row.lvs.reasons), row.lvs.reasons
 
 
-def test_lvs_catches_a_missing_connection():
-    res = _lvs(X.xo_boost(drop_vias=True), "novia")
-    assert not res.ok and res.reasons
+def test_design_current_covers_the_boost():
+    """The boost current through the real bias at its worst PVT point stays below the layout's
+    design current; a doubled boost device (planted) does not."""
+    i = run(Job(BENCH, params=(("VX", 0.3),), name="tb_boost_dc_worst", **WORST)).values["ixout"]
+    assert 0.5 * X.BOOST_I_EM_A < i <= X.BOOST_I_EM_A
+    folder = faulted_netlist("boost_double", "xo_boost", "W=320 L=0.5 nf=64", "W=640 L=0.5 nf=128")
+    i2 = run(Job(BENCH, params=(("VX", 0.3), ("NETLIST", folder)), name="tb_boost_dc_double",
+                 **WORST)).values["ixout"]
+    assert i2 > X.BOOST_I_EM_A

@@ -30,9 +30,11 @@ from whirlo.layout.mos_array import (CAP_VIA_CLEAR, chain_segments, device_lines
 CELL = "xo_boost"
 BOOST_I_EM_A = 1.1e-3              # design current of MB and MC (>= the 1.09 mA simulated maximum)
 CURRENTS = {"XMB": BOOST_I_EM_A, "XMC": BOOST_I_EM_A}
+CAP_X = 0.5                        # CR from x = 0.5 um: inside the devices' outline (rows start ~0.1 um in)
 RR = "XRR1+XRR2+XRR3+XRR4@68"
 PLAN = [
-    Band(bottom=["XMB:2", "XMC:2", "XMM"], top=["XMB:2", "XMC:2", "XSP"], caps=["XCR"], caps_over=True),
+    Band(bottom=["XMB:2", "XMC:2", "XMM"], top=["XMB:2", "XMC:2", "XSP"], caps=["XCR"],
+         cap_x=CAP_X, caps_over=True),
     Band(bottom=[RR, "XSN", "XSG"], top=["XMS:5"]),
     Band(bottom=["XMS:5"], top=["XMS:5"]),
     Band(bottom=["XMS:5"], top=["XMS:5"]),

@@ -71,3 +71,22 @@ def edge_pins_ok(drawn, ports: list[str]) -> list[str]:
         if min(b[0] - x0, x1 - b[2], b[1] - y0, y1 - b[3]) > EDGE_TOL_UM:
             out.append(f"{n} not at the cell edge: {b}")
     return out
+
+
+def above_met2_outside_mims(cell: gdstk.Cell) -> list[Box]:
+    """Shapes above met2 (via2, met3, via3, met4, capm) outside every MiM's own zone: its capm grown
+    by the bottom plate's enclosure (capm.3) and, on the right, by the gap where the block
+    generator connects the plates (mim_row.CAP_GAP). Empty = the cell may sit under a MiM array
+    but for its own caps."""
+    from whirlo.layout.mim_row import CAP_GAP
+
+    cell = cell.copy(f"{cell.name}_flat").flatten()
+    zones = [(c[0] - R.M3_ENC_CAPM, c[1] - R.M3_ENC_CAPM, c[2] + CAP_GAP, c[3] + R.M3_ENC_CAPM)
+             for c in capm_boxes(cell)]
+    out = []
+    for k in ("via2", "met3", "via3", "met4", "capm"):
+        for b in layer_boxes(cell, k):
+            if not any(z[0] - 1e-6 <= b[0] and z[1] - 1e-6 <= b[1] and b[2] <= z[2] + 1e-6
+                       and b[3] <= z[3] + 1e-6 for z in zones):
+                out.append(b)
+    return out

@@ -1,6 +1,6 @@
 # Block layouts from the netlist (whirlo/layout/block.py)
 
-`ptat_bias`, `rms_det`, `amp_loop` and `valid` are drawn by one generator (block.py, plans resolved in block_plan.py) from their netlist files and a
+`ptat_bias`, `rms_det`, `amp_loop`, `valid` and `xo_boost` are drawn by one generator (block.py, plans resolved in block_plan.py) from their netlist files and a
 floorplan (`PLAN`) in their own module; a new cell needs only a module of the same shape and an entry in
 `whirlo/layout/catalog.py` (`BLOCKS`).
 
@@ -17,17 +17,31 @@ def mycell(name="mycell", faults=None): return block("mycell", PLAN, name, fault
 | `XR1@8` | a resistor as 8 equal segments (even); `XR1+XR2@8` a series chain as one serpentine |
 | `XIE/XMN` | a transistor of a logic-cell instance (lg_inv, lg_nor2 are expanded, LVS flattens them) |
 | `caps=[...]` | MiMs over the band, left to right from `cap_x` |
+| `caps_over=True` | the band's MiMs are placed after all bands, anywhere over the block's height that covers their two tracks of this band (a cap taller than its band, e.g. xo_boost's 40 x 40 um CR) |
 
-Band: bottom row (nfets, resistors, pnp) on a VSS p-tap rail, a channel of met2 tracks reached by met1 stubs,
+Band: bottom row (nfets, resistors, pnp) on a VSS p-tap rail, or pfets on VDD/VSS rails as in a top row, a channel of met2 tracks reached by met1 stubs,
 a top row mirrored (pfets in one nwell with VDD and VSS rails, or nfets). Nets in several bands join on met1
 spine columns left of the bands; ports leave on met2 at the left edge. Under a MiM only li/met1/met2 are
 drawn; each cap connects in the gap on its right (bottom plate: met3 tab + via2; top plate: met4 strap to a
 via3/via2 stack capm.11 clear of both caps). Every netlist device must be drawn exactly once (else
 ValueError). `faults={"XM2": {"w": 2.0}}`, `{"XR1": {"l": 60}}`, `{"XMC": {"drop": "D"}}` plant LVS faults.
 
+Wide nets: `block(cell, plan, name, faults, currents={"XMB": 1.1e-3, ...})` gives MOS devices their
+current (A, the larger of DC and RMS). Each part's drain and source then leave on risers and stubs as
+wide as the current needs, with via1 arrays, its S bus widened and a source on the body net given a
+riser of its own (the tap rail carries no device current); tracks, spine columns and pins of the nets
+are sized from the currents each band's track and the spine carry (whirlo/layout/flows.py; a port's pin
+goes to the band where most of its current is, so the least crosses bands; a net that is no port must
+balance, else ValueError). Figures (whirlo/layout/em.py): met1/met2 0.65 mA/um, the open_pdks estimate
+(the kit states no electromigration rule); a via1 cut is credited with a line of its own side (0.098 mA).
+Too few cuts, a drain plate narrower than its line, or a line wider than 3 um (wide-metal spacing not
+drawn) raise ValueError.
+
 Outline contract (all blocks of this owner, `tests/test_layout_block.py`): one prBoundary, the substrate
 labelled VSS on a p-tap, pins on met1/met2 at the boundary. `ptat_bias` and `amp_loop` draw nothing above
-met2, so the top level may place them under the cap bank's MiMs.
+met2, so the top level may place them under the cap bank's MiMs; `rms_det`, `valid` and `xo_boost` draw
+nothing above met2 outside their own MiMs and those MiMs' connection gaps
+(`whirlo.verify.layout_geom.above_met2_outside_mims`).
 
 LVS note: the kit's netgen setup adds parallel MOS widths (`parallel {w add}`), so LVS checks the total W of
 parallel fingers, not the finger width itself; the generator takes finger widths from the netlist.
