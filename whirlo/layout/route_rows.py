@@ -1,6 +1,7 @@
-"""Row/channel helpers of the first block generators (ptat_bias, xo_boost, xo_kick, squarer):
-placement of primitives by their body taps, a Channel of met2 tracks reached by met1/met3/met4
-stubs, rails, via stacks, the reference netlist reader. New blocks use whirlo/layout/block.py.
+"""Row/channel helpers of the first block generators (xo_kick, squarer; ptat_bias and xo_boost used
+them before they moved to whirlo/layout/block.py): placement of primitives by their body taps, a
+Channel of met2 tracks reached by met1/met3/met4 stubs, rails, via stacks, the reference netlist
+reader. New blocks use whirlo/layout/block.py.
 
 Stubs cross tracks on other layers, so tracks need no ordering; `Channel.check` refuses two
 same-layer stubs that come closer than the metal spacing.

@@ -1,5 +1,5 @@
 """Layout of cell xo_kick (netlist/xo_kick.spice) on the row/channel helpers of route_rows.py and the
-array/routing helpers of xo_boost.py; the three lg_inv stay instances (hierarchical LVS).
+array/routing helpers of mos_array.py; the three lg_inv stay instances (hierarchical LVS).
 
 Floorplan (um):
   bottom row : KN, the short pair N2 and N1 (finger arrays, drains joined on wide met2 straps),
