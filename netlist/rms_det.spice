@@ -24,6 +24,21 @@
 * over the diode MR2 discharges it (off when enabled: PBIAS ~ VDD - 0.9 V is below two nfet thresholds).
 * The precharge overshoot (n UT ln 11 on DET/REF, ln 5 on REFV) and REFV's faster relaxation both keep DET
 * above REFV: the error is always in the not-valid direction.
+* Capacitors: only the coupler CS/CP and the replica's CR2/CQ2 (ratio and linearity matter) are MiMs; the
+* others are MOS capacitors, so that the cell draws no MiM beyond those four (the top places the blocks under
+* the load bank's MiMs). C(V) from bench/tb_moscap.spice over tt, ss/sf -40 C 1.62 V, ss 125 C 1.62 V,
+* ff/fs 125 C 1.98 V, ff -40 C 1.98 V (the MiMs they replace: 2 fF/um^2 * (W+0.15)(L+0.15)):
+*  CF1-3  nfet_01v8 channel (S=D) on the node under a gate on VDD, strong inversion over the nodes' 0.35-0.5 V
+*         (tb_capnodes.spice): 958-988 fF at 0.40-0.45 V (MiM 22x22: 981 fF); identical devices on DET, REF and
+*         REFV, which sit within tens of mV of each other, so the three filter alike (C within 1 %). Referenced
+*         to VDD: a supply step moves the three nodes alike (common mode for the loop and for valid).
+*  DS/DV  nfet_01v8 gate on VS / VSV, S/D/B on VSS (depletion: VS, VSV sit at 20-35 mV, far below Vth):
+*         987-1301 fF at 0-0.05 V (MiM 981 fF). Kept on VSS: a cap to VDD would put VDD's 16 MHz ripple on M1's
+*         source only (not on the replicas'), an amplitude error of ripple/A_G1 (~1 % per mV).
+*  CT     nfet_01v8 channel on TP under a gate on VDD: mean C over TP's 0-0.7 V ramp 203-208 fF (MiM 10x10 206 fF).
+* The model has no gate tunnelling current (0 A into the gate at ff 125 C 1.98 V); physically ~fA-pA at
+* 4 nm oxide and 1.8 V, and the channel-side nodes add only n+ junction leakage (fA per um^2 at 125 C): both
+* far below one bias unit (0.2 uA).
 .subckt rms_det VDD VSS PBIAS XIN DET REF REFV
 * sensing detector
 XCS XIN G1 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
@@ -31,30 +46,30 @@ XCP G1 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 XB1 G1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM1 G1 G1 VS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=1
 XRF1 G1 DET VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
-XCF1 DET VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XCF1 DET VDD DET VSS sky130_fd_pr__nfet_01v8 W=40 L=2.55 nf=8
 * regulation replica (gate node loaded like G1: CS+CP to VSS)
 XCR2 G2 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
 XCQ2 G2 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 XB2 G2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=1
 XRF2 G2 REF VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
-XCF2 REF VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XCF2 REF VDD REF VSS sky130_fd_pr__nfet_01v8 W=40 L=2.55 nf=8
 * clock-valid replica
 XB3 G3 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM3 G3 G3 VSV VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=1
 XRF3 G3 REFV VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
-XCF3 REFV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XCF3 REFV VDD REFV VSS sky130_fd_pr__nfet_01v8 W=40 L=2.55 nf=8
 * offset reference: pnp emitter VE (5 units) and divider VE-RA-VS-RB-VSV-RC-VSS
 XBE VE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=10
 XQE VSS VSS VE sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
 XRA VE VS VSS sky130_fd_pr__res_xhigh_po_0p35 L=65
 XRB VS VSV VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.6
 XRC VSV VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=8
-XDS VS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
-XDV VSV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XDS VSS VS VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=5 nf=18
+XDV VSS VSV VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=5 nf=18
 * start-up pre-charge timer: PC high (PCB low) until TP passes the long-L inverter's trip
 XBT TP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
-XCT TP VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+XCT TP VDD TP VSS sky130_fd_pr__nfet_01v8 W=5 L=4.3 nf=1
 XMR1 TP PBIAS MRD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
 XMR2 MRD MRD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
 XTP1 PC TP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2

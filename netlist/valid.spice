@@ -15,10 +15,14 @@
 * only ~7 mV above REFV. (A current-sink hysteresis at O1 measured ~20 mV of DET: it latched forever.)
 * Blanking: rms_det pre-charges DET, REF and REFV within ~1 us of the bias start (its own timer) and keeps
 * DET above REFV while they settle, but in the first ~0.2 us (bias starting, nodes near 0 V) the comparator
-* has no valid input. Half a unit (two unit pfets in series, PTAT like the detector's charging) ramps MiM CT
-* (10 x 10 um) from 0 V; VALID is enabled once TB passes the long-L inverter's trip (~2 us after EN). CT is
+* has no valid input. Half a unit (two unit pfets in series, PTAT like the detector's charging) ramps CT from
+* 0 V; VALID is enabled once TB passes the long-L inverter's trip (~2 us after EN). CT is
 * discharged by ENB. (Before the pre-charge this timer had to cover ~15 us of detector settling, which held
 * the boost on long after the swing was valid: a 1.8 Vpp overshoot at q_scale 100.)
+* CT is a MOS capacitor (no MiM in the cell: the top places it under the load bank's MiMs): nfet_01v8 channel
+* (S=D) on TB under a gate on VDD, in strong inversion over TB's 0-0.7 V ramp; mean C over the ramp 201-208 fF
+* over corners (bench/tb_moscap.spice), the 10 x 10 um MiM it replaces was 206 fF. W=1 fingers keep it in the
+* cell's low rows.
 .subckt valid VDD VSS EN PBIAS NBIAS DET REFV VALID
 XIE EN ENB VDD VSS lg_inv
 * stage 1
@@ -40,7 +44,7 @@ XI1 O2 O3 VDD VSS lg_inv
 * start-up blanking timer: TB ramps on CT; RUN = NOR(TBB, ENB) high once the time has passed and EN is high
 XBT1 BT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
 XBT2 TB PBIAS BT VDD sky130_fd_pr__pfet_01v8 W=1 L=4
-XCT TB VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+XCT TB VDD TB VSS sky130_fd_pr__nfet_01v8 W=2 L=10.9 nf=2
 XRT TB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP TBB TB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2
 XTN TBB TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2

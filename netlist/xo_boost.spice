@@ -21,10 +21,15 @@
 *  SG     BOOST high: MB's gate gb joins the master gate vbm directly, so the boost turns on fast (the
 *         master's 10 uA slews the ~4.6 pF gate node 1.1 V in ~0.5 us).
 *  RR/CR  BOOST low: SG opens, SP lifts nu to VDD and gb rises through RR = 2 Mohm (4 x 68 um
-*         res_xhigh_po_0p35, ~7.35 kohm/um) into CR = 3.2 pF MiM (40 x 40 um: 2 fF/um^2 * 40.15^2 um^2)
-*         plus MB's gate (160 um^2 ~ 1.4 pF): tau = 2 Mohm * 4.6 pF ~ 9 us. MB's overdrive is only
+*         res_xhigh_po_0p35, ~7.35 kohm/um) into CR = 3.2 pF plus MB's gate (160 um^2 ~ 1.4 pF): tau = 2 Mohm * 4.6 pF ~ 9 us. MB's overdrive is only
 *         ~0.17 V of the 1.1 V gb must travel, so the current falls to zero in ~0.16 tau ~ 1.5 us = 24
 *         periods: slow against one period (no phase glitch), fast against the full-Q envelope (~60 us).
+*         CR is a MOS capacitor (the cell draws no MiM, so the top may place it under the load bank): an
+*         nfet_01v8_lvt channel (S=D) on gb under a gate on VDD, in strong inversion while gb sits at
+*         vbm ~0.5-0.8 V (tb_capnodes.spice) and over the ramp while MB still conducts (gb up to VDD - |Vth|):
+*         3.11-3.28 pF at 0.7 V, 2.89-3.22 pF at 0.85 V over corners (bench/tb_moscap.spice; the 40 x 40 um
+*         MiM was 3.22 pF). Like the MiM it ties gb to VDD, MB's source, so supply ripple does not reach
+*         MB's Vsg. Above ~1 V (MB off) its capacitance falls: the rest of the ramp is faster, harmlessly.
 *  MC     cascode (W 400 / L 0.25, gate at VSS, source ~1.05 V): shields MB's gate from XOUT (Cgd feedback
 *         through gb cost ~45 uS of output conductance) and removes MB's gds: XOUT conductance at start-up
 *         206 -> 89 uS and Re(Z) -1.44 -> -1.80 kohm (tb_negres tt 27 C, with the W 240 core). Headroom: XOUT
@@ -41,7 +46,7 @@ XRR1 nu nr1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XRR2 nr1 nr2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XRR3 nr2 nr3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
 XRR4 nr3 gb VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
-XCR VDD gb sky130_fd_pr__cap_mim_m3_1 W=40 L=40 m=1
+XCR gb VDD gb VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=4.15 nf=18
 XMB nc gb VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=64
 XMC XOUT VSS nc VDD sky130_fd_pr__pfet_01v8 W=400 L=0.25 nf=80
 .ends xo_boost

@@ -67,10 +67,10 @@ def test_edge_pin_check_catches_an_inner_pin():
 
 
 def test_outline_check_catches_a_cap_beside_the_rows():
-    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], cap_x=200.0)]                # planted
-    d = block("valid", plan)
-    (cap,) = capm_boxes(d.cell)
-    assert cap[2] > device_outline(d.cell)[2]
+    from whirlo.layout import rms_det as D
+    plan = [dataclasses.replace(D.PLAN[0], cap_x=200.0), *D.PLAN[1:]]              # planted
+    d = block("rms_det", plan)
+    assert max(c[2] for c in capm_boxes(d.cell)) > device_outline(d.cell)[2]
 
 
 OUTLINED = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_kick", "ptat_bias", "rms_det",
@@ -107,10 +107,11 @@ def test_route_rows_reference_rejects_a_non_kit_resistor_width(monkeypatch, tmp_
         route_rows.reference("x")
 
 
-@pytest.mark.parametrize("name,stackable", (("ptat_bias", True), ("amp_loop", True), ("valid", False)))
+@pytest.mark.parametrize("name,stackable", (("ptat_bias", True), ("amp_loop", True), ("valid", True),
+                                            ("xo_boost", True), ("rms_det", False)))
 def test_cells_without_mim_use_nothing_above_met2(name, stackable):
-    """ptat_bias and amp_loop may be placed under the cap bank's MiMs at the top level: nothing of
-    theirs above met2. valid (its own MiM CT) shows the check failing."""
+    """ptat_bias, amp_loop, valid and xo_boost may be placed under the cap bank's MiMs at the top
+    level: nothing of theirs above met2. rms_det (its own MiMs CS CP CR2 CQ2) shows the check failing."""
     from whirlo.layout.catalog import blocks
     from whirlo.verify.layout_geom import layers_above_met2
 
@@ -149,8 +150,7 @@ def test_boost_split_over_bands_runs_half_along_the_spine():
     band 0; nc balances in each band, so its spine carries nothing."""
     from whirlo.layout import xo_boost as X
     plan = [Band(bottom=["XMB:2", "XMC:2", "XMM"], top=["XSP"]),
-            Band(bottom=[X.RR, "XSN", "XSG"], top=["XMB:2", "XMC:2"]), *X.PLAN[2:],
-            Band(bottom=["XMS:5"])]
+            Band(bottom=["XSN"], top=["XMB:2", "XMC:2"])]
     from whirlo.layout.block_plan import Plan, band_nets
     from whirlo.layout.flows import flows
     pl = Plan("xo_boost", {}, X.CURRENTS)

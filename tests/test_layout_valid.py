@@ -1,15 +1,15 @@
 """valid layout (netlist-driven block generator, logic gates flattened): DRC-clean in KLayout (mr
 deck, feol/beol/offgrid) and Magic drc(full), LVS-clean against netlist/valid.spice with the logic
-cells' files, pins at the edge, MiM CT over the devices, the input pair in common centroid; a
-planted fault (the hysteresis unit MA2 drawn wider) fails LVS."""
+cells' files, pins at the edge, nothing above met2 (CT is a MOS capacitor), the input pair in common
+centroid; a planted fault (the hysteresis unit MA2 drawn wider) fails LVS."""
 import pytest
 
 from whirlo.layout import valid as V
 from whirlo.layout.flat import flat_devices, reference
-from whirlo.verify.layout_geom import capm_boxes, edge_pins_ok, device_outline
+from whirlo.verify.layout_geom import edge_pins_ok, layers_above_met2
 from whirlo.verify.signoff import signoff
 
-AREA_MAX_UM2 = 1900.0              # measured 1733 um^2
+AREA_MAX_UM2 = 1950.0              # measured 1797 um^2 (1733 with CT a MiM over the rows)
 
 
 @pytest.fixture(scope="module")
@@ -32,11 +32,9 @@ def test_reference_and_pins_are_the_netlist(drawn):
     assert edge_pins_ok(drawn, ports) == []
 
 
-def test_mim_costs_no_area(drawn):
-    """CT lies within the devices' outline: it costs no area of its own."""
-    (cap,) = capm_boxes(drawn.cell)
-    x0, y0, x1, y1 = device_outline(drawn.cell)
-    assert x0 <= cap[0] and cap[2] <= x1 and y0 <= cap[1] and cap[3] <= y1
+def test_nothing_above_met2(drawn):
+    """The cell may sit under the load bank's MiMs (test_layout_xo_boost plants a stray met3)."""
+    assert layers_above_met2(drawn.cell) == []
 
 
 def test_input_pair_is_common_centroid():

@@ -1,9 +1,9 @@
 """xo_boost layout (netlist-driven block generator with wide nets): DRC-clean in KLayout (mr deck,
 feol/beol/offgrid) and Magic drc(full), LVS-clean against netlist/xo_boost.spice itself, nothing above
-met2 but its own MiM CR (over the devices), the boost current's nets drawn to the electromigration
-width, and that width's design current covering the simulated boost current. Planted faults: MB
-drawn at another finger width fails LVS; the cell drawn without its currents fails the width check;
-a stray met3 fails the above-met2 check; a doubled boost device exceeds the design current."""
+met2 (CR is a MOS capacitor), the boost current's nets drawn to the electromigration width, and that
+width's design current covering the simulated boost current. Planted faults: MB drawn at another
+finger width fails LVS; the cell drawn without its currents fails the width check; a stray met3 fails
+the above-met2 check; a doubled boost device exceeds the design current."""
 import gdstk
 import pytest
 
@@ -15,10 +15,10 @@ from whirlo.layout.em import wire_w
 from whirlo.layout.flat import flat_devices, reference
 from whirlo.pdk import repo_root
 from whirlo.sim import Job, run
-from whirlo.verify.layout_geom import above_met2_outside_mims, capm_boxes, device_outline, edge_pins_ok
+from whirlo.verify.layout_geom import edge_pins_ok, layers_above_met2
 from whirlo.verify.signoff import signoff
 
-AREA_MAX_UM2 = 3200.0              # measured 3034 um^2 (4026 on the first generator)
+AREA_MAX_UM2 = 4100.0              # measured 3928 um^2 (4026 on the first generator with the 40 x 40 MiM)
 BENCH = repo_root() / "bench" / "tb_boost_dc.spice"
 WORST = dict(corner="fs", temp_c=125.0, vdd_v=1.98)   # largest boost current of the 45 PVT points
 
@@ -33,7 +33,7 @@ def test_drc_and_lvs_clean(drawn):
     assert row.klayout == 0, row.line()
     assert row.magic == 0, row.line()
     assert row.lvs.ok, row.lvs.reasons
-    assert 1600.0 < row.area_um2 < AREA_MAX_UM2, row.line()
+    assert 2000.0 < row.area_um2 < AREA_MAX_UM2, row.line()
 
 
 def test_reference_and_pins_are_the_netlist(drawn):
@@ -42,17 +42,11 @@ def test_reference_and_pins_are_the_netlist(drawn):
     assert edge_pins_ok(drawn, ports) == []
 
 
-def test_nothing_above_met2_but_its_own_mim(drawn):
-    assert above_met2_outside_mims(drawn.cell) == []
+def test_nothing_above_met2(drawn):
+    assert layers_above_met2(drawn.cell) == []
     stray = drawn.cell.copy("xo_boost_stray")
     stray.add(gdstk.rectangle((0, 0), (1, 1), *R.DRAW["met3"]))            # planted
-    assert len(above_met2_outside_mims(stray)) == 1
-
-
-def test_mim_lies_over_the_devices(drawn):
-    (cap,) = capm_boxes(drawn.cell)
-    x0, y0, x1, y1 = device_outline(drawn.cell)
-    assert x0 <= cap[0] and cap[2] <= x1 and y0 <= cap[1] and cap[3] <= y1
+    assert layers_above_met2(stray) == ["met3"]
 
 
 def _pin_w(d, net):

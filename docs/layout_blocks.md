@@ -38,10 +38,10 @@ Too few cuts, a drain plate narrower than its line, or a line wider than 3 um (w
 drawn) raise ValueError.
 
 Outline contract (all blocks of this owner, `tests/test_layout_block.py`): one prBoundary, the substrate
-labelled VSS on a p-tap, pins on met1/met2 at the boundary. `ptat_bias` and `amp_loop` draw nothing above
-met2, so the top level may place them under the cap bank's MiMs; `rms_det`, `valid` and `xo_boost` draw
-nothing above met2 outside their own MiMs and those MiMs' connection gaps
-(`whirlo.verify.layout_geom.above_met2_outside_mims`).
+labelled VSS on a p-tap, pins on met1/met2 at the boundary. `ptat_bias`, `amp_loop`, `valid` and `xo_boost` draw
+nothing above met2 (their capacitors are MOS capacitors), so the top level may place them under the cap
+bank's MiMs; `rms_det` draws nothing above met2 outside its four MiMs (CS CP CR2 CQ2, which stay MiMs for
+ratio and linearity) and their connection gaps (`whirlo.verify.layout_geom.above_met2_outside_mims`).
 
 LVS note: the kit's netgen setup adds parallel MOS widths (`parallel {w add}`), so LVS checks the total W of
 parallel fingers, not the finger width itself; the generator takes finger widths from the netlist.
