@@ -28,17 +28,19 @@
 * others are MOS capacitors, so that the cell draws no MiM beyond those four (the top places the blocks under
 * the load bank's MiMs). C(V) from bench/tb_moscap.spice over tt, ss/sf -40 C 1.62 V, ss 125 C 1.62 V,
 * ff/fs 125 C 1.98 V, ff -40 C 1.98 V (the MiMs they replace: 2 fF/um^2 * (W+0.15)(L+0.15)):
-*  CF1-3  nfet_01v8 channel (S=D) on the node under a gate on VDD, strong inversion over the nodes' 0.35-0.5 V
-*         (tb_capnodes.spice): 958-988 fF at 0.40-0.45 V (MiM 22x22: 981 fF); identical devices on DET, REF and
-*         REFV, which sit within tens of mV of each other, so the three filter alike (C within 1 %). Referenced
-*         to VDD: a supply step moves the three nodes alike (common mode for the loop and for valid).
-*  DS/DV  nfet_01v8 gate on VS / VSV, S/D/B on VSS (depletion: VS, VSV sit at 20-35 mV, far below Vth):
+*  CF1-3  nfet_01v8 channel (S=D) on the node under a gate on VDD, strong inversion over the nodes' 0.31-0.52 V
+*         (bench/tb_capnodes.spice, 8 PVT points): 947-1001 fF there (MiM 22x22: 981 fF). Identical devices on
+*         DET, REF and REFV, which sit within ~40 mV of each other (C within 1 %): the three filter alike.
+*         Referenced to VDD: a supply step moves the three nodes alike (common mode for the loop and valid).
+*  DS/DV  nfet_01v8 gate on VS / VSV, S/D/B on VSS (depletion: VS, VSV sit at 18-37 mV, far below Vth):
 *         987-1301 fF at 0-0.05 V (MiM 981 fF). Kept on VSS: a cap to VDD would put VDD's 16 MHz ripple on M1's
 *         source only (not on the replicas'), an amplitude error of ripple/A_G1 (~1 % per mV).
-*  CT     nfet_01v8 channel on TP under a gate on VDD: mean C over TP's 0-0.7 V ramp 203-208 fF (MiM 10x10 206 fF).
-* The model has no gate tunnelling current (0 A into the gate at ff 125 C 1.98 V); physically ~fA-pA at
-* 4 nm oxide and 1.8 V, and the channel-side nodes add only n+ junction leakage (fA per um^2 at 125 C): both
-* far below one bias unit (0.2 uA).
+*  CT     nfet_01v8 channel on TP under a gate on VDD: mean C over TP's 0-0.7 V ramp 203-208 fF (MiM 10x10
+*         206 fF); the pre-charge time (EN to PC falling) moved +0.4 .. +4.5 % (0.88-1.21 us).
+* Leakage: the kit model has no gate tunnelling (0 A into the gate at ff 125 C 1.98 V in tb_moscap); an
+* order-of-magnitude estimate for the ~4 nm oxide at 1.8 V is below 1e-5 A/cm^2, i.e. < 0.1 pA/um^2, < 50 pA
+* for the largest device here; the channel-side nodes add n+ junction leakage below the simulator's gmin
+* current (~1 pA at 125 C). Both are far below one bias unit (0.2 uA).
 .subckt rms_det VDD VSS PBIAS XIN DET REF REFV
 * sensing detector
 XCS XIN G1 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1

@@ -21,7 +21,8 @@
 * the boost on long after the swing was valid: a 1.8 Vpp overshoot at q_scale 100.)
 * CT is a MOS capacitor (no MiM in the cell: the top places it under the load bank's MiMs): nfet_01v8 channel
 * (S=D) on TB under a gate on VDD, in strong inversion over TB's 0-0.7 V ramp; mean C over the ramp 201-208 fF
-* over corners (bench/tb_moscap.spice), the 10 x 10 um MiM it replaces was 206 fF. W=1 fingers keep it in the
+* over corners (bench/tb_moscap.spice), the 10 x 10 um MiM it replaces was 206 fF; the blanking time (EN to
+* TBB falling) moved -0.9 .. +0.7 % (1.75-2.30 us, bench/tb_capnodes.spice). W=1 fingers keep it in the
 * cell's low rows.
 .subckt valid VDD VSS EN PBIAS NBIAS DET REFV VALID
 XIE EN ENB VDD VSS lg_inv

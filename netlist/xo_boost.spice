@@ -25,10 +25,9 @@
 *         ~0.17 V of the 1.1 V gb must travel, so the current falls to zero in ~0.16 tau ~ 1.5 us = 24
 *         periods: slow against one period (no phase glitch), fast against the full-Q envelope (~60 us).
 *         CR is a MOS capacitor (the cell draws no MiM, so the top may place it under the load bank): an
-*         nfet_01v8_lvt channel (S=D) on gb under a gate on VDD, in strong inversion while gb sits at
-*         vbm ~0.5-0.8 V (tb_capnodes.spice) and over the ramp while MB still conducts (gb up to VDD - |Vth|):
-*         3.11-3.28 pF at 0.7 V, 2.89-3.22 pF at 0.85 V over corners (bench/tb_moscap.spice; the 40 x 40 um
-*         MiM was 3.22 pF). Like the MiM it ties gb to VDD, MB's source, so supply ripple does not reach
+*         nfet_01v8_lvt channel (S=D) on gb under a gate on VDD, in strong inversion at vbm (0.35-0.97 V
+*         over 8 PVT points, bench/tb_capnodes.spice) and over the ~0.17 V of ramp while MB still conducts:
+*         3.0-3.35 pF there (bench/tb_moscap.spice; the 40 x 40 um MiM was 3.22 pF). Like the MiM it ties gb to VDD, MB's source, so supply ripple does not reach
 *         MB's Vsg. Above ~1 V (MB off) its capacitance falls: the rest of the ramp is faster, harmlessly.
 *  MC     cascode (W 400 / L 0.25, gate at VSS, source ~1.05 V): shields MB's gate from XOUT (Cgd feedback
 *         through gb cost ~45 uS of output conductance) and removes MB's gds: XOUT conductance at start-up
