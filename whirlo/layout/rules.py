@@ -16,7 +16,7 @@ DRAW = {
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "hvtp": (78, 44), "capm": (89, 44), "rpm": (86, 20), "urpm": (79, 20), "poly_res": (66, 13),
+    "hvtp": (78, 44), "capm": (89, 44), "cap2m": (97, 44), "rpm": (86, 20), "urpm": (79, 20), "poly_res": (66, 13),
     "pnp_id": (82, 44), "pr_boundary": (235, 4),
 }
 LABEL = {"nwell": (64, 5), "poly": (66, 5), "li1": (67, 5), "met1": (68, 5), "met2": (69, 5),
@@ -135,3 +135,7 @@ RES_NDIFF_SPACE = 0.525           # rpm.3 + rpm.6 + nsd.5a: resistor to N+ diffu
 
 # ---- vertical pnp (pnp_05v5_W3p40L3p40) ----------------------------------------------------------
 PNP_EMITTER = 3.40                # kit device size: emitter p+ diff square (a = 11.56 um^2 recognised)
+
+# ---- met4 / met5 --------------------------------------------------------------------------------------
+M4_WIDE_SPACE = 0.40              # m4.5ab: spacing of met4 wider than 3 um
+M5_SPACE = 1.60                   # m5.2
