@@ -39,20 +39,20 @@ def test_overlapping_spans_never_share_a_row():
 
 
 def test_a_device_left_out_of_the_plan_is_an_error():
-    plan = [dataclasses.replace(V.PLAN[0], bottom=V.PLAN[0].bottom[1:]), *V.PLAN[1:]]
+    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], bottom=V.PLAN[1].bottom[1:]), *V.PLAN[2:]]
     with pytest.raises(ValueError, match="XM3"):
         block("valid", plan)
 
 
 def test_a_device_drawn_twice_is_an_error():
-    plan = [dataclasses.replace(V.PLAN[0], bottom=V.PLAN[0].bottom + ["XM3"]), *V.PLAN[1:]]
+    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], bottom=V.PLAN[1].bottom + ["XM3"]), *V.PLAN[2:]]
     with pytest.raises(ValueError, match="XM3"):
         block("valid", plan)
 
 
 def test_a_split_that_changes_the_size_is_refused():
-    plan = [dataclasses.replace(V.PLAN[0], bottom=["XM3:3", "XM3:3", "XM3:3"] + V.PLAN[0].bottom[1:]),
-            *V.PLAN[1:]]
+    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], bottom=["XM3:3", "XM3:3", "XM3:3"] + V.PLAN[1].bottom[1:]),
+            *V.PLAN[2:]]
     with pytest.raises(ValueError, match="XM3"):
         block("valid", plan)
 

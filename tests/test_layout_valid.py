@@ -9,7 +9,7 @@ from whirlo.layout.flat import flat_devices, reference
 from whirlo.verify.layout_geom import edge_pins_ok, layers_above_met2
 from whirlo.verify.signoff import signoff
 
-AREA_MAX_UM2 = 1950.0              # measured 1797 um^2 (1733 with CT a MiM over the rows)
+AREA_MAX_UM2 = 1800.0              # measured 1636 um^2, 45.5 x 36 um (1733 with CT a MiM over the rows)
 
 
 @pytest.fixture(scope="module")
@@ -38,10 +38,12 @@ def test_nothing_above_met2(drawn):
 
 
 def test_input_pair_is_common_centroid():
-    row = [e.strip("[]") for e in V.PAIR]
-    pos = {n: [i for i, e in enumerate(row) if e == n] for n in ("XMA:4", "XMB:4")}
-    assert len(pos["XMA:4"]) == len(pos["XMB:4"]) == 4
-    assert sum(pos["XMA:4"]) == sum(pos["XMB:4"])
+    """Each row of the pair holds A and B quarters on one centroid (so both rows together do)."""
+    for row in (V.PAIR_TOP, V.PAIR_BOTTOM):
+        names = [e.strip("[]") for e in row]
+        pos = {n: [i for i, e in enumerate(names) if e == n] for n in ("XMA:4", "XMB:4")}
+        assert len(pos["XMA:4"]) == len(pos["XMB:4"]) == 2
+        assert sum(pos["XMA:4"]) == sum(pos["XMB:4"])
 
 
 def test_lvs_catches_a_hysteresis_unit_of_other_width():
