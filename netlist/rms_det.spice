@@ -24,21 +24,22 @@
 * over the diode MR2 discharges it (off when enabled: PBIAS ~ VDD - 0.9 V is below two nfet thresholds).
 * The precharge overshoot (n UT ln 11 on DET/REF, ln 5 on REFV) and REFV's faster relaxation both keep DET
 * above REFV: the error is always in the not-valid direction.
-* Capacitors: only the coupler CS/CP and the replica's CR2/CQ2 (ratio and linearity matter) are MiMs; the
-* others are MOS capacitors, so that the cell draws no MiM beyond those four (the top places the blocks under
-* the load bank's MiMs). C(V) from bench/tb_moscap.spice over tt, ss/sf -40 C 1.62 V, ss 125 C 1.62 V,
-* ff/fs 125 C 1.98 V, ff -40 C 1.98 V (the MiMs they replace: 2 fF/um^2 * (W+0.15)(L+0.15)):
+* Capacitors: the coupler CS/CP and the replica's CR2/CQ2 (ratio and linearity matter) and the tap
+* decoupling DS/DV are MiMs, drawn side by side at one edge of the cell with nothing under them (capm.10);
+* the filters CF1-3 and the timer CT are MOS capacitors. DS/DV stay MiMs: VS and VSV sit at 18-37 mV, where
+* a MOS capacitor to VSS is only in depletion (nfet gate on the node: 2.2-2.9 fF/um^2, 450 um^2 of gate
+* and ~700 um^2 of row per 1 pF, more than the MiM's 22 x 22 um in the edge strip), and one to VDD would put
+* VDD's 16 MHz ripple on M1's source only (not on the replicas'): an amplitude error of ~0.7 x ripple/A_G1,
+* ~1 % per mV. C(V) from bench/tb_moscap.spice over tt, ss/sf -40 C 1.62 V, ss 125 C 1.62 V, ff/fs 125 C
+* 1.98 V, ff -40 C 1.98 V (the MiMs they replace: 2 fF/um^2 * (W+0.15)(L+0.15)):
 *  CF1-3  nfet_01v8 channel (S=D) on the node under a gate on VDD, strong inversion over the nodes' 0.31-0.52 V
 *         (bench/tb_capnodes.spice, 8 PVT points): 947-1001 fF there (MiM 22x22: 981 fF). Identical devices on
 *         DET, REF and REFV, which sit within ~40 mV of each other (C within 1 %): the three filter alike.
 *         Referenced to VDD: a supply step moves the three nodes alike (common mode for the loop and valid).
-*  DS/DV  nfet_01v8 gate on VS / VSV, S/D/B on VSS (depletion: VS, VSV sit at 18-37 mV, far below Vth):
-*         987-1301 fF at 0-0.05 V (MiM 981 fF). Kept on VSS: a cap to VDD would put VDD's 16 MHz ripple on M1's
-*         source only (not on the replicas'), an amplitude error of ripple/A_G1 (~1 % per mV).
 *  CT     nfet_01v8 channel on TP under a gate on VDD: mean C over TP's 0-0.7 V ramp 203-208 fF (MiM 10x10
 *         206 fF); the pre-charge time (EN to PC falling) moved +0.4 .. +4.5 % (0.88-1.21 us).
 * Leakage: the kit model has no gate tunnelling (0 A into the gate at ff 125 C 1.98 V in tb_moscap); an
-* order-of-magnitude estimate for the ~4 nm oxide at 1.8 V is below 1e-5 A/cm^2, i.e. < 0.1 pA/um^2, < 50 pA
+* order-of-magnitude estimate for the ~4 nm oxide at 1.8 V is below 1e-5 A/cm^2, i.e. < 0.1 pA/um^2, < 15 pA
 * for the largest device here; the channel-side nodes add n+ junction leakage below the simulator's gmin
 * current (~1 pA at 125 C). Both are far below one bias unit (0.2 uA).
 .subckt rms_det VDD VSS PBIAS XIN DET REF REFV
@@ -67,8 +68,8 @@ XQE VSS VSS VE sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
 XRA VE VS VSS sky130_fd_pr__res_xhigh_po_0p35 L=65
 XRB VS VSV VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.6
 XRC VSV VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=8
-XDS VSS VS VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=5 nf=18
-XDV VSS VSV VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=5 nf=18
+XDS VS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XDV VSV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 * start-up pre-charge timer: PC high (PCB low) until TP passes the long-L inverter's trip
 XBT TP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XCT TP VDD TP VSS sky130_fd_pr__nfet_01v8 W=5 L=4.3 nf=1

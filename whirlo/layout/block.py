@@ -25,7 +25,7 @@ from whirlo.layout.channel import (STUB_PITCH, TRACK_PITCH, Channel, assign_rows
 from whirlo.layout.flows import widths
 from whirlo.layout.flat import reference
 from whirlo.layout.geom import Box, Drawn, bbox, outline, rect, snap, snap_up
-from whirlo.layout.mim_row import CAP_HALO, cap_row, landing_xs
+from whirlo.layout.mim_row import CAP_HALO, TRACK_INSET, cap_row, landing_xs
 from whirlo.layout.units import STUB_W, Unit
 from whirlo.layout.tap import TAP_STRIP_W
 
@@ -200,7 +200,9 @@ def _band(top: gdstk.Cell, pl: Plan, band: Band, tag: str, y0: float, extra: lis
     nets = list(dict.fromkeys([p[0] for p in bot["pins"]] + above + [n for n, _ in lands] + extra))
     ends = {n: track_end(w) for n, w in widths.items()}
     dx, rows = _slide(ut, _pins_x(bot["pins"]), lands, nets, anchored | set(extra), ends)
-    ch = Channel(snap(bot["edge"] + CH_MARGIN), rows, widths={n: w for n, w in widths.items() if n in rows})
+    # a band of caps only: its tracks start inside the caps' reach (their plates land on them)
+    y_ch = snap(y0 + CAP_HALO + TRACK_INSET) if caps and not ub and not ut else snap(bot["edge"] + CH_MARGIN)
+    ch = Channel(y_ch, rows, widths={n: w for n, w in widths.items() if n in rows})
     ch.stubs = [(n, x, y, True, i) for n, x, y, i in bot["pins"]]
     x_end, y_end = bot["x1"], ch.y1
     if ut:

@@ -1,17 +1,17 @@
 """Layout of cell rms_det (netlist/rms_det.spice), drawn by the netlist-driven block generator
-(whirlo/layout/block.py): 5502 um^2, the four MiMs that stay MiMs (the coupler CS/CP and the replica's
-CR2/CQ2) over the devices, every other capacitor a MOS capacitor in the rows.
+(whirlo/layout/block.py): 73 x 99 um. The six MiMs (the coupler CS CP, the replica's CR2 CQ2 and the tap
+decoupling DS DV) lie side by side in two bands of their own at the bottom edge, with nothing under
+them but met2 tracks (capm.10: no device, li1 or met1 straddles a plate); the filters CF1-3 and the timer
+CT are MOS capacitors in the rows above.
 
 Bands, bottom to top:
-  0: the filter resistors RF1-RF3 and RA, the lvt diodes as a common-centroid row M1 M2 M3 M3 M2 M1
-     (halves of W 2.5, one orientation, dummy gates at both ends), the filter bypasses FS1-3, RB, RC,
-     the pnp QE and the timer's MR1 MR2 TN1 TN2, under the matched bias units B1 B2 B3 between the
-     halves of the pnp bias BE, PB3 PS3 and the timer's BT TP1 TP2; MiMs CS CP CR2 CQ2 in a row over
-     the block (caps_over), their plates on band 0's tracks;
-  1: the filter capacitors CF1 CF2 CF3 (identical, side by side) and CT under the pre-charge sources
-     PB1 PS1 PB2 PS2;
-  2: the tap decoupling DS and DV in halves.
-Only CS has a signal on its bottom plate (G1, ~0.1 V at 16 MHz); it lies over band 0's left end.
+  0-1: MiMs CS CP DS and CR2 CQ2 DV; their plates land on the band's own met2 tracks;
+  2: the filter resistors RF1-RF3 and RA, RB, RC, the pnp QE, the lvt diodes as a common-centroid row
+     M1 M2 M3 M3 M2 M1 (halves of W 2.5, one orientation, dummy gates at both ends), the filter
+     bypasses FS1-3, under the pnp bias BE in halves around the matched bias units B1 B2 B3;
+  3: CF1 CF2 and the timer's TN1 TN2 under PB1, the pre-charge switches PS1-3 and the timer's BT TP1 TP2;
+  4: CF3, CT and the timer's MR1 MR2 under PB2 PB3.
+Only CS has a signal on its bottom plate (G1, ~0.1 V at 16 MHz).
 """
 from __future__ import annotations
 
@@ -21,12 +21,13 @@ from whirlo.layout.geom import Drawn
 CELL = "rms_det"
 PAIR = ["[XM1:2", "XM2:2", "XM3:2", "XM3:2", "XM2:2", "XM1:2]"]
 PLAN = [
-    Band(bottom=["XRF1@8", "XRF2@8", "XRF3@8", "XRA@8", *PAIR, "XFS1", "XFS2", "XFS3", "XRB@2", "XRC@2",
-                 "XQE", "XMR1", "XMR2", "XTN1", "XTN2"],
-         top=["XBE:2", "XB1", "XB2", "XB3", "XBE:2", "XPB3", "XPS3", "XBT", "XTP1", "XTP2"],
-         caps=["XCS", "XCP", "XCR2", "XCQ2"], cap_x=0.5, caps_over=True),
-    Band(bottom=["XCF1", "XCF2", "XCF3", "XCT"], top=["XPB1", "XPS1", "XPB2", "XPS2"]),
-    Band(bottom=["XDS:2", "XDS:2"], top=["XDV:2", "XDV:2"]),
+    Band(caps=["XCS", "XCP", "XDS"], cap_x=0.5),
+    Band(caps=["XCR2", "XCQ2", "XDV"], cap_x=0.5),
+    Band(bottom=["XRF1@8", "XRF2@8", "XRF3@8", "XRA@8", "XRB@2", "XRC@2", "XQE", *PAIR, "XFS1", "XFS2",
+                 "XFS3"],
+         top=["XBE:2", "XB1", "XB2", "XB3", "XBE:2"]),
+    Band(bottom=["XCF1", "XCF2", "XTN1", "XTN2"], top=["XPB1", "XPS1", "XPS2", "XPS3", "XBT", "XTP1", "XTP2"]),
+    Band(bottom=["XCF3", "XCT", "XMR1", "XMR2"], top=["XPB2", "XPB3"]),
 ]
 
 
