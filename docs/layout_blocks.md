@@ -17,6 +17,7 @@ def mycell(name="mycell", faults=None): return block("mycell", PLAN, name, fault
 | `XR1@8` | a resistor as 8 equal segments (even); `XR1+XR2@8` a series chain as one serpentine |
 | `XIE/XMN` | a transistor of a logic-cell instance (lg_inv, lg_nor2 are expanded, LVS flattens them) |
 | `caps=[...]` | MiMs over the band, left to right from `cap_x` |
+| `Band(caps=[...])` | a band of caps only: nothing under the plates but the band's met2 tracks (capm.10 clean) |
 | `caps_over=True` | the band's MiMs are placed after all bands, anywhere over the block's height that covers their two tracks of this band (a cap taller than its band, e.g. xo_boost's 40 x 40 um CR) |
 
 Band: bottom row (nfets, resistors, pnp) on a VSS p-tap rail, or pfets on VDD/VSS rails as in a top row, a channel of met2 tracks reached by met1 stubs,
@@ -40,8 +41,10 @@ drawn) raise ValueError.
 Outline contract (all blocks of this owner, `tests/test_layout_block.py`): one prBoundary, the substrate
 labelled VSS on a p-tap, pins on met1/met2 at the boundary. `ptat_bias`, `amp_loop`, `valid` and `xo_boost` draw
 nothing above met2 (their capacitors are MOS capacitors), so the top level may place them under the cap
-bank's MiMs; `rms_det` draws nothing above met2 outside its four MiMs (CS CP CR2 CQ2, which stay MiMs for
-ratio and linearity) and their connection gaps (`whirlo.verify.layout_geom.above_met2_outside_mims`).
+bank's MiMs; `rms_det` keeps six MiMs (CS CP CR2 CQ2 for ratio and linearity, DS DV
+where a MOS capacitor would cost more area or couple VDD ripple), in two bands of caps only at its bottom
+edge with nothing under them but met2 tracks: no shape straddles a plate (capm.10,
+whirlo/verify/capm_straddle.py), and nothing else of the cell is above met2.
 
 LVS note: the kit's netgen setup adds parallel MOS widths (`parallel {w add}`), so LVS checks the total W of
 parallel fingers, not the finger width itself; the generator takes finger widths from the netlist.
