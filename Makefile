@@ -32,7 +32,7 @@ corners: models
 	$(PYTHON) -m whirlo.flow --set ci --benches $(BENCHES)
 corners-full: models
 	$(PYTHON) -m whirlo.flow --set full --benches $(BENCHES) --long
-MC_BENCHES ?= tb_detector_mc
+MC_BENCHES ?= tb_mismatch
 mc: models
 	$(PYTHON) -m whirlo.flow --set mc --benches $(MC_BENCHES)
 mc-full: models

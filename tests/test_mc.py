@@ -1,29 +1,110 @@
-"""Monte Carlo: a fixed seed reproduces its result, seeds differ, and the MC row is held per seed."""
+"""Monte Carlo (CI form, 20 seeds of the mc set): every seed passes every row it measures, a seed reproduces
+bit for bit, seeds differ, the DC linearisation agrees with the full detector transient, and planted
+offsets fail their rows. One batch of ngspice runs shared by all tests of this file (WHIRLO_JOBS wide).
+
+Planted faults (netlist copies under build/faults/, whirlo.benches.common.planted_netlist):
+  ota_offset    amp_loop OTA pair MB W 4 -> 1 um: ~50 mV input offset, regulation set point out of range
+  cmp_offset    valid comparator pair MB m 20 -> 14: ~13 mV offset, VALID threshold out of range
+  sq_trip       squarer replica NR W 0.42 -> 1.68 um: replica trip below stage 1's, duty out of 45-55 %
+"""
+from dataclasses import replace
+
+import pytest
+
+from whirlo import mcstats
 from whirlo.benches import Context
-from whirlo.benches import tb_detector_mc as mc
+from whirlo.benches import tb_mismatch as mc
+from whirlo.benches.common import planted_netlist
+from whirlo.checker import judge
 from whirlo.corners import load_set
+from whirlo.detector import TB_AMPS_V, regulated_vpp, tb_curves, valid_vpp
 from whirlo.pdk import repo_root
 from whirlo.sim import run_many
+from whirlo.spec import load_spec
+
+NETLIST = repo_root() / "netlist"
+CHECKED_SEEDS = (1, 2)            # seeds whose linearisation is checked against the full transient
+LINEAR_TOL_V = 0.010              # XIN V pp: static shift on the nominal law vs the seed's own transient
+FAULTS = {
+    "ota_offset": ("amp_loop.spice", "XMB VC REF TL VDD sky130_fd_pr__pfet_01v8 W=4 L=1",
+                   "XMB VC REF TL VDD sky130_fd_pr__pfet_01v8 W=1 L=1", "vxin_pp"),
+    "cmp_offset": ("valid.spice", "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=20",
+                   "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=14", "vxin_valid_pp"),
+    "sq_trip": ("squarer.spice", "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1",
+                "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=1.68 L=1", "duty_pct"),
+}
 
 
-def _ctx(seed_index: int, tag: str) -> Context:
-    c = load_set("mc")[seed_index]
-    return Context(c, repo_root() / "netlist", "schematic")
+def _ctxs(netlist=NETLIST):
+    return [Context(c, netlist) for c in load_set("mc")]
 
 
-def test_same_seed_same_result_and_seeds_differ():
-    a, b = _ctx(0, "a"), _ctx(1, "b")
-    jobs = [mc.jobs(a)[0], mc.jobs(b)[0]]
-    again = mc.jobs(a)[0]
-    again = type(again)(again.deck, again.corner, again.temp_c, again.vdd_v, again.params,
-                        name=again.name + "_again")
-    ra, rb, ra2 = run_many(jobs + [again])
-    va = mc.rows(a, [ra])[0].value
-    assert va == mc.rows(a, [ra2])[0].value            # bit-identical with the same seed
-    assert va != mc.rows(b, [rb])[0].value             # another seed draws other mismatch
-    assert 0.3 < va < 0.9
+def _fault_ctx(tag: str) -> Context:
+    """Seed 1 of the set on a planted netlist copy."""
+    file, old, new, _ = FAULTS[tag]
+    return Context(load_set("mc")[0], planted_netlist(f"mc_{tag}", file, old, new))
 
 
-def test_seed_is_in_the_deck():
-    assert ".options seed=7\n" in mc.deck_text(7)
-    assert ".options seed" not in mc.deck_text(None)
+@pytest.fixture(scope="module")
+def batch():
+    """Run everything once: the set's shared jobs, both decks per seed, a repeat of seed 1, the checked
+    seeds' transients and the planted faults (one deck each)."""
+    ctxs = _ctxs()
+    shared = mc.shared_jobs(ctxs)
+    seeds = [mc.jobs(c) for c in ctxs]
+    again = replace(mc.op_job(ctxs[0]), name=mc.op_job(ctxs[0]).name + "_again")
+    checks = [mc.det_job(ctxs[s - 1]) for s in CHECKED_SEEDS]
+    faults = {t: _fault_ctx(t) for t in FAULTS}
+    fault_jobs = [[replace(j, name=f"{j.name}_{t}") for j in mc.jobs(c)] for t, c in faults.items()]
+    flat = shared + [j for js in seeds for j in js] + [again] + checks + [j for js in fault_jobs for j in js]
+    res = iter(run_many(flat))
+    out = {"ctxs": ctxs, "shared": [next(res) for _ in shared], "seeds": [[next(res) for _ in js] for js in seeds],
+           "again": next(res), "checks": [next(res) for _ in checks], "faults": {}}
+    out["nominal"] = mc.digest(ctxs, out["shared"])
+    for (tag, ctx), js in zip(faults.items(), fault_jobs):
+        out["faults"][tag] = (ctx, [next(res) for _ in js])
+    out["meas"] = [m for ctx, r in zip(ctxs, out["seeds"]) for m in mc.rows(ctx, r, out["nominal"])]
+    return out
+
+
+def test_every_seed_passes_every_row(batch):
+    spec = load_spec()
+    stats = mcstats.all_stats(spec, batch["meas"])
+    for line in mcstats.table_lines(spec, stats):
+        print(line)
+    assert {s.row for s in stats} == set(mc.ROWS_MC) and all(s.seeds == 20 for s in stats)
+    bad = [v for v in judge(spec, batch["meas"]) if v.status != "PASS"]
+    assert bad == []
+
+
+def test_same_seed_same_result_and_seeds_differ(batch):
+    first, again, other = batch["seeds"][0][0], batch["again"], batch["seeds"][1][0]
+    assert first.values == again.values                           # bit-identical numbers with the same seed
+    assert first.values["x_loop"] != other.values["x_loop"]       # another seed draws other mismatch
+    law = batch["nominal"]["law"]
+    vdd = batch["ctxs"][0].corner.vdd_v
+    assert mc.static(first, law, vdd) == mc.static(again, law, vdd)
+
+
+def test_linearisation_matches_the_detector_transient(batch):
+    """The seed's static DET shifts on the nominal law give the swings its own transient crosses at."""
+    law = batch["nominal"]["law"]
+    for seed, tran in zip(CHECKED_SEEDS, batch["checks"]):
+        op = batch["seeds"][seed - 1][0].values
+        c = tb_curves(tran.values)
+        lin_reg = mc.mm.swing_for_shift(law, op["det0"] - op["ref"])
+        lin_val = mc.mm.swing_for_shift(law, op["det0"] - op["refv"])
+        print(f"seed {seed}: DET=REF {regulated_vpp(TB_AMPS_V, c['det'], c['ref']):.4f} transient, "
+              f"{lin_reg:.4f} linear; DET=REFV {valid_vpp(TB_AMPS_V, c['det'], c['refv']):.4f} / {lin_val:.4f}")
+        assert abs(regulated_vpp(TB_AMPS_V, c["det"], c["ref"]) - lin_reg) < LINEAR_TOL_V
+        assert abs(valid_vpp(TB_AMPS_V, c["det"], c["refv"]) - lin_val) < LINEAR_TOL_V
+
+
+@pytest.mark.parametrize("tag", sorted(FAULTS))
+def test_planted_offset_fails_its_row(batch, tag):
+    ctx, res = batch["faults"][tag]
+    row_id = FAULTS[tag][3]
+    meas = {m.row: m for m in mc.rows(ctx, res, batch["nominal"])}
+    clean = {m.row: m for m in batch["meas"] if m.seed == "1"}
+    print(f"{tag}: {row_id} {meas[row_id].value:.4g} (clean seed 1: {clean[row_id].value:.4g})")
+    assert not load_spec().row(row_id).passes(meas[row_id].value)

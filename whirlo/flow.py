@@ -12,11 +12,13 @@ import sys
 import time
 from pathlib import Path
 
+from whirlo import mcstats
 from whirlo.benches import Context
 from whirlo.corners import load_set
 from whirlo.pdk import build_dir, repo_root
 from whirlo.rows import merge, write_part
 from whirlo.sim import Job, SimError, run_many
+from whirlo.spec import fmt_si, load_spec
 
 
 def all_benches() -> list[str]:
@@ -53,25 +55,45 @@ def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic"
     netlist_dir = netlist_dir or repo_root() / "netlist"
     corners = load_set(corner_set)
     benches = [load_bench(b) for b in bench_names]
-    plan: list[tuple[object, Context, list[Job]]] = []
+    ctxs = [Context(corner, netlist_dir, netlist_kind, short) for corner in corners]
+    plan: list[tuple[object, Context | None, list[Job]]] = []
     for bench in benches:
-        for corner in corners:
-            ctx = Context(corner, netlist_dir, netlist_kind, short)
-            plan.append((bench, ctx, bench.jobs(ctx)))
+        # a bench may add jobs run once per set (e.g. the nominal anchor of a Monte Carlo set): ctx None
+        if hasattr(bench, "shared_jobs"):
+            plan.append((bench, None, bench.shared_jobs(ctxs)))
+        plan += [(bench, ctx, bench.jobs(ctx)) for ctx in ctxs]
     t0 = time.monotonic()
     flat = [job for _, _, jobs in plan for job in jobs]
     results = iter(run_many(flat))
     print(f"flow: {len(flat)} simulations over {len(corners)} corners in {time.monotonic() - t0:.1f} s wall")
+    by_step = [(b, ctx, [next(results) for _ in jobs]) for b, ctx, jobs in plan]
     everything = []
     for bench in benches:
-        meas = []
-        for b, ctx, jobs in plan:
-            if b is bench:
-                meas += bench.rows(ctx, [next(results) for _ in jobs])
+        meas, shared = [], None
+        for b, ctx, res in by_step:
+            if b is not bench:
+                continue
+            if ctx is None:
+                shared = bench.digest(ctxs, res) if res else None
+            elif hasattr(bench, "shared_jobs"):
+                meas += bench.rows(ctx, res, shared)
+            else:
+                meas += bench.rows(ctx, res)
         _drop_superseded(bench.NAME, netlist_kind, corner_set)
         write_part(f"{bench.NAME}_{netlist_kind}_{corner_set}", meas)
         everything += meas
+    print_mc_summary(everything)
     return everything
+
+
+def print_mc_summary(meas: list) -> None:
+    """Mean, sigma and worst seed of every row measured over Monte Carlo seeds (nothing if none)."""
+    spec = load_spec()
+    for s in mcstats.all_stats(spec, meas):
+        row = spec.row(s.row)
+        print(f"mc: {s.row:14s} {s.netlist:10s} {s.seeds:3d} seeds  mean {fmt_si(s.mean, row.unit):>11s}  "
+              f"sigma {fmt_si(s.sigma, row.unit):>11s}  worst seed {s.worst_seed} ({fmt_si(s.worst, row.unit)})"
+              f"  limit {row.limit_text()}  {'pass' if s.all_pass else 'FAIL'}")
 
 
 def main(argv: list[str] | None = None) -> int:

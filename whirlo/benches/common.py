@@ -62,3 +62,15 @@ def two_port(res, f_hz: float) -> dict[str, float]:
     y22, y12 = 1 / u2, -1j * w * 1.0 * u1 / u2          # 1 F short on XIN
     return {"c1": (y11 + y12).imag / w, "c2": (y22 + y12).imag / w, "c3": -y12.imag / w,
             "gm": y21.real, "g22": y22.real}
+
+
+def seeded(text: str, seed: int | None) -> str:
+    """Deck text with `.options seed=N` before its model include, which fixes ngspice's AGAUSS mismatch
+    draws for the whole deck (TOOLCHAIN.md 2.4; `set rndseed` does not); unchanged for seed None.
+    Raises ValueError if the deck has no `.include {MODELS}` line to put it before."""
+    if seed is None:
+        return text
+    marker = ".include {MODELS}"
+    if marker not in text:
+        raise ValueError(f"deck has no '{marker}' line: the Monte Carlo seed cannot be placed")
+    return text.replace(marker, f".options seed={seed}\n{marker}", 1)

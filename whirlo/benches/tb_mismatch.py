@@ -1,0 +1,151 @@
+"""tb_mismatch: Monte Carlo of detector, loop, comparator, mirror and squarer mismatch in short DC and
+transient forms, anchored to one nominal closed-loop start-up. Rows: vxin_pp, i_steady, duty_pct and
+vxin_valid_pp per seed; vxin_valid_pp alone at plain corners.
+
+Why not a closed-loop start-up per seed: tb_startup takes minutes per run, 20 seeds would not fit CI.
+What mismatch moves is static: the DET shift at which the loop balances and at which VALID asserts, the
+branch currents, the squarer's trip point. So each seed runs two short decks (kit *_mm corner, one
+`.options seed` per deck):
+  * bench/tb_mc_op.spice (DC, ~3-9 s): DET shift at the loop's balance (amp_loop OTA output VC at its
+    reference VB), DET shift at which VALID asserts (DET falling), branch currents of bias, detector,
+    loop (without the core mirror, whose current the crystal sets) and comparator (VALID high);
+  * bench/tb_mc_sq.spice (1.5 us tran): squarer duty and current on an ideal sine of the regulated swing.
+and the set runs once, without mismatch at the same process/temperature/supply (shared_jobs):
+  * bench/tb_detector.spice: the detector law DET(A), inverted to turn a DET shift into an XIN swing;
+  * the same two short decks (the nominal static values);
+  * tb_startup (reduced-Q closed-loop start-up, as the corner flow runs it): the nominal closed-loop
+    vxin_pp, i_steady and duty_pct.
+A seed's row is the closed-loop nominal plus its static change (whirlo.mismatch.anchored): e.g. vxin_pp =
+vxin_pp(closed loop, nominal) + swing(seed setpoint) - swing(nominal setpoint). It holds while the loop's
+proportional static error (~0.015 Vpp, amp_loop.spice) does not itself change with mismatch, which it
+does only through the core-mirror gain (second order). vxin_valid_pp is absolute: the swing at which
+DET falls to the comparator's assert point on the detector law.
+The linearisation (DC shift on the nominal law) is checked against the full tb_detector transient for
+seeds in tests/test_mc.py.
+"""
+from __future__ import annotations
+
+from dataclasses import replace
+
+from whirlo import detector as d
+from whirlo import measure as m
+from whirlo import mismatch as mm
+from whirlo.benches import Context, tb_startup
+from whirlo.benches.common import seeded
+from whirlo.pdk import repo_root
+from whirlo.rows import measurement
+from whirlo.sim import Job
+from whirlo.spec import load_spec
+
+NAME = "tb_mismatch"
+BENCH = repo_root() / "bench"
+SQ_WINDOW_S = (0.5e-6, 1.5e-6)       # tb_mc_sq read window: after the input bias has settled
+ROWS_MC = ("vxin_pp", "i_steady", "duty_pct", "vxin_valid_pp")
+
+
+def _job(deck: str, ctx: Context, tag: str, params: dict | None = None) -> Job:
+    c = ctx.corner
+    text = seeded((BENCH / deck).read_text(), c.seed)
+    return Job(text, c.process, c.temp_c, c.vdd_v, tuple({**(params or {}), **ctx.base_params()}.items()),
+               name=ctx.name(NAME, tag))
+
+
+def op_job(ctx: Context) -> Job:
+    """DC balance points and branch currents (bench/tb_mc_op.spice)."""
+    return _job("tb_mc_op.spice", ctx, "op")
+
+
+def sq_job(ctx: Context) -> Job:
+    """Squarer duty at the design's regulated swing (bench/tb_mc_sq.spice)."""
+    return _job("tb_mc_sq.spice", ctx, "sq", {"XPP": load_spec().design["vxin_target_pp_v"]})
+
+
+def det_job(ctx: Context) -> Job:
+    """Detector law DET(A) (bench/tb_detector.spice)."""
+    return _job("tb_detector.spice", ctx, "det")
+
+
+def nominal(ctx: Context) -> Context:
+    """The same point without mismatch: the *_mm process without its suffix, no seed."""
+    c = ctx.corner
+    return replace(ctx, corner=replace(c, process=c.process.removesuffix("_mm"), seed=None))
+
+
+def jobs(ctx: Context) -> list[Job]:
+    """Per seed: the DC deck and the squarer deck. At a plain corner: the detector law and the DC deck."""
+    if ctx.corner.seed is None:
+        return [det_job(ctx), op_job(ctx)]
+    return [op_job(ctx), sq_job(ctx)]
+
+
+def shared_jobs(ctxs: list[Context]) -> list[Job]:
+    """Once per Monte Carlo set: the nominal detector law, DC and squarer decks and the closed-loop start-up.
+    None for a set of plain corners. ValueError if the seeds do not share one process/temperature/supply."""
+    seeded_ctxs = [c for c in ctxs if c.corner.seed is not None]
+    if not seeded_ctxs:
+        return []
+    points = {nominal(c).corner for c in seeded_ctxs}
+    if len(points) != 1:
+        raise ValueError(f"{NAME}: a Monte Carlo set must share one nominal point, got {sorted(map(str, points))}")
+    n = nominal(seeded_ctxs[0])
+    # run folders of their own: a corner flow running tb_startup at the same point must not share them
+    top = [replace(j, name=f"{NAME}_{j.name}") for j in tb_startup.jobs(n)]
+    return [det_job(n), op_job(n), sq_job(n), *top]
+
+
+def law(det_result):
+    """Inverse detector law (XIN V pp from DET shift V) from a tb_detector result."""
+    return mm.shift_law(2 * d.TB_AMPS_V, d.tb_curves(det_result.values)["det"])
+
+
+def static(op_result, detector_law, vdd_v: float) -> dict[str, float]:
+    """Setpoint swing of the loop and assert swing of VALID (V pp) on the detector law, and the branch
+    currents (A) of bias, detector, loop without the core mirror, and comparator with VALID high."""
+    v = op_result.values
+    x = op_result.vec("valid", "v(v-sweep)")
+    x_assert = mm.first_rise(x, op_result.vec("valid", "v(valid)"), vdd_v / 2)
+    i_valid = -mm.value_at(x, op_result.vec("valid", "i(vdv)"), x_assert)
+    return {"setpoint_pp": mm.swing_for_shift(detector_law, -v["x_loop"]),
+            "vxin_valid_pp": mm.swing_for_shift(detector_law, -x_assert),
+            "i_blocks": -v["i_bias"] - v["i_det"] - v["i_loop"] - v["i_md"] + i_valid}
+
+
+def squarer(sq_result, vdd_v: float) -> dict[str, float]:
+    """CLK duty (%) and squarer supply current (A) over SQ_WINDOW_S; NaN duty if CLK does not toggle."""
+    t = sq_result.vec("sq", "time")
+    try:
+        duty = 100 * m.duty_cycle(t, sq_result.vec("sq", "v(clk)"), *SQ_WINDOW_S, level=vdd_v / 2)
+    except ValueError:
+        duty = float("nan")
+    return {"duty_pct": duty, "i_sq": m.mean(t, -sq_result.vec("sq", "i(vds)"), *SQ_WINDOW_S)}
+
+
+def digest(ctxs: list[Context], shared) -> dict:
+    """Nominal figures from the shared results: detector law, static and squarer values, closed loop."""
+    det_n, op_n, sq_n, *top = shared
+    n = nominal(next(c for c in ctxs if c.corner.seed is not None))
+    dlaw = law(det_n)
+    return {"law": dlaw, "static": static(op_n, dlaw, n.corner.vdd_v), "sq": squarer(sq_n, n.corner.vdd_v),
+            "closed": tb_startup.figures(n, top)}
+
+
+def seed_figures(ctx: Context, results, nom: dict) -> dict[str, float]:
+    """Row values of one seed, anchored to the nominal closed loop (see the module docstring)."""
+    op, sq = results
+    vdd = ctx.corner.vdd_v
+    s, q = static(op, nom["law"], vdd), squarer(sq, vdd)
+    sn, qn, cl = nom["static"], nom["sq"], nom["closed"]
+    return {"vxin_pp": mm.anchored(cl["vxin_pp"], s["setpoint_pp"], sn["setpoint_pp"]),
+            "i_steady": mm.anchored(cl["i_steady"], s["i_blocks"] + q["i_sq"], sn["i_blocks"] + qn["i_sq"]),
+            "duty_pct": mm.anchored(cl["duty_pct"], q["duty_pct"], qn["duty_pct"]),
+            "vxin_valid_pp": s["vxin_valid_pp"]}
+
+
+def rows(ctx: Context, results, shared: dict | None = None) -> list:
+    """Seeded: the four ROWS_MC; plain corner: vxin_valid_pp on this corner's own detector law."""
+    if ctx.corner.seed is None:
+        det, op = results
+        value = static(op, law(det), ctx.corner.vdd_v)["vxin_valid_pp"]
+        return [measurement("vxin_valid_pp", ctx.corner, ctx.netlist_kind, value)]
+    fig = seed_figures(ctx, results, shared)
+    return [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ROWS_MC]
