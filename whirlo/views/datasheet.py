@@ -7,16 +7,20 @@ from __future__ import annotations
 
 import argparse
 import math
-import statistics
+import os
+import shutil
 import sys
 from pathlib import Path
 
+from whirlo import mcstats
 from whirlo.checker import Measurement, read_rows
 from whirlo.pdk import repo_root
 from whirlo.spec import Row, Spec, SpecError, fmt_si, load_spec
+from whirlo.views import plots as plots_mod
 from whirlo.views.pins import PINS, TOP_CELL
 
 TYP_CORNER = "tt/27C/1.80V"
+MAX_IMG_BYTES = 100_000      # plots above this stay in build/ (the repository keeps small files only)
 DESCRIPTION = (
     "Whirlo is a 16 MHz Pierce crystal oscillator for SKY130 (1.8 V core devices only) with a kick-start "
     "boost for fast start-up, amplitude regulation by an embedded RMS detector (capacitive coupler into a "
@@ -35,49 +39,66 @@ def _corner_rows(row: Row, meas: list[Measurement], netlist: str) -> list[Measur
     return [m for m in meas if m.row == row.id and m.netlist == netlist and not m.seed]
 
 
+def _cells(row: Row, ms: list[Measurement]) -> list[str]:
+    """min, typ (typical corner or block value), max and corner count of one netlist's measurements."""
+    if not ms:
+        return ["-", "-", "-", "0"]
+    lo, hi = _stats([m.value for m in ms])
+    typ = next((m.value for m in ms if m.corner in (TYP_CORNER, "-")), math.nan)
+    return [fmt_si(lo, row.unit), fmt_si(typ, row.unit), fmt_si(hi, row.unit), str(len(ms))]
+
+
 def table(spec: Spec, meas: list[Measurement]) -> tuple[list[str], list[str]]:
-    """The spec table lines and the list of row ids without any value."""
-    lines = ["| row | brief | limit | netlist | min | typ | max | corners | status |",
-             "|---|---|---|---|---:|---:|---:|---:|---|"]
+    """The spec table lines and the list of row ids without any value. Schematic columns always; post-layout
+    (netlist 'extracted') columns once any extracted measurement exists. Status: pass only if every
+    measured corner of both passes."""
+    post = any(m.netlist == "extracted" for m in meas)
+    head = "| row | brief | limit | min | typ | max | corners |"
+    rule = "|---|---|---|---:|---:|---:|---:|"
+    if post:
+        head += " post-layout min | typ | max | corners |"
+        rule += "---:|---:|---:|---:|"
+    lines = [head + " status |", rule + "---|"]
     missing = []
     for row in spec.rows:
-        found = False
-        for net in ("schematic", "extracted"):
-            ms = _corner_rows(row, meas, net)
-            if not ms:
-                continue
-            found = True
-            lo, hi = _stats([m.value for m in ms])
-            typ = next((m.value for m in ms if m.corner in (TYP_CORNER, "-")), math.nan)
-            ok = all(row.passes(m.value) for m in ms)
-            lines.append(f"| {row.name} | {row.brief} | {row.limit_text()} | {net} | {fmt_si(lo, row.unit)} | "
-                         f"{fmt_si(typ, row.unit)} | {fmt_si(hi, row.unit)} | {len(ms)} | "
-                         f"{'pass' if ok else '**FAIL**'} |")
-        if not found:
+        sch, ext = _corner_rows(row, meas, "schematic"), _corner_rows(row, meas, "extracted")
+        cells = _cells(row, sch) + (_cells(row, ext) if post else [])
+        if not sch and not ext:
             missing.append(row.id)
-            lines.append(f"| {row.name} | {row.brief} | {row.limit_text()} | - | - | - | - | 0 | **no value** |")
+            status = "**no value**"
+        else:
+            status = "pass" if all(row.passes(m.value) for m in sch + ext) else "**FAIL**"
+        lines.append(f"| {row.name} | {row.brief} | {row.limit_text()} | " + " | ".join(cells) + f" | {status} |")
     return lines, missing
 
 
 def mc_table(spec: Spec, meas: list[Measurement]) -> list[str]:
     """Mean, sigma and worst seed per row over the Monte Carlo seeds (empty if none were run)."""
+    return mcstats.table_lines(spec, mcstats.all_stats(spec, meas))
+
+
+def plot_lines(plots: list[plots_mod.Plot], img_dir: Path, doc_dir: Path) -> list[str]:
+    """Copy each drawn PNG under MAX_IMG_BYTES into img_dir and reference it from the datasheet; name the
+    others with the reason (no run, or too large to commit)."""
     lines = []
-    for row in spec.rows:
-        ms = [m for m in meas if m.row == row.id and m.seed]
-        if len(ms) < 2:
+    for p in plots:
+        if p.path is None:
+            lines.append(f"- {p.caption}: not drawn ({p.why})")
             continue
-        vals = [m.value for m in ms]
-        mid = row.min if row.max is None else row.max if row.min is None else (row.min + row.max) / 2
-        worst = max(ms, key=lambda m: abs(m.value - mid) if not math.isnan(m.value) else math.inf)
-        lines.append(f"| {row.name} | {len(ms)} | {fmt_si(statistics.fmean(vals), row.unit)} | "
-                     f"{fmt_si(statistics.stdev(vals), row.unit)} | {worst.seed} ({fmt_si(worst.value, row.unit)}) |")
-    if lines:
-        lines = ["| row | seeds | mean | sigma | worst seed |", "|---|---:|---:|---:|---|"] + lines
+        size = p.path.stat().st_size
+        if size > MAX_IMG_BYTES:
+            lines.append(f"- {p.caption}: build/plots/{p.path.name} ({size // 1024} kB, too large to commit)")
+            continue
+        img_dir.mkdir(parents=True, exist_ok=True)
+        target = img_dir / p.path.name
+        shutil.copyfile(p.path, target)
+        lines += [f"![{p.caption}]({os.path.relpath(target, doc_dir)})", "", f"*{p.caption}*", ""]
     return lines
 
 
-def render(spec: Spec, meas: list[Measurement], source: str) -> tuple[str, list[str]]:
-    """The whole datasheet and the ids of rows that have no value."""
+def render(spec: Spec, meas: list[Measurement], source: str, plots: list[str] | None = None
+           ) -> tuple[str, list[str]]:
+    """The whole datasheet (plots: the lines of plot_lines) and the ids of rows that have no value."""
     rows, missing = table(spec, meas)
     corners = sorted({m.corner for m in meas if m.corner != "-"})
     out = [f"# {TOP_CELL} datasheet", "", f"Generated by `make datasheet` from {source}; do not edit.", "",
@@ -89,7 +110,11 @@ def render(spec: Spec, meas: list[Measurement], source: str) -> tuple[str, list[
            "## Specification", "", *rows, ""]
     mc = mc_table(spec, meas)
     if mc:
-        out += ["## Monte Carlo (mismatch)", "", *mc, ""]
+        out += ["## Monte Carlo (mismatch)", "",
+                "Kit mismatch models (*_mm corners), fixed seeds; a row passes only if every seed passes "
+                "(whirlo/benches/tb_mismatch.py says how each row is measured).", "", *mc, ""]
+    if plots:
+        out += ["## Plots", "", *plots, ""]
     out += ["## Limits that differ from the brief", ""]
     out += [f"- **{r.name}**: brief {r.brief}, limit {r.limit_text()}. {' '.join(r.reason.split())}"
             for r in spec.rows if r.brief != "(added)" and r.reason.startswith("Revised")]
@@ -101,10 +126,15 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="generate docs/datasheet.md from measured rows")
     ap.add_argument("--rows", type=Path, default=repo_root() / "build" / "results" / "rows.csv")
     ap.add_argument("--out", type=Path, default=repo_root() / "docs" / "datasheet.md")
+    ap.add_argument("--img-dir", type=Path, default=None, help="where plot PNGs go (default: img/ beside --out)")
+    ap.add_argument("--no-plots", action="store_true", help="tables only")
     args = ap.parse_args(argv)
     try:
         spec = load_spec()
-        text, missing = render(spec, read_rows(args.rows, spec), args.rows.name)
+        meas = read_rows(args.rows, spec)
+        figs = [] if args.no_plots else plot_lines(plots_mod.make_all(), args.img_dir or args.out.parent / "img",
+                                                    args.out.parent)
+        text, missing = render(spec, meas, args.rows.name, figs)
     except SpecError as exc:
         print(f"datasheet: error: {exc}", file=sys.stderr)
         return 2
