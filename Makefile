@@ -38,6 +38,14 @@ mc: models
 mc-full: models
 	$(PYTHON) -m whirlo.flow --set mc-full --benches $(MC_BENCHES)
 
+# CI's flow share (issue 4/8): every bench at the ci corners, the 20-seed Monte Carlo, then the datasheet
+# regenerated from exactly those rows; it fails when a row of the table has no value. The checker runs last
+# (make check) so that the datasheet is written even when a row fails.
+.PHONY: ci-flow
+ci-flow: corners mc
+	$(PYTHON) -m whirlo.views.datasheet
+	$(PYTHON) -m whirlo.checker --rows $(BUILD)/results/rows.csv
+
 # Area row: the top cell's drawn boundary (prints every block's area meanwhile).
 .PHONY: area
 area: $(DEPS)

@@ -50,3 +50,19 @@ def test_failure_names_the_deck(monkeypatch):
 def test_unknown_bench():
     with pytest.raises(ValueError, match="unknown bench 'tb_nothing'"):
         flow.run(["tb_nothing"], "typ")
+
+
+def test_shared_jobs_run_once_and_reach_every_corner(monkeypatch, capsys):
+    """A bench with shared_jobs: its jobs run once per set, digest() sees their results, rows() gets the
+    digest at every corner; seeded rows are summarised (mean, sigma, worst seed)."""
+    mod = _fake_bench(DECK)
+    calls = []
+    mod.shared_jobs = lambda ctxs: [Job(DECK, "tt", 27.0, 1.5, name="tb_flowunit_shared")]
+    mod.digest = lambda ctxs, res: calls.append(len(ctxs)) or res[0].values["vdd"]
+    mod.rows = lambda ctx, res, shared: [measurement("supply_v", ctx.corner, ctx.netlist_kind,
+                                                     res[0].values["vdd"] + shared - 1.5)]
+    monkeypatch.setitem(sys.modules, "whirlo.benches.tb_flowunit", mod)
+    meas = flow.run(["tb_flowunit"], "mc")
+    assert calls == [20] and len(meas) == 20 and all(m.value == pytest.approx(1.8) for m in meas)
+    assert "mc: supply_v" in capsys.readouterr().out
+    (build_dir("results", "parts") / "tb_flowunit_schematic_mc.csv").unlink()
