@@ -23,7 +23,8 @@ Other targets:
 |---|---|
 | `make sizing` | hand analysis: build/sizing.json and docs/sizing.md |
 | `make sim` / `make corners` / `make corners-full` | every bench (whirlo/benches/) at typical, at the ci corners, or over all 45 PVT points; rows into build/results/rows.csv |
-| `make mc` / `make mc-full` | Monte Carlo of mismatch, 20 / 60 fixed seeds |
+| `make mc` / `make mc-full` | Monte Carlo of mismatch (tb_mismatch), 20 / 60 fixed seeds: mean, sigma and worst seed per row |
+| `make ci-flow` | ci corners + 20-seed MC, then the datasheet from those rows (fails on a row without value) and the checker |
 | `make check` | hold build/results/rows.csv against the frozen table (`make check ROWS=tests/cases/rows_pass.csv` for the hand-written case) |
 | `make layout` / `make drc` / `make lvs` | every cell drawn by whirlo/layout/, KLayout + Magic DRC and netgen LVS, one line per cell |
 | `make area` | block areas and, once the top cell is drawn, the area row |
