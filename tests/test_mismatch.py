@@ -25,6 +25,7 @@ def test_law_inverts_a_known_detector():
 def test_law_outside_the_sweep_is_nan_and_a_flat_detector_raises():
     law = mm.shift_law(PP, DET)
     assert math.isnan(mm.swing_for_shift(law, 0.5))   # 0.5 V of shift: beyond the 0.9 Vpp step
+    assert mm.swing_for_shift(law, -3e-3) == 0.0       # balances (VALID asserts) with no swing
     with pytest.raises(ValueError, match="not invertible"):
         mm.shift_law(PP, np.full_like(PP, 0.44))     # planted: a detector that does not respond
     with pytest.raises(ValueError, match="not invertible"):

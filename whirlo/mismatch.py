@@ -26,8 +26,11 @@ def shift_law(pp_v, det_v) -> PchipInterpolator:
 
 
 def swing_for_shift(law: PchipInterpolator, shift_v: float) -> float:
-    """XIN swing (V pp) at which the detector output has fallen by shift_v (V); NaN outside the measured
-    sweep (the setpoint is not where the detector was characterised: the row fails, it is not guessed)."""
+    """XIN swing (V pp) at which the detector output has fallen by shift_v (V). 0 for shift_v <= 0: the
+    block balances (or VALID asserts) with no swing at all. NaN beyond the measured sweep (the setpoint is
+    not where the detector was characterised: the row fails, it is not guessed)."""
+    if shift_v <= 0:
+        return 0.0
     value = float(law(shift_v))
     return value if math.isfinite(value) else math.nan
 

@@ -27,6 +27,8 @@ from __future__ import annotations
 
 from dataclasses import replace
 
+import numpy as np
+
 from whirlo import detector as d
 from whirlo import measure as m
 from whirlo import mismatch as mm
@@ -41,6 +43,11 @@ NAME = "tb_mismatch"
 BENCH = repo_root() / "bench"
 SQ_WINDOW_S = (0.5e-6, 1.5e-6)       # tb_mc_sq read window: after the input bias has settled
 ROWS_MC = ("vxin_pp", "i_steady", "duty_pct", "vxin_valid_pp")
+# tb_mc_op's comparator ramp: DET + 15 mV down to DET - 45 mV (V). The top lies above every assert offset
+# seen over 60 seeds (-31..+5 mV); a comparator still high there asserts with no swing at all.
+XV_TOP_V = 15e-3
+XV_SPAN_V = 60e-3
+T_HOLD_S = 0.4e-6           # tb_mc_op: loop balanced and held, VALID low
 
 
 def _job(deck: str, ctx: Context, tag: str, params: dict | None = None) -> Job:
@@ -51,8 +58,8 @@ def _job(deck: str, ctx: Context, tag: str, params: dict | None = None) -> Job:
 
 
 def op_job(ctx: Context) -> Job:
-    """DC balance points and branch currents (bench/tb_mc_op.spice)."""
-    return _job("tb_mc_op.spice", ctx, "op")
+    """Loop balance, comparator assert offset and branch currents (bench/tb_mc_op.spice)."""
+    return _job("tb_mc_op.spice", ctx, "op", {"XV_TOP": XV_TOP_V, "XV_SPAN": XV_SPAN_V})
 
 
 def sq_job(ctx: Context) -> Job:
@@ -100,14 +107,18 @@ def law(det_result):
 
 def static(op_result, detector_law, vdd_v: float) -> dict[str, float]:
     """Setpoint swing of the loop and assert swing of VALID (V pp) on the detector law, and the branch
-    currents (A) of bias, detector, loop without the core mirror, and comparator with VALID high."""
-    v = op_result.values
-    x = op_result.vec("valid", "v(v-sweep)")
-    x_assert = mm.first_rise(x, op_result.vec("valid", "v(valid)"), vdd_v / 2)
-    i_valid = -mm.value_at(x, op_result.vec("valid", "i(vdv)"), x_assert)
+    currents (A) of bias, detector, loop without the core mirror (at the loop's balance), and comparator
+    (VALID high, as in regulation). VALID high from the ramp's start: it asserts with no swing (0 V)."""
+    v, t = op_result.values, op_result.vec("mc", "time")
+    valid, x = op_result.vec("mc", "v(valid)"), op_result.vec("mc", "xv_applied")
+    x_assert = XV_TOP_V if valid[0] > vdd_v / 2 else mm.first_rise(x, valid, vdd_v / 2)
+    # derived current vectors come back from the raw file typed as currents: named i(<let name>)
+    cur = lambda name: op_result.vec("mc", f"i({name})")  # noqa: E731
+    at = lambda name: float(np.interp(T_HOLD_S, t, cur(name)))  # noqa: E731
+    i_valid = mm.value_at(x, cur("i_valid"), x_assert) if valid[-1] > vdd_v / 2 else np.nan
     return {"setpoint_pp": mm.swing_for_shift(detector_law, -v["x_loop"]),
             "vxin_valid_pp": mm.swing_for_shift(detector_law, -x_assert),
-            "i_blocks": -v["i_bias"] - v["i_det"] - v["i_loop"] - v["i_md"] + i_valid}
+            "i_blocks": at("i_bias") + at("i_det") + at("i_loop") - at("i_md") + i_valid}
 
 
 def squarer(sq_result, vdd_v: float) -> dict[str, float]:
