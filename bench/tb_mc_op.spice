@@ -28,6 +28,9 @@
 .include {NETLIST}/amp_loop.spice
 .include {NETLIST}/valid.spice
 .temp {TEMP}
+* straight to gmin stepping: a first plain Newton attempt from zero hit a singular matrix in the kit
+* resistor model for some seeds (recovered, but the runner rightly treats the message as a failure)
+.options noopiter
 VDD vdd 0 {VDD}
 VEN en 0 {VDD}
 Vdb vdb vdd 0

@@ -15,11 +15,15 @@ and the set runs once, without mismatch at the same process/temperature/supply (
   * the same two short decks (the nominal static values);
   * tb_startup (reduced-Q closed-loop start-up, as the corner flow runs it): the nominal closed-loop
     vxin_pp, i_steady and duty_pct.
-A seed's row is the closed-loop nominal plus its static change (whirlo.mismatch.anchored): e.g. vxin_pp =
-vxin_pp(closed loop, nominal) + swing(seed setpoint) - swing(nominal setpoint). It holds while the loop's
-proportional static error (~0.015 Vpp, amp_loop.spice) does not itself change with mismatch, which it
-does only through the core-mirror gain (second order). vxin_valid_pp is absolute: the swing at which
-DET falls to the comparator's assert point on the detector law.
+A seed's row is the closed-loop nominal plus its static change (whirlo.mismatch.anchored): vxin_pp =
+vxin_pp(closed loop, nominal) + swing(seed setpoint) - swing(nominal setpoint); duty likewise from the
+squarer deck. It holds while the loop's proportional static error (~0.015 Vpp, amp_loop.spice) does not
+itself change with mismatch, which it does only through the core-mirror gain (second order). i_steady is
+the seed's static branch currents plus the nominal closed loop's core share scaled with the seed's swing
+(current-limited Pierce: swing ~ core current). vxin_valid_pp is absolute: the swing at which DET falls
+to the comparator's assert point on the detector law.
+Caveat: ngspice draws mismatch per deck, so the same seed in another deck (tb_startup, tb_detector) is
+another sample, not the same die; only decks built from the same circuit text share a seed's draws.
 The linearisation (DC shift on the nominal law) is checked against the full tb_detector transient for
 seeds in tests/test_mc.py.
 """
@@ -146,8 +150,12 @@ def seed_figures(ctx: Context, results, nom: dict) -> dict[str, float]:
     vdd = ctx.corner.vdd_v
     s, q = static(op, nom["law"], vdd), squarer(sq, vdd)
     sn, qn, cl = nom["static"], nom["sq"], nom["closed"]
-    return {"vxin_pp": mm.anchored(cl["vxin_pp"], s["setpoint_pp"], sn["setpoint_pp"]),
-            "i_steady": mm.anchored(cl["i_steady"], s["i_blocks"] + q["i_sq"], sn["i_blocks"] + qn["i_sq"]),
+    vxin = mm.anchored(cl["vxin_pp"], s["setpoint_pp"], sn["setpoint_pp"])
+    # the core: what the closed loop draws beyond the static blocks, scaled with the swing (current-limited
+    # Pierce: swing ~ core current), so a seed regulating higher also draws more
+    core = (cl["i_steady"] - sn["i_blocks"] - qn["i_sq"]) * vxin / cl["vxin_pp"]
+    return {"vxin_pp": vxin,
+            "i_steady": s["i_blocks"] + q["i_sq"] + core,
             "duty_pct": mm.anchored(cl["duty_pct"], q["duty_pct"], qn["duty_pct"]),
             "vxin_valid_pp": s["vxin_valid_pp"]}
 
@@ -160,3 +168,61 @@ def rows(ctx: Context, results, shared: dict | None = None) -> list:
         return [measurement("vxin_valid_pp", ctx.corner, ctx.netlist_kind, value)]
     fig = seed_figures(ctx, results, shared)
     return [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ROWS_MC]
+
+
+# --- check of the linearisation on the same die: tb_mc_op's circuit with tb_detector's stepped sine -----
+
+def check_deck() -> str:
+    """tb_mc_op's circuit text (hence the same mismatch draws for a seed) with XIN driven by tb_detector's
+    stepped 16 MHz sine instead of DC, the loop input DET itself (HL held at 0) and the comparator's too;
+    per step k it echoes det_k, ref_k, refv_k (V), vcvb_k (amp_loop VC - VB, V) and valid_k (V, averaged),
+    over the step's last 0.5 us like tb_detector."""
+    op = (BENCH / "tb_mc_op.spice").read_text()
+    det = (BENCH / "tb_detector.spice").read_text().splitlines()
+    first = next(i for i, line in enumerate(det) if line.startswith("Vst amp 0 pwl("))
+    last = next(i for i, line in enumerate(det) if line.startswith("Bx xin 0"))
+    swaps = {"VXI xin 0 0.6\n": "\n".join(det[first:last + 1]) + "\n",
+             "VFB fb 0 pwl(0 1 0.5u 1 0.51u 0)\n": "VFB fb 0 0\n",
+             "BV detv 0 v = v(det) + {XV_TOP} - {XV_SPAN}*v(ramp)\n": "BV detv 0 v = v(det)\n"}
+    for old, new in swaps.items():
+        if old not in op:
+            raise ValueError(f"tb_mc_op.spice changed: '{old.strip()}' not found for the check deck")
+        op = op.replace(old, new)
+    control = op[op.index(".control"):]
+    return op.replace(control, """.control
+tran 1n 52u
+meas tran det0 find v(det) at=0.4u
+echo "RESULT det0 $&det0"
+let vcvb = v(xl.vc) - v(xl.vb)
+foreach k 0 1 2 3 4 5 6 7 8 9
+let t1 = 4u*$k + 15.9u
+let t0 = t1 - 0.5u
+meas tran d avg v(det) from=$&t0 to=$&t1
+meas tran r avg v(ref) from=$&t0 to=$&t1
+meas tran rv avg v(refv) from=$&t0 to=$&t1
+meas tran e avg vcvb from=$&t0 to=$&t1
+meas tran va avg v(valid) from=$&t0 to=$&t1
+echo "RESULT det_$k $&d"
+echo "RESULT ref_$k $&r"
+echo "RESULT refv_$k $&rv"
+echo "RESULT vcvb_$k $&e"
+echo "RESULT valid_$k $&va"
+end
+.endc
+.end
+""")
+
+
+def check_job(ctx: Context) -> Job:
+    """The check deck for one seed."""
+    c = ctx.corner
+    return Job(seeded(check_deck(), c.seed), c.process, c.temp_c, c.vdd_v, tuple(ctx.base_params().items()),
+               name=ctx.name(NAME, "check"))
+
+
+def check_figures(res) -> dict[str, float]:
+    """The seed's own loop setpoint (VC = VB) and first step with VALID high, as XIN V pp."""
+    pp = 2 * d.TB_AMPS_V
+    vcvb = [res.values[f"vcvb_{k}"] for k in range(len(pp))]
+    valid = [res.values[f"valid_{k}"] for k in range(len(pp))]
+    return {"setpoint_pp": d.crossing(pp, vcvb), "valid": valid, "pp": pp, "det0": res.values["det0"]}
