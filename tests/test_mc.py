@@ -77,10 +77,11 @@ def test_statistics_cover_every_mc_row(batch):
 
 
 # VALID's threshold is mismatch-limited: at the threshold DET sits only ~15 mV above REFV, while the
-# detector replicas (sigma ~5 mV) and the comparator (sigma ~11 mV, minimum-width input pair) add offsets of
-# that size. Measured over these 20 seeds: mean 0.361 Vpp, sigma 0.178 Vpp; seeds 3, 15, 17 assert with no
-# swing at all, seed 5 at 0.242 Vpp, 11 seeds above the 0.40 V limit (seed 16: 0.561 Vpp): 15 of 20 fail. A design fix (larger comparator and
-# replica devices, or a larger detector signal at the threshold) turns this into a pass (strict xfail).
+# detector replicas (DET0 - REFV sigma 5.1 mV) and the comparator (sigma 11.5 mV: its input pair is
+# minimum width) add offsets of that size. Over these 20 seeds: mean 0.361 Vpp, sigma 0.178 Vpp; seeds 3,
+# 15, 17 assert with no swing at all, seed 5 at 0.242 Vpp, 11 seeds above the 0.40 V limit (seed 16:
+# 0.561 Vpp): 15 of 20 fail. A design fix (larger comparator and replica devices, or a larger detector
+# signal at the threshold) turns this into a pass (strict xfail).
 KNOWN_FAILING = {"vxin_valid_pp": "VALID threshold mismatch-limited: sigma 0.18 Vpp over 20 seeds (design issue)"}
 
 
