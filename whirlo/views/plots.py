@@ -101,7 +101,8 @@ def jitter(periods_s):
     dev = (np.asarray(periods_s) - np.mean(periods_s)) * 1e12
     fig, ax = _figure("period - mean (ps)", "count")
     ax.hist(dev, bins=30)
-    ax.set_title(f"{len(dev)} periods, {np.std(dev):.2f} ps rms", fontsize=8)
+    ax.set_title(f"{len(dev)} periods, {np.std(dev):.2f} ps rms (noisy run, before the floor is removed)",
+                 fontsize=8)
     return fig
 
 
@@ -154,7 +155,8 @@ PLOTS = (("startup", "Start-up: XIN envelope and VALID (tb_startup, typical corn
          ("detector", "Detector transfer: DET, REF and REFV versus XIN swing (tb_detector, typical corner)",
           _detector_fig),
          ("trim", "Trim: frequency error of the nominal crystal versus code (tb_trim, typical corner)", _trim_fig),
-         ("jitter", "CLK period jitter (tb_jitter, typical corner)", _jitter_fig))
+         ("jitter", "CLK period spread of the noisy run; the jitter row removes the noiseless run's numerical "
+          "floor in quadrature (tb_jitter, typical corner)", _jitter_fig))
 
 
 def make_all(out: Path | None = None) -> list[Plot]:
