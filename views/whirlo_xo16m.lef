@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 241.145 BY 283.080 ;
+  SIZE 232.805 BY 300.585 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 274.840 0.720 276.040 ;
+        RECT 0.000 292.345 0.720 293.545 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 278.940 0.720 280.140 ;
+        RECT 0.000 296.445 0.720 297.645 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 280.280 0.720 281.080 ;
+        RECT 0.000 297.785 0.720 298.585 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 159.515 0.720 160.315 ;
+        RECT 0.000 152.755 0.720 153.555 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 276.640 0.720 276.960 ;
+        RECT 0.000 294.145 0.720 294.465 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 154.475 0.720 154.795 ;
+        RECT 0.000 147.715 0.720 148.035 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 154.015 0.720 154.335 ;
+        RECT 0.000 147.255 0.720 147.575 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 153.555 0.720 153.875 ;
+        RECT 0.000 146.795 0.720 147.115 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 153.095 0.720 153.415 ;
+        RECT 0.000 146.335 0.720 146.655 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 152.635 0.720 152.955 ;
+        RECT 0.000 145.875 0.720 146.195 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 78.435 0.720 78.755 ;
+        RECT 0.000 71.675 0.720 71.995 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 276.180 0.720 276.500 ;
+        RECT 0.000 293.685 0.720 294.005 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 12.915 3.450 232.265 260.905 ;
+      RECT 12.915 2.925 227.015 291.220 ;
     LAYER met1 ;
-      RECT 0.000 1.000 235.245 281.080 ;
+      RECT 0.000 1.000 228.175 298.585 ;
     LAYER met2 ;
-      RECT 0.860 1.000 240.085 281.080 ;
+      RECT 0.860 1.000 231.745 298.585 ;
     LAYER met3 ;
-      RECT 10.100 3.310 240.145 273.840 ;
+      RECT 10.100 20.890 231.805 291.345 ;
     LAYER met4 ;
-      RECT 10.120 3.590 240.145 273.820 ;
+      RECT 10.120 22.660 231.805 291.325 ;
   END
 END whirlo_xo16m
 
