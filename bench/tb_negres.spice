@@ -13,6 +13,8 @@
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/xo_kick.spice
 .include {NETLIST}/cap_bank.spice
+.include {NETLIST}/trim_sw.spice
+.include {NETLIST}/xo_load.spice
 .temp {TEMP}
 * Operating point: the kit's res_xhigh_po body resistance falls with |V| (voltage-coefficient fit
 * 1 + bp2 - bp2 sqrt(1 + (bq2 V Efac)^2), bp2 < 0) and turns negative at tens of volts, so a Newton run can
@@ -42,7 +44,7 @@ Ibs vddb nbias {IBST}
 Xcore xin xout vbp en vdd 0 xo_core
 Xboost xin xout boost nbias vdd 0 xo_boost
 Xkick xin xout en enb vdd 0 xo_kick
-Xbank xin xout g0 g1 g2 g3 g4 0 cap_bank
+Xload xin xout g0 g1 g2 g3 g4 0 vdd xo_load
 
 * crystal C0 and wiring across the pins, pad/board to ground (ideal: bench only)
 Cx0 xin xout {C0}

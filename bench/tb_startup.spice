@@ -18,6 +18,7 @@
 .include {NETLIST}/xo_boost.spice
 .include {NETLIST}/xo_kick.spice
 .include {NETLIST}/cap_bank.spice
+.include {NETLIST}/trim_sw.spice
 .include {NETLIST}/squarer.spice
 .include {NETLIST}/{TOP}.spice
 .include {CRYSTAL}

@@ -14,6 +14,8 @@
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/xo_kick.spice
 .include {NETLIST}/cap_bank.spice
+.include {NETLIST}/trim_sw.spice
+.include {NETLIST}/xo_load.spice
 .include {CRYSTAL}
 .temp {TEMP}
 .param vsup={VDD} ten={TEN} tho={THO}
@@ -39,7 +41,7 @@ Ibs vddb nbias {IBST}
 Xcore xin xout vbp en vdd 0 xo_core
 Xboost xin xout boost nbias vdd 0 xo_boost
 Xkick xin xout en enb vdd 0 xo_kick
-Xbank xin xout g0 g1 g2 g3 g4 0 cap_bank
+Xload xin xout g0 g1 g2 g3 g4 0 vdd xo_load
 Xxtal xin xout crystal
 Cw xin xout 1p
 Cp1 xin 0 1.5p

@@ -7,7 +7,8 @@
 * Pierce amplifier whose PMOS source gate VBP is driven by amp_loop, which holds the rms_det sensing output
 * DET on its replica REF (regulated XIN swing ~0.6 Vpp). valid compares DET with the lower replica REFV and
 * gives VALID; xo_ctrl turns the boost (xo_boost) off once VALID is high and only then applies the trim
-* code to cap_bank (start-up runs at code 0, the reduced start-up load). xo_kick gives the crystal the
+* code to trim_sw, whose switches join cap_bank's trim plates (tops NT0..NT4) to XOUT (start-up runs at
+* code 0, the reduced start-up load); every cap_bank plate has its bottom on VSS. xo_kick gives the crystal the
 * enable-edge kick. squarer turns XOUT into CLK.
 .subckt whirlo_xo16m VDD VSS XIN XOUT EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK VALID
 Xbias VDD VSS EN PBIAS NBIAS ptat_bias
@@ -18,6 +19,7 @@ Xctrl EN VALID TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ENB BOOST G0 G1 G2 G3 G4 VDD VSS xo
 Xcore XIN XOUT VBP EN VDD VSS xo_core
 Xboost XIN XOUT BOOST NBIAS VDD VSS xo_boost
 Xkick XIN XOUT EN ENB VDD VSS xo_kick
-Xbank XIN XOUT G0 G1 G2 G3 G4 VSS cap_bank
+Xbank XIN XOUT NT0 NT1 NT2 NT3 NT4 VSS cap_bank
+Xtsw XOUT G0 G1 G2 G3 G4 NT0 NT1 NT2 NT3 NT4 VDD VSS trim_sw
 Xsq VDD VSS EN XOUT CLK squarer
 .ends whirlo_xo16m

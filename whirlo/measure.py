@@ -150,3 +150,15 @@ def energy(t, i, v, t0=None, t1=None) -> float:
     tw, iw = _window(t, i, t0, t1)
     _, vw = _window(t, v, t0, t1)
     return float(np.trapezoid(iw * vw, tw))
+
+
+def fundamental(t, y, f_hz: float, t0=None, t1=None) -> complex:
+    """Complex amplitude (phasor, units of y) of y's component at f_hz over the window, which must hold a
+    whole number of periods (within 1 %): y ~ Re(A exp(j 2 pi f t)). Non-uniform steps are integrated by
+    the trapezoid rule."""
+    tw, yw = _window(t, y, t0, t1)
+    span = tw[-1] - tw[0]
+    cycles = span * f_hz
+    if cycles < 1 or abs(cycles - round(cycles)) > 0.01:
+        raise ValueError(f"window of {span:.4g} s holds {cycles:.3f} periods of {f_hz:g} Hz, not a whole number")
+    return complex(2 * np.trapezoid(yw * np.exp(-2j * np.pi * f_hz * tw), tw) / span)

@@ -1,118 +1,115 @@
-"""cap_bank sizes and floorplan from the spec (no drawing). Drawn by cap_bank_draw.py (body: trim array,
-ring, buses, switches, drops) and cap_bank_canopy.py (the large plates and their straps); the cell and its
-netlist are whirlo/layout/cap_bank.py.
+"""Load-capacitor bank sizes from the spec (no drawing): the MiM plates of cell cap_bank and the trim
+switches of cell trim_sw. Drawn by cap_bank_draw.py (plates, drops) and by the block generator
+(trim_sw.py); netlists by cap_bank.py.
 
-Two parts:
-  body   the trim array A2 (5-bit binary trim + a few C2F units filling the odd x odd grid, one unit size =
-         the trim LSB, common centroid) in a ring of dummy segments, the bottom-plate buses and the trim
-         switches below it, the XIN / XOUT drops and all pins on its bottom edge.
-  canopy the large plates: C1 split in plates C1a, C1b (XIN) and the rest of C2's fixed part C2P (XOUT), all
-         of one height, bottom plates (met3) on VSS. They need no unit array (no ratio to hold), so they are
-         drawn whole (plate efficiency ~0.97) and the top cell puts circuit islands under them (capm.10: an
-         island lies wholly inside one plate; only met2 crosses a plate edge). Their placement comes from the
-         top cell's floorplan; standalone they sit in a row under the body (default_canopy).
+Every plate is one cap_mim_m3_1 with its bottom plate (met3) on VSS, so the whole bank is VSS met3 under
+capm and every plate can host circuit islands (capm.10: an island lies wholly inside one plate; only met2
+and above cross a plate edge). Plates and their top (met4) nets:
+  C1a, C1b   XIN   C1's MiM part, split in two plates (C1_SPLIT)
+  C2P        XOUT  C2's fixed MiM part (code 0)
+  T0..T4     NTk   trim bit k, 2^k LSB, one plate each (no unit array: see dnl_errors below)
+Trim switch k (trim_sw) joins NTk to XOUT: a transmission gate (nfet_01v8_lvt gate Gk, pfet_01v8 gate
+GBk = !Gk from a local lg_inv) and a bleed resistor (res_xhigh_po_0p35) from XOUT to NTk that holds an
+open bit's plate at XOUT's DC level.
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from whirlo.layout import rules as R
-from whirlo.layout.geom import Box, grow, snap, snap_up
+from whirlo.layout.geom import snap
 
 CELL = "cap_bank"
+SW_CELL = "trim_sw"
+LOAD_CELL = "xo_load"
 MIM = "sky130_fd_pr__cap_mim_m3_1"       # met3 (bottom) - capm - met4 (top)
-NFET = "sky130_fd_pr__nfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+RES = "sky130_fd_pr__res_xhigh_po_0p35"
 NETLIST_NAME = "cap_bank.spice"
+SW_NETLIST_NAME = "trim_sw.spice"
+LOAD_NETLIST_NAME = "xo_load.spice"
 
-# ---- device model and design choices ---------------------------------------------------------
-MIM_DW_UM = 0.15          # sw_cap_mim_dw (combined/continuous/parameters_cap_nom.spice): C = Ca (W+dw)(L+dw)
-ASPECT_MAX = 20.0         # capm.6: plate length / width at most (the rule's value is not published; the
-                          # lead's figure). capm.12 (max plate area) has no published value either.
-SW_W_LSB_UM = 0.84        # bit-0 switch width; bit k is 2^k x so w*Ron*C (the bit's Q ~ 24) is the same for all
-SW_FINGER_MAX_UM = 1.68   # finger width cap: keeps the switch cells short
-SW_L_UM = R.POLY_MIN_W    # minimum L: lowest Ron per width
-A2_GRID = (7, 5)          # A2 columns x rows (odd x odd): 35 slots = 31 trim units + 4 C2F units, no dummy
-CANOPY_H = 60.0           # height of every large plate: islands up to ~57 um tall fit under one
-C1_SPLIT = (0.43, 0.57)   # C1 plates (left to right) as fractions of C1: C1a holds amp_loop, C1b ptat_bias
-SPLIT_TOL = 1e-9           # C1_SPLIT must add up to 1 within this
-XOUT_COL = 0              # the XOUT tongue leaves A2 right of this column (over plate C2P, left in the top)
-DUMMY_W = R.CAPM_MIN_W    # ring dummy segment width (capm.1); one segment per unit edge keeps capm.6
+# ---- device model (kit: combined/continuous/parameters_cap_{nom,low,high}.spice) -------------------
+MIM_DW_UM = 0.15          # sw_cap_mim_dw nominal: C = Ca (W + dw)(L + dw)
+MIM_DW_LOW_UM = 0.055     # sw_cap_mim_dw of the low cap corner (0.15 - 0.095)
+MIM_DW_HIGH_UM = 0.245    # sw_cap_mim_dw of the high cap corner (0.15 + 0.095)
+ASPECT_MAX = 20.0         # capm.6: plate length / width at most (no published value; the lead's figure)
 
-# ---- derived sizes (um) --------------------------------------------------------------------------
-VIA3_PITCH = 1.2                                              # sparse via3 (mimcc) in capm
-PLATE_VIA3_ENC = 2 * R.CAPM_ENC_VIA3                          # via3 well inside capm (capm.4 is 0.14)
-M4_INSET = R.CAPM_ENC_VIA3                                    # met4 sheet edge inside the plates
-# Column gap of A2: separate met3 islands (capm.3 + capm.2b + capm.3; capm.3 + capm.11 Magic).
-GAP_X = snap_up(max(2 * R.M3_ENC_CAPM + R.CAPM_2B_SPACE, R.M3_ENC_CAPM + R.CAPM_M3_SPACE))
-# Tab below a unit: its via2 at capm.8 from the plate (Magic measures from the via2 grown by via2.4, 0.04),
-# met3 enclosure via2.5 below it.
-CAPM_VIA2_MAGIC = R.CAPM_VIA2_SPACE + R.M2_ENC_VIA2
-TAB_DEPTH = snap_up(CAPM_VIA2_MAGIC + R.VIA2 + R.M3_ENC_VIA2_1DIR)
-TAB_W = snap_up(R.VIA2 + 2 * R.M3_ENC_VIA2_1DIR + 2 * R.GRID)
-# Row gap: the tab, then capm.11 (Magic 1.34) to the plate below; at least the column gap.
-GAP_Y = snap_up(max(TAB_DEPTH + R.CAPM_M3_SPACE, GAP_X))
-# Bottom-plate routing: met2 tracks under the units (met2 may cross plate edges), one x slot per net.
-TRACK_W = snap_up(max(R.VIA2 + 2 * R.M2_ENC_VIA2, R.VIA1 + 2 * R.M2_ENC_VIA1))
-TRACK_PITCH = snap_up(TRACK_W + R.M2_SPACE)
-TRACK_X0 = 1.0                                                # first track from the unit's left edge
-# Ring: via3 tie of each segment in the band outside it (capm.5), met3 frame under segments and band.
-BAND = snap_up(R.CAPM_VIA3_SPACE + R.VIA3 + R.M3_ENC_VIA3_1DIR)
-# Buses (met1) below the ring: one per bottom-plate net, the tracks land on them with a via1.
-BUS_W = snap_up(R.VIA1 + 2 * R.M1_ENC_VIA1_1DIR)
-BUS_PITCH = snap_up(BUS_W + R.M1_SPACE)
-STUB_W = snap_up(R.VIA1 + 2 * R.M2_ENC_VIA1_1DIR)             # met2 lanes from switches and drops
-# XIN / XOUT drops: met3 pad (m3.6 area) with via3 and via2, met2 pin down to the edge.
-DROP = snap_up(max(R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR, R.VIA2 + 2 * R.M3_ENC_VIA2_1DIR, R.M4_MIN_W,
-                   math.sqrt(R.M3_MIN_AREA)))
-TONGUE_W = snap(GAP_X - 2 * R.M4_WIDE_SPACE)                  # XOUT met4 tongue between two ring segments
-STRAP_W = 2.0                              # met3 / met4 straps between canopy and body
-PIN_W = 1.0                                # met2 pin width at the bottom edge (XIN, XOUT, VSS)
-MARGIN = 1.0                               # clearance between parts (frame, buses, switch row, edge)
-SW_PITCH = 8.0                             # switch cells along the switch row
-SW_START = 12.0                            # first switch this far right of the XIN drop
-PIN_L = 1.0                                # pin shape length at the bank's bottom edge
-PIN_DATATYPE = 16                          # xx/16: pin shapes of primitives, not copied into this cell
-CANOPY_GAP = 12.0                          # standalone: body bottom edge to the canopy (the top's H0)
-CANOPY_SPACE = 3.0                         # standalone: between canopy plates (the top's V channels)
-FF = 1e-15                                 # farad per fF (netlist header)
-PF = 1e-12                                 # farad per pF (netlist header)
+# ---- plates: floorplan choices (um). A plate's height is chosen for the islands it hosts in the top
+# cell (whirlo_xo16m.CANOPY); its width follows from its capacitance. --------------------------------
+PLATE_H = {"C2P": 60.0, "C1a": 60.0, "C1b": 60.0, "T4": 60.0, "T3": 60.0, "T2": 36.0, "T1": 18.0, "T0": 18.0}
+C1_SPLIT = (0.43, 0.57)   # C1 plates C1a, C1b as fractions of C1
+SPLIT_TOL = 1e-9          # C1_SPLIT must add up to 1 within this
+DNL_MAX_LSB = 0.5         # worst step error of the trim over the kit's dw corners (a step < 0 LSB would
+                          # be a non-monotonic code; 0.5 keeps a 2x margin)
+
+# ---- trim switch k: transmission gate, widths 2^k x the LSB's (equal Ron * C for every bit) ----------
+# Why a transmission gate with an lvt nfet: the switch now sits between XOUT (DC 0.4-0.65 V, swing up to
+# 1.1 Vpp at low codes) and the plate. An nfet_01v8 there has Vgs = VDD - V(XOUT) with body effect and
+# opens above ~0.8 V at 1.62 V; the lvt nfet carries the DC level and below, the pfet the crest.
+# Sized so that Ron at XOUT's DC level (0.4-0.6 V) is at most the old bottom-plate switch's (nfet_01v8
+# W 0.84 um * 2^k from VSS, Ron * 2^k = 59 / 95 / 39 ohm for bit 4 at tt / ss 125 C 1.62 V / ff -40 C
+# 1.98 V); the measured figures are in netlist/trim_sw.spice's header (tests/test_trim_sw.py).
+SW_WN_LSB_UM = 2.52       # nfet_01v8_lvt width of bit 0
+SW_WP_LSB_UM = 5.04       # pfet_01v8 width of bit 0 (2x the nfet: the crest above ~0.9 V is the pfet's)
+SW_FINGER_UM = 2.52       # finger width of both (the block generator draws fingers of this width)
+SW_L_UM = R.POLY_MIN_W    # minimum L: lowest Ron per width and least junction on XOUT
+# Bleed: 500 kohm from XOUT to NTk (two 34 um segments, as the core's RB) gives an open bit's plate
+# XOUT's DC level with tau = R C = 5.2 us for bit 4 (start-up takes > 400 us, so the plate is there before
+# the trim code is applied: no charge-sharing step on XOUT when the bit closes). Loss of an open bit at
+# XOUT: 1/R = 2 uS (5 bits 10 uS, against the core's ~100 uS output conductance).
+BLEED_SEG_L_UM = 34.0
+BLEED_SEGS = 2
+XHIGH_OHM_PER_UM = 7.35e3  # res_xhigh_po_0p35, kit tt 27 C (TOOLCHAIN.md 2.3: L 10 um = 73.5 kohm)
+
+FF = 1e-15                # farad per fF (netlist header)
+PF = 1e-12                # farad per pF (netlist header)
 
 
 @dataclass(frozen=True)
 class Plate:
-    """One large plate of the canopy: name, group (C1: top plate XIN, C2P: top plate XOUT), W x H (um)."""
+    """One MiM plate: name, top net (XIN, XOUT, NTk), W x H (um, capm), target C (F, kit tt)."""
     name: str
-    group: str
+    top: str
     w: float
     h: float
+    c_f: float
 
 
 @dataclass(frozen=True)
 class Plan:
-    """Bank sizes from the spec: A2 unit side (um), unit C (F), trim bits, A2 grid, C2F units in A2, the
-    canopy plates, and the MiM targets (F)."""
-    side_um: float
-    c_unit_f: float
-    bits: int
-    grid: tuple
-    n_c2a: int
+    """Bank sizes from the spec: the plates (C2P, C1a, C1b, T0..T4), trim bits and the MiM targets (F)."""
     plates: tuple
+    bits: int
     mim_c1_f: float
     mim_c2_fixed_f: float
     trim_lsb_f: float
 
-    def c_of(self, group: str) -> float:
-        """Model C (F) of the canopy plates of `group`."""
-        return sum(plate_c(p.w, p.h) for p in self.plates if p.group == group)
+    def plate(self, name: str) -> Plate:
+        return next(p for p in self.plates if p.name == name)
+
+    def c_of(self, top: str) -> float:
+        """Drawn C (F, kit tt) of the plates whose top is `top`."""
+        return sum(plate_c(p.w, p.h) for p in self.plates if p.top == top)
 
     @property
     def c1_f(self) -> float:
-        return self.c_of("C1")
+        return self.c_of("XIN")
 
     @property
     def c2_fixed_f(self) -> float:
-        return self.c_of("C2P") + self.n_c2a * self.c_unit_f
+        return self.c_of("XOUT")
+
+    def trim(self) -> list[Plate]:
+        """The trim plates, bit 0 first."""
+        return [self.plate(f"T{k}") for k in range(self.bits)]
+
+
+def plate_c(w: float, h: float, ca: float | None = None, dw: float = MIM_DW_UM) -> float:
+    """C (F) of a MiM plate W x H um: Ca (W + dw)(H + dw) (kit model)."""
+    return (ca or _ca()) * (w + dw) * (h + dw)
 
 
 def _ca() -> float:
@@ -120,24 +117,14 @@ def _ca() -> float:
     return load_spec().design["mim_f_per_um2"]
 
 
-def plate_c(w: float, h: float, ca: float | None = None) -> float:
-    """C (F) of a MiM plate W x H um: Ca (W + dw)(H + dw) (kit model, tt)."""
-    return (ca or _ca()) * (w + MIM_DW_UM) * (h + MIM_DW_UM)
-
-
-def unit_c(side_um: float, ca: float | None = None) -> float:
-    """C (F) of one square MiM of capm side `side_um`."""
-    return plate_c(side_um, side_um, ca)
-
-
 def width_for(c_f: float, h: float, ca: float) -> float:
-    """Plate width (um, grid) that gives C = c_f at height h."""
+    """Plate width (um, grid) that gives C = c_f at height h (kit tt)."""
     return snap(c_f / (ca * (h + MIM_DW_UM)) - MIM_DW_UM)
 
 
 def plan() -> Plan:
-    """Unit side so that one unit = the spec's trim LSB; A2 = trim units + C2F units filling A2_GRID; the
-    canopy: C1 in C1_SPLIT plates and C2's fixed part left after A2 in one plate, all CANOPY_H tall."""
+    """Plates from the spec: C1 in C1_SPLIT plates, C2's fixed part in C2P, trim bit k = 2^k trim LSB,
+    each PLATE_H tall. Raises on capm.6 or on a trim whose step error can reach DNL_MAX_LSB."""
     from whirlo.crystal import load_crystals
     from whirlo.sizing import loads
     from whirlo.spec import load_spec
@@ -146,194 +133,46 @@ def plan() -> Plan:
     ld = loads(d, load_crystals()[d["crystal"]].c0_f)
     ca = d["mim_f_per_um2"]
     bits = int(d["trim_bits"])
-    side = snap(math.sqrt(d["trim_lsb_f"] / ca) - MIM_DW_UM)
-    c_unit = unit_c(side, ca)
-    cols, rows = A2_GRID
-    n_c2a = cols * rows - (2 ** bits - 1)
-    if cols % 2 == 0 or rows % 2 == 0 or n_c2a < 0:
-        raise ValueError(f"A2_GRID {A2_GRID} must be odd x odd with at least {2 ** bits - 1} slots")
-    c2p = ld["mim_c2_fixed_f"] - n_c2a * c_unit
-    if c2p <= 0:
-        raise ValueError(f"{n_c2a} C2F units in A2 exceed C2's fixed part {ld['mim_c2_fixed_f']}")
     if abs(sum(C1_SPLIT) - 1) > SPLIT_TOL:
         raise ValueError(f"C1_SPLIT {C1_SPLIT} must add up to 1")
-    plates = [Plate("C2P", "C2P", width_for(c2p, CANOPY_H, ca), CANOPY_H)]
-    plates += [Plate(f"C1{chr(ord('a') + i)}", "C1", width_for(ld["mim_c1_f"] * s, CANOPY_H, ca), CANOPY_H)
-               for i, s in enumerate(C1_SPLIT)]
+    want = [("C2P", "XOUT", ld["mim_c2_fixed_f"])]
+    want += [(f"C1{chr(ord('a') + i)}", "XIN", ld["mim_c1_f"] * s) for i, s in enumerate(C1_SPLIT)]
+    want += [(f"T{k}", f"NT{k}", 2 ** k * d["trim_lsb_f"]) for k in range(bits)]
+    plates = []
+    for name, top, c in want:
+        h = PLATE_H[name]
+        plates.append(Plate(name, top, width_for(c, h, ca), h, c))
     for p in plates:
         if max(p.w, p.h) > ASPECT_MAX * min(p.w, p.h):
             raise ValueError(f"plate {p.name} {p.w} x {p.h} um breaks capm.6 (aspect {ASPECT_MAX})")
-    return Plan(side, c_unit, bits, (cols, rows), n_c2a, tuple(plates), ld["mim_c1_f"],
-                ld["mim_c2_fixed_f"], d["trim_lsb_f"])
-
-
-def trim_group(k: int) -> str:
-    return f"T{k}"
-
-
-def switch_size(k: int) -> tuple[float, int]:
-    """Finger width (um) and finger count of bit k's switch (total W = SW_W_LSB_UM * 2^k)."""
-    total = SW_W_LSB_UM * 2 ** k
-    nf = max(1, math.ceil(round(total / SW_FINGER_MAX_UM, 6)))
-    return snap(total / nf), nf
-
-
-# ---- common centroid -----------------------------------------------------------------------------
-def assign_c2(cols: int, rows: int, counts: dict[str, int],
-              pitch: tuple[float, float] = (1.0, 1.0)) -> dict[tuple[int, int], str]:
-    """Slots (i, j) about the centre (0, 0) -> group. counts: T0 (must be 1), other groups; rest "D".
-
-    T0 takes the centre; every group takes point-symmetric pairs spread over the array by largest
-    deficit in row-major order; the odd units left over pair up on the slots nearest the centre.
-    """
-    if counts.get("T0") != 1:
-        raise ValueError("bit 0 must be one unit, in the centre")
-    total = sum(counts.values())
-    free = cols * rows - total
-    if free < 0:
-        raise ValueError(f"{total} units do not fit {cols} x {rows}")
-    groups = {g: n for g, n in counts.items() if g != "T0" and n}
-    if free:
-        groups["D"] = free
-    half = [(i, j) for j in range(rows // 2, -1, -1) for i in range(-(cols // 2), cols // 2 + 1)
-            if j > 0 or i > 0]
-    odd = [g for g, n in groups.items() if n % 2]
-    near = sorted(half, key=lambda s: math.hypot(s[0] * pitch[0], s[1] * pitch[1]))
-    out = {(0, 0): "T0"}
-    for a, b in zip(odd[0::2], odd[1::2]):
-        s = near.pop(0)
-        out[s], out[(-s[0], -s[1])] = a, b
-    rest = [s for s in half if s not in out]
-    need = {g: n // 2 for g, n in groups.items()}
-    got = dict.fromkeys(need, 0)
-    for t, s in enumerate(rest):
-        g = max((g for g in need if got[g] < need[g]),
-                key=lambda g: need[g] * (t + 1) / len(rest) - got[g])
-        got[g] += 1
-        out[s] = out[(-s[0], -s[1])] = g
+    out = Plan(tuple(plates), bits, ld["mim_c1_f"], ld["mim_c2_fixed_f"], d["trim_lsb_f"])
+    worst = max(abs(e) for e in dnl_errors(out).values())
+    if worst > DNL_MAX_LSB:
+        raise ValueError(f"trim step error {worst:.3f} LSB over the dw corners exceeds {DNL_MAX_LSB}")
     return out
 
 
-# ---- body floorplan ------------------------------------------------------------------------------
-@dataclass
-class Unit:
-    """One plate of A2 or of the ring (capm box, um): group (C2F, Tk, D = ring dummy), grid column."""
-    box: Box
-    group: str
-    col: int = -1
+def trim_c(p: Plan, code: int, dw: float) -> float:
+    """Trim C (F) at `code` with the kit's plate edge term dw (um); Ca cancels in ratios (tt)."""
+    return sum(plate_c(t.w, t.h, dw=dw) for k, t in enumerate(p.trim()) if code >> k & 1)
 
 
-@dataclass
-class Floor:
-    """The body placed (cell coordinates, A2's lower-left unit at the origin) and the canopy plates."""
-    plan: Plan
-    units: list = field(default_factory=list)     # A2 units and ring segments
-    a2_active: Box = (0.0, 0.0, 0.0, 0.0)
-    slots: dict = field(default_factory=dict)     # A2 (i, j) -> group
-    frame: Box = (0.0, 0.0, 0.0, 0.0)             # ring met3 frame, outer edge
-    bus_y: dict = field(default_factory=dict)     # net -> bus bottom y
-    sw_y: float = 0.0                             # switch row: top of the cells
-    x_out: float = 0.0                            # XOUT drop / tongue centre x
-    x_in: float = 0.0                             # XIN drop centre x
-    drop_y: float = 0.0                           # drop pads' centre y
-    bottom: float = 0.0                           # the body's bottom edge (pins end there)
-    canopy: dict = field(default_factory=dict)    # plate name -> capm box (cell coordinates)
-    ties: list = field(default_factory=list)      # (x, plate edge y, side "B"/"T"): VSS via2 just outside a
-                                                  # plate edge onto the top's met2 VSS stub of an island
-
-    @property
-    def body(self) -> Box:
-        """The body's box (what the top cell routes around; the canopy lies outside it)."""
-        return (self.frame[0], self.bottom, self.frame[2], self.frame[3])
-
-
-def pitch(p: Plan) -> tuple[float, float]:
-    return snap(p.side_um + GAP_X), snap(p.side_um + GAP_Y)
-
-
-def bus_nets(p: Plan) -> list[str]:
-    """Bottom-plate nets of A2 in bus and track order: VSS, nt0 .. nt{bits-1}."""
-    return ["VSS"] + [f"nt{k}" for k in range(p.bits)]
-
-
-def bottom_net(group: str) -> str:
-    """Net of a plate's bottom (met3) by group."""
-    return f"nt{group[1:]}" if group.startswith("T") else "VSS"
-
-
-def top_net(group: str) -> str:
-    """Net of a plate's top (capm, met4) by group."""
-    return {"C1": "XIN", "D": "VSS"}.get(group, "XOUT")
-
-
-def track_x(f: Floor, col: int, net: str) -> float:
-    """Centre x of the met2 track of `net` under column `col`."""
-    px, _ = pitch(f.plan)
-    return snap(col * px + TRACK_X0 + TRACK_W / 2 + bus_nets(f.plan).index(net) * TRACK_PITCH)
-
-
-def _ring(f: Floor) -> list[Unit]:
-    """One dummy segment beside every outer unit edge, at the array's gaps (segments share the met3 frame)."""
-    cols, rows = f.plan.grid
-    u = f.plan.side_um
-    px, py = pitch(f.plan)
-    a = f.a2_active
-    out = []
-    for c in range(cols):
-        x = snap(c * px)
-        out.append(Unit((x, snap(a[3] + GAP_X), snap(x + u), snap(a[3] + GAP_X + DUMMY_W)), "D", c))
-        out.append(Unit((x, snap(-GAP_Y - DUMMY_W), snap(x + u), snap(-GAP_Y)), "D", c))
-    for r in range(rows):
-        y = snap(r * py)
-        out.append(Unit((snap(-GAP_X - DUMMY_W), y, snap(-GAP_X), snap(y + u)), "D"))
-        out.append(Unit((snap(a[2] + GAP_X), y, snap(a[2] + GAP_X + DUMMY_W), snap(y + u)), "D"))
-    return out
-
-
-def floorplan(p: Plan) -> Floor:
-    """Place A2 at the origin, the ring, the buses, the switch row and the drops below it; the canopy in
-    its standalone default (default_canopy)."""
-    f = Floor(p)
-    cols, rows = p.grid
-    u = p.side_um
-    px, py = pitch(p)
-    counts = {"C2F": p.n_c2a, **{trim_group(k): 2 ** k for k in range(p.bits)}}
-    f.slots = assign_c2(cols, rows, counts, (px, py))
-    for (i, j), g in f.slots.items():
-        c, r = i + cols // 2, j + rows // 2
-        x, y = snap(c * px), snap(r * py)
-        f.units.append(Unit((x, y, snap(x + u), snap(y + u)), g, c))
-    f.a2_active = (0.0, 0.0, snap((cols - 1) * px + u), snap((rows - 1) * py + u))
-    ring = _ring(f)
-    f.units += ring
-    strips = (min(s.box[0] for s in ring), min(s.box[1] for s in ring), max(s.box[2] for s in ring),
-              max(s.box[3] for s in ring))
-    f.frame = grow(strips, BAND)
-    y = snap(f.frame[1] - MARGIN)
-    for net in bus_nets(p):
-        y = snap(y - BUS_W)
-        f.bus_y[net] = y
-        y = snap(y - R.M1_SPACE)
-    f.sw_y = snap(y - MARGIN)
-    f.x_out = snap((XOUT_COL + 1) * px - GAP_X / 2)
-    f.x_in = snap(f.x_out + px)
-    f.drop_y = snap(f.sw_y - DROP / 2)
-    f.bottom = snap(f.sw_y - SW_CELL_H - MARGIN - PIN_L)
-    f.canopy = default_canopy(f)
-    return f
-
-
-SW_CELL_H = 3.2                # switch cell height budget (nfet_01v8 with its tap, mirrored; checked)
-
-
-def default_canopy(f: Floor) -> dict:
-    """Standalone canopy: the plates in a row CANOPY_GAP under the body, C2P centred under the drops."""
-    p = f.plan
-    top = snap(f.bottom - CANOPY_GAP)
-    c2p = next(q for q in p.plates if q.group == "C2P")
-    x = snap((f.x_out + f.x_in) / 2 - c2p.w / 2)
+def dnl_errors(p: Plan) -> dict:
+    """{(dw, code): step error in mean LSB} of every step code -> code + 1 at the kit's dw corners (low,
+    nominal, high): the plates are sized for the nominal dw, so a plate's edge term differs from 2^k units' there.
+    One plate per bit instead of 2^k units: the edge term adds Ca * dw * (W + H) per plate, so the
+    largest step error is at the major carry (15 -> 16), a few hundredths of an LSB (mismatch of the
+    plates, sw_mm_cmim 0.47 % um / sqrt(area), is < 0.1 fF: far smaller)."""
+    top = 2 ** p.bits - 1
     out = {}
-    for q in p.plates:
-        out[q.name] = (x, snap(top - q.h), snap(x + q.w), top)
-        x = snap(x + q.w + CANOPY_SPACE)
+    for dw in (MIM_DW_LOW_UM, MIM_DW_UM, MIM_DW_HIGH_UM):
+        lsb = trim_c(p, top, dw) / top                            # the mean step at this dw
+        for code in range(top):
+            out[(dw, code)] = (trim_c(p, code + 1, dw) - trim_c(p, code, dw)) / lsb - 1
     return out
+
+
+def switch_size(k: int) -> tuple[float, int, float, int]:
+    """Bit k's switch: (nfet total W um, fingers, pfet total W um, fingers)."""
+    wn, wp = SW_WN_LSB_UM * 2 ** k, SW_WP_LSB_UM * 2 ** k
+    return snap(wn), max(1, round(wn / SW_FINGER_UM)), snap(wp), max(1, round(wp / SW_FINGER_UM))
