@@ -39,8 +39,8 @@ ASPECT_MAX = 20.0         # capm.6: plate length / width at most (no published v
 
 # ---- plates: floorplan choices (um). A plate's height is chosen for the islands it hosts in the top
 # cell (whirlo_xo16m.CANOPY); its width follows from its capacitance. --------------------------------
-PLATE_H = {"C2P": 60.0, "C1a": 60.0, "C1b": 60.0, "T4": 60.0, "T3": 60.0, "T2": 36.0, "T1": 18.0, "T0": 18.0}
-C1_SPLIT = (0.43, 0.57)   # C1 plates C1a, C1b as fractions of C1
+PLATE_H = {"C2P": 72.0, "C1a": 46.0, "C1b": 78.5, "T4": 72.0, "T3": 42.0, "T2": 36.0, "T1": 36.0, "T0": 18.0}
+C1_SPLIT = (0.2947, 0.7053)   # C1 plates C1a, C1b as fractions of C1
 SPLIT_TOL = 1e-9          # C1_SPLIT must add up to 1 within this
 DNL_MAX_LSB = 0.5         # worst step error of the trim over the kit's dw corners (a step < 0 LSB would
                           # be a non-monotonic code; 0.5 keeps a 2x margin)
@@ -63,6 +63,18 @@ SW_L_UM = R.POLY_MIN_W    # minimum L: lowest Ron per width and least junction o
 BLEED_SEG_L_UM = 34.0
 BLEED_SEGS = 2
 XHIGH_OHM_PER_UM = 7.35e3  # res_xhigh_po_0p35, kit tt 27 C (TOOLCHAIN.md 2.3: L 10 um = 73.5 kohm)
+
+BITS_MAX = 5              # trim bits the layout plan of trim_sw draws (spec trim_bits)
+XOUT_PEAK_V = 0.55        # largest XOUT amplitude with a bit closed (only bit 0 on; 0.3 V with bit 4)
+
+
+def bit_current_a(k: int) -> float:
+    """Peak 16 MHz current (A) through bit k's switch: w C_k V at XOUT_PEAK_V, kit tt."""
+    from whirlo.spec import load_spec
+
+    d = load_spec().design
+    return 2 * math.pi * d["f_target_hz"] * 2 ** k * d["trim_lsb_f"] * XOUT_PEAK_V
+
 
 FF = 1e-15                # farad per fF (netlist header)
 PF = 1e-12                # farad per pF (netlist header)

@@ -1,11 +1,14 @@
-"""Frames: blocks under a canopy plate of the load bank, as one slot of the top's channel router (gdstk, um).
+"""Frames: the load bank's plates as slots of the top's channel router, with circuit islands under them
+(gdstk, um).
 
-A frame is exactly the footprint of one plate (W x H of the bank's plan). Its blocks (a stack, top to
-bottom) sit inside it, PAD from its left and top edges. capm.10 allows only met2 and above across a plate
-edge, so every block pin is carried on met2 to the frame's edge: a met2 pin by a met2 extension, a met1 pin
-by a short met1 jog, a via1 and met2 from there (all of it under the plate). The router sees the frame as a
-block with met2 pins on its edges; its stubs change to met1 only JOG outside the frame, out from under the
-plate. Blocks inside a frame must draw nothing above met2 (the plate's met3 bottom plate lies over them).
+A frame is one plate's capm footprint plus the strip of its drops (cap_bank_draw.STRIP) on its top or
+bottom edge (`strip` "T" / "B"). Its blocks (a stack, top to bottom) sit under the plate, PAD inside its
+edges. capm.10 allows only met2 and above across a plate edge, so every block pin is carried on met2 to the
+frame's edge: a met2 pin by a met2 extension, a met1 pin by a short met1 jog, a via1 and met2 from there
+(all of it under the plate). The plate's own pins (its top net and VSS, on the drops) sit on the strip's
+edge, clear of the blocks' pins crossing it. The router sees a frame as a block with met2 pins on its
+edges. Blocks inside a frame must draw nothing above met2 (the plate's met3 bottom plate, on VSS, lies
+over them and shields them).
 """
 from __future__ import annotations
 
@@ -15,9 +18,10 @@ import gdstk
 
 from whirlo.layout import channels as C
 from whirlo.layout import rules as R
+from whirlo.layout.cap_bank_draw import PIN_W, STRIP, drop_xs
 from whirlo.layout.geom import EPS, Box, cuts, rect, snap
 
-PAD = 1.5                  # blocks from the frame's left / top edge: room for a met1 pin's jog and via1
+PAD = 1.5                  # blocks from the plate's edges: room for a met1 pin's jog and via1
 GAP = 2.0                  # between blocks stacked in a frame
 PROJ = 0.5                 # length of a projected pin at the frame edge (the router's PIN_REACH)
 JOG = 0.5                  # a met1 pin's jog out of its block before the via1 (the block keeps met1 behind it)
@@ -26,32 +30,45 @@ ABOVE_MET2 = ("met3", "via2", "via3", "met4", "capm", "cap2m", "met5", "via4")
 
 @dataclass
 class Frame:
-    """Plate footprint `name` of size (w, h) holding `members` (channels.Inst) stacked top to bottom."""
+    """Plate `name` (w x h um of capm) with its drop strip on side `strip`, holding `members`
+    (channels.Inst) stacked top to bottom; `nets`: {"top": top net of the plate, "VSS": ground net}."""
     name: str
     w: float
     h: float
     members: list
+    nets: dict = field(default_factory=dict)
+    strip: str = "T"
     origin: tuple = (0.0, 0.0)
     width_of: dict = field(default_factory=dict)       # net -> max extension width (um), e.g. track widths
     flip_x: bool = False
 
     @property
     def size(self) -> tuple[float, float]:
-        return self.w, self.h
+        return self.w, snap(self.h + STRIP)
 
     def outline(self) -> Box:
-        return (self.origin[0], self.origin[1], snap(self.origin[0] + self.w), snap(self.origin[1] + self.h))
+        w, h = self.size
+        return (self.origin[0], self.origin[1], snap(self.origin[0] + w), snap(self.origin[1] + h))
+
+    def plate_box(self) -> Box:
+        """The plate's capm box (top coordinates)."""
+        o = self.outline()
+        return (o[0], o[1], o[2], snap(o[1] + self.h)) if self.strip == "T" else (o[0], snap(o[3] - self.h), o[2], o[3])
 
     def layout(self) -> None:
-        """Place the members: left-aligned PAD in, stacked down from PAD below the top; raise if they do not fit."""
-        y = snap(self.origin[1] + self.h - PAD)
+        """Place the members: left-aligned PAD in, stacked down from PAD below the plate's top; raise if
+        they do not fit."""
+        if self.strip not in ("T", "B"):
+            raise ValueError(f"frame {self.name}: strip side {self.strip!r} (T or B)")
+        pb = self.plate_box()
+        y = snap(pb[3] - PAD)
         for m in self.members:
             mw, mh = m.size
-            m.origin = (snap(self.origin[0] + PAD), snap(y - mh))
+            m.origin = (snap(pb[0] + PAD), snap(y - mh))
             y = snap(y - mh - GAP)
             if mw + 2 * PAD > self.w + EPS:
                 raise ValueError(f"{m.name} ({mw} um wide) does not fit under plate {self.name} ({self.w} um)")
-        if y + GAP < self.origin[1] + PAD - EPS:
+        if y + GAP < pb[1] + PAD - EPS:
             raise ValueError(f"{[m.name for m in self.members]} do not fit under plate {self.name} ({self.h} um)")
 
     def _ext(self, m: C.Inst, p: C.PinRef) -> tuple[Box, list]:
@@ -79,8 +96,7 @@ class Frame:
         return proj, [("met1", _span(vert, a0, a1, inner, snap(at + sgn * h))), ("via", via),
                       ("met2", _span(vert, a0, a1, snap(at - sgn * h), edge))]
 
-    def pins(self) -> list[C.PinRef]:
-        """Every member pin that carries a top net, projected to the frame's edge on met2."""
+    def _member_pins(self) -> list[tuple[C.Inst, C.PinRef]]:
         self.layout()
         out = []
         last = len(self.members) - 1
@@ -88,21 +104,45 @@ class Frame:
             for p in m.pins():
                 if (p.side == "T" and i > 0) or (p.side == "B" and i < last):
                     raise ValueError(f"{m.name}.{p.pin} on side {p.side} inside the stack under {self.name}")
-                proj, _ = self._ext(m, p)
-                out.append(C.PinRef(self.name, f"{m.name}.{p.pin}", p.net, "met2", proj, p.side))
+                out.append((m, p))
+        return out
+
+    def busy(self) -> list[tuple[float, float]]:
+        """x spans of member pins that cross the strip (met2 from the plate edge to the frame edge)."""
+        return [(b[0], b[2]) for m, p in self._member_pins() if p.side == self.strip
+                for b in [self._ext(m, p)[0]]]
+
+    def drops(self) -> tuple[float, float]:
+        """x of the plate's top-net drop and VSS drop (cap_bank_draw.drop_xs, clear of busy())."""
+        return drop_xs(self.plate_box(), self.busy())
+
+    def pins(self) -> list[C.PinRef]:
+        """Every member pin that carries a top net, projected to the frame's edge on met2, and the plate's
+        two drop pins on the strip's edge."""
+        out = []
+        for m, p in self._member_pins():
+            proj, _ = self._ext(m, p)
+            out.append(C.PinRef(self.name, f"{m.name}.{p.pin}", p.net, "met2", proj, p.side))
+        fo = self.outline()
+        edge = fo[3] if self.strip == "T" else fo[1]
+        s = -1 if self.strip == "T" else 1
+        for key, x in zip(("top", "VSS"), self.drops()):
+            box = (snap(x - PIN_W / 2), min(edge, snap(edge + s * PROJ)), snap(x + PIN_W / 2), max(edge, snap(edge + s * PROJ)))
+            out.append(C.PinRef(self.name, f"{self.name}.{key}", self.nets[key], "met2", box, self.strip))
         return out
 
     def place(self, top: gdstk.Cell) -> None:
-        """The members' references and the pins' extensions into `top`."""
+        """The members' references and the pins' extensions into `top` (the plate is the bank's, drawn by
+        the caller with cap_bank.draw_plates)."""
         self.layout()
         for m in self.members:
             m.place(top)
-            for p in m.pins():
-                for layer, box in self._ext(m, p)[1]:
-                    if layer == "via":
-                        cuts(top, "via", box, R.VIA1, R.VIA1_SPACE, R.M2_ENC_VIA1, R.M2_ENC_VIA1)
-                    else:
-                        rect(top, layer, box)
+        for m, p in self._member_pins():
+            for layer, box in self._ext(m, p)[1]:
+                if layer == "via":
+                    cuts(top, "via", box, R.VIA1, R.VIA1_SPACE, R.M2_ENC_VIA1, R.M2_ENC_VIA1)
+                else:
+                    rect(top, layer, box)
 
 
 def _span(vert: bool, a0: float, a1: float, u0: float, u1: float) -> Box:

@@ -23,35 +23,32 @@ import gdstk
 from whirlo.layout import channels as C
 from whirlo.layout import top_canopy as TC
 from whirlo.layout import top_floor as F
-from whirlo.layout.cap_bank import body_box
 from whirlo.layout import rules as R
 from whirlo.layout.geom import EPS, Box, Drawn, label, rect, snap, sub_label
 from whirlo.layout.netparse import netlist_path
 from whirlo.verify.lvs import subckt_summary
 
 CELL = "whirlo_xo16m"
-CAP = "Xbank"                                   # the load bank: body in a row, canopy plates over frames
-# A row is a list of slots left to right; a slot is one instance, a canopy frame (a plate name of CANOPY) or
-# a tuple stacked top to bottom (blocks in a stack may have pins only on their left and right edges, except
-# the top one's top and the bottom one's bottom edge).
-# Row 0: the bank's body (its pins on its bottom edge face H1), the detector and the valid comparator beside
-# it. Row 1: the canopy (C2P, C1a, C1b, plates of the bank over circuit islands: the amplifier under C2P
-# right under the bank's XIN / XOUT drops, the loop and the bias under C1), the trim logic under the bank's
-# G pins. Row 2: the kick, the boost, the squarer (its CLK leaves on the trunk at the bottom, far from the
-# detector and from XIN). A block drops in under a plate by naming it in CANOPY (it must draw nothing above
-# met2; frames.py), anywhere else by naming it in FLOOR.
-CANOPY = {"C2P": ("Xcore",), "C1a": ("Xloop",), "C1b": ("Xbias",)}
-CANOPY_ROW = 1
-FLOOR = ((CAP, ("Xdet", "Xvalid")),
-         ("C2P", "C1a", "C1b", "Xctrl"),
-         ("Xkick", "Xboost", "Xsq"))
-FLIP_X = {"Xcore"}                              # mirrored: XOUT left (towards the bank's XOUT), XIN right
-# Track widths (um) of the supply and crystal nets (others: C.TW). Track order in every channel from the
-# top: the crystal nets first (under the bank's drops), the clock last, supplies between them and the
-# detector nets.
-WIDE = {"VDD": 1.2, "VSS": 1.2, "XIN": 0.8, "XOUT": 0.8}
-ORDER = ("XOUT", "XIN", "VSS", "G0", "G1", "G2", "G3", "G4", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4",
-         "DET", "REF", "REFV", "PBIAS", "NBIAS", "VBP", "BOOST", "ENB", "EN", "VALID", "VDD", "CLK")
+CAP = "Xbank"                                   # the load bank: its plates are frames (top_canopy.py)
+# A row is a list of slots left to right; a slot is one instance, a plate of the bank (a frame, with the
+# blocks CANOPY puts under it) or a tuple stacked top to bottom (blocks in a stack may have pins only on
+# their left and right edges, except the top one's top and the bottom one's bottom edge; a plate's drops
+# are on its strip's edge, STRIPS). A block drops in under a plate by naming it in CANOPY (it must draw
+# nothing above met2; frames.py), anywhere else by naming it in FLOOR.
+CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P": ("Xvalid",), "T3": ("Xtsw",)}
+STRIPS = {"T1": "B"}
+FLOOR = (("Xdet", "C1b", ("T2", "T1")),
+         ("T4", "C2P", "T3"),
+         ("Xkick", "C1a", "Xsq", "Xctrl", "T0"))
+FLIP_X = set()
+# Track widths (um) of the supply, crystal and trim-plate nets (others: C.TW): NTk carries bit k's 16 MHz
+# current (0.6 mA peak for bit 4) in series with its switch (Ron 33-74 ohm), so its tracks are wide.
+# Track order in every channel from the top: the crystal and plate nets first, the clock last, supplies
+# between them and the detector nets.
+WIDE = {"VDD": 1.2, "VSS": 1.2, "XIN": 0.8, "XOUT": 1.2, "NT4": 2.0, "NT3": 1.2, "NT2": 0.8}
+ORDER = ("XOUT", "NT4", "NT3", "NT2", "NT1", "NT0", "XIN", "VSS", "G0", "G1", "G2", "G3", "G4", "TRIM0", "TRIM1",
+         "TRIM2", "TRIM3", "TRIM4", "DET", "REF", "REFV", "PBIAS", "NBIAS", "VBP", "BOOST", "ENB", "EN", "VALID",
+         "VDD", "CLK")
 MARGIN = 1.0                                    # die edge beyond the outermost shapes
 STACK_GAP = 2 * C.CLEAR                         # between blocks stacked in one slot
 IO_PAD = snap(C.CLEAR - 2 * C.SPACE)            # met2 pin pad at the left edge, clear of the trunk's tracks
@@ -94,9 +91,8 @@ class Top:
     problems: list = field(default_factory=list)
     boundary: Box = (0.0, 0.0, 0.0, 0.0)
     shapes: list = field(default_factory=list)      # routing shapes (channels.Shape), net-tagged
-    ties: list = field(default_factory=list)        # via2 boxes of the canopy's VSS ties (top coordinates)
-    footprints: dict = field(default_factory=dict)  # what the router placed: blocks, the bank's body, the
-                                                    # canopy frames (blocks under a plate inside theirs)
+    footprints: dict = field(default_factory=dict)  # what the router placed: blocks and the plates' frames
+                                                    # (blocks under a plate inside theirs)
 
 
 def load_instances(strict: bool = True, netlist: Path | None = None) -> tuple[dict, dict]:
@@ -118,7 +114,7 @@ def load_instances(strict: bool = True, netlist: Path | None = None) -> tuple[di
         unpinned = [p for p in nets if p not in d.pins]
         if unpinned and strict:
             raise ValueError(f"{name}: ports {unpinned} of {cell} have no layout pin")
-        insts[name] = C.Inst(name, d, used, flip_x=name in FLIP_X, body=body_box() if name == CAP else None)
+        insts[name] = C.Inst(name, d, used, flip_x=name in FLIP_X)
     return insts, missing
 
 
@@ -129,34 +125,30 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     insts, missing = load_instances(strict, netlist)
     if CAP not in insts:
         raise RuntimeError(f"the bank {CAP} cannot be drawn: {missing.get(CAP)}")
-    fr = TC.frames(insts, CANOPY, WIDE)
-    rinsts = TC.router_insts(insts, fr)
+    fr = TC.frames(insts, insts[CAP], CANOPY, STRIPS, WIDE)
+    rinsts = TC.router_insts(insts, CAP, fr)
     rows = [[s for s in (tuple(n for n in F.slot_names(slot) if n in rinsts) for slot in row) if s]
             for row in FLOOR]
     io = top_ports(netlist)
     for inst in rinsts.values():
         inst.origin = (0.0, 0.0)
     pl = F.plan(rinsts, rows, io, STYLE)
-    F.place(rinsts, rows, pl, STYLE)
-    d = TC.row_shift(rinsts, CAP, STYLE.align, fr)
-    cap_row = next(r for r, row in enumerate(rows) if CAP in F.row_names(row))
-    die = F.place(rinsts, rows, pl, STYLE, {CANOPY_ROW: d} if d > 0 else {cap_row: -d})
-    tie_vias = TC.draw_bank(insts[CAP], fr)
+    die = F.place(rinsts, rows, pl, STYLE)
     top = gdstk.Cell(CELL)
     for inst in rinsts.values():
         inst.place(top)
+    TC.draw_bank(top, fr)
     rt, io_boxes = F.route(top, rinsts, rows, pl, die, io, STYLE)
     outlines = {n: i.outline() for n, i in rinsts.items()}
     pin_boxes = [(n, p.box) for n, i in rinsts.items() for p in i.pins()]
     problems = C.check(rt.shapes, outlines, pin_boxes)
-    problems += [f"canopy VSS tie {v} lands on no met2 VSS stub" for v in TC.uncovered(tie_vias, rt.shapes)]
     problems += [f"two different cells named {n} in the blocks" for n in
-                 C.same_name_conflicts([i.drawn.cell for i in insts.values()])]
+                 C.same_name_conflicts([i.drawn.cell for n, i in insts.items() if n != CAP])]
     rect(top, "pr_boundary", die)
     sub_label(top, "VSS", (die[0], die[1], die[0] + C.PIN_LEN, die[1] + C.PIN_LEN))
     pins = {net: label(top, net, "met2", b) for net, b in io_boxes.items()}
     drawn = Drawn(top, pins, reference_text(netlist))
-    return Top(drawn, insts, missing, problems, die, rt.shapes, tie_vias, outlines)
+    return Top(drawn, insts, missing, problems, die, rt.shapes, outlines)
 
 
 def plant_short(t: Top, a: str, b: str, name: str = "fault_short") -> gdstk.Cell:
