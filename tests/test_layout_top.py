@@ -175,10 +175,9 @@ def test_generator_hygiene(top):
 
 
 def _bank_plates(top) -> list:
-    """The bank's capm polygons in top coordinates."""
+    """The bank's capm polygons (drawn flat into the top; the blocks' own MiMs are in their references)."""
     cap = T.R.DRAW["capm"]
-    return [p for ref in top.drawn.cell.references if ref.cell.name == "cap_bank"
-            for p in ref.get_polygons() if (p.layer, p.datatype) == cap]
+    return [p for p in top.drawn.cell.polygons if (p.layer, p.datatype) == cap]
 
 
 def test_bank_plates_straddle_nothing_in_the_top(top):
@@ -213,27 +212,37 @@ def test_islands_lie_under_their_plates(top):
             assert len(inside) == 1, (plate, m, o)
 
 
-def test_the_amplifier_ground_ties_to_the_plates(top):
-    """The canopy's VSS sheet drops onto the core's own VSS stub just below plate C2P (the load capacitors'
-    ground current returns into the amplifier's source, not round through the bank's pin); the check
-    that a tie lands on a met2 VSS stub fails on a stub of another net."""
-    from whirlo.layout import top_canopy as TC
+def test_every_plate_is_drawn_and_its_drops_are_routed(top):
+    """Eight plates, one per frame, each of its plan's size; each plate's two drop pins (its top net and
+    VSS) meet a met2 routing shape of their own net; the check fails on routing of another net."""
+    from whirlo.layout.cap_bank import plan
 
-    vias = top.ties
-    core = top.insts["Xcore"].outline()
-    assert len(vias) == 1 and core[0] < vias[0][0] < core[2] and vias[0][3] < core[1]
-    assert TC.uncovered(vias, top.shapes) == []
+    p = plan()
+    boxes = sorted(p_.bounding_box() for p_ in _bank_plates(top))
+    assert len(boxes) == len(p.plates)
+    for name, f in top.frames.items():
+        b = f.plate_box()
+        assert ((b[0], b[1]), (b[2], b[3])) in boxes, name
+
+    def touched(pin, shapes) -> bool:
+        return any(s.layer == "met2" and s.net == pin.net and s.box[0] < pin.box[2] and pin.box[0] < s.box[2]
+                   and s.box[1] <= pin.box[3] and pin.box[1] <= s.box[3] for s in shapes)
+
+    drops = [q for f in top.frames.values() for q in f.pins() if q.pin.startswith(f"{f.name}.")]
+    assert len(drops) == 2 * len(p.plates)
+    assert all(touched(q, top.shapes) for q in drops), [q for q in drops if not touched(q, top.shapes)]
     other = [C.Shape(s.layer, s.box, "EN") for s in top.shapes]
-    assert TC.uncovered(vias, other) == vias
+    assert not any(touched(q, other) for q in drops)
 
 
 def test_a_block_drawing_above_met2_cannot_go_under_a_plate(top):
     """The detector draws MiMs (met3, capm, met4): naming it under a plate fails with its name."""
     from whirlo.layout import top_canopy as TC
 
+    bank = top.insts[T.CAP]
     with pytest.raises(ValueError, match="Xdet draws"):
-        TC.frames(top.insts, {"C1b": ("Xdet",)}, T.WIDE)
-    assert TC.frames(top.insts, T.CANOPY, T.WIDE)                # the real canopy passes
+        TC.frames(top.insts, bank, {"C1b": ("Xdet",)}, {}, T.WIDE)
+    assert TC.frames(top.insts, bank, T.CANOPY, T.STRIPS, T.WIDE)     # the real canopy passes
 
 
 def test_committed_lef_is_current(top):

@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 241.145 BY 283.080 ;
+  SIZE 223.860 BY 270.760 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 274.840 0.720 276.040 ;
+        RECT 0.000 261.120 0.720 262.320 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 278.940 0.720 280.140 ;
+        RECT 0.000 265.680 0.720 266.880 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 280.280 0.720 281.080 ;
+        RECT 0.000 267.020 0.720 267.820 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 159.515 0.720 160.315 ;
+        RECT 0.000 156.850 0.720 158.050 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 276.640 0.720 276.960 ;
+        RECT 0.000 262.460 0.720 262.780 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 154.475 0.720 154.795 ;
+        RECT 0.000 61.350 0.720 61.670 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 154.015 0.720 154.335 ;
+        RECT 0.000 60.890 0.720 61.210 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 153.555 0.720 153.875 ;
+        RECT 0.000 60.430 0.720 60.750 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 153.095 0.720 153.415 ;
+        RECT 0.000 59.970 0.720 60.290 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 152.635 0.720 152.955 ;
+        RECT 0.000 59.510 0.720 59.830 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 78.435 0.720 78.755 ;
+        RECT 0.000 55.410 0.720 55.730 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 276.180 0.720 276.500 ;
+        RECT 0.000 145.510 0.720 145.830 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 12.915 3.450 232.265 260.905 ;
+      RECT 17.935 4.665 213.335 259.995 ;
     LAYER met1 ;
-      RECT 0.000 1.000 235.245 281.080 ;
+      RECT 0.000 1.000 220.250 268.760 ;
     LAYER met2 ;
-      RECT 0.860 1.000 240.085 281.080 ;
+      RECT 0.860 1.000 220.250 268.760 ;
     LAYER met3 ;
-      RECT 10.100 3.310 240.145 273.840 ;
+      RECT 14.980 4.625 223.000 260.120 ;
     LAYER met4 ;
-      RECT 10.120 3.590 240.145 273.820 ;
+      RECT 15.260 6.395 222.720 260.120 ;
   END
 END whirlo_xo16m
 

@@ -41,7 +41,7 @@ def main() -> int:
 
     top = whirlo_xo16m(strict=False)
     used = sum((b[2] - b[0]) * (b[3] - b[1]) for b in top.footprints.values())
-    print(f"area: the top's {len(top.footprints)} footprints (blocks, bank body, canopy plates with their islands) "
+    print(f"area: the top's {len(top.footprints)} footprints (blocks, the bank's plates as frames with their islands) "
           f"{used:.0f} um2 = {used * 1e-6:.4f} mm2, before channels and packing")
     mm2 = drawn_um2(top.drawn.cell) * 1e-6
     if top.missing:

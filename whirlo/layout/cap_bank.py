@@ -20,7 +20,7 @@ from whirlo.layout.cap_bank_draw import M4_INSET, bottom, drop_xs, drops, plate,
 from whirlo.layout.cap_bank_net import bank_ports, bank_text, load_text, sw_text
 from whirlo.layout.cap_bank_plan import (ASPECT_MAX, CELL, LOAD_NETLIST_NAME, MIM_DW_UM, NETLIST_NAME, SW_NETLIST_NAME,
                                          Plan, Plate, dnl_errors, plan, plate_c, switch_size)
-from whirlo.layout.geom import Box, Drawn, label, snap
+from whirlo.layout.geom import EPS, Box, Drawn, label, snap, sub_label
 
 __all__ = ["ASPECT_MAX", "MIM_DW_UM", "Plan", "Plate", "cap_bank", "dnl_errors", "draw_plates", "plan", "plate_c",
            "switch_size"]
@@ -29,14 +29,16 @@ ROW_GAP = 3.0             # standalone: between neighbouring plates (capm.2a, me
 BRIDGE_W = 2.0            # standalone: met4 bridge C1a-C1b and the met3 sheet's links between plates
 
 
-def draw_plates(cell: gdstk.Cell, p: Plan, boxes: dict, xs: dict | None = None, sides: dict | None = None) -> dict:
+def draw_plates(cell: gdstk.Cell, p: Plan, boxes: dict, xs: dict | None = None, sides: dict | None = None,
+                strict: bool = True) -> dict:
     """Draw every plate at its capm box ({name: box}) with its drops at xs {name: (x top, x VSS)} (default:
     drop_xs of the plate alone) in its strip on sides {name: "T" | "B"} (default T). Return {name: {net:
-    met2 pin box}} with the plate's top net and VSS."""
+    met2 pin box}} with the plate's top net and VSS. strict: a box must be its plate's planned size (tests
+    plant mis-sized plates with strict=False)."""
     out = {}
     for q in p.plates:
         b = boxes[q.name]
-        if abs((b[2] - b[0]) - q.w) > 1e-6 or abs((b[3] - b[1]) - q.h) > 1e-6:
+        if strict and (abs((b[2] - b[0]) - q.w) > EPS or abs((b[3] - b[1]) - q.h) > EPS):
             raise ValueError(f"plate {q.name} placed {b}, planned {q.w} x {q.h}")
         plate(cell, b)
         poly(cell, "met3", [bottom(b)])
@@ -55,13 +57,9 @@ def row_boxes(p: Plan) -> dict:
     return out
 
 
-def cap_bank(name: str = CELL) -> Drawn:
-    """The standalone bank cell: plates in a row, one met3 sheet (links along the bottom), C1a-C1b met4
-    bridge; pins on the drops (XIN on C1a's)."""
-    p = plan()
-    boxes = row_boxes(p)
-    cell = gdstk.Cell(name)
-    pins = draw_plates(cell, p, boxes)
+def link_shapes(p: Plan, boxes: dict) -> tuple[list, list]:
+    """Standalone: met3 links joining neighbouring plates' bottom plates along their bottoms (one VSS sheet)
+    and met4 bridges between neighbours of the same top net (C1a-C1b)."""
     order = [q.name for q in p.plates]
     links, bridges = [], []
     for a, b in zip(order, order[1:]):
@@ -70,16 +68,40 @@ def cap_bank(name: str = CELL) -> Drawn:
         if p.plate(a).top == p.plate(b).top:
             bridges.append((snap(ba[2] - M4_INSET), snap(ba[1] + M4_INSET), snap(bb[0] + M4_INSET),
                             snap(ba[1] + M4_INSET + BRIDGE_W)))
+    return links, bridges
+
+
+def cap_bank(name: str = CELL, boxes: dict | None = None, strict: bool = True) -> Drawn:
+    """The standalone bank cell: plates in a row (or at `boxes`), one met3 sheet (links along the bottom),
+    C1a-C1b met4 bridge; one pin per net on its first drop (XIN on C1a's)."""
+    p = plan()
+    boxes = boxes or row_boxes(p)
+    cell = gdstk.Cell(name)
+    pins = draw_plates(cell, p, boxes, strict=strict)
+    links, bridges = link_shapes(p, boxes)
     poly(cell, "met3", links)
     if bridges:
         poly(cell, "met4", bridges)
-    seen, drawn = set(), {}
+    drawn = {}
     for q in p.plates:
         for net, box in pins[q.name].items():
-            if net not in seen:
-                seen.add(net)
+            if net not in drawn:
                 drawn[net] = label(cell, net, "met2", box)
+    v = drawn["VSS"].box                       # the substrate under the bank is VSS (no floating VSUBS)
+    sub_label(cell, "VSS", v)
     return Drawn(cell, {n: drawn[n] for n in bank_ports(p)}, bank_text(p, name))
+
+
+def overlap_pairs(cell: gdstk.Cell, boxes: dict, f_per_um2: float) -> dict:
+    """{(top net, "VSS"): F} of met4-over-plate area capacitance that Magic adds to each plate
+    (whirlo/verify/mim_overlap.py), from the cell's met4 inside each plate's capm box."""
+    from whirlo.verify.mim_overlap import met4_over
+
+    out: dict = {}
+    for q in plan().plates:
+        key = (q.top, "VSS")
+        out[key] = out.get(key, 0.0) + met4_over(cell, boxes[q.name]) * f_per_um2
+    return out
 
 
 def write_netlists() -> list[str]:

@@ -5,7 +5,7 @@ instantiate them). `python -m whirlo.layout.cap_bank netlist` writes all three.
 from __future__ import annotations
 
 from whirlo.layout.cap_bank_plan import (BLEED_SEG_L_UM, BLEED_SEGS, CELL, FF, LOAD_CELL, MIM, MIM_DW_UM, NFET, PF,
-                                         PFET, RES, SW_CELL, XHIGH_OHM_PER_UM, SW_FINGER_UM, SW_L_UM, SW_WN_LSB_UM, SW_WP_LSB_UM,
+                                         PFET, RES, SW_CELL, XHIGH_OHM_PER_UM, KOHM, SW_FINGER_UM, SW_L_UM, SW_WN_LSB_UM, SW_WP_LSB_UM,
                                          Plan, switch_size)
 from whirlo.layout.geom import fmt
 
@@ -56,13 +56,15 @@ def sw_text(p: Plan, name: str = SW_CELL) -> str:
         f"* Switch k: nfet_01v8_lvt W = {fmt(SW_WN_LSB_UM)} um * 2^k (gate Gk) || pfet_01v8 W = {fmt(SW_WP_LSB_UM)} um * 2^k"
         f" (gate GBk = !Gk, lg_inv), L = {fmt(SW_L_UM)}, fingers of {fmt(SW_FINGER_UM)} um.",
         "*   XOUT sits at 0.4-0.65 V DC with up to 1.1 Vpp on it: the lvt nfet conducts from the DC level down, the",
-        "*   pfet over the crest; Ron of bit 4 at 0.6 V is 33 / 74 / 18 ohm (tt / ss 125 C 1.62 V / ff -40 C 1.98 V),",
-        "*   below the old bottom-plate switch's 59 / 95 / 39 ohm; w Ron C = 0.035 / 0.077 / 0.019 (bit's Q 29 / 13 / 53).",
+        "*   pfet over the crest. tests/test_trim_sw.py (bench/tb_trim_sw.spice): Ron of bit 4 at XOUT 0.4 / 0.6 V is",
+        "*   24.6 / 32.3 (tt), 45.9 / 71.2 (ss 125 C 1.62 V), 15.3 / 18.0 ohm (ff -40 C 1.98 V), against the replaced",
+        "*   bottom-plate switch's 58.5 / 95.1 / 39.1 ohm; closed at full swing its C stays within 1 % and its loss",
+        "*   below the old switch's (bit's Q 12-15 at ss 125 C, 26 at tt).",
         "* Open bit: NTk floats behind the gate's junctions (n+ to VSS, p+ in the VDD n-well: it cannot leave the",
         f"*   rails by more than a diode); the bleed Rk ({BLEED_SEGS} x res_xhigh_po_0p35 L = {fmt(BLEED_SEG_L_UM)},"
-        f" ~{r_k / 1e3:.0f} kohm) holds it at XOUT's DC level",
-        "*   (tau = R C <= 5.2 us), so a bit closes without a charge-sharing step on XOUT. Drains on XOUT (fewer",
-        "*   diffusion strips than the sources): the open gate adds ~31 fF per 16 LSB of junction to XOUT.",
+        f" ~{r_k / KOHM:.0f} kohm) holds it at XOUT's DC level",
+        "*   (tau = R C <= 5.2 us), so a bit closes without a charge-sharing step on XOUT. Drains on XOUT: the open",
+        "*   gates add 62-68 fF to XOUT (in the spec's c_dev_xout_f); the bleeds 2 uS each.",
     ]
     lines = []
     for k in range(p.bits):

@@ -78,6 +78,7 @@ def bit_current_a(k: int) -> float:
 
 FF = 1e-15                # farad per fF (netlist header)
 PF = 1e-12                # farad per pF (netlist header)
+KOHM = 1e3                # ohm per kohm (netlist header)
 
 
 @dataclass(frozen=True)

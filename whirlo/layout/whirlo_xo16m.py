@@ -93,6 +93,7 @@ class Top:
     shapes: list = field(default_factory=list)      # routing shapes (channels.Shape), net-tagged
     footprints: dict = field(default_factory=dict)  # what the router placed: blocks and the plates' frames
                                                     # (blocks under a plate inside theirs)
+    frames: dict = field(default_factory=dict)      # plate name -> Frame (frames.py)
 
 
 def load_instances(strict: bool = True, netlist: Path | None = None) -> tuple[dict, dict]:
@@ -148,7 +149,7 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     sub_label(top, "VSS", (die[0], die[1], die[0] + C.PIN_LEN, die[1] + C.PIN_LEN))
     pins = {net: label(top, net, "met2", b) for net, b in io_boxes.items()}
     drawn = Drawn(top, pins, reference_text(netlist))
-    return Top(drawn, insts, missing, problems, die, rt.shapes, outlines)
+    return Top(drawn, insts, missing, problems, die, rt.shapes, outlines, fr)
 
 
 def plant_short(t: Top, a: str, b: str, name: str = "fault_short") -> gdstk.Cell:

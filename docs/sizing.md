@@ -57,7 +57,7 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 ## Budgets
 
 - Current: boost 0.833 mA (start-up only); regulated core 85.7 uA; steady total 111 uA. Start-up energy 771 nJ.
-- MiM: C1 bank 15.6 pF, C2 fixed 7.71 pF, trim 20.1 pF, total 45 pF: 0.0271 mm2; block estimate 0.0331 mm2 against 0.04 mm2.
+- MiM: C1 bank 15.7 pF, C2 fixed 7.74 pF, trim 20.1 pF, total 45 pF: 0.0271 mm2; block estimate 0.0331 mm2 against 0.04 mm2.
 
 ## Paper checks against the spec
 
