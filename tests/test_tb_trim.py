@@ -18,17 +18,22 @@ from whirlo.spec import load_spec
 SPEC = load_spec()
 ROWS = ("f_err_trim_ppm", "trim_range_ppm", "trim_nonmono")
 # Planted faults in copies of netlist/cap_bank.spice (build/faults/, the source is never touched):
-# bit 2's switch gate tied to VSS (bit stuck open: code 4 = code 0 in capacitance), and bit 1's capacitor
-# doubled to 4 units (code 3 = 5 units > code 4 = 4 units: the frequency rises from code 3 to 4).
+# bit 2's plate cut off its switch (top on VSS: bit stuck open, code 4 = code 0 in capacitance), and bit 1's
+# plate twice as wide (~4 LSB: code 3 ~5 LSB > code 4 = 4 LSB, the frequency rises from code 3 to 4).
 def _line(prefix: str) -> str:
     """The generated cap_bank line starting with prefix (unit sizes follow the spec, so never typed here)."""
     text = (repo_root() / "netlist" / "cap_bank.spice").read_text()
     return next(l for l in text.splitlines() if l.startswith(prefix))
 
 
+def _doubled(line: str) -> str:
+    w = next(x for x in line.split() if x.startswith("W="))
+    return line.replace(w, f"W={2 * float(w[2:]):g}")
+
+
 FAULTS = {
-    "stuck_bit2": ("XS2 nt2 G2 VSS VSS", "XS2 nt2 VSS VSS VSS"),
-    "bit1_double": (_line("XCT1 "), _line("XCT1 ").replace(" m=2", " m=4")),
+    "stuck_bit2": ("XCT2 NT2 VSS", "XCT2 VSS VSS"),
+    "bit1_double": (_line("XCT1 "), _doubled(_line("XCT1 "))),
 }
 
 

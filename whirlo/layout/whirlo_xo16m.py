@@ -30,6 +30,13 @@ from whirlo.verify.lvs import subckt_summary
 
 CELL = "whirlo_xo16m"
 CAP = "Xbank"                                   # the load bank: its plates are frames (top_canopy.py)
+# Where the islands go and why: under C1b (XIN) the amplitude loop and the PTAT bias (quiet analog, slow
+# nodes); under C1a (XIN) the core amplifier, whose gate is XIN; under C2P (XOUT) the valid comparator;
+# under T4 the boost (off in steady state); under T3 trim_sw (static gates, next to the plates it switches).
+# Outside the plates: the detector (its MiM strip), the kick and the squarer (their MiMs) and xo_ctrl
+# (met3). The squarer (CLK, the one 16 MHz digital edge) and xo_ctrl sit at the left end of the bottom
+# row, by the trunk where CLK leaves, with the kick between them and C1a; no XIN plate is beside them.
+# Every island lies under its plate's VSS bottom plate, which shields it from the plate's top.
 # A row is a list of slots left to right; a slot is one instance, a plate of the bank (a frame, with the
 # blocks CANOPY puts under it) or a tuple stacked top to bottom (blocks in a stack may have pins only on
 # their left and right edges, except the top one's top and the bottom one's bottom edge; a plate's drops
@@ -39,7 +46,7 @@ CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P"
 STRIPS = {"T1": "B"}
 FLOOR = (("Xdet", "C1b", ("T2", "T1")),
          ("T4", "C2P", "T3"),
-         ("Xkick", "C1a", "Xsq", "Xctrl", "T0"))
+         ("Xsq", "Xctrl", "Xkick", "C1a", "T0"))
 FLIP_X = set()
 # Track widths (um) of the supply, crystal and trim-plate nets (others: C.TW): NTk carries bit k's 16 MHz
 # current (0.6 mA peak for bit 4) in series with its switch (Ron 33-74 ohm), so its tracks are wide.
