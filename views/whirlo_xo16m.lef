@@ -106,15 +106,15 @@ MACRO whirlo_xo16m
   END VALID
   OBS
     LAYER li1 ;
-      RECT 17.935 4.665 213.335 259.995 ;
+      RECT 17.145 4.665 213.335 259.995 ;
     LAYER met1 ;
       RECT 0.000 1.000 220.250 268.760 ;
     LAYER met2 ;
       RECT 0.860 1.000 220.250 268.760 ;
     LAYER met3 ;
-      RECT 14.980 4.625 223.000 260.120 ;
+      RECT 13.275 4.625 223.000 260.120 ;
     LAYER met4 ;
-      RECT 15.260 6.395 222.720 260.120 ;
+      RECT 12.920 6.395 222.720 260.120 ;
   END
 END whirlo_xo16m
 

@@ -1,53 +1,96 @@
-# Top cell floorplan: the load bank as a canopy over circuit islands
+# Top cell floorplan: every bank plate on a VSS bottom, circuit islands under the plates
 
 `whirlo_xo16m` (whirlo/layout/whirlo_xo16m.py) places the blocks with the channel router (channels.py,
-top_floor.py). The load bank `cap_bank` has two parts:
+top_floor.py). The load bank is two netlist cells:
 
-- **body** (cap_bank_draw.py): the 5-bit trim as a 7 x 5 common-centroid array of one unit (the trim LSB,
-  17.88 um), bit 0 in the centre, every bit's centroid on the centre, the 4 slots left over holding C2F
-  units; one dummy segment (1 um wide, capm.6 aspect <= 20) beside every outer unit edge; the units'
-  bottom plates reach met2 tracks under the units through a via2 tab (met2 may cross plate edges), the
-  tracks land on met1 buses below the ring, the switches sit below the buses. All pins on met2 at the
-  body's bottom edge. 139.9 x 112.3 um, 1.45 fF/um^2.
-- **canopy** (cap_bank_canopy.py): C1 as plates C1a, C1b (top XIN) and the rest of C2's fixed part as
-  C2P (top XOUT), 60 um tall, drawn whole (no ratio to hold), on one met3 VSS sheet. capm.12 (maximum
-  plate area) and capm.6 (aspect ratio) have no published values; 20 is held as the aspect limit.
+- **cap_bank** (netlist/cap_bank.spice, drawn by cap_bank.py / cap_bank_draw.py): eight plates, each one
+  cap_mim_m3_1 with its met3 bottom plate on VSS: C1a, C1b (top XIN), C2P (top XOUT, C2's fixed part) and
+  T0..T4 (tops NT0..NT4, trim bit k = 2^k LSB). Every plate is drawn whole, with a 2.12 um strip on its top
+  or bottom edge that holds its two drops: the top net (met4 tongue, a met3 pad capm.11 clear of the plate,
+  2 x 2 via3 / via2, met2 pin) and VSS (a tab of the bottom plate, via2 capm.8 clear, met2 pin).
+- **trim_sw** (netlist/trim_sw.spice, drawn by the block generator, trim_sw.py): bit k joins NTk to XOUT by
+  a transmission gate (nfet_01v8_lvt 2.52 um * 2^k, pfet_01v8 5.04 um * 2^k, gate inverter lg_inv) with a
+  500 kohm bleed XOUT-NTk. 52.2 x 38.1 um, nothing above met2.
 
-The top puts circuit islands under the canopy (top_canopy.py, frames.py): a frame is exactly one plate's
-footprint; its blocks sit PAD inside, every pin carried on met2 to the frame edge (capm.10: only met2 and
-above cross a plate edge; a block under a plate must draw nothing above met2: the plate's met3 bottom
-plate, on VSS, lies over it and shields it). The router sees a frame as a block with met2 pins; the bank
-is redrawn with its plates on the frames; straps: met3 VSS sheet to the body's ring frame, met4 C2P to the
-XOUT drop, met4 C1 to the XIN drop; the canopy's VSS sheet also drops onto the amplifier's own VSS stub
-below C2P (the load capacitors' ground current returns into the core's source).
+Both are generated from the spec by `python -m whirlo.layout.cap_bank netlist` (with netlist/xo_load.spice,
+the two together as the benches instantiate them).
 
-**Adding a block**: under a plate, name it in `CANOPY` (it must fit: width + 2 PAD, stacked heights +
-PAD + gaps; it may have top pins only as the first and bottom pins only as the last of a stack);
-elsewhere, name it in `FLOOR`.
+## Why the switches moved to the top plate
+
+With the switches on the bottom plates, the trim units' met3 was on NTk, swinging with XOUT when a bit is
+open: nothing could lie under them. With every bottom plate on VSS the whole bank (21.7k um2 of capm) is
+VSS met3 that shields what lies under it.
+
+The switch now sits between XOUT (0.4-0.65 V DC, up to 1.1 Vpp at low codes) and the plate. An nfet_01v8
+there opens above ~0.8 V at 1.62 V (body effect), so the gate is an lvt nfet (the DC level and below) with
+a pfet (the crest). Sized for at most the old switch's Ron at XOUT's DC level (tests/test_trim_sw.py, bench
+tb_trim_sw): Ron of bit 4 at 0.4 / 0.6 V is 24.6 / 32.3 ohm (tt), 45.9 / 71.2 (ss 125 C 1.62 V), 15.3 / 18.0
+(ff -40 C 1.98 V) against the old 58.5 / 95.1 / 39.1; w Ron C of bit 4 (1/(w C) = 956 ohm) 0.034 / 0.074 /
+0.019. Closed at full swing (0.3 and 0.55 V on XOUT) the bit's C stays within 1.0 % of its small-signal value
+and its loss below the old switch's (bit Q 12-15 at ss 125 C, 26 at tt, 63-94 at ff -40 C). At ss -40 C
+1.62 V (not a ci corner) the gap between the nfet's and the pfet's conduction reaches 0.8-1.0 V: a closed bit
+loses ~7 % of its C at 0.3 V swing on a 0.6 V DC level (a trim gain error, the same for every bit, so no
+monotonicity loss), ~0 % on a 0.45 V DC level (probe runs during sizing, not a test).
+
+An open bit's plate floats behind the gate's junctions (n+ to VSS, p+ in the VDD n-well: it cannot leave
+the rails by more than a diode). The bleed holds it at XOUT's DC level (tau <= 5.2 us, so the plate is there
+long before the code is applied after start-up and a closing bit makes no charge-sharing step on XOUT);
+measured: settled within 2 mV after 30 us from 0 V, ripple 2 mV (T4) to 45 mV (T0) with 0.55 V on XOUT, inside
+the rails. Cost: the open gates add 62-68 fF to XOUT (spec c_dev_xout_f 0.2 -> 0.25 pF), the bleeds 2 uS each.
+
+One plate per bit instead of 2^k units: the plates are sized for the kit's nominal edge term dw (C = Ca (W +
+dw)(H + dw)); at the dw corners (0.055 / 0.245 um) a plate's edge term differs from 2^k units' by Ca dw (W +
+H) per plate, the worst step error is 0.039 LSB (at the 15 -> 16 carry; limit 0.5 LSB in
+cap_bank_plan.dnl_errors). MiM mismatch (sw_mm_cmim 0.47 % um / sqrt(area)) is < 0.1 fF per plate.
+
+## Plates as frames, islands under them
+
+A frame (frames.py) is a plate's capm footprint plus its strip; its islands sit PAD inside the plate, every
+pin carried on met2 to the frame's edge (capm.10: only met2 and above cross a plate edge; an island must draw
+nothing above met2). The plate's two drop pins sit on the strip edge clear of the islands' pins that cross
+it. The router sees a frame as a block with met2 pins. After placement the plates are drawn flat into the
+top cell (top_canopy.draw_bank); netgen flattens the reference's cap_bank instance.
+
+| plate | W x H um | top | islands | why |
+|---|---|---|---|---|
+| C1b | 70.0 x 78.5 | XIN | amp_loop, ptat_bias | quiet analog, slow nodes |
+| C1a | 49.8 x 46 | XIN | xo_core | its gate is XIN |
+| C2P | 53.3 x 72 | XOUT | valid | comparator, switches once |
+| T4 | 71.9 x 72 | NT4 | xo_boost | off in steady state |
+| T3 | 61.5 x 42 | NT3 | trim_sw | static gates, beside the plates they switch |
+| T2, T1, T0 | 35.8 x 36, 17.8 x 36, 17.8 x 18 | NT2..NT0 | - | |
+
+Outside the plates: rms_det (its MiM strip), xo_kick and squarer (their MiMs), xo_ctrl (met3). Noise: an
+island couples to no plate top through the VSS sheet; still, the squarer (CLK, the one 16 MHz digital edge)
+and xo_ctrl sit at the left end of the bottom row by the trunk where CLK leaves, the kick between them and
+C1a, and no XIN plate is beside them.
+
+**Adding a block**: under a plate, name it in `CANOPY` (it must fit: width + 2 PAD, stacked heights + 2 PAD
++ gaps; top pins only on the first and bottom pins only on the last of a stack, and none on the strip's side
+where they would meet the drops); elsewhere, name it in `FLOOR`. A plate's shape is PLATE_H (and C1_SPLIT)
+in cap_bank_plan.py: its width follows from its capacitance.
 
 ## Parasitics (tests/test_cap_bank.py)
 
-Magic's C extraction adds 84.03 aF/um^2 of met4-over-met3 overlap across every MiM plate: the MiM layers
-are in a plane of their own in sky130A.tech, so capm does not shield met3 from met4 there, although the
-top plate lies between them and is tied to that met4. For the bank that is 0.65 pF on XIN and 0.32 pF
-(XOUT-VSS) + 27 fF per trim unit on XOUT that are not there. whirlo/verify/mim_overlap.py takes the term
-out; what is left is the bank's wiring: XIN +0.040 pF, XOUT +0.357 pF at code 0 (the off bits'
-bottom-plate nodes in series with their units). Those two are spec design values (c_bank_*_par_f) that
-the drawn MiM is reduced by. Post-layout benches on Magic's raw C extraction see ~1 pF too much load.
+Magic's C extraction adds 84.03 aF/um^2 of met4-over-met3 overlap across every MiM plate (the MiM layers are
+in a plane of their own in sky130A.tech); whirlo/verify/mim_overlap.py takes it out. What is left of the
+standalone bank (drops, strips, sheet links, the C1a-C1b bridge) is XIN +0.025 pF, XOUT +0.013 pF at code 0
+(spec c_bank_*_par_f; 0.040 / 0.357 pF with the old body); extracted LSB 0.651 pF. The top's routing from the
+plates' drops to trim_sw and the amplifier is not in these.
 
 ## Area
 
 | | um^2 |
 |---|---|
-| bank body (trim array) | 15 710 |
-| canopy plates (hold core 1 399, amp_loop 2 829, ptat_bias 1 169) | 10 200 |
-| not under a plate: rms_det 5 789, xo_boost 4 026, xo_kick 3 696, valid 1 733, squarer 986, xo_ctrl 86 | 16 316 |
-| footprints | 42 240 |
-| die (241.1 x 283.1 um) | 68 263 (0.0683 mm^2, was 0.0775) |
+| plates' frames (capm 21 656, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 458 |
+| not under a plate: rms_det 7227, xo_kick 3696, squarer 986, xo_ctrl 86 | 11 995 |
+| footprints | 34 453 |
+| die (223.9 x 270.8 um) | 60 620 (0.0606 mm^2; 0.0683 before) |
 
-The 0.04 mm^2 row is not met. Even with every block but the detector converted to MiM-free islands, the
-islands (14.9k um^2) exceed the VSS-bottomed plate area (C1 + C2's fixed part, 10.2k um^2 here): ~5k
-um^2 stay outside, footprints ~37k um^2, a die of ~43k um^2 even at 15 % channel overhead (38 % today). Closing the gap
-needs more VSS-bottomed plate area to host islands: the trim switches moved to the top-plate (XOUT) side
-(every trim unit's bottom plate then on VSS; bits 3 and 4 as large plates hosting ~48 um islands) or
-less load capacitance. Both are circuit changes for the lead.
+The 0.04 mm^2 row is not met. The blocks alone outside the plates (12.0k um^2) plus the frames (22.5k um^2)
+are 34.5k um^2 before one channel: the row would need 86 % of the die in blocks, where channels and packing
+take ~43 % here. It needs the kick's timing caps (XC1 0.21 pF, XC2 0.81 pF, both VSS-bottomed) and the
+squarer's coupler as MOS capacitors (then 4.7k um^2 more under plates: footprints ~29.8k um^2, ~0.045-0.05
+mm^2 with this router), or the detector's MiM strip split from its rows (the rows under a plate), or less
+load capacitance. spec area_other_mm2 is now the drawn figure (0.037), so the sizing's area check fails as
+the layout does (tests/test_sizing.py names it as the one open paper check).

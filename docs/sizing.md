@@ -57,7 +57,7 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 ## Budgets
 
 - Current: boost 0.833 mA (start-up only); regulated core 85.7 uA; steady total 111 uA. Start-up energy 771 nJ.
-- MiM: C1 bank 15.7 pF, C2 fixed 7.74 pF, trim 20.1 pF, total 45 pF: 0.0271 mm2; block estimate 0.0331 mm2 against 0.04 mm2.
+- MiM: C1 bank 15.7 pF, C2 fixed 7.74 pF, trim 20.1 pF, total 45 pF: 0.0234 mm2; block estimate 0.0604 mm2 against 0.04 mm2.
 
 ## Paper checks against the spec
 
@@ -66,7 +66,7 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 | rn_start_x_esr | yes | |Rn| at boost 2013 ohm = 28.8x the 70 ohm max ESR |
 | t_valid | yes | estimated enable-to-valid 412 us (max-ESR 423 us) |
 | i_steady | yes | steady current estimate 111 uA |
-| area_mm2 | yes | area estimate 0.0331 mm2 |
+| area_mm2 | **NO** | area estimate 0.0604 mm2 |
 | drive_w | yes | drive at 0.8 Vpp with max ESR 18.3 uW |
 | trim_range_ppm | yes | trim range 41.9 ppm |
 | f_err_trim_ppm | yes | half the largest LSB within +/-12.5 ppm: 1.00 ppm |
