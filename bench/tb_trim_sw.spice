@@ -14,7 +14,8 @@
 * 4. small: AC at the same operating point (small-signal C and G), the reference for 3.
 * 5. resid: every bit open, AC at XOUT: C of the bank at code 0 (c0, g0) less a bare C2P plate = what
 *    the open switches add to XOUT (the spec's c_dev_xout_f holds it).
-* Placeholders: {MODELS} {NETLIST} {TEMP} {VDD} {VDC} {AMP} {C2P_W} {C2P_L} {T4_W} {T4_L}.
+* Placeholders: {MODELS} {NETLIST} {TEMP} {VDD} {VDC} {AMP} {C2P_W} {C2P_L} {T4_W} {T4_L}; {OPEN} {LARGE}
+* (1 or 0) run or skip parts 2 and 3-4 (a planted fault needs only the part that catches it).
 .include {MODELS}
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/cap_bank.spice
@@ -54,6 +55,7 @@ let cres = c0 + imag(i(vc2)) / (2 * pi * 16e6)
 echo "RESULT c0 $&c0"
 echo "RESULT g0 $&g0"
 echo "RESULT cres $&cres"
+if {OPEN} > 0
 * 2. open bits from 0 V, XOUT at its DC level
 alter @vxo[sin] = [ {VDC} 0 16e6 ]
 alter @vxr[sin] = [ {VDC} 0 16e6 ]
@@ -73,6 +75,8 @@ echo "RESULT nt4_min $&nt4_min"
 echo "RESULT nt4_max $&nt4_max"
 echo "RESULT nt0_min $&nt0_min"
 echo "RESULT nt0_max $&nt0_max"
+end
+if {LARGE} > 0
 * 3. bit 4 closed, full swing
 alter @vg4[dc] = {VDD}
 alter @vxr[sin] = [ {VDC} {AMP} 16e6 ]
@@ -86,7 +90,9 @@ let csmall = -imag(i(vxo)) / (2 * pi * 16e6)
 let gsmall = -real(i(vxo))
 echo "RESULT csmall $&csmall"
 echo "RESULT gsmall $&gsmall"
+end
 * 1. Ron over XOUT
+alter @vg4[dc] = {VDD}
 alter @vxo[sin] = [ {VDC} 0 16e6 ]
 alter @iron[dc] = 10u
 dc vxo 0.3 1.2 0.05

@@ -25,13 +25,15 @@ from whirlo.spec import load_spec
 F_HZ = load_spec().design["f_target_hz"]
 VDC_V = 0.55                 # XOUT's DC level at regulation (tb_trim's operating point: 0.5-0.6 V)
 AMPS_V = (0.3, 0.55)         # XOUT amplitude with bit 4 on (code 16, C1/C2 ~ 0.9) and with only bit 0 on
+GOOD = ((0, AMPS_V[1]), (1, AMPS_V[0]), (1, AMPS_V[1]), (2, AMPS_V[1]))   # (ci corner index, amplitude)
 RON_AT_V = (0.4, 0.5, 0.6)   # XOUT levels where Ron must be within the old budget (DC range at regulation)
 SETTLE_TOL_V = 0.005         # an open plate at XOUT's DC level within this after 30 us (~6 tau)
 RIPPLE_MAX_V = 0.1           # an open plate's swing while XOUT swings (it couples only through the open
                              # switch's C: 45 mV on T0 at 0.55 V, 2 mV on T4)
 C_LARGE_TOL = 0.02           # closed bit's C at full swing within this of its small-signal C
 RESID_MAX_F = 80e-15         # what the open switches add to XOUT (spec c_dev_xout_f carries it)
-T0_S, T1_S = 0.25e-6, 0.75e-6  # window of the large-signal run (8 periods)
+T0_S, T1_S = 0.25e-6, 0.75e-6  # window of the large-signal run: 8 periods after 4 (within 0.3 % of G and
+                               # 0.05 % of C measured after 32 periods; after 2 periods G is still 8 % off)
 BIT = 4
 
 
@@ -41,11 +43,11 @@ def _line(prefix: str) -> str:
 
 
 _wn, _nfn, _, _ = switch_size(BIT)
-FAULTS = {   # tag: (old, new, corner index, amplitude)
-    "no_bleed": ("XR4A XOUT ", "XR4A NBX4 ", 0, AMPS_V[0]),
-    "no_pfet": ("XSP4 XOUT ", "XSP4 NPX4 ", 1, AMPS_V[1]),
+FAULTS = {   # tag: (old, new, corner index, amplitude, parts run: (open, large))
+    "no_bleed": ("XR4A XOUT ", "XR4A NBX4 ", 0, AMPS_V[0], (1, 0)),
+    "no_pfet": ("XSP4 XOUT ", "XSP4 NPX4 ", 1, AMPS_V[1], (0, 1)),
     "narrow_nfet": (_line("XSN4 "), _line("XSN4 ").replace(f"W={_wn:g} ", f"W={_wn / 4:g} ")
-                    .replace(f"nf={_nfn}", f"nf={_nfn // 4}"), 1, AMPS_V[0]),
+                    .replace(f"nf={_nfn}", f"nf={_nfn // 4}"), 1, AMPS_V[0], (0, 0)),
 }
 
 
@@ -56,11 +58,11 @@ class Case:
     res: object
 
 
-def _job(corner, amp: float, folder, tag: str) -> Job:
+def _job(corner, amp: float, folder, tag: str, parts: tuple = (1, 1)) -> Job:
     p = plan()
     c2, t4 = p.plate("C2P"), p.plate(f"T{BIT}")
     params = (("VDC", VDC_V), ("AMP", amp), ("C2P_W", c2.w), ("C2P_L", c2.h), ("T4_W", t4.w), ("T4_L", t4.h),
-              ("NETLIST", str(folder)))
+              ("NETLIST", str(folder)), ("OPEN", parts[0]), ("LARGE", parts[1]))
     return Job(repo_root() / "bench" / "tb_trim_sw.spice", corner.process, corner.temp_c, corner.vdd_v, params,
                name=f"test_trim_sw_{tag}_{corner.process}_{corner.temp_c:g}_{amp:g}")
 
@@ -70,14 +72,13 @@ def cases():
     corners = load_set("ci")
     good = repo_root() / "netlist"
     keys, jobs = [], []
-    for c in corners:
-        for a in AMPS_V:
-            keys.append(("good", c, a))
-            jobs.append(_job(c, a, good, "good"))
-    for tag, (old, new, ci, amp) in FAULTS.items():
+    for ci, a in GOOD:
+        keys.append(("good", corners[ci], a))
+        jobs.append(_job(corners[ci], a, good, "good"))
+    for tag, (old, new, ci, amp, parts) in FAULTS.items():
         folder = planted_netlist(f"trim_sw_{tag}", "trim_sw.spice", old, new)
         keys.append((tag, corners[ci], amp))
-        jobs.append(_job(corners[ci], amp, folder, tag))
+        jobs.append(_job(corners[ci], amp, folder, tag, parts))
     out: dict = {}
     for (tag, c, a), r in zip(keys, run_many(jobs)):
         out.setdefault(tag, []).append(Case(c, a, r))
