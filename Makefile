@@ -32,11 +32,19 @@ corners: models
 	$(PYTHON) -m whirlo.flow --set ci --benches $(BENCHES)
 corners-full: models
 	$(PYTHON) -m whirlo.flow --set full --benches $(BENCHES) --long
-MC_BENCHES ?= tb_detector_mc
+MC_BENCHES ?= tb_mismatch
 mc: models
 	$(PYTHON) -m whirlo.flow --set mc --benches $(MC_BENCHES)
 mc-full: models
 	$(PYTHON) -m whirlo.flow --set mc-full --benches $(MC_BENCHES)
+
+# CI's flow share (issue 4/8): every bench at the ci corners, the 20-seed Monte Carlo, then the datasheet
+# regenerated from exactly those rows; it fails when a row of the table has no value. The checker runs last
+# (make check) so that the datasheet is written even when a row fails.
+.PHONY: ci-flow
+ci-flow: corners mc
+	$(PYTHON) -m whirlo.views.datasheet
+	$(PYTHON) -m whirlo.checker --rows $(BUILD)/results/rows.csv
 
 # Area row: the top cell's drawn boundary (prints every block's area meanwhile).
 .PHONY: area
