@@ -51,7 +51,8 @@ def gds_pin_labels(cell: gdstk.Cell) -> list[tuple[str, None]]:
 
 
 def test_top_layout_pins_agree():
-    drawn = getattr(_top_generator(), P.TOP_CELL)()
+    top = getattr(_top_generator(), P.TOP_CELL)()
+    drawn = getattr(top, "drawn", top)          # whirlo_xo16m() returns a Top holding the Drawn
     assert P.differences("layout", gds_pin_labels(drawn.cell), ordered=False) == []
     assert P.differences("generator pins", [(n, None) for n in drawn.pins], ordered=False) == []
 
