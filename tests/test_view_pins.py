@@ -46,8 +46,12 @@ def _top_generator():
 
 
 def gds_pin_labels(cell: gdstk.Cell) -> list[tuple[str, None]]:
-    """Top-level labels on a pin purpose (texttype 16) of the drawn top cell."""
-    return [(lab.text, None) for lab in cell.get_labels(depth=0) if lab.texttype == 16]
+    """Top-level labels on a pin purpose (texttype 16) of the drawn top cell, but the substrate's (122/16,
+    whirlo.layout.geom.sub_label: it marks the substrate as VSS, it is no pin of the block)."""
+    from whirlo.layout import rules as R
+
+    return [(lab.text, None) for lab in cell.get_labels(depth=0)
+            if lab.texttype == 16 and (lab.layer, lab.texttype) != R.SUB_PIN]
 
 
 def test_top_layout_pins_agree():
