@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 232.805 BY 300.585 ;
+  SIZE 223.860 BY 270.760 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 292.345 0.720 293.545 ;
+        RECT 0.000 261.120 0.720 262.320 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 296.445 0.720 297.645 ;
+        RECT 0.000 265.680 0.720 266.880 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 297.785 0.720 298.585 ;
+        RECT 0.000 267.020 0.720 267.820 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 152.755 0.720 153.555 ;
+        RECT 0.000 156.850 0.720 158.050 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 294.145 0.720 294.465 ;
+        RECT 0.000 262.460 0.720 262.780 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 147.715 0.720 148.035 ;
+        RECT 0.000 61.350 0.720 61.670 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 147.255 0.720 147.575 ;
+        RECT 0.000 60.890 0.720 61.210 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 146.795 0.720 147.115 ;
+        RECT 0.000 60.430 0.720 60.750 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 146.335 0.720 146.655 ;
+        RECT 0.000 59.970 0.720 60.290 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 145.875 0.720 146.195 ;
+        RECT 0.000 59.510 0.720 59.830 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 71.675 0.720 71.995 ;
+        RECT 0.000 55.410 0.720 55.730 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 293.685 0.720 294.005 ;
+        RECT 0.000 145.510 0.720 145.830 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 12.915 2.925 227.015 291.220 ;
+      RECT 17.145 4.665 213.335 259.995 ;
     LAYER met1 ;
-      RECT 0.000 1.000 228.175 298.585 ;
+      RECT 0.000 1.000 220.250 268.760 ;
     LAYER met2 ;
-      RECT 0.860 1.000 231.745 298.585 ;
+      RECT 0.860 1.000 220.250 268.760 ;
     LAYER met3 ;
-      RECT 10.100 20.890 231.805 291.345 ;
+      RECT 13.275 4.625 223.000 260.120 ;
     LAYER met4 ;
-      RECT 10.120 22.660 231.805 291.325 ;
+      RECT 12.920 6.395 222.720 260.120 ;
   END
 END whirlo_xo16m
 
