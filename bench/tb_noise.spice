@@ -85,5 +85,8 @@ write sq.raw onoise_spectrum inoise_spectrum
 setplot noise4
 let sq_total = onoise_total
 echo "RESULT sq_total $&sq_total"
+noise v(xsq.s2) vsq dec 20 {FLO} {FHI}
+setplot noise5
+write sq2.raw onoise_spectrum inoise_spectrum
 .endc
 .end

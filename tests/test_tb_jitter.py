@@ -116,15 +116,53 @@ def test_analytic_estimates_bracket(runs):
 
 # --- pure functions (whirlo/jitter.py) ---------------------------------------------------------------------
 
-def test_trnoise_density_roundtrip_and_psd():
-    """A synthetic trnoise (Gaussian samples every dt, linear interpolation) has S = 2 NA^2 dt below 1/dt."""
-    dt, na = 1e-9, 1e-3
-    rng = np.random.default_rng(3)
-    t = np.arange(20000) * dt
-    f, s = jt.psd(t, rng.normal(0, na, t.size), dt / 4)
+def test_synthesize_white_density_and_psd():
+    """White S: samples of variance S / (2 dt); the linearly interpolated waveform has density S below 1/dt."""
+    dt, s0 = 1e-9, 2e-16
+    x = jt.synthesize([0.0, 1e12], [s0, s0], dt, 20000, seed=3)
+    assert jt.white_density(x, dt) == pytest.approx(s0, rel=0.05)
+    t = np.arange(x.size) * dt
+    f, s = jt.psd(t, x, dt / 4)
     band = (f > 1e6) & (f < 50e6)
-    assert np.mean(s[band]) == pytest.approx(jt.trnoise_density(na, dt), rel=0.1)
-    assert jt.trnoise_rms(jt.trnoise_density(na, dt), dt) == pytest.approx(na)
+    assert np.mean(s[band]) == pytest.approx(s0, rel=0.1)
+
+
+def test_synthesize_shaped_and_reproducible():
+    """A one-pole spectrum comes out with its shape; the same seed gives the same samples, another does not."""
+    dt, n = 1e-9, 1 << 15
+    f = np.geomspace(1e3, 1e10, 200)
+    spec = 1e-14 / (1 + (f / 2e6) ** 2)
+    x = jt.synthesize(f, spec, dt, n, seed=5)
+    fw, s = jt.psd(np.arange(n) * dt, x, dt)
+    for fk in (1e6, 4e6, 2e7):
+        k = np.argmin(abs(fw - fk))
+        assert np.mean(s[k - 3:k + 4]) == pytest.approx(np.interp(fk, f, spec), rel=0.35), fk
+    assert np.array_equal(x, jt.synthesize(f, spec, dt, n, seed=5))
+    assert not np.allclose(x, jt.synthesize(f, spec, dt, n, seed=6))
+    with pytest.raises(ValueError):
+        jt.synthesize(f, -spec, dt, n, seed=5)
+
+
+def test_pwl_body_lines():
+    text = jt.pwl_body([0.0, 1e-3, -2e-3], 0.5e-9, per_line=2)
+    lines = text.splitlines()
+    assert lines[0].startswith("+ ") and len(lines) == 2
+    nums = [float(v) for line in lines for v in line[2:].split()]
+    assert nums == pytest.approx([0.0, 0.0, 0.5e-9, 1e-3, 1e-9, -2e-3])
+
+
+def test_rms_interval_covers_truth():
+    """Periods from white edge noise (successive periods share an edge): the 95 % interval holds the true
+    sigma_T = sqrt(2) sigma_edge in ~95 % of 400 trials, and the effective count is ~n / 1.5."""
+    rng = np.random.default_rng(11)
+    sigma_e, n, hits, counts = 1e-12, 240, 0, []
+    for _ in range(400):
+        per = np.diff(rng.normal(0, sigma_e, n + 1)) + 62.5e-9
+        lo, hi = jt.rms_interval(per)
+        hits += lo < math.sqrt(2) * sigma_e < hi
+        counts.append(jt.effective_count(per))
+    assert 0.90 < hits / 400 < 0.99
+    assert np.median(counts) == pytest.approx(n / 1.5, rel=0.1)
 
 
 def test_weighted_power_and_equivalent_white():
@@ -137,17 +175,7 @@ def test_weighted_power_and_equivalent_white():
     assert jt.period_weight([0.0, 8e6], period) == pytest.approx([0.0, 4.0])
 
 
-def test_fit_single_pole_recovers_pole():
-    f = np.geomspace(1e3, 1e10, 141)
-    s = jt.single_pole(f, 4e-15, 7e5)
-    s0, fp = jt.fit_single_pole(f, s, 1 / 16e6, 16e6 / 30, 160e6)
-    assert fp == pytest.approx(7e5, rel=0.03)
-    assert s0 == pytest.approx(4e-15, rel=0.06)
-
-
 def test_quadrature_and_analytic():
     assert jt.quadrature_sub(5.0, 3.0) == pytest.approx(4.0)
     assert jt.quadrature_sub(3.0, 5.0) == 0.0
     assert jt.jitter_analytic(1e-3, 1e8) == pytest.approx(math.sqrt(2) * 1e-11)
-    with pytest.raises(ValueError):
-        jt.trnoise_rms(1e-16, 0.0)

@@ -10,15 +10,18 @@ w(f) = 4 sin^2(pi f T). w ~ (2 pi f T)^2 for f << 1/T: slow noise (flicker, the 
 phase noise within f/2Q ~ 30 Hz, bias drift) moves both edges alike and cancels; above ~1/(10 T) it counts
 with an average weight of 2, which gives the usual sigma_T ~ sqrt(2) v_n,rms / s for wideband noise.
 
-trnoise (ngspice): `trnoise(NA NT 0 0)` draws independent Gaussian samples of rms NA every NT seconds and
-interpolates linearly between them; its one-sided density well below 1/NT is S = 2 NA^2 NT (the kernel's
-area is NT), falling as sinc^4(f NT) above.
+Noise waveforms: ngspice's trnoise is not reproducible (ngspice 45 fills its Wallace Gaussian pools from
+getpid() at start-up; `setseed`, `set rndseed` and `.options seed` do not refill them: measured, two runs with
+the same seed differ). The benches therefore draw the samples here with numpy's seeded generator and feed them
+as a PWL source: samples every dt, linear interpolation between them (as trnoise), so a white density S needs
+samples of variance S / (2 dt); their spectrum falls as sinc^4(f dt) above.
 """
 from __future__ import annotations
 
 import math
 
 import numpy as np
+from scipy import stats
 
 
 def period_weight(f_hz, period_s: float) -> np.ndarray:
@@ -38,41 +41,6 @@ def equivalent_white(f_hz, s_out, s_in, period_s: float) -> float:
     s_out = np.asarray(s_out, float)
     h2 = s_out / np.asarray(s_in, float)
     return weighted_power(f_hz, s_out, period_s) / weighted_power(f_hz, h2, period_s)
-
-
-def trnoise_rms(s_v2hz: float, dt_s: float) -> float:
-    """trnoise NA (V rms) for one-sided white density s_v2hz (V^2/Hz) at sample step dt_s: sqrt(S / 2 dt)."""
-    if s_v2hz < 0 or dt_s <= 0:
-        raise ValueError(f"need S >= 0 and dt > 0, got {s_v2hz}, {dt_s}")
-    return math.sqrt(s_v2hz / (2.0 * dt_s))
-
-
-def trnoise_density(na_v: float, dt_s: float) -> float:
-    """One-sided density (V^2/Hz) of trnoise(NA, dt) well below 1/dt: 2 NA^2 dt."""
-    return 2.0 * na_v ** 2 * dt_s
-
-
-def single_pole(f_hz, s0_v2hz: float, fp_hz: float) -> np.ndarray:
-    """S0 / (1 + (f/fp)^2): white noise through one RC pole at fp (V^2/Hz)."""
-    return s0_v2hz / (1.0 + (np.asarray(f_hz, float) / fp_hz) ** 2)
-
-
-def fit_single_pole(f_hz, s_v2hz, period_s: float, f_lo: float, f_hi: float) -> tuple[float, float]:
-    """(S0 V^2/Hz, fp Hz) of a one-pole spectrum for the XOUT noise: fp from a log least-squares fit of the
-    shape over f_lo..f_hi, then S0 scaled so the weighted power (the jitter) equals the real spectrum's."""
-    f = np.asarray(f_hz, float)
-    s = np.asarray(s_v2hz, float)
-    m = (f >= f_lo) & (f <= f_hi)
-    best = None
-    for fp in np.geomspace(f_lo / 100, f_hi, 400):
-        shape = np.log(single_pole(f[m], 1.0, fp))
-        off = np.mean(np.log(s[m]) - shape)          # best S0 for this fp in log terms
-        err = float(np.sum((np.log(s[m]) - shape - off) ** 2))
-        if best is None or err < best[0]:
-            best = (err, fp)
-    fp = best[1]
-    s0 = weighted_power(f, s, period_s) / weighted_power(f, single_pole(f, 1.0, fp), period_s)
-    return s0, fp
 
 
 def psd(t_s, y_v, dt_s: float, nseg: int = 8) -> tuple[np.ndarray, np.ndarray]:
@@ -109,3 +77,53 @@ def jitter_from_psd(f_hz, s_v2hz, period_s: float, slope_v_s: float) -> float:
 def jitter_analytic(vn_rms_v: float, slope_v_s: float) -> float:
     """sigma_T ~ sqrt(2) v_n,rms / slope (s): two edges with independent noise (wideband limit)."""
     return math.sqrt(2.0) * vn_rms_v / abs(slope_v_s)
+
+
+def synthesize(f_hz, s_v2hz, dt_s: float, n: int, seed: int) -> np.ndarray:
+    """n Gaussian samples (V) every dt_s whose one-sided density is S(f) (V^2/Hz, interpolated on f_hz; held
+    at its end values outside): white noise of the seeded generator shaped by sqrt(S) in the frequency
+    domain (circular), mean removed. Same arguments give the same samples on every machine."""
+    if dt_s <= 0 or n < 16:
+        raise ValueError(f"need dt > 0 and n >= 16, got {dt_s}, {n}")
+    s = np.asarray(s_v2hz, float)
+    if np.any(s < 0) or not np.all(np.isfinite(s)):
+        raise ValueError("noise density must be finite and >= 0")
+    white = np.fft.rfft(np.random.default_rng(seed).standard_normal(n))
+    fk = np.fft.rfftfreq(n, dt_s)
+    gain = np.sqrt(np.interp(fk, np.asarray(f_hz, float), s) / (2.0 * dt_s))
+    gain[0] = 0.0                                   # no DC: a fixed offset is not noise
+    return np.fft.irfft(white * gain, n)
+
+
+def white_density(samples_v, dt_s: float) -> float:
+    """One-sided density (V^2/Hz) of i.i.d. samples every dt_s, linearly interpolated: 2 var dt."""
+    return 2.0 * float(np.var(samples_v)) * dt_s
+
+
+def pwl_body(samples_v, dt_s: float, per_line: int = 6) -> str:
+    """SPICE continuation lines '+ t v t v ...' of a PWL through the samples at k dt_s (s, V)."""
+    v = np.asarray(samples_v, float)
+    t = np.arange(v.size) * dt_s
+    pairs = [f"{a:.9e} {b:.6e}" for a, b in zip(t, v)]
+    return "\n".join("+ " + " ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line))
+
+
+def effective_count(x) -> float:
+    """Effective number of independent samples for a variance estimate of a Gaussian sequence:
+    n / (1 + 2 sum rho_k^2) over lags 1..3 (period jitter of white edge noise has rho_1 = -0.5 -> n / 1.5)."""
+    x = np.asarray(x, float) - np.mean(x)
+    if x.size < 8:
+        raise ValueError(f"need >= 8 samples, got {x.size}")
+    var = float(np.mean(x * x))
+    rho = [float(np.mean(x[k:] * x[:-k])) / var for k in (1, 2, 3)]
+    return x.size / (1.0 + 2.0 * sum(r * r for r in rho))
+
+
+def rms_interval(x, level: float = 0.95) -> tuple[float, float]:
+    """Two-sided confidence interval (same unit as x) of the standard deviation of x: chi-square with the
+    effective count of effective_count(x) degrees of freedom."""
+    x = np.asarray(x, float)
+    dof = effective_count(x) - 1.0
+    sd = float(np.std(x, ddof=1))
+    lo_q, hi_q = stats.chi2.ppf([(1 + level) / 2, (1 - level) / 2], dof)
+    return sd * float(np.sqrt(dof / lo_q)), sd * float(np.sqrt(dof / hi_q))

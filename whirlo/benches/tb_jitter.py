@@ -1,24 +1,31 @@
-"""tb_jitter as a flow bench: CLK period jitter from trnoise sources sized by .noise -> row jitter_rms.
+"""tb_jitter as a flow bench: CLK period jitter from noise sized by .noise -> row jitter_rms.
 
 Method (one corner):
  1. bench/tb_noise.spice: .noise of the amplifier at its regulated operating point (boost off, core PMOS at
     I_REG_A, trim code CODE, C0 and pads) at XOUT, and of the squarer held at its trip point at S1 (stage-1
     output, the node that decides the edge), with the squarer's noise also referred to its XOUT pin.
- 2. Sizing (whirlo.jitter): what period jitter weighs is S(f) w(f), w = 4 sin^2(pi f T) (whirlo/jitter.py):
-    noise below ~f0/10 moves both edges of a period alike. The crystal only filters the amplifier noise that
-    drives its motional arm, within f0/2Q ~ 30 Hz of 16 MHz (close-in phase noise, w ~ 1e-10 there: no
-    period jitter); beside that narrow band the crystal is just C0, so the amplifier's wideband noise current
-    reaches XOUT through the load capacitors and is kept here (a one-pole fit, S0 and fp, scaled to the same
-    weighted power). The squarer's own noise adds directly to edge timing: it becomes a white source in
-    series with its input with the density that gives the same weighted power at S1 (equivalent_white).
-    trnoise amplitude NA = sqrt(S / 2 DT_S).
+ 2. Crystal model: the motional arm is left out of tb_noise and the drive is an ideal sine. Why: a full-Q
+    crystal (Q ~ 1e5..3e5) filters the amplifier noise only within f0/2Q ~ 30..80 Hz of f0, and that band is
+    sampled once per period by the rising edges, so it aliases to ~0 Hz where the period weight
+    w = 4 sin^2(pi f T) (whirlo/jitter.py) is ~1e-10: close-in phase noise is no period jitter. Beside that
+    band the arm is an open circuit and the crystal is just C0, so the amplifier's wideband noise current
+    reaches XOUT through the load capacitors and is kept here, with tb_noise's spectrum. (A reduced-Q crystal,
+    as in the start-up benches, or the arm at a static operating point would show a resonance that the
+    regulated nonlinear oscillator does not have.) The squarer's own noise adds directly to edge timing: it is
+    a white source in series with its input of the density that gives the same weighted power at S1 as
+    .noise (equivalent_white). What the row bounds is the squarer's added jitter; the amplifier term
+    (~2 ps at tt) is included because a user sees the sum.
  3. bench/tb_jitter.spice: ideal sine of the regulated XOUT amplitude (the spec's XIN target times C1/C2 at
-    CODE: V_XOUT / V_XIN = C1 / C2 in a Pierce stage) plus both sources, seed SEED, N_PERIODS periods after
-    T_SETTLE_S; and the same run without noise (numerical period spread of the time step).
-    jitter_rms = sqrt(noisy^2 - noiseless^2); both are kept in figures().
+    CODE: V_XOUT / V_XIN = C1 / C2 in a Pierce stage) plus the noise as a PWL of samples drawn with numpy's
+    seeded generator (whirlo.jitter.synthesize: reproducible, unlike ngspice's trnoise), N_PERIODS periods
+    after T_SETTLE_S; and the same run without noise (numerical period spread of the time step).
+    jitter_rms = sqrt(noisy^2 - noiseless^2) is PERIOD jitter (rising edge to rising edge, the figure a
+    synthesiser or a counter sees), not absolute (long-term) jitter, which close-in phase noise dominates.
+    Confidence: N_PERIODS periods of white edge noise have an effective count of ~N/1.5 for the rms
+    (successive periods share an edge: rho_1 = -0.5), i.e. +/-12 % at 95 % for 240 periods (rms_interval).
 
-jobs() runs the (0.5 s) noise deck itself, because the transient's source amplitudes depend on it; the
-flow then runs the two transients of every corner in parallel.
+jobs() runs the (0.5 s) noise deck itself, because the transient's noise samples depend on it; the flow then
+runs the two transients of every corner in parallel.
 """
 from __future__ import annotations
 
@@ -43,30 +50,32 @@ I_BST_A = 10e-6          # boost reference (boost off: only biases the idle NBIA
 CODE = 15                # mid trim code
 XDC_V = 0.6              # squarer input DC (AC-coupled: the trip replica sets its stage-1 bias)
 F_LO_HZ, F_HI_HZ = 1e3, 1e10          # .noise sweep
-DT_S = 0.25e-9           # trnoise step: white to ~1 GHz, past stage 1's noise bandwidth (static check)
-N_PERIODS = 160          # periods measured (~6 % statistical spread of an rms from 160 samples)
-T_SETTLE_S = 0.25e-6     # skipped at the start (bias is at its operating point from t = 0)
+DT_S = 0.25e-9           # noise sample step: flat (sinc^4 > 0.8) to ~0.5 GHz, past stage 1's noise bandwidth
+N_PERIODS = 240          # periods measured: 95 % interval of the rms +/-12 % (rms_interval, n_eff ~ 160)
+T_SETTLE_S = 1.0e-6      # skipped at the start: A's DC (RF x (CC + gate)) settles after the sine starts:
+                         # the first periods are 146, 92, 61 ... ps long, < 1 ps off after ~0.8 us
 SEED = 1
-RA_OHM = 1e3             # Ra of the amplifier-noise RC in the bench
 CLK_LEVEL = 0.5          # CLK crossing level as a fraction of VDD
-TIMEOUT_S = 1800.0       # per transient: every trnoise sample is a breakpoint and ngspice takes ~4.5 time
-                         # points per DT_S (measured, also in the static run): 1.8e5 points for 160 periods,
-                         # ~3 s per us of simulated time on one loaded core; a busy host needs the margin
+TIMEOUT_S = 1800.0       # per transient: every PWL point is a breakpoint (~4.5 time points per DT_S);
+                         # a busy host needs the margin
 
 
 @dataclass(frozen=True)
 class Sizing:
-    """Noise sources for tb_jitter: squarer white density S_SQ (V^2/Hz) and NA (V), amplifier one-pole
-    S0 (V^2/Hz), fp (Hz), NA (V), Ca (F); weighted powers (V^2) at S1 and XOUT from .noise."""
+    """Noise for tb_jitter: squarer white equivalent s_sq (V^2/Hz at its XOUT pin), amplifier XOUT spectrum
+    s_amp (V^2/Hz) on f_hz, weighted powers (V^2) at S1 (squarer) and XOUT (amplifier) from .noise, and an
+    amplitude scale (1; a planted fault multiplies it)."""
 
     s_sq: float
-    na_sq: float
-    s0_amp: float
-    fp_amp: float
-    na_amp: float
-    ca_f: float
+    f_hz: np.ndarray
+    s_amp: np.ndarray
     p_s1: float
     p_amp: float
+    scale: float = 1.0
+
+    def samples(self, n: int, seed: int) -> np.ndarray:
+        """n noise samples (V) every DT_S at the squarer's input: amplifier spectrum plus squarer white."""
+        return self.scale * jt.synthesize(self.f_hz, self.s_amp + self.s_sq, DT_S, n, seed)
 
 
 def f0_hz() -> float:
@@ -91,23 +100,24 @@ def noise_job(ctx: Context) -> Job:
 
 
 def spectra(res) -> dict[str, np.ndarray]:
-    """{'f', 'amp' (XOUT), 'out' (S1), 'in' (squarer referred to XOUT)} one-sided V^2/Hz from tb_noise."""
+    """{'f', 'amp' (XOUT), 'out'/'in' (at S1 / referred to the squarer's XOUT pin), 'out2'/'in2' (at S2, the
+    second stage's output / referred to XOUT: both stages' noise)} one-sided V^2/Hz from tb_noise."""
     f = res.vec("amp", "frequency")
-    if not np.array_equal(f, res.vec("sq", "frequency")):
+    if not (np.array_equal(f, res.vec("sq", "frequency")) and np.array_equal(f, res.vec("sq2", "frequency"))):
         raise SimError(f"deck {res.name}: amplifier and squarer noise sweeps differ")
     return {"f": f, "amp": np.abs(res.vec("amp", "onoise_spectrum")) ** 2,
             "out": np.abs(res.vec("sq", "onoise_spectrum")) ** 2,
-            "in": np.abs(res.vec("sq", "inoise_spectrum")) ** 2}
+            "in": np.abs(res.vec("sq", "inoise_spectrum")) ** 2,
+            "out2": np.abs(res.vec("sq2", "onoise_spectrum")) ** 2,
+            "in2": np.abs(res.vec("sq2", "inoise_spectrum")) ** 2}
 
 
 def sizing(res, scale: float = 1.0) -> Sizing:
-    """Noise sources from a tb_noise result; `scale` multiplies both amplitudes (planted-fault tests)."""
+    """Noise of a tb_noise result; `scale` multiplies the sample amplitudes (planted-fault tests)."""
     sp, period = spectra(res), 1.0 / f0_hz()
-    s_sq = jt.equivalent_white(sp["f"], sp["out"], sp["in"], period)
-    s0, fp = jt.fit_single_pole(sp["f"], sp["amp"], period, f0_hz() / 30, 10 * f0_hz())
-    return Sizing(s_sq, scale * jt.trnoise_rms(s_sq, DT_S), s0, fp, scale * jt.trnoise_rms(s0, DT_S),
-                  1.0 / (2 * math.pi * RA_OHM * fp), jt.weighted_power(sp["f"], sp["out"], period),
-                  jt.weighted_power(sp["f"], sp["amp"], period))
+    return Sizing(jt.equivalent_white(sp["f"], sp["out2"], sp["in2"], period), sp["f"], sp["amp"],
+                  jt.weighted_power(sp["f"], sp["out"], period), jt.weighted_power(sp["f"], sp["amp"], period),
+                  scale)
 
 
 def jitter_job(ctx: Context, sz: Sizing, tag: str, noisy: bool = True, amp_v: float | None = None,
@@ -115,9 +125,11 @@ def jitter_job(ctx: Context, sz: Sizing, tag: str, noisy: bool = True, amp_v: fl
     """One tb_jitter transient: noisy or noiseless, sine amplitude amp_v (default regulated; 0 = static)."""
     c = ctx.corner
     amp = xout_amplitude_v() if amp_v is None else amp_v
-    params = {"AMP": amp, "XDC": XDC_V, "F0": f0_hz(), "NSQ": sz.na_sq if noisy else 0.0,
-              "NAMP": sz.na_amp if noisy else 0.0, "DT": DT_S, "CA": sz.ca_f, "SEED": seed,
-              "TSTOP": T_SETTLE_S + n_periods / f0_hz(), **ctx.base_params()}
+    t_stop = T_SETTLE_S + n_periods / f0_hz()
+    n = int(math.ceil(t_stop / DT_S)) + 2
+    noise = sz.samples(n, seed) if noisy else np.zeros(n)
+    params = {"AMP": amp, "XDC": XDC_V, "F0": f0_hz(), "DT": DT_S, "TSTOP": t_stop,
+              "NOISE_PWL": jt.pwl_body(noise, DT_S), **ctx.base_params()}
     return Job(repo_root() / "bench" / "tb_jitter.spice", c.process, c.temp_c, c.vdd_v,
                tuple(params.items()), name=ctx.name(NAME, tag), timeout_s=TIMEOUT_S)
 
@@ -134,15 +146,16 @@ def clk_periods(res, vdd_v: float) -> np.ndarray:
 
 
 def figures(noisy, quiet, vdd_v: float) -> dict[str, float]:
-    """Period jitter (s rms): noisy run, noiseless run, and the difference in quadrature; mean period (s)."""
+    """Period jitter (s rms): noisy run, noiseless run, the difference in quadrature and its 95 % interval
+    (rms_interval of the noisy periods, floor removed from both ends); mean period (s), period count."""
     p_n, p_q = clk_periods(noisy, vdd_v), clk_periods(quiet, vdd_v)
     expected = (noisy.vec("j", "time")[-1] - T_SETTLE_S) * f0_hz()
-    if len(p_n) < expected - 3:                      # a missed or extra edge is a failure, not a sample
+    if not expected - 3 < len(p_n) < expected + 1:   # a missed or extra edge is a failure, not a sample
         raise SimError(f"deck {noisy.name}: {len(p_n)} CLK periods, expected {expected:.0f}")
-    level = CLK_LEVEL * vdd_v
-    j_n = m.period_jitter(noisy.vec("j", "time"), noisy.vec("j", "v(clk)"), T_SETTLE_S, None, level)
-    j_q = m.period_jitter(quiet.vec("j", "time"), quiet.vec("j", "v(clk)"), T_SETTLE_S, None, level)
+    j_n, j_q = float(np.std(p_n)), float(np.std(p_q))
+    lo, hi = jt.rms_interval(p_n)
     return {"jitter_noisy": j_n, "jitter_quiet": j_q, "jitter": jt.quadrature_sub(j_n, j_q),
+            "jitter_lo": jt.quadrature_sub(lo, j_q), "jitter_hi": jt.quadrature_sub(hi, j_q),
             "period": float(np.mean(p_n)), "n_periods": float(len(p_n))}
 
 
@@ -152,21 +165,27 @@ def rows(ctx: Context, results) -> list:
     return [measurement("jitter_rms", ctx.corner, ctx.netlist_kind, fig["jitter"])]
 
 
+def _pwl_shape(f_hz) -> np.ndarray:
+    """Spectrum shape of a PWL through samples every DT_S (linear interpolation): sinc^4(f DT_S)."""
+    return np.sinc(np.asarray(f_hz, float) * DT_S) ** 4
+
+
 def static_check(noise_res, static_res, sz: Sizing) -> dict[str, float]:
-    """Static case (tb_jitter with AMP = 0: squarer at its trip point, only the noise sources): weighted rms
-    (V, sqrt of integral S w df) at S1 and at the amplifier-noise node nb, from the transient's PSD and from
-    tb_noise. S1 expects the squarer's own output noise plus the amplifier source through |H|^2."""
+    """Static case (tb_jitter with AMP = 0: squarer at its trip point, only the noise): weighted rms (V, sqrt
+    of integral S w df) of the injected noise vn and of S1, from the transient's PSD and from tb_noise.
+    vn expects the amplifier spectrum plus the squarer white; S1 the squarer's own output noise plus the
+    amplifier spectrum through |H|^2 (both with the PWL's sinc^4 shape and sz.scale^2)."""
     sp, period = spectra(noise_res), 1.0 / f0_hz()
     t = static_res.vec("j", "time")
     keep = t >= T_SETTLE_S
     out = {}
-    for key, node in (("s1", "v(xsq.s1)"), ("nb", "v(nb)")):
+    for key, node in (("s1", "v(xsq.s1)"), ("vn", "vn")):
         f, s = jt.psd(t[keep], static_res.vec("j", node)[keep], DT_S / 2)
         out[f"{key}_tran"] = math.sqrt(jt.weighted_power(f, s, period))
-    amp_fit = jt.single_pole(sp["f"], sz.s0_amp, sz.fp_amp)
+    shape, k2 = _pwl_shape(sp["f"]), sz.scale ** 2
     h2 = sp["out"] / sp["in"]
-    out["s1_noise"] = math.sqrt(sz.p_s1 + jt.weighted_power(sp["f"], h2 * amp_fit, period))
-    out["nb_noise"] = math.sqrt(sz.p_amp)
+    out["s1_noise"] = math.sqrt(k2 * jt.weighted_power(sp["f"], (sz.s_sq + sz.s_amp) * h2 * shape, period))
+    out["vn_noise"] = math.sqrt(k2 * jt.weighted_power(sp["f"], (sz.s_sq + sz.s_amp) * shape, period))
     return out
 
 
@@ -176,9 +195,9 @@ def analytic(noise_res, quiet_res, sz: Sizing, vdd_v: float) -> dict[str, float]
       xout: input-referred at the squarer's XOUT pin, slope A w0 of the sine; the squarer's white density over
             stage 1's small-signal noise bandwidth at the trip point (integral |H|^2 df / max |H|^2) plus the
             amplifier's weighted XOUT noise;
-      s1:   at the decision node S1, its weighted noise at the trip point (squarer + amplifier source through
-            |H|^2, as static_check) over S1's slope at the crossings that make CLK's rising edges (S1 falls:
-            CLK is in phase with S2), measured in the noiseless run."""
+      s1:   at the decision node S1, its weighted noise at the trip point (squarer + amplifier through |H|^2)
+            over S1's slope at the crossings that make CLK's rising edges (S1 falls: CLK is in phase with
+            S2), measured in the noiseless run."""
     sp = spectra(noise_res)
     h2 = sp["out"] / sp["in"]
     bn = float(np.trapezoid(h2, sp["f"]) / np.max(h2))
@@ -187,8 +206,7 @@ def analytic(noise_res, quiet_res, sz: Sizing, vdd_v: float) -> dict[str, float]
     t, s1 = quiet_res.vec("j", "time"), quiet_res.vec("j", "v(xsq.s1)")
     tc = m.crossings(t, s1, noise_res.values["vs1"], rising=False, t0=T_SETTLE_S)
     slope_s1 = float(np.mean(np.interp(tc, t, np.gradient(s1, t))))
-    amp_fit = jt.single_pole(sp["f"], sz.s0_amp, sz.fp_amp)
-    p_s1 = sz.p_s1 + jt.weighted_power(sp["f"], h2 * amp_fit, 1.0 / f0_hz())
+    p_s1 = jt.weighted_power(sp["f"], (sz.s_sq + sz.s_amp) * h2, 1.0 / f0_hz())
     vn_s1 = math.sqrt(p_s1 / 2)
     return {"bn_hz": bn, "vn_xout": vn_x, "slope_xout": slope_x, "sigma_xout": jt.jitter_analytic(vn_x, slope_x),
             "vn_s1": vn_s1, "slope_s1": slope_s1, "sigma_s1": jt.jitter_analytic(vn_s1, slope_s1)}
