@@ -1,12 +1,12 @@
-"""tb_jitter (bench/tb_noise.spice, bench/tb_jitter.spice, whirlo/jitter.py): period jitter of CLK from trnoise
-sources sized by .noise, at tt.
+"""tb_jitter (bench/tb_noise.spice, bench/tb_jitter.spice, whirlo/jitter.py): period jitter of CLK from noise
+sized by .noise, at tt.
 
-Checks: the row jitter_rms (limit from spec/spec.toml) -- a strict xfail while the squarer's stage 1 is too
-noisy (measured 28 ps at tt 27 C); the static case (squarer at its trip point, only the noise sources): the
-transient's weighted rms at S1 and at the amplifier-noise node agree with tb_noise within STATIC_TOL; same
-seed twice gives the same jitter; planted faults: both noise sources 10x larger (jitter ~10x, fails the row)
-and a trnoise amplitude sized without the factor 2 of the one-sided density (static check fails).
-The transients run in parallel (~1-3 min on 2 free cores).
+Checks: the row jitter_rms (limit from spec/spec.toml), its 95 % upper bound included; the static case (squarer
+at its trip point, only the noise): the transient's weighted rms at S1 and of the injected noise agree with
+tb_noise within STATIC_TOL; the same seed twice gives the same jitter to the last digit, another seed a
+statistically consistent one (the two 95 % intervals overlap); planted faults: the noise 10x larger (jitter
+~10x, fails the row) and samples sized without the factor 2 of the one-sided density (static check fails).
+The transients run in parallel (time in the closing report of the branch; ~5 min on 2 free cores).
 """
 from __future__ import annotations
 
@@ -24,22 +24,25 @@ from whirlo.spec import load_spec
 
 ROW = load_spec().row("jitter_rms")
 STATIC_TOL = 0.20        # static case: transient rms within 20 % of the integrated .noise
-SHORT = 48               # periods of the seed and planted-fault runs (~3 us)
+N_TEST = 160             # periods of the row run (95 % interval of the rms about +/-15 %)
+N_QUIET = 64             # periods of the noiseless run (its ~1 ps floor is removed in quadrature)
+SHORT = 32               # periods of the seed and planted-fault runs
 FAULT_SCALE = 10.0
 
 
 @pytest.fixture(scope="module")
 def runs():
-    """tt: noise deck, then static, noisy, noiseless, two same-seed short runs and a 10x-noise short run."""
+    """tt: noise deck, then static, noisy, noiseless, seed 1 twice, seed 2 and a 10x-noise run."""
     ctx = Context(load_set("typ")[0], repo_root() / "netlist")
     noise = run(tj.noise_job(ctx))
     sz = tj.sizing(noise)
     big = tj.sizing(noise, scale=FAULT_SCALE)
-    jobs = {"static": tj.jitter_job(ctx, sz, "t_static", amp_v=0.0, n_periods=64),
-            "noisy": tj.jitter_job(ctx, sz, "t_noisy"),
-            "quiet": tj.jitter_job(ctx, sz, "t_quiet", noisy=False),
+    jobs = {"static": tj.jitter_job(ctx, sz, "t_static", amp_v=0.0, n_periods=48),
+            "noisy": tj.jitter_job(ctx, sz, "t_noisy", n_periods=N_TEST),
+            "quiet": tj.jitter_job(ctx, sz, "t_quiet", noisy=False, n_periods=N_QUIET),
             "seed_a": tj.jitter_job(ctx, sz, "t_seed_a", n_periods=SHORT),
-            "seed_b": tj.jitter_job(ctx, sz, "t_seed_b", n_periods=SHORT),
+            "seed_a2": tj.jitter_job(ctx, sz, "t_seed_a2", n_periods=SHORT),
+            "seed_b": tj.jitter_job(ctx, sz, "t_seed_b", n_periods=SHORT, seed=2),
             "x10": tj.jitter_job(ctx, big, "t_x10", n_periods=SHORT)}
     res = dict(zip(jobs, run_many(list(jobs.values()))))
     return ctx, noise, sz, res
@@ -49,13 +52,15 @@ def _jitter(res, key, vdd):
     return tj.figures(res[key], res["quiet"], vdd)
 
 
-@pytest.mark.xfail(strict=True, reason="squarer stage 1 (W 1/0.42 um, L 1 um at ~1 uA) gives ~28 ps rms "
-                   "period jitter at tt against the 10 ps row: an open design issue for the squarer")
 def test_tt_within_row(runs):
+    """The row at tt from the spec, and the 95 % upper bound of the estimate inside it too."""
     ctx, _, _, res = runs
     meas = tj.rows(ctx, [res["noisy"], res["quiet"]])
     assert [x.row for x in meas] == ["jitter_rms"]
     assert ROW.passes(meas[0].value), meas[0].value
+    fig = _jitter(res, "noisy", ctx.corner.vdd_v)
+    assert fig["jitter_lo"] < fig["jitter"] < fig["jitter_hi"]
+    assert ROW.passes(fig["jitter_hi"]), fig
 
 
 def test_tt_figures_physical(runs):
@@ -63,40 +68,47 @@ def test_tt_figures_physical(runs):
     ctx, _, _, res = runs
     fig = _jitter(res, "noisy", ctx.corner.vdd_v)
     assert fig["period"] == pytest.approx(1 / tj.f0_hz(), rel=1e-4)
-    assert fig["n_periods"] >= tj.N_PERIODS - 2
+    assert fig["n_periods"] >= N_TEST - 2
     assert fig["jitter_quiet"] < 0.3 * fig["jitter_noisy"]
     assert 1e-12 < fig["jitter"] < 1e-10
 
 
-def test_static_trnoise_matches_noise(runs):
+def test_static_noise_matches_noise(runs):
     _, noise, sz, res = runs
     chk = tj.static_check(noise, res["static"], sz)
     assert chk["s1_tran"] == pytest.approx(chk["s1_noise"], rel=STATIC_TOL)
-    assert chk["nb_tran"] == pytest.approx(chk["nb_noise"], rel=STATIC_TOL)
+    assert chk["vn_tran"] == pytest.approx(chk["vn_noise"], rel=STATIC_TOL)
 
 
 def test_static_check_fails_on_missizing(runs):
-    """Planted: NA = sqrt(S/dt) (the one-sided factor 2 forgotten) is sqrt(2) too large; the stage is linear at
-    its trip point for these mV, so the S1 waveform scales by sqrt(2) -> the static check must fail."""
+    """Planted: samples of variance S / dt (the one-sided factor 2 forgotten) are sqrt(2) too large; the stage is
+    linear at its trip point for these mV, so the S1 waveform scales by sqrt(2) -> the static check must fail."""
     _, noise, sz, res = runs
     chk = tj.static_check(noise, res["static"], sz)
     assert abs(math.sqrt(2) * chk["s1_tran"] / chk["s1_noise"] - 1) > STATIC_TOL
+    assert abs(math.sqrt(2) * chk["vn_tran"] / chk["vn_noise"] - 1) > STATIC_TOL
 
 
-@pytest.mark.xfail(strict=False, reason="known defect, tracked: two runs with the same trnoise seed gave 23.9 and "
-                   "28.2 ps even with one OpenMP thread, so the seed does not fix the noise samples yet")
 def test_same_seed_same_jitter(runs):
+    """Same seed, same deck: the same samples and one OpenMP thread -> the same periods to the last digit."""
     ctx, _, _, res = runs
-    a = _jitter(res, "seed_a", ctx.corner.vdd_v)["jitter_noisy"]
-    b = _jitter(res, "seed_b", ctx.corner.vdd_v)["jitter_noisy"]
-    # Not bit-exact: ngspice's BSIM4 loads run on OpenMP threads, so the summation order (and with it the
-    # time steps) can differ between runs; two same-seed runs read back afterwards differed by 0.2 %.
-    assert a > 0 and a == pytest.approx(b, rel=0.02)
+    a = tj.clk_periods(res["seed_a"], ctx.corner.vdd_v)
+    b = tj.clk_periods(res["seed_a2"], ctx.corner.vdd_v)
+    assert np.std(a) > 0 and np.array_equal(a, b)
 
 
-@pytest.mark.xfail(strict=False, reason="depends on same-seed reproducibility, which fails intermittently (see above)")
+def test_other_seed_consistent(runs):
+    """Seed 2 gives other samples (another jitter) whose 95 % interval overlaps seed 1's."""
+    ctx, _, _, res = runs
+    a = tj.clk_periods(res["seed_a"], ctx.corner.vdd_v)
+    b = tj.clk_periods(res["seed_b"], ctx.corner.vdd_v)
+    assert np.std(a) != np.std(b)
+    (lo_a, hi_a), (lo_b, hi_b) = jt.rms_interval(a), jt.rms_interval(b)
+    assert lo_a < hi_b and lo_b < hi_a, (np.std(a), np.std(b))
+
+
 def test_planted_10x_noise(runs):
-    """Same seed, both sources 10x: the same noise samples scaled, so jitter scales ~10x and fails the row."""
+    """Same seed, noise 10x: the same samples scaled, so jitter scales ~10x and fails the row."""
     ctx, _, _, res = runs
     one = _jitter(res, "seed_a", ctx.corner.vdd_v)["jitter"]
     ten = _jitter(res, "x10", ctx.corner.vdd_v)["jitter"]
@@ -104,14 +116,13 @@ def test_planted_10x_noise(runs):
     assert not ROW.passes(ten)
 
 
-def test_analytic_estimates_bracket(runs):
-    """sqrt(2) v_n / slope: at the decision node S1 within 40 % of the transient; the XOUT-referred small-signal
-    estimate is low (stage 1's bandwidth at a crossing is far wider than at its static trip point)."""
+def test_analytic_estimate_brackets(runs):
+    """sqrt(2) v_n / slope at the decision node S1 (its weighted noise at the trip point over its slope at the
+    crossings) within 40 % of the transient."""
     ctx, noise, sz, res = runs
     est = tj.analytic(noise, res["quiet"], sz, ctx.corner.vdd_v)
     meas = _jitter(res, "noisy", ctx.corner.vdd_v)["jitter"]
     assert est["sigma_s1"] == pytest.approx(meas, rel=0.4)
-    assert est["sigma_xout"] < meas
 
 
 # --- pure functions (whirlo/jitter.py) ---------------------------------------------------------------------

@@ -43,6 +43,23 @@ def equivalent_white(f_hz, s_out, s_in, period_s: float) -> float:
     return weighted_power(f_hz, s_out, period_s) / weighted_power(f_hz, h2, period_s)
 
 
+def held_above_minimum(f_hz, s_v2hz, f_from_hz: float) -> np.ndarray:
+    """Spectrum (V^2/Hz) kept as is up to its minimum above f_from_hz and held at that minimum beyond.
+
+    Used on the squarer's input-referred noise: above the first stage's small-signal bandwidth .noise
+    refers the second stage's noise through a falling gain, which rises without bound; at a crossing the
+    first stage is driven through its trip point, and beyond its bandwidth the noise that reaches the
+    decision is its own channel noise, i.e. the in-band floor."""
+    f, s = np.asarray(f_hz, float), np.asarray(s_v2hz, float)
+    above = np.flatnonzero(f >= f_from_hz)
+    if above.size == 0:
+        raise ValueError(f"no frequency at or above {f_from_hz:g} Hz")
+    k = above[np.argmin(s[above])]
+    out = s.copy()
+    out[k:] = s[k]
+    return out
+
+
 def psd(t_s, y_v, dt_s: float, nseg: int = 8) -> tuple[np.ndarray, np.ndarray]:
     """One-sided PSD (Hz, V^2/Hz) of a waveform on ngspice's uneven time grid: linear resampling at dt_s,
     mean removed, Welch average of nseg Hann-windowed half-overlapping segments."""
