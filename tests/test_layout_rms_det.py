@@ -1,17 +1,17 @@
-"""rms_det layout: DRC-clean in KLayout (mr deck) and Magic drc(full), LVS-clean against
-netlist/rms_det.spice, matching placement, and planted faults that LVS catches."""
+"""rms_det layout (netlist-driven block generator): DRC-clean in KLayout (mr deck, feol/beol/offgrid)
+and Magic drc(full), LVS-clean against netlist/rms_det.spice itself, its six MiMs at one edge with
+nothing under them but met2 (capm.10) and nothing else above met2, matched placement; planted faults (a replica half drawn at another width, a filter resistor
+drawn short) fail LVS with property errors."""
 import pytest
 
 from whirlo.layout import rms_det as D
+from whirlo.layout.flat import flat_devices, reference
 from whirlo.verify.signoff import signoff
+from whirlo.verify.capm_straddle import count
+from whirlo.verify.layout_geom import above_met2_outside_mims, capm_boxes, covered_fraction, edge_pins_ok
 
-
-# The layout lags its netlist: 88fb03a added a start-up pre-charge (17 devices, 1 MiM) to netlist/rms_det.spice after this
-# generator was written, so LVS against the simulated netlist fails (make lvs reports it). Redrawing the cell is
-# open work of issue 5; until then these checks are skipped here rather than held against an old netlist.
-pytestmark = pytest.mark.skip(reason="rms_det layout lags netlist/rms_det.spice (issue 5 open)")
-
-AREA_MAX_UM2 = 9500.0              # measured 8812 um^2, of which 3838 um^2 is MiM (capm)
+AREA_MAX_UM2 = 7600.0              # measured 7227 um^2 (5789 with ten MiMs over the devices, capm.10 broken)
+CAPM_UM2 = 2386.0                  # 2 x 15^2 + 4 x 22^2: the netlist's MiMs (CS CP CR2 CQ2 DS DV)
 
 
 @pytest.fixture(scope="module")
@@ -24,36 +24,53 @@ def test_drc_and_lvs_clean(drawn):
     assert row.klayout == 0, row.line()
     assert row.magic == 0, row.line()          # includes LU.2 (tap distance)
     assert row.lvs.ok, row.lvs.reasons
-    assert 3838.0 < row.area_um2 < AREA_MAX_UM2, row.line()
+    assert CAPM_UM2 < row.area_um2 < AREA_MAX_UM2, row.line()
+
+
+def test_reference_and_pins_are_the_netlist(drawn):
+    ports, _ = flat_devices("rms_det")
+    assert drawn.spice == reference("rms_det")
+    assert edge_pins_ok(drawn, ports) == []
+
+
+def test_mims_have_nothing_under_them(drawn):
+    """The MiMs sit at one edge over met2 tracks only: no straddle (capm.10), no device, li1 or met1
+    under a plate, nothing above met2 elsewhere. (test_layout_block plants a cap beside the rows;
+    whirlo/verify/capm_straddle's own tests plant a straddling line.)"""
+    caps = capm_boxes(drawn.cell)
+    assert abs(sum((b[2] - b[0]) * (b[3] - b[1]) for b in caps) - CAPM_UM2) < 1.0
+    flat = drawn.cell.copy("rms_det_flat").flatten()
+    assert count(flat) == 0
+    for layer in ("diff", "poly", "li1", "met1"):
+        assert covered_fraction(flat, layer, caps) == 0.0, layer
+    assert above_met2_outside_mims(drawn.cell) == []
+
+
+def test_a_mim_over_the_rows_is_caught():
+    """Planted: the coupler's band drawn over the resistor band instead of beside it."""
+    import dataclasses
+    from whirlo.layout.block import block
+    plan = [D.PLAN[1], dataclasses.replace(D.PLAN[2], caps=D.PLAN[0].caps, caps_over=True), *D.PLAN[3:]]
+    d = block("rms_det", plan, "rms_det_planted")
+    flat = d.cell.copy("rms_det_planted_flat").flatten()
+    assert covered_fraction(flat, "diff", capm_boxes(d.cell)) > 0.0
 
 
 def test_lvt_row_is_common_centroid():
-    """Each diode's two units sit symmetric about the row centre, same cell, same orientation."""
-    names = [s[5] for s in D.NROW]
-    assert names == names[::-1]
-    assert len({(s[1], s[2], s[3], s[4]) for s in D.NROW}) == 1
+    row = [e.strip("[]") for e in D.PAIR]
+    assert row == row[::-1] and row[0] == "XM1:2"
+    (band,) = [b for b in D.PLAN if D.PAIR[0] in b.bottom]
+    i = band.bottom.index(D.PAIR[0])
+    assert band.bottom[i:i + len(D.PAIR)] == D.PAIR
 
 
-def test_pins_on_met1_met2(drawn):
-    assert sorted(drawn.pins) == sorted(["VDD", "VSS", "PBIAS", "XIN", "DET", "REF", "REFV"])
-    assert all(p.layer in ("met1", "met2") for p in drawn.pins.values())
+def test_lvs_catches_a_replica_half_of_other_width():
+    (row,) = signoff([D.rms_det(faults={"XM2": {"w": 2.0}})], do_drc=False, do_lvs=True,
+                     tag="test_rms_fault_w")
+    assert not row.lvs.ok and any("propert" in r for r in row.lvs.reasons), row.lvs.reasons
 
 
-def _faulty(tag, **kw):
-    (row,) = signoff([D.rms_det(**kw)], do_drc=False, do_lvs=True, tag=tag)
-    return row.lvs
-
-
-def test_lvs_catches_a_replica_of_other_width():
-    """Planted fault: one unit of the regulation replica M2 drawn 2.0 um wide instead of 2.5."""
-    bad = list(D.NROW)
-    bad[1] = (*bad[1][:2], 2.0, *bad[1][3:])
-    res = _faulty("test_rms_fault_w", nrow_spec=bad)
-    assert not res.ok and any("propert" in r for r in res.reasons), res.reasons
-
-
-def test_lvs_catches_a_missing_resistor_segment():
-    """Planted fault: RF2 drawn with three of its four 17 um segments (51 um instead of 68)."""
-    bad = [r if r[0] != "RF2" else ("RF2", 0.35, 51.0, 3, "G2", "REF") for r in D.RES]
-    res = _faulty("test_rms_fault_r", res_spec=bad)
-    assert not res.ok and any("propert" in r for r in res.reasons), res.reasons
+def test_lvs_catches_a_short_filter_resistor():
+    (row,) = signoff([D.rms_det(faults={"XRF2": {"l": 64.0}})], do_drc=False, do_lvs=True,
+                     tag="test_rms_fault_r")
+    assert not row.lvs.ok and any("propert" in r for r in row.lvs.reasons), row.lvs.reasons
