@@ -14,7 +14,7 @@ from whirlo.verify.drc_klayout import drc_klayout
 from whirlo.verify.drc_magic import drc_magic
 from whirlo.verify.cell_check import lvs_cell, write_cell
 
-AREA_MAX_UM2 = 1100.0              # measured 986 um^2 (33.48 x 29.46 um)
+AREA_MAX_UM2 = 1500.0              # measured 1410 um^2 (47.64 x 29.60 um): CC 20 x 20 um, stage 1 x8, stage 2 x4 (was 986)
 
 
 def _write(d, tag):

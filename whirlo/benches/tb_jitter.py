@@ -3,7 +3,8 @@
 Method (one corner):
  1. bench/tb_noise.spice: .noise of the amplifier at its regulated operating point (boost off, core PMOS at
     I_REG_A, trim code CODE, C0 and pads) at XOUT, and of the squarer held at its trip point at S1 (stage-1
-    output, the node that decides the edge), with the squarer's noise also referred to its XOUT pin.
+    output, the node that decides the edge) and at S2 (stage-2 output: both stages' noise), each also
+    referred to the squarer's XOUT pin.
  2. Crystal model: the motional arm is left out of tb_noise and the drive is an ideal sine. Why: a full-Q
     crystal (Q ~ 1e5..3e5) filters the amplifier noise only within f0/2Q ~ 30..80 Hz of f0, and that band is
     sampled once per period by the rising edges, so it aliases to ~0 Hz where the period weight
@@ -12,9 +13,12 @@ Method (one corner):
     reaches XOUT through the load capacitors and is kept here, with tb_noise's spectrum. (A reduced-Q crystal,
     as in the start-up benches, or the arm at a static operating point would show a resonance that the
     regulated nonlinear oscillator does not have.) The squarer's own noise adds directly to edge timing: it is
-    a white source in series with its input of the density that gives the same weighted power at S1 as
-    .noise (equivalent_white). What the row bounds is the squarer's added jitter; the amplifier term
-    (~2 ps at tt) is included because a user sees the sum.
+    a white source in series with its input of the density that gives the same weighted power at S2 as
+    .noise (equivalent_white; S2 rather than S1 so that stage 2's noise, referred back through stage 1's
+    gain, is counted: ~20 % of the power with stage 2 at 4 units). Keeping the input-referred spectrum's
+    shape instead (whirlo.jitter.held_above_minimum) changed the result by < 10 % (7.2 vs 7.9 ps on a trial
+    sizing, same seed), inside the statistical interval. What the row bounds is the squarer's added jitter;
+    the amplifier term (~2 ps at tt) is included because a user sees the sum.
  3. bench/tb_jitter.spice: ideal sine of the regulated XOUT amplitude (the spec's XIN target times C1/C2 at
     CODE: V_XOUT / V_XIN = C1 / C2 in a Pierce stage) plus the noise as a PWL of samples drawn with numpy's
     seeded generator (whirlo.jitter.synthesize: reproducible, unlike ngspice's trnoise), N_PERIODS periods
@@ -56,14 +60,14 @@ T_SETTLE_S = 1.0e-6      # skipped at the start: A's DC (RF x (CC + gate)) settl
                          # the first periods are 146, 92, 61 ... ps long, < 1 ps off after ~0.8 us
 SEED = 1
 CLK_LEVEL = 0.5          # CLK crossing level as a fraction of VDD
-TIMEOUT_S = 1800.0       # per transient: every PWL point is a breakpoint (~4.5 time points per DT_S);
+TIMEOUT_S = 3600.0       # per transient: every PWL point is a breakpoint (~4.5 time points per DT_S);
                          # a busy host needs the margin
 
 
 @dataclass(frozen=True)
 class Sizing:
-    """Noise for tb_jitter: squarer white equivalent s_sq (V^2/Hz at its XOUT pin), amplifier XOUT spectrum
-    s_amp (V^2/Hz) on f_hz, weighted powers (V^2) at S1 (squarer) and XOUT (amplifier) from .noise, and an
+    """Noise for tb_jitter: squarer white equivalent s_sq (V^2/Hz at its XOUT pin, both stages), amplifier XOUT
+    spectrum s_amp (V^2/Hz) on f_hz, weighted powers (V^2) at S1 (squarer) and XOUT (amplifier) from .noise, and an
     amplitude scale (1; a planted fault multiplies it)."""
 
     s_sq: float

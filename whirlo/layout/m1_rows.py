@@ -57,6 +57,19 @@ def needs_jog(s: tuple) -> bool:
     return not _clear(d.pins["G"].box, snap(d.pins["D"].box[0] + STRIP_W / 2))
 
 
+def s_shift(s: tuple, body: str) -> float:
+    """Extra room (um) left of a single device whose source stub must pass left of its gate bar."""
+    if dict(zip("DGS", s[5:8]))["S"] == body:
+        return 0.0
+    d = s[1](s[2], s[3], s[4], name="probe")
+    if "DJ" in d.pins:
+        return 0.0
+    sb, g = d.pins["S"].box, d.pins["G"].box
+    if _clear(g, snap(sb[0] + STRIP_W / 2)):
+        return 0.0
+    return snap_up(max(0.0, sb[0] - (g[0] - R.M1_SPACE - STUB1_W)))
+
+
 def m1_stubs(ch: Channel, cell: gdstk.Cell, s: tuple, pins: dict, body: str, up: bool,
               skip: str = "") -> None:
     """Route a placed MOS to ch with met1 stubs only (up: the device is below ch). D: from the drain
@@ -93,8 +106,10 @@ def m1_stubs(ch: Channel, cell: gdstk.Cell, s: tuple, pins: dict, body: str, up:
         x = snap((sb[0] + sb[2]) / 2)
     else:
         x = snap(sb[0] + STRIP_W / 2)
-        if not _clear(g, x):
-            raise ValueError(f"{s[0]}: source column shadowed by the gate bar")
+        if not _clear(g, x):                          # shift left of the gate bar, bus extended to it
+            x = snap(g[0] - R.M1_SPACE - STUB1_W / 2)
+            if x - STUB1_W / 2 < sb[0]:
+                rect(cell, "met1", (x - STUB1_W / 2, sb[1], sb[0] + R.GRID, sb[3]))
     if skip != "S":
         ch.stub(nets["S"], "met1", x, y)
 

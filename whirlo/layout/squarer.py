@@ -20,6 +20,7 @@ import gdstk
 
 from whirlo.layout import catalog
 from whirlo.layout import rules as R
+from whirlo.layout.m1_rows import s_shift
 from whirlo.layout.amp_loop import (m1_stubs, needs_jog, row_at, slide, split_fingers,
                                     JOG_ROOM, vss_strap)
 from whirlo.layout.geom import Box, Drawn, bbox, grow, label, rect, snap, snap_up
@@ -129,6 +130,9 @@ def squarer(name: str = CELL, faults: dict | None = None, drop: tuple = ()) -> D
     x, _ = res_chain(top, pending, f"{name}_RF", w_res, seg, n, tuple(rf["nodes"][:2]), cap_x,
                      rail_box)
     room = {s[0]: JOG_ROOM for s in nrow_s + prow_s if needs_jog(s)}
+    for row, body in ((nrow_s, "VSS"), (prow_s, "VDD")):   # source stubs left of a short gate bar
+        for prev, s in zip(row, row[1:]):
+            room[prev[0]] = room.get(prev[0], 0.0) + s_shift(s, body)
     nrow = row_at(top, nrow_s, False, 0.0, x, room)
     rail_box = nrow[0][1]["B"]
     for s, pins in nrow:
