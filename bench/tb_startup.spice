@@ -11,6 +11,7 @@
 .include {NETLIST}/lg_nor2.spice
 .include {NETLIST}/ptat_bias.spice
 .include {NETLIST}/rms_det.spice
+.include {NETLIST}/rms_sense.spice
 .include {NETLIST}/amp_loop.spice
 .include {NETLIST}/valid.spice
 .include {NETLIST}/xo_ctrl.spice

@@ -9,6 +9,10 @@
 * gives VALID; xo_ctrl turns the boost (xo_boost) off once VALID is high and only then applies the trim
 * code to cap_bank (start-up runs at code 0, the reduced start-up load). xo_kick gives the crystal the
 * enable-edge kick. squarer turns XOUT into CLK.
+* Trim readback (test only): rms_sense on XOUT gives DETO, an internal test node (not a pin: the pin list
+* stays as issued). Silicon reads DETO - DET, which rises once per trim code step (XOUT swing ~ C1/C2 with
+* XIN regulated), through a probe pad on DETO and DET on the test die; a production part would route both
+* to a future analog test mux. bench/tb_readback.spice measures it for all 32 codes.
 .subckt whirlo_xo16m VDD VSS XIN XOUT EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK VALID
 Xbias VDD VSS EN PBIAS NBIAS ptat_bias
 Xdet VDD VSS PBIAS XIN DET REF REFV rms_det
@@ -20,4 +24,5 @@ Xboost XIN XOUT BOOST NBIAS VDD VSS xo_boost
 Xkick XIN XOUT EN ENB VDD VSS xo_kick
 Xbank XIN XOUT G0 G1 G2 G3 G4 VSS cap_bank
 Xsq VDD VSS EN XOUT CLK squarer
+Xdeto VDD VSS PBIAS XOUT DETO rms_sense
 .ends whirlo_xo16m

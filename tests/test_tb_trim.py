@@ -1,6 +1,7 @@
-"""tb_trim flow bench: the trim rows pass at tt, and planted trim faults (a stuck bit, a unit count doubled)
-break monotonicity. Limits come from spec/spec.toml through whirlo.spec.load_spec(); the three decks run
-in parallel (~5 s each: 32 codes in one ngspice session)."""
+"""tb_trim flow bench: the frequency-trim rows pass at tt, and planted trim faults (a stuck bit, a unit count
+doubled) break the frequency's monotonicity (diagnostic trim_nonmono_freq; the trim_nonmono row is the
+detector readback's, tests/test_tb_readback.py). Limits come from spec/spec.toml through
+whirlo.spec.load_spec(); the three decks run in parallel (~5 s each: 32 codes in one ngspice session)."""
 from __future__ import annotations
 
 from dataclasses import replace
@@ -16,7 +17,7 @@ from whirlo.sim import SimError, run_many
 from whirlo.spec import load_spec
 
 SPEC = load_spec()
-ROWS = ("f_err_trim_ppm", "trim_range_ppm", "trim_nonmono")
+ROWS = tb_trim.ROWS
 # Planted faults in copies of netlist/cap_bank.spice (build/faults/, the source is never touched):
 # bit 2's switch gate tied to VSS (bit stuck open: code 4 = code 0 in capacitance), and bit 1's capacitor
 # doubled to 4 units (code 3 = 5 units > code 4 = 4 units: the frequency rises from code 3 to 4).
@@ -53,7 +54,7 @@ def test_tt_passes_spec_rows(runs):
     assert set(meas) == set(ROWS)
     for row_id in ROWS:
         assert SPEC.row(row_id).passes(meas[row_id].value), (row_id, meas[row_id].value)
-    assert meas["trim_nonmono"].value == 0
+    assert tb_trim.figures(tb_trim.freqs_hz(res), SPEC.design["f_target_hz"])["trim_nonmono_freq"] == 0
 
 
 def test_tt_frequency_curve_shape(runs):
@@ -69,10 +70,9 @@ def test_tt_frequency_curve_shape(runs):
 
 @pytest.mark.parametrize("tag", sorted(FAULTS))
 def test_planted_fault_breaks_monotonicity(runs, tag):
-    ctx, res = runs[tag]
-    meas = {m.row: m.value for m in tb_trim.rows(ctx, [res])}
-    assert meas["trim_nonmono"] > 0
-    assert not SPEC.row("trim_nonmono").passes(meas["trim_nonmono"])
+    _, res = runs[tag]
+    fig = tb_trim.figures(tb_trim.freqs_hz(res), SPEC.design["f_target_hz"])
+    assert fig["trim_nonmono_freq"] > 0
 
 
 def test_figures_on_known_curve():
@@ -82,8 +82,8 @@ def test_figures_on_known_curve():
     fig = tb_trim.figures(f, f0)
     assert fig["f_err_trim_ppm"] == pytest.approx(0.4, abs=1e-6)
     assert fig["trim_range_ppm"] == pytest.approx(40.0, abs=1e-6)
-    assert fig["trim_nonmono"] == 0
-    assert tb_trim.figures(f[[0, 2, 1, 3, 4]], f0)["trim_nonmono"] == 1
+    assert fig["trim_nonmono_freq"] == 0
+    assert tb_trim.figures(f[[0, 2, 1, 3, 4]], f0)["trim_nonmono_freq"] == 1
 
 
 def test_false_operating_point_is_an_error(runs):

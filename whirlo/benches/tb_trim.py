@@ -1,6 +1,7 @@
 """tb_trim as a flow bench: trimmed oscillation frequency of the full-Q nominal crystal for every trim code
--> rows f_err_trim_ppm (best code against the design's f_target_hz), trim_range_ppm (code 0 minus code 31)
-and trim_nonmono (steps that do not lower the frequency).
+-> rows f_err_trim_ppm (best code against the design's f_target_hz) and trim_range_ppm (code 0 minus code 31).
+The frequency's wrong-way steps are kept as a diagnostic (trim_nonmono_freq); the trim_nonmono row comes from
+the detector readback (whirlo/benches/tb_readback.py), as the brief asks.
 
 Method: bench/tb_trim.spice measures the small-signal impedance Zc(f) across the crystal pins (amplifier,
 loads, C0, wiring, pads) at each code in one ngspice session; the nominal crystal's motional arm (Lm, Cm from
@@ -79,16 +80,20 @@ def freqs_hz(res) -> np.ndarray:
 
 
 def figures(f_hz: np.ndarray, f_target_hz: float) -> dict[str, float]:
-    """Rows from a code sweep: best-code error (ppm), range code 0 - code 31 (ppm), wrong-way steps."""
+    """Figures of a code sweep: best-code error (ppm), range code 0 - code 31 (ppm), wrong-way steps of the
+    frequency (diagnostic trim_nonmono_freq: the row trim_nonmono is tb_readback's)."""
     errs = np.array([ppm(f, f_target_hz) for f in f_hz])
     best = int(np.argmin(abs(errs)))
     return {"f_err_trim_ppm": float(errs[best]),
             "trim_range_ppm": float((f_hz[0] - f_hz[-1]) / f_target_hz * 1e6),
-            "trim_nonmono": float(nonmonotonic_steps(f_hz, increasing=False))}
+            "trim_nonmono_freq": float(nonmonotonic_steps(f_hz, increasing=False))}
+
+
+ROWS = ("f_err_trim_ppm", "trim_range_ppm")
 
 
 def rows(ctx: Context, results) -> list:
-    """The three trim rows at this corner."""
+    """The two frequency-trim rows at this corner."""
     check_op(results[0], ctx.corner.vdd_v)
     fig = figures(freqs_hz(results[0]), load_spec().design["f_target_hz"])
-    return [measurement(k, ctx.corner, ctx.netlist_kind, v) for k, v in fig.items()]
+    return [measurement(k, ctx.corner, ctx.netlist_kind, fig[k]) for k in ROWS]

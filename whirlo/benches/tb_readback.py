@@ -1,0 +1,156 @@
+"""tb_readback as a flow bench: the detector readback of every trim code -> row trim_nonmono.
+
+The thesis's PSIV readback (Ch. 3.5): detector voltages at two nodes read against each other. In whirlo_xo16m
+rms_det senses XIN (DET, held at the loop's target by the amplitude regulation) and rms_sense senses XOUT
+(DETO). The XOUT swing goes about as C1/C2, so each trim step (C2 up by one LSB) lowers it and DETO rises:
+the readback r = DETO - DET (V) must rise at every one of the 31 code steps. trim_nonmono counts the steps
+where it does not (a stuck or swapped bit gives a backward or null step).
+
+Method (bench/tb_readback.spice): the motional arm is an ideal 16 MHz current source sized for the regulated
+XIN swing (vxin_target_pp_v) at the nominal code, the core sits at tb_trim's regulated bias, so no crystal
+start-up is simulated. One transient: the first code is held T_SETTLE_S while the pin bias (1 Mohm feedback
+resistor on ~20 pF, ~20 us) and both detectors settle, then every code for T_DWELL_S; r is the mean over
+the last T_READ_S of each dwell (8 periods: the filter's 16 MHz ripple averages out). A dwell is ~2 detector
+time constants (RF CF ~0.4 us plus the diode's 1/gm on ~1.5 pF; measured at tt: ~0.4 us delay, then ~0.6 us).
+Why the dwell must settle: a reading that lags towards the previous code can hide a backward step smaller than
+the lag (a first-order lag of fraction e hides a backward step below e times the forward step before it). At
+3 us the lag is ~3 % of a step. The drift inside each read window is returned (drift_v) and the row is an
+error, not a number, if it exceeds DRIFT_MAX_V.
+Units: V, s, A.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from whirlo.benches import Context
+from whirlo.benches.common import CODES
+from whirlo.benches.tb_trim import I_BST_A, I_REG_A
+from whirlo.crystal import load_crystals
+from whirlo.oscfreq import nonmonotonic_steps
+from whirlo.pdk import repo_root
+from whirlo.rows import measurement
+from whirlo.sim import Job, SimError
+from whirlo.spec import load_spec
+
+NAME = "tb_readback"
+T_EN_S = 10e-9            # EN rises (the operating point is the disabled state)
+T_SETTLE_S = 12e-6        # first code: bias start-up, pin bias and detectors settle
+T_DWELL_S = 3e-6          # each further code: ~0.4 us delay + 0.6 us time constant -> ~97 % settled
+T_READ_S = 0.5e-6         # read window at the end of each dwell
+T_EDGE_S = 5e-9           # gate edges
+T_MAX_S = 1e-9            # max step: 62 points per 16 MHz period (2 ns moved DETO by 3.5 mV)
+NOMINAL_CODE = 13         # code at the crystal's CL = 10 pF (docs/sizing.md)
+DRIFT_MAX_V = 0.2e-3      # settling guard: well under the smallest code step (~1 mV at code 31)
+ROWS = ("trim_nonmono",)
+
+
+def motional_peak_a(design: dict, c3_f: float, code: int = NOMINAL_CODE) -> float:
+    """Peak motional current (A) that gives the regulated XIN swing at `code`: XIN carries C1 to ground and C3
+    to XOUT, which swings ~C1/C2 times XIN in opposite phase: I = w (C1 + C3 (1 + C1/C2)) Vpp/2."""
+    c1 = design["c1_f"]
+    c2 = design["c2_min_f"] + code * design["trim_lsb_f"]
+    w = 2 * math.pi * design["f_target_hz"]
+    return w * (c1 + c3_f * (1 + c1 / c2)) * design["vxin_target_pp_v"] / 2
+
+
+def schedule(codes: list[int], vdd_v: float) -> tuple[dict[str, str], list[tuple[int, float, float]], float]:
+    """Gate schedules for `codes` in order: ({PWL0..4: 'pwl point list'}, [(code, t_read0, t_read1)], t_stop).
+
+    Code codes[0] holds from 0 to T_SETTLE_S, each next code for T_DWELL_S; edges T_EDGE_S wide."""
+    if not codes or any(not 0 <= c < CODES for c in codes):
+        raise ValueError(f"trim codes must lie in 0..{CODES - 1}: {codes}")
+    starts = [0.0] + [T_SETTLE_S + i * T_DWELL_S for i in range(len(codes) - 1)]
+    t_stop = T_SETTLE_S + (len(codes) - 1) * T_DWELL_S
+    ends = starts[1:] + [t_stop]
+    pwl = {}
+    for k in range(5):
+        levels = [vdd_v if code >> k & 1 else 0.0 for code in codes]
+        pts = [(0.0, levels[0])]
+        for t0, prev, v in zip(starts[1:], levels, levels[1:]):
+            pts += [(t0, prev), (t0 + T_EDGE_S, v)]
+        pts.append((t_stop, levels[-1]))
+        pwl[f"PWL{k}"] = " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+    windows = [(c, t1 - T_READ_S, t1) for c, t1 in zip(codes, ends)]
+    return pwl, windows, t_stop
+
+
+def jobs(ctx: Context, codes: list[int] | None = None) -> list[Job]:
+    """One deck sweeping `codes` (all 32 by default) in one transient."""
+    c = ctx.corner
+    codes = list(range(CODES)) if codes is None else list(codes)
+    design = load_spec().design
+    c0 = load_crystals()["nominal"].c0_f
+    pwl, _, t_stop = schedule(codes, c.vdd_v)
+    params = {"C0": c0, "IREG": I_REG_A, "IBST": I_BST_A, "FHZ": design["f_target_hz"],
+              "IM": motional_peak_a(design, c0 + 1e-12), "TEN": T_EN_S, "TSTOP": t_stop, "TMAX": T_MAX_S,
+              **pwl, **ctx.base_params()}
+    return [Job(repo_root() / "bench" / "tb_readback.spice", c.process, c.temp_c, c.vdd_v,
+                tuple(params.items()), name=ctx.name(NAME))]
+
+
+def window_means(t: np.ndarray, y: np.ndarray, windows) -> np.ndarray:
+    """Mean of y over each (code, t0, t1) window (trapezoid, by time); ValueError on an empty window."""
+    out = []
+    for code, t0, t1 in windows:
+        sel = (t >= t0) & (t <= t1)
+        if np.count_nonzero(sel) < 2:
+            raise ValueError(f"read window of code {code} ({t0:.3g}-{t1:.3g} s) holds no samples")
+        out.append(np.trapezoid(y[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    return np.array(out)
+
+
+def window_pp(t: np.ndarray, y: np.ndarray, windows) -> np.ndarray:
+    """Peak-to-peak of y over each read window (V)."""
+    return np.array([np.ptp(y[(t >= t0) & (t <= t1)]) for _, t0, t1 in windows])
+
+
+def readback(res, windows) -> dict[str, np.ndarray]:
+    """Per code of `windows`: det, deto, r = deto - det (V), drift_v (r over the second half of the read window
+    minus the first half, V: how far from settled), xin_pp, xout_pp (V)."""
+    t = res.vec("readback", "time")
+    v = {n: np.real(res.vec("readback", f"v({n})")) for n in ("det", "deto", "xin", "xout")}
+    det, deto = window_means(t, v["det"], windows), window_means(t, v["deto"], windows)
+    r_t = v["deto"] - v["det"]
+    first = [(c, t0, (t0 + t1) / 2) for c, t0, t1 in windows]
+    second = [(c, (t0 + t1) / 2, t1) for c, t0, t1 in windows]
+    return {"det": det, "deto": deto, "r": deto - det,
+            "drift_v": window_means(t, r_t, second) - window_means(t, r_t, first),
+            "xin_pp": window_pp(t, v["xin"], windows), "xout_pp": window_pp(t, v["xout"], windows)}
+
+
+def check_swing(rb: dict[str, np.ndarray], vdd_v: float) -> None:
+    """Raise SimError if XIN does not swing as the bench intends (0.3-1.0 Vpp) or XOUT clips at the rails:
+    a readback of a wrong operating point is not a measurement."""
+    bad = [i for i, (a, b) in enumerate(zip(rb["xin_pp"], rb["xout_pp"])) if not (0.3 < a < 1.0 and b < vdd_v)]
+    if bad:
+        raise SimError(f"tb_readback: pin swings outside the bench's range at code positions {bad}: "
+                       f"XIN {rb['xin_pp'][bad]} Vpp, XOUT {rb['xout_pp'][bad]} Vpp")
+
+
+def check_settled(rb: dict[str, np.ndarray]) -> None:
+    """Raise SimError if r still moves by more than DRIFT_MAX_V within any read window (the dwell is too
+    short for this corner: readings would lag and could hide a backward step)."""
+    bad = np.flatnonzero(abs(rb["drift_v"]) > DRIFT_MAX_V)
+    if len(bad):
+        raise SimError(f"tb_readback: readback not settled at code positions {list(bad)}: drift "
+                       f"{rb['drift_v'][bad] * 1e3} mV within the {T_READ_S * 1e6:g} us read window "
+                       f"(limit {DRIFT_MAX_V * 1e3:g} mV)")
+
+
+def figures(r_v: np.ndarray) -> dict[str, float]:
+    """trim_nonmono (steps where r does not rise), smallest and largest step (V) of a readback sweep."""
+    d = np.diff(np.asarray(r_v, dtype=float))
+    return {"trim_nonmono": float(nonmonotonic_steps(r_v, increasing=True)),
+            "step_min_v": float(d.min()), "step_max_v": float(d.max())}
+
+
+def rows(ctx: Context, results) -> list:
+    """trim_nonmono at this corner from the 32-code sweep."""
+    _, windows, _ = schedule(list(range(CODES)), ctx.corner.vdd_v)
+    rb = readback(results[0], windows)
+    check_swing(rb, ctx.corner.vdd_v)
+    check_settled(rb)
+    fig = figures(rb["r"])
+    return [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ROWS]
