@@ -39,24 +39,26 @@ FAULTS = {   # tag: (old, new, codes swept)
 
 @pytest.fixture(scope="module")
 def runs():
-    """{case: (codes, readback dict)} for the good netlist (all codes) and each fault, at tt/27C/1.80V."""
+    """{case: (ctx, results, readback dict)}: the good netlist (all codes, the bench's two decks) and each
+    fault (its codes, one deck), at tt/27C/1.80V, all decks in parallel."""
     corner = load_set("typ")[0]
-    cases = {"good": (repo_root() / "netlist", list(range(CODES)))}
+    good = Context(corner, repo_root() / "netlist")
+    plan = {"good": (good, rb.jobs(good), rb.PARTS)}
     for tag, (old, new, codes) in FAULTS.items():
-        cases[tag] = (planted_netlist(f"tb_readback_{tag}", "cap_bank.spice", old, new), codes)
-    ctxs = {tag: Context(corner, folder) for tag, (folder, _) in cases.items()}
-    jobs = [replace(rb.jobs(ctxs[tag], codes)[0], name=f"test_tb_readback_{tag}")
-            for tag, (_, codes) in cases.items()]
+        ctx = Context(corner, planted_netlist(f"tb_readback_{tag}", "cap_bank.spice", old, new), "fault")
+        plan[tag] = (ctx, rb.jobs(ctx, codes), (codes,))
+    jobs = [replace(j, name=f"test_{tag}_{j.name}") for tag, (_, js, _) in plan.items() for j in js]
+    res = iter(run_many(jobs))
     out = {}
-    for (tag, (_, codes)), res in zip(cases.items(), run_many(jobs)):
-        _, windows, _ = rb.schedule(codes, corner.vdd_v)
-        out[tag] = (ctxs[tag], res, codes, rb.readback(res, windows))
+    for tag, (ctx, js, parts) in plan.items():
+        results = [next(res) for _ in js]
+        out[tag] = (ctx, results, rb.sweep(results, parts, corner.vdd_v))
     return out
 
 
 def test_tt_row_passes_and_every_step_rises(runs):
-    ctx, res, _, rbk = runs["good"]
-    meas = rb.rows(ctx, [res])
+    ctx, results, rbk = runs["good"]
+    meas = rb.rows(ctx, results)
     assert [m.row for m in meas] == ["trim_nonmono"]
     assert SPEC.row("trim_nonmono").passes(meas[0].value), rbk["r"]
     assert np.all(np.diff(rbk["r"]) > 0)
@@ -68,10 +70,11 @@ def test_tt_row_passes_and_every_step_rises(runs):
 
 @pytest.mark.parametrize("tag", sorted(FAULTS))
 def test_planted_fault_fails_the_row(runs, tag):
-    _, _, codes, rbk = runs[tag]
+    _, _, rbk = runs[tag]
     rb.check_swing(rbk, 1.8)
+    rb.check_settled(rbk)
     fig = rb.figures(rbk["r"])
-    assert fig["trim_nonmono"] > 0, (codes, rbk["r"])
+    assert fig["trim_nonmono"] > 0, (FAULTS[tag][2], rbk["r"])
     assert not SPEC.row("trim_nonmono").passes(fig["trim_nonmono"])
 
 

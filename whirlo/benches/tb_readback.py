@@ -8,14 +8,15 @@ where it does not (a stuck or swapped bit gives a backward or null step).
 
 Method (bench/tb_readback.spice): the motional arm is an ideal 16 MHz current source sized for the regulated
 XIN swing (vxin_target_pp_v) at the nominal code, the core sits at tb_trim's regulated bias, so no crystal
-start-up is simulated. One transient: the first code is held T_SETTLE_S while the pin bias (1 Mohm feedback
-resistor on ~20 pF, ~20 us) and both detectors settle, then every code for T_DWELL_S; r is the mean over
-the last T_READ_S of each dwell (8 periods: the filter's 16 MHz ripple averages out). A dwell is ~2 detector
-time constants (RF CF ~0.4 us plus the diode's 1/gm on ~1.5 pF; measured at tt: ~0.4 us delay, then ~0.6 us).
-Why the dwell must settle: a reading that lags towards the previous code can hide a backward step smaller than
-the lag (a first-order lag of fraction e hides a backward step below e times the forward step before it). At
-3 us the lag is ~3 % of a step. The drift inside each read window is returned (drift_v) and the row is an
-error, not a number, if it exceeds DRIFT_MAX_V.
+start-up is simulated. Two decks (PARTS, 16 codes each, run in parallel); in each one transient from the
+disabled state: EN rises at T_EN_S, the first code is held T_SETTLE_S (bias start-up ~5 us, DETO charging from
+0 V ~10 us: rms_sense has no pre-charge), then every code for T_DWELL_S; r is the mean over the last T_READ_S
+of each dwell (8 periods: the filter's 16 MHz ripple averages out). A code step settles with ~0.4 us delay
+and then a ~0.6 us time constant (tt; RF CF ~0.4 us and the diode's 1/gm on ~1.5 pF), so 3 us leave ~3 %.
+Why the dwell must settle: a reading that lags towards the previous code can hide a backward step smaller
+than the lag (a first-order lag of fraction e hides a backward step below e times the forward step before
+it). The drift of r inside each read window is returned (drift_v) and the row is an error, not a number, if
+it exceeds DRIFT_MAX_V.
 Units: V, s, A.
 """
 from __future__ import annotations
@@ -40,7 +41,9 @@ T_SETTLE_S = 12e-6        # first code: bias start-up, pin bias and detectors se
 T_DWELL_S = 3e-6          # each further code: ~0.4 us delay + 0.6 us time constant -> ~97 % settled
 T_READ_S = 0.5e-6         # read window at the end of each dwell
 T_EDGE_S = 5e-9           # gate edges
-T_MAX_S = 1e-9            # max step: 62 points per 16 MHz period (2 ns moved DETO by 3.5 mV)
+T_MAX_S = 1e-9            # max step: 62 points per 16 MHz period (as tb_startup)
+# two decks of consecutive codes, each with its own settling (run in parallel: half the wall time on 2 cores)
+PARTS = (tuple(range(0, CODES // 2)), tuple(range(CODES // 2, CODES)))
 NOMINAL_CODE = 13         # code at the crystal's CL = 10 pF (docs/sizing.md)
 DRIFT_MAX_V = 0.2e-3      # settling guard: well under the smallest code step (~1 mV at code 31)
 ROWS = ("trim_nonmono",)
@@ -77,17 +80,21 @@ def schedule(codes: list[int], vdd_v: float) -> tuple[dict[str, str], list[tuple
 
 
 def jobs(ctx: Context, codes: list[int] | None = None) -> list[Job]:
-    """One deck sweeping `codes` (all 32 by default) in one transient."""
+    """The decks of a sweep: one per part of PARTS (all 32 codes), or one deck for the given `codes`."""
     c = ctx.corner
-    codes = list(range(CODES)) if codes is None else list(codes)
+    parts = PARTS if codes is None else (list(codes),)
     design = load_spec().design
     c0 = load_crystals()["nominal"].c0_f
-    pwl, _, t_stop = schedule(codes, c.vdd_v)
-    params = {"C0": c0, "IREG": I_REG_A, "IBST": I_BST_A, "FHZ": design["f_target_hz"],
-              "IM": motional_peak_a(design, c0 + 1e-12), "TEN": T_EN_S, "TSTOP": t_stop, "TMAX": T_MAX_S,
-              **pwl, **ctx.base_params()}
-    return [Job(repo_root() / "bench" / "tb_readback.spice", c.process, c.temp_c, c.vdd_v,
-                tuple(params.items()), name=ctx.name(NAME))]
+    out = []
+    for i, part in enumerate(parts):
+        pwl, _, t_stop = schedule(list(part), c.vdd_v)
+        params = {"C0": c0, "IREG": I_REG_A, "IBST": I_BST_A, "FHZ": design["f_target_hz"],
+                  "IM": motional_peak_a(design, c0 + 1e-12), "TEN": T_EN_S, "TSTOP": t_stop, "TMAX": T_MAX_S,
+                  **pwl, **ctx.base_params()}
+        out.append(Job(repo_root() / "bench" / "tb_readback.spice", c.process, c.temp_c, c.vdd_v,
+                       tuple(params.items()), name=ctx.name(NAME, f"p{i}" if codes is None else ""),
+                       timeout_s=3600))
+    return out
 
 
 def window_means(t: np.ndarray, y: np.ndarray, windows) -> np.ndarray:
@@ -146,10 +153,15 @@ def figures(r_v: np.ndarray) -> dict[str, float]:
             "step_min_v": float(d.min()), "step_max_v": float(d.max())}
 
 
+def sweep(results, parts, vdd_v: float) -> dict[str, np.ndarray]:
+    """readback() of each part's result, joined in code order (parts: the code lists of the decks)."""
+    pieces = [readback(res, schedule(list(p), vdd_v)[1]) for res, p in zip(results, parts)]
+    return {k: np.concatenate([p[k] for p in pieces]) for k in pieces[0]}
+
+
 def rows(ctx: Context, results) -> list:
-    """trim_nonmono at this corner from the 32-code sweep."""
-    _, windows, _ = schedule(list(range(CODES)), ctx.corner.vdd_v)
-    rb = readback(results[0], windows)
+    """trim_nonmono at this corner from the 32-code sweep (the PARTS decks of jobs(ctx))."""
+    rb = sweep(results, PARTS, ctx.corner.vdd_v)
     check_swing(rb, ctx.corner.vdd_v)
     check_settled(rb)
     fig = figures(rb["r"])
