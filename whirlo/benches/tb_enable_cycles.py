@@ -1,0 +1,141 @@
+"""tb_enable_cycles as a flow bench: the top cell through N_CYCLES enable/disable cycles with the reduced-Q
+crystal (bench/tb_enable_cycles.spice), and its disabled supply current. Rows: t_valid_off (worst cycle),
+i_leak_dis (at 27 C corners only, as the row states).
+
+Method (SI units):
+  * EN schedule: low for T_EN0_S, then N_CYCLES times high for T_ON_S and low for the cycle's T_OFF_S. The
+    off times differ (OFF_TIMES_S) so that each restart meets the still-ringing crystal at another phase and
+    residual amplitude: the kick must start it whatever the kick meets (at q 100 the motional current decays
+    with 2 Lm / Rm ~ 54 us, so 1-3 us off leave 95-98 % of it; at full Q the same residual follows 0.1-0.3 ms
+    off, a realistic duty-cycled radio).
+  * Per cycle: t_assert (EN rise to the first VALID rise, VDD/2 crossings), whether VALID then stays high
+    until EN falls (no chatter after the boost hand-over), t_off (EN fall to VALID fall). A cycle whose VALID
+    never rises, or drops while EN is high, makes the t_valid_off row nan (it fails): a lock-up or chatter is
+    a failure, never skipped.
+  * How the assert times relate to full Q: at q 100 the crystal's growth is 100x faster, so t_assert here is
+    the electronic start (bias ~4-6 us, detector pre-charge and valid blanking ~2 us) plus a ~1 us growth;
+    at full Q the growth part takes ~100x longer (~400-500 us, the t_valid row from tb_startup's envelope
+    prediction). This bench holds repeatability and the deassert, not t_valid.
+  * t_valid_off: the largest t_off over the cycles. VALID = NOR(comparator, not RUN) with RUN gated by EN
+    (netlist/valid.spice), so it falls within gate delays of EN.
+  * i_leak_dis: IDD of the operating point at t = 0 (EN low, every block powered down, DC settled): the
+    quiet measurement. The mean IDD over the last 1 us of the last off period is kept as a diagnostic
+    (it still holds the crystal's ring-down through the pin holds and the decay of internal nodes).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from whirlo import measure as m
+from whirlo.benches import Context
+from whirlo.benches.common import crystal_include, gates
+from whirlo.pdk import repo_root
+from whirlo.rows import measurement
+from whirlo.sim import Job, SimError
+from whirlo.spec import load_spec
+
+NAME = "tb_enable_cycles"
+TOP = "whirlo_xo16m"
+CODE = 13                  # trim code at the crystal's nominal CL (as tb_startup)
+T_EN0_S = 0.1e-6           # EN low at first (the op is the disabled state)
+T_ON_S = 14e-6             # q 100: VALID at ~9.5 us (tt); the rest shows it stays up through the hand-over
+OFF_TIMES_S = (1e-6, 2.5e-6, 1.5e-6, 3e-6, 2e-6)  # one per cycle (the last one also ends the run)
+T_EDGE_S = 1e-9            # EN edges
+T_MAX_S = 1e-9             # 62 points per 16 MHz period, as tb_startup
+ROWS = ("t_valid_off", "i_leak_dis")
+
+
+def schedule(on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S, t0_s: float = T_EN0_S):
+    """EN timing: ([(t_rise, t_fall, t_next_rise_or_end) per cycle], t_stop), all in s."""
+    cycles, t = [], t0_s
+    for off in off_s:
+        rise, fall = t, t + on_s
+        cycles.append((rise, fall, fall + off))
+        t = fall + off
+    return cycles, t
+
+
+def enpwl(cycles, vdd_v: float) -> str:
+    """EN as a pwl point list (s, V): 0 V before the first rise, vdd_v while on, edges T_EDGE_S wide."""
+    pts = [(0.0, 0.0)]
+    for rise, fall, _ in cycles:
+        pts += [(rise, 0.0), (rise + T_EDGE_S, vdd_v), (fall, vdd_v), (fall + T_EDGE_S, 0.0)]
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+
+
+def jobs(ctx: Context, on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S) -> list[Job]:
+    """One deck: op with EN low, then the cycles (fewer or shorter ones only for the planted-fault tests)."""
+    c = ctx.corner
+    cycles, t_stop = schedule(on_s, off_s)
+    params = {"CRYSTAL": crystal_include("reduced_q"), "ENPWL": enpwl(cycles, c.vdd_v), "TSTOP": t_stop,
+              "TMAX": T_MAX_S, "TOP": TOP, **gates(CODE, c.vdd_v, prefix="T"), **ctx.base_params()}
+    return [Job(repo_root() / "bench" / "tb_enable_cycles.spice", c.process, c.temp_c, c.vdd_v,
+                tuple(params.items()), name=ctx.name(NAME), timeout_s=2400)]
+
+
+def cycle_figures(t: np.ndarray, en: np.ndarray, valid: np.ndarray, vdd_v: float, cycles) -> list[dict]:
+    """Per cycle (pure, arrays in s and V): t_assert_s (EN rise to VALID rise, nan if none), stays_high (no
+    VALID fall between its rise and EN's fall), t_off_s (EN fall to the first VALID fall; nan if VALID never
+    rose in the cycle or never fell before the next rise)."""
+    half = vdd_v / 2
+    out = []
+    for rise, fall, nxt in cycles:
+        en_up = m.crossings(t, en, half, rising=True, t0=rise - T_EDGE_S, t1=rise + 10 * T_EDGE_S)
+        en_dn = m.crossings(t, en, half, rising=False, t0=fall - T_EDGE_S, t1=fall + 10 * T_EDGE_S)
+        if not len(en_up) or not len(en_dn):
+            raise ValueError(f"EN edge missing in the cycle starting at {rise:.3g} s")
+        up = m.crossings(t, valid, half, rising=True, t0=rise, t1=fall)
+        dn_on = m.crossings(t, valid, half, rising=False, t0=up[0], t1=en_dn[0]) if len(up) else np.array([])
+        dn = m.crossings(t, valid, half, rising=False, t0=en_dn[0], t1=nxt)
+        asserted = len(up) > 0
+        # VALID must be high when EN falls (so the fall measured is the deassert, not an earlier drop)
+        high_at_fall = asserted and float(np.interp(en_dn[0], t, valid)) > half
+        out.append({
+            "t_assert_s": float(up[0] - en_up[0]) if asserted else math.nan,
+            "stays_high": bool(asserted and not len(dn_on)),
+            "t_off_s": float(dn[0] - en_dn[0]) if high_at_fall and len(dn) else math.nan,
+            "valid_low_at_next": bool(float(valid[np.searchsorted(t, nxt) - 1]) < half),
+        })
+    return out
+
+
+def check_op(res, vdd_v: float) -> None:
+    """Raise SimError if the disabled operating point puts a pin outside the rails (a false root)."""
+    for key in ("vxin_off", "vxout_off"):
+        v = res.values[key]
+        if not -0.1 <= v <= vdd_v + 0.1:
+            raise SimError(f"deck {res.name}: non-physical disabled operating point, {key} = {v:.3g} V")
+
+
+def figures(ctx: Context, res, on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S) -> dict:
+    """Row values and per-cycle diagnostics of one run made by jobs(ctx, on_s, off_s)."""
+    vdd = ctx.corner.vdd_v
+    check_op(res, vdd)
+    cycles, _ = schedule(on_s, off_s)
+    t = res.vec("tran", "time")
+    per = cycle_figures(t, res.vec("tran", "v(en)"), res.vec("tran", "v(valid)"), vdd, cycles)
+    idd = -res.vec("tran", "i(vdd)")
+    _, last_fall, t_end = cycles[-1]
+    offs = [c["t_off_s"] for c in per]
+    return {
+        "cycles": per,
+        # a cycle without a clean assert (rise, no drop while EN is high) and deassert makes the worst
+        # case nan: the row fails, the lock-up or chatter is never averaged away
+        "t_valid_off": (math.nan if any(math.isnan(x) for x in offs) or not all(c["stays_high"] for c in per)
+                        else max(offs)),
+        "all_stay_high": all(c["stays_high"] for c in per),
+        "i_leak_dis": res.values["idd_off"],
+        "idd_last_off_a": m.mean(t, idd, t0=t_end - 1e-6, t1=t_end),
+        "t_assert_max_s": max(c["t_assert_s"] for c in per),
+    }
+
+
+def rows(ctx: Context, results) -> list:
+    """t_valid_off at every corner; i_leak_dis at 27 C corners (the row holds only there)."""
+    fig = figures(ctx, results[0])
+    out = [measurement("t_valid_off", ctx.corner, ctx.netlist_kind, fig["t_valid_off"])]
+    if ctx.corner.temp_c == load_spec().row("i_leak_dis").temp_c:
+        out.append(measurement("i_leak_dis", ctx.corner, ctx.netlist_kind, fig["i_leak_dis"]))
+    return out
