@@ -111,3 +111,10 @@ cap-bank-netlist: $(DEPS)
 sim-valid-squarer: models
 	$(PYTHON) -m pytest tests/test_valid.py tests/test_squarer.py
 # --- end issue 3 valid/squarer block ---
+
+# --- issue 3/4 block: enable cycles, line step, trim readback (owner: benches helper) ---
+# The three benches' tests at tt (also in `make test`); `make corners BENCHES=tb_readback,...` for corners.
+.PHONY: sim-benches
+sim-benches: models
+	$(PYTHON) -m pytest tests/test_tb_readback.py tests/test_tb_enable_cycles.py tests/test_tb_linestep.py
+# --- end benches block ---
