@@ -110,6 +110,18 @@ def test_cycle_figures_lockup_chatter_and_slow_deassert():
     assert math.isnan(per[1]["t_off_s"])
 
 
+def test_cycle_figures_coarse_steps_around_the_en_edge():
+    """ss/125C run: EN's and VALID's VDD/2 crossings fall between the same two solver samples (0.28 ns
+    apart); the deassert must still be found (a window cut at EN's crossing lost it: t_off was nan)."""
+    cyc = [(0.1e-6, 2.1e-6, 3.1e-6)]
+    t = np.array([0, 0.1e-6, 0.101e-6, 1.0e-6, 2.1e-6, 2.10045e-6, 2.10072e-6, 2.101e-6, 3.1e-6])
+    en = np.array([0, 0, 1.62, 1.62, 1.62, 0.895, 0.448, 0, 0])
+    valid = np.array([0, 0, 0, 1.62, 1.62, 1.62, 0.474, -0.08, 0])
+    c = ec.cycle_figures(t, en, valid, 1.62, cyc)[0]
+    assert c["stays_high"]
+    assert 0 < c["t_off_s"] < 1e-9
+
+
 def test_schedule_and_pwl():
     cycles, t_stop = ec.schedule(10e-6, (2e-6, 3e-6))
     assert cycles == [pytest.approx((0.1e-6, 10.1e-6, 12.1e-6)), pytest.approx((12.1e-6, 22.1e-6, 25.1e-6))]

@@ -76,9 +76,13 @@ def jobs(ctx: Context, on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S) -> list
 
 
 def cycle_figures(t: np.ndarray, en: np.ndarray, valid: np.ndarray, vdd_v: float, cycles) -> list[dict]:
-    """Per cycle (pure, arrays in s and V): t_assert_s (EN rise to VALID rise, nan if none), stays_high (no
-    VALID fall between its rise and EN's fall), t_off_s (EN fall to the first VALID fall; nan if VALID never
-    rose in the cycle or never fell before the next rise)."""
+    """Per cycle (pure, arrays in s and V; crossings at vdd_v / 2):
+    t_assert_s  EN rise to the first VALID rise (nan if none while EN is high),
+    stays_high  VALID rose and did not fall again before EN's falling edge began,
+    t_off_s     EN fall to VALID's first fall from the start of EN's edge on (nan if VALID was not high when
+                the edge began, or did not fall before the next rise; negative if it fell inside the edge).
+    All VALID crossings are taken over the whole cycle and then split by time: a window cut at EN's crossing
+    would drop a VALID crossing whose two straddling samples lie on both sides of it (coarse time steps)."""
     half = vdd_v / 2
     out = []
     for rise, fall, nxt in cycles:
@@ -86,17 +90,19 @@ def cycle_figures(t: np.ndarray, en: np.ndarray, valid: np.ndarray, vdd_v: float
         en_dn = m.crossings(t, en, half, rising=False, t0=fall - T_EDGE_S, t1=fall + 10 * T_EDGE_S)
         if not len(en_up) or not len(en_dn):
             raise ValueError(f"EN edge missing in the cycle starting at {rise:.3g} s")
-        up = m.crossings(t, valid, half, rising=True, t0=rise, t1=fall)
-        dn_on = m.crossings(t, valid, half, rising=False, t0=up[0], t1=en_dn[0]) if len(up) else np.array([])
-        dn = m.crossings(t, valid, half, rising=False, t0=en_dn[0], t1=nxt)
+        ups = m.crossings(t, valid, half, rising=True, t0=rise, t1=nxt)
+        downs = m.crossings(t, valid, half, rising=False, t0=rise, t1=nxt)
+        up = ups[ups < fall]
         asserted = len(up) > 0
-        # VALID must be high when EN falls (so the fall measured is the deassert, not an earlier drop)
-        high_at_fall = asserted and float(np.interp(en_dn[0], t, valid)) > half
+        edge_start = fall
+        chatter = asserted and bool(np.any((downs > up[0]) & (downs < edge_start)))
+        high_at_edge = asserted and float(np.interp(edge_start, t, valid)) > half
+        deassert = downs[downs >= edge_start]
         out.append({
             "t_assert_s": float(up[0] - en_up[0]) if asserted else math.nan,
-            "stays_high": bool(asserted and not len(dn_on)),
-            "t_off_s": float(dn[0] - en_dn[0]) if high_at_fall and len(dn) else math.nan,
-            "valid_low_at_next": bool(float(valid[np.searchsorted(t, nxt) - 1]) < half),
+            "stays_high": bool(asserted and not chatter),
+            "t_off_s": float(deassert[0] - en_dn[0]) if high_at_edge and len(deassert) else math.nan,
+            "valid_low_at_next": bool(float(np.interp(nxt, t, valid)) < half),
         })
     return out
 
