@@ -1,6 +1,8 @@
-"""tb_enable_cycles flow bench (whirlo/benches/tb_enable_cycles.py): the top cell through five enable/disable
-cycles (reduced-Q crystal) at tt/27C/1.80V. VALID asserts in every cycle, stays high until EN falls and
-deasserts within the t_valid_off row; the disabled current meets i_leak_dis (limits from spec/spec.toml).
+"""tb_enable_cycles flow bench (whirlo/benches/tb_enable_cycles.py) at tt/27C/1.80V, short form: the top cell
+(reduced-Q crystal) through the bench's first two enable/disable cycles, the second restarting on a crystal
+still ringing (the flow, `make sim`/`make corners`, runs all five; ~75 us of the top cell is too long for
+`make test`). VALID asserts in each cycle, stays high until EN falls and deasserts within the t_valid_off
+row; the disabled current meets i_leak_dis (limits from spec/spec.toml).
 Planted faults (netlist copies in build/faults/, short runs):
   * valid's output NOR no longer gated by RUNB (netlist/valid.spice "XNR O3 RUNB" -> "XNR O3 VSS"): VALID
     then falls only when the powered-down comparator drifts, so t_valid_off fails (one cycle);
@@ -26,14 +28,15 @@ from whirlo.spec import load_spec
 SPEC = load_spec()
 UNGATED = ("valid.spice", "XNR O3 RUNB VALID", "XNR O3 VSS VALID")
 LEAKY = ("rms_sense.spice", "XB1 G1 PBIAS VDD VDD", "XB1 G1 VSS VDD VDD")
-SHORT = {"ungated": (ec.T_ON_S, (3e-6,)), "leaky": (1e-6, (1e-6,))}   # (on_s, off_s) of the fault runs
+SHORT = {"nominal": (ec.T_ON_S, ec.OFF_TIMES_S[:2]),      # (on_s, off_s) of each run
+         "ungated": (ec.T_ON_S, (3e-6,)), "leaky": (1e-6, (1e-6,))}
 
 
 @pytest.fixture(scope="module")
 def runs():
-    """{case: (ctx, figures)}: nominal five cycles and the two short fault runs, in parallel."""
+    """{case: (ctx, result, figures)}: nominal two cycles and the two short fault runs, in parallel."""
     corner = load_set("typ")[0]
-    cases = {"nominal": (repo_root() / "netlist", ec.T_ON_S, ec.OFF_TIMES_S),
+    cases = {"nominal": (repo_root() / "netlist", *SHORT["nominal"]),
              "ungated": (planted_netlist("tbec_ungated", *UNGATED), *SHORT["ungated"]),
              "leaky": (planted_netlist("tbec_leaky", *LEAKY), *SHORT["leaky"])}
     ctxs = {k: Context(corner, folder, "schematic" if k == "nominal" else "fault")
@@ -46,16 +49,15 @@ def runs():
 
 
 def test_rows_pass_at_tt(runs):
-    ctx, res, fig = runs["nominal"]
-    meas = {m.row: m.value for m in ec.rows(ctx, [res])}
-    assert set(meas) == {"t_valid_off", "i_leak_dis"}
-    for row, value in meas.items():
-        assert SPEC.row(row).passes(value), (row, value)
+    _, _, fig = runs["nominal"]
+    for row in ec.ROWS:
+        assert SPEC.row(row).passes(fig[row]), (row, fig[row])
 
 
 def test_every_cycle_asserts_and_holds(runs):
     _, _, fig = runs["nominal"]
-    assert len(fig["cycles"]) == len(ec.OFF_TIMES_S) >= 5
+    assert len(fig["cycles"]) == len(SHORT["nominal"][1])
+    assert len(ec.OFF_TIMES_S) >= 5
     for c in fig["cycles"]:
         assert c["t_assert_s"] < ec.T_ON_S and c["stays_high"] and c["valid_low_at_next"], c
 
@@ -137,3 +139,12 @@ def test_false_disabled_operating_point_is_an_error(runs):
     bad = replace(res, values={**res.values, "vxin_off": 2.6})
     with pytest.raises(SimError, match="vxin_off"):
         ec.check_op(bad, 1.8)
+
+
+def test_rows_emit_leakage_at_27c_only(monkeypatch):
+    monkeypatch.setattr(ec, "figures", lambda ctx, res: {"t_valid_off": 3e-10, "i_leak_dis": 3e-9})
+    for corner, want in ((load_set("ci")[0], {"t_valid_off", "i_leak_dis"}),
+                         (load_set("ci")[1], {"t_valid_off"})):
+        meas = ec.rows(Context(corner, repo_root() / "netlist"), [None])
+        assert {m.row for m in meas} == want
+        assert all(m.corner == corner.label for m in meas)
