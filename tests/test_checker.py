@@ -18,8 +18,8 @@ def test_pass(capsys):
     code, out = run("rows_pass.csv", capsys)
     assert code == 0
     lines = [l for l in out.out.splitlines() if l.endswith(" PASS")]
-    # 18 corner rows at tt, 17 at ss/hot (leakage holds at 27 C only), one block row.
-    assert len(lines) == 36
+    # 19 corner rows at tt, 18 at ss/hot (leakage holds at 27 C only), one block row.
+    assert len(lines) == 38
     assert "brief <= 250 us" in out.out and "limit <= 500 us" in out.out
 
 

@@ -142,9 +142,10 @@ def test_false_disabled_operating_point_is_an_error(runs):
 
 
 def test_rows_emit_leakage_at_27c_only(monkeypatch):
-    monkeypatch.setattr(ec, "figures", lambda ctx, res: {"t_valid_off": 3e-10, "i_leak_dis": 3e-9})
-    for corner, want in ((load_set("ci")[0], {"t_valid_off", "i_leak_dis"}),
-                         (load_set("ci")[1], {"t_valid_off"})):
+    monkeypatch.setattr(ec, "figures", lambda ctx, res: {"t_valid_off": 3e-10, "i_leak_dis": 3e-9,
+                                                          "valid_cycle_faults": 0.0})
+    for corner, want in ((load_set("ci")[0], {"t_valid_off", "valid_cycle_faults", "i_leak_dis"}),
+                         (load_set("ci")[1], {"t_valid_off", "valid_cycle_faults"})):
         meas = ec.rows(Context(corner, repo_root() / "netlist"), [None])
         assert {m.row for m in meas} == want
         assert all(m.corner == corner.label for m in meas)

@@ -1,6 +1,7 @@
 """tb_enable_cycles as a flow bench: the top cell through N_CYCLES enable/disable cycles with the reduced-Q
 crystal (bench/tb_enable_cycles.spice), and its disabled supply current. Rows: t_valid_off (worst cycle),
-i_leak_dis (at 27 C corners only, as the row states).
+valid_cycle_faults (added: cycles whose VALID never rose or dropped while EN was high), i_leak_dis (at 27 C
+corners only, as the row states).
 
 Method (SI units):
   * EN schedule: low for T_EN0_S, then N_CYCLES times high for T_ON_S and low for the cycle's T_OFF_S. The
@@ -10,8 +11,11 @@ Method (SI units):
     off, a realistic duty-cycled radio).
   * Per cycle: t_assert (EN rise to the first VALID rise, VDD/2 crossings), whether VALID then stays high
     until EN falls (no chatter after the boost hand-over), t_off (EN fall to VALID fall). A cycle whose VALID
-    never rises, or drops while EN is high, makes the t_valid_off row nan (it fails): a lock-up or chatter is
-    a failure, never skipped.
+    never rises, or drops while EN is high, counts in valid_cycle_faults (a lock-up or chatter is a failure,
+    never skipped); a cycle whose deassert cannot be measured makes t_valid_off nan (it fails).
+    Seen at ff/-40C/1.98V (cycle 3, 1.5 us off): VALID rose 1.5 us after EN on the residual ring (0.34 Vpp,
+    at the valid threshold), the boost handed over, the swing decayed, VALID fell at 3.8 us, the boost came
+    back and VALID rose again at 6.4 us.
   * How the assert times relate to full Q: at q 100 the crystal's growth is 100x faster, so t_assert here is
     the electronic start (bias ~4-6 us, detector pre-charge and valid blanking ~2 us) plus a ~1 us growth;
     at full Q the growth part takes ~100x longer (~400-500 us, the t_valid row from tb_startup's envelope
@@ -44,7 +48,7 @@ T_ON_S = 14e-6             # q 100: VALID at ~9.5 us (tt); the rest shows it sta
 OFF_TIMES_S = (1e-6, 2.5e-6, 1.5e-6, 3e-6, 2e-6)  # one per cycle (the last one also ends the run)
 T_EDGE_S = 1e-9            # EN edges
 T_MAX_S = 1e-9             # 62 points per 16 MHz period, as tb_startup
-ROWS = ("t_valid_off", "i_leak_dis")
+ROWS = ("t_valid_off", "valid_cycle_faults", "i_leak_dis")
 
 
 def schedule(on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S, t0_s: float = T_EN0_S):
@@ -127,10 +131,11 @@ def figures(ctx: Context, res, on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S)
     offs = [c["t_off_s"] for c in per]
     return {
         "cycles": per,
-        # a cycle without a clean assert (rise, no drop while EN is high) and deassert makes the worst
-        # case nan: the row fails, the lock-up or chatter is never averaged away
-        "t_valid_off": (math.nan if any(math.isnan(x) for x in offs) or not all(c["stays_high"] for c in per)
-                        else max(offs)),
+        # a cycle without a measurable deassert (VALID not high when EN fell, or never falling) makes the
+        # worst case nan: the row fails, never averaged away
+        "t_valid_off": math.nan if any(math.isnan(x) for x in offs) else max(offs),
+        # cycles where VALID never rose or dropped while EN was high (lock-up, chatter)
+        "valid_cycle_faults": float(sum(not c["stays_high"] for c in per)),
         "all_stay_high": all(c["stays_high"] for c in per),
         "i_leak_dis": res.values["idd_off"],
         "idd_last_off_a": m.mean(t, idd, t0=t_end - 1e-6, t1=t_end),
@@ -139,9 +144,10 @@ def figures(ctx: Context, res, on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S)
 
 
 def rows(ctx: Context, results) -> list:
-    """t_valid_off at every corner; i_leak_dis at 27 C corners (the row holds only there)."""
+    """t_valid_off and valid_cycle_faults at every corner; i_leak_dis at 27 C corners (the row holds only
+    there)."""
     fig = figures(ctx, results[0])
-    out = [measurement("t_valid_off", ctx.corner, ctx.netlist_kind, fig["t_valid_off"])]
+    out = [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ("t_valid_off", "valid_cycle_faults")]
     if ctx.corner.temp_c == load_spec().row("i_leak_dis").temp_c:
         out.append(measurement("i_leak_dis", ctx.corner, ctx.netlist_kind, fig["i_leak_dis"]))
     return out
