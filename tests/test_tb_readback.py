@@ -124,11 +124,15 @@ def test_figures_count_backward_and_flat_steps():
 
 
 def test_unsettled_and_wrong_swing_are_errors():
-    ok = {"drift_v": np.array([0.0, 0.05e-3]), "xin_pp": np.array([0.55, 0.56]),
+    ok = {"drift_v": np.array([0.0, 0.05e-3]), "r": np.array([-0.100, -0.095]), "xin_pp": np.array([0.55, 0.56]),
           "xout_pp": np.array([1.0, 0.9])}
     rb.check_settled(ok)
     rb.check_swing(ok, 1.8)
     with pytest.raises(SimError, match="not settled"):
         rb.check_settled({**ok, "drift_v": np.array([0.0, 2 * rb.DRIFT_MAX_V])})
+    # a 20 mV step may leave 0.3 mV (1.5 %), a 1 mV step may not
+    rb.check_settled({**ok, "r": np.array([-0.100, -0.120]), "drift_v": np.array([0.0, 0.3e-3])})
+    with pytest.raises(SimError, match="not settled"):
+        rb.check_settled({**ok, "r": np.array([-0.100, -0.099]), "drift_v": np.array([0.0, 0.3e-3])})
     with pytest.raises(SimError, match="swings outside"):
         rb.check_swing({**ok, "xin_pp": np.array([0.05, 0.56])}, 1.8)

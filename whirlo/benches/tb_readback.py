@@ -16,7 +16,7 @@ and then a ~0.6 us time constant (tt; RF CF ~0.4 us and the diode's 1/gm on ~1.5
 Why the dwell must settle: a reading that lags towards the previous code can hide a backward step smaller
 than the lag (a first-order lag of fraction e hides a backward step below e times the forward step before
 it). The drift of r inside each read window is returned (drift_v) and the row is an error, not a number, if
-it exceeds DRIFT_MAX_V.
+it exceeds DRIFT_MAX_V or DRIFT_FRAC of the step into the code, whichever is larger.
 Units: V, s, A.
 """
 from __future__ import annotations
@@ -45,7 +45,8 @@ T_MAX_S = 1e-9            # max step: 62 points per 16 MHz period (as tb_startup
 # two decks of consecutive codes, each with its own settling (run in parallel: half the wall time on 2 cores)
 PARTS = (tuple(range(0, CODES // 2)), tuple(range(CODES // 2, CODES)))
 NOMINAL_CODE = 13         # code at the crystal's CL = 10 pF (docs/sizing.md)
-DRIFT_MAX_V = 0.2e-3      # settling guard: well under the smallest code step (~1 mV at code 31)
+DRIFT_MAX_V = 0.2e-3      # settling guard: well under the smallest code step (0.73 mV, ss/125C code 29)
+DRIFT_FRAC = 0.05         # ... or 5 % of the step into the code, if larger
 ROWS = ("trim_nonmono",)
 
 
@@ -137,13 +138,17 @@ def check_swing(rb: dict[str, np.ndarray], vdd_v: float) -> None:
 
 
 def check_settled(rb: dict[str, np.ndarray]) -> None:
-    """Raise SimError if r still moves by more than DRIFT_MAX_V within any read window (the dwell is too
-    short for this corner: readings would lag and could hide a backward step)."""
-    bad = np.flatnonzero(abs(rb["drift_v"]) > DRIFT_MAX_V)
+    """Raise SimError if r still moves within a read window by more than DRIFT_MAX_V or DRIFT_FRAC of the
+    step into that code, whichever is larger (the dwell is too short for this corner: readings would lag
+    and could hide a backward step). The residual of a first-order settling scales with its step, so large
+    steps (a faulty bank's 3-LSB backward step) get a proportional allowance; small ones the absolute one."""
+    step = np.abs(np.diff(rb["r"], prepend=rb["r"][0]))
+    allowed = np.maximum(DRIFT_MAX_V, DRIFT_FRAC * step)
+    bad = np.flatnonzero(abs(rb["drift_v"]) > allowed)
     if len(bad):
         raise SimError(f"tb_readback: readback not settled at code positions {list(bad)}: drift "
                        f"{rb['drift_v'][bad] * 1e3} mV within the {T_READ_S * 1e6:g} us read window "
-                       f"(limit {DRIFT_MAX_V * 1e3:g} mV)")
+                       f"(allowed {allowed[bad] * 1e3} mV)")
 
 
 def figures(r_v: np.ndarray) -> dict[str, float]:
