@@ -10,6 +10,10 @@
 * code to trim_sw, whose switches join cap_bank's trim plates (tops NT0..NT4) to XOUT (start-up runs at
 * code 0, the reduced start-up load); every cap_bank plate has its bottom on VSS. xo_kick gives the crystal the
 * enable-edge kick. squarer turns XOUT into CLK.
+* Trim readback (test only): rms_sense on XOUT gives DETO, an internal test node (not a pin: the pin list
+* stays as issued). Silicon reads DETO - DET, which rises once per trim code step (XOUT swing ~ C1/C2 with
+* XIN regulated), through a probe pad on DETO and DET on the test die; a production part would route both
+* to a future analog test mux. bench/tb_readback.spice measures it for all 32 codes.
 .subckt whirlo_xo16m VDD VSS XIN XOUT EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK VALID
 Xbias VDD VSS EN PBIAS NBIAS ptat_bias
 Xdet VDD VSS PBIAS XIN DET REF REFV rms_det
@@ -22,4 +26,5 @@ Xkick XIN XOUT EN ENB VDD VSS xo_kick
 Xbank XIN XOUT NT0 NT1 NT2 NT3 NT4 VSS cap_bank
 Xtsw XOUT G0 G1 G2 G3 G4 NT0 NT1 NT2 NT3 NT4 VDD VSS trim_sw
 Xsq VDD VSS EN XOUT CLK squarer
+Xdeto VDD VSS PBIAS XOUT DETO rms_sense
 .ends whirlo_xo16m
