@@ -103,8 +103,8 @@ def diode_line() -> tuple[str, str, str]:
 
 
 def msb_line() -> tuple[str, str, str]:
-    """Schematic fault: the trim MSB capacitor (cap_bank XCT4, 16 units) mis-sized to 8 units."""
-    return resized("cap_bank.spice", "XCT4", m=0.5)
+    """Schematic fault: the trim MSB plate (cap_bank XCT4, 16 LSB) drawn at half its width (~8 LSB)."""
+    return resized("cap_bank.spice", "XCT4", W=0.5)
 
 
 def nmos_shrunk() -> Path:
@@ -233,7 +233,7 @@ def results(rows: dict, lay: dict) -> list[Result]:
                pending=["pulling row from extraction (helper pex's report, not on main yet)"]),
         Result("F3 detector diode opened", swap(diode_line()),
                [valid_catch(rows, "open_diode"), row_catch(rows, "open_diode", "t_valid")]),
-        Result("F4 MiM generator spacing cut", f"cap_bank generator: unit gap GAP_X (capm.2b + capm.3) x {fl.SPACE_CUT_FRACTION:g}",
+        Result("F4 MiM generator spacing cut", f"cap_bank generator: plate gap ROW_GAP = capm.2a x {fl.SPACE_CUT_FRACTION:g}",
                [fl.layout_catch(lay, "KLayout DRC", "cap_bank", "mim_space_cut"),
                 fl.layout_catch(lay, "Magic DRC", "cap_bank", "mim_space_cut")]),
         Result("F5 guard ring deleted", "xo_pair: every p+ guard-ring tap removed",

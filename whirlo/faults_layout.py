@@ -8,7 +8,6 @@ from __future__ import annotations
 import math
 from collections.abc import Callable
 from contextlib import contextmanager
-from dataclasses import replace
 
 import gdstk
 
@@ -19,7 +18,7 @@ from whirlo.layout.geom import Drawn, snap
 
 MISSIZED_PLATE = "C1a"          # the XIN load plate drawn at the wrong size
 MISSIZE_FRACTION = 0.9          # its width drawn at this fraction (keeps every spacing rule)
-SPACE_CUT_FRACTION = 0.5        # MiM generator spacing cut: unit-to-unit gap at this fraction
+SPACE_CUT_FRACTION = 0.5        # MiM generator spacing cut: plate-to-plate gap at this fraction of capm.2a
 
 
 def _layer(cell: gdstk.Cell, name: str) -> list[gdstk.Polygon]:
@@ -70,13 +69,15 @@ def top_faults() -> dict:
 
 
 def mim_missized(name: str) -> Drawn:
-    """cap_bank drawn from a plan whose canopy plate MISSIZED_PLATE (part of C1 on XIN) is MISSIZE_FRACTION
-    of its width; the reference stays the clean bank's netlist."""
+    """cap_bank drawn with its plate MISSIZED_PLATE (part of C1 on XIN) MISSIZE_FRACTION of its planned width
+    (strict size check off, as a slip in a placement would be); the reference stays the clean bank's netlist."""
     p = cb.plan()
-    plates = tuple(replace(q, w=snap(q.w * MISSIZE_FRACTION)) if q.name == MISSIZED_PLATE else q for q in p.plates)
-    if plates == p.plates:
-        raise AssertionError(f"planted fault: no canopy plate {MISSIZED_PLATE} in the bank's plan")
-    d = cb.draw(cb.floorplan(replace(p, plates=plates)), name)
+    if MISSIZED_PLATE not in {q.name for q in p.plates}:
+        raise AssertionError(f"planted fault: no plate {MISSIZED_PLATE} in the bank's plan")
+    boxes = cb.row_boxes(p)
+    x0, y0, x1, y1 = boxes[MISSIZED_PLATE]
+    boxes[MISSIZED_PLATE] = (x0, y0, snap(x0 + (x1 - x0) * MISSIZE_FRACTION), y1)
+    d = cb.cap_bank(name, boxes=boxes, strict=False)
     return Drawn(d.cell, d.pins, cb.cap_bank().spice)
 
 
@@ -93,11 +94,10 @@ def _constant(fn, name: str, value: float):
 
 
 def mim_spacing_cut(name: str) -> Drawn:
-    """cap_bank drawn by its generator with the gap between MiM units on separate bottom plates (GAP_X: capm.2b
-    plus the met3 enclosures, read by the floorplan) cut to SPACE_CUT_FRACTION, as if the constant were mistyped."""
-    old = cb.floorplan.__globals__["GAP_X"]
-    with _constant(cb.floorplan, "GAP_X", snap(old * SPACE_CUT_FRACTION)):
-        return cb.draw(cb.floorplan(cb.plan()), name)
+    """cap_bank drawn by its generator with the gap between neighbouring plates (ROW_GAP, which must hold
+    capm.2a) mistyped as SPACE_CUT_FRACTION of capm.2a."""
+    with _constant(cb.row_boxes, "ROW_GAP", snap(R.CAPM_2A_SPACE * SPACE_CUT_FRACTION)):
+        return cb.cap_bank(name)
 
 
 LAYOUT = "faults_layout"        # build/faults_layout/: GDS, references and extractions of this run
