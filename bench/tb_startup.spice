@@ -16,7 +16,7 @@
 .include {NETLIST}/xo_ctrl.spice
 .include {NETLIST}/xo_core.spice
 .include {NETLIST}/xo_boost.spice
-.include {NETLIST}/xo_kick.spice
+.include {NETLIST}/xo_chirp.spice
 .include {NETLIST}/cap_bank.spice
 .include {NETLIST}/squarer.spice
 .include {NETLIST}/{TOP}.spice
