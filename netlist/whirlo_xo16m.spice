@@ -17,7 +17,7 @@ Xvalid VDD VSS EN PBIAS NBIAS DET REFV VALR valid
 Xctrl EN VALID TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ENB BOOST G0 G1 G2 G3 G4 VDD VSS xo_ctrl
 Xcore XIN XOUT VBP EN VDD VSS xo_core
 Xboost XIN XOUT BOOST NBIAS VDD VSS xo_boost
-Xchirp XIN XOUT EN VALR VALID VDD VSS xo_chirp
+Xchirp XIN XOUT EN PBIAS VALR VALID VDD VSS xo_chirp
 Xbank XIN XOUT G0 G1 G2 G3 G4 VSS cap_bank
 Xsq VDD VSS EN XOUT CLK squarer
 .ends whirlo_xo16m

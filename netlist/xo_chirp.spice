@@ -2,8 +2,9 @@
 * amplifier at hand-over, the disabled-state pin holds, and the VALID gate that hides the chirp from the
 * clock-valid flag.
 *
-* Ports: XIN XOUT crystal pins; EN enable (high = run); VALR clock-valid from the valid cell (raw);
-*        VALID clock-valid out (to the pin and xo_ctrl); VDD VSS. Needs lg_inv and lg_nor2.
+* Ports: XIN XOUT crystal pins; EN enable (high = run); PBIAS ptat_bias pfet mirror gate (one W=1 L=4 unit
+*        ~0.2 uA; VDD while disabled); VALR clock-valid from the valid cell (raw); VALID clock-valid out (to
+*        the pin and xo_ctrl); VDD VSS. Needs lg_inv and lg_nor2.
 *
 * Sequence after EN rises (times at tt 27 C 1.8 V; whirlo/chirp.py sizes them, docs/sizing.md):
 *  0 .. t_end ~ 0.6 tau_b: CHIRP high. A three-stage RC ring oscillator (inverter -> R -> node with MiM and
@@ -17,9 +18,11 @@
 *    and settles at its bias with the boost already on, while the motional current rings on through SH.
 *  t_end + 0.3 us (E2 high): SH opens; the boosted amplifier grows the oscillation from the injected Im.
 * VALID: the detector sees the chirp's rail-to-rail XIN as a huge swing, so VALR rises during the chirp.
-*   VALID = VALR and ARMED, where the latch ARMED is set only once E2 is high AND VALR has been seen low
-*   (the detector has recovered from the chirp), and is reset by EN low. No timing assumption on the
-*   detector's recovery.
+*   VALID = VALR and ARMED, where the latch ARMED is set once E2 is high AND VALR has been seen low (the
+*   detector has recovered from the chirp), and is reset by EN low. Fallback: E3, a half bias unit charging
+*   CT from the hand-over (~17 us at tt), also sets ARMED, so a swing that is already above the valid level
+*   at hand-over (a crystal with a much smaller Lm, or the reduced-Q bench model) cannot hold VALID low
+*   forever; E3 must come after the detector's recovery from the chirp (measured: tb_startup).
 * Why the sweep is an RC ring with a varactor: its end frequencies are set by R and C (MiM, gate oxide),
 *   so they move only ~+/-6 % over the 45 PVT corners, against ~1.6x for a current-starved ring; the
 *   varactor (gate on the ring node, source/drain on VB) is in inversion over the part of the node swing
@@ -27,7 +30,7 @@
 * Disabled: KN holds XIN = VSS, KP holds XOUT = VDD; VB is held at VSS (NB), the ring is stopped with
 *   every node at a rail, every driver is off. No DC path; pfets on the pins are L = 0.35 um (leakage).
 * Running after hand-over: VB sits at VDD, ring and drivers static: no supply current, no spur.
-.subckt xo_chirp XIN XOUT EN VALR VALID VDD VSS
+.subckt xo_chirp XIN XOUT EN PBIAS VALR VALID VDD VSS
 XIE EN ENB VDD VSS lg_inv
 * disabled-state holds (as the former xo_kick)
 XKN XIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
@@ -100,8 +103,18 @@ XI3 E2B E2 VDD VSS lg_inv
 XIE1 E1 E1B VDD VSS lg_inv
 XSHG E1B E2 SHORT VDD VSS lg_nor2
 XSH XIN SHORT XOUT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8
-* VALID gate: S = E2 and not VALR sets ARMED (NOR latch, reset by ENB); VALID = VALR and ARMED
-XS1 E2B VALR SET VDD VSS lg_nor2
+* fallback timer: two series units (~0.1 uA) charge CT (nfet gate, ~1.9 pF) from the hand-over; reset while E2 low
+XTU1 tu1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XTU2 tc PBIAS tu1 VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XCT tc VSS VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=15
+XRT tc E2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XT3P e3b tc VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2
+XT3N e3b tc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2
+XT3I e3b E3 VDD VSS lg_inv
+* VALID gate: SET = (E2 and not VALR) or E3 sets ARMED (NOR latch, reset by ENB); VALID = VALR and ARMED
+XS1 E2B VALR S1 VDD VSS lg_nor2
+XS2 S1 E3 SETB VDD VSS lg_nor2
+XS3 SETB SET VDD VSS lg_inv
 XL1 ENB ARMB ARM VDD VSS lg_nor2
 XL2 SET ARM ARMB VDD VSS lg_nor2
 XVI VALR VALRB VDD VSS lg_inv

@@ -67,3 +67,31 @@ def best_sweep_time_s(tau_s: float, end_over_sweep: float) -> float:
     """Sweep time constant that minimises t_valid when t_end = end_over_sweep * T and Im ~ sqrt(T):
     d/dT [end_over_sweep T - (tau / 2) ln T] = 0  ->  T = tau / (2 end_over_sweep), s."""
     return tau_s / (2 * end_over_sweep)
+
+
+def instantaneous_frequency(t_s, v, level_v: float, t0=None, t1=None):
+    """(times s, frequencies Hz) of a toggling waveform from its rising crossings of level_v: one value per
+    period, placed at the period's middle. Raises ValueError with fewer than 3 crossings."""
+    from whirlo import measure as m
+
+    tc = m.crossings(t_s, v, level_v, rising=True, t0=t0, t1=t1)
+    if len(tc) < 3:
+        raise ValueError(f"only {len(tc)} rising crossings of {level_v:g} V: the pin is not toggling")
+    return 0.5 * (tc[1:] + tc[:-1]), 1.0 / np.diff(tc)
+
+
+def sweep_figures(tm_s, f_hz, fs_hz: float, fit_span_s: float = 2e-6) -> dict:
+    """Figures of a frequency sweep (tm_s, f_hz from instantaneous_frequency): f_min_hz, f_max_hz,
+    t_cross_s (first time f passes fs_hz), rate_hz_per_s (least-squares slope of f over fit_span_s centred
+    on the crossing). Raises ValueError if the sweep never passes fs_hz (the range misses the crystal)."""
+    tm, f = np.asarray(tm_s, float), np.asarray(f_hz, float)
+    above = f >= fs_hz
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    if not len(idx):
+        raise ValueError(f"sweep {f.min() / 1e6:.3f}..{f.max() / 1e6:.3f} MHz never passes {fs_hz / 1e6:.4f} MHz")
+    i = int(idx[0])
+    t_x = tm[i] + (fs_hz - f[i]) * (tm[i + 1] - tm[i]) / (f[i + 1] - f[i])
+    win = np.abs(tm - t_x) <= fit_span_s / 2
+    rate = float(np.polyfit(tm[win], f[win], 1)[0]) if win.sum() >= 3 else float("nan")
+    return {"f_min_hz": float(f.min()), "f_max_hz": float(f.max()), "t_cross_s": float(t_x),
+            "rate_hz_per_s": abs(rate)}

@@ -12,6 +12,7 @@ import sys
 import numpy as np
 from scipy.special import i0
 
+from whirlo import chirp
 from whirlo import envelope as env
 from whirlo import pierce as pz
 from whirlo.crystal import load_crystals
@@ -59,6 +60,25 @@ def loads(d: dict, xtal_c0_f: float) -> dict:
             "mim_det_f": d["det_c_couple_f"] + d["det_c_gate_f"]}
 
 
+def chirp_figures(d: dict, x, xw, s: dict, supply) -> dict:
+    """Chirp injection (whirlo/chirp.py): injected motional current at nominal and minimum supply, enable-to-valid
+    (sweep, pin short, growth at the boost tau, detector) for the nominal crystal at 1.8 V and the max-ESR
+    crystal at the minimum supply, and the sweep time constant that would minimise it."""
+    rate, t_end, t_short = d["chirp_rate_hz_per_s"], d["chirp_t_end_s"], d["chirp_t_short_s"]
+    v_nom = (supply.min + supply.max) / 2
+    im = chirp.injected_current_a(chirp.drive_fundamental_v(v_nom), x.lm_h, rate)
+    im_low = chirp.injected_current_a(chirp.drive_fundamental_v(supply.min), xw.lm_h, rate)
+    out = {"chirp_v1_v": chirp.drive_fundamental_v(v_nom), "chirp_window_s": chirp.coherence_window_s(rate),
+           "im_chirp_a": im, "im_chirp_low_a": im_low,
+           "t_growth_s": env.growth_time_s(s["tau_start_s"], im, s["im_valid_a"]),
+           "t_valid_est_s": chirp.t_valid_s(t_end, t_short, s["tau_start_s"], im, s["im_valid_a"], d["t_detect_s"]),
+           "t_valid_worst_s": chirp.t_valid_s(t_end, t_short, s["tau_start_worst_s"], im_low, s["im_valid_a"],
+                                              d["t_detect_s"])}
+    # t_end ~ 0.55 tau_b of the VB ramp (trip at ~0.42 VDD): the best tau_b for this growth tau
+    out["chirp_tau_b_best_s"] = chirp.best_sweep_time_s(s["tau_start_s"], 0.55)
+    return out
+
+
 def size(spec: Spec) -> dict:
     """Run the whole hand analysis; return the sizing dict (SI units)."""
     d = spec.design
@@ -87,14 +107,12 @@ def size(spec: Spec) -> dict:
     s["gm_reg_s"] = d["gm_over_crit_reg"] * s["gm_crit_code31_s"]
     s["rn_reg_ohm"] = float(-pz.re_zc(s["gm_reg_s"], f, c1, c2_mid, c3))
     s["tau_reg_s"] = pz.tau_growth(x.lm_h, s["rn_reg_ohm"], x.rm_ohm)
-    # Enable to valid: kick -> valid swing at tau_start, plus bias, detector and valid filter time.
+    # Enable to valid without injection (the former kick): kick -> valid swing at tau_start.
     s["im_kick_a"] = env.kick_current_a(d["kick_step_v"], x.lm_h, x.cm_f)
     s["im_valid_a"] = env.motional_current_a(f, c1, d["vxin_valid_pp_v"] / 2)
-    s["t_growth_s"] = env.growth_time_s(s["tau_start_s"], s["im_kick_a"], s["im_valid_a"])
-    s["t_valid_est_s"] = s["t_growth_s"] + d["t_detect_s"]
-    s["t_valid_worst_s"] = env.growth_time_s(s["tau_start_worst_s"], s["im_kick_a"], s["im_valid_a"]) \
-        + d["t_detect_s"]
+    s["t_growth_kick_s"] = env.growth_time_s(s["tau_start_s"], s["im_kick_a"], s["im_valid_a"])
     s["t_valid_floor_s"] = env.growth_time_s(s["tau_min_s"], s["im_kick_a"], s["im_valid_a"])
+    s.update(chirp_figures(d, x, xw, s, spec.row("supply_v")))
     # Pulling and trim.
     cl_mid = ld["cl"]["mid"]
     s["cl_f"] = cl_mid
@@ -129,7 +147,10 @@ def size(spec: Spec) -> dict:
     s["i_reg_a"] = s["gm_reg_s"] / d["gm_over_id_reg"]
     s["i_steady_est_a"] = s["i_reg_a"] + 2 * d["det_i_bias_a"] + d["i_bias_other_a"]
     vdd = spec.row("supply_v")
-    s["e_start_est_j"] = (vdd.max * (s["i_boost_a"] + s["i_steady_est_a"]) * s["t_valid_est_s"])
+    # chirp drivers: both pin loads charged rail to rail once per period during the sweep (C V f)
+    s["i_chirp_drive_a"] = (c1 + c2_start) * vdd.max * f
+    s["e_start_est_j"] = vdd.max * ((s["i_boost_a"] + s["i_steady_est_a"]) * s["t_valid_est_s"]
+                                    + s["i_chirp_drive_a"] * d["chirp_t_end_s"])
     mim_total = ld["mim_c1_f"] + ld["mim_c2_fixed_f"] + ld["mim_trim_f"] + ld["mim_det_f"]
     s.update(mim_c1_f=ld["mim_c1_f"], mim_c2_fixed_f=ld["mim_c2_fixed_f"], mim_trim_f=ld["mim_trim_f"],
              mim_total_f=mim_total)

@@ -53,19 +53,36 @@ def render(s: dict, checks: list, spec: Spec) -> str:
         "this is why start-up needs the boost.", "",
         *_rn_table(s), "",
         "## Start-up architecture: the decision", "",
-        f"The enable kick (XOUT released from VDD, ~{d['kick_step_v']:g} V step across the crystal) excites "
+        f"Without injection the enable step (~{d['kick_step_v']:g} V across the crystal) excites "
         f"Im0 = dV sqrt(Cm/Lm) = {f('im_kick_a', 1e6, 'uA')}; VALID needs the motional current of a "
         f"{d['vxin_valid_pp_v']:g} Vpp XIN swing, Im = w C1 V = {f('im_valid_a', 1e3, 'mA')}: "
-        f"ln(Im/Im0) = {np.log(s['im_valid_a'] / s['im_kick_a']):.2f} time constants.",
+        f"ln(Im/Im0) = {np.log(s['im_valid_a'] / s['im_kick_a']):.2f} time constants, "
+        f"{f('t_growth_kick_s', 1e6, 'us', '.0f')} of growth at the boost and {f('t_valid_floor_s', 1e6, 'us', '.0f')} "
+        "even at |Rn|max (any gm). Negative resistance alone cannot reach the brief's 250 us with this crystal.",
         "",
-        f"- At the boost: growth {f('t_growth_s', 1e6, 'us', '.0f')}, plus {d['t_detect_s'] * 1e6:g} us of bias, "
-        f"detector and valid filter: **estimated enable-to-valid {f('t_valid_est_s', 1e6, 'us', '.0f')}** "
-        f"(max ESR {f('t_valid_worst_s', 1e6, 'us', '.0f')}).",
-        f"- Floor at |Rn|max (any gm): {f('t_valid_floor_s', 1e6, 'us', '.0f')} of growth alone. The brief's 250 us "
-        "therefore cannot be met by negative resistance with this crystal, whatever the boost; a smaller start-up "
-        "load (C2 at code 0) is already used and buys ~5 %. Injection would need an on-chip 16 MHz source within "
-        "~0.3 % over PVT (a calibrated oscillator outside this block's scope). The enable-to-valid row is revised to "
-        "500 us (spec/spec.toml states the reason); the design keeps the boost and the reduced start-up load.",
+        "Chirp injection (Iguchi et al., JSSC 2016; whirlo/chirp.py, netlist/xo_chirp.spice) puts the missing "
+        "time constants in directly. The injector does not need a 16 MHz source accurate to the crystal: an "
+        "on-chip RC oscillator sweeps across a range that holds fs at every corner, and while it passes fs the "
+        "crystal is driven coherently for 1/sqrt(r) (r the sweep rate):",
+        "",
+        f"- Pins forced rail to rail in antiphase: fundamental V1 = (4/pi) VDD = {f('chirp_v1_v', 1, 'V')}; "
+        f"dIm/dt = V1/(2 Lm) = {s['chirp_v1_v'] / (2 * s['lm_h']):.1f} A/s.",
+        f"- Sweep rate at fs {d['chirp_rate_hz_per_s']:.2g} Hz/s (the cell's RC ring, varactors on an RC ramp): "
+        f"coherence window {f('chirp_window_s', 1e6, 'us')}, injected Im = V1/(2 Lm)/sqrt(r) = "
+        f"{f('im_chirp_a', 1e6, 'uA')} ({s['im_chirp_a'] / s['im_kick_a']:.0f}x the enable step; "
+        f"{f('im_chirp_low_a', 1e6, 'uA')} at the minimum supply).",
+        f"- Growth from there to valid at the boost tau: {f('t_growth_s', 1e6, 'us', '.0f')} "
+        f"(ln = {np.log(s['im_valid_a'] / s['im_chirp_a']):.2f} time constants); plus the sweep "
+        f"({d['chirp_t_end_s'] * 1e6:g} us), the pin short ({d['chirp_t_short_s'] * 1e6:g} us) and "
+        f"{d['t_detect_s'] * 1e6:g} us of detector and valid filter: **estimated enable-to-valid "
+        f"{f('t_valid_est_s', 1e6, 'us', '.0f')}** (max ESR at the minimum supply {f('t_valid_worst_s', 1e6, 'us', '.0f')}).",
+        f"- Trade: a slower sweep injects more (Im ~ sqrt(tau_b)) but ends later (t_end ~ 0.55 tau_b); the sum is "
+        f"flat around tau_b = tau / (2 x 0.55) = {f('chirp_tau_b_best_s', 1e6, 'us', '.0f')}; the cell uses ~44 us.",
+        "- The range (11 to 21 MHz at tt) is set by R and C (MiM, gate oxide), not by transistor drive: it moves "
+        "~+/-6 % over the 45 corners, so fs is inside it everywhere (tb_startup_core over the full set).",
+        "- The large-signal part of the growth (the amplifier compresses near the valid swing) and the detector "
+        "lag make the measured figure longer than this estimate: the full-Q top-level run (tb_startup) is the "
+        "row's measurement.",
         "", "## Trim and pulling", "",
         f"- Pulling at CL: {s['pulling_ppm_per_pf']:.2f} ppm/pF of CL (Abracon quotes 7.55 ppm/pF at C0 + CL = 10.87 pF).",
         f"- 5-bit trim on C2 only ({d['trim_lsb_f'] * 1e12:g} pF LSB): range {s['trim_range_ppm']:.1f} ppm, LSB "

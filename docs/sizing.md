@@ -37,10 +37,16 @@ budgets). Do not edit by hand: change the spec's [design] table and run `make si
 
 ## Start-up architecture: the decision
 
-The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites Im0 = dV sqrt(Cm/Lm) = 0.215 uA; VALID needs the motional current of a 0.35 Vpp XIN swing, Im = w C1 V = 0.317 mA: ln(Im/Im0) = 7.30 time constants.
+Without injection the enable step (~1.2 V across the crystal) excites Im0 = dV sqrt(Cm/Lm) = 0.215 uA; VALID needs the motional current of a 0.35 Vpp XIN swing, Im = w C1 V = 0.317 mA: ln(Im/Im0) = 7.30 time constants, 407 us of growth at the boost and 401 us even at |Rn|max (any gm). Negative resistance alone cannot reach the brief's 250 us with this crystal.
 
-- At the boost: growth 407 us, plus 5 us of bias, detector and valid filter: **estimated enable-to-valid 412 us** (max ESR 423 us).
-- Floor at |Rn|max (any gm): 401 us of growth alone. The brief's 250 us therefore cannot be met by negative resistance with this crystal, whatever the boost; a smaller start-up load (C2 at code 0) is already used and buys ~5 %. Injection would need an on-chip 16 MHz source within ~0.3 % over PVT (a calibrated oscillator outside this block's scope). The enable-to-valid row is revised to 500 us (spec/spec.toml states the reason); the design keeps the boost and the reduced start-up load.
+Chirp injection (Iguchi et al., JSSC 2016; whirlo/chirp.py, netlist/xo_chirp.spice) puts the missing time constants in directly. The injector does not need a 16 MHz source accurate to the crystal: an on-chip RC oscillator sweeps across a range that holds fs at every corner, and while it passes fs the crystal is driven coherently for 1/sqrt(r) (r the sweep rate):
+
+- Pins forced rail to rail in antiphase: fundamental V1 = (4/pi) VDD = 2.29 V; dIm/dt = V1/(2 Lm) = 20.6 A/s.
+- Sweep rate at fs 5.2e+11 Hz/s (the cell's RC ring, varactors on an RC ramp): coherence window 1.39 us, injected Im = V1/(2 Lm)/sqrt(r) = 28.6 uA (133x the enable step; 25.7 uA at the minimum supply).
+- Growth from there to valid at the boost tau: 134 us (ln = 2.41 time constants); plus the sweep (24 us), the pin short (0.32 us) and 5 us of detector and valid filter: **estimated enable-to-valid 164 us** (max ESR at the minimum supply 173 us).
+- Trade: a slower sweep injects more (Im ~ sqrt(tau_b)) but ends later (t_end ~ 0.55 tau_b); the sum is flat around tau_b = tau / (2 x 0.55) = 51 us; the cell uses ~44 us.
+- The range (11 to 21 MHz at tt) is set by R and C (MiM, gate oxide), not by transistor drive: it moves ~+/-6 % over the 45 corners, so fs is inside it everywhere (tb_startup_core over the full set).
+- The large-signal part of the growth (the amplifier compresses near the valid swing) and the detector lag make the measured figure longer than this estimate: the full-Q top-level run (tb_startup) is the row's measurement.
 
 ## Trim and pulling
 
@@ -56,7 +62,7 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 
 ## Budgets
 
-- Current: boost 0.833 mA (start-up only); regulated core 85.7 uA; steady total 111 uA. Start-up energy 771 nJ.
+- Current: boost 0.833 mA (start-up only); regulated core 85.7 uA; steady total 111 uA. Start-up energy 347 nJ.
 - MiM: C1 bank 15.7 pF, C2 fixed 7.8 pF, trim 20.1 pF, total 45.1 pF: 0.0313 mm2; block estimate 0.0373 mm2 against 0.04 mm2.
 
 ## Paper checks against the spec
@@ -64,14 +70,14 @@ The enable kick (XOUT released from VDD, ~1.2 V step across the crystal) excites
 | check | holds | figure |
 |---|---|---|
 | rn_start_x_esr | yes | |Rn| at boost 2013 ohm = 28.8x the 70 ohm max ESR |
-| t_valid | yes | estimated enable-to-valid 412 us (max-ESR 423 us) |
+| t_valid | yes | estimated enable-to-valid 164 us (max-ESR 173 us) |
 | i_steady | yes | steady current estimate 111 uA |
 | area_mm2 | yes | area estimate 0.0373 mm2 |
 | drive_w | yes | drive at 0.8 Vpp with max ESR 18.3 uW |
 | trim_range_ppm | yes | trim range 41.9 ppm |
 | f_err_trim_ppm | yes | half the largest LSB within +/-12.5 ppm: 1.00 ppm |
 | trim window | yes | trim reaches +28.2 / -13.8 ppm around the nominal load |
-| e_start | yes | start-up energy 771 nJ |
+| e_start | yes | start-up energy 347 nJ |
 | regulated gm | yes | regulated gm below gm_opt (on the rising side of |Rn|) |
 | nominal CL in trim range | yes | CL = 10 pF at code 13 |
 | detector corner | yes | detector gate corner 602 kHz, far below 16 MHz |
