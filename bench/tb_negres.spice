@@ -11,7 +11,8 @@
 .include {NETLIST}/xo_core.spice
 .include {NETLIST}/xo_boost.spice
 .include {NETLIST}/lg_inv.spice
-.include {NETLIST}/xo_kick.spice
+.include {NETLIST}/lg_nor2.spice
+.include {NETLIST}/xo_chirp.spice
 .include {NETLIST}/cap_bank.spice
 .temp {TEMP}
 * Operating point: the kit's res_xhigh_po body resistance falls with |V| (voltage-coefficient fit
@@ -41,7 +42,12 @@ Ibs vddb nbias {IBST}
 
 Xcore xin xout vbp en vdd 0 xo_core
 Xboost xin xout boost nbias vdd 0 xo_boost
-Xkick xin xout en enb vdd 0 xo_kick
+* chirp cell: at the DC point its ramp VB sits at VDD, so the sweep is over, the ring stopped and every pin
+* driver and the pin short open (the post-hand-over state); it loads the pins as in the top cell
+Vvr valr 0 0
+XMPB pbias pbias vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=4
+Ipb pbias 0 0.2u
+Xchirp xin xout en pbias valr valid vdd 0 xo_chirp
 Xbank xin xout g0 g1 g2 g3 g4 0 cap_bank
 
 * crystal C0 and wiring across the pins, pad/board to ground (ideal: bench only)

@@ -1,62 +1,59 @@
-"""tb_startup as a flow bench: the whole block (netlist/whirlo_xo16m.spice) from the enable step to regulated
-steady state with the reduced-Q crystal (bench/tb_startup.spice), plus tb_negres's small-signal Re(Z) at the
-start-up point for the growth time constant. Rows: t_valid, e_start, vxin_pp, i_steady, duty_pct, drive_w,
-supply_v, temp_c.
+"""tb_startup as a flow bench: the whole block (netlist/whirlo_xo16m.spice) from the enable step alone.
 
-Method (SI units):
-  * t_valid: EN to VALID for the full-Q crystal. The XIN envelope trajectory of the run gives the kick, the
-    release and the time the swing reaches the design's valid level (vxin_valid_pp_v); whirlo.startup_pred
-    stretches it to full Q with tau from tb_negres (whirlo.benches.startup_core.predict_full). The release is
-    taken when the supply current reaches 90 % of the boost level (bias start-up, ~4-6 us after EN in the top
-    cell, is electronic and not stretched; the kick's motional current decays only ~10 % over it at q 100). The valid
-    comparator's own delay (VALID edge minus that envelope crossing: detector filter and comparator, not a
-    crystal time) is added unscaled. At q 100 the swing grows ~e-fold per 0.6 us, so this delay also holds a
-    little growth past the design level: at full Q that growth would take ~k times longer, but it is at most
-    ln(0.42 / 0.35) tau_full ~ 10 us (the comparator trips below 0.42 Vpp, tests/test_valid.py), < 2 % of the row.
-    VALID never rising gives nan (the row fails, it is not skipped).
-  * e_start: the boost-phase mean supply current times VDD over the predicted full-Q t_valid.
-  * vxin_pp, i_steady, duty_pct: XIN peak-peak, mean IDD and CLK duty over the last WINDOW_S of the run.
-  * drive_w: Rm Im^2 / 2 with Im the motional current's peak over the last WINDOW_S (the same Im flows at full
-    Q for the same swing: the pin impedances are unchanged by the Q scaling).
-  * supply_v: mean of the supply node over the run; temp_c: the simulation temperature of the job.
+Two runs per corner (SI units throughout):
+  * full Q (bench/tb_startup_fullq.spice, the nominal crystal of spec/crystals.toml): EN to VALID measured
+    directly, no scaling. The run stops at the VALID edge (the regulation that follows takes ms at full Q).
+    Rows t_valid (VALID edge minus EN; VALID never rising within T_FULL_S gives nan and the row fails) and
+    e_start (integral of VDD * IDD from EN to VALID). Diagnostics: the chirp's sweep figures, the injected
+    motional current, the release time, and how long VALR (the detector's raw flag) stays high after it.
+  * reduced Q (bench/tb_startup.spice, q_scale from spec/crystals.toml): the same block regulated, for the
+    steady rows vxin_pp, i_steady, duty_pct, drive_w (last WINDOW_S of the run). The chirp leaves ~q_scale
+    times the full-Q current in the reduced-Q crystal, above the valid swing at once, so VALID comes from the
+    chirp cell's fallback timer there; only the steady state of this run is used. The pin impedances are
+    unchanged by the Q scaling, so the regulated swing, current, duty and Rm Im^2 / 2 are the full-Q ones.
+  supply_v: mean of the supply node of the reduced-Q run; temp_c: the simulation temperature of the job.
 """
 from __future__ import annotations
 
 import math
-from dataclasses import replace
 
 import numpy as np
 
 from whirlo import measure as m
 from whirlo.benches import Context
-from whirlo.benches import tb_negres
 from whirlo.benches.common import crystal_include, gates
-from whirlo.benches.startup_core import F_HZ, MOTIONAL, predict_full, startup_figures, tau_reduced
+from whirlo.benches.startup_core import MOTIONAL, chirp_figures, energy_to_s
 from whirlo.crystal import load_crystals
 from whirlo.pdk import repo_root
 from whirlo.rows import measurement
 from whirlo.sim import Job
-from whirlo.spec import load_spec
 
 NAME = "tb_startup"
 TOP = "whirlo_xo16m"
 CODE = 13                  # trim code at the crystal's nominal CL = 10 pF (docs/sizing.md)
 T_EN_S = 0.1e-6            # enable edge
-T_STOP_S = 36e-6           # q 100: valid ~10 us, regulated by ~25 us at tt; ~2.5 min wall at tt on one core
+T_FULL_S = 320e-6          # full-Q run: stops at VALID (~0.2 ms); VALID later than this is a failed row anyway
+T_STOP_S = 80e-6           # reduced-Q run: chirp ~25 us, fallback VALID ~45 us, regulated by ~75 us
 T_MAX_S = 1e-9             # max step: 62 points per 16 MHz period
-WINDOW_S = 2e-6            # steady-state read window at the end of the run
+WINDOW_S = 2e-6            # steady-state read window at the end of the reduced-Q run
+E2 = "v(xdut.xchirp.e2)"   # chirp cell's release node (pin short opens)
 ROWS = ("t_valid", "e_start", "vxin_pp", "i_steady", "duty_pct", "drive_w", "supply_v", "temp_c")
 
 
-def jobs(ctx: Context) -> list[Job]:
-    """The reduced-Q top-level start-up and the tb_negres AC run at the same corner."""
+def _params(ctx: Context, crystal: str, t_stop_s: float) -> dict:
     c = ctx.corner
-    params = {"CRYSTAL": crystal_include("reduced_q"), "TEN": T_EN_S, "TSTOP": T_STOP_S, "TMAX": T_MAX_S,
-              "TOP": TOP, **gates(CODE, c.vdd_v, prefix="T"), **ctx.base_params()}
-    top = Job(repo_root() / "bench" / "tb_startup.spice", c.process, c.temp_c, c.vdd_v, tuple(params.items()),
-              name=ctx.name(NAME), timeout_s=1800)
-    negres = replace(tb_negres.jobs(ctx)[0], name=ctx.name(NAME, "negres"))
-    return [top, negres]
+    return {"CRYSTAL": crystal_include(crystal), "TEN": T_EN_S, "TSTOP": t_stop_s, "TMAX": T_MAX_S,
+            "TOP": TOP, "VHALF": c.vdd_v / 2, **gates(CODE, c.vdd_v, prefix="T"), **ctx.base_params()}
+
+
+def jobs(ctx: Context) -> list[Job]:
+    """The full-Q run to VALID and the reduced-Q run to regulation, at one corner."""
+    c = ctx.corner
+    full = Job(repo_root() / "bench" / "tb_startup_fullq.spice", c.process, c.temp_c, c.vdd_v,
+               tuple(_params(ctx, "nominal", T_FULL_S).items()), name=ctx.name(NAME, "fullq"), timeout_s=20000)
+    reduced = Job(repo_root() / "bench" / "tb_startup.spice", c.process, c.temp_c, c.vdd_v,
+                  tuple(_params(ctx, "reduced_q", T_STOP_S).items()), name=ctx.name(NAME), timeout_s=3600)
+    return [full, reduced]
 
 
 def valid_edge_s(res, vdd_v: float) -> float:
@@ -66,34 +63,17 @@ def valid_edge_s(res, vdd_v: float) -> float:
     return float(up[0]) if len(up) else math.nan
 
 
-def boost_on_s(res, t_edge_s: float) -> float:
-    """Time after EN (s) at which the supply current first reaches 90 % of its mean over the last 1 us before
-    VALID: the boost (bias start-up, ~4-6 us in the top cell) is then at its start-up current."""
-    t, idd = res.vec("tran", "time"), -res.vec("tran", "i(vdd)")
-    level = 0.9 * m.mean(t, idd, t0=t_edge_s - 1e-6, t1=t_edge_s)
-    step = 0.1e-6
-    for a in np.arange(T_EN_S + 0.3e-6, t_edge_s, step):
-        if m.mean(t, idd, t0=a, t1=a + step) >= level:
-            return float(a - T_EN_S)
-    raise ValueError("supply current never reached the boost level before VALID")
-
-
-def t_valid_full(res, rez_ohm: float, vdd_v: float) -> tuple[float, float, dict]:
-    """(full-Q EN-to-VALID s, full-Q energy J, figures) from the run; nan, nan if VALID never rises."""
-    valid_pp = load_spec().design["vxin_valid_pp_v"]
-    k = load_crystals()["reduced_q"].q_scale
+def full_q(res, vdd_v: float) -> dict[str, float]:
+    """t_valid (s), e_start (J) and the chirp diagnostics from the full-Q run (nan rows if VALID never rose)."""
+    fig = chirp_figures(res, T_EN_S, vdd_v, E2)
     t_edge = valid_edge_s(res, vdd_v)
+    t = res.vec("tran", "time")
+    rel = T_EN_S + fig["t_rel_s"]
+    valr_down = m.crossings(t, res.vec("tran", "v(xdut.valr)"), vdd_v / 2, rising=False, t0=rel)
+    fig["valr_low_after_rel_s"] = float(valr_down[0] - rel) if len(valr_down) else math.nan
     if math.isnan(t_edge):
-        return math.nan, math.nan, {}
-    t_on = boost_on_s(res, t_edge)
-    # growth starts once the boost is on: the bias start-up before it is electronic (not stretched by k)
-    fig = startup_figures(res, T_EN_S, t_edge, valid_pp, k, vdd_v, (t_on, t_on + 3 / F_HZ))
-    fig["t_boost_on_s"] = t_on
-    fig["im_kick_a"] = max(fig["im_kick_a"], fig["im_rel_a"])   # partial growth before t_on: no decay credit
-    pred = predict_full(fig, tau_reduced(rez_ohm, k), k, vdd_v)
-    delay = t_edge - T_EN_S - fig["t_valid_s"]          # detector + comparator, electronic: not stretched
-    fig.update(pred, comparator_delay_s=delay, t_valid_r_s=t_edge - T_EN_S)
-    return pred["t_valid_full_s"] + max(delay, 0.0), pred["energy_full_j"], fig
+        return {**fig, "t_valid": math.nan, "e_start": math.nan}
+    return {**fig, "t_valid": t_edge - T_EN_S, "e_start": energy_to_s(res, T_EN_S, t_edge, vdd_v)}
 
 
 def steady(res) -> dict[str, float]:
@@ -108,19 +88,21 @@ def steady(res) -> dict[str, float]:
         duty = 100 * m.duty_cycle(t, clk, t0=t0, level=float(np.mean(vdd)) / 2)
     except ValueError:               # CLK not toggling: the row fails
         duty = math.nan
+    tc, pp = m.envelope(t, res.vec("tran", "v(xin)"), 1 / 16e6)
+    end = tc[-1]
     return {"vxin_pp": m.peak_to_peak(t, res.vec("tran", "v(xin)"), t0=t0),
             "i_steady": m.mean(t, -res.vec("tran", "i(vdd)"), t0=t0), "duty_pct": duty,
             "drive_w": rm * im_pk ** 2 / 2,
+            # relative change of the XIN envelope over the last 6 us: the loop has settled
+            "late_drift": float(np.interp(end, tc, pp) / np.interp(end - 6e-6, tc, pp) - 1),
             # rounded to 1 uV: the trapezoid mean of a constant 1.98 V reads 1.9800000000000002 (> limit)
             "supply_v": round(m.mean(t, vdd), 6)}
 
 
 def figures(ctx: Context, results) -> dict[str, float]:
     """Every row value (plus diagnostic figures) from the two results of jobs(ctx)."""
-    top, negres = results
-    tb_negres.check_op(negres, ctx.corner.vdd_v)
-    t_full, e_full, fig = t_valid_full(top, negres.values["rez"], ctx.corner.vdd_v)
-    return {**fig, **steady(top), "t_valid": t_full, "e_start": e_full, "temp_c": ctx.corner.temp_c}
+    full, reduced = results
+    return {**full_q(full, ctx.corner.vdd_v), **steady(reduced), "temp_c": ctx.corner.temp_c}
 
 
 def rows_from(ctx: Context, fig: dict) -> list:
