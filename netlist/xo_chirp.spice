@@ -44,9 +44,9 @@ XRB4 rb3 VB VSS sky130_fd_pr__res_xhigh_po_0p35 L=150
 XCB VB VDD VB VSS sky130_fd_pr__nfet_01v8 W=10 L=10 m=10
 XNB VB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * end of sweep: E1 high once VB passes the trip (~VDD/2); long L keeps the slow crossing's current small
-XTP e1b VB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
-XTN e1b VB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1
-XTI e1b E1 VDD VSS lg_inv
+XTP tro VB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XTN tro VB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1
+XTI tro E1 VDD VSS lg_inv
 * positive feedback: once E1 is high VB is pulled to VDD, so the ring's ~10 mV ripple on VB cannot make E1 chatter
 XPS VB E1B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XCH ENB E1 CHIRP VDD VSS lg_nor2
