@@ -66,16 +66,17 @@ clean:
 models: $(DEPS)
 	$(PYTHON) -m whirlo.models
 
-# Core benches: negative resistance (AC) and reduced-Q start-up, with their tests.
+# Core benches: negative resistance (AC) and the full-Q chirp injection and hand-over, with their tests.
 sim-core: models
 	$(PYTHON) -m pytest tests/test_sim.py tests/test_measure.py tests/test_bench_core.py
-# Envelope-scaling check: q_scale 10 run predicted from the q_scale 100 run (~20 s on 8 cores).
-.PHONY: startup-q10 startup-corners
-startup-q10: models
-	$(PYTHON) -m pytest -s tests/slow_startup_q10.py
-# tb_negres + reduced-Q tb_startup_core at the ci corners, full-Q predictions (~2 min); build/results/startup_corners.json
+.PHONY: startup-corners chirp-range
+# Full-Q start-up to VALID at the ci corners and with the max-ESR crystal (long: ~1 h on 2 cores);
+# build/results/startup_corners.json
 startup-corners: models
 	$(PYTHON) -m pytest -s tests/slow_startup_corners.py
+# Chirp oscillator range over all 45 corners (covers fs everywhere); build/results/chirp_range.json
+chirp-range: models
+	$(PYTHON) -m pytest -s tests/slow_chirp_range.py
 # --- end issue 3 block ---
 
 # --- layout: primitives and every block, with their sign-off (DRC KLayout + Magic, LVS netgen) ---

@@ -4,7 +4,7 @@
 * the pins and 1.5 pF pad/board per pin (ideal: bench only). No initial condition: the operating point is
 * the disabled state, the only excitation the EN step at {TEN}. TRIM pins at code levels {T0}..{T4} (V).
 * CLK drives a 50 fF load. Only the measured nodes are saved (a full-Q run is long): tran.raw with v(xin)
-* v(valid) i(vdd), the motional current and the chirp cell's hand-over E2 and the raw valid VALR, up to {TSTOP}
+* v(valid) i(vdd), the motional current and the chirp cell's hand-over E2 and fallback E3 and the raw valid VALR, up to {TSTOP}
 * at max step {TMAX}. The run stops as soon as VALID crosses {VHALF} (ngspice `stop when`), so the time is spent
 * only up to the row's event; VALID never rising runs to {TSTOP} (the row is then nan).
 .include {MODELS}
@@ -40,9 +40,9 @@ Cp2 xout 0 1.5p
 Cclk clk 0 50f
 
 .control
-save v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.xchirp.e2) v(xdut.valr)
+save v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.xchirp.e2) v(xdut.xchirp.e3) v(xdut.valr)
 stop when v(valid) > {VHALF}
 tran 0.5n {TSTOP} 0 {TMAX}
-write tran.raw v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.xchirp.e2) v(xdut.valr)
+write tran.raw v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.xchirp.e2) v(xdut.xchirp.e3) v(xdut.valr)
 .endc
 .end

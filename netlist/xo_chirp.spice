@@ -56,17 +56,17 @@ XA1 o1 r3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 XA2 o1 STOP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 XA3 oa r3 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
 XA4 o1 STOP oa VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-XR1 o1 r1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=38
+XR1 o1 r1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XC1 r1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XV1 VB r1 VB VSS sky130_fd_pr__nfet_01v8 W=3 L=3
 XB1 o2 r1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 XB2 o2 r1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XR2 o2 r2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=38
+XR2 o2 r2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XC2 r2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XV2 VB r2 VB VSS sky130_fd_pr__nfet_01v8 W=3 L=3
 XD1 o3 r2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 XD2 o3 r2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XR3 o3 r3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=38
+XR3 o3 r3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XC3 r3 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XV3 VB r3 VB VSS sky130_fd_pr__nfet_01v8 W=3 L=3
 * phase buffer from o2 (rail to rail, sharp)

@@ -1,13 +1,17 @@
-"""tb_startup flow bench (whirlo/benches/tb_startup.py): the top cell from EN to regulation at tt, reduced Q.
+"""tb_startup flow bench (whirlo/benches/tb_startup.py): the top cell from EN at tt/27C/1.80V.
 
-Every row it measures passes its limits from spec/spec.toml (load_spec, never typed here); the loop settles
-(final XIN envelope moves < 10 % over the last 6 us: no slow collapse after the hand-over).
-Planted fault: the sensing detector diode opened in a netlist copy -> DET never falls to REFV, VALID never
-rises, the t_valid row is nan and fails. The two top-level runs (nominal, fault) go in parallel, ~3 min.
+t_valid and e_start from the full-Q run (EN to VALID, nominal crystal, no scaling); the steady rows from the
+reduced-Q run. Every row passes its limits from spec/spec.toml (load_spec, never typed here); the loop settles
+(final XIN envelope moves < 10 % over the last 6 us); the detector has recovered from the chirp (VALR low)
+before the chirp cell's fallback timer fires.
+Planted fault: the chirp never enabled (xo_chirp's CHIRP gate tied off) in a netlist copy -> only negative
+resistance is left, VALID does not rise within the t_valid limit, the row is nan and fails. The fault run
+stops at the row's limit. The three runs go in parallel (see the report for their wall time).
 """
 from __future__ import annotations
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -20,7 +24,7 @@ from whirlo.pdk import repo_root
 from whirlo.sim import run_many
 from whirlo.spec import load_spec
 
-OPEN_DIODE = ("rms_det.spice", "XM1 G1 G1 VS VSS", "XM1 NC1 G1 VS VSS")
+CHIRP_OFF = ("xo_chirp.spice", "XCH ENB E1 CHIRP VDD VSS lg_nor2", "XCH VDD E1 CHIRP VDD VSS lg_nor2")
 SETTLE_MAX = 0.1
 
 
@@ -32,32 +36,43 @@ def within(row_id: str, value: float) -> bool:
     return (row.min is None or value >= row.min) and (row.max is None or value <= row.max)
 
 
+def fault_job(ctx: Context):
+    """The full-Q run of a fault context, stopped at the t_valid limit (VALID later than that fails anyway)."""
+    job = tb.jobs(ctx)[0]
+    limit = load_spec().row("t_valid").max
+    params = tuple((k, tb.T_EN_S + limit if k == "TSTOP" else v) for k, v in job.params)
+    return replace(job, params=params)
+
+
 @pytest.fixture(scope="module")
 def runs():
-    """Figures of the nominal and the open-diode top cell at tt/27C/1.80V."""
+    """Figures of the nominal block (both runs) and the full-Q run of the chirp-off block at tt/27C/1.80V."""
     corner = load_set("typ")[0]
-    ctxs = {"nominal": Context(corner, repo_root() / "netlist"),
-            "open_diode": Context(corner, planted_netlist("tbsu_open_diode", *OPEN_DIODE), "fault")}
-    plan = {k: tb.jobs(c) for k, c in ctxs.items()}
-    res = iter(run_many([j for js in plan.values() for j in js]))
-    return {k: (ctxs[k], tb.figures(ctxs[k], [next(res) for _ in plan[k]])) for k in plan}
-
-
-KNOWN_FAILING = ("t_valid",)     # tracked below as a strict xfail; the limit is not moved
+    nominal = Context(corner, repo_root() / "netlist")
+    fault = Context(corner, planted_netlist("tbsu_chirp_off", *CHIRP_OFF), "fault")
+    jobs = tb.jobs(nominal) + [fault_job(fault)]
+    full, reduced, bad = run_many(jobs)
+    bad_valid = tb.valid_edge_s(bad, corner.vdd_v)
+    return {"nominal": (nominal, tb.figures(nominal, [full, reduced])),
+            "chirp_off_t_valid": bad_valid - tb.T_EN_S}
 
 
 def test_rows_pass_at_tt(runs):
     _, fig = runs["nominal"]
-    failed = {r: fig[r] for r in tb.ROWS if r not in KNOWN_FAILING and not within(r, fig[r])}
+    failed = {r: fig[r] for r in tb.ROWS if not within(r, fig[r])}
     assert not failed, failed
 
 
-@pytest.mark.xfail(strict=True, reason="known failing row: the full-Q prediction from the top-level run "
-                   "gives ~516 us at tt (613 us at ss/125C/1.62V) against the 500 us limit; the core-level "
-                   "run gave 443 us, so the top cell loses ~70 us (detector/valid lag or a slower hand-over)")
-def test_t_valid_within_row_at_tt(runs):
+def test_t_valid_meets_the_brief_with_margin(runs):
+    """The brief's 250 us with >= 10 % margin at tt (the row's limit is the brief's figure)."""
     _, fig = runs["nominal"]
-    assert within("t_valid", fig["t_valid"]), fig["t_valid"]
+    assert fig["t_valid"] <= 0.9 * 250e-6, fig["t_valid"]
+
+
+def test_detector_recovers_before_the_fallback(runs):
+    """VALR falls (the detector no longer sees the chirp) well before the fallback timer E3 would arm VALID."""
+    _, fig = runs["nominal"]
+    assert fig["valr_low_after_rel_s"] < 0.5 * fig["e3_after_rel_s"], fig
 
 
 def test_loop_settles(runs):
@@ -72,13 +87,13 @@ def test_rows_are_written(runs):
     assert all(m.unit == load_spec().row(m.row).unit for m in meas)
 
 
-def test_fault_open_diode_never_valid(runs):
-    _, fig = runs["open_diode"]
-    assert math.isnan(fig["t_valid"]), fig["t_valid"]
-    assert not within("t_valid", fig["t_valid"])
+def test_fault_chirp_off_fails_t_valid(runs):
+    value = runs["chirp_off_t_valid"]
+    assert math.isnan(value), value
+    assert not within("t_valid", value)
 
 
 def test_planted_fault_changes_the_copy_only():
-    folder = planted_netlist("tbsu_open_diode_check", *OPEN_DIODE)
-    assert OPEN_DIODE[2] in (folder / OPEN_DIODE[0]).read_text()
-    assert OPEN_DIODE[1] in (Path(repo_root()) / "netlist" / OPEN_DIODE[0]).read_text()
+    folder = planted_netlist("tbsu_chirp_off_check", *CHIRP_OFF)
+    assert CHIRP_OFF[2] in (folder / CHIRP_OFF[0]).read_text()
+    assert CHIRP_OFF[1] in (Path(repo_root()) / "netlist" / CHIRP_OFF[0]).read_text()

@@ -5,7 +5,9 @@ Two runs per corner (SI units throughout):
     directly, no scaling. The run stops at the VALID edge (the regulation that follows takes ms at full Q).
     Rows t_valid (VALID edge minus EN; VALID never rising within T_FULL_S gives nan and the row fails) and
     e_start (integral of VDD * IDD from EN to VALID). Diagnostics: the chirp's sweep figures, the injected
-    motional current, the release time, and how long VALR (the detector's raw flag) stays high after it.
+    motional current, the release time, how long VALR (the detector's raw flag) stays high after it
+    (valr_low_after_rel_s) and when the chirp cell's fallback timer E3 fires (e3_after_rel_s; it must be
+    later, or a detector still blinded by the chirp could give a false VALID).
   * reduced Q (bench/tb_startup.spice, q_scale from spec/crystals.toml): the same block regulated, for the
     steady rows vxin_pp, i_steady, duty_pct, drive_w (last WINDOW_S of the run). The chirp leaves ~q_scale
     times the full-Q current in the reduced-Q crystal, above the valid swing at once, so VALID comes from the
@@ -37,6 +39,7 @@ T_STOP_S = 80e-6           # reduced-Q run: chirp ~25 us, fallback VALID ~45 us,
 T_MAX_S = 1e-9             # max step: 62 points per 16 MHz period
 WINDOW_S = 2e-6            # steady-state read window at the end of the reduced-Q run
 E2 = "v(xdut.xchirp.e2)"   # chirp cell's release node (pin short opens)
+E3 = "v(xdut.xchirp.e3)"   # chirp cell's VALID fallback timer (must come after the detector's recovery)
 ROWS = ("t_valid", "e_start", "vxin_pp", "i_steady", "duty_pct", "drive_w", "supply_v", "temp_c")
 
 
@@ -71,6 +74,8 @@ def full_q(res, vdd_v: float) -> dict[str, float]:
     rel = T_EN_S + fig["t_rel_s"]
     valr_down = m.crossings(t, res.vec("tran", "v(xdut.valr)"), vdd_v / 2, rising=False, t0=rel)
     fig["valr_low_after_rel_s"] = float(valr_down[0] - rel) if len(valr_down) else math.nan
+    e3_up = m.crossings(t, res.vec("tran", E3), vdd_v / 2, rising=True, t0=rel)
+    fig["e3_after_rel_s"] = float(e3_up[0] - rel) if len(e3_up) else math.nan
     if math.isnan(t_edge):
         return {**fig, "t_valid": math.nan, "e_start": math.nan}
     return {**fig, "t_valid": t_edge - T_EN_S, "e_start": energy_to_s(res, T_EN_S, t_edge, vdd_v)}

@@ -28,7 +28,7 @@ Other targets:
 | `make layout` / `make drc` / `make lvs` | every cell drawn by whirlo/layout/, KLayout + Magic DRC and netgen LVS, one line per cell |
 | `make area` | block areas and, once the top cell is drawn, the area row |
 | `make views` / `make datasheet` | symbol and Verilog model; docs/datasheet.md from the measured rows |
-| `make startup-q10` / `make startup-corners` | slower start-up checks (envelope scaling, ci corners) |
+| `make startup-corners` / `make chirp-range` | slower start-up checks (full-Q to VALID at the ci corners and max ESR; chirp range over all 45 corners) |
 
 ## Folder map
 
