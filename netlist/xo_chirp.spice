@@ -19,8 +19,8 @@
 *  t_end + 0.3 us (E2 high): SH opens; the boosted amplifier grows the oscillation from the injected Im.
 * VALID: the detector sees the chirp's rail-to-rail XIN as a huge swing, so VALR rises during the chirp.
 *   VALID = VALR and ARMED, where the latch ARMED is set once E2 is high AND VALR has been seen low (the
-*   detector has recovered from the chirp), and is reset by EN low. Fallback: E3, a half bias unit charging
-*   CT from the hand-over (~17 us at tt), also sets ARMED, so a swing that is already above the valid level
+*   detector has recovered from the chirp), and is reset by EN low. Fallback: E3, a quarter bias unit
+*   charging CT from the hand-over (~13 us at tt), also sets ARMED, so a swing that is already above the valid level
 *   at hand-over (a crystal with a much smaller Lm, or the reduced-Q bench model) cannot hold VALID low
 *   forever; E3 must come after the detector's recovery from the chirp (measured: tb_startup).
 * Why the sweep is an RC ring with a varactor: its end frequencies are set by R and C (MiM, gate oxide),
@@ -103,10 +103,12 @@ XI3 E2B E2 VDD VSS lg_inv
 XIE1 E1 E1B VDD VSS lg_inv
 XSHG E1B E2 SHORT VDD VSS lg_nor2
 XSH XIN SHORT XOUT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8
-* fallback timer: two series units (~0.1 uA) charge CT (nfet gate, ~1.9 pF) from the hand-over; reset while E2 low
+* fallback timer: four series units (~50 nA) charge CT (nfet gate, ~1.9 pF) from the hand-over; reset while E2 low
 XTU1 tu1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
-XTU2 tc PBIAS tu1 VDD sky130_fd_pr__pfet_01v8 W=1 L=4
-XCT tc VSS VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=15
+XTU2 tu2 PBIAS tu1 VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XTU3 tu3 PBIAS tu2 VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XTU4 tc PBIAS tu3 VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XCT VSS tc VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=15
 XRT tc E2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XT3P e3b tc VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2
 XT3N e3b tc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2
