@@ -12,6 +12,8 @@
 .include {NETLIST}/xo_boost.spice
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/lg_nor2.spice
+.include {NETLIST}/lg_inv_ll.spice
+.include {NETLIST}/lg_nor2_ll.spice
 .include {NETLIST}/xo_chirp.spice
 .include {NETLIST}/cap_bank.spice
 .temp {TEMP}

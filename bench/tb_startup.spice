@@ -16,6 +16,8 @@
 .include {NETLIST}/xo_ctrl.spice
 .include {NETLIST}/xo_core.spice
 .include {NETLIST}/xo_boost.spice
+.include {NETLIST}/lg_inv_ll.spice
+.include {NETLIST}/lg_nor2_ll.spice
 .include {NETLIST}/xo_chirp.spice
 .include {NETLIST}/cap_bank.spice
 .include {NETLIST}/squarer.spice

@@ -10,6 +10,8 @@
 .include {MODELS}
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/lg_nor2.spice
+.include {NETLIST}/lg_inv_ll.spice
+.include {NETLIST}/lg_nor2_ll.spice
 .include {NETLIST}/xo_chirp.spice
 .temp {TEMP}
 

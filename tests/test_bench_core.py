@@ -125,7 +125,7 @@ def test_negres_planted_shrunk_nmos_fails(negres):
     assert not negres_ok(rez)
 
 
-CHIRP_OFF = ("xo_chirp.spice", "XCH ENB E1 CHIRP VDD VSS lg_nor2", "XCH VDD E1 CHIRP VDD VSS lg_nor2")
+CHIRP_OFF = ("xo_chirp.spice", "XCH ENB E1 CHIRP VDD VSS lg_nor2_ll", "XCH VDD E1 CHIRP VDD VSS lg_nor2_ll")
 E2 = "v(xchirp.e2)"
 
 

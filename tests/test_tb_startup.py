@@ -24,7 +24,7 @@ from whirlo.pdk import repo_root
 from whirlo.sim import run_many
 from whirlo.spec import load_spec
 
-CHIRP_OFF = ("xo_chirp.spice", "XCH ENB E1 CHIRP VDD VSS lg_nor2", "XCH VDD E1 CHIRP VDD VSS lg_nor2")
+CHIRP_OFF = ("xo_chirp.spice", "XCH ENB E1 CHIRP VDD VSS lg_nor2_ll", "XCH VDD E1 CHIRP VDD VSS lg_nor2_ll")
 SETTLE_MAX = 0.1
 
 
