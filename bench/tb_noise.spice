@@ -3,7 +3,7 @@
 * bench/tb_jitter.spice (whirlo/jitter.py, whirlo/benches/tb_jitter.py).
 *
 * Amplifier: regulated operating point as tb_trim (boost OFF, core PMOS at {IREG} through a 1:1 bench
-* master, kick cell enabled, load bank at the trim code given by {G0}..{G4}, crystal C0 and 1.0 pF wiring
+* master, chirp cell (post-sweep), load bank at the trim code given by {G0}..{G4}, crystal C0 and 1.0 pF wiring
 * across the pins, 1.5 pF pad/board per pin). The motional arm is left out: off its +/-f/2Q (~30 Hz)
 * resonance it is an open circuit beside C0, which is the only band period jitter weighs (see tb_jitter.py).
 * Noise output v(xout), input source Iz (its inoise is not used).
@@ -22,7 +22,9 @@
 .include {NETLIST}/xo_boost.spice
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/lg_nor2.spice
-.include {NETLIST}/xo_kick.spice
+.include {NETLIST}/lg_inv_ll.spice
+.include {NETLIST}/lg_nor2_ll.spice
+.include {NETLIST}/xo_chirp.spice
 .include {NETLIST}/cap_bank.spice
 .include {NETLIST}/trim_sw.spice
 .include {NETLIST}/xo_load.spice
@@ -51,7 +53,12 @@ Ibs vddb nbias {IBST}
 
 Xcore xin xout vbp en vdd 0 xo_core
 Xboost xin xout boost nbias vdd 0 xo_boost
-Xkick xin xout en enb vdd 0 xo_kick
+* chirp cell: at the DC point its ramp VB sits at VDD, so the sweep is over, the ring stopped and every pin
+* driver and the pin short open (the post-hand-over state); it loads the pins as in the top cell
+Vvr valr 0 0
+XMPB pbias pbias vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=4
+Ipb pbias 0 0.2u
+Xchirp xin xout en pbias valr valid vdd 0 xo_chirp
 Xload xin xout g0 g1 g2 g3 g4 0 vdd xo_load
 Cx0 xin xout {C0}
 Cw xin xout 1p

@@ -14,7 +14,7 @@
 * code after another), up to {TSTOP} at max step {TMAX}. Output readback.raw: v(det) v(deto) v(xin) v(xout).
 * Start from the disabled state (EN low until {TEN}), as the block does: with EN high from t = 0, source
 * stepping landed on a false root (XIN 2.65 V, XOUT 0 V: the xhigh_po voltage-coefficient trap of tb_negres)
-* and optran left the PTAT bias unstarted. After EN the kick's pin short biases the core within ~1 us and
+* and optran left the PTAT bias unstarted. After EN the chirp sweeps (~20 us) and its pin short hands over and
 * the PTAT cell starts in ~5 us, as in tb_startup.
 * Placeholders: {MODELS} {NETLIST} {TEMP} {VDD} {C0} (F) {IREG} {IBST} {IM} (A) {FHZ} (Hz) {TEN} {TSTOP} {TMAX} (s).
 .include {MODELS}
@@ -25,8 +25,12 @@
 .include {NETLIST}/rms_sense.spice
 .include {NETLIST}/xo_core.spice
 .include {NETLIST}/xo_boost.spice
-.include {NETLIST}/xo_kick.spice
+.include {NETLIST}/lg_inv_ll.spice
+.include {NETLIST}/lg_nor2_ll.spice
+.include {NETLIST}/xo_chirp.spice
 .include {NETLIST}/cap_bank.spice
+.include {NETLIST}/trim_sw.spice
+.include {NETLIST}/xo_load.spice
 .include {NETLIST}/squarer.spice
 .temp {TEMP}
 
@@ -54,14 +58,17 @@ Xdet vdd 0 pbias xin det ref refv rms_det
 Xdeto vdd 0 pbias xout deto rms_sense
 Xcore xin xout vbp en vdd 0 xo_core
 Xboost xin xout boost nbias vdd 0 xo_boost
-Xkick xin xout en enb vdd 0 xo_kick
-Xbank xin xout g0 g1 g2 g3 g4 0 cap_bank
+* chirp cell as in the top cell; VALR held low (no valid cell here): it sweeps once after EN, then its pin
+* short hands over and it stops (the motional current is ideal here, so the sweep only disturbs the settling)
+Vvr valr 0 0
+Xchirp xin xout en pbias valr valid vdd 0 xo_chirp
+Xload xin xout g0 g1 g2 g3 g4 0 vdd xo_load
 Xsq vdd 0 en xout clk squarer
 Cclk clk 0 50f
 
 * crystal C0, wiring across the pins, pad/board to ground, and the motional current (ideal: bench only).
 * A sine from 0 (a cosine would be a DC IM in the operating point, which broke it). Its first half-cycle
-* leaves a net charge IM / w (~7 pC) across the pins; the kick's pin short after EN (xo_kick) removes it.
+* leaves a net charge IM / w (~7 pC) across the pins; the chirp cell's pin short at its hand-over removes it.
 Cx0 xin xout {C0}
 Cw xin xout 1p
 Cp1 xin 0 1.5p

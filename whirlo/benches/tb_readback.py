@@ -37,7 +37,7 @@ from whirlo.spec import load_spec
 
 NAME = "tb_readback"
 T_EN_S = 10e-9            # EN rises (the operating point is the disabled state)
-T_SETTLE_S = 12e-6        # first code: bias start-up, pin bias and detectors settle
+T_SETTLE_S = 40e-6        # first code: bias start-up, the chirp sweep and hand-over (~20 us), detectors settle
 T_DWELL_S = 3e-6          # each further code: ~0.4 us delay + 0.6 us time constant -> ~97 % settled
 T_READ_S = 0.5e-6         # read window at the end of each dwell
 T_EDGE_S = 5e-9           # gate edges

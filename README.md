@@ -30,7 +30,7 @@ Other targets:
 | `make area` | block areas and the area row from the top cell's prBoundary (written only when every block is drawn) |
 | `make views` / `make datasheet` | symbol, Verilog model and LEF (from the complete top); docs/datasheet.md from the measured rows |
 | `make faults` | planted faults (schematic and layout) with the checks that must catch each; one line per fault, exit 1 if any escaped |
-| `make startup-q10` / `make startup-corners` | slower start-up checks (envelope scaling, ci corners) |
+| `make startup-corners` / `make chirp-range` | slower start-up checks (full-Q to VALID at the ci corners and max ESR; chirp range over all 45 corners) |
 
 ## Folder map
 
