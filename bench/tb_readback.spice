@@ -1,9 +1,10 @@
 * tb_readback: the trim readback, the XOUT detector (DETO) read against the XIN detector (DET), over trim codes.
 *
 * The blocks of whirlo_xo16m that set the two pin swings and read them, wired as in the top cell: ptat_bias
-* (enabled), rms_det on XIN (DET), rms_sense on XOUT (DETO), the core at its regulated bias (boost off, core
-* PMOS at {IREG} through a bench mirror master, as tb_trim), kick cell enabled, load bank, squarer (its
-* XOUT load) into 50 fF. The crystal's C0 and 1.0 pF of wiring across the pins, 1.5 pF pad/board per pin.
+* (its own enable, see below), rms_det on XIN (DET), rms_sense on XOUT (DETO), the core at its regulated bias
+* (boost off, core PMOS at {IREG} through a bench mirror master, as tb_trim), chirp cell after its hand-over,
+* load bank, squarer (its XOUT load) into 50 fF. The crystal's C0 and 1.0 pF of wiring across the pins, 1.5 pF
+* pad/board per pin.
 * The crystal's motional arm is replaced by an ideal {FHZ} Hz current source of {IM} A peak into XIN (out of
 * XOUT): the amplitude ratio XOUT/XIN is set by C1, C2, C3 and gm, not by the crystal's Q, so no start-up is
 * simulated. With a fixed motional current XIN moves a little with the code (through C3) instead of being
@@ -12,11 +13,21 @@
 * One transient: the trim gates G0..G4 follow piecewise-linear schedules (placeholders PWL0..PWL4, V, written by
 * whirlo/benches/tb_readback.py: the first code held while the pin bias and the detectors settle, then one
 * code after another), up to {TSTOP} at max step {TMAX}. Output readback.raw: v(det) v(deto) v(xin) v(xout).
-* Start from the disabled state (EN low until {TEN}), as the block does: with EN high from t = 0, source
-* stepping landed on a false root (XIN 2.65 V, XOUT 0 V: the xhigh_po voltage-coefficient trap of tb_negres)
-* and optran left the PTAT bias unstarted. After EN the chirp sweeps (~20 us) and its pin short hands over and
-* the PTAT cell starts in ~5 us, as in tb_startup.
-* Placeholders: {MODELS} {NETLIST} {TEMP} {VDD} {C0} (F) {IREG} {IBST} {IM} (A) {FHZ} (Hz) {TEN} {TSTOP} {TMAX} (s).
+* Start after the hand-over, not from the enable step (this bench reads DC detector levels of a running,
+* biased amplifier; it is no start-up bench, tb_startup and tb_enable_cycles are): the core, the chirp cell
+* and the squarer are enabled at the operating point (EN high from t = 0), so the chirp's ramp VB sits at VDD,
+* its ring is stopped behind its header, every pin driver and the pin short are open and E1/E2 are high:
+* exactly its state from ~20 us after the enable edge on (netlist/xo_chirp.spice, "Running after
+* hand-over"), the state in which silicon reads the trim back. The operating point is found by optran from
+* the powered-down state (tb_negres: a Newton run lands on the xhigh_po voltage-coefficient false root).
+* Only the PTAT bias gets its own enable ENBIAS, stepped at {TEN}: with it enabled at t = 0 optran left
+* it unstarted; it starts in ~5 us as in the block. Simulating the chirp here (rail-to-rail pins, ~11-20 MHz
+* ring edges for ~20 us) cost most of the run and measured nothing this bench reports.
+* The motional current starts from zero with a linear envelope ramp over {TRAMP}: a plain sine's first
+* half-cycle leaves a net charge IM / w (~7 pC) across the pins, which only the chirp's pin short removed;
+* the ramp leaves ~IM / (w^2 TRAMP) (~35 fC at 2 us), negligible.
+* Placeholders: {MODELS} {NETLIST} {TEMP} {VDD} {C0} (F) {IREG} {IBST} {IM} (A) {FHZ} (Hz) {TEN} {TRAMP}
+* {TSTOP} {TMAX} (s).
 .include {MODELS}
 .include {NETLIST}/lg_inv.spice
 .include {NETLIST}/lg_nor2.spice
@@ -36,8 +47,9 @@
 
 Vdd vdd 0 {VDD}
 .param vsup={VDD} ten={TEN}
-Ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vsup})
-Venb enb 0 pwl(0 {vsup} {ten} {vsup} {ten+1n} 0)
+Ven en 0 {VDD}
+* the PTAT bias's own enable (bench only): low at the operating point, stepped at TEN
+Venbias enbias 0 pwl(0 0 {ten} 0 {ten+1n} {vsup})
 Vbst boost 0 0
 Vg0 g0 0 pwl({PWL0})
 Vg1 g1 0 pwl({PWL1})
@@ -53,13 +65,13 @@ XMNM nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=50
 Ibs vddb nbias {IBST}
 
 * the readback path as in whirlo_xo16m (Xdet, Xdeto on the bias cell's PBIAS)
-Xbias vdd 0 en pbias nbias_det ptat_bias
+Xbias vdd 0 enbias pbias nbias_det ptat_bias
 Xdet vdd 0 pbias xin det ref refv rms_det
 Xdeto vdd 0 pbias xout deto rms_sense
 Xcore xin xout vbp en vdd 0 xo_core
 Xboost xin xout boost nbias vdd 0 xo_boost
-* chirp cell as in the top cell; VALR held low (no valid cell here): it sweeps once after EN, then its pin
-* short hands over and it stops (the motional current is ideal here, so the sweep only disturbs the settling)
+* chirp cell as in the top cell, in its post-hand-over DC state (EN high at the operating point, see above);
+* VALR held low (no valid cell here)
 Vvr valr 0 0
 Xchirp xin xout en pbias valr valid vdd 0 xo_chirp
 Xload xin xout g0 g1 g2 g3 g4 0 vdd xo_load
@@ -67,16 +79,16 @@ Xsq vdd 0 en xout clk squarer
 Cclk clk 0 50f
 
 * crystal C0, wiring across the pins, pad/board to ground, and the motional current (ideal: bench only).
-* A sine from 0 (a cosine would be a DC IM in the operating point, which broke it). Its first half-cycle
-* leaves a net charge IM / w (~7 pC) across the pins; the chirp cell's pin short at its hand-over removes it.
+* The sine starts from 0 under a linear envelope ramp over TRAMP (no net charge, see above).
 Cx0 xin xout {C0}
 Cw xin xout 1p
 Cp1 xin 0 1.5p
 Cp2 xout 0 1.5p
-Im xout xin dc 0 sin(0 {IM} {FHZ})
+Bm xout xin i = {IM} * min(time / {TRAMP}, 1) * sin(2 * pi * {FHZ} * time)
 
 .control
 save v(det) v(deto) v(xin) v(xout)
+optran 0 0 1 100n 10u 0
 tran 0.5n {TSTOP} 0 {TMAX}
 write readback.raw v(det) v(deto) v(xin) v(xout)
 .endc

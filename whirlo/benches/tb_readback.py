@@ -9,8 +9,10 @@ where it does not (a stuck or swapped bit gives a backward or null step).
 Method (bench/tb_readback.spice): the motional arm is an ideal 16 MHz current source sized for the regulated
 XIN swing (vxin_target_pp_v) at the nominal code, the core sits at tb_trim's regulated bias, so no crystal
 start-up is simulated. Two decks (PARTS, 16 codes each, run in parallel); in each one transient from the
-disabled state: EN rises at T_EN_S, the first code is held T_SETTLE_S (bias start-up ~5 us, DETO charging from
-0 V ~10 us: rms_sense has no pre-charge), then every code for T_DWELL_S; r is the mean over the last T_READ_S
+state after the chirp's hand-over (core, chirp cell, squarer enabled at the operating point; the deck says why
+that is faithful), the PTAT bias enabled at T_EN_S and the motional current ramped in over T_RAMP_S: the first
+code is held T_SETTLE_S (bias start-up ~5 us, DETO charging from 0 V: rms_sense has no pre-charge), then
+every code for T_DWELL_S; r is the mean over the last T_READ_S
 of each dwell (8 periods: the filter's 16 MHz ripple averages out). A code step settles with ~0.4 us delay
 and then a ~0.6 us time constant (tt; RF CF ~0.4 us and the diode's 1/gm on ~1.5 pF), so 3 us leave ~3 %.
 Why the dwell must settle: a reading that lags towards the previous code can hide a backward step smaller
@@ -36,8 +38,9 @@ from whirlo.sim import Job, SimError
 from whirlo.spec import load_spec
 
 NAME = "tb_readback"
-T_EN_S = 10e-9            # EN rises (the operating point is the disabled state)
-T_SETTLE_S = 40e-6        # first code: bias start-up, the chirp sweep and hand-over (~20 us), detectors settle
+T_EN_S = 10e-9            # the PTAT bias's enable rises (core, chirp, squarer are enabled at the operating point)
+T_RAMP_S = 2e-6           # motional-current envelope ramp (no net charge across the pins)
+T_SETTLE_S = 15e-6        # first code: bias start-up (~5 us), detectors settle
 T_DWELL_S = 3e-6          # each further code: ~0.4 us delay + 0.6 us time constant -> ~97 % settled
 T_READ_S = 0.5e-6         # read window at the end of each dwell
 T_EDGE_S = 5e-9           # gate edges
@@ -90,7 +93,8 @@ def jobs(ctx: Context, codes: list[int] | None = None) -> list[Job]:
     for i, part in enumerate(parts):
         pwl, _, t_stop = schedule(list(part), c.vdd_v)
         params = {"C0": c0, "IREG": I_REG_A, "IBST": I_BST_A, "FHZ": design["f_target_hz"],
-                  "IM": motional_peak_a(design, c0 + 1e-12), "TEN": T_EN_S, "TSTOP": t_stop, "TMAX": T_MAX_S,
+                  "IM": motional_peak_a(design, c0 + 1e-12), "TEN": T_EN_S, "TRAMP": T_RAMP_S, "TSTOP": t_stop,
+                  "TMAX": T_MAX_S,
                   **pwl, **ctx.base_params()}
         out.append(Job(repo_root() / "bench" / "tb_readback.spice", c.process, c.temp_c, c.vdd_v,
                        tuple(params.items()), name=ctx.name(NAME, f"p{i}" if codes is None else ""),
