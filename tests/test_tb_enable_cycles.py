@@ -1,7 +1,7 @@
 """tb_enable_cycles flow bench (whirlo/benches/tb_enable_cycles.py) at tt/27C/1.80V, short form: the top cell
 (reduced-Q crystal) through the bench's first two enable/disable cycles, the second restarting on a crystal
-still ringing (the flow, `make sim`/`make corners`, runs all five; ~75 us of the top cell is too long for
-`make test`). VALID asserts in each cycle, stays high until EN falls and deasserts within the t_valid_off
+still ringing (the flow, `make sim`/`make corners`, runs all five). Each cycle holds EN high T_ON_S = 55 us: at
+q 100 the chirp sweeps ~25 us and VALID comes from the chirp cell's fallback timer at ~40-45 us. VALID asserts in each cycle, stays high until EN falls and deasserts within the t_valid_off
 row; the disabled current meets i_leak_dis (limits from spec/spec.toml).
 Planted faults (netlist copies in build/faults/, short runs):
   * valid's output NOR no longer gated by RUNB (netlist/valid.spice "XNR O3 RUNB" -> "XNR O3 VSS"): VALID

@@ -6,7 +6,7 @@ corners only, as the row states).
 Method (SI units):
   * EN schedule: low for T_EN0_S, then N_CYCLES times high for T_ON_S and low for the cycle's T_OFF_S. The
     off times differ (OFF_TIMES_S) so that each restart meets the still-ringing crystal at another phase and
-    residual amplitude: the kick must start it whatever the kick meets (at q 100 the motional current decays
+    residual amplitude: the chirp must start it whatever it meets (at q 100 the motional current decays
     with 2 Lm / Rm ~ 54 us, so 1-3 us off leave 95-98 % of it; at full Q the same residual follows 0.1-0.3 ms
     off, a realistic duty-cycled radio).
   * Per cycle: t_assert (EN rise to the first VALID rise, VDD/2 crossings), whether VALID then stays high
@@ -16,10 +16,11 @@ Method (SI units):
     Seen at ff/-40C/1.98V (cycle 3, 1.5 us off): VALID rose 1.5 us after EN on the residual ring (0.34 Vpp,
     at the valid threshold), the boost handed over, the swing decayed, VALID fell at 3.8 us, the boost came
     back and VALID rose again at 6.4 us.
-  * How the assert times relate to full Q: at q 100 the crystal's growth is 100x faster, so t_assert here is
-    the electronic start (bias ~4-6 us, detector pre-charge and valid blanking ~2 us) plus a ~1 us growth;
-    at full Q the growth part takes ~100x longer (~400-500 us, the t_valid row from tb_startup's envelope
-    prediction). This bench holds repeatability and the deassert, not t_valid.
+  * How the assert times relate to full Q: at q 100 VALID comes from the chirp cell's fallback timer (the
+    swing is above the valid level from the hand-over on, so the detector's raw flag never drops to arm the
+    gate); at full Q it comes from the detector after the growth (~0.2 ms, tb_startup's full-Q t_valid row).
+    This bench holds repeatability, the chirp and the VALID gate's arming in every cycle and the deassert,
+    not t_valid.
   * t_valid_off: the largest t_off over the cycles. VALID = NOR(comparator, not RUN) with RUN gated by EN
     (netlist/valid.spice), so it falls within gate delays of EN.
   * i_leak_dis: IDD of the operating point at t = 0 (EN low, every block powered down, DC settled): the
@@ -44,7 +45,12 @@ NAME = "tb_enable_cycles"
 TOP = "whirlo_xo16m"
 CODE = 13                  # trim code at the crystal's nominal CL (as tb_startup)
 T_EN0_S = 0.1e-6           # EN low at first (the op is the disabled state)
-T_ON_S = 14e-6             # q 100: VALID at ~9.5 us (tt); the rest shows it stays up through the hand-over
+# q 100 with xo_chirp: the sweep runs ~25 us; the chirp leaves ~q_scale times the full-Q motional current, so
+# the swing is above the valid level at the hand-over, VALR never drops and VALID comes from the chirp cell's
+# fallback timer E3 (~13 us after the hand-over): VALID ~40-45 us after EN (tb_startup's reduced-Q run). The
+# former 14 us (xo_kick: VALID at ~9.5 us) ends every cycle inside the sweep: measured at tt, XIN still driven
+# rail to rail (1.8-2.5 Vpp) and VALID low through 0-14 us. 55 us leaves ~10 us to see VALID stay high.
+T_ON_S = 55e-6
 OFF_TIMES_S = (1e-6, 2.5e-6, 1.5e-6, 3e-6, 2e-6)  # one per cycle (the last one also ends the run)
 T_EDGE_S = 1e-9            # EN edges
 T_MAX_S = 1e-9             # 62 points per 16 MHz period, as tb_startup
