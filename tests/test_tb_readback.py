@@ -1,8 +1,9 @@
 """tb_readback flow bench (whirlo/benches/tb_readback.py): the XOUT detector read against the XIN detector over
 every trim code. The tt sweep of all 32 codes gives trim_nonmono within its spec row (limit from
-spec/spec.toml) with every step rising; planted faults in copies of netlist/cap_bank.spice (build/faults/,
-the source is never touched) give trim_nonmono > 0: bit 2's switch gate tied to VSS (stuck open: code 4 reads
-below code 3) and bits 0 and 1 swapped (code 2 reads below code 1). The fault runs sweep only the codes
+spec/spec.toml) with every step rising; planted faults in copies of netlist/trim_sw.spice (build/faults/,
+the source is never touched; the switches left cap_bank.spice in the xo_load split) give trim_nonmono > 0:
+bit 2's transmission gate held open (its nfet gate and its inverter input on VSS: code 4 reads below code 3)
+and bits 0 and 1 swapped (gates G0 and G1 exchanged: code 2 reads below code 1). The fault runs sweep only the codes
 around their fault (2..5 and 0..3) to keep the test short; the three decks run in parallel.
 The pure functions are checked on synthetic waveforms."""
 from __future__ import annotations
@@ -23,17 +24,27 @@ from whirlo.spec import load_spec
 SPEC = load_spec()
 
 
-def _line(prefix: str) -> str:
-    """The generated cap_bank line starting with prefix (sizes follow the spec, never typed here)."""
-    text = (repo_root() / "netlist" / "cap_bank.spice").read_text()
-    return next(l for l in text.splitlines() if l.startswith(prefix))
+def _block(first: str, last: str) -> str:
+    """The lines of the generated trim_sw netlist from the one starting with `first` to the one starting with
+    `last` (sizes follow the spec, never typed here); AssertionError if either is missing."""
+    lines = (repo_root() / "netlist" / "trim_sw.spice").read_text().splitlines()
+    i = [k for k, l in enumerate(lines) if l.startswith(first)]
+    j = [k for k, l in enumerate(lines) if l.startswith(last)]
+    assert len(i) == 1 and len(j) == 1 and i[0] <= j[0], (first, last)
+    return "\n".join(lines[i[0]:j[0] + 1])
 
 
-_S0, _S1 = _line("XS0 "), _line("XS1 ")
+def _swap(text: str, a: str, b: str) -> str:
+    """text with the words a and b exchanged."""
+    return " ".join(b if w == a else a if w == b else w for w in text.split(" "))
+
+
+_BIT2 = _block("XSN2 ", "XI2 ")
+_BITS01 = _block("XSN0 ", "XI1 ")
 FAULTS = {   # tag: (old, new, codes swept)
-    "stuck_bit2": ("XS2 nt2 G2 VSS VSS", "XS2 nt2 VSS VSS VSS", [2, 3, 4, 5]),
-    "swap_bits01": (f"{_S0}\n{_S1}", f"{_S0.replace(' G0 ', ' G1 ')}\n{_S1.replace(' G1 ', ' G0 ')}",
-                    [0, 1, 2, 3]),
+    "stuck_bit2": (_BIT2, _BIT2.replace("XSN2 XOUT G2 ", "XSN2 XOUT VSS ").replace("XI2 G2 ", "XI2 VSS "),
+                   [2, 3, 4, 5]),
+    "swap_bits01": (_BITS01, "\n".join(_swap(l, "G0", "G1") for l in _BITS01.splitlines()), [0, 1, 2, 3]),
 }
 
 
@@ -45,7 +56,7 @@ def runs():
     good = Context(corner, repo_root() / "netlist")
     plan = {"good": (good, rb.jobs(good), rb.PARTS)}
     for tag, (old, new, codes) in FAULTS.items():
-        ctx = Context(corner, planted_netlist(f"tb_readback_{tag}", "cap_bank.spice", old, new), "fault")
+        ctx = Context(corner, planted_netlist(f"tb_readback_{tag}", "trim_sw.spice", old, new), "fault")
         plan[tag] = (ctx, rb.jobs(ctx, codes), (codes,))
     jobs = [replace(j, name=f"test_{tag}_{j.name}") for tag, (_, js, _) in plan.items() for j in js]
     res = iter(run_many(jobs))
@@ -80,9 +91,12 @@ def test_planted_fault_fails_the_row(runs, tag):
 
 def test_planted_fault_changes_the_copy_only():
     old, new, _ = FAULTS["swap_bits01"]
-    folder = planted_netlist("tb_readback_swap_check", "cap_bank.spice", old, new)
-    assert new in (folder / "cap_bank.spice").read_text()
-    assert old in (repo_root() / "netlist" / "cap_bank.spice").read_text()
+    folder = planted_netlist("tb_readback_swap_check", "trim_sw.spice", old, new)
+    assert new in (folder / "trim_sw.spice").read_text()
+    assert old in (repo_root() / "netlist" / "trim_sw.spice").read_text()
+    # the swap exchanges exactly the G0 and G1 gate nets, and the stuck bit has no G2 left
+    assert new.count(" G0 ") == old.count(" G1 ") and new.count(" G1 ") == old.count(" G0 ") > 0
+    assert " G2 " not in FAULTS["stuck_bit2"][1] and " G2 " in FAULTS["stuck_bit2"][0]
 
 
 def _pwl_at(text: str, t: float) -> float:
@@ -99,8 +113,8 @@ def test_schedule_sets_each_code_in_its_read_window():
         assert t1 - t0 == pytest.approx(rb.T_READ_S)
         for k in range(5):
             want = 1.8 if code >> k & 1 else 0.0
-            assert _pwl_at(pwl[f"PWL{k}"], t0) == pytest.approx(want)
-            assert _pwl_at(pwl[f"PWL{k}"], t1) == pytest.approx(want)
+            assert _pwl_at(pwl[f"PWL{k}"], t0) == pytest.approx(want, abs=1e-6)
+            assert _pwl_at(pwl[f"PWL{k}"], t1) == pytest.approx(want, abs=1e-6)  # times printed in %.6g
     with pytest.raises(ValueError, match="0..31"):
         rb.schedule([3, 32], 1.8)
 
