@@ -9,8 +9,8 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 .PHONY: all deps sizing sim corners corners-full mc mc-full check datasheet views test clean
 
 # The main job: hand sizing, every bench at typical and at the ci corners, layouts with DRC and LVS,
-# the checker and the datasheet. It fails when any spec row fails or has no measurement.
-all: sizing corners drc lvs area check datasheet
+# the long forms of the whole-top transient benches (sim-benches), the checker and the datasheet. It fails when any spec row fails or has no measurement.
+all: sizing corners sim-benches drc lvs area check datasheet
 
 # Idempotent: pip skips what is installed; the stamp avoids re-asking every run.
 $(DEPS): pyproject.toml
@@ -132,8 +132,10 @@ faults: models
 # --- end issue 7 block ---
 
 # --- issue 3/4 block: enable cycles, line step, trim readback (owner: benches helper) ---
-# The three benches' tests at tt (also in `make test`); `make corners BENCHES=tb_readback,...` for corners.
+# CI forms in `make test` (tests/test_tb_*.py); the long forms of the whole-top transients (32-code readback,
+# enable/disable cycles, supply steps, each with its planted faults) here: tests/slow_tb_*.py.
+# `make corners BENCHES=tb_readback,...` for corners.
 .PHONY: sim-benches
 sim-benches: models
-	$(PYTHON) -m pytest tests/test_tb_readback.py tests/test_tb_enable_cycles.py tests/test_tb_linestep.py
+	$(PYTHON) -m pytest tests/slow_tb_readback.py tests/slow_tb_enable_cycles.py tests/slow_tb_linestep.py
 # --- end benches block ---

@@ -1,10 +1,9 @@
-"""tb_linestep flow bench (whirlo/benches/tb_linestep.py) at tt/27C/1.80V: the regulated top cell (reduced-Q
-crystal) through 1.8 -> 1.98 -> 1.62 -> 1.98 V steps with 1 us edges, and the static pushing decks. The three
-added rows pass (limits from spec/spec.toml).
+"""tb_linestep (whirlo/benches/tb_linestep.py), CI form at tt/27C/1.80V: the static pushing decks (small-signal
+frequency at the supply limits) give line_freq_push_ppm within its row.
 Planted fault (netlist copy in build/faults/): a 1000 x 1 um pfet gate (~8.5 pF MOS capacitor) from XOUT to VDD,
 a decap wired to the crystal pin, whose capacitance moves with the supply: line_freq_push_ppm fails (measured
-1.52 ppm at tt; small-signal decks only, so the fault costs seconds, not a second transient).
-The transient figures (VALID drops, swing excursion, regulation check) are checked on synthetic waveforms."""
+1.52 ppm at tt). The supply-step transient of the whole top (VALID drops, swing excursion) is the long form
+tests/slow_tb_linestep.py (`make sim-benches`); its figures are checked here on synthetic waveforms."""
 from __future__ import annotations
 
 import math
@@ -27,35 +26,27 @@ VARACTOR = ("xo_core.spice", ".ends xo_core",
 
 
 @pytest.fixture(scope="module")
-def runs():
-    """{"nominal": (ctx, figures)} from all four decks, {"varactor": pushing figures} from its three."""
+def pushing():
+    """{"clean" | "varactor": pushing figures} from each netlist's three small-signal decks."""
     corner = load_set("typ")[0]
-    nominal = Context(corner, repo_root() / "netlist")
-    fault = Context(corner, planted_netlist("tbls_varactor", *VARACTOR), "fault")
-    jn = [replace(j, name=f"test_{j.name}") for j in ls.jobs(nominal)]
-    jf = [replace(j, name=f"test_{j.name}") for j in ls.jobs(fault)[1:]]
-    res = run_many(jn + jf)
-    vdds = tuple(pc.corner.vdd_v for pc in ls._push_ctxs(fault))
-    return {"nominal": (nominal, res[:len(jn)], ls.figures(nominal, res[:len(jn)])),
-            "varactor": ls.pushing_ppm(res[len(jn):], vdds)}
+    ctxs = {"clean": Context(corner, repo_root() / "netlist"),
+            "varactor": Context(corner, planted_netlist("tbls_varactor", *VARACTOR), "fault")}
+    jobs = {k: [replace(j, name=f"test_{k}_{j.name}") for j in ls.jobs(c)[1:]] for k, c in ctxs.items()}
+    res = iter(run_many([j for js in jobs.values() for j in js]))
+    out = {}
+    for k, c in ctxs.items():
+        r = [next(res) for _ in jobs[k]]
+        out[k] = ls.pushing_ppm(r, tuple(pc.corner.vdd_v for pc in ls._push_ctxs(c)))
+    return out
 
 
-def test_rows_pass_at_tt(runs):
-    ctx, results, fig = runs["nominal"]
-    assert "reason" not in fig, fig.get("reason")
-    meas = {m.row: m.value for m in ls.rows(ctx, results)}
-    assert set(meas) == set(ls.ROWS)
-    for row, value in meas.items():
-        assert SPEC.row(row).passes(value), (row, value)
+def test_pushing_row_passes_at_tt(pushing):
+    fig = pushing["clean"]
+    assert SPEC.row("line_freq_push_ppm").passes(fig["line_freq_push_ppm"]), fig
 
 
-def test_regulated_swing_before_the_steps_is_in_its_row(runs):
-    _, _, fig = runs["nominal"]
-    assert SPEC.row("vxin_pp").passes(fig["ref_pp_v"]), fig["ref_pp_v"]
-
-
-def test_fault_supply_varactor_fails_pushing(runs):
-    fig = runs["varactor"]
+def test_fault_supply_varactor_fails_pushing(pushing):
+    fig = pushing["varactor"]
     assert not SPEC.row("line_freq_push_ppm").passes(fig["line_freq_push_ppm"]), fig
 
 
