@@ -1,11 +1,8 @@
-"""tb_readback flow bench (whirlo/benches/tb_readback.py): the XOUT detector read against the XIN detector over
-every trim code. The tt sweep of all 32 codes gives trim_nonmono within its spec row (limit from
-spec/spec.toml) with every step rising; planted faults in copies of netlist/trim_sw.spice (build/faults/,
-the source is never touched; the switches left cap_bank.spice in the xo_load split) give trim_nonmono > 0:
-bit 2's transmission gate held open (its nfet gate and its inverter input on VSS: code 4 reads below code 3)
-and bits 0 and 1 swapped (gates G0 and G1 exchanged: code 2 reads below code 1). The fault runs sweep only the codes
-around their fault (2..5 and 0..3) to keep the test short; the three decks run in parallel.
-The pure functions are checked on synthetic waveforms."""
+"""tb_readback flow bench (whirlo/benches/tb_readback.py): the XOUT detector read against the XIN detector.
+CI form at tt/27C/1.80V: the MSB carry step (codes 15 -> 16) rises, and a planted fault in a copy of
+netlist/trim_sw.spice (build/faults/, the source is never touched), bit 2's transmission gate held open, makes
+the step into code 4 go backward (trim_nonmono > 0). The 32-code sweep and the swapped-bits fault are the long
+form tests/slow_tb_readback.py (`make sim-benches`). The pure functions are checked on synthetic waveforms."""
 from __future__ import annotations
 
 from dataclasses import replace
@@ -48,44 +45,42 @@ FAULTS = {   # tag: (old, new, codes swept)
 }
 
 
+CI_GOOD_CODES = [15, 16]      # the MSB carry (bits 0-3 off, bit 4 on): the step most at risk of going backward
+CI_FAULT = "stuck_bit2"       # swept over [3, 4] in CI (the step into code 4 goes backward)
+CI_FAULT_CODES = [3, 4]
+
+
 @pytest.fixture(scope="module")
 def runs():
-    """{case: (ctx, results, readback dict)}: the good netlist (all codes, the bench's two decks) and each
-    fault (its codes, one deck), at tt/27C/1.80V, all decks in parallel."""
+    """CI form: {case: (ctx, results, readback dict)} for the good netlist over CI_GOOD_CODES and the stuck
+    bit 2 over CI_FAULT_CODES, one deck each, in parallel (tt/27C/1.80V). The full 32-code sweep and the
+    second fault are tests/slow_tb_readback.py (`make sim-benches`)."""
     corner = load_set("typ")[0]
-    good = Context(corner, repo_root() / "netlist")
-    plan = {"good": (good, rb.jobs(good), rb.PARTS)}
-    for tag, (old, new, codes) in FAULTS.items():
-        ctx = Context(corner, planted_netlist(f"tb_readback_{tag}", "trim_sw.spice", old, new), "fault")
-        plan[tag] = (ctx, rb.jobs(ctx, codes), (codes,))
-    jobs = [replace(j, name=f"test_{tag}_{j.name}") for tag, (_, js, _) in plan.items() for j in js]
-    res = iter(run_many(jobs))
-    out = {}
-    for tag, (ctx, js, parts) in plan.items():
-        results = [next(res) for _ in js]
-        out[tag] = (ctx, results, rb.sweep(results, parts, corner.vdd_v))
-    return out
+    old, new, _ = FAULTS[CI_FAULT]
+    plan = {"good": (Context(corner, repo_root() / "netlist"), CI_GOOD_CODES),
+            CI_FAULT: (Context(corner, planted_netlist(f"tb_readback_{CI_FAULT}", "trim_sw.spice", old, new),
+                               "fault"), CI_FAULT_CODES)}
+    jobs = [replace(rb.jobs(ctx, codes)[0], name=f"test_ci_{tag}") for tag, (ctx, codes) in plan.items()]
+    return {tag: (ctx, res, rb.sweep([res], (codes,), corner.vdd_v))
+            for (tag, (ctx, codes)), res in zip(plan.items(), run_many(jobs))}
 
 
-def test_tt_row_passes_and_every_step_rises(runs):
-    ctx, results, rbk = runs["good"]
-    meas = rb.rows(ctx, results)
-    assert [m.row for m in meas] == ["trim_nonmono"]
-    assert SPEC.row("trim_nonmono").passes(meas[0].value), rbk["r"]
-    assert np.all(np.diff(rbk["r"]) > 0)
-    # the XOUT swing falls with the code (C2 up), XIN stays near the regulated target
-    assert np.all(np.diff(rbk["xout_pp"]) < 0)
+def test_msb_carry_step_rises(runs):
+    _, _, rbk = runs["good"]
+    rb.check_swing(rbk, 1.8)
+    rb.check_settled(rbk)
+    assert rb.figures(rbk["r"])["trim_nonmono"] == 0, rbk["r"]
+    assert np.all(np.diff(rbk["r"]) > 0) and np.all(np.diff(rbk["xout_pp"]) < 0), rbk
     target = SPEC.design["vxin_target_pp_v"]
     assert np.all(abs(rbk["xin_pp"] / target - 1) < 0.2), rbk["xin_pp"]
 
 
-@pytest.mark.parametrize("tag", sorted(FAULTS))
-def test_planted_fault_fails_the_row(runs, tag):
-    _, _, rbk = runs[tag]
+def test_planted_stuck_bit_fails_the_row(runs):
+    _, _, rbk = runs[CI_FAULT]
     rb.check_swing(rbk, 1.8)
     rb.check_settled(rbk)
     fig = rb.figures(rbk["r"])
-    assert fig["trim_nonmono"] > 0, (FAULTS[tag][2], rbk["r"])
+    assert fig["trim_nonmono"] > 0, rbk["r"]
     assert not SPEC.row("trim_nonmono").passes(fig["trim_nonmono"])
 
 
