@@ -59,25 +59,28 @@ Csh2 xout 0 1e-18
 .control
 optran 0 0 1 100n 10u 0
 op
+* schematic-only begin: device-internal reads name the schematic's instances (an extracted netlist has
+* other instance names); whirlo.benches.common.for_netlist drops these lines for post-layout runs
 let gm = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[gm]
 let gds = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[gds]
 let cgs = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[cgs]
 let cgd = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[cgd]
 let cdd = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[cdd]
 let idn = @m.xcore.xmn.msky130_fd_pr__nfet_01v8[id]
-let idd = -i(vdd)
 let gdsb = @m.xboost.xmb.msky130_fd_pr__pfet_01v8[gds]
 let gdsp = @m.xcore.xmp.msky130_fd_pr__pfet_01v8[gds]
 echo "RESULT gdsb $&gdsb"
 echo "RESULT gdsp $&gdsp"
-let vxin = v(xin)
-let vxout = v(xout)
 echo "RESULT gm $&gm"
 echo "RESULT gds $&gds"
 echo "RESULT cgs $&cgs"
 echo "RESULT cgd $&cgd"
 echo "RESULT cdd $&cdd"
 echo "RESULT idn $&idn"
+* schematic-only end
+let idd = -i(vdd)
+let vxin = v(xin)
+let vxout = v(xout)
 echo "RESULT idd $&idd"
 echo "RESULT vxin $&vxin"
 echo "RESULT vxout $&vxout"

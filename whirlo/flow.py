@@ -1,7 +1,10 @@
 """Run benches over a corner set in parallel and write their measured rows (build/results/parts/).
 
 `python -m whirlo.flow --set ci --benches tb_negres,tb_startup [--netlist extracted --netlist-dir DIR]`
-prints the wall time of each stage. A failing simulation stops the run with the deck's name: no result is
+prints the wall time of each stage. A post-layout folder (whirlo/verify/pex.py) carries its kind in
+MANIFEST.json; the flow refuses to label rows with another kind than the folder's (a folder with schematic
+blocks in it is never reported as netlist=extracted).
+A failing simulation stops the run with the deck's name: no result is
 silently dropped.
 """
 from __future__ import annotations
@@ -17,6 +20,7 @@ from whirlo.corners import load_set
 from whirlo.pdk import build_dir, repo_root
 from whirlo.rows import merge, write_part
 from whirlo.sim import Job, SimError, run_many
+from whirlo.spec import NETLISTS
 
 
 def all_benches() -> list[str]:
@@ -50,7 +54,8 @@ def _drop_superseded(bench: str, kind: str, corner_set: str) -> None:
 def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic",
         netlist_dir: Path | None = None, short: bool = True) -> list:
     """Run the benches at every corner of the set; write one part file per bench; return all measurements."""
-    netlist_dir = netlist_dir or repo_root() / "netlist"
+    netlist_dir = Path(netlist_dir or repo_root() / "netlist").resolve()   # decks run in their own folder
+    check_kind(netlist_kind, netlist_dir)
     corners = load_set(corner_set)
     benches = [load_bench(b) for b in bench_names]
     plan: list[tuple[object, Context, list[Job]]] = []
@@ -74,12 +79,29 @@ def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic"
     return everything
 
 
+def check_kind(netlist_kind: str, netlist_dir: Path) -> None:
+    """Raise ValueError unless the folder is of the kind the rows will be labelled with."""
+    if netlist_kind == "schematic":
+        if (Path(netlist_dir) / "MANIFEST.json").is_file():
+            raise ValueError(f"{netlist_dir} is a post-layout folder; run it with --netlist "
+                             "extracted or block-extracted")
+        return
+    from whirlo.verify.pex import PexError, read_kind
+
+    try:
+        kind = read_kind(netlist_dir)
+    except PexError as exc:
+        raise ValueError(str(exc)) from exc
+    if kind != netlist_kind:
+        raise ValueError(f"--netlist {netlist_kind}, but {netlist_dir} holds a {kind} netlist")
+
+
 def main(argv: list[str] | None = None) -> int:
     """Command line entry."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--set", default="typ")
     ap.add_argument("--benches", required=True, help="comma-separated bench names, or 'all'")
-    ap.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
+    ap.add_argument("--netlist", default="schematic", choices=NETLISTS)
     ap.add_argument("--netlist-dir", type=Path, default=None)
     ap.add_argument("--long", action="store_true", help="sign-off transients instead of the CI form")
     args = ap.parse_args(argv)

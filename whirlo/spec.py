@@ -15,7 +15,9 @@ from whirlo.pdk import repo_root
 ROW_KEYS = {"id", "name", "brief", "min", "max", "unit", "scope", "bench", "reason", "temp_c"}
 ROW_REQUIRED = ("id", "name", "brief", "unit", "scope", "bench", "reason")
 SCOPES = ("corner", "block")
-NETLISTS = ("schematic", "extracted")
+# "block-extracted": post-layout blocks inside the schematic top (whirlo/verify/pex.py), an intermediate
+# that is never reported as "extracted".
+NETLISTS = ("schematic", "extracted", "block-extracted")
 CSV_REQUIRED = ("row", "corner", "netlist", "value", "unit")
 CORNER_RE = re.compile(r"^(?P<proc>[a-z]+(?:_mm)?)/(?P<temp>-?\d+(?:\.\d+)?)C/(?P<vdd>\d+(?:\.\d+)?)V$")
 BLOCK_CORNER = "-"

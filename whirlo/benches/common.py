@@ -35,6 +35,33 @@ def crystal_include(name: str, rm_ohm: float | None = None, q_scale: float | Non
     return path
 
 
+SCHEMATIC_ONLY = ("* schematic-only begin", "* schematic-only end")
+
+
+def for_netlist(deck: str, netlist_kind: str) -> str:
+    """The deck text for a netlist kind: for a post-layout netlist the lines from a '* schematic-only
+    begin' line to its '* schematic-only end' line are dropped (device-internal reads such as
+    @m.xcore.xmn... name schematic instances that an extracted netlist does not have).
+    Raises ValueError on an unclosed or nested block."""
+    if netlist_kind == "schematic":
+        return deck
+    out, inside = [], False
+    for line in deck.splitlines():
+        if line.startswith(SCHEMATIC_ONLY[0]):
+            if inside:
+                raise ValueError("nested '* schematic-only begin' block")
+            inside = True
+        elif line.startswith(SCHEMATIC_ONLY[1]):
+            if not inside:
+                raise ValueError("'* schematic-only end' without a begin")
+            inside = False
+        elif not inside:
+            out.append(line)
+    if inside:
+        raise ValueError("'* schematic-only begin' block is never closed")
+    return "\n".join(out) + "\n"
+
+
 def planted_netlist(tag: str, file: str, old: str, new: str, src: Path | None = None) -> Path:
     """Copy a netlist folder to build/faults/<tag>/ with `old` replaced by `new` in `file`; return it.
 

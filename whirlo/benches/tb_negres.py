@@ -6,7 +6,7 @@ PMOS at I_REG_A (the amplitude loop starts at its current limit, ~60-100 uA)."""
 from __future__ import annotations
 
 from whirlo.benches import Context
-from whirlo.benches.common import gates
+from whirlo.benches.common import for_netlist, gates
 from whirlo.crystal import load_crystals
 from whirlo.pdk import repo_root
 from whirlo.rows import measurement
@@ -23,7 +23,8 @@ def jobs(ctx: Context) -> list[Job]:
     c = ctx.corner
     params = {"C0": load_crystals()["nominal"].c0_f, "BOOST": c.vdd_v, "IREG": I_REG_A, "IBST": I_BST_A,
               **gates(0, c.vdd_v), **ctx.base_params()}
-    return [Job(repo_root() / "bench" / "tb_negres.spice", c.process, c.temp_c, c.vdd_v,
+    deck = for_netlist((repo_root() / "bench" / "tb_negres.spice").read_text(), ctx.netlist_kind)
+    return [Job(deck, c.process, c.temp_c, c.vdd_v,
                 tuple(params.items()), name=ctx.name(NAME))]
 
 

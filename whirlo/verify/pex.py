@@ -1,0 +1,266 @@
+"""Post-layout netlists: Magic R+C extraction of drawn cells, turned into a netlist folder that the benches
+run in place of netlist/ (same file names, same subckt names and port order).
+
+`python -m whirlo.verify.pex [--cells a,b] [--out DIR]` draws the cells, holds each to netgen LVS first (a
+cell whose layout does not match its schematic is never extracted into a bench netlist: its file stays the
+schematic one and the reason is printed and recorded), extracts the rest flattened with R and C
+(magic_extract.tcl mode pex) and writes DIR (default build/pex/netlist/) with MANIFEST.json:
+
+  <subckt>.spice  extracted: `.subckt <subckt>_pex <Magic's ports>` (the flat R+C netlist) plus a wrapper
+                  `.subckt <subckt> <schematic ports>` that calls it, ports joined by name (the substrate
+                  port VSUB joins VSS); a schematic device the cell does not draw (xo_core's bias resistor
+                  and switch: the cell xo_pair holds only MN and MP) stays in the wrapper as in the schematic.
+                  schematic: a copy of netlist/<subckt>.spice.
+  MANIFEST.json   kind: "extracted" only if every file is wholly from layout, else "block-extracted"
+                  (the label rows.csv gets: a block-extracted run is never reported as netlist=extracted);
+                  per file its origin (extracted | extracted+schematic | schematic), cell and reason.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from whirlo.pdk import ToolError, build_dir, repo_root
+from whirlo.verify.pex_reduce import reduce_body
+
+TOP = "whirlo_xo16m"
+# Netlist subckt -> layout cell drawing it (default: the same name).
+CELL_OF = {"xo_core": "xo_pair"}
+SUBSTRATE = "VSUB"          # Magic's substrate port name (TOOLCHAIN 11); joins the cell's VSS
+GROUND = "VSS"
+MANIFEST = "MANIFEST.json"
+KINDS = ("extracted", "block-extracted")
+
+
+class PexError(ValueError):
+    """A netlist cannot be composed (unknown port, missing subckt, inconsistent files)."""
+
+
+@dataclass
+class Entry:
+    """Origin of one file of the folder: extracted | extracted+schematic | schematic."""
+    origin: str
+    cell: str = ""
+    reason: str = ""
+    schematic_devices: list = field(default_factory=list)
+    reduction: dict = field(default_factory=dict)
+
+
+# ---- netlist text (pure functions, unit-tested) ------------------------------------------------
+def logical_lines(text: str) -> list[str]:
+    """SPICE lines with '+' continuations joined; comments and blank lines dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            out.append(raw.strip())
+    return out
+
+
+def parse_subckt(text: str, name: str) -> tuple[list[str], list[str]]:
+    """Ports and body lines of `.subckt name` in `text`; raise PexError if it is not there."""
+    ports, body, inside = None, [], False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == name:
+            ports, inside = [w for w in words[2:] if "=" not in w], True
+        elif head == ".ends" and inside:
+            return ports, body
+        elif inside:
+            body.append(line)
+    raise PexError(f"no complete .subckt {name} in the text")
+
+
+def instance_names(text: str, name: str) -> set[str]:
+    """Instance names (upper case) in the body of `.subckt name`."""
+    return {line.split()[0].upper() for line in parse_subckt(text, name)[1]}
+
+
+def port_map(sch_ports: list[str], sch_nets: set[str], pex_ports: list[str]) -> list[str]:
+    """Net of the wrapper each extracted port joins: the same name (a schematic port or internal net);
+    the substrate port joins VSS. Raise PexError for a port the schematic does not know, or a schematic
+    port the extracted cell lacks while no schematic device keeps it connected."""
+    out = []
+    for p in pex_ports:
+        if p in sch_ports or p in sch_nets:
+            out.append(p)
+        elif p == SUBSTRATE and GROUND in sch_ports:
+            out.append(GROUND)
+        else:
+            raise PexError(f"extracted port {p} is not a net of the schematic (ports {sch_ports})")
+    return out
+
+
+def body_nets(lines: list[str]) -> set[str]:
+    """Every node name used by instance lines (X..., the words before the model or subckt name)."""
+    nets = set()
+    for line in lines:
+        words = [w for w in line.split() if "=" not in w]
+        nets.update(words[1:-1])
+    return nets
+
+
+def compose(subckt: str, schematic: str, pex: str, pex_cell: str, drawn: set[str],
+            reduce: bool = True) -> tuple[str, list[str], dict]:
+    """The bench file for `subckt`: Magic's flat subckt `pex_cell` (in text `pex`) renamed <subckt>_pex,
+    its fast internal nodes eliminated (pex_reduce, unless reduce=False), and the wrapper with the
+    schematic's ports; schematic instances not in `drawn` stay in the wrapper.
+    Return (text, names of the schematic devices kept, reduction counts)."""
+    sch_ports, sch_body = parse_subckt(schematic, subckt)
+    pex_ports, pex_body = parse_subckt(pex, pex_cell)
+    stats = {}
+    if reduce:
+        pex_body, stats = reduce_body(pex_body, pex_ports)
+    kept = [line for line in sch_body if line.split()[0].upper() not in drawn]
+    missing = drawn - {line.split()[0].upper() for line in sch_body}
+    if missing:
+        raise PexError(f"{subckt}: the layout draws devices the schematic lacks: {sorted(missing)}")
+    nets = port_map(sch_ports, body_nets(kept), pex_ports)
+    unconnected = [p for p in sch_ports if p not in nets and p not in body_nets(kept)]
+    if unconnected:
+        raise PexError(f"{subckt}: schematic ports {unconnected} are not in the extracted cell")
+    inner = f"{subckt}_pex"
+    text = [f"* {subckt}: post-layout netlist (Magic R+C extraction of cell {pex_cell.removesuffix('_flat')}),",
+            "* written by whirlo/verify/pex.py; the wrapper keeps the schematic's subckt name and port order.",
+            "* KLU: ngspice's default sparse solver took 82 s for tb_negres with the post-layout blocks, KLU 30 s.",
+            ".options klu",
+            f".subckt {inner} {' '.join(pex_ports)}", *pex_body, f".ends {inner}", "",
+            f".subckt {subckt} {' '.join(sch_ports)}", f"Xpex {' '.join(nets)} {inner}"]
+    if kept:
+        text.append("* schematic devices the layout cell does not draw")
+    text += [*kept, f".ends {subckt}", ""]
+    return "\n".join(text), [line.split()[0] for line in kept], stats
+
+
+def folder_kind(entries: dict[str, Entry]) -> str:
+    """'extracted' only if every file is wholly from layout, else 'block-extracted'."""
+    return "extracted" if all(e.origin == "extracted" for e in entries.values()) else "block-extracted"
+
+
+# ---- tools -----------------------------------------------------------------------------------
+def lvs_gate(drawn: list) -> dict[str, str]:
+    """netgen LVS of each drawn cell against its reference: {cell: reason} for the ones that fail."""
+    from whirlo.verify.signoff import signoff
+
+    rows = signoff(drawn, do_drc=False, do_lvs=True, tag="pex")
+    return {r.cell: "; ".join(r.lvs.reasons) or "LVS failed" for r in rows if not r.lvs.ok}
+
+
+def draw(cells: list[str]) -> tuple[list, dict[str, str]]:
+    """Draw the named layout cells: (drawn cells, {cell: reason} for those whose generator fails)."""
+    from whirlo.layout.catalog import blocks
+
+    drawn, failed = [], {}
+    for c in cells:
+        try:
+            drawn += blocks((c,))
+        except Exception as exc:       # a stale generator must be reported, never crash the others
+            failed[c] = f"layout generator fails: {type(exc).__name__}: {exc}"
+    return drawn, failed
+
+
+def default_subckts() -> list[str]:
+    """Every netlist subckt that some catalog block draws (the top once it is in the catalog)."""
+    from whirlo.layout.catalog import BLOCKS
+
+    cell_to_sub = {v: k for k, v in CELL_OF.items()}
+    return [cell_to_sub.get(b, b) for b in BLOCKS]
+
+
+def build(subckts: list[str] | None = None, out: Path | None = None, src: Path | None = None,
+          reduce: bool = True) -> dict:
+    """Draw, LVS-gate and extract the cells of `subckts`; write the folder; return the manifest dict."""
+    from whirlo.verify.extract import extract
+    from whirlo.verify.signoff import write_set
+
+    src = src or repo_root() / "netlist"
+    out = Path(out or build_dir("pex", "netlist"))
+    subckts = subckts or default_subckts()
+    cells = [CELL_OF.get(s, s) for s in subckts]
+    drawn, bad = draw(cells)
+    bad.update(lvs_gate(drawn))
+    good = [d for d in drawn if d.cell.name not in bad]
+    pex = extract(write_set(good, "pex"), [d.cell.name for d in good], "pex",
+                  build_dir("pex", "extract")) if good else {}
+    refs = {d.cell.name: d.spice for d in good}
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    entries: dict[str, Entry] = {}
+    for path in sorted(src.glob("*.spice")):
+        sub, cell = path.stem, CELL_OF.get(path.stem, path.stem)
+        schematic = path.read_text()
+        if sub in subckts and cell in pex:
+            text, kept, stats = compose(sub, schematic, pex[cell].read_text(), f"{cell}_flat",
+                                        instance_names(refs[cell], cell), reduce)
+            (out / path.name).write_text(text)
+            entries[path.name] = Entry("extracted+schematic" if kept else "extracted", cell,
+                                       schematic_devices=kept, reduction=stats)
+        else:
+            shutil.copy(path, out / path.name)
+            if sub in subckts:
+                reason = bad.get(cell, "no layout cell")
+            else:
+                reason = "not requested" if sub in default_subckts() else "no layout cell in the catalog"
+            entries[path.name] = Entry("schematic", cell if sub in subckts else "", reason)
+    manifest = {"kind": folder_kind(entries), "files": {k: asdict(v) for k, v in entries.items()}}
+    (out / MANIFEST).write_text(json.dumps(manifest, indent=1) + "\n")
+    return manifest
+
+
+def read_kind(folder: Path) -> str:
+    """The kind recorded in a post-layout folder's manifest; PexError if there is none."""
+    path = Path(folder) / MANIFEST
+    if not path.is_file():
+        raise PexError(f"{folder} has no {MANIFEST}: not a post-layout netlist folder "
+                       "(write one with `python -m whirlo.verify.pex`)")
+    kind = json.loads(path.read_text()).get("kind")
+    if kind not in KINDS:
+        raise PexError(f"{path}: kind {kind!r} is not one of {KINDS}")
+    return kind
+
+
+def summary(manifest: dict) -> list[str]:
+    """One printed line per file, then the folder kind."""
+    lines = []
+    for name, e in manifest["files"].items():
+        extra = (f" (schematic devices kept: {' '.join(e['schematic_devices'])})" if e["schematic_devices"]
+                 else f" ({e['reason'][:160]})" if e["reason"] else "")
+        red = e.get("reduction") or {}
+        if red:
+            extra += f" R {red['r_in']}->{red['r_out']}, C {red['c_in']}->{red['c_out']}"
+        lines.append(f"{name:22s} {e['origin']:20s} {e['cell']}{extra}")
+    lines.append(f"folder kind: {manifest['kind']}")
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    """CLI: write the post-layout folder; exit 1 if a requested cell could not be extracted."""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cells", default="", help="comma-separated netlist subckts (default: every drawn block)")
+    ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--no-reduce", action="store_true", help="keep Magic's full R network")
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    subckts = [s for s in args.cells.split(",") if s] or None
+    try:
+        manifest = build(subckts, args.out, reduce=not args.no_reduce)
+    except (ToolError, PexError) as exc:
+        print(f"pex: error: {exc}", file=sys.stderr)
+        return 2
+    for line in summary(manifest):
+        print(line)
+    requested = subckts or default_subckts()
+    failed = [n for n, e in manifest["files"].items() if e["origin"] == "schematic" and n[:-6] in requested]
+    print(f"pex: {time.monotonic() - t0:.1f} s" + (f"; NOT extracted: {' '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
