@@ -145,7 +145,7 @@ def folder_kind(entries: dict[str, Entry]) -> str:
 
 
 # ---- tools -----------------------------------------------------------------------------------
-def lvs_gate(drawn: list) -> dict[str, str]:
+def lvs_check(drawn: list) -> dict[str, str]:
     """netgen LVS of each drawn cell against its reference: {cell: reason} for the ones that fail."""
     from whirlo.verify.signoff import signoff
 
@@ -175,8 +175,9 @@ def default_subckts() -> list[str]:
 
 
 def build(subckts: list[str] | None = None, out: Path | None = None, src: Path | None = None,
-          reduce: bool = True) -> dict:
-    """Draw, LVS-gate and extract the cells of `subckts`; write the folder; return the manifest dict."""
+          reduce: bool = True, drawn: list | None = None, lvs_gate: bool = True) -> dict:
+    """Draw (or take `drawn`), LVS-gate (unless lvs_gate=False: planted-fault runs, recorded in the
+    manifest) and extract the cells of `subckts`; write the folder; return the manifest dict."""
     from whirlo.verify.extract import extract
     from whirlo.verify.signoff import write_set
 
@@ -184,8 +185,9 @@ def build(subckts: list[str] | None = None, out: Path | None = None, src: Path |
     out = Path(out or build_dir("pex", "netlist"))
     subckts = subckts or default_subckts()
     cells = [CELL_OF.get(s, s) for s in subckts]
-    drawn, bad = draw(cells)
-    bad.update(lvs_gate(drawn))
+    drawn, bad = (drawn, {}) if drawn is not None else draw(cells)
+    if lvs_gate:
+        bad.update(lvs_check(drawn))
     good = [d for d in drawn if d.cell.name not in bad]
     pex = extract(write_set(good, "pex"), [d.cell.name for d in good], "pex",
                   build_dir("pex", "extract")) if good else {}
@@ -209,7 +211,8 @@ def build(subckts: list[str] | None = None, out: Path | None = None, src: Path |
             else:
                 reason = "not requested" if sub in default_subckts() else "no layout cell in the catalog"
             entries[path.name] = Entry("schematic", cell if sub in subckts else "", reason)
-    manifest = {"kind": folder_kind(entries), "files": {k: asdict(v) for k, v in entries.items()}}
+    manifest = {"kind": folder_kind(entries), "lvs_checked": lvs_gate,
+                "files": {k: asdict(v) for k, v in entries.items()}}
     (out / MANIFEST).write_text(json.dumps(manifest, indent=1) + "\n")
     return manifest
 
@@ -236,7 +239,8 @@ def summary(manifest: dict) -> list[str]:
         if red:
             extra += f" R {red['r_in']}->{red['r_out']}, C {red['c_in']}->{red['c_out']}"
         lines.append(f"{name:22s} {e['origin']:20s} {e['cell']}{extra}")
-    lines.append(f"folder kind: {manifest['kind']}")
+    lines.append(f"folder kind: {manifest['kind']}" + ("" if manifest.get("lvs_checked", True)
+                                                        else " (LVS NOT checked: planted-fault folder)"))
     return lines
 
 
