@@ -98,8 +98,22 @@ def port_map(sch_ports: list[str], sch_nets: set[str], pex_ports: list[str]) -> 
     return out
 
 
+def named_internal(sch_ports: list[str], sch_nets: set[str], pex_ports: list[str],
+                   pex_body: list[str]) -> list[tuple[str, str]]:
+    """Schematic internal nets that the extracted cell names too (a layout label): [(pex node, schematic
+    net)]. They become extra ports of <subckt>_pex joined to the wrapper's net of the schematic's name,
+    so a bench probe such as v(xsq.s1) finds the same node in both netlists."""
+    wanted = {n.lower(): n for n in sch_nets if n not in sch_ports}
+    found = {}
+    for node in body_nets(pex_body):
+        if node.lower() in wanted and node not in pex_ports:
+            found[node] = wanted[node.lower()]
+    return sorted(found.items())
+
+
 def body_nets(lines: list[str]) -> set[str]:
-    """Every node name used by instance lines (X..., the words before the model or subckt name)."""
+    """Every node name used by element lines (X, R, C: the words between the name and the model,
+    subckt name or value)."""
     nets = set()
     for line in lines:
         words = [w for w in line.split() if "=" not in w]
@@ -115,6 +129,8 @@ def compose(subckt: str, schematic: str, pex: str, pex_cell: str, drawn: set[str
     Return (text, names of the schematic devices kept, reduction counts)."""
     sch_ports, sch_body = parse_subckt(schematic, subckt)
     pex_ports, pex_body = parse_subckt(pex, pex_cell)
+    probes = named_internal(sch_ports, body_nets(sch_body), pex_ports, pex_body)
+    pex_ports = pex_ports + [p for p, _ in probes]
     stats = {}
     if reduce:
         pex_body, stats = reduce_body(pex_body, pex_ports)
@@ -122,7 +138,8 @@ def compose(subckt: str, schematic: str, pex: str, pex_cell: str, drawn: set[str
     missing = drawn - {line.split()[0].upper() for line in sch_body}
     if missing:
         raise PexError(f"{subckt}: the layout draws devices the schematic lacks: {sorted(missing)}")
-    nets = port_map(sch_ports, body_nets(kept), pex_ports)
+    nets = [dict(probes).get(p, p) for p in port_map(sch_ports, body_nets(kept) | {q for q, _ in probes},
+                                                       pex_ports)]
     unconnected = [p for p in sch_ports if p not in nets and p not in body_nets(kept)]
     if unconnected:
         raise PexError(f"{subckt}: schematic ports {unconnected} are not in the extracted cell")
