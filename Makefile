@@ -111,3 +111,19 @@ cap-bank-netlist: $(DEPS)
 sim-valid-squarer: models
 	$(PYTHON) -m pytest tests/test_valid.py tests/test_squarer.py
 # --- end issue 3 valid/squarer block ---
+
+# --- issue 6 block: parasitic extraction and post-layout sign-off (owner: pex helper) ---
+# pex: Magic R+C extraction (LVS-gated) into build/pex/netlist/, a folder the benches run in place of
+# netlist/ (MANIFEST.json says extracted or block-extracted). pex-report: loads, trim steps, C3, added loss
+# and pulling from extraction against the sizing table (~25 s). postlayout: both, then the benches at the ci
+# corners on that folder and the checker with every post-layout row beside the schematic one.
+.PHONY: pex pex-report postlayout
+PEX_SET ?= ci
+PEX_BENCHES ?= all
+pex: $(DEPS)
+	$(PYTHON) -m whirlo.verify.pex
+pex-report: models
+	$(PYTHON) -m whirlo.verify.pex_report
+postlayout: models sizing
+	$(PYTHON) -m whirlo.verify.pex_postlayout --set $(PEX_SET) --benches $(PEX_BENCHES)
+# --- end issue 6 block ---

@@ -186,3 +186,18 @@ def test_line_verdicts_are_plain_bools():
     line = rep.Line("x", "1", "1", "1", "0", "tol", np.bool_(False))
     assert line.ok is False and "FAIL" in line.text()
     assert rep.Line("x", "1", "1", "1", "0", "tol", None).text().endswith("info")
+
+
+def test_checker_prints_post_layout_beside_schematic():
+    from whirlo.checker import Measurement, side_by_side
+    from whirlo.spec import load_spec
+
+    meas = [Measurement("rn_start_x_esr", "tt/27C/1.80V", "schematic", 25.5, "x"),
+            Measurement("rn_start_x_esr", "tt/27C/1.80V", "block-extracted", 24.3, "x"),
+            Measurement("rn_start_x_esr", "ss/125C/1.62V", "extracted", 20.0, "x")]
+    lines = side_by_side(load_spec(), meas)
+    assert len(lines) == 2                                              # schematic rows are not repeated
+    tt = next(x for x in lines if "tt/27C" in x)
+    assert "25.5 x" in tt and "block-extracted" in tt and "24.3 x" in tt and "-1.2 x" in tt
+    ss = next(x for x in lines if "ss/125C" in x)
+    assert "schematic            -" in ss and "20 x" in ss               # no schematic value there: '-'

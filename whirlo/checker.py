@@ -133,6 +133,20 @@ def format_verdict(spec: Spec, v: Verdict) -> str:
             f"brief {row.brief:18s} measured {value:>12s} {v.status}")
 
 
+def side_by_side(spec: Spec, meas: list[Measurement]) -> list[str]:
+    """One line per (row, corner, seed) measured on a post-layout netlist: its value beside the schematic
+    one (or '-' if the schematic was not measured there) and the change."""
+    sch = {(m.row, m.corner, m.seed): m.value for m in meas if m.netlist == "schematic"}
+    out = []
+    for m in sorted((m for m in meas if m.netlist != "schematic"), key=lambda m: (m.row, m.corner, m.netlist)):
+        unit = spec.row(m.row).unit
+        ref = sch.get((m.row, m.corner, m.seed))
+        delta = "-" if ref is None else fmt_si(m.value - ref, unit)
+        out.append(f"{m.row:16s} {m.corner:15s} schematic {'-' if ref is None else fmt_si(ref, unit):>12s}  "
+                   f"{m.netlist} {fmt_si(m.value, unit):>12s}  change {delta:>12s}")
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     """Command line entry: print every verdict and return the exit code."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -141,12 +155,17 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         spec = load_spec(args.spec)
-        verdicts = judge(spec, read_rows(args.rows, spec))
+        meas = read_rows(args.rows, spec)
+        verdicts = judge(spec, meas)
     except SpecError as exc:
         print(f"check: error: {exc}", file=sys.stderr)
         return 2
     for v in verdicts:
         print(format_verdict(spec, v))
+    post = side_by_side(spec, meas)
+    if post:
+        print("post-layout rows beside the schematic:")
+        print("\n".join(post))
     bad = [v for v in verdicts if v.status != "PASS"]
     print(f"check: {len(verdicts) - len(bad)} of {len(verdicts)} pass"
           + (f"; {len(bad)} not passing" if bad else ""))

@@ -29,6 +29,7 @@ Other targets:
 | `make area` | block areas and, once the top cell is drawn, the area row |
 | `make views` / `make datasheet` | symbol and Verilog model; docs/datasheet.md from the measured rows |
 | `make startup-q10` / `make startup-corners` | slower start-up checks (envelope scaling, ci corners) |
+| `make pex` / `make pex-report` / `make postlayout` | Magic R+C extraction into build/pex/netlist/ (a netlist folder the benches run unchanged); the extracted loads, trim steps, C3, added loss and pulling against the sizing table; both plus the benches at the ci corners on it, every row beside its schematic value |
 
 ## Folder map
 
