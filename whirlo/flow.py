@@ -13,6 +13,7 @@ import argparse
 import importlib
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from whirlo.benches import Context
@@ -21,6 +22,10 @@ from whirlo.pdk import build_dir, repo_root
 from whirlo.rows import merge, write_part
 from whirlo.sim import Job, SimError, run_many
 from whirlo.spec import NETLISTS
+
+# A post-layout netlist has ~10x the elements of the schematic (R+C networks, every finger its own device):
+# tb_startup's first microsecond took 28 s on the schematic and 263 s with the extracted blocks (tt, one core).
+POSTLAYOUT_TIMEOUT_FACTOR = 12
 
 
 def all_benches() -> list[str]:
@@ -62,7 +67,10 @@ def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic"
     for bench in benches:
         for corner in corners:
             ctx = Context(corner, netlist_dir, netlist_kind, short)
-            plan.append((bench, ctx, bench.jobs(ctx)))
+            jobs = bench.jobs(ctx)
+            if netlist_kind != "schematic":
+                jobs = [replace(j, timeout_s=j.timeout_s * POSTLAYOUT_TIMEOUT_FACTOR) for j in jobs]
+            plan.append((bench, ctx, jobs))
     t0 = time.monotonic()
     flat = [job for _, _, jobs in plan for job in jobs]
     results = iter(run_many(flat))
