@@ -162,12 +162,24 @@ def folder_kind(entries: dict[str, Entry]) -> str:
 
 
 # ---- tools -----------------------------------------------------------------------------------
-def lvs_check(drawn: list) -> dict[str, str]:
-    """netgen LVS of each drawn cell against its reference: {cell: reason} for the ones that fail."""
-    from whirlo.verify.signoff import signoff
+def lvs_check(drawn: list, work: Path) -> dict[str, str]:
+    """netgen LVS of each drawn cell against its reference, all files in `work` (concurrent runs with
+    other folders never share a file): {cell: reason} for the ones that fail."""
+    from whirlo.layout.catalog import library
+    from whirlo.verify.extract import extract
+    from whirlo.verify.lvs import lvs
 
-    rows = signoff(drawn, do_drc=False, do_lvs=True, tag="pex")
-    return {r.cell: "; ".join(r.lvs.reasons) or "LVS failed" for r in rows if not r.lvs.ok}
+    gds = work / "lvs.gds"
+    library([d.cell for d in drawn]).write_gds(gds)
+    nets = extract(gds, [d.cell.name for d in drawn], "lvs", work / "lvs")
+    bad = {}
+    for d in drawn:
+        ref = work / "lvs" / f"{d.cell.name}_ref.spice"
+        ref.write_text(d.spice)
+        res = lvs(nets[d.cell.name], d.cell.name, ref, tag=f"pex_{work.parent.name}_{work.name}_{d.cell.name}")
+        if not res.ok:
+            bad[d.cell.name] = "; ".join(res.reasons) or "LVS failed"
+    return bad
 
 
 def draw(cells: list[str]) -> tuple[list, dict[str, str]]:
@@ -195,19 +207,24 @@ def build(subckts: list[str] | None = None, out: Path | None = None, src: Path |
           reduce: bool = True, drawn: list | None = None, lvs_gate: bool = True) -> dict:
     """Draw (or take `drawn`), LVS-gate (unless lvs_gate=False: planted-fault runs, recorded in the
     manifest) and extract the cells of `subckts`; write the folder; return the manifest dict."""
+    from whirlo.layout.catalog import library
     from whirlo.verify.extract import extract
-    from whirlo.verify.signoff import write_set
 
     src = src or repo_root() / "netlist"
     out = Path(out or build_dir("pex", "netlist"))
+    work = Path(f"{out}_work")                # GDS, LVS and Magic files of this folder's cells only
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     subckts = subckts or default_subckts()
     cells = [CELL_OF.get(s, s) for s in subckts]
     drawn, bad = (drawn, {}) if drawn is not None else draw(cells)
     if lvs_gate:
-        bad.update(lvs_check(drawn))
+        bad.update(lvs_check(drawn, work))
     good = [d for d in drawn if d.cell.name not in bad]
-    pex = extract(write_set(good, "pex"), [d.cell.name for d in good], "pex",
-                  build_dir("pex", "extract")) if good else {}
+    pex = {}
+    if good:
+        library([d.cell for d in good]).write_gds(work / "pex.gds")
+        pex = extract(work / "pex.gds", [d.cell.name for d in good], "pex", work / "extract")
     refs = {d.cell.name: d.spice for d in good}
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
