@@ -14,6 +14,10 @@ schematic one and the reason is printed and recorded), extracts the rest flatten
   MANIFEST.json   kind: "extracted" only if every file is wholly from layout, else "block-extracted"
                   (the label rows.csv gets: a block-extracted run is never reported as netlist=extracted);
                   per file its origin (extracted | extracted+schematic | schematic), cell and reason.
+Work files (GDS, LVS and Magic output) go to DIR_work/. Magic's network is reduced by eliminating fast
+internal nodes (pex_reduce; cap_bank's C at 16 MHz identical to 4 digits with and without, C1 16.298 pF,
+G1 73.6 uS); a schematic internal net that the layout labels becomes a port of <subckt>_pex, so bench
+probes of internal nodes (v(xsq.s1)) work once the layout labels them (unlabelled: ngspice names the node).
 """
 from __future__ import annotations
 
