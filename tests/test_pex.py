@@ -146,6 +146,15 @@ def test_star_delta_is_exact_at_dc():
     assert 1 / (1 / r_ab + 1 / (r_ac + r_bc)) == pytest.approx(3.0)
 
 
+def test_floating_node_goes_by_series_capacitance():
+    # dummy poly: 1 fF to VSS, 0.1 fF to PBIAS, nothing else (a singular DC matrix in ngspice)
+    body = ["C0 VSS d# 1f", "C1 PBIAS d# 0.1f", "X0 PBIAS VSS VSS VSS m w=1 l=1"]
+    for fast in (True, False):
+        out, stats = red.reduce_body(body, ["VSS", "PBIAS"], fast=fast)
+        assert stats["floating_removed"] == 1 and not any("d#" in x for x in out)
+        assert _totals(out)[1] == pytest.approx(1e-15 * 0.1e-15 / 1.1e-15)
+
+
 def test_spice_value_rejects_garbage():
     assert red.spice_value("0.72777p") == pytest.approx(7.2777e-13)
     assert red.spice_value("2meg") == 2e6

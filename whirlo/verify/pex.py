@@ -128,16 +128,15 @@ def body_nets(lines: list[str]) -> set[str]:
 def compose(subckt: str, schematic: str, pex: str, pex_cell: str, drawn: set[str],
             reduce: bool = True) -> tuple[str, list[str], dict]:
     """The bench file for `subckt`: Magic's flat subckt `pex_cell` (in text `pex`) renamed <subckt>_pex,
-    its fast internal nodes eliminated (pex_reduce, unless reduce=False), and the wrapper with the
+    its floating nodes removed and its fast internal nodes eliminated (pex_reduce; reduce=False keeps
+    the latter), and the wrapper with the
     schematic's ports; schematic instances not in `drawn` stay in the wrapper.
     Return (text, names of the schematic devices kept, reduction counts)."""
     sch_ports, sch_body = parse_subckt(schematic, subckt)
     pex_ports, pex_body = parse_subckt(pex, pex_cell)
     probes = named_internal(sch_ports, body_nets(sch_body), pex_ports, pex_body)
     pex_ports = pex_ports + [p for p, _ in probes]
-    stats = {}
-    if reduce:
-        pex_body, stats = reduce_body(pex_body, pex_ports)
+    pex_body, stats = reduce_body(pex_body, pex_ports, fast=reduce)
     kept = [line for line in sch_body if line.split()[0].upper() not in drawn]
     missing = drawn - {line.split()[0].upper() for line in sch_body}
     if missing:

@@ -10,6 +10,10 @@ order in w*tau (a relative ~1e-6 at 16 MHz for tau 1e-14 s):
                 g_ij = g_i g_j / G between every pair of them (series merge for two, star-delta for three);
   capacitances: each capacitor c_nk from n to k moves to the resistive neighbours i in proportion g_i / G.
 
+Floating nodes (capacitors only, no resistor and no device: Magic's dummy poly, a_93_117# in ptat_bias) make
+ngspice's DC matrix singular; they are removed exactly by series combination of their capacitors
+(c_ij = c_i c_j / sum c: a charge-neutral node), with or without the fast-node reduction.
+
 Never eliminated: ports, device terminals, nodes with more than MAX_DEGREE resistive neighbours (to bound
 fill-in) and nodes slower than TAU_MAX_S. Nets without a resistor path are left as they are.
 
@@ -104,6 +108,25 @@ def eliminate(net: Network, n: str) -> None:
             net.add(net.c, a, k, ck * gs[a] / total)
 
 
+def floating(net: Network) -> list[str]:
+    """Nodes with capacitors only (no conductance, not a port or device terminal)."""
+    return [n for n in net.c if n not in net.fixed and not net.g.get(n)]
+
+
+def eliminate_floating(net: Network) -> int:
+    """Remove every floating node by series-combining its capacitors; return how many went."""
+    gone = floating(net)
+    for n in gone:
+        cs = dict(net.c[n])
+        total = sum(cs.values())
+        net.remove(n)
+        nbrs = list(cs)
+        for i, a in enumerate(nbrs):
+            for b in nbrs[i + 1:]:
+                net.add(net.c, a, b, cs[a] * cs[b] / total)
+    return len(gone)
+
+
 def reduce_network(net: Network) -> int:
     """Eliminate eligible nodes, lowest degree first, until none is left; return how many went."""
     count = 0
@@ -132,12 +155,14 @@ def emit(net: Network) -> list[str]:
     return out
 
 
-def reduce_body(body: list[str], ports: list[str]) -> tuple[list[str], dict]:
-    """Reduced body lines and counts {r_in, c_in, r_out, c_out, nodes_eliminated}."""
+def reduce_body(body: list[str], ports: list[str], fast: bool = True) -> tuple[list[str], dict]:
+    """Body lines with floating nodes removed and (fast=True) fast nodes eliminated; counts
+    {r_in, c_in, r_out, c_out, nodes_eliminated, floating_removed}."""
     r_in = sum(1 for x in body if x[0].upper() == "R")
     c_in = sum(1 for x in body if x[0].upper() == "C")
     net = parse(body, ports)
-    gone = reduce_network(net)
+    gone = reduce_network(net) if fast else 0
+    flo = eliminate_floating(net)
     out = emit(net)
     return out, {"r_in": r_in, "c_in": c_in, "r_out": sum(1 for x in out if x[0] == "R"),
-                 "c_out": sum(1 for x in out if x[0] == "C"), "nodes_eliminated": gone}
+                 "c_out": sum(1 for x in out if x[0] == "C"), "nodes_eliminated": gone, "floating_removed": flo}
