@@ -32,11 +32,19 @@ corners: models
 	$(PYTHON) -m whirlo.flow --set ci --benches $(BENCHES)
 corners-full: models
 	$(PYTHON) -m whirlo.flow --set full --benches $(BENCHES) --long
-MC_BENCHES ?= tb_detector_mc
+MC_BENCHES ?= tb_mismatch
 mc: models
 	$(PYTHON) -m whirlo.flow --set mc --benches $(MC_BENCHES)
 mc-full: models
 	$(PYTHON) -m whirlo.flow --set mc-full --benches $(MC_BENCHES)
+
+# CI's flow share (issue 4/8): every bench at the ci corners, the 20-seed Monte Carlo, then the datasheet
+# regenerated from exactly those rows; it fails when a row of the table has no value. The checker runs last
+# (make check) so that the datasheet is written even when a row fails.
+.PHONY: ci-flow
+ci-flow: corners mc
+	$(PYTHON) -m whirlo.views.datasheet
+	$(PYTHON) -m whirlo.checker --rows $(BUILD)/results/rows.csv
 
 # Area row: the top cell's drawn boundary (prints every block's area meanwhile).
 .PHONY: area
@@ -54,8 +62,9 @@ ROWS ?= $(BUILD)/results/rows.csv
 check: $(DEPS)
 	$(PYTHON) -m whirlo.checker --rows $(ROWS)
 
+# Prints the time per stage (test file) at the end (whirlo/ci_times.py; table also in build/ci/times.json).
 test: $(DEPS)
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -p whirlo.ci_times --durations=25
 
 clean:
 	rm -rf $(BUILD)
@@ -66,16 +75,17 @@ clean:
 models: $(DEPS)
 	$(PYTHON) -m whirlo.models
 
-# Core benches: negative resistance (AC) and reduced-Q start-up, with their tests.
+# Core benches: negative resistance (AC) and the full-Q chirp injection and hand-over, with their tests.
 sim-core: models
 	$(PYTHON) -m pytest tests/test_sim.py tests/test_measure.py tests/test_bench_core.py
-# Envelope-scaling check: q_scale 10 run predicted from the q_scale 100 run (~20 s on 8 cores).
-.PHONY: startup-q10 startup-corners
-startup-q10: models
-	$(PYTHON) -m pytest -s tests/slow_startup_q10.py
-# tb_negres + reduced-Q tb_startup_core at the ci corners, full-Q predictions (~2 min); build/results/startup_corners.json
+.PHONY: startup-corners chirp-range
+# Full-Q start-up to VALID at the ci corners and with the max-ESR crystal (long: ~1 h on 2 cores);
+# build/results/startup_corners.json
 startup-corners: models
 	$(PYTHON) -m pytest -s tests/slow_startup_corners.py
+# Chirp oscillator range over all 45 corners (covers fs everywhere); build/results/chirp_range.json
+chirp-range: models
+	$(PYTHON) -m pytest -s tests/slow_chirp_range.py
 # --- end issue 3 block ---
 
 # --- layout: primitives and every block, with their sign-off (DRC KLayout + Magic, LVS netgen) ---
@@ -127,3 +137,19 @@ pex-report: models
 postlayout: models sizing
 	$(PYTHON) -m whirlo.verify.pex_postlayout --set $(PEX_SET) --benches $(PEX_BENCHES)
 # --- end issue 6 block ---
+
+# --- issue 7: planted faults CI must catch (owner: faults helper) ---
+# Each fault planted in a copy under build/, its checks run with the clean design as control (tt only,
+# smallest cells); one line per fault, CAUGHT or ESCAPED; exit 1 if any escaped. tests/test_faults.py runs
+# the same in `make test`.
+.PHONY: faults
+faults: models
+	$(PYTHON) -m whirlo.faults
+# --- end issue 7 block ---
+
+# --- issue 3/4 block: enable cycles, line step, trim readback (owner: benches helper) ---
+# The three benches' tests at tt (also in `make test`); `make corners BENCHES=tb_readback,...` for corners.
+.PHONY: sim-benches
+sim-benches: models
+	$(PYTHON) -m pytest tests/test_tb_readback.py tests/test_tb_enable_cycles.py tests/test_tb_linestep.py
+# --- end benches block ---

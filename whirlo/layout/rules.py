@@ -16,7 +16,7 @@ DRAW = {
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "hvtp": (78, 44), "capm": (89, 44), "rpm": (86, 20), "urpm": (79, 20), "poly_res": (66, 13),
+    "hvtp": (78, 44), "capm": (89, 44), "cap2m": (97, 44), "rpm": (86, 20), "urpm": (79, 20), "poly_res": (66, 13),
     "pnp_id": (82, 44), "pr_boundary": (235, 4),
 }
 LABEL = {"nwell": (64, 5), "poly": (66, 5), "li1": (67, 5), "met1": (68, 5), "met2": (69, 5),
@@ -114,6 +114,7 @@ CAPM_2B_SPACE = 1.2               # capm.2b (bottom plate to bottom plate)
 M3_ENC_CAPM = 0.14                # capm.3
 CAPM_ENC_VIA3 = 0.14              # capm.4
 CAPM_VIA3_SPACE = 0.14            # capm.5
+CAPM_VIA2_SPACE = 0.10           # capm.8 (capm to via2)
 CAPM_M3_SPACE = 1.34              # capm.11 (Magic 1.34; KLayout 0.5)
 
 # ---- precision poly resistor (res_xhigh_po) ------------------------------------------------------
@@ -124,11 +125,17 @@ RES_HEAD_L = 2.16                 # licon.1c + li.5: poly contact head length (M
 RES_HEAD_ENC_LICON = 0.08         # li.5 / licon.8a: head encloses the slot
 RES_W_ALLOWED = (0.35, 0.69, 1.41, 2.85, 5.73)   # discrete widths with kit models (_0p35 ...)
 URPM_ENC_POLY = 0.20              # rpm.3: urpm enclosure of the resistor poly
+URPM_SPACE = 0.84                # urpm.2
 URPM_MIN_W = 1.27                 # urpm.1a
 NPC_ENC_RES = 0.095               # npc enclosure of the resistor poly (Magic cifoutput)
 PSDM_ENC_RES = 0.11               # psdm enclosure of the resistor poly (Magic cifoutput)
+RES_RES_SPACE = 0.21             # poly.2 (Magic): precision resistor to precision resistor
 RES_DIFF_SPACE = 0.48             # poly.9: resistor to diffusion/tap
 RES_NDIFF_SPACE = 0.525           # rpm.3 + rpm.6 + nsd.5a: resistor to N+ diffusion
 
 # ---- vertical pnp (pnp_05v5_W3p40L3p40) ----------------------------------------------------------
 PNP_EMITTER = 3.40                # kit device size: emitter p+ diff square (a = 11.56 um^2 recognised)
+
+# ---- met4 / met5 --------------------------------------------------------------------------------------
+M4_WIDE_SPACE = 0.40              # m4.5ab: spacing of met4 wider than 3 um
+M5_SPACE = 1.60                   # m5.2
