@@ -1,7 +1,9 @@
 """Post-layout machinery, pure parts (no tools): netlist composition, the flow's kind guard, the
 schematic-only deck blocks, fast-node reduction and the report's figures on synthetic values. Each check
 is also shown failing on a planted fault (the `*_catches_*` tests)."""
+import json
 import math
+from dataclasses import asdict
 
 import numpy as np
 import pytest
@@ -10,7 +12,8 @@ from whirlo.benches.common import for_netlist
 from whirlo.flow import check_kind
 from whirlo.verify import pex_reduce as red
 from whirlo.verify import pex_report as rep
-from whirlo.verify.pex import (MANIFEST, PexError, compose, folder_kind, Entry, logical_lines, parse_subckt,
+from whirlo.verify.pex import (MANIFEST, TOP, PexError, bench_kind, compose, folder_kind, Entry, logical_lines,
+                               parse_subckt,
                                port_map)
 
 SCH = """* a cell
@@ -75,20 +78,41 @@ def test_compose_catches_a_schematic_port_the_layout_misses():
         compose("core", sch, PEX, "pair_flat", {"XMN"}, reduce=False)
 
 
-def test_folder_kind_is_extracted_only_if_everything_is():
-    assert folder_kind({"a": Entry("extracted"), "b": Entry("extracted")}) == "extracted"
-    assert folder_kind({"a": Entry("extracted"), "b": Entry("extracted+schematic")}) == "block-extracted"
-    assert folder_kind({"a": Entry("extracted"), "b": Entry("schematic")}) == "block-extracted"
+def test_bench_kind_extracted_only_for_a_top_bench_on_an_extracted_top():
+    top, blk = f"{TOP}.spice", "cap_bank.spice"
+    both = {top: Entry("extracted"), blk: Entry("extracted"), "b.spice": Entry("schematic")}
+    assert folder_kind(both) == "block-extracted"
+    man = {"block_kind": folder_kind(both), "files": {k: asdict(v) for k, v in both.items()}}
+    assert bench_kind(man, uses_top=True) == "extracted"
+    assert bench_kind(man, uses_top=False) == "block-extracted"
+    only_top = {top: Entry("extracted"), blk: Entry("schematic")}
+    man = {"block_kind": folder_kind(only_top), "files": {k: asdict(v) for k, v in only_top.items()}}
+    assert bench_kind(man, uses_top=True) == "extracted"
+    with pytest.raises(PexError, match="no block"):                 # a block bench would read no layout
+        bench_kind(man, uses_top=False)
+    partial = {top: Entry("extracted+schematic"), blk: Entry("extracted")}
+    man = {"block_kind": folder_kind(partial), "files": {k: asdict(v) for k, v in partial.items()}}
+    assert bench_kind(man, uses_top=True) == "block-extracted"     # planted: a top not wholly from layout
+
+
+class _Bench:
+    NAME = "tb_x"
+
+
+class _TopBench(_Bench):
+    NAME = "tb_top"
+    TOP = TOP
 
 
 def test_flow_refuses_a_mislabelled_folder(tmp_path):
     check_kind("schematic", tmp_path)                                   # plain folder: fine
     with pytest.raises(ValueError, match="MANIFEST"):
-        check_kind("extracted", tmp_path)
-    (tmp_path / MANIFEST).write_text('{"kind": "block-extracted", "files": {}}')
-    check_kind("block-extracted", tmp_path)
+        check_kind("extracted", tmp_path, [_Bench])
+    files = {"cap_bank.spice": asdict(Entry("extracted")), f"{TOP}.spice": asdict(Entry("schematic"))}
+    (tmp_path / MANIFEST).write_text(json.dumps({"block_kind": "block-extracted", "files": files}))
+    check_kind("block-extracted", tmp_path, [_Bench, _TopBench])
     with pytest.raises(ValueError, match="block-extracted"):
-        check_kind("extracted", tmp_path)                               # never reported as extracted
+        check_kind("extracted", tmp_path, [_TopBench])                  # never reported as extracted
     with pytest.raises(ValueError, match="post-layout"):
         check_kind("schematic", tmp_path)
 

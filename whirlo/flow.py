@@ -61,9 +61,9 @@ def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic"
         netlist_dir: Path | None = None, short: bool = True) -> list:
     """Run the benches at every corner of the set; write one part file per bench; return all measurements."""
     netlist_dir = Path(netlist_dir or repo_root() / "netlist").resolve()   # decks run in their own folder
-    check_kind(netlist_kind, netlist_dir)
     corners = load_set(corner_set)
     benches = [load_bench(b) for b in bench_names]
+    check_kind(netlist_kind, netlist_dir, benches)
     ctxs = [Context(corner, netlist_dir, netlist_kind, short) for corner in corners]
     plan: list[tuple[object, Context | None, list[Job]]] = []
     for bench in benches:
@@ -98,8 +98,9 @@ def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic"
     return everything
 
 
-def check_kind(netlist_kind: str, netlist_dir: Path) -> None:
-    """Raise ValueError unless the folder is of the kind the rows will be labelled with."""
+def check_kind(netlist_kind: str, netlist_dir: Path, benches: list | None = None) -> None:
+    """Raise ValueError unless every bench's rows on the folder are of the kind they will be labelled with
+    (a post-layout folder's manifest says which: whirlo.verify.pex.bench_kind)."""
     if netlist_kind == "schematic":
         if (Path(netlist_dir) / "MANIFEST.json").is_file():
             raise ValueError(f"{netlist_dir} is a post-layout folder; run it with --netlist "
@@ -107,12 +108,13 @@ def check_kind(netlist_kind: str, netlist_dir: Path) -> None:
         return
     from whirlo.verify.pex import PexError, read_kind
 
-    try:
-        kind = read_kind(netlist_dir)
-    except PexError as exc:
-        raise ValueError(str(exc)) from exc
-    if kind != netlist_kind:
-        raise ValueError(f"--netlist {netlist_kind}, but {netlist_dir} holds a {kind} netlist")
+    for bench in benches or []:
+        try:
+            kind = read_kind(netlist_dir, bench)
+        except PexError as exc:
+            raise ValueError(f"{bench.NAME}: {exc}") from exc
+        if kind != netlist_kind:
+            raise ValueError(f"--netlist {netlist_kind}, but {bench.NAME} on {netlist_dir} gives {kind} rows")
 
 
 def print_mc_summary(meas: list) -> None:

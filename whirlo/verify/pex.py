@@ -30,7 +30,9 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from whirlo.pdk import ToolError, build_dir, repo_root
-from whirlo.verify.pex_reduce import reduce_body
+from whirlo.verify.pex_caps import rebuild
+from whirlo.verify.pex_lump import combine_fingers
+from whirlo.verify.pex_reduce import FILL_FACTOR, reduce_body
 
 TOP = "whirlo_xo16m"
 # Netlist subckt -> layout cell drawing it (default: the same name).
@@ -39,6 +41,10 @@ SUBSTRATE = "VSUB"          # Magic's substrate port name (TOOLCHAIN 11); joins 
 GROUND = "VSS"
 MANIFEST = "MANIFEST.json"
 KINDS = ("extracted", "block-extracted")
+FULL = "full"               # sub-folder with the top's full network (pex_report); the folder's own top file is
+                            # the bench form, fingers combined (pex_lump)
+BENCH_FILL = 3.0            # fill-in of the bench form's reduction: the dev top 11.8 k -> 5.5 k nodes, 41.8 k ->
+                            # 44.7 k resistors
 
 
 class PexError(ValueError):
@@ -53,6 +59,7 @@ class Entry:
     reason: str = ""
     schematic_devices: list = field(default_factory=list)
     reduction: dict = field(default_factory=dict)
+    mim_overlap_f: dict = field(default_factory=dict)     # "top/bottom": F taken out (pex_mim)
 
 
 # ---- netlist text (pure functions, unit-tested) ------------------------------------------------
@@ -126,17 +133,26 @@ def body_nets(lines: list[str]) -> set[str]:
 
 
 def compose(subckt: str, schematic: str, pex: str, pex_cell: str, drawn: set[str],
-            reduce: bool = True) -> tuple[str, list[str], dict]:
+            reduce: bool = True, ext: str | None = None, overlap: dict | None = None,
+            fingers: bool = False) -> tuple[str, list[str], dict]:
     """The bench file for `subckt`: Magic's flat subckt `pex_cell` (in text `pex`) renamed <subckt>_pex,
-    its floating nodes removed and its fast internal nodes eliminated (pex_reduce; reduce=False keeps
-    the latter), and the wrapper with the
-    schematic's ports; schematic instances not in `drawn` stay in the wrapper.
+    its capacitances rebuilt from the .ext text `ext` less the met4-over-MiM terms `overlap` (pex_caps),
+    its transistor fingers combined if `fingers` (pex_lump), its floating nodes removed
+    and its fast internal nodes eliminated (pex_reduce; reduce=False keeps the latter), and the wrapper
+    with the schematic's ports; schematic instances not in `drawn` stay in the wrapper.
     Return (text, names of the schematic devices kept, reduction counts)."""
     sch_ports, sch_body = parse_subckt(schematic, subckt)
     pex_ports, pex_body = parse_subckt(pex, pex_cell)
     probes = named_internal(sch_ports, body_nets(sch_body), pex_ports, pex_body)
     pex_ports = pex_ports + [p for p, _ in probes]
-    pex_body, stats = reduce_body(pex_body, pex_ports, fast=reduce)
+    caps = {}
+    if ext is not None:                       # capacitances once each, from the .ext (pex_caps)
+        pex_body, caps = rebuild(pex_body, ext, overlap)
+    lumped = {}
+    if fingers:                               # the bench form for long transients (pex_lump)
+        pex_body, lumped = combine_fingers(pex_body)
+    pex_body, stats = reduce_body(pex_body, pex_ports, fast=reduce, fill=BENCH_FILL if fingers else FILL_FACTOR)
+    stats = {**stats, **caps, **lumped}
     kept = [line for line in sch_body if line.split()[0].upper() not in drawn]
     missing = drawn - {line.split()[0].upper() for line in sch_body}
     if missing:
@@ -160,8 +176,24 @@ def compose(subckt: str, schematic: str, pex: str, pex_cell: str, drawn: set[str
 
 
 def folder_kind(entries: dict[str, Entry]) -> str:
-    """'extracted' only if every file is wholly from layout, else 'block-extracted'."""
-    return "extracted" if all(e.origin == "extracted" for e in entries.values()) else "block-extracted"
+    """The label of a bench built from blocks on this folder: 'block-extracted' if some block file is
+    (wholly or partly) from layout, else '' (nothing of a block bench would be post-layout)."""
+    blocks = {n: e for n, e in entries.items() if n != f"{TOP}.spice"}
+    return "block-extracted" if any(e.origin != "schematic" for e in blocks.values()) else ""
+
+
+def bench_kind(manifest: dict, uses_top: bool) -> str:
+    """The label of a bench's rows on a post-layout folder: a bench that instantiates the top cell runs
+    'extracted' when the folder's top file is wholly from layout (flat: no block file is read), else on
+    whatever blocks are extracted; a bench built from blocks is 'block-extracted'. PexError if the bench
+    would read nothing from layout."""
+    files = manifest["files"]
+    if uses_top and files.get(f"{TOP}.spice", {}).get("origin") == "extracted":
+        return "extracted"
+    if manifest.get("block_kind"):
+        return manifest["block_kind"]
+    raise PexError("this post-layout folder extracts " + ("neither the top nor any block" if uses_top else
+                   "no block") + f" the bench reads (extracted: {[n for n, e in files.items() if e['origin'] != 'schematic']})")
 
 
 # ---- tools -----------------------------------------------------------------------------------
@@ -185,6 +217,78 @@ def lvs_check(drawn: list, work: Path) -> dict[str, str]:
     return bad
 
 
+def overlap_of(path: Path, cell) -> dict[tuple[str, str], float]:
+    """Magic's met4-over-MiM term (mim_overlap.py) of every MiM in the extracted netlist at `path`, each
+    paired with its capm polygon in `cell` (pex_mim): {(top net, bottom net): F}."""
+    from whirlo.pdk import pdk_path
+    from whirlo.verify.mim_overlap import overlap_f_per_um2
+    from whirlo.verify.pex_mim import MimMatchError, capm_areas, mim_devices, overlap_pairs
+
+    devices = mim_devices(logical_lines(path.read_text()))
+    if not devices:
+        return {}
+    coef = overlap_f_per_um2(pdk_path("libs.tech", "magic", "sky130A.tech"))
+    try:
+        return overlap_pairs(devices, capm_areas(cell), coef)
+    except MimMatchError as exc:
+        raise PexError(f"{cell.name}: met4-over-MiM term: {exc}") from exc
+
+
+def substrate_apart(d):
+    """`d` (a Drawn), or a copy whose substrate label GROUND is renamed SUBSTRATE when the cell has no tap
+    (cap_bank: plates only). Without a tap the substrate is a net of its own under the same name as the
+    metal VSS; Magic gives the label to the substrate and an invented name (m2_9415_14411) to the metal
+    VSS that holds every bottom plate, so the flat netlist would leave the bank's bottoms floating on
+    their substrate capacitance. Renamed, the substrate becomes port VSUB, joined to VSS by the wrapper
+    (as the blocks' taps join it in the top)."""
+    import gdstk
+
+    from whirlo.layout import rules as R
+    from whirlo.layout.geom import Drawn
+
+    flat = d.cell.copy(d.cell.name, deep_copy=True).flatten()
+    if flat.get_polygons(layer=R.DRAW["tap"][0], datatype=R.DRAW["tap"][1]):
+        return d
+    sub = {R.SUB_PIN, R.SUB_TEXT}
+    if not any((lb.layer, lb.texttype) in sub and lb.text == GROUND for lb in d.cell.labels):
+        return d
+    cell = d.cell.copy(d.cell.name)
+    for lb in list(cell.labels):
+        if (lb.layer, lb.texttype) in sub and lb.text == GROUND:
+            cell.remove(lb)
+            cell.add(gdstk.Label(SUBSTRATE, lb.origin, layer=lb.layer, texttype=lb.texttype))
+    return Drawn(cell, d.pins, d.spice)
+
+
+def top_drawn(netlist: Path | None = None):
+    """The top cell (whirlo/layout/whirlo_xo16m.py) with a text label (not a pin) on one block pin of
+    every internal net it routes: the flat extraction keeps only the top's labels, so the nets get the
+    schematic's names (DET, VBP, NT0, ...) for bench probes (v(xdut.det))."""
+    import gdstk
+
+    from whirlo.layout import rules as R
+    from whirlo.layout import whirlo_xo16m as T
+    from whirlo.layout.geom import Drawn
+
+    t = T.whirlo_xo16m(netlist=netlist)
+    if t.missing or t.problems:
+        raise PexError(f"top cell incomplete: missing {list(t.missing)}, problems {t.problems[:3]}")
+    cell = t.drawn.cell.copy(t.drawn.cell.name)
+    done = set(t.drawn.pins)
+    for name, inst in t.insts.items():
+        if name == T.CAP:                      # the plates' nets are labelled at trim_sw's and the core's pins
+            continue
+        for pin, net in inst.nets.items():
+            if net in done or pin not in inst.drawn.pins:
+                continue
+            done.add(net)
+            p = inst.drawn.pins[pin]
+            x, y = inst._xy((p.box[0] + p.box[2]) / 2, (p.box[1] + p.box[3]) / 2)     # cell -> top coordinates
+            lay, dt = R.LABEL[p.layer]
+            cell.add(gdstk.Label(net, (x, y), layer=lay, texttype=dt))
+    return Drawn(cell, t.drawn.pins, t.drawn.spice)
+
+
 def draw(cells: list[str]) -> tuple[list, dict[str, str]]:
     """Draw the named layout cells: (drawn cells, {cell: reason} for those whose generator fails)."""
     from whirlo.layout.catalog import blocks
@@ -192,7 +296,7 @@ def draw(cells: list[str]) -> tuple[list, dict[str, str]]:
     drawn, failed = [], {}
     for c in cells:
         try:
-            drawn += blocks((c,))
+            drawn += [top_drawn()] if c == TOP else blocks((c,))
         except Exception as exc:       # a stale generator must be reported, never crash the others
             failed[c] = f"layout generator fails: {type(exc).__name__}: {exc}"
     return drawn, failed
@@ -203,7 +307,7 @@ def default_subckts() -> list[str]:
     from whirlo.layout.catalog import BLOCKS
 
     cell_to_sub = {v: k for k, v in CELL_OF.items()}
-    return [cell_to_sub.get(b, b) for b in BLOCKS]
+    return [cell_to_sub.get(b, b) for b in BLOCKS] + [TOP]
 
 
 def build(subckts: list[str] | None = None, out: Path | None = None, src: Path | None = None,
@@ -226,9 +330,10 @@ def build(subckts: list[str] | None = None, out: Path | None = None, src: Path |
     good = [d for d in drawn if d.cell.name not in bad]
     pex = {}
     if good:
-        library([d.cell for d in good]).write_gds(work / "pex.gds")
+        library([substrate_apart(d).cell for d in good]).write_gds(work / "pex.gds")
         pex = extract(work / "pex.gds", [d.cell.name for d in good], "pex", work / "extract")
     refs = {d.cell.name: d.spice for d in good}
+    overlap = {d.cell.name: overlap_of(pex[d.cell.name], d.cell) for d in good}
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     entries: dict[str, Entry] = {}
@@ -236,11 +341,19 @@ def build(subckts: list[str] | None = None, out: Path | None = None, src: Path |
         sub, cell = path.stem, CELL_OF.get(path.stem, path.stem)
         schematic = path.read_text()
         if sub in subckts and cell in pex:
-            text, kept, stats = compose(sub, schematic, pex[cell].read_text(), f"{cell}_flat",
-                                        instance_names(refs[cell], cell), reduce)
+            ext = (pex[cell].parent / f"{cell}_flat.ext").read_text()
+            args = (sub, schematic, pex[cell].read_text(), f"{cell}_flat", instance_names(refs[cell], cell),
+                    reduce, ext, overlap[cell])
+            text, kept, stats = compose(*args)
+            if sub == TOP:                    # full form for the report, fingers combined for the benches
+                (out / FULL).mkdir(exist_ok=True)
+                (out / FULL / path.name).write_text(text)
+                text, kept, bench = compose(*args, fingers=True)
+                stats = {**stats, "bench_form": {k: bench[k] for k in ("fet_in", "fet_out", "r_out", "c_out")}}
             (out / path.name).write_text(text)
             entries[path.name] = Entry("extracted+schematic" if kept else "extracted", cell,
-                                       schematic_devices=kept, reduction=stats)
+                                       schematic_devices=kept, reduction=stats,
+                                       mim_overlap_f={f"{a}/{b}": v for (a, b), v in overlap[cell].items()})
         else:
             shutil.copy(path, out / path.name)
             if sub in subckts:
@@ -248,22 +361,36 @@ def build(subckts: list[str] | None = None, out: Path | None = None, src: Path |
             else:
                 reason = "not requested" if sub in default_subckts() else "no layout cell in the catalog"
             entries[path.name] = Entry("schematic", cell if sub in subckts else "", reason)
-    manifest = {"kind": folder_kind(entries), "lvs_checked": lvs_gate,
+    manifest = {"block_kind": folder_kind(entries), "lvs_checked": lvs_gate,
                 "files": {k: asdict(v) for k, v in entries.items()}}
     (out / MANIFEST).write_text(json.dumps(manifest, indent=1) + "\n")
     return manifest
 
 
-def read_kind(folder: Path) -> str:
-    """The kind recorded in a post-layout folder's manifest; PexError if there is none."""
+def read_manifest(folder: Path) -> dict:
+    """A post-layout folder's manifest; PexError if there is none."""
     path = Path(folder) / MANIFEST
     if not path.is_file():
         raise PexError(f"{folder} has no {MANIFEST}: not a post-layout netlist folder "
                        "(write one with `python -m whirlo.verify.pex`)")
-    kind = json.loads(path.read_text()).get("kind")
-    if kind not in KINDS:
-        raise PexError(f"{path}: kind {kind!r} is not one of {KINDS}")
-    return kind
+    return json.loads(path.read_text())
+
+
+def uses_top(bench_module) -> bool:
+    """Whether a flow bench instantiates the top cell (its module names TOP = the top cell)."""
+    return getattr(bench_module, "TOP", None) == TOP
+
+
+def read_kind(folder: Path, bench_module) -> str:
+    """The label the rows of `bench_module` get on the post-layout folder (bench_kind)."""
+    return bench_kind(read_manifest(folder), uses_top(bench_module))
+
+
+def describe(folder: Path) -> str:
+    """One phrase: which files of the folder are from layout."""
+    files = read_manifest(folder)["files"]
+    ext = [n.removesuffix(".spice") for n, e in files.items() if e["origin"] != "schematic"]
+    return f"from layout: {', '.join(ext) or 'nothing'}"
 
 
 def summary(manifest: dict) -> list[str]:
@@ -276,8 +403,10 @@ def summary(manifest: dict) -> list[str]:
         if red:
             extra += f" R {red['r_in']}->{red['r_out']}, C {red['c_in']}->{red['c_out']}"
         lines.append(f"{name:22s} {e['origin']:20s} {e['cell']}{extra}")
-    lines.append(f"folder kind: {manifest['kind']}" + ("" if manifest.get("lvs_checked", True)
-                                                        else " (LVS NOT checked: planted-fault folder)"))
+    top = manifest["files"].get(f"{TOP}.spice", {}).get("origin", "absent")
+    lines.append(f"benches of the top: {'extracted' if top == 'extracted' else manifest['block_kind'] or '-'}; "
+                 f"benches of blocks: {manifest['block_kind'] or '- (no block extracted)'}"
+                 + ("" if manifest.get("lvs_checked", True) else " (LVS NOT checked: planted-fault folder)"))
     return lines
 
 

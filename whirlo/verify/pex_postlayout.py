@@ -32,6 +32,11 @@ def stage(name: str, fn: Callable[[], int], log: list) -> int:
     return rc
 
 
+def _refuse(exc: Exception) -> int:
+    print(f"postlayout: {exc}", file=sys.stderr)
+    return 2
+
+
 def main(argv: list[str] | None = None) -> int:
     """CLI entry; see the module docstring."""
     from whirlo import checker, flow
@@ -48,12 +53,16 @@ def main(argv: list[str] | None = None) -> int:
     if not args.skip_extract:
         stage("extract", lambda: pex.main(["--out", str(folder)]), log)
     stage("report", lambda: pex_report.main(["--netlist-dir", str(folder)]), log)
-    kind = pex.read_kind(folder)
     names = flow.all_benches() if args.benches == "all" else args.benches.split(",")
     for b in names:
+        try:
+            kind = pex.read_kind(folder, flow.load_bench(b))
+        except pex.PexError as exc:
+            stage(f"bench {b}", lambda exc=exc: _refuse(exc), log)
+            continue
         stage(f"bench {b} ({kind}, set {args.set})",
-              lambda b=b: flow.main(["--set", args.set, "--benches", b, "--netlist", kind,
-                                     "--netlist-dir", str(folder)]), log)
+              lambda b=b, kind=kind: flow.main(["--set", args.set, "--benches", b, "--netlist", kind,
+                                                "--netlist-dir", str(folder)]), log)
     merge()
     stage("check", lambda: checker.main([]), log)
     total = sum(dt for _, dt, _ in log)

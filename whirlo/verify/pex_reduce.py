@@ -26,7 +26,7 @@ from collections import defaultdict
 
 TAU_MAX_S = 1e-12          # 1e-4 of the 16 MHz period (62.5 ns): (w tau)^2 errors below 1e-7
 MAX_DEGREE = 8             # beyond, even a node whose neighbours are joined costs O(d^2) work
-FILL_FACTOR = 1.0
+FILL_FACTOR = 1.0          # fill-in allowed per eliminated node, times its degree (more: fewer nodes, more R)
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 _NUM = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.I)
 
@@ -85,14 +85,14 @@ def fill_in(net: Network, nbrs: list[str]) -> int:
     return sum(1 for i, a in enumerate(nbrs) for b in nbrs[i + 1:] if b not in net.g[a])
 
 
-def eligible(net: Network, n: str) -> bool:
+def eligible(net: Network, n: str, fill: float = FILL_FACTOR) -> bool:
     """A fast internal node whose elimination does not grow the resistor count."""
     gs = net.g.get(n)
     if n in net.fixed or not gs or len(gs) > MAX_DEGREE:
         return False
     if sum(net.c.get(n, {}).values()) / sum(gs.values()) > TAU_MAX_S:
         return False
-    return len(gs) <= 3 or fill_in(net, list(gs)) <= FILL_FACTOR * len(gs)
+    return len(gs) <= 3 or fill_in(net, list(gs)) <= fill * len(gs)
 
 
 def eliminate(net: Network, n: str) -> None:
@@ -127,15 +127,15 @@ def eliminate_floating(net: Network) -> int:
     return len(gone)
 
 
-def reduce_network(net: Network) -> int:
+def reduce_network(net: Network, fill: float = FILL_FACTOR) -> int:
     """Eliminate eligible nodes, lowest degree first, until none is left; return how many went."""
     count = 0
     while True:
-        todo = sorted((n for n in list(net.g) if eligible(net, n)), key=lambda n: len(net.g[n]))
+        todo = sorted((n for n in list(net.g) if eligible(net, n, fill)), key=lambda n: len(net.g[n]))
         if not todo:
             return count
         for n in todo:
-            if n in net.g and eligible(net, n):
+            if n in net.g and eligible(net, n, fill):
                 eliminate(net, n)
                 count += 1
 
@@ -155,13 +155,14 @@ def emit(net: Network) -> list[str]:
     return out
 
 
-def reduce_body(body: list[str], ports: list[str], fast: bool = True) -> tuple[list[str], dict]:
+def reduce_body(body: list[str], ports: list[str], fast: bool = True, fill: float = FILL_FACTOR
+                ) -> tuple[list[str], dict]:
     """Body lines with floating nodes removed and (fast=True) fast nodes eliminated; counts
     {r_in, c_in, r_out, c_out, nodes_eliminated, floating_removed}."""
     r_in = sum(1 for x in body if x[0].upper() == "R")
     c_in = sum(1 for x in body if x[0].upper() == "C")
     net = parse(body, ports)
-    gone = reduce_network(net) if fast else 0
+    gone = reduce_network(net, fill) if fast else 0
     flo = eliminate_floating(net)
     out = emit(net)
     return out, {"r_in": r_in, "c_in": c_in, "r_out": sum(1 for x in out if x[0] == "R"),

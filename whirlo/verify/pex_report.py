@@ -40,48 +40,39 @@ PIN_DC_V = 0.72            # XIN = XOUT DC at the start-up bias point (tb_negres
 VDD_V = 1.8
 CRYSTAL_TOL_PPM = 10.0     # crystal tolerance inside the trim window (spec [design] trim_window_ppm comment)
 LAYOUT_PPM = 1.25          # half the 2.5 ppm load-spread share of the trim window (see docstring)
+FIGURE_PPM = LAYOUT_PPM / 4  # each of C1, C2, C3 and the LSB alone: the budget split worst case (docstring)
 DNL_TOL_LSB = 0.125        # half the f_err_trim_ppm margin over the 2.0 ppm in-window LSB (see docstring)
 LOSS_FRAC = 0.05           # added crystal-path loss over the max-ESR crystal's Rm (see docstring)
 AMP_PULL_NOTE = "amplifier pulling not included (tb_trim measures it)"
-
-# Block measurement set-ups: instance line (lower-case nets), DC levels of the other nets, bench lines.
-# Every block is at its regulated-state input levels (boost off, enable high, trim applied).
-SETUPS = {
-    "cap_bank": ("X1 xin xout g0 g1 g2 g3 g4 0 cap_bank", {}, []),
-    "xo_core": ("X1 xin xout vbp en vdd 0 xo_core", {"vbp": VDD_V, "en": VDD_V}, []),
-    "xo_boost": ("X1 xin xout boost nbias vdd 0 xo_boost", {"boost": 0.0, "nbias": 0.0}, []),
-    "xo_kick": ("X1 xin xout en enb vdd 0 xo_kick", {"en": VDD_V, "enb": 0.0}, []),
-    "squarer": ("X1 vdd 0 en xout clk squarer", {"en": VDD_V}, []),
-    # the detector's bias unit from a bench master (one unit, 0.2 uA: spec det_i_bias_a)
-    "rms_det": ("X1 vdd 0 pbias xin det ref refv rms_det", {},
-                ["XMB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4", "Ib pbias 0 {IDET}"]),
-}
-INCLUDES = ("lg_inv", "lg_nor2")     # sub-cells some blocks instantiate (schematic folders)
+TOP = "whirlo_xo16m"
 CODES = 32
 
 
-# ---- decks ---------------------------------------------------------------------------------------
-def gate_levels(code: int) -> dict[str, float]:
-    """Trim gate voltages g0..g4 for a code (bit k high = VDD_V)."""
-    return {f"g{k}": VDD_V if code >> k & 1 else 0.0 for k in range(5)}
+# ---- deck ----------------------------------------------------------------------------------------
+def trim_levels(code: int) -> dict[str, float]:
+    """TRIM pin voltages t0..t4 for a code (bit k high = VDD_V)."""
+    return {f"t{k}": VDD_V if code >> k & 1 else 0.0 for k in range(5)}
 
 
-def deck(block: str, folder: Path, codes: list[int] | None = None) -> str:
-    """An AC deck measuring Y11, Y21 (XIN driven) and Y22, Y12 (XOUT driven) of `block` at F; for the
-    bank, once per trim code. RESULT names: y<ij><r|i>_<code> (code 0 for other blocks)."""
-    inst, dc, bench = SETUPS[block]
-    dc = dict(dc)
-    codes = codes or [0]
-    if block == "cap_bank":
-        dc.update(gate_levels(codes[0]))
-    inc = [f".include {folder}/{n}.spice" for n in INCLUDES if (folder / f"{n}.spice").is_file()]
-    lines = [f"* pex_report: {block} two-port at {{F}} Hz", ".include {MODELS}", *inc,
-             f".include {folder}/{block}.spice", "Vdd vdd 0 {VDD}",
-             *[f"V{n} {n} 0 {v}" for n, v in dc.items()], *bench,
-             "Vx xin 0 dc {PIN} ac 1", "Vy xout 0 dc {PIN} ac 0", inst, ".control", "op"]
+def deck(folder: Path, codes: list[int]) -> str:
+    """AC deck of the whole top cell of `folder` (every .spice file of it included; a post-layout top in
+    its full form, folder/full/, if there is one) measuring Y11, Y21
+    (XIN driven) and Y22, Y12 (XOUT driven) at F, once per trim code. The top runs enabled with its VALID
+    pin held at VDD by the bench (the hand-over state: boost off, xo_ctrl passes the TRIM pins to the
+    switch gates), both crystal pins held at PIN by the AC sources. RESULT names y<ij><r|i>_<code>."""
+    folder = Path(folder)
+    top = folder / "full" / f"{TOP}.spice"         # a post-layout top's full R network (whirlo.verify.pex)
+    top = top if top.is_file() else folder / f"{TOP}.spice"
+    inc = [f".include {p}" for p in sorted(folder.glob("*.spice")) if p.name != top.name] + [f".include {top}"]
+    lines = [f"* pex_report: {TOP} two-port at {{F}} Hz, one AC run per trim code", ".include {MODELS}", *inc,
+             "Vdd vdd 0 {VDD}", "Ven en 0 {VDD}", "Vvalid valid 0 {VDD}",
+             *[f"V{n} {n} 0 {v}" for n, v in trim_levels(codes[0]).items()],
+             "Vx xin 0 dc {PIN} ac 1", "Vy xout 0 dc {PIN} ac 0",
+             f"Xdut vdd 0 xin xout en t0 t1 t2 t3 t4 clk valid {TOP}", "Cclk clk 0 50f", ".control",
+             # only the source currents are kept: every node of a post-layout top in 65 plots took 19 GB
+             "save i(vx) i(vy)", "op"]
     for code in codes:
-        if block == "cap_bank":
-            lines += [f"alter @v{n}[dc] = {v}" for n, v in gate_levels(code).items()]
+        lines += [f"alter @v{n}[dc] = {v}" for n, v in trim_levels(code).items()]
         for drive, quiet, (a, b) in (("vx", "vy", ("11", "21")), ("vy", "vx", ("22", "12"))):
             lines += [f"alter @{drive}[acmag] = 1", f"alter @{quiet}[acmag] = 0", "ac lin 1 {F} {F}",
                       f"let ya = -i({drive})", f"let yb = -i({quiet})"]
@@ -193,70 +184,54 @@ def ff(x: float) -> str:
 
 
 # ---- measurement ---------------------------------------------------------------------------------
-def blocks_in(folder: Path) -> list[str]:
-    """The set-up blocks whose netlist file the folder has."""
-    return [b for b in SETUPS if (Path(folder) / f"{b}.spice").is_file()]
-
-
-def measure(folders: dict[str, Path], f_hz: float) -> dict[str, dict[str, dict[int, TwoPort]]]:
-    """{label: {block: {code: TwoPort}}} for each folder (all runs in parallel, tt 27 C, VDD_V)."""
+def measure(folders: dict[str, Path], f_hz: float) -> dict[str, dict[int, TwoPort]]:
+    """{label: {code: TwoPort}} of the top cell in each folder (runs in parallel, tt 27 C, VDD_V)."""
     from whirlo.sim import Job, run_many
-    from whirlo.spec import load_spec
 
-    i_det = load_spec().design["det_i_bias_a"]
+    codes = list(range(CODES))
     plan = []
     for label, folder in folders.items():
-        for b in blocks_in(folder):
-            codes = list(range(CODES)) if b == "cap_bank" else [0]
-            params = (("F", f_hz), ("PIN", PIN_DC_V), ("IDET", i_det))
-            plan.append((label, b, codes, Job(deck(b, Path(folder).resolve(), codes), "tt", 27.0, VDD_V,
-                                              params, name=f"pex_report_{label}_{b}")))
-    results = run_many([job for *_, job in plan])
-    out: dict = {label: {} for label in folders}
-    for (label, b, codes, _), res in zip(plan, results):
-        out[label][b] = two_ports(res.values, f_hz, codes)
-    return out
+        tag = "_".join(Path(folder).resolve().parts[-2:])
+        plan.append((label, Job(deck(Path(folder).resolve(), codes), "tt", 27.0, VDD_V,
+                                (("F", f_hz), ("PIN", PIN_DC_V)), name=f"pex_report_{label}_{tag}",
+                                timeout_s=3600)))
+    results = run_many([job for _, job in plan])
+    return {label: two_ports(res.values, f_hz, codes) for (label, _), res in zip(plan, results)}
 
 
 # ---- the report ----------------------------------------------------------------------------------
-PIN_BLOCKS = ("xo_core", "xo_boost", "xo_kick", "squarer", "rms_det")   # device loads on the pins
-
-
 @dataclass(frozen=True)
 class Loads:
-    """The pin loads of one netlist: bank C1, C2 per code, C3 and the other blocks' parts (F, S)."""
-    bank_c1: float
-    bank_c2: np.ndarray          # per code 0..31
-    bank_c3: float
-    dev_c1: float                # every other block at XIN
-    dev_c2: float                # ... at XOUT
-    dev_c3: float                # ... across
-    g1: float                    # total conductance to ground at XIN (code 0)
-    g2: np.ndarray               # ... at XOUT per code
-    det_c1: float                # the detector's part of dev_c1
+    """What the crystal pins of one netlist see on chip (F, S): C1, C2 per code, C3, conductances."""
+    c1: float
+    c2: np.ndarray               # per code 0..31
+    c3: float
+    g1: float
+    g2: np.ndarray               # per code
 
 
-def loads_of(m: dict[str, dict[int, TwoPort]]) -> Loads:
-    """Sum a netlist's measured blocks into pin loads; KeyError names a block that was not measured."""
-    bank = m["cap_bank"]
-    devs = [m[b][0] for b in PIN_BLOCKS]
-    g_dev2 = sum(d.g_pin(2) for d in devs)
-    return Loads(bank[0].c_pin(1), np.array([bank[c].c_pin(2) for c in range(CODES)]), bank[0].c3,
-                 sum(d.c_pin(1) for d in devs), sum(d.c_pin(2) for d in devs), sum(d.c3 for d in devs),
-                 bank[0].g_pin(1) + sum(d.g_pin(1) for d in devs),
-                 np.array([bank[c].g_pin(2) for c in range(CODES)]) + g_dev2, m["rms_det"][0].c_pin(1))
+def loads_of(tp: dict[int, TwoPort]) -> Loads:
+    """Pin loads from the top's two-ports per code (C1, C3 and G1 at code 0: the trim is on XOUT only)."""
+    codes = sorted(tp)
+    return Loads(tp[0].c_pin(1), np.array([tp[c].c_pin(2) for c in codes]), tp[0].c3, tp[0].g_pin(1),
+                 np.array([tp[c].g_pin(2) for c in codes]))
 
 
 def totals(ld: Loads, d: dict) -> tuple[float, np.ndarray, float]:
-    """C1, C2 per code and C3 seen by the crystal (F, C0 excluded): measured on-chip parts plus the
-    table's off-chip ones (pin pad + board on each pin, c_pad_across_f across)."""
-    return (d["c_pin_f"] + ld.dev_c1 + ld.bank_c1, d["c_pin_f"] + ld.dev_c2 + ld.bank_c2,
-            d["c_pad_across_f"] + ld.dev_c3 + ld.bank_c3)
+    """C1, C2 per code and C3 seen by the crystal (F, C0 excluded): on chip plus the table's off-chip parts
+    (pin pad + board on each pin, c_pad_across_f across)."""
+    return d["c_pin_f"] + ld.c1, d["c_pin_f"] + ld.c2, d["c_pad_across_f"] + ld.c3
+
+
+def table_loads(d: dict) -> tuple[float, float, float]:
+    """The sizing table's on-chip C1, C2 at code 0 and C3 (F)."""
+    return d["c1_f"] - d["c_pin_f"], d["c2_min_f"] - d["c_pin_f"], 0.0
 
 
 def report(sch: Loads, ext: Loads, d: dict, s: dict, rm_worst: float) -> list[Line]:
-    """Report lines: extracted against the sizing table (s: build/sizing.json dict, d: spec [design]),
-    the schematic beside; verdicts by the module's tolerances."""
+    """Report lines: extracted beside the sizing table and the schematic (s: build/sizing.json dict,
+    d: spec [design]); verdicts by the module's tolerances on what the layout adds (extracted less
+    schematic), the pulling figures on the spec rows."""
     cm, c0, w = s["cm_f"], s["c0_f"], 2 * math.pi * s["f_hz"]
     mid = (s["c1_f"], s["c2_f"], d["c_pad_across_f"])            # the table's mid-code load
 
@@ -264,26 +239,24 @@ def report(sch: Loads, ext: Loads, d: dict, s: dict, rm_worst: float) -> list[Li
         return ppm_of(dc1, dc2, dc3, *mid, cm, c0)
 
     def cap(name, e, t, sc, which) -> Line:
-        shift = ppm(**{which: e - t})
-        return Line(name, pf(e), pf(t), pf(sc), f"{ff(e - t)} {shift:+.2f}ppm", f"|ppm| <= {LAYOUT_PPM}",
-                    abs(shift) <= LAYOUT_PPM)
+        shift = ppm(**{which: e - sc})
+        return Line(name, pf(e), pf(t), pf(sc), f"{ff(e - sc)} {shift:+.2f}ppm", f"|ppm| <= {FIGURE_PPM:g}",
+                    abs(shift) <= FIGURE_PPM)
 
-    lsb_e, dnl_e = dnl(ext.bank_c2)
-    lsb_s, dnl_s = dnl(sch.bank_c2)
-    out = [cap("C1 bank (XIN-VSS)", ext.bank_c1, s["mim_c1_f"], sch.bank_c1, "dc1"),
-           cap("C2 bank, code 0 (XOUT-VSS)", ext.bank_c2[0], s["mim_c2_fixed_f"], sch.bank_c2[0], "dc2"),
-           cap("C3 bank (XIN-XOUT)", ext.bank_c3, 0.0, sch.bank_c3, "dc3"),
-           cap("C1 devices (XIN)", ext.dev_c1, d["c_dev_xin_f"] + s["det_c_added_f"], sch.dev_c1, "dc1"),
-           cap("C2 devices (XOUT)", ext.dev_c2, d["c_dev_xout_f"], sch.dev_c2, "dc2"),
-           cap("C3 devices (XIN-XOUT)", ext.dev_c3, 0.0, sch.dev_c3, "dc3")]
+    t1, t2, t3 = table_loads(d)
+    lsb_e, dnl_e = dnl(ext.c2)
+    lsb_s, dnl_s = dnl(sch.c2)
+    out = [cap("C1 on chip (XIN-VSS)", ext.c1, t1, sch.c1, "dc1"),
+           cap("C2 on chip, code 0 (XOUT-VSS)", ext.c2[0], t2, sch.c2[0], "dc2"),
+           cap("C3 on chip (XIN-XOUT)", ext.c3, t3, sch.c3, "dc3")]
     # mean LSB: its error times 31 moves the code-31 end of the range
     far = (s["c1_f"], s["c2_max_f"], d["c_pad_across_f"])
-    shift = ppm_of(0, 31 * (lsb_e - d["trim_lsb_f"]), 0, *far, cm, c0)
+    shift = ppm_of(0, 31 * (lsb_e - lsb_s), 0, *far, cm, c0)
     out.append(Line("trim LSB, mean of 31 steps", pf(lsb_e), pf(d["trim_lsb_f"]), pf(lsb_s),
-                    f"{ff(lsb_e - d['trim_lsb_f'])} {shift:+.2f}ppm", f"|ppm| <= {LAYOUT_PPM} at code 31",
-                    abs(shift) <= LAYOUT_PPM))
+                    f"{ff(lsb_e - lsb_s)} {shift:+.2f}ppm", f"|ppm| <= {FIGURE_PPM:g} at code 31",
+                    abs(shift) <= FIGURE_PPM))
     for k in range(5):
-        step_e, step_s = ext.bank_c2[2 ** k] - ext.bank_c2[0], sch.bank_c2[2 ** k] - sch.bank_c2[0]
+        step_e, step_s = ext.c2[2 ** k] - ext.c2[0], sch.c2[2 ** k] - sch.c2[0]
         t = 2 ** k * d["trim_lsb_f"]
         out.append(Line(f"trim bit {k} (code {2 ** k} - code 0)", pf(step_e), pf(t), pf(step_s),
                         f"{(step_e / (2 ** k * lsb_e) - 1) * 100:+.1f}%", "weight, see DNL", None))
@@ -296,19 +269,19 @@ def report(sch: Loads, ext: Loads, d: dict, s: dict, rm_worst: float) -> list[Li
     out.append(Line(f"trim DNL, worst step {worst}->{worst + 1}", f"{dnl_e[worst]:+.3f}LSB", "0LSB",
                     f"{dnl_s[np.argmax(np.abs(dnl_s))]:+.3f}LSB", f"{dnl_e[worst]:+.3f}LSB",
                     f"|DNL| <= {DNL_TOL_LSB} LSB", abs(dnl_e[worst]) <= DNL_TOL_LSB))
-    # loads seen by the crystal and the pulling figures
+    # all loads together: the layout's shift of the trim curve at mid code
     c1e, c2e, c3e = totals(ext, d)
     c1s, c2s, c3s = totals(sch, d)
     code_mid = CODES // 2
     cl_e, cl_s = cl_f(c1e, c2e[code_mid], c3e), cl_f(c1s, c2s[code_mid], c3s)
     cl_t = cl_f(s["c1_f"], d["c2_min_f"] + code_mid * d["trim_lsb_f"], d["c_pad_across_f"])
-    shift = offset_ppm(cm, c0, cl_e) - offset_ppm(cm, c0, cl_t)
+    shift = offset_ppm(cm, c0, cl_e) - offset_ppm(cm, c0, cl_s)
     out.append(Line(f"CL at code {code_mid} (all loads)", pf(cl_e), pf(cl_t), pf(cl_s),
-                    f"{ff(cl_e - cl_t)} {shift:+.2f}ppm", f"|ppm| <= {LAYOUT_PPM}", abs(shift) <= LAYOUT_PPM))
+                    f"{ff(cl_e - cl_s)} {shift:+.2f}ppm", f"|ppm| <= {LAYOUT_PPM}", abs(shift) <= LAYOUT_PPM))
     # added loss, layout against schematic, as crystal-path series R
-    loss = [series_loss_ohm(ext.g1 - sch.g1, ext.g2[c] - sch.g2[c], c1e, c2e[c], c3e, w) for c in (0, CODES - 1)]
     lim = LOSS_FRAC * rm_worst
-    for c, r in zip((0, CODES - 1), loss):
+    for c in (0, CODES - 1):
+        r = series_loss_ohm(ext.g1 - sch.g1, ext.g2[c] - sch.g2[c], c1e, c2e[c], c3e, w)
         out.append(Line(f"added series R, code {c}", f"{r:+.2f}ohm", "0ohm", "(reference)", f"{r:+.2f}ohm",
                         f"<= {lim:.2f}ohm (5% max ESR)", r <= lim))
     pe = pulling(c1e, c2e, c3e, cm, c0, _nominal_cl())
@@ -334,82 +307,66 @@ def pulling_lines(pe: dict, ps: dict, s: dict, d: dict) -> list[Line]:
     win = d["trim_window_ppm"]
     return [
         Line("trim range (code 0 to 31)", f"{pe['range_ppm']:.2f}ppm", f"{s['trim_range_ppm']:.2f}ppm",
-             f"{ps['range_ppm']:.2f}ppm", f"{pe['range_ppm'] - s['trim_range_ppm']:+.2f}ppm",
+             f"{ps['range_ppm']:.2f}ppm", f"{pe['range_ppm'] - ps['range_ppm']:+.2f}ppm",
              f">= {rng.min:g}ppm (row)", pe["range_ppm"] >= rng.min),
         Line("trim reach above nominal load", f"{pe['up_ppm']:+.2f}ppm", f"{s['trim_up_ppm']:+.2f}ppm",
-             f"{ps['up_ppm']:+.2f}ppm", f"{pe['up_ppm'] - s['trim_up_ppm']:+.2f}ppm", f">= +{win:g}ppm",
+             f"{ps['up_ppm']:+.2f}ppm", f"{pe['up_ppm'] - ps['up_ppm']:+.2f}ppm", f">= +{win:g}ppm",
              pe["up_ppm"] >= win),
         Line("trim reach below nominal load", f"{pe['down_ppm']:+.2f}ppm", f"{s['trim_down_ppm']:+.2f}ppm",
-             f"{ps['down_ppm']:+.2f}ppm", f"{pe['down_ppm'] - s['trim_down_ppm']:+.2f}ppm", f"<= -{win:g}ppm",
+             f"{ps['down_ppm']:+.2f}ppm", f"{pe['down_ppm'] - ps['down_ppm']:+.2f}ppm", f"<= -{win:g}ppm",
              pe["down_ppm"] <= -win),
         Line(f"best code {pe['best_code']} error (nominal xtal)", f"{pe['best_err_ppm']:+.2f}ppm", "-",
              f"{ps['best_err_ppm']:+.2f}ppm", "-", f"{ferr.limit_text()} (row)",
              ferr.passes(pe["best_err_ppm"])),
         Line("largest step (ppm per LSB)", f"{pe['steps_ppm'].max():.2f}ppm", f"{s['trim_lsb_max_ppm']:.2f}ppm",
-             f"{ps['steps_ppm'].max():.2f}ppm", f"{pe['steps_ppm'].max() - s['trim_lsb_max_ppm']:+.2f}ppm",
+             f"{ps['steps_ppm'].max():.2f}ppm", f"{pe['steps_ppm'].max() - ps['steps_ppm'].max():+.2f}ppm",
              "info", None),
     ]
 
 
-# ---- planted fault and command line ----------------------------------------------------------------
-MISSIZED_GROUP = "T3"       # trim bit 3: one of its 8 units drawn smaller
-MISSIZED_SIDE_UM = 16.0     # instead of the plan's 17.88 um: -0.2 LSB on bit 3, LVS property error too
-
-
-def missized_bank(group: str = MISSIZED_GROUP, side_um: float = MISSIZED_SIDE_UM):
-    """cap_bank drawn with one unit of `group` redrawn side_um square (lower-left corner kept); its
-    reference netlist stays the plan's, so LVS sees the fault as a property error (issue 7 fault 2)."""
-    from whirlo.layout import cap_bank as cb
-
-    f = cb.floorplan(cb.plan())
-    i = next(i for i, u in enumerate(f.units) if u.group == group)
-    b = f.units[i].box
-    f.units[i] = cb.Unit((b[0], b[1], b[0] + side_um, b[1] + side_um), group, f.units[i].array, f.units[i].ring)
-    return cb.draw(f)
-
-
-def post_layout_folder(netlist_dir: Path | None, plant: str | None) -> Path:
-    """The folder to report on: the one given, the planted-fault folder, or build/pex/netlist (built by
-    whirlo.verify.pex if it has no manifest)."""
+# ---- command line ------------------------------------------------------------------------------------
+def post_layout_folder(netlist_dir: Path | None) -> Path:
+    """The folder to report on: the one given, or build/pex/netlist (built by whirlo.verify.pex if it has
+    no manifest)."""
     from whirlo.verify import pex
 
-    if plant == "missized-mim":
-        out = build_dir("pex", "fault_missized_mim")
-        # the LVS gate would refuse the cell (rightly); the report must catch the fault on its own
-        pex.build(["cap_bank"], out, drawn=[missized_bank()], lvs_gate=False)
-        return out
-    if plant:
-        raise ValueError(f"unknown planted fault {plant!r} (known: missized-mim)")
     folder = Path(netlist_dir or build_dir("pex", "netlist"))
     if not (folder / pex.MANIFEST).is_file():
         pex.build(out=folder)
     return folder
 
 
-def main(argv: list[str] | None = None) -> int:
-    """CLI: measure schematic and post-layout loads, print the report; exit 1 on a FAIL, 2 on an error."""
+def run_report(folder: Path) -> list[Line]:
+    """Measure the schematic netlist/ and `folder`, return the report lines."""
     from whirlo.crystal import load_crystals
-    from whirlo.sim import SimError
     from whirlo.sizing import size
     from whirlo.spec import load_spec
-    from whirlo.verify.pex import PexError, read_kind
+
+    spec = load_spec()
+    m = measure({"sch": repo_root() / "netlist", "ext": folder}, spec.design["f_target_hz"])
+    return report(loads_of(m["sch"]), loads_of(m["ext"]), spec.design, size(spec),
+                  load_crystals()[spec.design["crystal_worst"]].rm_ohm)
+
+
+def main(argv: list[str] | None = None) -> int:
+    """CLI: measure schematic and post-layout loads, print the report; exit 1 on a FAIL, 2 on an error."""
+    from whirlo.sim import SimError
+    from whirlo.spec import load_spec
+    from whirlo.verify.pex import PexError, describe
 
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--netlist-dir", type=Path, default=None)
-    ap.add_argument("--plant", default=None, help="planted layout fault: missized-mim")
     args = ap.parse_args(argv)
     spec = load_spec()
     try:
-        folder = post_layout_folder(args.netlist_dir, args.plant)
-        kind = read_kind(folder)
-        m = measure({"sch": repo_root() / "netlist", "ext": folder}, spec.design["f_target_hz"])
+        folder = post_layout_folder(args.netlist_dir)
+        what = describe(folder)
+        lines = run_report(folder)
     except (ToolError, PexError, SimError, ValueError) as exc:
         print(f"pex_report: error: {exc}", file=sys.stderr)
         return 2
-    lines = report(loads_of(m["sch"]), loads_of(m["ext"]), spec.design, size(spec),
-                   load_crystals()[spec.design["crystal_worst"]].rm_ohm)
-    print(f"post-layout report: {folder} ({kind}); tt 27 C, {VDD_V} V, pins at {PIN_DC_V} V DC, "
-          f"{spec.design['f_target_hz'] / 1e6:g} MHz; best-code error: {AMP_PULL_NOTE}")
+    print(f"post-layout report: {folder} ({what}); the top cell's pins, tt 27 C, {VDD_V} V, pins at {PIN_DC_V} V DC,"
+          f" {spec.design['f_target_hz'] / 1e6:g} MHz, VALID held high; best-code error: {AMP_PULL_NOTE}")
     for line in lines:
         print(line.text())
     bad = [x.name for x in lines if x.ok is False]
