@@ -43,10 +43,22 @@ Cp2 xout 0 1.5p
 Cclk clk 0 50f
 
 .control
+* schematic-only begin
 save v(xin) v(xout) v(clk) v(valid) v(vdd) i(vdd) l.xxtal.lxtalm#branch v(xdut.det) v(xdut.ref) v(xdut.refv)
 + v(xdut.vbp) v(xdut.boost) v(xdut.xloop.vc)
+* schematic-only end
+* post-layout-only begin
+* the flat extracted top has no xloop hierarchy (vc inside amp_loop is not labelled in the layout)
+save v(xin) v(xout) v(clk) v(valid) v(vdd) i(vdd) l.xxtal.lxtalm#branch v(xdut.det) v(xdut.ref) v(xdut.refv)
++ v(xdut.vbp) v(xdut.boost)
+* post-layout-only end
 tran 0.5n {TSTOP} 0 {TMAX}
 write tran.raw v(xin) v(xout) v(clk) v(valid) v(vdd) i(vdd) l.xxtal.lxtalm#branch
+* schematic-only begin
 write loop.raw v(xdut.det) v(xdut.ref) v(xdut.refv) v(xdut.vbp) v(xdut.boost) v(xdut.xloop.vc)
+* schematic-only end
+* post-layout-only begin
+write loop.raw v(xdut.det) v(xdut.ref) v(xdut.refv) v(xdut.vbp) v(xdut.boost)
+* post-layout-only end
 .endc
 .end

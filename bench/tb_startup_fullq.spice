@@ -42,9 +42,20 @@ Cp2 xout 0 1.5p
 Cclk clk 0 50f
 
 .control
+* schematic-only begin
 save v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.xchirp.e2) v(xdut.xchirp.e3) v(xdut.valr)
+* schematic-only end
+* post-layout-only begin
+* the flat extracted top has no xchirp hierarchy and its layout does not label e2, e3 (chirp diagnostics)
+save v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.valr)
+* post-layout-only end
 stop when v(valid) > {VHALF}
 tran 0.5n {TSTOP} 0 {TMAX}
+* schematic-only begin
 write tran.raw v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.xchirp.e2) v(xdut.xchirp.e3) v(xdut.valr)
+* schematic-only end
+* post-layout-only begin
+write tran.raw v(xin) v(valid) i(vdd) l.xxtal.lxtalm#branch v(xdut.valr)
+* post-layout-only end
 .endc
 .end

@@ -125,6 +125,15 @@ def test_schematic_only_block_dropped_for_post_layout():
         for_netlist("* schematic-only begin\nx\n", "extracted")
 
 
+def test_post_layout_only_block_replaces_for_post_layout():
+    deck = ("* schematic-only begin\nsave v(x.a.e2) v(y)\n* schematic-only end\n"
+            "* post-layout-only begin\nsave v(y)\n* post-layout-only end\ntran\n")
+    assert [l for l in for_netlist(deck, "schematic").splitlines() if l[0] != "*"] == ["save v(x.a.e2) v(y)", "tran"]
+    assert [l for l in for_netlist(deck, "extracted").splitlines() if l[0] != "*"] == ["save v(y)", "tran"]
+    with pytest.raises(ValueError, match="never closed"):               # planted: an unclosed block
+        for_netlist("* post-layout-only begin\nx\n", "schematic")
+
+
 # ---- reduction ---------------------------------------------------------------------------------
 def _ladder(n: int, r: float, c: float) -> list[str]:
     """A -R- n1 -R- ... -R- B with c from every inner node to VSS; A and B are device terminals."""

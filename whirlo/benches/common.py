@@ -36,29 +36,38 @@ def crystal_include(name: str, rm_ohm: float | None = None, q_scale: float | Non
 
 
 SCHEMATIC_ONLY = ("* schematic-only begin", "* schematic-only end")
+POST_LAYOUT_ONLY = ("* post-layout-only begin", "* post-layout-only end")
 
 
 def for_netlist(deck: str, netlist_kind: str) -> str:
     """The deck text for a netlist kind: for a post-layout netlist the lines from a '* schematic-only
     begin' line to its '* schematic-only end' line are dropped (device-internal reads such as
-    @m.xcore.xmn... name schematic instances that an extracted netlist does not have).
+    @m.xcore.xmn... name schematic instances that an extracted netlist does not have); for the schematic
+    the lines of '* post-layout-only begin' ... '* post-layout-only end' blocks are (their replacements
+    for a post-layout netlist, e.g. the same save without a probe inside a flattened block).
     Raises ValueError on an unclosed or nested block."""
     if netlist_kind == "schematic":
-        return deck
+        return deck if POST_LAYOUT_ONLY[0] not in deck else _drop(deck, POST_LAYOUT_ONLY)
+    return _drop(deck, SCHEMATIC_ONLY)
+
+
+def _drop(deck: str, markers: tuple[str, str]) -> str:
+    """The deck without the lines between (and of) the begin/end `markers`."""
+    begin, end = markers
     out, inside = [], False
     for line in deck.splitlines():
-        if line.startswith(SCHEMATIC_ONLY[0]):
+        if line.startswith(begin):
             if inside:
-                raise ValueError("nested '* schematic-only begin' block")
+                raise ValueError(f"nested '{begin}' block")
             inside = True
-        elif line.startswith(SCHEMATIC_ONLY[1]):
+        elif line.startswith(end):
             if not inside:
-                raise ValueError("'* schematic-only end' without a begin")
+                raise ValueError(f"'{end}' without a begin")
             inside = False
         elif not inside:
             out.append(line)
     if inside:
-        raise ValueError("'* schematic-only begin' block is never closed")
+        raise ValueError(f"'{begin}' block is never closed")
     return "\n".join(out) + "\n"
 
 

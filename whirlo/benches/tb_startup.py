@@ -23,7 +23,7 @@ import numpy as np
 
 from whirlo import measure as m
 from whirlo.benches import Context
-from whirlo.benches.common import crystal_include, gates
+from whirlo.benches.common import crystal_include, for_netlist, gates
 from whirlo.benches.startup_core import MOTIONAL, chirp_figures, energy_to_s
 from whirlo.crystal import load_crystals
 from whirlo.pdk import repo_root
@@ -49,12 +49,17 @@ def _params(ctx: Context, crystal: str, t_stop_s: float) -> dict:
             "TOP": TOP, "VHALF": c.vdd_v / 2, **gates(CODE, c.vdd_v, prefix="T"), **ctx.base_params()}
 
 
+def _deck(name: str, ctx: Context) -> str:
+    """bench/<name> for the context's netlist kind (a post-layout top drops the probes inside blocks)."""
+    return for_netlist((repo_root() / "bench" / name).read_text(), ctx.netlist_kind)
+
+
 def jobs(ctx: Context) -> list[Job]:
     """The full-Q run to VALID and the reduced-Q run to regulation, at one corner."""
     c = ctx.corner
-    full = Job(repo_root() / "bench" / "tb_startup_fullq.spice", c.process, c.temp_c, c.vdd_v,
+    full = Job(_deck("tb_startup_fullq.spice", ctx), c.process, c.temp_c, c.vdd_v,
                tuple(_params(ctx, "nominal", T_FULL_S).items()), name=ctx.name(NAME, "fullq"), timeout_s=20000)
-    reduced = Job(repo_root() / "bench" / "tb_startup.spice", c.process, c.temp_c, c.vdd_v,
+    reduced = Job(_deck("tb_startup.spice", ctx), c.process, c.temp_c, c.vdd_v,
                   tuple(_params(ctx, "reduced_q", T_STOP_S).items()), name=ctx.name(NAME), timeout_s=3600)
     return [full, reduced]
 
@@ -66,8 +71,14 @@ def valid_edge_s(res, vdd_v: float) -> float:
     return float(up[0]) if len(up) else math.nan
 
 
-def full_q(res, vdd_v: float) -> dict[str, float]:
-    """t_valid (s), e_start (J) and the chirp diagnostics from the full-Q run (nan rows if VALID never rose)."""
+def full_q(res, vdd_v: float, internal: bool = True) -> dict[str, float]:
+    """t_valid (s), e_start (J) and the chirp diagnostics from the full-Q run (nan rows if VALID never rose).
+    internal=False (a post-layout top: no e2, e3 probes): the rows only."""
+    if not internal:
+        t_edge = valid_edge_s(res, vdd_v)
+        if math.isnan(t_edge):
+            return {"t_valid": math.nan, "e_start": math.nan}
+        return {"t_valid": t_edge - T_EN_S, "e_start": energy_to_s(res, T_EN_S, t_edge, vdd_v)}
     fig = chirp_figures(res, T_EN_S, vdd_v, E2)
     t_edge = valid_edge_s(res, vdd_v)
     t = res.vec("tran", "time")
@@ -107,7 +118,8 @@ def steady(res) -> dict[str, float]:
 def figures(ctx: Context, results) -> dict[str, float]:
     """Every row value (plus diagnostic figures) from the two results of jobs(ctx)."""
     full, reduced = results
-    return {**full_q(full, ctx.corner.vdd_v), **steady(reduced), "temp_c": ctx.corner.temp_c}
+    return {**full_q(full, ctx.corner.vdd_v, ctx.netlist_kind == "schematic"), **steady(reduced),
+            "temp_c": ctx.corner.temp_c}
 
 
 def rows_from(ctx: Context, fig: dict) -> list:
