@@ -55,7 +55,8 @@ def test_compose_keeps_undrawn_schematic_devices_and_port_order():
     assert ports == ["XIN", "XOUT", "EN", "VSS"]                  # the schematic's order
     assert body[0] == "Xpex XOUT XIN VSS VSS core_pex"                  # VSUB joined to VSS
     assert parse_subckt(text, "core_pex")[0] == ["XOUT", "XIN", "VSS", "VSUB"]
-    assert ".options klu" in text
+    assert ".options klu" not in text                                   # only the top's bench form asks for KLU
+    assert ".options klu" in compose("core", SCH, PEX, "pair_flat", {"XMN"}, reduce=False, fingers=True)[0]
 
 
 def test_labelled_internal_net_becomes_a_probe_port():

@@ -223,14 +223,35 @@ def swap(line: tuple[str, str, str]) -> str:
     return f"netlist copy {file}: {old} -> {new}"
 
 
-def results(rows: dict, lay: dict) -> list[Result]:
+def pulling_catch(outcomes) -> Catch:
+    """Catch of the pulling check from extraction (whirlo/verify/pex_faults.py): (clean, planted) outcomes,
+    or the exception that stopped it."""
+    if isinstance(outcomes, Exception):
+        return Catch(Outcome("pulling from extraction", False), None,
+                     error=f"{type(outcomes).__name__}: {outcomes}")
+    return Catch(*outcomes)
+
+
+def pulling_task(cells: dict) -> Callable[[], object]:
+    """The task extracting the clean and the mis-sized bank and judging the C1 pulling line on each."""
+    from whirlo.pdk import build_dir
+    from whirlo.verify.pex_faults import pulling_outcomes
+
+    def task():
+        clean = cells["cap_bank"]
+        planted = fl.mim_missized("cap_bank")          # the same fault, drawn under the bank's own name
+        return pulling_outcomes(clean, planted, build_dir("faults", "pex"))
+    return task
+
+
+def results(rows: dict, lay: dict, pull_out=None) -> list[Result]:
     """One Result per planted fault, in the brief's order."""
+    pull = pulling_catch(pull_out if pull_out is not None else RuntimeError("pulling check not run"))
     return [
         Result("F1 core NMOS shrunk", swap(nmos_line()),
                [row_catch(rows, "nmos_shrunk", "rn_start_x_esr"), row_catch(rows, "nmos_shrunk", "t_valid")]),
         Result("F2 load MiM mis-sized in layout", f"cap_bank: XIN load plate {fl.MISSIZED_PLATE} drawn {fl.MISSIZE_FRACTION:g} x its width",
-               [fl.layout_catch(lay, "LVS", "cap_bank", "mim_missized")],
-               pending=["pulling row from extraction (helper pex's report, not on main yet)"]),
+               [fl.layout_catch(lay, "LVS", "cap_bank", "mim_missized"), pull]),
         Result("F3 detector diode opened", swap(diode_line()),
                [valid_catch(rows, "open_diode"), row_catch(rows, "open_diode", "t_valid")]),
         Result("F4 MiM generator spacing cut", f"cap_bank generator: plate gap ROW_GAP = capm.2a x {fl.SPACE_CUT_FRACTION:g}",
@@ -252,8 +273,8 @@ def run_faults() -> list[Result]:
     cells = fl.layout_cells()
     st, sim_rows = sim_tasks()
     lt, lay_out = fl.layout_tasks(cells)
-    done = run_all(st + lt)
-    return results(sim_rows(done[:len(st)]), lay_out(done[len(st):]))
+    done = run_all([pulling_task(cells)] + st + lt)
+    return results(sim_rows(done[1:1 + len(st)]), lay_out(done[1 + len(st):]), done[0])
 
 
 def main(argv: list[str] | None = None) -> int:

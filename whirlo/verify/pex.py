@@ -165,8 +165,9 @@ def compose(subckt: str, schematic: str, pex: str, pex_cell: str, drawn: set[str
     inner = f"{subckt}_pex"
     text = [f"* {subckt}: post-layout netlist (Magic R+C extraction of cell {pex_cell.removesuffix('_flat')}),",
             "* written by whirlo/verify/pex.py; the wrapper keeps the schematic's subckt name and port order.",
-            "* KLU: ngspice's default sparse solver took 82 s for tb_negres with the post-layout blocks, KLU 30 s.",
-            ".options klu",
+            *(["* KLU: the top's bench form, 1 us of tb_startup: 79 s with KLU, > 300 s with ngspice's default",
+                "* solver; for the blocks and the report's operating points the default is faster (KLU: 5 s per",
+                "* op of the bank alone, default 0.3 s).", ".options klu"] if fingers else []),
             f".subckt {inner} {' '.join(pex_ports)}", *pex_body, f".ends {inner}", "",
             f".subckt {subckt} {' '.join(sch_ports)}", f"Xpex {' '.join(nets)} {inner}"]
     if kept:

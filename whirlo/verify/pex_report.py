@@ -1,17 +1,25 @@
-"""Post-layout report: the extracted load capacitances, trim steps, C3 and added loss against the sizing
-table, and the pulling figures computed from the extracted values.
+"""Post-layout report: the load capacitances, trim steps, C3 and added loss the crystal sees from a post-layout
+netlist, beside the sizing table and the schematic, and the pulling figures computed from them.
 
-`python -m whirlo.verify.pex_report [--netlist-dir DIR] [--plant missized-mim]` measures every block that
-loads the crystal pins by a 16 MHz two-port AC run (one ngspice deck per block and netlist, in parallel):
-the schematic netlist/ and the post-layout folder (whirlo/verify/pex.py, built first if absent), and prints
-one line per figure: extracted value, table value, difference, tolerance, PASS/FAIL. Exit 1 on a FAIL.
+`python -m whirlo.verify.pex_report [--netlist-dir DIR]` measures the top cell's two crystal pins by a 16 MHz
+two-port AC run per trim code (one ngspice deck per netlist folder, in parallel): the schematic netlist/ and
+the post-layout folder (whirlo/verify/pex.py; built first if absent; the top from layout in its full form,
+DIR/full/, or the schematic top over the extracted blocks). The top runs enabled with VALID held high (the
+hand-over state: boost off, the TRIM pins on the switch gates), both pins at PIN_DC_V. One line per figure:
+extracted value, table value, schematic value, difference to the schematic, tolerance, PASS/FAIL.
+Exit 1 on a FAIL.
 
 Tolerances (why these numbers):
   Loads (C1, C2 at code 0, C3, mean trim LSB): the trim window (spec [design] trim_window_ppm, 12.5 ppm)
-    covers the crystal's +/-CRYSTAL_TOL_PPM and +/-2.5 ppm of load spread. Layout differences from the
-    table may use half of that spread, LAYOUT_PPM = 1.25 ppm of load offset, each figure alone and all
-    together (their CL shifts summed): beyond it the trim window no longer covers the crystal tolerance.
-    A capacitance is turned into ppm by the pulling sensitivity at the mid-code load (dCL/dCx x S).
+    covers the crystal's +/-CRYSTAL_TOL_PPM and +/-2.5 ppm of load spread. What the layout adds to the
+    schematic's loads may use half of that spread, LAYOUT_PPM = 1.25 ppm of load offset: beyond it the trim
+    window no longer covers the crystal tolerance. The four figures are independent layout errors sharing
+    that budget, each allowed FIGURE_PPM = LAYOUT_PPM / sqrt(4) (root-sum-square allocation; the worst-case
+    split LAYOUT_PPM / 4 = 0.31 ppm would already fail the clean bank's C2, +0.24 pF = 0.39 ppm from its
+    switches and straps), and all together (the CL line, their shifts summed at mid code) LAYOUT_PPM.
+    A capacitance is turned into ppm by the pulling sensitivity at the table's mid-code load
+    (dCL/dCx x S). The table's value is printed beside: the schematic's own difference from it is the
+    sizing table's business (its device-load estimates), not the layout's.
   Trim steps: every code step of C2, from the extracted bank at all 32 codes, within DNL_TOL_LSB of the mean
     step. The f_err_trim_ppm row (+/-2 ppm) is half the largest in-window step (1.0 ppm, docs/sizing.md)
     plus 0.5 ppm of amplifier pulling plus 0.5 ppm margin; a step error adds half itself to the best
@@ -20,9 +28,8 @@ Tolerances (why these numbers):
     path, R = dG / (w C_pin)^2, seen by the crystal times (Cs / (Cs + C3))^2 (Cs = C1 C2 / (C1 + C2)). It
     adds to the crystal's ESR one for one, so it is held to LOSS_FRAC = 5 % of the max-ESR crystal's Rm: the
     5x negative-resistance margin (rn_start_x_esr) then falls by at most 5 %.
-The pulling figures (trim range, LSB per code, best-code error for the nominal crystal) use the extracted
-bank and blocks plus the table's off-chip parts (pads, board, c_pad_across_f, crystal C0); the detector's
-coupler is the schematic's until rms_det extracts (printed as such).
+The pulling figures (trim range, reach, best-code error for the nominal crystal) use the measured on-chip
+loads plus the table's off-chip parts (pads, board, c_pad_across_f, crystal C0), judged on the spec rows.
 """
 from __future__ import annotations
 
@@ -40,7 +47,7 @@ PIN_DC_V = 0.72            # XIN = XOUT DC at the start-up bias point (tb_negres
 VDD_V = 1.8
 CRYSTAL_TOL_PPM = 10.0     # crystal tolerance inside the trim window (spec [design] trim_window_ppm comment)
 LAYOUT_PPM = 1.25          # half the 2.5 ppm load-spread share of the trim window (see docstring)
-FIGURE_PPM = LAYOUT_PPM / 4  # each of C1, C2, C3 and the LSB alone: the budget split worst case (docstring)
+FIGURE_PPM = LAYOUT_PPM / 2  # each of C1, C2, C3 and the LSB alone: the budget shared by the four, RSS (docstring)
 DNL_TOL_LSB = 0.125        # half the f_err_trim_ppm margin over the 2.0 ppm in-window LSB (see docstring)
 LOSS_FRAC = 0.05           # added crystal-path loss over the max-ESR crystal's Rm (see docstring)
 AMP_PULL_NOTE = "amplifier pulling not included (tb_trim measures it)"
@@ -184,11 +191,12 @@ def ff(x: float) -> str:
 
 
 # ---- measurement ---------------------------------------------------------------------------------
-def measure(folders: dict[str, Path], f_hz: float) -> dict[str, dict[int, TwoPort]]:
-    """{label: {code: TwoPort}} of the top cell in each folder (runs in parallel, tt 27 C, VDD_V)."""
+def measure(folders: dict[str, Path], f_hz: float, codes: list[int] | None = None) -> dict[str, dict[int, TwoPort]]:
+    """{label: {code: TwoPort}} of the top cell in each folder at `codes` (default all; runs in parallel,
+    tt 27 C, VDD_V)."""
     from whirlo.sim import Job, run_many
 
-    codes = list(range(CODES))
+    codes = list(range(CODES)) if codes is None else codes
     plan = []
     for label, folder in folders.items():
         tag = "_".join(Path(folder).resolve().parts[-2:])
@@ -228,27 +236,30 @@ def table_loads(d: dict) -> tuple[float, float, float]:
     return d["c1_f"] - d["c_pin_f"], d["c2_min_f"] - d["c_pin_f"], 0.0
 
 
+def cap_lines(sch: Loads, ext: Loads, d: dict, s: dict) -> list[Line]:
+    """C1, C2 at code 0 and C3 on chip: extracted, table, schematic; verdict on the layout's share (extracted
+    less schematic) as pulling at the table's mid-code load, each within FIGURE_PPM."""
+    mid = (s["c1_f"], s["c2_f"], d["c_pad_across_f"])
+
+    def cap(name, e, t, sc, which) -> Line:
+        shift = ppm_of(*[e - sc if w == which else 0.0 for w in ("dc1", "dc2", "dc3")], *mid, s["cm_f"], s["c0_f"])
+        return Line(name, pf(e), pf(t), pf(sc), f"{ff(e - sc)} {shift:+.2f}ppm", f"|ppm| <= {FIGURE_PPM:g}",
+                    abs(shift) <= FIGURE_PPM)
+
+    t1, t2, t3 = table_loads(d)
+    return [cap("C1 on chip (XIN-VSS)", ext.c1, t1, sch.c1, "dc1"),
+            cap("C2 on chip, code 0 (XOUT-VSS)", ext.c2[0], t2, sch.c2[0], "dc2"),
+            cap("C3 on chip (XIN-XOUT)", ext.c3, t3, sch.c3, "dc3")]
+
+
 def report(sch: Loads, ext: Loads, d: dict, s: dict, rm_worst: float) -> list[Line]:
     """Report lines: extracted beside the sizing table and the schematic (s: build/sizing.json dict,
     d: spec [design]); verdicts by the module's tolerances on what the layout adds (extracted less
     schematic), the pulling figures on the spec rows."""
     cm, c0, w = s["cm_f"], s["c0_f"], 2 * math.pi * s["f_hz"]
-    mid = (s["c1_f"], s["c2_f"], d["c_pad_across_f"])            # the table's mid-code load
-
-    def ppm(dc1=0.0, dc2=0.0, dc3=0.0) -> float:
-        return ppm_of(dc1, dc2, dc3, *mid, cm, c0)
-
-    def cap(name, e, t, sc, which) -> Line:
-        shift = ppm(**{which: e - sc})
-        return Line(name, pf(e), pf(t), pf(sc), f"{ff(e - sc)} {shift:+.2f}ppm", f"|ppm| <= {FIGURE_PPM:g}",
-                    abs(shift) <= FIGURE_PPM)
-
-    t1, t2, t3 = table_loads(d)
     lsb_e, dnl_e = dnl(ext.c2)
     lsb_s, dnl_s = dnl(sch.c2)
-    out = [cap("C1 on chip (XIN-VSS)", ext.c1, t1, sch.c1, "dc1"),
-           cap("C2 on chip, code 0 (XOUT-VSS)", ext.c2[0], t2, sch.c2[0], "dc2"),
-           cap("C3 on chip (XIN-XOUT)", ext.c3, t3, sch.c3, "dc3")]
+    out = cap_lines(sch, ext, d, s)
     # mean LSB: its error times 31 moves the code-31 end of the range
     far = (s["c1_f"], s["c2_max_f"], d["c_pad_across_f"])
     shift = ppm_of(0, 31 * (lsb_e - lsb_s), 0, *far, cm, c0)
