@@ -10,6 +10,12 @@ nodes are merged, terminal by terminal (all drains into one node, ...), and the 
 of multiplicity m (a 20-finger pfet as nf=20 finds no model bin; m of identical fingers is exact),
 junction areas and perimeters the group's mean per finger. Every resistor between different nodes stays:
 the route from each transistor to the pins and to the other blocks is kept whole.
+Checked on a drawn top (the pin two-port at 16 MHz, codes 0 and 31): C1 16.154 / 16.153 pF, C2 9.908 /
+9.892 pF, C3 231 / 231 fF, G1 81.4 / 81.6 uS, |Y21| 6.20 / 6.16 mS (this form / the full one), at ~0.6 of
+the full form's time per transient step. Merging further, every net inside each block's outline into one
+node (channel routes kept), ran ~2x faster still but moved C2 at code 0 from 9.9 to 15.2 pF and C3 to
+-1.1 pF: the shared supply resistance inside the blocks carries the core's current past the bias and loop
+(a ground-return feedback the full network shows too, weaker), so it is not used.
 Pure functions on subckt body lines.
 """
 from __future__ import annotations
@@ -93,3 +99,4 @@ def combine_fingers(body: list[str]) -> tuple[list[str], dict]:
             out.append(" ".join([pos[0], *[find(x) for x in pos[1:-1]], pos[-1], *[x for x in w if "=" in x]]))
     return out, {"fet_in": sum(len(g) for g in groups.values()), "fet_out": len(groups),
                  "nodes_merged": len(parent)}
+
