@@ -1,23 +1,32 @@
 """Post-layout netlists: Magic R+C extraction of drawn cells, turned into a netlist folder that the benches
 run in place of netlist/ (same file names, same subckt names and port order).
 
-`python -m whirlo.verify.pex [--cells a,b] [--out DIR]` draws the cells, holds each to netgen LVS first (a
-cell whose layout does not match its schematic is never extracted into a bench netlist: its file stays the
-schematic one and the reason is printed and recorded), extracts the rest flattened with R and C
-(magic_extract.tcl mode pex) and writes DIR (default build/pex/netlist/) with MANIFEST.json:
+`python -m whirlo.verify.pex [--cells a,b] [--out DIR]` draws the cells (every catalog block and the top cell
+whirlo_xo16m by default), holds each to netgen LVS first (a cell whose layout does not match its schematic
+is never extracted into a bench netlist: its file stays the schematic one and the reason is printed and
+recorded), extracts the rest flattened with R and C (magic_extract.tcl mode pex) and writes DIR (default
+build/pex/netlist/) with MANIFEST.json:
 
   <subckt>.spice  extracted: `.subckt <subckt>_pex <Magic's ports>` (the flat R+C netlist) plus a wrapper
                   `.subckt <subckt> <schematic ports>` that calls it, ports joined by name (the substrate
                   port VSUB joins VSS); a schematic device the cell does not draw (xo_core's bias resistor
                   and switch: the cell xo_pair holds only MN and MP) stays in the wrapper as in the schematic.
-                  schematic: a copy of netlist/<subckt>.spice.
-  MANIFEST.json   kind: "extracted" only if every file is wholly from layout, else "block-extracted"
-                  (the label rows.csv gets: a block-extracted run is never reported as netlist=extracted);
-                  per file its origin (extracted | extracted+schematic | schematic), cell and reason.
+                  The top's file is its bench form (fingers combined, pex_lump); DIR/full/ holds its full
+                  network (pex_report). schematic: a copy of netlist/<subckt>.spice.
+  MANIFEST.json   per file its origin (extracted | extracted+schematic | schematic), cell, reason, reduction
+                  and the met4-over-MiM capacitance taken out; block_kind. The rows of a bench are labelled
+                  by bench_kind: "extracted" only for a bench that instantiates the top (its module names
+                  TOP) when the top is wholly from layout (flat: it reads no block file), "block-extracted"
+                  for a bench built from blocks with some of them from layout; flow refuses anything else.
+Corrections to Magic's output, each checked on a lone MiM and on the drawn cells:
+  capacitances rebuilt once each from the .ext file (pex_caps: extresist double-counts couplings to the
+    substrate and drops those of nets it renames); the met4-over-MiM term taken out per plate (pex_mim,
+    mim_overlap); a cell without a tap gets its substrate label apart from its metal VSS (substrate_apart).
+The top's internal nets are labelled at a block pin of each (top_drawn), so they keep the schematic's
+names: bench probes such as v(xdut.det) work, and so do the report's nets.
 Work files (GDS, LVS and Magic output) go to DIR_work/. Magic's network is reduced by eliminating fast
-internal nodes (pex_reduce; cap_bank's C at 16 MHz identical to 4 digits with and without, C1 16.298 pF,
-G1 73.6 uS); a schematic internal net that the layout labels becomes a port of <subckt>_pex, so bench
-probes of internal nodes (v(xsq.s1)) work once the layout labels them (unlabelled: ngspice names the node).
+internal nodes (pex_reduce); a schematic internal net that the layout labels becomes a port of
+<subckt>_pex, so bench probes of internal nodes work once the layout labels them.
 """
 from __future__ import annotations
 

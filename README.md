@@ -31,7 +31,7 @@ Other targets:
 | `make views` / `make datasheet` | symbol, Verilog model and LEF (from the complete top); docs/datasheet.md from the measured rows |
 | `make faults` | planted faults (schematic and layout) with the checks that must catch each; one line per fault, exit 1 if any escaped |
 | `make startup-corners` / `make chirp-range` | slower start-up checks (full-Q to VALID at the ci corners and max ESR; chirp range over all 45 corners) |
-| `make pex` / `make pex-report` / `make postlayout` | Magic R+C extraction into build/pex/netlist/ (a netlist folder the benches run unchanged); the extracted loads, trim steps, C3, added loss and pulling against the sizing table; both plus the benches at the ci corners on it, every row beside its schematic value |
+| `make pex` / `make pex-report` / `make postlayout` | Magic R+C extraction of every block and the top cell into build/pex/netlist/ (a netlist folder the benches run unchanged; capacitances rebuilt once from Magic's .ext, met4-over-MiM term removed); the crystal pins' loads, trim steps, C3, added loss and pulling from it beside the sizing table and the schematic; both plus the benches at the ci corners on it (rows of benches of the top `extracted`, of benches of blocks `block-extracted`), every row beside its schematic value |
 
 ## Folder map
 
