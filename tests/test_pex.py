@@ -244,3 +244,16 @@ def test_checker_prints_post_layout_beside_schematic():
     assert "25.5 x" in tt and "block-extracted" in tt and "24.3 x" in tt and "-1.2 x" in tt
     ss = next(x for x in lines if "ss/125C" in x)
     assert "schematic            -" in ss and "20 x" in ss               # no schematic value there: '-'
+
+
+def test_faults_pulling_catch_verdicts():
+    """faults F2's pulling check (whirlo/verify/pex_faults.py) as a Catch: caught only when the clean bank
+    passes and the planted one fails; an error is no catch (planted: a missing tool)."""
+    from whirlo import faults as F
+    from whirlo.faults_verdict import Outcome
+
+    ok, bad = Outcome("pulling", True), Outcome("pulling", False)
+    assert F.pulling_catch((ok, bad)).caught
+    assert not F.pulling_catch((ok, ok)).caught
+    err = F.pulling_catch(RuntimeError("magic not found"))
+    assert not err.caught and "magic not found" in err.line()
