@@ -1,7 +1,10 @@
 """Run benches over a corner set in parallel and write their measured rows (build/results/parts/).
 
 `python -m whirlo.flow --set ci --benches tb_negres,tb_startup [--netlist extracted --netlist-dir DIR]`
-prints the wall time of each stage. A failing simulation stops the run with the deck's name: no result is
+prints the wall time of each stage. A post-layout folder (whirlo/verify/pex.py) carries its kind in
+MANIFEST.json; the flow refuses to label rows with another kind than the folder's (a folder with schematic
+blocks in it is never reported as netlist=extracted).
+A failing simulation stops the run with the deck's name: no result is
 silently dropped.
 """
 from __future__ import annotations
@@ -10,6 +13,7 @@ import argparse
 import importlib
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from whirlo import mcstats
@@ -18,7 +22,11 @@ from whirlo.corners import load_set
 from whirlo.pdk import build_dir, repo_root
 from whirlo.rows import merge, write_part
 from whirlo.sim import Job, SimError, run_many
-from whirlo.spec import fmt_si, load_spec
+from whirlo.spec import NETLISTS, fmt_si, load_spec
+
+# A post-layout netlist has ~10x the elements of the schematic (R+C networks, every finger its own device):
+# tb_startup's first microsecond took 28 s on the schematic and 263 s with the extracted blocks (tt, one core).
+POSTLAYOUT_TIMEOUT_FACTOR = 12
 
 
 def all_benches() -> list[str]:
@@ -52,9 +60,10 @@ def _drop_superseded(bench: str, kind: str, corner_set: str) -> None:
 def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic",
         netlist_dir: Path | None = None, short: bool = True) -> list:
     """Run the benches at every corner of the set; write one part file per bench; return all measurements."""
-    netlist_dir = netlist_dir or repo_root() / "netlist"
+    netlist_dir = Path(netlist_dir or repo_root() / "netlist").resolve()   # decks run in their own folder
     corners = load_set(corner_set)
     benches = [load_bench(b) for b in bench_names]
+    check_kind(netlist_kind, netlist_dir, benches)
     ctxs = [Context(corner, netlist_dir, netlist_kind, short) for corner in corners]
     plan: list[tuple[object, Context | None, list[Job]]] = []
     for bench in benches:
@@ -62,6 +71,9 @@ def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic"
         if hasattr(bench, "shared_jobs"):
             plan.append((bench, None, bench.shared_jobs(ctxs)))
         plan += [(bench, ctx, bench.jobs(ctx)) for ctx in ctxs]
+    if netlist_kind != "schematic":
+        plan = [(b, c, [replace(j, timeout_s=j.timeout_s * POSTLAYOUT_TIMEOUT_FACTOR) for j in jobs])
+                for b, c, jobs in plan]
     t0 = time.monotonic()
     flat = [job for _, _, jobs in plan for job in jobs]
     results = iter(run_many(flat))
@@ -86,6 +98,25 @@ def run(bench_names: list[str], corner_set: str, netlist_kind: str = "schematic"
     return everything
 
 
+def check_kind(netlist_kind: str, netlist_dir: Path, benches: list | None = None) -> None:
+    """Raise ValueError unless every bench's rows on the folder are of the kind they will be labelled with
+    (a post-layout folder's manifest says which: whirlo.verify.pex.bench_kind)."""
+    if netlist_kind == "schematic":
+        if (Path(netlist_dir) / "MANIFEST.json").is_file():
+            raise ValueError(f"{netlist_dir} is a post-layout folder; run it with --netlist "
+                             "extracted or block-extracted")
+        return
+    from whirlo.verify.pex import PexError, read_kind
+
+    for bench in benches or []:
+        try:
+            kind = read_kind(netlist_dir, bench)
+        except PexError as exc:
+            raise ValueError(f"{bench.NAME}: {exc}") from exc
+        if kind != netlist_kind:
+            raise ValueError(f"--netlist {netlist_kind}, but {bench.NAME} on {netlist_dir} gives {kind} rows")
+
+
 def print_mc_summary(meas: list) -> None:
     """Mean, sigma and worst seed of every row measured over Monte Carlo seeds (nothing if none)."""
     spec = load_spec()
@@ -101,7 +132,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--set", default="typ")
     ap.add_argument("--benches", required=True, help="comma-separated bench names, or 'all'")
-    ap.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
+    ap.add_argument("--netlist", default="schematic", choices=NETLISTS)
     ap.add_argument("--netlist-dir", type=Path, default=None)
     ap.add_argument("--long", action="store_true", help="sign-off transients instead of the CI form")
     args = ap.parse_args(argv)
