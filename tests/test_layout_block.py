@@ -186,3 +186,39 @@ def test_generator_cells_draw_above_met2_only_their_own_mims(name):
 
     (d,) = blocks((name,))
     assert above_met2_outside_mims(d.cell) == []
+
+
+def test_ll_logic_cells_are_expanded():
+    """lg_inv_ll / lg_nor2_ll (L = 0.35 um) flatten like lg_inv / lg_nor2."""
+    _, devs = flat_devices("xo_chirp")
+    assert devs["XCH/XMPB"].nodes == ("CHIRP", "E1", "XCH/np", "VDD") and devs["XCH/XMPB"].l == 0.35
+    assert devs["XIE/XMN"].nodes == ("ENB", "EN", "VSS", "VSS")
+
+
+def test_pfet_row_takes_its_well_net():
+    """xo_chirp's ring pfets sit on VDDR: their row's n-tap rail is VDDR; one row holding a VDD and a
+    VDDR pfet (planted) is refused, as two wells would be needed."""
+    from whirlo.layout.block_plan import Plan, well_net
+    _, devs = flat_devices("xo_chirp")
+    assert well_net(devs["XA3"]) == "VDDR" and well_net(devs["XGA3"]) == "VDD"
+    assert well_net(devs["XA1"]) == "VSS"
+    u, _ = Plan("xo_chirp", {}).unit("XA3", "t_xa3", True)
+    assert u.body == "VDDR"
+    with pytest.raises(ValueError, match="one nwell net"):
+        block("xo_chirp", [Band(top=["XA3", "XGA3"])], "mixed_wells")
+
+
+def test_finger_limit_per_device():
+    """finger_max lets a MOS capacitor keep fewer, wider fingers; beyond the tap-distance limit the MOS
+    primitive refuses, and a limit for a device that is no MOS is refused."""
+    from whirlo.layout.block_plan import Plan
+    ct = Plan("xo_chirp", {}).devs["XCT"]
+    assert (ct.w, ct.count) == (15.0, 1)
+    u5, _ = Plan("xo_chirp", {}).unit("XCT", "t_ct5", False)
+    u75, _ = Plan("xo_chirp", {}, finger_max={"XCT": 7.5}).unit("XCT", "t_ct75", False)
+    poly = lambda u: sum(1 for p in u.cell.polygons if (p.layer, p.datatype) == (66, 20))   # noqa: E731
+    assert poly(u5) > poly(u75)
+    with pytest.raises(ValueError):
+        Plan("xo_chirp", {}, finger_max={"XCT": 15.0}).unit("XCT", "t_ct15", False)
+    with pytest.raises(ValueError, match="not a MOS"):
+        Plan("xo_chirp", {}, finger_max={"XC1": 7.5})

@@ -251,3 +251,21 @@ def test_committed_lef_is_current(top):
 
     committed = (repo_root() / "views" / f"{T.CELL}.lef").read_text()
     assert committed == lef.render(lef.abstract(top.drawn, top.boundary))
+
+
+def test_via1_in_a_thin_wide_overlap_keeps_the_one_direction_enclosure():
+    """A 0.28 um stub across a 1.54 um track (XIN's width): the cuts keep via.5a / m2.5 (0.085 um) along the
+    box, since across it only the 0.065 um the stub allows is left. The old rule (0.055 um on every side
+    when the box is thinner than a track) filled the box to 0.055 um along it: planted below."""
+    def margins(enc_long):
+        cell = gdstk.Cell("probe_via")
+        rt = C.Router(cell)
+        if enc_long is None:
+            rt.via1((0.0, 0.0, 1.54, 0.28), "XIN")
+        else:
+            from whirlo.layout.geom import cuts
+            cuts(cell, "via", (0.0, 0.0, 1.54, 0.28), T.R.VIA1, T.R.VIA1_SPACE, enc_long, 0.065)
+        xs = [p.bounding_box() for p in cell.polygons]
+        return min(b[0][0] for b in xs), 1.54 - max(b[1][0] for b in xs)
+    assert min(margins(None)) >= T.R.M1_ENC_VIA1_1DIR - 1e-9
+    assert min(margins(T.R.M2_ENC_VIA1)) < T.R.M1_ENC_VIA1_1DIR                        # planted: the old rule

@@ -115,12 +115,16 @@ def _top(top: gdstk.Cell, units: list, y_rail: float, x0: float) -> dict:
 
 def _rails(top: gdstk.Cell, row: dict, units: list, y_rail: float, flip: bool) -> dict:
     """Rails of a placed row whose tap band lies at y_rail. pfets: one nwell, n-tap rail VDD and
-    p-tap rail VSS (beyond it, away from the channel), tied by two risers right of the row;
+    p-tap rail VSS (beyond it, away from the channel), tied by two risers right of the row (the
+    n-tap rail carries the pfets' bulk net: VDD, or another supply for a row of its own);
     nfets: p-tap rail VSS. The risers run to the row's channel edge."""
     kinds = {u.sub is not None for u, _, _ in units}
     if len(kinds) > 1:
         raise ValueError("a row with pfets holds pfets only")
-    rails = [("VDD" if kinds == {True} else "VSS", (y_rail, y_rail + TAP_STRIP_W))]
+    wells = {u.body for u, _, _ in units}
+    if kinds == {True} and len(wells) > 1:
+        raise ValueError(f"a pfet row holds one nwell net, not {sorted(wells)}")
+    rails = [(wells.pop() if kinds == {True} else "VSS", (y_rail, y_rail + TAP_STRIP_W))]
     if kinds == {True}:
         u, _, dy = row["placed"][0]
         rails.append(("VSS", (dy - u.sub[3], dy - u.sub[1]) if flip else (dy + u.sub[1], dy + u.sub[3])))
@@ -231,13 +235,15 @@ def _check_stubs(stubs: list) -> None:
 
 
 def block(cell: str, plan: list, name: str | None = None, faults: dict | None = None,
-          currents: dict | None = None) -> Drawn:
+          currents: dict | None = None, finger_max: dict | None = None) -> Drawn:
     """Draw `cell` (netlist/<cell>.spice) to `plan` (list of Band). faults: {instance: {"w": finger
     W um | "l": resistor L um | "drop": "DGS" terminals left unrouted}}, planted LVS faults.
     currents: {MOS instance: A}, the larger of its DC and RMS drain current; its nets become wide
     (met1/met2 and via1 counts sized by whirlo/layout/em.py, from unit risers to the pins).
+    finger_max: {MOS instance: um}, a wider finger limit than FINGER_W_MAX (block_plan.py), for MOS
+    capacitors whose row height matters less than the contact strips' share of their area.
     Returns the cell (named `name`), its pins and the reference netlist (the netlist file)."""
-    pl = Plan(cell, faults or {}, currents)
+    pl = Plan(cell, faults or {}, currents, finger_max)
     name = name or cell
     top = gdstk.Cell(name)
     chans, later, y, x_end = [], [], 0.0, 0.0

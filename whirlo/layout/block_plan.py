@@ -22,10 +22,17 @@ class Band:
     caps_over: bool = False       # caps placed after all bands, over the block's whole height
 
 
-def _split(dev: Dev, k: int) -> tuple[int, float]:
+def well_net(dev: Dev) -> str:
+    """The rail a MOS sits on: VSS (p-tap) for nfets; for a pfet its own bulk, the n-tap rail of its
+    row's nwell (VDD, or a switched supply such as xo_chirp's VDDR: such pfets get a row of their own)."""
+    return dev.nodes[3] if dev.kind == "pfet" else "VSS"
+
+
+def _split(dev: Dev, k: int, w_max: float = FINGER_W_MAX) -> tuple[int, float]:
     """(fingers, finger W) of one of k equal parts of a MOS: k divides the finger count, or a
-    single finger is cut into k narrower ones; a finger wider than FINGER_W_MAX is then cut into
-    equal narrower ones (same total W and L; netgen adds parallel W)."""
+    single finger is cut into k narrower ones; a finger wider than w_max (FINGER_W_MAX unless the
+    block asks for more, e.g. for a MOS capacitor) is then cut into equal narrower ones (same total
+    W and L; netgen adds parallel W)."""
     if dev.count % k == 0:
         count, w = dev.count // k, dev.w
     else:
@@ -33,20 +40,24 @@ def _split(dev: Dev, k: int) -> tuple[int, float]:
         if dev.count != 1 or abs(w * k - dev.w) > 1e-6 or w < R.FET_MIN_W:
             raise ValueError(f"{dev.name}: {dev.count} x W={dev.w} does not split into {k} equal parts")
     cut = 1
-    while w / cut > FINGER_W_MAX + 1e-9 or abs(snap(w / cut) * cut - w) > 1e-6:
+    while w / cut > w_max + 1e-9 or abs(snap(w / cut) * cut - w) > 1e-6:
         cut += 1
         if w / cut < R.FET_MIN_W:
-            raise ValueError(f"{dev.name}: finger W={w} has no equal grid split below {FINGER_W_MAX}")
+            raise ValueError(f"{dev.name}: finger W={w} has no equal grid split below {w_max}")
     return count * cut, snap(w / cut)
 
 
 class Plan:
     """Entries resolved against the netlist; counts parts so that every device is drawn once."""
 
-    def __init__(self, cell: str, faults: dict, currents: dict | None = None):
+    def __init__(self, cell: str, faults: dict, currents: dict | None = None, finger_max: dict | None = None):
         self.ports, self.devs = flat_devices(cell)
         self.faults = faults
         self.currents = currents or {}
+        self.finger_max = finger_max or {}
+        for n in self.finger_max:
+            if n not in self.devs or self.devs[n].kind not in ("nfet", "nfet_lvt", "pfet"):
+                raise ValueError(f"finger width given for {n}: not a MOS of {cell}")
         for n in self.currents:
             if n not in self.devs or self.devs[n].kind not in ("nfet", "nfet_lvt", "pfet"):
                 raise ValueError(f"current given for {n}: not a MOS of {cell}")
@@ -67,11 +78,11 @@ class Plan:
             raise ValueError(f"{name} split in {self.parts[name]} and {k} parts")
         f = self.faults.get(name, {})
         if dev.kind in ("nfet", "nfet_lvt", "pfet"):
-            count, fw = _split(dev, k)
+            count, fw = _split(dev, k, self.finger_max.get(name, FINGER_W_MAX))
             nets = dict(zip("DGS", dev.nodes[:3]))
             for t in f.get("drop", ""):
                 nets[t] = None
-            body = "VDD" if dev.kind == "pfet" else "VSS"
+            body = well_net(dev)
             return mos_unit(tag, dev, count, nets, body, f.get("w", fw),
                             self.currents.get(name, 0.0) / k), "mos"
         if top or k != 1:
@@ -110,7 +121,7 @@ def band_nets(pl: Plan, band: Band) -> set:
                 elif d.kind == "pnp":
                     out.add(d.nodes[2])
                 else:
-                    body = "VDD" if d.kind == "pfet" else "VSS"
+                    body = well_net(d)
                     out |= {d.nodes[0], d.nodes[1]} | ({d.nodes[2]} - {body}) | {body}
         if entries:
             out.add("VSS")

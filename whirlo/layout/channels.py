@@ -165,10 +165,15 @@ class Router:
     def via1(self, b: Box, net: str) -> None:
         """via1 array in the overlap box b (met1 and met2 both present there); a cut that would touch or
         crowd one already drawn (two overlapping requests) is left out (via.1a_b, via.2)."""
-        e = R.M1_ENC_VIA1_1DIR if min(b[2] - b[0], b[3] - b[1]) >= TW - EPS else R.M2_ENC_VIA1
+        w, h = b[2] - b[0], b[3] - b[1]
+        e = R.M1_ENC_VIA1_1DIR if min(w, h) >= TW - EPS else R.M2_ENC_VIA1
+        # a box thinner than a track holds its cuts with the small enclosure across it, so along it the
+        # one-direction enclosure is needed (via.5a / m2.5), however wide the box is
+        one = max(R.M1_ENC_VIA1_1DIR, R.M2_ENC_VIA1_1DIR)
+        ex = min(one if h < TW - EPS else e, (w - R.VIA1) / 2)
+        ey = min(one if w < TW - EPS else e, (h - R.VIA1) / 2)
         probe = gdstk.Cell("probe")
-        cuts(probe, "via", b, R.VIA1, R.VIA1_SPACE, min(e, (b[2] - b[0] - R.VIA1) / 2),
-             min(e, (b[3] - b[1] - R.VIA1) / 2))
+        cuts(probe, "via", b, R.VIA1, R.VIA1_SPACE, ex, ey)
         for poly in probe.polygons:
             (x0, y0), (x1, y1) = poly.bounding_box()
             c = (snap(x0), snap(y0), snap(x1), snap(y1))

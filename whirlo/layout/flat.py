@@ -1,6 +1,6 @@
 """A cell's netlist as a flat list of kit devices, the input of the netlist-driven block generator.
 
-Reads `.subckt <cell>` from netlist/<cell>.spice; instances of our logic cells (lg_inv, lg_nor2) are
+Reads `.subckt <cell>` from netlist/<cell>.spice; instances of our logic cells (lg_inv, lg_nor2 and their _ll forms) are
 expanded into their transistors, named `<instance>/<device>`, with internal nets `<instance>/<net>`.
 Every size is read from the files; a line the generator cannot draw raises ValueError naming it.
 """
@@ -12,7 +12,7 @@ from pathlib import Path
 from whirlo.layout.netparse import circuit_text, netlist_path
 from whirlo.verify.lvs import subckt_summary
 
-SUBCELLS = ("lg_inv", "lg_nor2")  # our own hierarchical cells, expanded (LVS flattens them too)
+SUBCELLS = ("lg_inv", "lg_nor2", "lg_inv_ll", "lg_nor2_ll")  # our own logic cells, expanded (LVS flattens them)
 KIT = "sky130_fd_pr__"
 MOS_KIND = {"nfet_01v8": "nfet", "nfet_01v8_lvt": "nfet_lvt", "pfet_01v8": "pfet"}
 

@@ -45,6 +45,7 @@ class Unit:
     diff: Box | None = None
     l: float = 0.0
     halo: float = 0.0             # extra x room on both sides beyond the row's unit gap
+    body: str = ""                # a pfet's n-tap (nwell) net
 
 
 def _copy(src: gdstk.Cell, dst: gdstk.Cell) -> None:
@@ -71,7 +72,7 @@ def _via1(cell: gdstk.Cell, x: float, y: float) -> None:
 def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float | None = None,
              i_a: float = 0.0) -> Unit:
     """A MOS part of `count` fingers of dev (finger width fw, default dev.w). nets: D G S;
-    body: the rail net (VSS for nfets, VDD for pfets); the netlist's bulk must equal it.
+    body: the rail net (VSS for nfets, the nwell's net for pfets); the netlist's bulk must equal it.
     i_a: DC (or RMS) current of the part through D and S (A); beyond one via1 and a minimum
     riser (whirlo/layout/em.py) the drain and source leave on wide risers with via arrays, the S bus
     is widened, and a source on the body net gets a riser of its own instead of the tie to the tap
@@ -113,7 +114,7 @@ def mos_unit(name: str, dev: Dev, count: int, nets: dict, body: str, fw: float |
         rect(cell, "met1", (xl - ws / 2, s[1], xl + ws / 2, top))
         pins.append((nets["S"], xl, top, -sd))
     diff = _layer_box(prim.cell, "diff")
-    return Unit(cell, pins, b, pin.get("VSUB"), diff, dev.l)
+    return Unit(cell, pins, b, pin.get("VSUB"), diff, dev.l, body=body if dev.kind == "pfet" else "")
 
 
 def _wide_drain(cell: gdstk.Cell, dev: str, d: Box, xr: float, ws: float, top: float, i_a: float) -> None:
