@@ -14,6 +14,9 @@
 *    only the code-to-code change (the offset between OUT and DET is common to every code);
 *  - no start-up pre-charge: the readback is taken in steady state; from 0 V one unit charges the gate and
 *    filter (~2.5 pF) in ~5 us, far inside any trim-read sequence.
+* The filter capacitor CF1 is rms_det's: an nfet channel on OUT under a gate on VDD (strong inversion over
+* OUT's 0.3-0.5 V, ~1 pF like the MiM 22 x 22 um it replaced, rms_det.spice gives the C(V) figures), so both
+* filters have the same C and the same VDD reference; the coupler CS/CP stays the cell's only MiMs.
 * Load on IN: CS in series with CP, ~0.32 pF to VSS (part of C2 at every code).
 .subckt rms_sense VDD VSS PBIAS IN OUT
 XCS IN G1 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
@@ -21,5 +24,5 @@ XCP G1 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 XB1 G1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=1
 XRF1 G1 OUT VSS sky130_fd_pr__res_xhigh_po_0p35 L=68
-XCF1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
+XCF1 OUT VDD OUT VSS sky130_fd_pr__nfet_01v8 W=40 L=2.55 nf=8
 .ends rms_sense
