@@ -12,6 +12,7 @@
 .include {NETLIST}/lg_nor2.spice
 .include {NETLIST}/ptat_bias.spice
 .include {NETLIST}/rms_det.spice
+.include {NETLIST}/rms_sense.spice
 .include {NETLIST}/amp_loop.spice
 .include {NETLIST}/valid.spice
 .include {NETLIST}/xo_ctrl.spice
@@ -21,6 +22,7 @@
 .include {NETLIST}/lg_nor2_ll.spice
 .include {NETLIST}/xo_chirp.spice
 .include {NETLIST}/cap_bank.spice
+.include {NETLIST}/trim_sw.spice
 .include {NETLIST}/squarer.spice
 .include {NETLIST}/{TOP}.spice
 .include {CRYSTAL}

@@ -6,10 +6,11 @@
 * Signal flow: ptat_bias (PBIAS/NBIAS unit mirrors, power-down by EN) feeds every block. xo_core is the NMOS
 * Pierce amplifier whose PMOS source gate VBP is driven by amp_loop, which holds the rms_det sensing output
 * DET on its replica REF (regulated XIN swing ~0.6 Vpp). valid compares DET with the lower replica REFV and
-* gives VALID; xo_ctrl turns the boost (xo_boost) off once VALID is high and only then applies the trim
+* gives the raw flag VALR; xo_ctrl turns the boost (xo_boost) off once VALID is high and only then applies the trim
 * code to trim_sw, whose switches join cap_bank's trim plates (tops NT0..NT4) to XOUT (start-up runs at
-* code 0, the reduced start-up load); every cap_bank plate has its bottom on VSS. xo_kick gives the crystal the
-* enable-edge kick. squarer turns XOUT into CLK.
+* code 0, the reduced start-up load); every cap_bank plate has its bottom on VSS. xo_chirp injects the start-up
+* energy at enable (a swept chirp on the pins, then the pin-short hand-over) and gates valid's raw flag VALR
+* into VALID. squarer turns XOUT into CLK.
 * Trim readback (test only): rms_sense on XOUT gives DETO, an internal test node (not a pin: the pin list
 * stays as issued). Silicon reads DETO - DET, which rises once per trim code step (XOUT swing ~ C1/C2 with
 * XIN regulated), through a probe pad on DETO and DET on the test die; a production part would route both

@@ -73,8 +73,8 @@ def test_outline_check_catches_a_cap_beside_the_rows():
     assert max(c[2] for c in capm_boxes(d.cell)) > device_outline(d.cell)[2]
 
 
-OUTLINED = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_kick", "ptat_bias", "rms_det",
-            "amp_loop", "valid", "trim_sw")
+OUTLINED = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_chirp", "ptat_bias", "rms_det",
+            "rms_sense", "amp_loop", "valid", "trim_sw")
 
 
 @pytest.mark.parametrize("name", OUTLINED)
@@ -95,20 +95,9 @@ def test_block_outline_contract(name):
     assert subs == ([] if name.startswith("lg_") else ["VSS"])
 
 
-def test_route_rows_reference_rejects_a_non_kit_resistor_width(monkeypatch, tmp_path):
-    """The first generators' reference reader (xo_boost, xo_kick) still refuses a resistor width
-    that has no kit subcircuit (it could not be extracted as such)."""
-    from whirlo.layout import route_rows
-    (tmp_path / "netlist").mkdir()
-    (tmp_path / "netlist" / "x.spice").write_text(
-        ".subckt x A B\nXR A B B sky130_fd_pr__res_xhigh_po W=0.5 L=3\n.ends\n")
-    monkeypatch.setattr(route_rows, "repo_root", lambda: tmp_path)
-    with pytest.raises(ValueError):
-        route_rows.reference("x")
-
-
 @pytest.mark.parametrize("name,stackable", (("ptat_bias", True), ("amp_loop", True), ("valid", True),
-                                            ("xo_boost", True), ("trim_sw", True), ("rms_det", False)))
+                                            ("xo_boost", True), ("trim_sw", True), ("rms_det", False),
+                                            ("xo_chirp", False), ("rms_sense", False)))
 def test_cells_without_mim_use_nothing_above_met2(name, stackable):
     """ptat_bias, amp_loop, valid and xo_boost may be placed under the cap bank's MiMs at the top
     level: nothing of theirs above met2. rms_det (its own MiMs CS CP CR2 CQ2) shows the check failing."""
@@ -177,7 +166,8 @@ def test_too_few_via_cuts_are_an_error():
         via_array(cell, (0.0, 0.0, 0.4, 0.4), 0.2e-3, "planted")   # room for one cut, 3 needed
 
 
-@pytest.mark.parametrize("name", ("ptat_bias", "amp_loop", "rms_det", "valid", "xo_boost", "trim_sw"))
+@pytest.mark.parametrize("name", ("ptat_bias", "amp_loop", "rms_det", "valid", "xo_boost", "trim_sw", "xo_chirp",
+                                  "rms_sense"))
 def test_generator_cells_draw_above_met2_only_their_own_mims(name):
     """Every cell of the block generator may sit under the cap bank but for its own MiMs (the
     planted stray met3 in test_layout_xo_boost shows the check failing)."""

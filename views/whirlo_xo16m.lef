@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 223.860 BY 270.760 ;
+  SIZE 231.600 BY 346.055 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 261.120 0.720 262.320 ;
+        RECT 0.000 334.795 0.720 335.995 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 265.680 0.720 266.880 ;
+        RECT 0.000 338.895 0.720 340.095 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 267.020 0.720 267.820 ;
+        RECT 0.000 340.235 0.720 341.775 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 156.850 0.720 158.050 ;
+        RECT 0.000 342.855 0.720 344.055 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 262.460 0.720 262.780 ;
+        RECT 0.000 336.595 0.720 336.915 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 61.350 0.720 61.670 ;
+        RECT 0.000 85.080 0.720 85.400 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 60.890 0.720 61.210 ;
+        RECT 0.000 84.620 0.720 84.940 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 60.430 0.720 60.750 ;
+        RECT 0.000 84.160 0.720 84.480 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 59.970 0.720 60.290 ;
+        RECT 0.000 83.700 0.720 84.020 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 59.510 0.720 59.830 ;
+        RECT 0.000 83.240 0.720 83.560 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 55.410 0.720 55.730 ;
+        RECT 0.000 78.680 0.720 79.000 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 145.510 0.720 145.830 ;
+        RECT 0.000 336.135 0.720 336.455 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 17.145 4.665 213.335 259.995 ;
+      RECT 18.360 26.635 223.270 333.210 ;
     LAYER met1 ;
-      RECT 0.000 1.000 220.250 268.760 ;
+      RECT 0.000 1.000 227.990 344.055 ;
     LAYER met2 ;
-      RECT 0.860 1.000 220.250 268.760 ;
+      RECT 0.860 1.000 227.990 344.055 ;
     LAYER met3 ;
-      RECT 13.275 4.625 223.000 260.120 ;
+      RECT 14.775 3.200 230.740 333.335 ;
     LAYER met4 ;
-      RECT 12.920 6.395 222.720 260.120 ;
+      RECT 14.420 3.480 230.460 333.335 ;
   END
 END whirlo_xo16m
 

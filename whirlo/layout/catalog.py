@@ -35,8 +35,8 @@ ENTRIES: list[tuple[Callable[..., Drawn], dict]] = [
 
 # Block generators: module whirlo.layout.<name> with a function of the same name (imported on use, so
 # that nothing heavy happens at import of the catalog).
-BLOCKS = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_kick", "ptat_bias", "rms_det",
-          "amp_loop", "valid", "squarer", "cap_bank", "trim_sw", "xo_core")
+BLOCKS = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_chirp", "ptat_bias", "rms_det",
+          "rms_sense", "amp_loop", "valid", "squarer", "cap_bank", "trim_sw", "xo_core")
 
 
 def blocks(names: tuple[str, ...] = BLOCKS) -> list[Drawn]:

@@ -1,7 +1,7 @@
-"""Row/channel helpers of the first block generators (xo_kick, squarer; ptat_bias and xo_boost used
+"""Row/channel helpers of the first block generators (squarer and m1_rows; ptat_bias and xo_boost used
 them before they moved to whirlo/layout/block.py): placement of primitives by their body taps, a
-Channel of met2 tracks reached by met1/met3/met4 stubs, rails, via stacks, the reference netlist
-reader. New blocks use whirlo/layout/block.py.
+Channel of met2 tracks reached by met1/met3/met4 stubs, rails, via stacks. New blocks use
+whirlo/layout/block.py.
 
 Stubs cross tracks on other layers, so tracks need no ordering; `Channel.check` refuses two
 same-layer stubs that come closer than the metal spacing.
@@ -9,13 +9,11 @@ same-layer stubs that come closer than the metal spacing.
 from __future__ import annotations
 
 import math
-import re
 
 import gdstk
 
 from whirlo.layout import rules as R
 from whirlo.layout.geom import EPS, Box, Drawn, bbox, rect, snap, snap_up
-from whirlo.pdk import repo_root
 
 # ---- assembly constants (derived from rules, um) ---------------------------------------------------
 INST_GAP = snap_up(R.SDM_SPACE)                        # nsdm/psdm.1 between neighbours' implants
@@ -31,7 +29,6 @@ PAD3 = snap_up(max(R.VIA3 + 2 * R.M3_ENC_VIA3_1DIR, math.sqrt(R.M3_MIN_AREA)))
 STUB4_W = snap_up(max(R.VIA3 + 2 * R.M4_ENC_VIA3, R.M4_MIN_W))   # met4 stub (m4.3, m4.1)
 STUB_W = {"met1": STUB1_W, "met3": STUB3_W, "met4": STUB4_W}
 STUB_SPACE = {"met1": R.M1_SPACE, "met3": R.M3_SPACE, "met4": R.M4_SPACE}
-XHIGH = "sky130_fd_pr__res_xhigh_po"
 
 
 # ---- placement ------------------------------------------------------------------------------------
@@ -155,59 +152,7 @@ def rail(cell: gdstk.Cell, boxes: list[Box], x_left: float) -> Box:
     return rect(cell, "met1", (x_left, y0, max(b[2] for b in boxes), y1))
 
 
-# ---- reference netlist ----------------------------------------------------------------------------
-def reference(cell_name: str) -> str:
-    """The subcircuit text of netlist/<cell_name>.spice, the file the benches simulate.
-
-    One rewrite: `res_xhigh_po W=<kit width> L=` becomes the width-specific kit device
-    `res_xhigh_po_<w> L=`, the name Magic extracts (tech file: rsubcircuit per kit width); netgen
-    treats the two names as different classes. The rewrite is a no-op once netlist/ uses them.
-    """
-    text = (repo_root() / "netlist" / f"{cell_name}.spice").read_text()
-
-    def sub(m: re.Match) -> str:
-        w = float(m.group(1))
-        if not any(abs(w - a) < EPS for a in R.RES_W_ALLOWED):
-            raise ValueError(f"{cell_name}: res_xhigh_po W={w} is not a kit width")
-        return f"{XHIGH}_{m.group(1).replace('.', 'p')} L="
-    return re.sub(rf"{XHIGH}\s+W=([0-9.]+)\s+L=", sub, text)
-
-
 # ---- rows ----------------------------------------------------------------------------------------
-# left margin of the cell: the VSS tie stubs (met3 over a met2 pad) run there, clear of every pin
-LEFT_MARGIN = snap_up(2 * VIA12_PAD + R.M3_SPACE)
-
-
-def mos_row(top: gdstk.Cell, spec: list, flip: bool, y_tap: float, room: dict | None = None) -> list:
-    """Place a row of MOS with their body taps at y_tap; return [(spec, pins)].
-
-    room: {device name: extra gap before and after it} (for dummy gates)."""
-    room = room or {}
-    out, x = [], room.get(spec[0][0], 0.0)
-    for s in spec:
-        d = s[1](s[2], s[3], s[4], name=f"{top.name}_{s[0]}")
-        b = d.pins["B"].box
-        y = y_tap + b[3] if flip else y_tap - b[1]
-        x0 = bbox(d.cell)[0]
-        pins = mos_pins(d, x - x0, y, flip, top)
-        out.append((s, pins))
-        x = pins["bbox"][2] + INST_GAP + room.get(s[0], 0.0)
-    return out
-
-
-def draw_channels(cell: gdstk.Cell, cha: Channel, chb: Channel, x_left: float) -> dict[str, Box]:
-    """Draw the lower channel (stubs from below) and the upper one (stubs from above); nets on
-    both are joined by met3 jumpers right of every stub. Return the tracks {net: box}, lower first."""
-    used = {s[0] for s in cha.stubs} & {s[0] for s in chb.stubs}
-    x = max(s[2] for s in cha.stubs + chb.stubs) + VIA12_PAD
-    for net in sorted(used, key=lambda n: cha.y[n]):
-        x = snap(x + STUB3_W + R.M3_SPACE)
-        cha.stub(net, "met3", x, chb.y[net])
-        chb.stub(net, "met3", x, cha.y[net])
-    tb = chb.draw(cell, x_left)
-    return {**tb, **cha.draw(cell, x_left)}
-
-
 def merge_nwell(top: gdstk.Cell, prow: list) -> None:
     """One nwell over the whole pfet row (neighbours' wells would otherwise need nwell.2a)."""
     boxes = [p["nwell"] for _, p in prow]
@@ -215,10 +160,3 @@ def merge_nwell(top: gdstk.Cell, prow: list) -> None:
                         max(b[2] for b in boxes), max(b[3] for b in boxes)))
 
 
-def tie_vss(top: gdstk.Cell, cha: Channel, chb: Channel, vss_n: Box, vss_p: Box) -> None:
-    """Tie the two VSS rails to the channels' VSS tracks with stubs in the left margin."""
-    x = snap(vss_n[0] + VIA12_PAD + VIA12_PAD / 2)
-    for r, lay, ch in ((vss_n, "met3", cha), (vss_p, "met4", chb)):
-        y = snap((r[1] + r[3]) / 2)
-        via_up(top, x, y, "met1", lay)
-        ch.stub("VSS", lay, x, y)

@@ -24,7 +24,9 @@ from whirlo.layout import channels as C
 from whirlo.layout import top_canopy as TC
 from whirlo.layout import top_floor as F
 from whirlo.layout import rules as R
+from whirlo.layout.em import wire_w
 from whirlo.layout.geom import EPS, Box, Drawn, label, rect, snap, sub_label
+from whirlo.layout.xo_chirp import CURRENTS as CHIRP_I
 from whirlo.layout.netparse import netlist_path
 from whirlo.verify.lvs import subckt_summary
 
@@ -33,9 +35,11 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # Where the islands go and why: under C1b (XIN) the amplitude loop and the PTAT bias (quiet analog, slow
 # nodes); under C1a (XIN) the core amplifier, whose gate is XIN; under C2P (XOUT) the valid comparator;
 # under T4 the boost (off in steady state); under T3 trim_sw (static gates, next to the plates it switches).
-# Outside the plates: the detector (its MiM strip), the kick and the squarer (their MiMs) and xo_ctrl
-# (met3). The squarer (CLK, the one 16 MHz digital edge) and xo_ctrl sit at the left end of the bottom
-# row, by the trunk where CLK leaves, with the kick between them and C1a; no XIN plate is beside them.
+# Outside the plates: the detectors rms_det and rms_sense (their MiM strips), the chirp cell and the squarer
+# (their MiMs) and xo_ctrl (met3). The squarer (CLK, the one 16 MHz digital edge) sits at the left end of
+# the bottom row, by the trunk where CLK leaves, with rms_sense (the readback, test only) under it; the
+# chirp cell (static after the hand-over) and the detector share the top row; no XIN plate is beside the
+# squarer.
 # Every island lies under its plate's VSS bottom plate, which shields it from the plate's top.
 # A row is a list of slots left to right; a slot is one instance, a plate of the bank (a frame, with the
 # blocks CANOPY puts under it) or a tuple stacked top to bottom (blocks in a stack may have pins only on
@@ -44,15 +48,17 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # nothing above met2; frames.py), anywhere else by naming it in FLOOR.
 CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P": ("Xvalid",), "T3": ("Xtsw",)}
 STRIPS = {"T1": "B"}
-FLOOR = (("Xdet", "C1b", ("T2", "T1")),
-         ("T4", "C2P", "T3"),
-         ("Xsq", "Xctrl", "Xkick", "C1a", "T0"))
+FLOOR = (("Xchirp", "Xdet", ("T2", "T1")),
+         ("T4", "C2P", "C1b"),
+         (("Xsq", "Xdeto"), "Xctrl", "C1a", "T3", "T0"))
 FLIP_X = set()
 # Track widths (um) of the supply, crystal and trim-plate nets (others: C.TW): NTk carries bit k's 16 MHz
 # current (0.6 mA peak for bit 4) in series with its switch (Ron 33-74 ohm), so its tracks are wide.
 # Track order in every channel from the top: the crystal and plate nets first, the clock last, supplies
 # between them and the detector nets.
-WIDE = {"VDD": 1.2, "VSS": 1.2, "XIN": 0.8, "XOUT": 1.2, "NT4": 2.0, "NT3": 1.2, "NT2": 0.8}
+# XIN carries xo_chirp's pin drivers while the chirp runs (their mean current, xo_chirp.CURRENTS).
+WIDE = {"VDD": 1.2, "VSS": 1.2, "XIN": max(0.8, wire_w(max(CHIRP_I["XPA"], CHIRP_I["XNA"]), 0.0)), "XOUT": 1.2,
+        "NT4": 2.0, "NT3": 1.2, "NT2": 0.8}
 ORDER = ("XOUT", "NT4", "NT3", "NT2", "NT1", "NT0", "XIN", "VSS", "G0", "G1", "G2", "G3", "G4", "TRIM0", "TRIM1",
          "TRIM2", "TRIM3", "TRIM4", "DET", "REF", "REFV", "PBIAS", "NBIAS", "VBP", "BOOST", "ENB", "EN", "VALID",
          "VDD", "CLK")

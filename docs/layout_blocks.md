@@ -1,6 +1,6 @@
 # Block layouts from the netlist (whirlo/layout/block.py)
 
-`ptat_bias`, `rms_det`, `amp_loop`, `valid` and `xo_boost` are drawn by one generator (block.py, plans resolved in block_plan.py) from their netlist files and a
+`ptat_bias`, `rms_det`, `rms_sense`, `amp_loop`, `valid`, `xo_boost`, `xo_chirp` and `trim_sw` are drawn by one generator (block.py, plans resolved in block_plan.py) from their netlist files and a
 floorplan (`PLAN`) in their own module; a new cell needs only a module of the same shape and an entry in
 `whirlo/layout/catalog.py` (`BLOCKS`).
 
@@ -15,17 +15,22 @@ def mycell(name="mycell", faults=None): return block("mycell", PLAN, name, fault
 | `XM1:2` | one of 2 equal parts (fingers split; a single finger cut in width); must appear twice |
 | `[XM1` / `XM1]` | a dummy gate (the device's L) left / right of it |
 | `XR1@8` | a resistor as 8 equal segments (even); `XR1+XR2@8` a series chain as one serpentine |
-| `XIE/XMN` | a transistor of a logic-cell instance (lg_inv, lg_nor2 are expanded, LVS flattens them) |
+| `XIE/XMN` | a transistor of a logic-cell instance (lg_inv, lg_nor2, lg_inv_ll, lg_nor2_ll are expanded, LVS flattens them) |
 | `caps=[...]` | MiMs over the band, left to right from `cap_x` |
 | `Band(caps=[...])` | a band of caps only: nothing under the plates but the band's met2 tracks (capm.10 clean) |
 | `caps_over=True` | the band's MiMs are placed after all bands, anywhere over the block's height that covers their two tracks of this band (a cap taller than its band, e.g. xo_boost's 40 x 40 um CR) |
 
 Band: bottom row (nfets, resistors, pnp) on a VSS p-tap rail, or pfets on VDD/VSS rails as in a top row, a channel of met2 tracks reached by met1 stubs,
-a top row mirrored (pfets in one nwell with VDD and VSS rails, or nfets). Nets in several bands join on met1
+a top row mirrored (pfets in one nwell with VDD and VSS rails, or nfets). A pfet row's n-tap rail is its pfets'
+bulk net: VDD, or a switched supply (xo_chirp's ring on VDDR) for a row of its own; a row mixing two bulk nets
+raises ValueError (it would need two wells). Nets in several bands join on met1
 spine columns left of the bands; ports leave on met2 at the left edge. Under a MiM only li/met1/met2 are
 drawn; each cap connects in the gap on its right (bottom plate: met3 tab + via2; top plate: met4 strap to a
 via3/via2 stack capm.11 clear of both caps). Every netlist device must be drawn exactly once (else
 ValueError). `faults={"XM2": {"w": 2.0}}`, `{"XR1": {"l": 60}}`, `{"XMC": {"drop": "D"}}` plant LVS faults.
+
+Finger width: fingers wider than 5 um are cut (rows stay low); `block(..., finger_max={"XCT": 7.5})` lets a
+MOS capacitor keep wider fingers (fewer contact strips per area), up to the primitive's tap-distance limit.
 
 Wide nets: `block(cell, plan, name, faults, currents={"XMB": 1.1e-3, ...})` gives MOS devices their
 current (A, the larger of DC and RMS). Each part's drain and source then leave on risers and stubs as
@@ -44,7 +49,8 @@ nothing above met2 (their capacitors are MOS capacitors), so the top level may p
 bank's MiMs; `rms_det` keeps six MiMs (CS CP CR2 CQ2 for ratio and linearity, DS DV
 where a MOS capacitor would cost more area or couple VDD ripple), in two bands of caps only at its bottom
 edge with nothing under them but met2 tracks: no shape straddles a plate (capm.10,
-whirlo/verify/capm_straddle.py), and nothing else of the cell is above met2.
+whirlo/verify/capm_straddle.py), and nothing else of the cell is above met2. `xo_chirp` (the ring's MiMs XC1-XC3 and the hand-over delay's XCD)
+and `rms_sense` (the coupler CS CP) do the same with one band of caps at their bottom edge.
 
 LVS note: the kit's netgen setup adds parallel MOS widths (`parallel {w add}`), so LVS checks the total W of
 parallel fingers, not the finger width itself; the generator takes finger widths from the netlist.

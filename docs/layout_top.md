@@ -60,10 +60,12 @@ top cell (top_canopy.draw_bank); netgen flattens the reference's cap_bank instan
 | T3 | 61.5 x 42 | NT3 | trim_sw | static gates, beside the plates they switch |
 | T2, T1, T0 | 35.8 x 36, 17.8 x 36, 17.8 x 18 | NT2..NT0 | - | |
 
-Outside the plates: rms_det (its MiM strip), xo_kick and squarer (their MiMs), xo_ctrl (met3). Noise: an
-island couples to no plate top through the VSS sheet; still, the squarer (CLK, the one 16 MHz digital edge)
-and xo_ctrl sit at the left end of the bottom row by the trunk where CLK leaves, the kick between them and
-C1a, and no XIN plate is beside them.
+Outside the plates: rms_det and rms_sense (their MiM strips), xo_chirp (the ring's MiMs) and squarer
+(their MiMs), xo_ctrl (met3). Noise: an island couples to no plate top through the VSS sheet; still, the
+squarer (CLK, the one 16 MHz digital edge) sits at the left end of the bottom row by the trunk where CLK
+leaves, with rms_sense (the readback, test only) under it, and no XIN plate is beside it; the chirp cell
+(static after the hand-over: its ring stopped behind its header, every driver off) shares the top row with
+the detector.
 
 **Adding a block**: under a plate, name it in `CANOPY` (it must fit: width + 2 PAD, stacked heights + 2 PAD
 + gaps; top pins only on the first and bottom pins only on the last of a stack, and none on the strip's side
@@ -83,14 +85,9 @@ plates' drops to trim_sw and the amplifier is not in these.
 | | um^2 |
 |---|---|
 | plates' frames (capm 21 656, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 458 |
-| not under a plate: rms_det 7227, xo_kick 3696, squarer 986, xo_ctrl 86 | 11 995 |
-| footprints | 34 453 |
-| die (223.9 x 270.8 um) | 60 620 (0.0606 mm^2; 0.0683 before) |
+| not under a plate: xo_chirp 11 111, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 21 729 |
+| footprints | 44 187 |
+| die (231.6 x 346.1 um) | 80 146 (0.0801 mm^2; 0.0606 with xo_kick 3696 um^2 and the squarer's first form) |
 
-The 0.04 mm^2 row is not met. The blocks alone outside the plates (12.0k um^2) plus the frames (22.5k um^2)
-are 34.5k um^2 before one channel: the row would need 86 % of the die in blocks, where channels and packing
-take ~43 % here. It needs the kick's timing caps (XC1 0.21 pF, XC2 0.81 pF, both VSS-bottomed) and the
-squarer's coupler as MOS capacitors (then 4.7k um^2 more under plates: footprints ~29.8k um^2, ~0.045-0.05
-mm^2 with this router), or the detector's MiM strip split from its rows (the rows under a plate), or less
-load capacitance. spec area_other_mm2 is now the drawn figure (0.037), so the sizing's area check fails as
-the layout does (tests/test_sizing.py names it as the one open paper check).
+The 0.04 mm^2 row is not met; xo_chirp (109 kit devices, 1225 um^2 of MOS-capacitor gate in CB and CT, four MiMs) replaced the
+3.7k um^2 kick and rms_sense is new, so the footprints grew by 9.7k um^2. Area work follows in the next step.
