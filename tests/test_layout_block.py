@@ -73,8 +73,8 @@ def test_outline_check_catches_a_cap_beside_the_rows():
     assert max(c[2] for c in capm_boxes(d.cell)) > device_outline(d.cell)[2]
 
 
-OUTLINED = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_kick", "ptat_bias", "rms_det",
-            "amp_loop", "valid", "trim_sw")
+OUTLINED = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_chirp", "ptat_bias", "rms_det",
+            "rms_sense", "amp_loop", "valid", "trim_sw")
 
 
 @pytest.mark.parametrize("name", OUTLINED)
@@ -95,20 +95,9 @@ def test_block_outline_contract(name):
     assert subs == ([] if name.startswith("lg_") else ["VSS"])
 
 
-def test_route_rows_reference_rejects_a_non_kit_resistor_width(monkeypatch, tmp_path):
-    """The first generators' reference reader (xo_boost, xo_kick) still refuses a resistor width
-    that has no kit subcircuit (it could not be extracted as such)."""
-    from whirlo.layout import route_rows
-    (tmp_path / "netlist").mkdir()
-    (tmp_path / "netlist" / "x.spice").write_text(
-        ".subckt x A B\nXR A B B sky130_fd_pr__res_xhigh_po W=0.5 L=3\n.ends\n")
-    monkeypatch.setattr(route_rows, "repo_root", lambda: tmp_path)
-    with pytest.raises(ValueError):
-        route_rows.reference("x")
-
-
 @pytest.mark.parametrize("name,stackable", (("ptat_bias", True), ("amp_loop", True), ("valid", True),
-                                            ("xo_boost", True), ("trim_sw", True), ("rms_det", False)))
+                                            ("xo_boost", True), ("trim_sw", True), ("rms_det", False),
+                                            ("xo_chirp", False), ("rms_sense", False)))
 def test_cells_without_mim_use_nothing_above_met2(name, stackable):
     """ptat_bias, amp_loop, valid and xo_boost may be placed under the cap bank's MiMs at the top
     level: nothing of theirs above met2. rms_det (its own MiMs CS CP CR2 CQ2) shows the check failing."""
@@ -177,7 +166,8 @@ def test_too_few_via_cuts_are_an_error():
         via_array(cell, (0.0, 0.0, 0.4, 0.4), 0.2e-3, "planted")   # room for one cut, 3 needed
 
 
-@pytest.mark.parametrize("name", ("ptat_bias", "amp_loop", "rms_det", "valid", "xo_boost", "trim_sw"))
+@pytest.mark.parametrize("name", ("ptat_bias", "amp_loop", "rms_det", "valid", "xo_boost", "trim_sw", "xo_chirp",
+                                  "rms_sense"))
 def test_generator_cells_draw_above_met2_only_their_own_mims(name):
     """Every cell of the block generator may sit under the cap bank but for its own MiMs (the
     planted stray met3 in test_layout_xo_boost shows the check failing)."""
@@ -186,3 +176,39 @@ def test_generator_cells_draw_above_met2_only_their_own_mims(name):
 
     (d,) = blocks((name,))
     assert above_met2_outside_mims(d.cell) == []
+
+
+def test_ll_logic_cells_are_expanded():
+    """lg_inv_ll / lg_nor2_ll (L = 0.35 um) flatten like lg_inv / lg_nor2."""
+    _, devs = flat_devices("xo_chirp")
+    assert devs["XCH/XMPB"].nodes == ("CHIRP", "E1", "XCH/np", "VDD") and devs["XCH/XMPB"].l == 0.35
+    assert devs["XIE/XMN"].nodes == ("ENB", "EN", "VSS", "VSS")
+
+
+def test_pfet_row_takes_its_well_net():
+    """xo_chirp's ring pfets sit on VDDR: their row's n-tap rail is VDDR; one row holding a VDD and a
+    VDDR pfet (planted) is refused, as two wells would be needed."""
+    from whirlo.layout.block_plan import Plan, well_net
+    _, devs = flat_devices("xo_chirp")
+    assert well_net(devs["XA3"]) == "VDDR" and well_net(devs["XGA3"]) == "VDD"
+    assert well_net(devs["XA1"]) == "VSS"
+    u, _ = Plan("xo_chirp", {}).unit("XA3", "t_xa3", True)
+    assert u.body == "VDDR"
+    with pytest.raises(ValueError, match="one nwell net"):
+        block("xo_chirp", [Band(top=["XA3", "XGA3"])], "mixed_wells")
+
+
+def test_finger_limit_per_device():
+    """finger_max lets a MOS capacitor keep fewer, wider fingers; beyond the tap-distance limit the MOS
+    primitive refuses, and a limit for a device that is no MOS is refused."""
+    from whirlo.layout.block_plan import Plan
+    ct = Plan("xo_chirp", {}).devs["XCT"]
+    assert (ct.w, ct.count) == (15.0, 1)
+    u5, _ = Plan("xo_chirp", {}).unit("XCT", "t_ct5", False)
+    u75, _ = Plan("xo_chirp", {}, finger_max={"XCT": 7.5}).unit("XCT", "t_ct75", False)
+    poly = lambda u: sum(1 for p in u.cell.polygons if (p.layer, p.datatype) == (66, 20))   # noqa: E731
+    assert poly(u5) > poly(u75)
+    with pytest.raises(ValueError):
+        Plan("xo_chirp", {}, finger_max={"XCT": 15.0}).unit("XCT", "t_ct15", False)
+    with pytest.raises(ValueError, match="not a MOS"):
+        Plan("xo_chirp", {}, finger_max={"XC1": 7.5})
