@@ -62,8 +62,9 @@ ROWS ?= $(BUILD)/results/rows.csv
 check: $(DEPS)
 	$(PYTHON) -m whirlo.checker --rows $(ROWS)
 
+# Prints the time per stage (test file) at the end (whirlo/ci_times.py; table also in build/ci/times.json).
 test: $(DEPS)
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -p whirlo.ci_times --durations=25
 
 clean:
 	rm -rf $(BUILD)
@@ -74,16 +75,17 @@ clean:
 models: $(DEPS)
 	$(PYTHON) -m whirlo.models
 
-# Core benches: negative resistance (AC) and reduced-Q start-up, with their tests.
+# Core benches: negative resistance (AC) and the full-Q chirp injection and hand-over, with their tests.
 sim-core: models
 	$(PYTHON) -m pytest tests/test_sim.py tests/test_measure.py tests/test_bench_core.py
-# Envelope-scaling check: q_scale 10 run predicted from the q_scale 100 run (~20 s on 8 cores).
-.PHONY: startup-q10 startup-corners
-startup-q10: models
-	$(PYTHON) -m pytest -s tests/slow_startup_q10.py
-# tb_negres + reduced-Q tb_startup_core at the ci corners, full-Q predictions (~2 min); build/results/startup_corners.json
+.PHONY: startup-corners chirp-range
+# Full-Q start-up to VALID at the ci corners and with the max-ESR crystal (long: ~1 h on 2 cores);
+# build/results/startup_corners.json
 startup-corners: models
 	$(PYTHON) -m pytest -s tests/slow_startup_corners.py
+# Chirp oscillator range over all 45 corners (covers fs everywhere); build/results/chirp_range.json
+chirp-range: models
+	$(PYTHON) -m pytest -s tests/slow_chirp_range.py
 # --- end issue 3 block ---
 
 # --- layout: primitives and every block, with their sign-off (DRC KLayout + Magic, LVS netgen) ---
@@ -119,3 +121,19 @@ cap-bank-netlist: $(DEPS)
 sim-valid-squarer: models
 	$(PYTHON) -m pytest tests/test_valid.py tests/test_squarer.py
 # --- end issue 3 valid/squarer block ---
+
+# --- issue 7: planted faults CI must catch (owner: faults helper) ---
+# Each fault planted in a copy under build/, its checks run with the clean design as control (tt only,
+# smallest cells); one line per fault, CAUGHT or ESCAPED; exit 1 if any escaped. tests/test_faults.py runs
+# the same in `make test`.
+.PHONY: faults
+faults: models
+	$(PYTHON) -m whirlo.faults
+# --- end issue 7 block ---
+
+# --- issue 3/4 block: enable cycles, line step, trim readback (owner: benches helper) ---
+# The three benches' tests at tt (also in `make test`); `make corners BENCHES=tb_readback,...` for corners.
+.PHONY: sim-benches
+sim-benches: models
+	$(PYTHON) -m pytest tests/test_tb_readback.py tests/test_tb_enable_cycles.py tests/test_tb_linestep.py
+# --- end benches block ---

@@ -46,12 +46,17 @@ def _top_generator():
 
 
 def gds_pin_labels(cell: gdstk.Cell) -> list[tuple[str, None]]:
-    """Top-level labels on a pin purpose (texttype 16) of the drawn top cell."""
-    return [(lab.text, None) for lab in cell.get_labels(depth=0) if lab.texttype == 16]
+    """Top-level labels on a pin purpose (texttype 16) of the drawn top cell, but the substrate's (122/16,
+    whirlo.layout.geom.sub_label: it marks the substrate as VSS, it is no pin of the block)."""
+    from whirlo.layout import rules as R
+
+    return [(lab.text, None) for lab in cell.get_labels(depth=0)
+            if lab.texttype == 16 and (lab.layer, lab.texttype) != R.SUB_PIN]
 
 
 def test_top_layout_pins_agree():
-    drawn = getattr(_top_generator(), P.TOP_CELL)()
+    top = getattr(_top_generator(), P.TOP_CELL)()
+    drawn = getattr(top, "drawn", top)          # whirlo_xo16m() returns a Top holding the Drawn
     assert P.differences("layout", gds_pin_labels(drawn.cell), ordered=False) == []
     assert P.differences("generator pins", [(n, None) for n in drawn.pins], ordered=False) == []
 

@@ -29,7 +29,8 @@ Other targets:
 | `make layout` / `make drc` / `make lvs` | every cell drawn by whirlo/layout/ and the top cell whirlo_xo16m (whirlo/layout/whirlo_xo16m.py, channel-routed), KLayout + Magic DRC and netgen LVS, one line per cell; a top that lacks a block is marked PARTIAL and fails |
 | `make area` | block areas and the area row from the top cell's prBoundary (written only when every block is drawn) |
 | `make views` / `make datasheet` | symbol, Verilog model and LEF (from the complete top); docs/datasheet.md from the measured rows |
-| `make startup-q10` / `make startup-corners` | slower start-up checks (envelope scaling, ci corners) |
+| `make faults` | planted faults (schematic and layout) with the checks that must catch each; one line per fault, exit 1 if any escaped |
+| `make startup-corners` / `make chirp-range` | slower start-up checks (full-Q to VALID at the ci corners and max ESR; chirp range over all 45 corners) |
 
 ## Folder map
 
