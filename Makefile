@@ -137,3 +137,9 @@ faults: models
 sim-benches: models
 	$(PYTHON) -m pytest tests/test_tb_readback.py tests/test_tb_enable_cycles.py tests/test_tb_linestep.py
 # --- end benches block ---
+
+# --- period jitter, long form (tb_jitter; test_tb_jitter holds the row at tt on a shorter run) ---
+.PHONY: jitter
+# 240 periods per ci corner with the 95 % interval of the rms; fails when an upper bound exceeds the row.
+jitter: models
+	$(PYTHON) -m whirlo.benches.tb_jitter --set ci

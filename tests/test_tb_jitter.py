@@ -1,12 +1,13 @@
 """tb_jitter (bench/tb_noise.spice, bench/tb_jitter.spice, whirlo/jitter.py): period jitter of CLK from noise
 sized by .noise, at tt.
 
-Checks: the row jitter_rms (limit from spec/spec.toml), its 95 % upper bound included; the static case (squarer
-at its trip point, only the noise): the transient's weighted rms at S1 and of the injected noise agree with
-tb_noise within STATIC_TOL; the same seed twice gives the same jitter to the last digit, another seed a
-statistically consistent one (the two 95 % intervals overlap); planted faults: the noise 10x larger (jitter
-~10x, fails the row) and samples sized without the factor 2 of the one-sided density (static check fails).
-The transients run in parallel (time in the closing report of the branch; ~5 min on 2 free cores).
+Checks: the row jitter_rms (limit from spec/spec.toml) held on the 95 % upper bound of the estimate (N_TEST
+periods; the long form over the ci corners is `make jitter`); the static case (squarer at its trip point, only
+the noise, scaled to small signal: tb_jitter.STATIC_SCALE): the transient's weighted rms at S1 and of the injected
+noise agree with tb_noise within STATIC_TOL; the same seed twice gives the same periods to the last digit,
+another seed a statistically consistent jitter (the two 95 % intervals overlap); planted faults: the noise 10x
+larger (jitter ~10x, fails the row) and samples sized without the factor 2 of the one-sided density (static
+check fails). The transients run in parallel over WHIRLO_JOBS workers: ~3 min with 2 (see the branch report).
 """
 from __future__ import annotations
 
@@ -23,10 +24,10 @@ from whirlo.sim import run, run_many
 from whirlo.spec import load_spec
 
 ROW = load_spec().row("jitter_rms")
-STATIC_TOL = 0.20        # static case: transient rms within 20 % of the integrated .noise
-N_TEST = 160             # periods of the row run (95 % interval of the rms about +/-15 %)
-N_QUIET = 64             # periods of the noiseless run (its ~1 ps floor is removed in quadrature)
-SHORT = 32               # periods of the seed and planted-fault runs
+STATIC_TOL = 0.20        # static case: transient rms within 20 % of the integrated .noise (measured 1.06..1.09)
+N_TEST = 128             # periods of the row run: 95 % interval of the rms about +/-16 % (n_eff ~ 85)
+N_QUIET = 16             # periods of the noiseless run: its ~0.9 ps floor is removed in quadrature from ~6 ps
+SHORT = 16               # periods of the seed and planted-fault runs
 FAULT_SCALE = 10.0
 
 
@@ -37,15 +38,15 @@ def runs():
     noise = run(tj.noise_job(ctx))
     sz = tj.sizing(noise)
     big = tj.sizing(noise, scale=FAULT_SCALE)
-    jobs = {"static": tj.jitter_job(ctx, sz, "t_static", amp_v=0.0, n_periods=48),
-            "noisy": tj.jitter_job(ctx, sz, "t_noisy", n_periods=N_TEST),
+    jobs = {"noisy": tj.jitter_job(ctx, sz, "t_noisy", n_periods=N_TEST),
+            "static": tj.static_job(ctx, noise, "t_static"),
             "quiet": tj.jitter_job(ctx, sz, "t_quiet", noisy=False, n_periods=N_QUIET),
             "seed_a": tj.jitter_job(ctx, sz, "t_seed_a", n_periods=SHORT),
             "seed_a2": tj.jitter_job(ctx, sz, "t_seed_a2", n_periods=SHORT),
             "seed_b": tj.jitter_job(ctx, sz, "t_seed_b", n_periods=SHORT, seed=2),
             "x10": tj.jitter_job(ctx, big, "t_x10", n_periods=SHORT)}
     res = dict(zip(jobs, run_many(list(jobs.values()))))
-    return ctx, noise, sz, res
+    return ctx, noise, res
 
 
 def _jitter(res, key, vdd):
@@ -54,7 +55,7 @@ def _jitter(res, key, vdd):
 
 def test_tt_within_row(runs):
     """The row at tt from the spec, and the 95 % upper bound of the estimate inside it too."""
-    ctx, _, _, res = runs
+    ctx, _, res = runs
     meas = tj.rows(ctx, [res["noisy"], res["quiet"]])
     assert [x.row for x in meas] == ["jitter_rms"]
     assert ROW.passes(meas[0].value), meas[0].value
@@ -65,7 +66,7 @@ def test_tt_within_row(runs):
 
 def test_tt_figures_physical(runs):
     """The bench measures something: ~16 MHz, full period count, noise above the numerical floor."""
-    ctx, _, _, res = runs
+    ctx, _, res = runs
     fig = _jitter(res, "noisy", ctx.corner.vdd_v)
     assert fig["period"] == pytest.approx(1 / tj.f0_hz(), rel=1e-4)
     assert fig["n_periods"] >= N_TEST - 2
@@ -73,9 +74,15 @@ def test_tt_figures_physical(runs):
     assert 1e-12 < fig["jitter"] < 1e-10
 
 
+def _static(noise, res):
+    return tj.static_check(noise, res["static"], tj.sizing(noise, scale=tj.STATIC_SCALE))
+
+
 def test_static_noise_matches_noise(runs):
-    _, noise, sz, res = runs
-    chk = tj.static_check(noise, res["static"], sz)
+    """Small-signal static case: S1 and the injected noise within STATIC_TOL of .noise (at full noise stage 2
+    clips and S1 exceeds .noise by 1.44x in rms: tb_jitter.py, method 4)."""
+    _, noise, res = runs
+    chk = _static(noise, res)
     assert chk["s1_tran"] == pytest.approx(chk["s1_noise"], rel=STATIC_TOL)
     assert chk["vn_tran"] == pytest.approx(chk["vn_noise"], rel=STATIC_TOL)
 
@@ -83,15 +90,15 @@ def test_static_noise_matches_noise(runs):
 def test_static_check_fails_on_missizing(runs):
     """Planted: samples of variance S / dt (the one-sided factor 2 forgotten) are sqrt(2) too large; the stage is
     linear at its trip point for these mV, so the S1 waveform scales by sqrt(2) -> the static check must fail."""
-    _, noise, sz, res = runs
-    chk = tj.static_check(noise, res["static"], sz)
+    _, noise, res = runs
+    chk = _static(noise, res)
     assert abs(math.sqrt(2) * chk["s1_tran"] / chk["s1_noise"] - 1) > STATIC_TOL
     assert abs(math.sqrt(2) * chk["vn_tran"] / chk["vn_noise"] - 1) > STATIC_TOL
 
 
 def test_same_seed_same_jitter(runs):
     """Same seed, same deck: the same samples and one OpenMP thread -> the same periods to the last digit."""
-    ctx, _, _, res = runs
+    ctx, _, res = runs
     a = tj.clk_periods(res["seed_a"], ctx.corner.vdd_v)
     b = tj.clk_periods(res["seed_a2"], ctx.corner.vdd_v)
     assert np.std(a) > 0 and np.array_equal(a, b)
@@ -99,7 +106,7 @@ def test_same_seed_same_jitter(runs):
 
 def test_other_seed_consistent(runs):
     """Seed 2 gives other samples (another jitter) whose 95 % interval overlaps seed 1's."""
-    ctx, _, _, res = runs
+    ctx, _, res = runs
     a = tj.clk_periods(res["seed_a"], ctx.corner.vdd_v)
     b = tj.clk_periods(res["seed_b"], ctx.corner.vdd_v)
     assert np.std(a) != np.std(b)
@@ -109,7 +116,7 @@ def test_other_seed_consistent(runs):
 
 def test_planted_10x_noise(runs):
     """Same seed, noise 10x: the same samples scaled, so jitter scales ~10x and fails the row."""
-    ctx, _, _, res = runs
+    ctx, _, res = runs
     one = _jitter(res, "seed_a", ctx.corner.vdd_v)["jitter"]
     ten = _jitter(res, "x10", ctx.corner.vdd_v)["jitter"]
     assert 7.0 < ten / one < 13.0, (one, ten)
@@ -119,8 +126,8 @@ def test_planted_10x_noise(runs):
 def test_analytic_estimate_brackets(runs):
     """sqrt(2) v_n / slope at the decision node S1 (its weighted noise at the trip point over its slope at the
     crossings) within 40 % of the transient."""
-    ctx, noise, sz, res = runs
-    est = tj.analytic(noise, res["quiet"], sz, ctx.corner.vdd_v)
+    ctx, noise, res = runs
+    est = tj.analytic(noise, res["quiet"], tj.sizing(noise), ctx.corner.vdd_v)
     meas = _jitter(res, "noisy", ctx.corner.vdd_v)["jitter"]
     assert est["sigma_s1"] == pytest.approx(meas, rel=0.4)
 
@@ -160,6 +167,30 @@ def test_pwl_body_lines():
     assert lines[0].startswith("+ ") and len(lines) == 2
     nums = [float(v) for line in lines for v in line[2:].split()]
     assert nums == pytest.approx([0.0, 0.0, 0.5e-9, 1e-3, 1e-9, -2e-3])
+    nums = [float(v) for v in jt.pwl_body([1e-3], 0.5e-9, first=4)[2:].split()]
+    assert nums == pytest.approx([2e-9, 1e-3])
+
+
+def _pieces_sum(pieces, dt, t):
+    return sum(np.interp(t, (first + np.arange(p.size)) * dt, p) for first, p in pieces)
+
+
+def test_pwl_segments_sum_to_the_pwl():
+    """The series pieces reproduce the single PWL at any time (also between samples and across piece joints);
+    planted: pieces that keep their neighbours' end samples (no zeroing) double the joints and are caught."""
+    dt, x = 0.25e-9, np.random.default_rng(4).standard_normal(1003)
+    t = np.sort(np.random.default_rng(5).uniform(0, (x.size - 1) * dt, 5000))
+    t = np.concatenate([t, np.arange(x.size) * dt])
+    ref = np.interp(t, np.arange(x.size) * dt, x)
+    for seg in (1, 7, 100, 1003, 5000):
+        assert _pieces_sum(jt.pwl_segments(x, seg), dt, t) == pytest.approx(ref, abs=1e-12), seg
+    bad = [(max(s0 - 1, 0), x[max(s0 - 1, 0):s0 + 101]) for s0 in range(0, x.size, 100)]
+    assert not np.allclose(_pieces_sum(bad, dt, t), ref)
+    text = jt.pwl_sources(x[:10], dt, "Vn", "a", "b", 4)
+    assert [ln.split()[:3] for ln in text.splitlines() if ln.startswith("Vn")] == \
+        [["Vn0", "a", "Vn_1"], ["Vn1", "Vn_1", "Vn_2"], ["Vn2", "Vn_2", "b"]]
+    with pytest.raises(ValueError):
+        jt.pwl_segments(x, 0)
 
 
 def test_rms_interval_covers_truth():

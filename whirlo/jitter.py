@@ -117,12 +117,47 @@ def white_density(samples_v, dt_s: float) -> float:
     return 2.0 * float(np.var(samples_v)) * dt_s
 
 
-def pwl_body(samples_v, dt_s: float, per_line: int = 6) -> str:
-    """SPICE continuation lines '+ t v t v ...' of a PWL through the samples at k dt_s (s, V)."""
+def pwl_body(samples_v, dt_s: float, per_line: int = 6, first: int = 0) -> str:
+    """SPICE continuation lines '+ t v t v ...' of a PWL through the samples at (first + k) dt_s (s, V)."""
     v = np.asarray(samples_v, float)
-    t = np.arange(v.size) * dt_s
+    t = (first + np.arange(v.size)) * dt_s
     pairs = [f"{a:.9e} {b:.6e}" for a, b in zip(t, v)]
     return "\n".join("+ " + " ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line))
+
+
+def pwl_segments(samples_v, seg: int) -> list[tuple[int, np.ndarray]]:
+    """Split a PWL through samples (every dt) into pieces that sum to it: (index of the first point, values).
+
+    Why: ngspice's PWL source looks its time up by a linear scan of its points at every load, so one source of
+    n points costs ~n^2 (measured on a bare resistor: 4k / 16k / 64k points 0.19 / 1.65 / 18.7 s); pieces of
+    seg points in series cost ~n (64k points as 16 pieces of 4k: 2.9 s). Piece j carries the samples
+    [j seg, (j + 1) seg) and is 0 at the sample before and the one after (and, held, outside): the sum of
+    the pieces' linear interpolations is the original's (the hat functions of each sample are kept whole)."""
+    v = np.asarray(samples_v, float)
+    if seg < 1:
+        raise ValueError(f"segment length must be >= 1, got {seg}")
+    out = []
+    for s0 in range(0, v.size, seg):
+        lo, hi = max(s0 - 1, 0), min(s0 + seg, v.size - 1)
+        piece = v[lo:hi + 1].copy()
+        piece[: s0 - lo] = 0.0                       # the sample before the piece
+        if hi == s0 + seg:
+            piece[-1] = 0.0                          # the sample after it
+        out.append((lo, piece))
+    return out
+
+
+def pwl_sources(samples_v, dt_s: float, name: str, plus: str, minus: str, seg: int) -> str:
+    """SPICE lines of voltage sources in series from node plus to node minus whose sum is the PWL through the
+    samples every dt_s (pwl_segments); internal nodes <name>_1, <name>_2 ..."""
+    pieces = pwl_segments(samples_v, seg)
+    nodes = [plus] + [f"{name}_{j}" for j in range(1, len(pieces))] + [minus]
+    lines = []
+    for j, (first, piece) in enumerate(pieces):
+        lines.append(f"{name}{j} {nodes[j]} {nodes[j + 1]} dc 0 pwl(")
+        lines.append(pwl_body(piece, dt_s, first=first))
+        lines.append("+ )")
+    return "\n".join(lines)
 
 
 def effective_count(x) -> float:

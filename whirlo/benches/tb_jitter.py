@@ -27,6 +27,16 @@ Method (one corner):
     synthesiser or a counter sees), not absolute (long-term) jitter, which close-in phase noise dominates.
     Confidence: N_PERIODS periods of white edge noise have an effective count of ~N/1.5 for the rms
     (successive periods share an edge: rho_1 = -0.5), i.e. +/-12 % at 95 % for 240 periods (rms_interval).
+ 4. Static check (static_job, static_check): the squarer held at its trip point (sine amplitude 0) with only the
+    noise; the transient's weighted noise at S1 and of the injected source vn against tb_noise's spectra. It runs
+    with the noise scaled by STATIC_SCALE, because .noise is a small-signal analysis: at full noise S1 wanders
+    +/-20 mV about the trip (6 mV rms, mostly 1..10 MHz where stage 1's gain is ~50), which drives stage 2
+    (gain ~50) rail to rail; stage 2's Miller capacitance then no longer loads S1, and the transient's S1/vn
+    transfer exceeds .noise's by 1.7..3x in power over 3..80 MHz (measured at tt: S1 5.47 mV vs 3.79 mV
+    weighted rms, vn 0.70 vs 0.65 mV). At 0.2x and 0.05x the transient's S1/vn transfer matches .noise's
+    within 5 % in every band from 10 to 500 MHz. S1 is compared above STATIC_F_LO_HZ only (static_check).
+    The jitter transient itself is large-signal and needs no such premise; the static check tests the noise
+    synthesis (factor 2 of the one-sided density) and that the transient sees the squarer .noise describes.
 
 jobs() runs the (0.5 s) noise deck itself, because the transient's noise samples depend on it; the flow then
 runs the two transients of every corner in parallel.
@@ -56,9 +66,16 @@ XDC_V = 0.6              # squarer input DC (AC-coupled: the trip replica sets i
 F_LO_HZ, F_HI_HZ = 1e3, 1e10          # .noise sweep
 DT_S = 0.25e-9           # noise sample step: flat (sinc^4 > 0.8) to ~0.5 GHz, past stage 1's noise bandwidth
 N_PERIODS = 240          # periods measured: 95 % interval of the rms +/-12 % (rms_interval, n_eff ~ 160)
+N_QUIET = 64             # periods of the noiseless run: its ~1 ps floor is removed in quadrature from ~6 ps
+STATIC_SCALE = 0.1       # static check at 1/10 of the noise: small-signal, as .noise (see 4. above)
+STATIC_PERIODS = 24      # static check length after T_SETTLE_S: 1.5 us
+STATIC_F_LO_HZ = 10e6    # S1 compared above this (static_check: the estimate scatters below)
+STATIC_NSEG = 4          # Welch segments of its PSD: 0.6 us, ~1.7 MHz bins (|H| falls steeply over 1..10 MHz; at 8
+                         # segments the bias of the coarser bins added ~7 % to S1 on a 3 us run)
 T_SETTLE_S = 1.0e-6      # skipped at the start: A's DC (RF x (CC + gate)) settles after the sine starts:
                          # the first periods are 146, 92, 61 ... ps long, < 1 ps off after ~0.8 us
 SEED = 1
+PWL_SEGMENT = 4000       # points per PWL piece (whirlo.jitter.pwl_segments: ngspice's PWL lookup is a linear scan)
 CLK_LEVEL = 0.5          # CLK crossing level as a fraction of VDD
 TIMEOUT_S = 3600.0       # per transient: every PWL point is a breakpoint (~4.5 time points per DT_S);
                          # a busy host needs the margin
@@ -133,7 +150,7 @@ def jitter_job(ctx: Context, sz: Sizing, tag: str, noisy: bool = True, amp_v: fl
     n = int(math.ceil(t_stop / DT_S)) + 2
     noise = sz.samples(n, seed) if noisy else np.zeros(n)
     params = {"AMP": amp, "XDC": XDC_V, "F0": f0_hz(), "DT": DT_S, "TSTOP": t_stop,
-              "NOISE_PWL": jt.pwl_body(noise, DT_S), **ctx.base_params()}
+              "NOISE_SOURCES": jt.pwl_sources(noise, DT_S, "Vn", "xsq", "s0", PWL_SEGMENT), **ctx.base_params()}
     return Job(repo_root() / "bench" / "tb_jitter.spice", c.process, c.temp_c, c.vdd_v,
                tuple(params.items()), name=ctx.name(NAME, tag), timeout_s=TIMEOUT_S)
 
@@ -141,7 +158,13 @@ def jitter_job(ctx: Context, sz: Sizing, tag: str, noisy: bool = True, amp_v: fl
 def jobs(ctx: Context) -> list[Job]:
     """Run tb_noise now (sizes the sources), return the noisy and noiseless transients."""
     sz = sizing(run(noise_job(ctx)))
-    return [jitter_job(ctx, sz, "noisy"), jitter_job(ctx, sz, "quiet", noisy=False)]
+    return [jitter_job(ctx, sz, "noisy"), jitter_job(ctx, sz, "quiet", noisy=False, n_periods=N_QUIET)]
+
+
+def static_job(ctx: Context, noise_res, tag: str = "static", n_periods: int = STATIC_PERIODS) -> Job:
+    """The static case (sine amplitude 0) with the noise of a tb_noise result scaled by STATIC_SCALE; check it with
+    static_check(noise_res, result, sizing(noise_res, STATIC_SCALE))."""
+    return jitter_job(ctx, sizing(noise_res, scale=STATIC_SCALE), tag, amp_v=0.0, n_periods=n_periods)
 
 
 def clk_periods(res, vdd_v: float) -> np.ndarray:
@@ -177,18 +200,24 @@ def _pwl_shape(f_hz) -> np.ndarray:
 def static_check(noise_res, static_res, sz: Sizing) -> dict[str, float]:
     """Static case (tb_jitter with AMP = 0: squarer at its trip point, only the noise): weighted rms (V, sqrt
     of integral S w df) of the injected noise vn and of S1, from the transient's PSD and from tb_noise.
-    vn expects the amplifier spectrum plus the squarer white; S1 the squarer's own output noise plus the
-    amplifier spectrum through |H|^2 (both with the PWL's sinc^4 shape and sz.scale^2)."""
+    vn expects the amplifier spectrum plus the squarer white over the whole band; S1 the same through |H|^2
+    above STATIC_F_LO_HZ (both with the PWL's sinc^4 shape and sz.scale^2). Why S1 only above: below ~10 MHz
+    S1's weighted power sits in a few PSD bins of the short run (|H| ~ 50 there) and its estimate scatters
+    by +/-25 % between 1.5 us windows of one run; above, it holds within a few % and it is the band that
+    decides an edge (stage 1's noise bandwidth at a crossing is ~180 MHz)."""
     sp, period = spectra(noise_res), 1.0 / f0_hz()
     t = static_res.vec("j", "time")
     keep = t >= T_SETTLE_S
     out = {}
-    for key, node in (("s1", "v(xsq.s1)"), ("vn", "vn")):
-        f, s = jt.psd(t[keep], static_res.vec("j", node)[keep], DT_S / 2)
-        out[f"{key}_tran"] = math.sqrt(jt.weighted_power(f, s, period))
+    for key, node, f_lo in (("s1", "v(xsq.s1)", STATIC_F_LO_HZ), ("vn", "vn", 0.0)):
+        f, s = jt.psd(t[keep], static_res.vec("j", node)[keep], DT_S / 2, STATIC_NSEG)
+        band = f >= f_lo
+        out[f"{key}_tran"] = math.sqrt(jt.weighted_power(f[band], s[band], period))
     shape, k2 = _pwl_shape(sp["f"]), sz.scale ** 2
     h2 = sp["out"] / sp["in"]
-    out["s1_noise"] = math.sqrt(k2 * jt.weighted_power(sp["f"], (sz.s_sq + sz.s_amp) * h2 * shape, period))
+    band = sp["f"] >= STATIC_F_LO_HZ
+    s1 = (sz.s_sq + sz.s_amp) * h2 * shape
+    out["s1_noise"] = math.sqrt(k2 * jt.weighted_power(sp["f"][band], s1[band], period))
     out["vn_noise"] = math.sqrt(k2 * jt.weighted_power(sp["f"], (sz.s_sq + sz.s_amp) * shape, period))
     return out
 
@@ -214,3 +243,39 @@ def analytic(noise_res, quiet_res, sz: Sizing, vdd_v: float) -> dict[str, float]
     vn_s1 = math.sqrt(p_s1 / 2)
     return {"bn_hz": bn, "vn_xout": vn_x, "slope_xout": slope_x, "sigma_xout": jt.jitter_analytic(vn_x, slope_x),
             "vn_s1": vn_s1, "slope_s1": slope_s1, "sigma_s1": jt.jitter_analytic(vn_s1, slope_s1)}
+
+
+def report(set_name: str = "ci", n_periods: int = N_PERIODS) -> int:
+    """Long form (make jitter): at every corner of the set, n_periods of the noisy run and N_QUIET of the
+    noiseless one; prints the period jitter with its 95 % interval and returns 1 when an upper bound fails the
+    jitter_rms row (0 otherwise)."""
+    from whirlo.corners import load_set
+    from whirlo.sim import run_many
+
+    row = load_spec().row("jitter_rms")
+    ctxs = [Context(c, repo_root() / "netlist") for c in load_set(set_name)]
+    plan = []
+    for ctx in ctxs:
+        sz = sizing(run(noise_job(ctx)))
+        plan += [jitter_job(ctx, sz, f"long{n_periods}", n_periods=n_periods),
+                 jitter_job(ctx, sz, "quiet", noisy=False, n_periods=N_QUIET)]
+    res = run_many(plan)
+    bad = 0
+    for k, ctx in enumerate(ctxs):
+        fig = figures(res[2 * k], res[2 * k + 1], ctx.corner.vdd_v)
+        ok = row.passes(fig["jitter_hi"])
+        bad += not ok
+        print(f"jitter {ctx.corner.label}: {fig['jitter'] * 1e12:.2f} ps rms (95 % {fig['jitter_lo'] * 1e12:.2f}.."
+              f"{fig['jitter_hi'] * 1e12:.2f}) over {fig['n_periods']:.0f} periods, noiseless floor "
+              f"{fig['jitter_quiet'] * 1e12:.2f} ps; row {row.limit_text()}: {'pass' if ok else 'FAIL'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    import argparse
+
+    ap = argparse.ArgumentParser(description="tb_jitter long form: period jitter with its 95 % interval per corner")
+    ap.add_argument("--set", default="ci")
+    ap.add_argument("--periods", type=int, default=N_PERIODS)
+    a = ap.parse_args()
+    raise SystemExit(report(a.set, a.periods))
