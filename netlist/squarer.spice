@@ -25,7 +25,8 @@
 *     integrated over t*, a bandwidth of 1 / (2 t*) ~ 180 MHz (the transient shows ~190 MHz).
 *   sigma_t = v_n / slope = sqrt(13 nV^2/Hz x 180 MHz) / 2.55e7 V/s ~ 6.8 ps per edge with the equivalent,
 *     4.2 ps with the channel noise alone; period jitter x sqrt(2): 6 .. 10 ps; plus the amplifier's own XOUT
-*     noise (65 uV weighted, 2.3 ps). Simulated (tb_jitter, tt): 7.9 ps (the old m = 1 L = 1 squarer: 26 ps).
+*     noise (65 uV weighted, 2.3 ps). Simulated (tb_jitter, tt, 127 periods): 6.8 ps, 95 % 5.9..8.0 ps
+*     (the old m = 1 L = 1 squarer: 26 ps).
 *   sigma_t goes as (C dV gm)^(-1/4) / s^(3/4): more current or a load capacitor buys little (measured: 2x
 *     the stage, 7.3 ps; 0.2-0.8 pF on S1, 8-9 ps); a bias-controlled linear first stage would (see notes).
 *   stage 2: m = 4 (its noise referred back through stage 1's gain is ~20 % of the total; m = 2: ~37 %).

@@ -7,7 +7,8 @@ the noise, scaled to small signal: tb_jitter.STATIC_SCALE): the transient's weig
 noise agree with tb_noise within STATIC_TOL; the same seed twice gives the same periods to the last digit,
 another seed a statistically consistent jitter (the two 95 % intervals overlap); planted faults: the noise 10x
 larger (jitter ~10x, fails the row) and samples sized without the factor 2 of the one-sided density (static
-check fails). The transients run in parallel over WHIRLO_JOBS workers: ~3 min with 2 (see the branch report).
+check fails). The transients run in parallel over WHIRLO_JOBS workers: 384 s wall with 2 on a shared host at load
+~20 (667 s ngspice CPU in all; the row run of N_TEST periods is the longest job).
 """
 from __future__ import annotations
 
