@@ -148,12 +148,13 @@ faults: models
 # --- end issue 7 block ---
 
 # --- issue 3/4 block: enable cycles, line step, trim readback (owner: benches helper) ---
-# CI forms in `make test` (tests/test_tb_*.py); the long forms of the whole-top transients (32-code readback,
+# CI forms in `make test` (tests/test_tb_*.py; the start-up's is the core run with its t_valid prediction in
+# tests/test_bench_core.py); the long forms of the whole-top transients (full-Q start-up to VALID, 32-code readback,
 # enable/disable cycles, supply steps, each with its planted faults) here: tests/slow_tb_*.py.
 # `make corners BENCHES=tb_readback,...` for corners.
 .PHONY: sim-benches
 sim-benches: models
-	$(PYTHON) -m pytest tests/slow_tb_readback.py tests/slow_tb_enable_cycles.py tests/slow_tb_linestep.py
+	$(PYTHON) -m pytest tests/slow_tb_startup.py tests/slow_tb_readback.py tests/slow_tb_enable_cycles.py tests/slow_tb_linestep.py
 # --- end benches block ---
 
 # --- period jitter, long form (tb_jitter; test_tb_jitter holds the row at tt on a shorter run) ---

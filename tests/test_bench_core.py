@@ -20,17 +20,17 @@ from whirlo import measure as m
 from whirlo.envelope import kick_current_a
 from whirlo.sim import Job, run_many
 from whirlo.spec import load_spec
-from whirlo.benches.common import crystal_include, gates, planted_netlist
+from whirlo.benches.common import gates, planted_netlist
 from whirlo.benches.common import two_port as _two_port
-from whirlo.benches.startup_core import (MOTIONAL, chirp_figures, growth_figures, handover_s,
-                                         tau_small_signal_s)
+from whirlo.benches import core_startup as cs
+from whirlo.benches.core_startup import E2, T_EN_S
+from whirlo.benches.startup_core import (GROWTH_SKIP_S, MOTIONAL, chirp_figures, growth_figures,
+                                         handover_s, tau_small_signal_s)
+from whirlo.benches.tb_negres import I_BST_A, I_REG_A
 
 F_HZ = 16e6
 ESR_MAX_OHM = load_crystals()[load_spec().design["crystal_worst"]].rm_ohm
 MARGIN = load_spec().row("rn_start_x_esr").min   # |Re Z| >= this x max ESR at start-up
-I_REG_A = 60e-6                    # fixed core current until the amplitude loop exists
-I_BST_A = 10e-6                    # boost reference (x80 mirror)
-T_EN_S, T_STOP_S = 0.1e-6, 45e-6   # chirp to ~25 us, then ~20 us of growth at full Q
 BENCH = repo_root() / "bench"
 FIGURES: dict[str, float] = {}
 SPEC = load_spec()
@@ -45,17 +45,6 @@ def negres_job(name: str, boost: bool, code: int, netlist: Path | None = None, c
         params["NETLIST"] = netlist
     pvt = {"corner": corner.process, "temp_c": corner.temp_c, "vdd_v": vdd} if corner else {}
     return Job(BENCH / "tb_negres.spice", params=tuple(params.items()), name=name, **pvt)
-
-
-def startup_job(name: str, netlist: Path | None = None, corner=None) -> Job:
-    """tb_startup_core job: full-Q nominal crystal, EN at T_EN_S, to T_STOP_S (chirp, hand-over, growth)."""
-    vdd = corner.vdd_v if corner else 1.8
-    params = {"CRYSTAL": crystal_include("nominal"), "TEN": T_EN_S, "TSTOP": T_STOP_S, "TMAX": 1e-9,
-              "IREG": I_REG_A, "IBST": I_BST_A}
-    if netlist is not None:
-        params["NETLIST"] = netlist
-    pvt = {"corner": corner.process, "temp_c": corner.temp_c, "vdd_v": vdd} if corner else {}
-    return Job(BENCH / "tb_startup_core.spice", params=tuple(params.items()), name=name, timeout_s=7200, **pvt)
 
 
 def two_port(res) -> dict[str, float]:
@@ -126,7 +115,6 @@ def test_negres_planted_shrunk_nmos_fails(negres):
 
 
 CHIRP_OFF = ("xo_chirp.spice", "XCH ENB E1 CHIRP VDD VSS lg_nor2_ll", "XCH VDD E1 CHIRP VDD VSS lg_nor2_ll")
-E2 = "v(xchirp.e2)"
 
 
 def chirp_off_netlist() -> Path:
@@ -136,7 +124,7 @@ def chirp_off_netlist() -> Path:
 
 @pytest.fixture(scope="module")
 def startup():
-    jobs = [startup_job("su_nominal"), startup_job("su_fault_chirp_off", netlist=chirp_off_netlist())]
+    jobs = [cs.job("su_nominal"), cs.job("su_fault_chirp_off", netlist=chirp_off_netlist())]
     return dict(zip(("nominal", "chirp_off"), run_many(jobs)))
 
 
@@ -185,6 +173,26 @@ def test_planted_chirp_off_injects_nothing(startup, chirp_fig):
     im = m.peak_to_peak(t, res.vec("tran", MOTIONAL), t0=t_rel - 1e-6, t1=t_rel) / 2
     FIGURES["fault_chirp_off_im_a"] = im
     assert im < 0.02 * chirp_fig["im_chirp_a"]
+
+
+def test_t_valid_predicted_from_the_core_run_meets_the_row(chirp_fig):
+    """The row t_valid (limit from the spec) predicted from the core run's release, fitted growth and injected
+    current (whirlo/benches/core_startup.py); the whole top measures it directly in tests/slow_tb_startup.py."""
+    t = cs.t_valid_predicted_s(chirp_fig["t_rel_s"], chirp_fig["tau_fit_s"], chirp_fig["im_rel_a"])
+    FIGURES["t_valid_predicted_s"] = t
+    assert SPEC.row("t_valid").passes(t), t
+
+
+def test_planted_chirp_off_fails_the_t_valid_prediction(startup, chirp_fig):
+    """Chirp disabled: growth from what is left at the release (the pin short's kick) at the same tau takes the
+    prediction past the row's limit."""
+    res = startup["chirp_off"]
+    t = res.vec("tran", "time")
+    t_rel = handover_s(res, E2, 1.8, T_EN_S)
+    im = m.peak_to_peak(t, res.vec("tran", MOTIONAL), t0=t_rel, t1=t_rel + GROWTH_SKIP_S) / 2
+    pred = cs.t_valid_predicted_s(t_rel, chirp_fig["tau_fit_s"], im)
+    FIGURES["fault_chirp_off_t_valid_predicted_s"] = pred
+    assert not SPEC.row("t_valid").passes(pred), pred
 
 
 def test_startup_planted_nmos_fault_fails_t_valid(negres):

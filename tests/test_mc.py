@@ -6,7 +6,7 @@ batch of ngspice runs shared by all tests of this file (WHIRLO_JOBS wide).
 Planted faults (netlist copies under build/faults/, whirlo.benches.common.planted_netlist):
   ota_offset    amp_loop OTA pair MB W 4 -> 1 um: ~50 mV input offset, regulation set point out of range
   cmp_offset    valid comparator pair MB m 20 -> 14: ~13 mV offset, VALID threshold out of range
-  sq_trip       squarer replica NR W 0.42 -> 1.68 um: replica trip below stage 1's, duty out of 45-55 %
+  sq_trip       squarer replica NR W 1.08 -> 4.32 um (4x): replica trip below stage 1's, duty out of 45-55 %
 """
 from dataclasses import replace
 
@@ -31,8 +31,8 @@ FAULTS = {
                    "XMB VC REF TL VDD sky130_fd_pr__pfet_01v8 W=1 L=1", "vxin_pp"),
     "cmp_offset": ("valid.spice", "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=20",
                    "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=14", "vxin_valid_pp"),
-    "sq_trip": ("squarer.spice", "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1",
-                "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=1.68 L=1", "duty_pct"),
+    "sq_trip": ("squarer.spice", "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=1.08 L=0.65 m=1",
+                "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=4.32 L=0.65 m=1", "duty_pct"),
 }
 
 

@@ -11,9 +11,11 @@ simulated cannot count as a catch:
   strictly further outside the limit (nan, "never", counts as furthest) and the line says so.
 A fault is CAUGHT when every check listed for it catches it; a check that errors counts as not catching.
 
-Short forms (CI): every simulation at tt/27C/1.80V only (the top-level start-up cut to 14 us); DRC/LVS on
-the smallest drawn cell holding the fault: xo_pair for the ring, cap_bank for the MiM faults, the top cell
-whirlo_xo16m for the routing short and open (planted by the top generator's plant_short / plant_open).
+Short forms (CI): every simulation at tt/27C/1.80V only; the start-up figures from smaller circuits than the
+whole top (whirlo/faults_benches.py: t_valid predicted from the core start-up run, VALID from the valid cell's
+bench through the real bias and detector); DRC/LVS on the smallest drawn cell holding the fault: xo_pair for
+the ring, cap_bank for the MiM faults, the top cell whirlo_xo16m for the routing short and open (planted by
+the top generator's plant_short / plant_open).
 
 `python -m whirlo.faults` prints one line per fault and exits 1 if any escaped.
 """
@@ -28,12 +30,13 @@ from pathlib import Path
 
 from whirlo import faults_layout as fl
 from whirlo.benches import Context
-from whirlo.benches import tb_negres, tb_startup, tb_trim
+from whirlo.benches import tb_negres, tb_trim
 from whirlo.benches.common import planted_netlist
 from whirlo.corners import load_set
 from whirlo.pdk import repo_root
 from whirlo.sim import default_workers, run
 from whirlo.spec import fmt_si, load_spec
+from whirlo.faults_benches import CoreStartup, ValidFlag
 from whirlo.faults_verdict import Catch, Outcome, Result
 
 
@@ -59,12 +62,13 @@ def row_outcome(row_id: str, value: float) -> Outcome:
 
 
 SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
-    "clean": ("tb_negres", "tb_startup", "tb_trim"),
-    "nmos_shrunk": ("tb_negres", "tb_startup"),
-    "open_diode": ("tb_startup",),
+    "clean": ("tb_negres", "core_startup", "tb_valid", "tb_trim"),
+    "nmos_shrunk": ("tb_negres", "core_startup"),
+    "open_diode": ("tb_valid",),
     "msb_missized": ("tb_trim",),
 }
-BENCHES = {"tb_startup": tb_startup, "tb_trim": tb_trim, "tb_negres": tb_negres}     # slowest first
+BENCHES = {"tb_valid": ValidFlag, "core_startup": CoreStartup, "tb_trim": tb_trim,
+           "tb_negres": tb_negres}     # slowest first
 def instance_line(file: str, inst: str) -> str:
     """The line of instance `inst` in netlist/<file> (exactly one; raises AssertionError otherwise)."""
     hits = [ln for ln in (repo_root() / "netlist" / file).read_text().splitlines() if ln.split()[:1] == [inst]]
@@ -131,26 +135,9 @@ def run_all(tasks: list[Callable[[], object]]) -> list[object]:
         return list(pool.map(guarded, tasks))
 
 
-# Short form of the top-level start-up: the reduced-Q run stopped SHORT_TSTOP_S after EN instead of the bench's
-# 36 us (the steady rows are not used here). t_valid only reads the run up to VALID plus the 3 us hand-over
-# window after it (startup_core.startup_figures); the clean cell's VALID rises at 9.55 us at tt (measured, run
-# of the full bench on this host: 707 s of CPU), so 14 us gives the same t_valid at ~40 % of the cost, and
-# "never" means "not within 14 us", 1.5x the clean time.
-SHORT_TSTOP_S = 14e-6
-
-
-def short_startup(jobs: list) -> list:
-    """tb_startup's jobs with the transient's TSTOP placeholder cut to SHORT_TSTOP_S (other jobs unchanged).
-    Raises ValueError if no job has a TSTOP (the bench changed: the short form must be revisited)."""
-    out = [replace(j, params=tuple((k, SHORT_TSTOP_S if k == "TSTOP" else v) for k, v in j.params)) for j in jobs]
-    if not any(k == "TSTOP" for j in jobs for k, _ in j.params):
-        raise ValueError("tb_startup jobs have no TSTOP placeholder: revisit faults.SHORT_TSTOP_S")
-    return out
-
-
 def sim_tasks() -> tuple[list, Callable[[list], dict]]:
     """Tasks for every bench of SIM_CASES at tt, and a function turning their results into
-    {case: {row: value} | error text} (tb_startup also gives valid_edge_s, nan when VALID never rises)."""
+    {case: {row or figure: value} | error text} (tb_valid gives valid_edge_s, nan when VALID never rises)."""
     corner = load_set("typ")[0]
     dirs = {"clean": repo_root() / "netlist", "nmos_shrunk": nmos_shrunk(), "open_diode": open_diode(),
             "msb_missized": msb_missized()}
@@ -159,7 +146,7 @@ def sim_tasks() -> tuple[list, Callable[[list], dict]]:
         for case in (c for c, benches in SIM_CASES.items() if b in benches):
             ctx = Context(corner, dirs[case], "schematic")
             jobs = [replace(j, name=f"faults_{case}_{j.name}") for j in BENCHES[b].jobs(ctx)]
-            plan.append((case, b, ctx, short_startup(jobs) if b == "tb_startup" else jobs))
+            plan.append((case, b, ctx, jobs))
     tasks = [(lambda j=j: run(j)) for *_, jobs in plan for j in jobs]
 
     def rows(results: list) -> dict:
@@ -172,15 +159,13 @@ def sim_tasks() -> tuple[list, Callable[[list], dict]]:
                 if err is not None:
                     raise err
                 out[case].update({m.row: m.value for m in BENCHES[b].rows(ctx, res)})
-                if b == "tb_startup":
-                    out[case]["valid_edge_s"] = tb_startup.valid_edge_s(res[0], ctx.corner.vdd_v)
             except Exception as e:    # noqa: BLE001 - a run or measurement that fails is that check's ERROR
                 out[case][b] = f"{b}: {type(e).__name__}: {e}"
         return out
     return tasks, rows
 
 
-ROW_BENCH = {"rn_start_x_esr": "tb_negres", "t_valid": "tb_startup", "valid_edge_s": "tb_startup",
+ROW_BENCH = {"rn_start_x_esr": "tb_negres", "t_valid": "core_startup", "valid_edge_s": "tb_valid",
              "trim_nonmono": "tb_trim"}       # the bench whose run gives each figure used here
 
 
@@ -200,10 +185,10 @@ def row_catch(rows: dict, case: str, row_id: str) -> Catch:
 
 
 def valid_catch(rows: dict, case: str) -> Catch:
-    """Catch of 'VALID asserts' in the top-level start-up run (passes when VALID rises at all)."""
+    """Catch of 'VALID asserts' in the valid cell's bench (passes when VALID rises at all while EN is high)."""
     def outcome(c):
         t = rows[c]["valid_edge_s"]
-        never = f"never (run of {SHORT_TSTOP_S * 1e6:g} us)"
+        never = "never (tb_valid: EN high, XIN swing stepped through the valid band)"
         return Outcome("VALID asserts", not math.isnan(t), t, never if math.isnan(t) else f"at {t * 1e6:.2f} us")
     err = sim_error(rows, case, "valid_edge_s")
     if err:
@@ -249,11 +234,12 @@ def results(rows: dict, lay: dict, pull_out=None) -> list[Result]:
     pull = pulling_catch(pull_out if pull_out is not None else RuntimeError("pulling check not run"))
     return [
         Result("F1 core NMOS shrunk", swap(nmos_line()),
-               [row_catch(rows, "nmos_shrunk", "rn_start_x_esr"), row_catch(rows, "nmos_shrunk", "t_valid")]),
+               [row_catch(rows, "nmos_shrunk", "rn_start_x_esr"),
+                row_catch(rows, "nmos_shrunk", "t_valid")]),
         Result("F2 load MiM mis-sized in layout", f"cap_bank: XIN load plate {fl.MISSIZED_PLATE} drawn {fl.MISSIZE_FRACTION:g} x its width",
                [fl.layout_catch(lay, "LVS", "cap_bank", "mim_missized"), pull]),
         Result("F3 detector diode opened", swap(diode_line()),
-               [valid_catch(rows, "open_diode"), row_catch(rows, "open_diode", "t_valid")]),
+               [valid_catch(rows, "open_diode")]),
         Result("F4 MiM generator spacing cut", f"cap_bank generator: plate gap ROW_GAP = capm.2a x {fl.SPACE_CUT_FRACTION:g}",
                [fl.layout_catch(lay, "KLayout DRC", "cap_bank", "mim_space_cut"),
                 fl.layout_catch(lay, "Magic DRC", "cap_bank", "mim_space_cut")]),

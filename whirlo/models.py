@@ -23,7 +23,11 @@ CORNERS = BASE_CORNERS + tuple(f"{c}_mm" for c in BASE_CORNERS)
 _MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
                 "models_resistors", "models_capacitors")
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# num_threads=1: this ngspice is built with OpenMP and, unset, runs 2 threads that both spin at 100 % CPU
+# (measured on the whole top, 1 us of tb_startup: 11.1 s wall / 21.3 s CPU with 2 threads, 13.4 s / 13.2 s
+# with 1). The benches run one ngspice process per core, so one thread each nearly doubles throughput;
+# OMP_NUM_THREADS does not reach ngspice's own thread count.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class CornerError(ValueError):

@@ -1,4 +1,8 @@
-"""tb_startup flow bench (whirlo/benches/tb_startup.py): the top cell from EN at tt/27C/1.80V.
+"""tb_startup flow bench (whirlo/benches/tb_startup.py), long form: the top cell from EN at tt/27C/1.80V.
+
+Run by `make sim-benches` (part of `make`), not by `make test`: the whole top costs ~13 s of one core per
+simulated us (~300 top devices), so the full-Q run to VALID, the 80 us reduced-Q run and the 500 us fault run
+take hours of CPU. CI's short form is the core run with its t_valid prediction (tests/test_bench_core.py).
 
 t_valid and e_start from the full-Q run (EN to VALID, nominal crystal, no scaling); the steady rows from the
 reduced-Q run. Every row passes its limits from spec/spec.toml (load_spec, never typed here); the loop settles
