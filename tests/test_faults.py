@@ -69,10 +69,13 @@ def test_netlist_faults_plant_in_copies_only():
 
 
 def test_a_bench_error_stops_only_its_own_rows():
-    """Planted: the clean top-level run timed out; the tb_negres row of the same case is still judged."""
-    rows = {"clean": {"rn_start_x_esr": 25.0, "tb_startup": "tb_startup: no result within 1800 s"},
+    """Planted: the clean core start-up run and the clean valid bench timed out; the tb_negres row of the same
+    case is still judged, the rows of the failed runs are errors (no catch)."""
+    rows = {"clean": {"rn_start_x_esr": 25.0, "core_startup": "core_startup: no result within 7200 s",
+                      "tb_valid": "tb_valid: no result within 1800 s"},
             "nmos_shrunk": {"rn_start_x_esr": -0.1, "t_valid": math.nan, "valid_edge_s": math.nan}}
     assert F.row_catch(rows, "nmos_shrunk", "rn_start_x_esr").caught
     t = F.row_catch(rows, "nmos_shrunk", "t_valid")
-    assert not t.caught and "clean: tb_startup: no result" in t.line()
-    assert not F.valid_catch(rows, "nmos_shrunk").caught
+    assert not t.caught and "clean: core_startup: no result" in t.line()
+    v = F.valid_catch(rows, "nmos_shrunk")
+    assert not v.caught and "clean: tb_valid: no result" in v.line()

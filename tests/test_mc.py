@@ -51,7 +51,7 @@ def batch():
     """Run everything once: the set's shared jobs, both decks per seed, a repeat of seed 1, the checked
     seeds' transients and the planted faults (one deck each)."""
     ctxs = _ctxs()
-    shared = mc.shared_jobs(ctxs)
+    shared = mc.shared_jobs(ctxs, closed_loop=False)   # CI form: no whole-top start-up (tb_mismatch docstring)
     seeds = [mc.jobs(c) for c in ctxs]
     again = replace(mc.op_job(ctxs[0]), name=mc.op_job(ctxs[0]).name + "_again")
     checks = [mc.check_job(ctxs[s - 1]) for s in CHECKED_SEEDS]
@@ -73,7 +73,7 @@ def test_statistics_cover_every_mc_row(batch):
     stats = mcstats.all_stats(spec, batch["meas"])
     for line in mcstats.table_lines(spec, stats):
         print(line)
-    assert {s.row for s in stats} == set(mc.ROWS_MC) and all(s.seeds == 20 for s in stats)
+    assert {s.row for s in stats} == set(mc.ROWS_STATIC) and all(s.seeds == 20 for s in stats)
 
 
 # VALID's threshold is mismatch-limited: at the threshold DET sits only ~15 mV above REFV, while the
@@ -86,7 +86,7 @@ KNOWN_FAILING = {"vxin_valid_pp": "VALID threshold mismatch-limited: sigma 0.18 
 
 
 @pytest.mark.parametrize("row_id", [pytest.param(r, marks=pytest.mark.xfail(strict=True, reason=KNOWN_FAILING[r]))
-                                    if r in KNOWN_FAILING else r for r in mc.ROWS_MC])
+                                    if r in KNOWN_FAILING else r for r in mc.ROWS_STATIC])
 def test_every_seed_passes(batch, row_id):
     """The checker holds the row at every seed: one failing seed fails the row."""
     bad = [(v.seed, v.value) for v in judge(load_spec(), batch["meas"]) if v.row == row_id and v.status != "PASS"]

@@ -26,6 +26,11 @@ Caveat: ngspice draws mismatch per deck, so the same seed in another deck (tb_st
 another sample, not the same die; only decks built from the same circuit text share a seed's draws.
 The linearisation (DC shift on the nominal law) is checked against the full tb_detector transient for
 seeds in tests/test_mc.py.
+CI's form (tests/test_mc.py, shared_jobs(..., closed_loop=False)): the closed-loop start-up of the whole top
+(~80 us, tens of CPU-minutes) is left to `make mc`; the seeds are anchored to the nominal static figures
+instead: vxin_pp is the seed's loop set point on the nominal law (the closed loop sits ~0.015 Vpp below it,
+the loop's proportional error), duty_pct the squarer deck's duty on the ideal sine, and i_steady, whose core
+share only the closed loop gives, is not measured (ROWS_STATIC).
 """
 from __future__ import annotations
 
@@ -47,6 +52,7 @@ NAME = "tb_mismatch"
 BENCH = repo_root() / "bench"
 SQ_WINDOW_S = (0.5e-6, 1.5e-6)       # tb_mc_sq read window: after the input bias has settled
 ROWS_MC = ("vxin_pp", "i_steady", "duty_pct", "vxin_valid_pp")
+ROWS_STATIC = ("vxin_pp", "duty_pct", "vxin_valid_pp")     # without the closed-loop anchor (CI form)
 # tb_mc_op's comparator ramp: DET + 15 mV down to DET - 45 mV (V). The top lies above every assert offset
 # seen over 60 seeds (-31..+5 mV); a comparator still high there asserts with no swing at all.
 XV_TOP_V = 15e-3
@@ -89,9 +95,10 @@ def jobs(ctx: Context) -> list[Job]:
     return [op_job(ctx), sq_job(ctx)]
 
 
-def shared_jobs(ctxs: list[Context]) -> list[Job]:
-    """Once per Monte Carlo set: the nominal detector law, DC and squarer decks and the closed-loop start-up.
-    None for a set of plain corners. ValueError if the seeds do not share one process/temperature/supply."""
+def shared_jobs(ctxs: list[Context], closed_loop: bool = True) -> list[Job]:
+    """Once per Monte Carlo set: the nominal detector law, DC and squarer decks and (closed_loop) the
+    closed-loop start-up. None for a set of plain corners. ValueError if the seeds do not share one
+    process/temperature/supply."""
     seeded_ctxs = [c for c in ctxs if c.corner.seed is not None]
     if not seeded_ctxs:
         return []
@@ -100,7 +107,7 @@ def shared_jobs(ctxs: list[Context]) -> list[Job]:
         raise ValueError(f"{NAME}: a Monte Carlo set must share one nominal point, got {sorted(map(str, points))}")
     n = nominal(seeded_ctxs[0])
     # run folders of their own: a corner flow running tb_startup at the same point must not share them
-    top = [replace(j, name=f"{NAME}_{j.name}") for j in tb_startup.jobs(n)]
+    top = [replace(j, name=f"{NAME}_{j.name}") for j in tb_startup.jobs(n)] if closed_loop else []
     return [det_job(n), op_job(n), sq_job(n), *top]
 
 
@@ -136,12 +143,13 @@ def squarer(sq_result, vdd_v: float) -> dict[str, float]:
 
 
 def digest(ctxs: list[Context], shared) -> dict:
-    """Nominal figures from the shared results: detector law, static and squarer values, closed loop."""
+    """Nominal figures from the shared results: detector law, static and squarer values, closed loop (None
+    when the set ran without it)."""
     det_n, op_n, sq_n, *top = shared
     n = nominal(next(c for c in ctxs if c.corner.seed is not None))
     dlaw = law(det_n)
     return {"law": dlaw, "static": static(op_n, dlaw, n.corner.vdd_v), "sq": squarer(sq_n, n.corner.vdd_v),
-            "closed": tb_startup.figures(n, top)}
+            "closed": tb_startup.figures(n, top) if top else None}
 
 
 def seed_figures(ctx: Context, results, nom: dict) -> dict[str, float]:
@@ -150,6 +158,8 @@ def seed_figures(ctx: Context, results, nom: dict) -> dict[str, float]:
     vdd = ctx.corner.vdd_v
     s, q = static(op, nom["law"], vdd), squarer(sq, vdd)
     sn, qn, cl = nom["static"], nom["sq"], nom["closed"]
+    if cl is None:                    # CI form: anchored to the nominal static figures (module docstring)
+        return {"vxin_pp": s["setpoint_pp"], "duty_pct": q["duty_pct"], "vxin_valid_pp": s["vxin_valid_pp"]}
     vxin = mm.anchored(cl["vxin_pp"], s["setpoint_pp"], sn["setpoint_pp"])
     # the core: what the closed loop draws beyond the static blocks, scaled with the swing (current-limited
     # Pierce: swing ~ core current), so a seed regulating higher also draws more
@@ -167,7 +177,7 @@ def rows(ctx: Context, results, shared: dict | None = None) -> list:
         value = static(op, law(det), ctx.corner.vdd_v)["vxin_valid_pp"]
         return [measurement("vxin_valid_pp", ctx.corner, ctx.netlist_kind, value)]
     fig = seed_figures(ctx, results, shared)
-    return [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ROWS_MC]
+    return [measurement(r, ctx.corner, ctx.netlist_kind, fig[r]) for r in ROWS_MC if r in fig]
 
 
 # --- check of the linearisation on the same die: tb_mc_op's circuit with tb_detector's stepped sine -----

@@ -30,8 +30,21 @@ Other targets:
 | `make area` | block areas and the area row from the top cell's prBoundary (written only when every block is drawn) |
 | `make views` / `make datasheet` | symbol, Verilog model and LEF (from the complete top); docs/datasheet.md from the measured rows |
 | `make faults` | planted faults (schematic and layout) with the checks that must catch each; one line per fault, exit 1 if any escaped |
+| `make sim-benches` | long forms of the whole-top transients at tt, with their planted faults: full-Q start-up to VALID (tests/slow_tb_startup.py), 32-code readback, enable cycles, supply steps (tests/slow_tb_*.py); part of `make` |
 | `make startup-corners` / `make chirp-range` | slower start-up checks (full-Q to VALID at the ci corners and max ESR; chirp range over all 45 corners) |
 | `make pex` / `make pex-report` / `make postlayout` | Magic R+C extraction of every block and the top cell into build/pex/netlist/ (a netlist folder the benches run unchanged; capacitances rebuilt once from Magic's .ext, met4-over-MiM term removed); the crystal pins' loads, trim steps, C3, added loss and pulling from it beside the sizing table and the schematic; both plus the benches at the ci corners on it (rows of benches of the top `extracted`, of benches of blocks `block-extracted`), every row beside its schematic value |
+
+## What CI runs and what it leaves to `make`
+
+The whole top (~300 kit devices) costs about 13 s of one core per simulated microsecond in ngspice, and VALID
+comes ~0.2 ms after EN with the full-Q crystal: a full-Q start-up of the top is hours of CPU. `make test` (CI)
+therefore holds each row on its short form: t_valid predicted from the core start-up run (amplifier, chirp and
+load with the full-Q crystal; whirlo/benches/core_startup.py), VALID and its thresholds on the valid cell's bench
+through the real bias and detector, leakage on the top's disabled operating point, pushing from small-signal
+decks, the readback's carry step, jitter at tt; `make` runs the whole-top transients at the ci corners
+(`make corners`) and their long forms (`make sim-benches`). ngspice runs one thread per process
+(`set num_threads=1` in the run folder's .spiceinit): this build's OpenMP otherwise spins two threads at full
+load, and the benches already run one process per core.
 
 ## Folder map
 
