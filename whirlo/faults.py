@@ -30,13 +30,13 @@ from pathlib import Path
 
 from whirlo import faults_layout as fl
 from whirlo.benches import Context
-from whirlo.benches import tb_negres, tb_trim
+from whirlo.benches import tb_negres
 from whirlo.benches.common import planted_netlist
 from whirlo.corners import load_set
 from whirlo.pdk import repo_root
 from whirlo.sim import default_workers, run
 from whirlo.spec import fmt_si, load_spec
-from whirlo.faults_benches import CoreStartup, ValidFlag
+from whirlo.faults_benches import CoreStartup, TrimSteps, ValidFlag
 from whirlo.faults_verdict import Catch, Outcome, Result
 
 
@@ -67,7 +67,7 @@ SIM_CASES = {          # netlist case -> benches run on it (tt/27C/1.80V)
     "open_diode": ("tb_valid",),
     "msb_missized": ("tb_trim",),
 }
-BENCHES = {"tb_valid": ValidFlag, "core_startup": CoreStartup, "tb_trim": tb_trim,
+BENCHES = {"tb_valid": ValidFlag, "core_startup": CoreStartup, "tb_trim": TrimSteps,
            "tb_negres": tb_negres}     # slowest first
 def instance_line(file: str, inst: str) -> str:
     """The line of instance `inst` in netlist/<file> (exactly one; raises AssertionError otherwise)."""
