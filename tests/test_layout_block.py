@@ -73,6 +73,14 @@ def test_outline_check_catches_a_cap_beside_the_rows():
     assert max(c[2] for c in capm_boxes(d.cell)) > device_outline(d.cell)[2]
 
 
+def test_caps_beside_a_bands_rows_must_clear_them():
+    """xo_chirp's MiMs sit right of their bands' rows; a cap_x that reaches the rows is refused (capm.10)."""
+    from whirlo.layout import xo_chirp as X
+    plan = [dataclasses.replace(X.PLAN[0], cap_x=X.RING_CAPS_X - 5.0), *X.PLAN[1:]]   # planted
+    with pytest.raises(ValueError, match="capm.10"):
+        block("xo_chirp", plan, currents=X.CURRENTS, finger_max=X.FINGER_MAX)
+
+
 OUTLINED = ("lg_inv", "lg_nor2", "xo_ctrl", "xo_pair", "xo_boost", "xo_chirp", "ptat_bias", "rms_det",
             "rms_sense", "amp_loop", "valid", "trim_sw")
 

@@ -1,6 +1,6 @@
 """xo_chirp layout (netlist-driven block generator, logic gates flattened): DRC-clean in KLayout (mr deck,
 feol/beol/offgrid) and Magic drc(full), LVS-clean against netlist/xo_chirp.spice with the logic cells' files,
-pins at the edge; its MiMs in a band of their own with nothing under them (capm.10) and nothing else above
+pins at the edge; its MiMs right of their bands' rows with nothing under them (capm.10) and nothing else above
 met2; the ring's pfets on the switched supply VDDR in an nwell of their own. Planted faults: the ramp resistor
 drawn short and the pin short SH drawn narrower fail LVS with property errors."""
 import pytest
@@ -11,7 +11,7 @@ from whirlo.verify.capm_straddle import count
 from whirlo.verify.layout_geom import above_met2_outside_mims, capm_boxes, covered_fraction, edge_pins_ok
 from whirlo.verify.signoff import signoff
 
-AREA_MAX_UM2 = 11600.0             # measured 11111 um^2 (80.2 x 138.6 um)
+AREA_MAX_UM2 = 10000.0             # measured 9587 um^2 (77.5 x 123.7 um; 11111 with the MiMs in a band of their own)
 
 
 @pytest.fixture(scope="module")

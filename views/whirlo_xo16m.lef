@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 231.600 BY 346.055 ;
+  SIZE 216.225 BY 312.550 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 334.795 0.720 335.995 ;
+        RECT 0.000 300.830 0.720 302.030 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 338.895 0.720 340.095 ;
+        RECT 0.000 304.930 0.720 306.130 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 340.235 0.720 341.775 ;
+        RECT 0.000 306.270 0.720 307.810 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 342.855 0.720 344.055 ;
+        RECT 0.000 309.350 0.720 310.550 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 336.595 0.720 336.915 ;
+        RECT 0.000 302.630 0.720 302.950 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 85.080 0.720 85.400 ;
+        RECT 0.000 58.260 0.720 58.580 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 84.620 0.720 84.940 ;
+        RECT 0.000 57.800 0.720 58.120 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 84.160 0.720 84.480 ;
+        RECT 0.000 57.340 0.720 57.660 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 83.700 0.720 84.020 ;
+        RECT 0.000 56.880 0.720 57.200 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 83.240 0.720 83.560 ;
+        RECT 0.000 56.420 0.720 56.740 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 78.680 0.720 79.000 ;
+        RECT 0.000 300.370 0.720 300.690 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 336.135 0.720 336.455 ;
+        RECT 0.000 302.170 0.720 302.490 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 18.360 26.635 223.270 333.210 ;
+      RECT 16.340 8.465 210.230 298.785 ;
     LAYER met1 ;
-      RECT 0.000 1.000 227.990 344.055 ;
+      RECT 0.000 1.000 212.615 310.550 ;
     LAYER met2 ;
-      RECT 0.860 1.000 227.990 344.055 ;
+      RECT 0.860 1.000 212.615 310.550 ;
     LAYER met3 ;
-      RECT 14.775 3.200 230.740 333.335 ;
+      RECT 16.020 3.060 215.365 298.910 ;
     LAYER met4 ;
-      RECT 14.420 3.480 230.460 333.335 ;
+      RECT 16.300 3.340 215.085 298.910 ;
   END
 END whirlo_xo16m
 

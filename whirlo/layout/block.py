@@ -218,6 +218,9 @@ def _band(top: gdstk.Cell, pl: Plan, band: Band, tag: str, y0: float, extra: lis
     if caps and band.caps_over:
         later = [(spec, band.cap_x, ch, lands)]
     elif caps:
+        if (ub or ut) and band.cap_x < x_end + CAP_HALO - 1e-6:
+            raise ValueError(f"band {tag}: caps from x {band.cap_x} lie over its rows (to x {x_end:.2f}); "
+                             f"cap_x must be at least {snap_up(x_end + CAP_HALO)} (capm.10)")
         ch.landings, xc, yc = cap_row(top, spec, band.cap_x, ch.y, (y0 + y_end) / 2, snap(y0 + CAP_HALO))
         if sorted(ch.landings) != sorted(lands):
             raise ValueError("cap landings differ from the ones the channel was packed for")

@@ -111,9 +111,7 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
     for net in set().union(*h_nets):
         idx = [k for k, s in enumerate(h_nets) if net in s]
         if len(idx) > 1:
-            span[net] = (min(idx), max(idx))
-            for k in range(min(idx), max(idx) + 1):
-                h_nets[k].add(net)
+            span[net] = (min(idx), max(idx))       # the trunk joins only the channels the net is on
     for k, c in enumerate(h):
         c.nets = _h_order(h_nets[k], came[k], st)
     for key, c in v.items():
@@ -237,7 +235,7 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
     for net, (a, b) in pl.trunk_span.items():
         x0, x1 = pl.trunk.tracks[net]
         hi, lo = pl.h[a].tracks[net][1], min(pl.h[b].tracks[net][0], trunk_lo.get(net, pl.h[b].tracks[net][0]))
-        for k in range(a, b + 1):
+        for k in [k for k in range(a, b + 1) if net in pl.h[k].tracks]:
             t = pl.h[k].tracks[net]
             touch(pl.h[k], net, x0, x1)
             rt.via1((x0, t[0], x1, t[1]), net)

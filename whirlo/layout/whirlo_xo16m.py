@@ -36,10 +36,12 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # nodes); under C1a (XIN) the core amplifier, whose gate is XIN; under C2P (XOUT) the valid comparator;
 # under T4 the boost (off in steady state); under T3 trim_sw (static gates, next to the plates it switches).
 # Outside the plates: the detectors rms_det and rms_sense (their MiM strips), the chirp cell and the squarer
-# (their MiMs) and xo_ctrl (met3). The squarer (CLK, the one 16 MHz digital edge) sits at the left end of
-# the bottom row, by the trunk where CLK leaves, with rms_sense (the readback, test only) under it; the
-# chirp cell (static after the hand-over) and the detector share the top row; no XIN plate is beside the
-# squarer.
+# (their MiMs) and xo_ctrl (met3). The squarer (CLK, the one 16 MHz digital edge) sits at the top edge of
+# the top row, on the detector's stack (both mirrored: their pins face the V channel they share with the
+# trim plates T2/T1, whose only pins are their strips), CLK leaving along H0 (the die's top channel); its
+# neighbours are the chirp cell (static after the hand-over), T2 and the detector's device rows; no XIN
+# plate is beside it. rms_sense (the readback, test only) ends the bottom row beside C1a.
+# Rows are packed for area (docs/layout_top.md): row heights ~128 / 83 / 48 um, each row ~210-216 um wide.
 # Every island lies under its plate's VSS bottom plate, which shields it from the plate's top.
 # A row is a list of slots left to right; a slot is one instance, a plate of the bank (a frame, with the
 # blocks CANOPY puts under it) or a tuple stacked top to bottom (blocks in a stack may have pins only on
@@ -48,10 +50,10 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # nothing above met2; frames.py), anywhere else by naming it in FLOOR.
 CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P": ("Xvalid",), "T3": ("Xtsw",)}
 STRIPS = {"T1": "B"}
-FLOOR = (("Xchirp", "Xdet", ("T2", "T1")),
+FLOOR = (("Xchirp", ("Xsq", "Xdet"), ("T2", "T1"), "T0"),
          ("T4", "C2P", "C1b"),
-         (("Xsq", "Xdeto"), "Xctrl", "C1a", "T3", "T0"))
-FLIP_X = set()
+         ("Xctrl", "T3", "C1a", "Xdeto"))
+FLIP_X = {"Xsq", "Xdet"}
 # Track widths (um) of the supply, crystal and trim-plate nets (others: C.TW): NTk carries bit k's 16 MHz
 # current (0.6 mA peak for bit 4) in series with its switch (Ron 33-74 ohm), so its tracks are wide.
 # Track order in every channel from the top: the crystal and plate nets first, the clock last, supplies

@@ -1,19 +1,22 @@
 """Layout of cell xo_chirp (netlist/xo_chirp.spice), drawn by the netlist-driven block generator
 (whirlo/layout/block.py), the logic gates (lg_inv, lg_inv_ll, lg_nor2_ll) flattened into their
-transistors: 80.2 x 138.6 um. The ring's MiMs XC1-XC3 and the hand-over delay's XCD lie in a band of their
-own at the bottom edge, nothing under them but met2 tracks (capm.10); nothing else is drawn above met2 (CB
+transistors: 77.5 x 123.7 um. The ring's MiMs XC1-XC3 sit right of the ring's rows and the hand-over
+delay's XCD right of the drivers' rows (the bands' white space), nothing under them but their band's met2
+tracks (capm.10; block.py refuses caps whose cap_x reaches the rows); nothing else is drawn above met2 (CB
 and CT are MOS capacitors).
 
 Bands, bottom to top:
-  0: the MiMs XCD XC1 XC2 XC3 (bottom plates on VSS), their top plates on the band's tracks;
-  1: the ring: resistors R1-R3, varactors V1-V3 and the ring and phase-buffer nfets under the pfets on
+  0: the ring: resistors R1-R3, varactors V1-V3 and the ring and phase-buffer nfets under the pfets on
      the switched supply VDDR (a row and nwell of their own, tied to VDDR; the header HR is in band 3);
-  2: the pin drivers NA, SH (nfets) and PA (two halves), PBD (pfets) with their predrivers and KN, KP;
-  3: the control logic (gates as nfet row under pfet row), the ramp reset NB, the trip inverter TP/TN,
-     the timer's reset RT and threshold T3P/T3N, the ramp source PB, PS and the ring header HR;
-  4: the ramp resistor RB (RB1..RB4 as one 80-segment serpentine) and the delay RD (RD1 RD2) under the
-     timer's four series bias units TU1..TU4;
-  5-6: the ramp capacitor CB (ten parts) and the timer capacitor CT (two fingers of 7.5 um), MOS
+     right of them the MiMs XC1 XC2 XC3 (bottom plates on VSS);
+  1: the pin drivers NA, SH (nfets) and PA (two halves), PBD (pfets) with their predrivers and KN, KP;
+     right of them XCD (bottom plate on VSS);
+  2: the control logic (gates as nfet row under pfet row), the ramp reset NB, the trip inverter TP/TN and
+     the ramp source PB;
+  3: the ramp resistor RB (RB1..RB4 as one 80-segment serpentine), the delay RD (RD1 RD2), the timer's
+     reset RT and threshold T3N under the timer's four series bias units TU1..TU4, T3P, PS and the ring
+     header HR;
+  4-5: the ramp capacitor CB (ten parts) and the timer capacitor CT (two fingers of 7.5 um), MOS
      capacitors in bottom and mirrored top rows.
 
 Wide nets (em.py): the pin drivers PA, NA (XIN) and PBD (XOUT) conduct only while the chirp runs (<= 25 us
@@ -46,14 +49,16 @@ def _half(gate: str, kind: str) -> list[str]:
 
 LOGIC_N = [d for g in LOGIC for d in _half(g, "N")]
 LOGIC_P = [d for g in LOGIC for d in _half(g, "P")]
+RING_CAPS_X = 42.5                # um: the ring's MiMs right of its rows (41.61 um + CAP_HALO, block.py checks)
+DELAY_CAP_X = 54.5                # um: XCD right of the drivers' rows (53.65 um + CAP_HALO)
 PLAN = [
-    Band(caps=["XCD", "XC1", "XC2", "XC3"], cap_x=0.5),
     Band(bottom=["XR1@8", "XR2@8", "XR3@8", "XV1", "XV2", "XV3", "XA1", "XA2", "XB1", "XD1", "XF1/XMN", "XF2N"],
-         top=["XA3", "XA4", "XB2", "XD2", "XF1/XMP", "XF2P"]),
+         top=["XA3", "XA4", "XB2", "XD2", "XF1/XMP", "XF2P"], caps=["XC1", "XC2", "XC3"], cap_x=RING_CAPS_X),
     Band(bottom=["XGA1", "XGA2", "XGB1", "XGB2", "XGC1", "XGC2", "XGC5", "XNA", "XSH", "XKN"],
-         top=["XGA3", "XGA4", "XGB3", "XGB4", "XGC3", "XGC4", "XGC6", "XKP", "XPA:2", "XPA:2", "XPBD"]),
-    Band(bottom=LOGIC_N + ["XNB", "XTN", "XRT", "XT3N"], top=LOGIC_P + ["XT3P", "XTP", "XPB", "XPS", "XHR"]),
-    Band(bottom=[RB, "XRD1+XRD2@16"], top=["XTU1", "XTU2", "XTU3", "XTU4"]),
+         top=["XGA3", "XGA4", "XGB3", "XGB4", "XGC3", "XGC4", "XGC6", "XKP", "XPA:2", "XPA:2", "XPBD"],
+         caps=["XCD"], cap_x=DELAY_CAP_X),
+    Band(bottom=LOGIC_N + ["XNB", "XTN"], top=LOGIC_P + ["XTP", "XPB"]),
+    Band(bottom=[RB, "XRD1+XRD2@16", "XRT", "XT3N"], top=["XTU1", "XTU2", "XTU3", "XTU4", "XT3P", "XPS", "XHR"]),
     Band(bottom=["XCB:10", "XCB:10", "XCB:10"], top=["XCB:10", "XCB:10", "XCB:10"]),
     Band(bottom=["XCB:10", "XCB:10", "XCT:2"], top=["XCB:10", "XCB:10", "XCT:2"]),
 ]

@@ -16,7 +16,7 @@ def mycell(name="mycell", faults=None): return block("mycell", PLAN, name, fault
 | `[XM1` / `XM1]` | a dummy gate (the device's L) left / right of it |
 | `XR1@8` | a resistor as 8 equal segments (even); `XR1+XR2@8` a series chain as one serpentine |
 | `XIE/XMN` | a transistor of a logic-cell instance (lg_inv, lg_nor2, lg_inv_ll, lg_nor2_ll are expanded, LVS flattens them) |
-| `caps=[...]` | MiMs over the band, left to right from `cap_x` |
+| `caps=[...]` | MiMs of the band, left to right from `cap_x`, which must lie right of the band's rows (capm.10; ValueError otherwise) |
 | `Band(caps=[...])` | a band of caps only: nothing under the plates but the band's met2 tracks (capm.10 clean) |
 | `caps_over=True` | the band's MiMs are placed after all bands, anywhere over the block's height that covers their two tracks of this band (a cap taller than its band, e.g. xo_boost's 40 x 40 um CR) |
 
@@ -49,8 +49,10 @@ nothing above met2 (their capacitors are MOS capacitors), so the top level may p
 bank's MiMs; `rms_det` keeps six MiMs (CS CP CR2 CQ2 for ratio and linearity, DS DV
 where a MOS capacitor would cost more area or couple VDD ripple), in two bands of caps only at its bottom
 edge with nothing under them but met2 tracks: no shape straddles a plate (capm.10,
-whirlo/verify/capm_straddle.py), and nothing else of the cell is above met2. `xo_chirp` (the ring's MiMs XC1-XC3 and the hand-over delay's XCD)
-and `rms_sense` (the coupler CS CP) do the same with one band of caps at their bottom edge.
+whirlo/verify/capm_straddle.py), and nothing else of the cell is above met2. `rms_sense` (the coupler CS CP) does the same with one band of caps at its bottom edge; `xo_chirp` puts
+its MiMs (the ring's XC1-XC3, the hand-over delay's XCD) in the white space right of a band's rows
+(`Band(bottom=..., top=..., caps=[...], cap_x=...)`: nothing under them but the band's met2 tracks; the
+generator refuses a `cap_x` that reaches the rows).
 
 LVS note: the kit's netgen setup adds parallel MOS widths (`parallel {w add}`), so LVS checks the total W of
 parallel fingers, not the finger width itself; the generator takes finger widths from the netlist.

@@ -53,19 +53,32 @@ top cell (top_canopy.draw_bank); netgen flattens the reference's cap_bank instan
 
 | plate | W x H um | top | islands | why |
 |---|---|---|---|---|
-| C1b | 70.0 x 78.5 | XIN | amp_loop, ptat_bias | quiet analog, slow nodes |
-| C1a | 49.8 x 46 | XIN | xo_core | its gate is XIN |
-| C2P | 53.3 x 72 | XOUT | valid | comparator, switches once |
-| T4 | 71.9 x 72 | NT4 | xo_boost | off in steady state |
+| C1b | 70.1 x 78.5 | XIN | amp_loop, ptat_bias | quiet analog, slow nodes |
+| C1a | 49.9 x 46 | XIN | xo_core | its gate is XIN |
+| C2P | 48.5 x 79.4 | XOUT | valid | comparator, switches once |
+| T4 | 64.3 x 80.5 | NT4 | xo_boost | off in steady state |
 | T3 | 61.5 x 42 | NT3 | trim_sw | static gates, beside the plates they switch |
-| T2, T1, T0 | 35.8 x 36, 17.8 x 36, 17.8 x 18 | NT2..NT0 | - | |
+| T2, T1, T0 | 20.8 x 62, 10.3 x 62, 13.3 x 24 | NT2..NT0 | - | |
+
+Plate heights (PLATE_H) are chosen for the rows: T4 and C2P as tall as C1b (their islands still fit:
+boost 57.9 um + 2 PAD in 64.3, valid 45.5 um + 2 PAD in 48.5), T2 over T1 as tall as the top row. Each
+plate keeps its capacitance (its width follows), so netlist/cap_bank.spice changes only in W and L.
 
 Outside the plates: rms_det and rms_sense (their MiM strips), xo_chirp (the ring's MiMs) and squarer
 (their MiMs), xo_ctrl (met3). Noise: an island couples to no plate top through the VSS sheet; still, the
-squarer (CLK, the one 16 MHz digital edge) sits at the left end of the bottom row by the trunk where CLK
-leaves, with rms_sense (the readback, test only) under it, and no XIN plate is beside it; the chirp cell
-(static after the hand-over: its ring stopped behind its header, every driver off) shares the top row with
-the detector.
+squarer (CLK, the one 16 MHz digital edge) sits at the top edge on the detector's stack (both mirrored,
+their pins on the V channel they share with T2/T1), CLK leaving along the die's top channel; beside it are
+the chirp cell (static after the hand-over: its ring stopped behind its header, every driver off), the
+trim plate T2 and the detector's device rows, and no XIN plate. rms_sense (the readback, test only) ends
+the bottom row beside C1a.
+
+Floorplan (whirlo_xo16m.FLOOR), rows top to bottom:
+
+| row | slots left to right | height um |
+|---|---|---|
+| 0 | xo_chirp; squarer over rms_det (mirrored); T2 over T1; T0 | 128.4 |
+| 1 | T4 (boost); C2P (valid); C1b (loop, bias) | 82.6 |
+| 2 | xo_ctrl; T3 (trim_sw); C1a (core); rms_sense | 48.1 |
 
 **Adding a block**: under a plate, name it in `CANOPY` (it must fit: width + 2 PAD, stacked heights + 2 PAD
 + gaps; top pins only on the first and bottom pins only on the last of a stack, and none on the strip's side
@@ -84,10 +97,16 @@ plates' drops to trim_sw and the amplifier is not in these.
 
 | | um^2 |
 |---|---|
-| plates' frames (capm 21 656, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 458 |
-| not under a plate: xo_chirp 11 111, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 21 729 |
-| footprints | 44 187 |
-| die (231.6 x 346.1 um) | 80 146 (0.0801 mm^2; 0.0606 with xo_kick 3696 um^2 and the squarer's first form) |
+| plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 370 |
+| not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
+| footprints | 42 575 |
+| die (216.2 x 312.6 um) | 67 581 (0.0676 mm^2; 0.0801 before the area work) |
 
-The 0.04 mm^2 row is not met; xo_chirp (109 kit devices, 1225 um^2 of MOS-capacitor gate in CB and CT, four MiMs) replaced the
-3.7k um^2 kick and rms_sense is new, so the footprints grew by 9.7k um^2. Area work follows in the next step.
+Where the rest goes: channels ~20k um^2 (the trunk 16.2 um wide, H channels 52 um in all across the die,
+V channels 16-22 um per row) and ~5k of row slack.
+
+The 0.04 mm^2 row is not met. What blocks it: the plates alone are 22.4k um^2 (their capacitance), and the
+blocks that carry MiMs of their own cannot lie under a plate (capm over capm, capm.10): xo_chirp, rms_det,
+rms_sense and squarer, 20.1k um^2 of footprint, of which only ~3.8k is their MiMs. The plates' free room
+(21.7k of capm less 12.9k of islands, ~8.8k, in pieces) cannot take them whole. Even perfect packing of
+today's footprints is 42.6k before any routing.
