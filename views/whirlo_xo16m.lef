@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 216.225 BY 312.550 ;
+  SIZE 211.585 BY 316.550 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 300.830 0.720 302.030 ;
+        RECT 0.000 305.290 0.720 306.490 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 304.930 0.720 306.130 ;
+        RECT 0.000 309.390 0.720 310.590 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 306.270 0.720 307.810 ;
+        RECT 0.000 310.730 0.720 312.270 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 309.350 0.720 310.550 ;
+        RECT 0.000 313.350 0.720 314.550 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 302.630 0.720 302.950 ;
+        RECT 0.000 307.090 0.720 307.410 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 58.260 0.720 58.580 ;
+        RECT 0.000 58.720 0.720 59.040 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 57.800 0.720 58.120 ;
+        RECT 0.000 58.260 0.720 58.580 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 57.340 0.720 57.660 ;
+        RECT 0.000 57.800 0.720 58.120 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 56.880 0.720 57.200 ;
+        RECT 0.000 57.340 0.720 57.660 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 56.420 0.720 56.740 ;
+        RECT 0.000 56.880 0.720 57.200 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 300.370 0.720 300.690 ;
+        RECT 0.000 304.830 0.720 305.150 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 302.170 0.720 302.490 ;
+        RECT 0.000 306.630 0.720 306.950 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 16.340 8.465 210.230 298.785 ;
+      RECT 16.340 8.925 207.185 303.245 ;
     LAYER met1 ;
-      RECT 0.000 1.000 212.615 310.550 ;
+      RECT 0.000 1.000 208.805 314.550 ;
     LAYER met2 ;
-      RECT 0.860 1.000 212.615 310.550 ;
+      RECT 0.860 1.000 209.140 314.550 ;
     LAYER met3 ;
-      RECT 16.020 3.060 215.365 298.910 ;
+      RECT 16.020 3.520 210.725 303.370 ;
     LAYER met4 ;
-      RECT 16.300 3.340 215.085 298.910 ;
+      RECT 16.300 3.800 210.445 303.370 ;
   END
 END whirlo_xo16m
 

@@ -41,7 +41,7 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # trim plates T2/T1, whose only pins are their strips), CLK leaving along H0 (the die's top channel); its
 # neighbours are the chirp cell (static after the hand-over), T2 and the detector's device rows; no XIN
 # plate is beside it. rms_sense (the readback, test only) ends the bottom row beside C1a.
-# Rows are packed for area (docs/layout_top.md): row heights ~128 / 83 / 48 um, each row ~210-216 um wide.
+# Rows are packed for area (docs/layout_top.md): row heights ~128 / 87 / 48 um, each row ~202-212 um wide.
 # Every island lies under its plate's VSS bottom plate, which shields it from the plate's top.
 # A row is a list of slots left to right; a slot is one instance, a plate of the bank (a frame, with the
 # blocks CANOPY puts under it) or a tuple stacked top to bottom (blocks in a stack may have pins only on
@@ -49,10 +49,10 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # are on its strip's edge, STRIPS). A block drops in under a plate by naming it in CANOPY (it must draw
 # nothing above met2; frames.py), anywhere else by naming it in FLOOR.
 CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P": ("Xvalid",), "T3": ("Xtsw",)}
-STRIPS = {"T1": "B"}
-FLOOR = (("Xchirp", ("Xsq", "Xdet"), ("T2", "T1"), "T0"),
+STRIPS = {"T1": "B", "T0": "B"}
+FLOOR = (("Xchirp", ("Xsq", "Xdet"), ("T2", "T1")),
          ("T4", "C2P", "C1b"),
-         ("Xctrl", "T3", "C1a", "Xdeto"))
+         (("Xctrl", "T0"), "T3", "C1a", "Xdeto"))
 FLIP_X = {"Xsq", "Xdet"}
 # Track widths (um) of the supply, crystal and trim-plate nets (others: C.TW): NTk carries bit k's 16 MHz
 # current (0.6 mA peak for bit 4) in series with its switch (Ron 33-74 ohm), so its tracks are wide.

@@ -56,12 +56,13 @@ top cell (top_canopy.draw_bank); netgen flattens the reference's cap_bank instan
 | C1b | 70.1 x 78.5 | XIN | amp_loop, ptat_bias | quiet analog, slow nodes |
 | C1a | 49.9 x 46 | XIN | xo_core | its gate is XIN |
 | C2P | 48.5 x 79.4 | XOUT | valid | comparator, switches once |
-| T4 | 64.3 x 80.5 | NT4 | xo_boost | off in steady state |
+| T4 | 61.3 x 84.5 | NT4 | xo_boost | off in steady state |
 | T3 | 61.5 x 42 | NT3 | trim_sw | static gates, beside the plates they switch |
 | T2, T1, T0 | 20.8 x 62, 10.3 x 62, 13.3 x 24 | NT2..NT0 | - | |
 
-Plate heights (PLATE_H) are chosen for the rows: T4 and C2P as tall as C1b (their islands still fit:
-boost 57.9 um + 2 PAD in 64.3, valid 45.5 um + 2 PAD in 48.5), T2 over T1 as tall as the top row. Each
+Plate heights (PLATE_H) are chosen for the rows: T4 and C2P about as tall as C1b, as narrow as their
+islands allow (boost 57.9 um + 2 PAD in 61.3, valid 45.5 um + 2 PAD in 48.5), T2 over T1 as tall as the
+top row, T0 under xo_ctrl (its strip at the bottom) beside trim_sw. Each
 plate keeps its capacitance (its width follows), so netlist/cap_bank.spice changes only in W and L.
 
 Outside the plates: rms_det and rms_sense (their MiM strips), xo_chirp (the ring's MiMs) and squarer
@@ -76,9 +77,9 @@ Floorplan (whirlo_xo16m.FLOOR), rows top to bottom:
 
 | row | slots left to right | height um |
 |---|---|---|
-| 0 | xo_chirp; squarer over rms_det (mirrored); T2 over T1; T0 | 128.4 |
-| 1 | T4 (boost); C2P (valid); C1b (loop, bias) | 82.6 |
-| 2 | xo_ctrl; T3 (trim_sw); C1a (core); rms_sense | 48.1 |
+| 0 | xo_chirp; squarer over rms_det (mirrored); T2 over T1 | 128.4 |
+| 1 | T4 (boost); C2P (valid); C1b (loop, bias) | 86.6 |
+| 2 | xo_ctrl over T0; T3 (trim_sw); C1a (core); rms_sense | 48.1 |
 
 **Adding a block**: under a plate, name it in `CANOPY` (it must fit: width + 2 PAD, stacked heights + 2 PAD
 + gaps; top pins only on the first and bottom pins only on the last of a stack, and none on the strip's side
@@ -97,13 +98,13 @@ plates' drops to trim_sw and the amplifier is not in these.
 
 | | um^2 |
 |---|---|
-| plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 370 |
+| plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 363 |
 | not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
-| footprints | 42 575 |
-| die (216.2 x 312.6 um) | 67 581 (0.0676 mm^2; 0.0801 before the area work) |
+| footprints | 42 568 |
+| die (211.6 x 316.6 um) | 66 977 (0.0670 mm^2; 0.0801 before the area work) |
 
-Where the rest goes: channels ~20k um^2 (the trunk 16.2 um wide, H channels 52 um in all across the die,
-V channels 16-22 um per row) and ~5k of row slack.
+Where the rest goes: channels ~20k um^2 (the trunk 16.2 um wide, H channels 50 um in all across the die,
+V channels 15-30 um per row) and ~4k of row slack.
 
 The 0.04 mm^2 row is not met. What blocks it: the plates alone are 22.4k um^2 (their capacitance), and the
 blocks that carry MiMs of their own cannot lie under a plate (capm over capm, capm.10): xo_chirp, rms_det,
