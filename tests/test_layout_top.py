@@ -48,6 +48,18 @@ def test_router_check_catches_a_planted_overlap():
     assert C.check([shapes[0], C.Shape("met1", (0.0, 0.46, 5.0, 0.78), "B")], {}, []) == []
 
 
+def test_a_v_track_falls_only_when_every_other_place_is_below_its_row():
+    """top_floor: a net leaving a V channel of row r joins H[r + 1] (no trunk, no track in H[r]) only when
+    the rest of it lies below H[r]; a port alone decides nothing."""
+    from whirlo.layout.top_floor import _falls
+
+    assert _falls({("h", 1), ("v", (1, 2))}, 0)                # the row below, and H1
+    assert _falls({("v", (0, 3))}, 0)                           # the same row: both fall
+    assert not _falls({("h", 0), ("h", 2)}, 0)                  # H0 above the row
+    assert not _falls({("v", (0, 1)), ("v", (1, 1))}, 1)        # a V channel of the row above
+    assert not _falls({("io",)}, 0)
+
+
 def test_same_name_check_catches_two_different_cells():
     a, b = gdstk.Cell("twin"), gdstk.Cell("twin")
     rect(a, "met1", (0.0, 0.0, 1.0, 1.0))

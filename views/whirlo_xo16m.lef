@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 211.585 BY 316.550 ;
+  SIZE 209.285 BY 308.050 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 305.290 0.720 306.490 ;
+        RECT 0.000 162.260 0.720 163.460 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 309.390 0.720 310.590 ;
+        RECT 0.000 303.910 0.720 305.110 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 310.730 0.720 312.270 ;
+        RECT 0.000 167.240 0.720 168.780 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 313.350 0.720 314.550 ;
+        RECT 0.000 168.920 0.720 170.120 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 307.090 0.720 307.410 ;
+        RECT 0.000 163.600 0.720 163.920 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 58.720 0.720 59.040 ;
+        RECT 0.000 57.800 0.720 58.120 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 58.260 0.720 58.580 ;
+        RECT 0.000 57.340 0.720 57.660 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 57.800 0.720 58.120 ;
+        RECT 0.000 56.880 0.720 57.200 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 57.340 0.720 57.660 ;
+        RECT 0.000 56.420 0.720 56.740 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 56.880 0.720 57.200 ;
+        RECT 0.000 55.960 0.720 56.280 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 304.830 0.720 305.150 ;
+        RECT 0.000 303.450 0.720 303.770 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 306.630 0.720 306.950 ;
+        RECT 0.000 170.260 0.720 170.580 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 16.340 8.925 207.185 303.245 ;
+      RECT 14.040 8.925 204.885 302.325 ;
     LAYER met1 ;
-      RECT 0.000 1.000 208.805 314.550 ;
+      RECT 0.000 1.000 206.505 306.050 ;
     LAYER met2 ;
-      RECT 0.860 1.000 209.140 314.550 ;
+      RECT 0.860 1.000 206.840 306.050 ;
     LAYER met3 ;
-      RECT 16.020 3.520 210.725 303.370 ;
+      RECT 13.720 3.520 208.425 302.450 ;
     LAYER met4 ;
-      RECT 16.300 3.800 210.445 303.370 ;
+      RECT 14.000 3.800 208.145 302.450 ;
   END
 END whirlo_xo16m
 

@@ -8,8 +8,9 @@ the same x span in every row, is the trunk at the left edge), V(r, n) right of t
 Pins by the block edge they sit on: left -> V(r, i), right -> V(r, i + 1): horizontal met1 stub from the pin
 to the track (via1 on a met2 pin and at the track); top -> Hr, bottom -> H(r+1): vertical met2 stub to the
 track (via1 on a met1 pin and at the track); a met4 pin gets a met4 stub and a via3/via2 stack at the track.
-A V track joins its row's channel above (only if the net has anything beyond that V channel). Nets on more
-than one H channel run through the trunk from the highest to the lowest. Top-level pins are met2 pads at the
+A V track joins its row's channel above (only if the net has anything beyond that V channel), or the one
+below when everything else of the net lies below the row (top_floor._falls). Nets on more than one H
+channel run through the trunk from the highest to the lowest (and on to their trunk pins). Top-level pins are met2 pads at the
 left edge at the end of a channel track (the caller draws them).
 `check()` holds every drawn routing shape against every other of another net and against the block
 outlines (spacing on the same layer), so a floorplan that would short fails here with the nets named,

@@ -64,6 +64,7 @@ class Plan:
     rises: dict               # (row, i) -> nets whose V track rises into H[row]
     trunk_span: dict          # net -> (first, last) H channel index
     io_chan: dict             # port -> H channel index of its pin (the first channel the net is on)
+    falls: dict               # (row, i) -> nets whose V track descends into H[row + 1]
 
 
 def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan:
@@ -100,10 +101,15 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
         net_places.setdefault(p.net, set()).add(("h", 0))
     for net in io:
         net_places.setdefault(net, set()).add(("io",))     # a port always leaves its V channel
-    rises = {}
+    rises, falls = {}, {}
     for key, ps in v_pins.items():
         for p in ps:
             if net_places[p.net] != {("v", key)}:           # the net leaves this V channel
+                if _falls(net_places[p.net] - {("v", key)}, key[0]):
+                    falls.setdefault(key, set()).add(p.net)
+                    h_nets[key[0] + 1].add(p.net)
+                    came[key[0] + 1].setdefault(p.net, set()).add("above")
+                    continue
                 rises.setdefault(key, set()).add(p.net)
                 h_nets[key[0]].add(p.net)
                 came[key[0]].setdefault(p.net, set()).add("below")
@@ -123,7 +129,16 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
         if k is None:
             raise ValueError(f"port {net} reaches no channel (no block pin on it)")
         io_chan[net] = k
-    return Plan(h, v, trunk, pin_chan, rises, span, io_chan)
+    return Plan(h, v, trunk, pin_chan, rises, span, io_chan, falls)
+
+
+def _falls(others: set, r: int) -> bool:
+    """A net leaving a V channel of row r joins the H channel below the row (not the one above) when every
+    other place of it lies below H[r]: H channels from H[r + 1], V channels of this row (they fall as well)
+    or of rows below (a port's pin goes wherever its track is). It then reaches them without the trunk
+    and without a track in H[r]."""
+    rows = [k if kind == "h" else k[0] + 1 for kind, *rest in others if kind != "io" for k in rest]
+    return bool(rows) and min(rows) > r
 
 
 # ---- placement -------------------------------------------------------------------------------------
@@ -210,6 +225,7 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
                 touch(c, p.net, p.box[0], p.box[2])
     # V channels: horizontal stubs, tracks, risers
     trunk_lo: dict[str, float] = {}
+    trunk_hi: dict[str, float] = {}
     for (r, i), c in pl.v.items():
         chan = pl.trunk if i == 0 else c
         ys: dict[str, list] = {}
@@ -218,23 +234,25 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
                 if pl.pin_chan[(nm, p.pin)] is c:
                     ys.setdefault(p.net, []).append(_hstub(rt, p, chan, st))
         for net, spans in ys.items():
-            if i == 0 and net in pl.trunk_span:     # drawn with the trunk, down to this pin
+            if i == 0 and net in pl.trunk_span:     # drawn with the trunk, down (or up) to this pin
                 trunk_lo[net] = min(trunk_lo.get(net, spans[0][0]), *(s[0] for s in spans))
+                trunk_hi[net] = max(trunk_hi.get(net, spans[0][1]), *(s[1] for s in spans))
                 continue
             lo = min(s[0] for s in spans)
             hi = max(s[1] for s in spans)
-            if net in pl.rises.get((r, i), set()):
-                hc = pl.h[r]
-                hi = max(hi, hc.tracks[net][1])
-                x0, x1 = chan.tracks[net]
-                touch(hc, net, x0, x1)
-                rt.via1((x0, hc.tracks[net][0], x1, hc.tracks[net][1]), net)
+            for joins, hc in ((pl.rises, pl.h[r]), (pl.falls, pl.h[r + 1])):
+                if net in joins.get((r, i), set()):
+                    lo, hi = min(lo, hc.tracks[net][0]), max(hi, hc.tracks[net][1])
+                    x0, x1 = chan.tracks[net]
+                    touch(hc, net, x0, x1)
+                    rt.via1((x0, hc.tracks[net][0], x1, hc.tracks[net][1]), net)
             x0, x1 = chan.tracks[net]
             rt.box("met2", (x0, lo, x1, hi), net)
     # trunk: from the lowest to the highest H channel of each multi-channel net (and its trunk pins)
     for net, (a, b) in pl.trunk_span.items():
         x0, x1 = pl.trunk.tracks[net]
-        hi, lo = pl.h[a].tracks[net][1], min(pl.h[b].tracks[net][0], trunk_lo.get(net, pl.h[b].tracks[net][0]))
+        hi = max(pl.h[a].tracks[net][1], trunk_hi.get(net, pl.h[a].tracks[net][1]))
+        lo = min(pl.h[b].tracks[net][0], trunk_lo.get(net, pl.h[b].tracks[net][0]))
         for k in [k for k in range(a, b + 1) if net in pl.h[k].tracks]:
             t = pl.h[k].tracks[net]
             touch(pl.h[k], net, x0, x1)

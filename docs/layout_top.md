@@ -101,10 +101,12 @@ plates' drops to trim_sw and the amplifier is not in these.
 | plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 363 |
 | not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
 | footprints | 42 568 |
-| die (211.6 x 316.6 um) | 66 977 (0.0670 mm^2; 0.0801 before the area work) |
+| die (209.3 x 308.1 um) | 64 470 (0.0645 mm^2; 0.0801 before the area work) |
 
-Where the rest goes: channels ~20k um^2 (the trunk 16.2 um wide, H channels 50 um in all across the die,
-V channels 15-30 um per row) and ~4k of row slack.
+Where the rest goes: channels ~17k um^2 (the trunk 13.9 um wide, H channels 42 um in all across the die,
+V channels 15-30 um per row) and ~5k of row slack. A V track falls into the channel below its row when the
+rest of its net lies below (the detector's DET, REF, REFV go straight down to the loop and valid: neither
+the trunk nor the top channel carries them).
 
 The 0.04 mm^2 row is not met. What blocks it: the plates alone are 22.4k um^2 (their capacitance), and the
 blocks that carry MiMs of their own cannot lie under a plate (capm over capm, capm.10): xo_chirp, rms_det,
