@@ -60,6 +60,22 @@ def test_a_v_track_falls_only_when_every_other_place_is_below_its_row():
     assert not _falls({("io",)}, 0)
 
 
+def test_facing_stubs_in_a_v_channel_order_their_tracks():
+    """top_floor._untangle: a stub from the left block's right edge and one of another net from the right
+    block's left edge at the same height put the left one's track first; a cycle leaves the order."""
+    from whirlo.layout.top_floor import _untangle
+
+    def stub(net, side, y):
+        return C.PinRef("x", net, net, "met1", (0.0, y, 1.0, y + 0.3), side), (y, y + 0.3)
+
+    c = C.Chan("V", "V", nets=["B", "A", "D"])
+    _untangle(c, [stub("A", "R", 0.0), stub("B", "L", 0.0), stub("D", "L", 5.0)])
+    assert c.nets.index("A") < c.nets.index("B")
+    c = C.Chan("V", "V", nets=["B", "A"])
+    _untangle(c, [stub("A", "R", 0.0), stub("B", "L", 0.0), stub("B", "R", 2.0), stub("A", "L", 2.0)])
+    assert c.nets == ["B", "A"]
+
+
 def test_same_name_check_catches_two_different_cells():
     a, b = gdstk.Cell("twin"), gdstk.Cell("twin")
     rect(a, "met1", (0.0, 0.0, 1.0, 1.0))

@@ -6,7 +6,7 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 209.285 BY 308.050 ;
+  SIZE 204.905 BY 308.050 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
@@ -106,15 +106,15 @@ MACRO whirlo_xo16m
   END VALID
   OBS
     LAYER li1 ;
-      RECT 14.040 8.925 204.885 302.325 ;
+      RECT 14.040 8.925 200.505 302.325 ;
     LAYER met1 ;
-      RECT 0.000 1.000 206.505 306.050 ;
+      RECT 0.000 1.000 202.125 306.050 ;
     LAYER met2 ;
-      RECT 0.860 1.000 206.840 306.050 ;
+      RECT 0.860 1.000 202.150 306.050 ;
     LAYER met3 ;
-      RECT 13.720 3.520 208.425 302.450 ;
+      RECT 13.720 3.520 204.045 302.450 ;
     LAYER met4 ;
-      RECT 14.000 3.800 208.145 302.450 ;
+      RECT 14.000 3.800 203.765 302.450 ;
   END
 END whirlo_xo16m
 

@@ -49,7 +49,8 @@ def _order(nets, st: "Style") -> list[str]:
 def _h_order(nets, came: dict, st: "Style") -> list[str]:
     """H channel track order, low to high: nets reached only from below, then from both sides (or only by
     the trunk), then only from above. A stub then crosses only tracks of its own side's group, so stubs
-    from above and below can meet only in the middle group (check() names any that do)."""
+    from above and below can meet only in the middle group (check() names any that do). A V channel
+    between two blocks is ordered alike, left to right ("below": the left block's right-edge pins)."""
     group = {n: (0 if came.get(n) == {"below"} else 2 if came.get(n) == {"above"} else 1) for n in nets}
     return sorted(_order(nets, st), key=lambda n: group[n])
 
@@ -121,7 +122,10 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
     for k, c in enumerate(h):
         c.nets = _h_order(h_nets[k], came[k], st)
     for key, c in v.items():
-        c.nets = _order({p.net for p in v_pins.get(key, [])}, st)
+        sides = {}
+        for p in v_pins.get(key, []):
+            sides.setdefault(p.net, set()).add("below" if p.side == "R" else "above")
+        c.nets = _h_order(sides, sides, st)
     trunk.nets = _order(set(span).union(*(v[(r, 0)].nets for r in range(n))), st)
     io_chan = {}
     for net in io:
@@ -201,6 +205,24 @@ def place(insts: dict, rows: list[list[str]], pl: Plan, st: "Style", shift: dict
 
 
 # ---- routing ---------------------------------------------------------------------------------------
+def _untangle(c: C.Chan, stubs: list) -> None:
+    """Reorder a V channel's tracks (same nets, so the same width) so that no stub from its left block's
+    right-edge pins runs past the track of another net whose stub, from the right block's left-edge pins,
+    lies at the same height: such a pair fixes their order (the left one's track first). Stubs are
+    [(pin, (y0, y1))]. Kept as it was where the constraints form a cycle (check() names what meets)."""
+    near = [(a.net, b.net) for a, (a0, a1) in stubs if a.side == "R" for b, (b0, b1) in stubs
+            if b.side == "L" and a.net != b.net and a0 < b1 + C.SPACE and b0 < a1 + C.SPACE]
+    before = {n: {a for a, b in near if b == n} for n in c.nets}
+    out, left = [], list(c.nets)
+    while left:
+        free = [n for n in left if not before[n] - set(out)]
+        if not free:
+            return
+        out.append(free[0])
+        left.remove(free[0])
+    c.nets = out
+
+
 def _width(net: str, st: "Style") -> float:
     return st.wide.get(net, C.TW)
 
@@ -209,6 +231,10 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
           io: list[str], st: "Style") -> tuple[C.Router, dict]:
     """Draw every track, stub and via; return the router (shapes) and the top-level pin boxes."""
     rt = C.Router(top)
+    for (r, i), c in pl.v.items():
+        if i > 0:
+            _untangle(c, [(p, _across(p.box[1], p.box[3], p.net, st)) for nm in row_names(rows[r])
+                          for p in insts[nm].pins() if pl.pin_chan[(nm, p.pin)] is c])
     for c in [*pl.h, *pl.v.values(), pl.trunk]:
         c.lay(st.wide)
     reach: dict[tuple[str, str], list] = {}        # (H channel, net) -> x ranges touching it

@@ -40,7 +40,8 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # the top row, on the detector's stack (both mirrored: their pins face the V channel they share with the
 # trim plates T2/T1, whose only pins are their strips), CLK leaving along H0 (the die's top channel); its
 # neighbours are the chirp cell (static after the hand-over), T2 and the detector's device rows; no XIN
-# plate is beside it. rms_sense (the readback, test only) ends the bottom row beside C1a.
+# plate is beside it. rms_sense (the readback, test only) sits in the bottom row between trim_sw and C1a.
+# valid and trim_sw are mirrored: their pins share a V channel with the next block's (C1b, rms_sense).
 # Rows are packed for area (docs/layout_top.md): row heights ~128 / 87 / 48 um, each row ~202-212 um wide.
 # Every island lies under its plate's VSS bottom plate, which shields it from the plate's top.
 # A row is a list of slots left to right; a slot is one instance, a plate of the bank (a frame, with the
@@ -52,8 +53,8 @@ CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P"
 STRIPS = {"T1": "B", "T0": "B"}
 FLOOR = (("Xchirp", ("Xsq", "Xdet"), ("T2", "T1")),
          ("T4", "C2P", "C1b"),
-         (("Xctrl", "T0"), "T3", "C1a", "Xdeto"))
-FLIP_X = {"Xsq", "Xdet"}
+         (("Xctrl", "T0"), "T3", "Xdeto", "C1a"))
+FLIP_X = {"Xsq", "Xdet", "Xvalid", "Xtsw"}
 # Track widths (um) of the supply, crystal and trim-plate nets (others: C.TW): NTk carries bit k's 16 MHz
 # current (0.6 mA peak for bit 4) in series with its switch (Ron 33-74 ohm), so its tracks are wide.
 # Track order in every channel from the top: the crystal and plate nets first, the clock last, supplies

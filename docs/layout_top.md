@@ -70,16 +70,20 @@ Outside the plates: rms_det and rms_sense (their MiM strips), xo_chirp (the ring
 squarer (CLK, the one 16 MHz digital edge) sits at the top edge on the detector's stack (both mirrored,
 their pins on the V channel they share with T2/T1), CLK leaving along the die's top channel; beside it are
 the chirp cell (static after the hand-over: its ring stopped behind its header, every driver off), the
-trim plate T2 and the detector's device rows, and no XIN plate. rms_sense (the readback, test only) ends
-the bottom row beside C1a.
+trim plate T2 and the detector's device rows, and no XIN plate. rms_sense (the readback, test only) sits
+in the bottom row between trim_sw and C1a.
+
+Mirrored islands (FLIP_X: valid, trim_sw) put their pins on their frame's right edge, so one V channel
+serves them and the next block's left-edge pins (C2P with C1b, T3 with rms_sense); stubs from both sides
+at one height fix their tracks' order (top_floor._untangle).
 
 Floorplan (whirlo_xo16m.FLOOR), rows top to bottom:
 
 | row | slots left to right | height um |
 |---|---|---|
 | 0 | xo_chirp; squarer over rms_det (mirrored); T2 over T1 | 128.4 |
-| 1 | T4 (boost); C2P (valid); C1b (loop, bias) | 86.6 |
-| 2 | xo_ctrl over T0; T3 (trim_sw); C1a (core); rms_sense | 48.1 |
+| 1 | T4 (boost); C2P (valid, mirrored); C1b (loop, bias) | 86.6 |
+| 2 | xo_ctrl over T0; T3 (trim_sw, mirrored); rms_sense; C1a (core) | 48.1 |
 
 **Adding a block**: under a plate, name it in `CANOPY` (it must fit: width + 2 PAD, stacked heights + 2 PAD
 + gaps; top pins only on the first and bottom pins only on the last of a stack, and none on the strip's side
@@ -101,10 +105,10 @@ plates' drops to trim_sw and the amplifier is not in these.
 | plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 363 |
 | not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
 | footprints | 42 568 |
-| die (209.3 x 308.1 um) | 64 470 (0.0645 mm^2; 0.0801 before the area work) |
+| die (204.9 x 308.1 um) | 63 121 (0.0631 mm^2; 0.0801 before the area work) |
 
-Where the rest goes: channels ~17k um^2 (the trunk 13.9 um wide, H channels 42 um in all across the die,
-V channels 15-30 um per row) and ~5k of row slack. A V track falls into the channel below its row when the
+Where the rest goes: channels ~16k um^2 (the trunk 13.9 um wide, H channels 42 um in all across the die,
+V channels 10-25 um per row) and ~5k of row slack. A V track falls into the channel below its row when the
 rest of its net lies below (the detector's DET, REF, REFV go straight down to the loop and valid: neither
 the trunk nor the top channel carries them).
 
