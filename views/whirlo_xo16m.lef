@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 204.905 BY 308.050 ;
+  SIZE 202.765 BY 305.910 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 162.260 0.720 163.460 ;
+        RECT 0.000 160.120 0.720 161.320 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 303.910 0.720 305.110 ;
+        RECT 0.000 301.770 0.720 302.970 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 167.240 0.720 168.780 ;
+        RECT 0.000 165.100 0.720 166.640 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 168.920 0.720 170.120 ;
+        RECT 0.000 166.780 0.720 167.980 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 163.600 0.720 163.920 ;
+        RECT 0.000 161.460 0.720 161.780 ;
     END
   END EN
   PIN TRIM0
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 303.450 0.720 303.770 ;
+        RECT 0.000 301.310 0.720 301.630 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 170.260 0.720 170.580 ;
+        RECT 0.000 168.120 0.720 168.440 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 14.040 8.925 200.505 302.325 ;
+      RECT 11.900 8.925 198.365 300.185 ;
     LAYER met1 ;
-      RECT 0.000 1.000 202.125 306.050 ;
+      RECT 0.000 1.000 199.985 303.910 ;
     LAYER met2 ;
-      RECT 0.860 1.000 202.150 306.050 ;
+      RECT 0.860 1.000 200.010 303.910 ;
     LAYER met3 ;
-      RECT 13.720 3.520 204.045 302.450 ;
+      RECT 11.580 3.520 201.905 300.310 ;
     LAYER met4 ;
-      RECT 14.000 3.800 203.765 302.450 ;
+      RECT 11.860 3.800 201.625 300.310 ;
   END
 END whirlo_xo16m
 

@@ -50,7 +50,7 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # are on its strip's edge, STRIPS). A block drops in under a plate by naming it in CANOPY (it must draw
 # nothing above met2; frames.py), anywhere else by naming it in FLOOR.
 CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P": ("Xvalid",), "T3": ("Xtsw",)}
-STRIPS = {"T1": "B", "T0": "B"}
+STRIPS = {"T1": "B", "T0": "B", "T4": "B"}
 FLOOR = (("Xchirp", ("Xsq", "Xdet"), ("T2", "T1")),
          ("T4", "C2P", "C1b"),
          (("Xctrl", "T0"), "T3", "Xdeto", "C1a"))

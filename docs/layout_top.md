@@ -62,7 +62,8 @@ top cell (top_canopy.draw_bank); netgen flattens the reference's cap_bank instan
 
 Plate heights (PLATE_H) are chosen for the rows: T4 and C2P about as tall as C1b, as narrow as their
 islands allow (boost 57.9 um + 2 PAD in 61.3, valid 45.5 um + 2 PAD in 48.5), T2 over T1 as tall as the
-top row, T0 under xo_ctrl (its strip at the bottom) beside trim_sw. Each
+top row, T0 under xo_ctrl (its strip at the bottom) beside trim_sw. T4's strip is at its bottom: NT4 (a
+2 um track) drops straight into the channel of trim_sw's row, off the trunk. Each
 plate keeps its capacitance (its width follows), so netlist/cap_bank.spice changes only in W and L.
 
 Outside the plates: rms_det and rms_sense (their MiM strips), xo_chirp (the ring's MiMs) and squarer
@@ -105,9 +106,9 @@ plates' drops to trim_sw and the amplifier is not in these.
 | plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 363 |
 | not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
 | footprints | 42 568 |
-| die (204.9 x 308.1 um) | 63 121 (0.0631 mm^2; 0.0801 before the area work) |
+| die (202.8 x 305.9 um) | 62 028 (0.0620 mm^2; 0.0801 before the area work) |
 
-Where the rest goes: channels ~16k um^2 (the trunk 13.9 um wide, H channels 42 um in all across the die,
+Where the rest goes: channels ~15k um^2 (the trunk 11.7 um wide, H channels 40 um in all across the die,
 V channels 10-25 um per row) and ~5k of row slack. A V track falls into the channel below its row when the
 rest of its net lies below (the detector's DET, REF, REFV go straight down to the loop and valid: neither
 the trunk nor the top channel carries them).
