@@ -76,6 +76,16 @@ def test_facing_stubs_in_a_v_channel_order_their_tracks():
     assert c.nets == ["B", "A"]
 
 
+def test_channel_rows_shared_by_disjoint_tracks():
+    """channels.Chan.rows: nets in one row share a height (the widest track's) and sit side by side."""
+    c = C.Chan("H", "H", nets=["A", "B", "W"], rows={"A": 0, "B": 0, "W": 1})
+    wide = {"W": 1.2}
+    assert c.size(wide) == pytest.approx(2 * C.CLEAR + C.TW + C.SPACE + 1.2)
+    c.lay(wide)
+    assert c.tracks["A"] == c.tracks["B"] and c.tracks["W"][0] == pytest.approx(c.tracks["A"][1] + C.SPACE)
+    assert C.Chan("H", "H", nets=["A", "B"]).size({}) == pytest.approx(2 * C.CLEAR + 2 * C.TW + C.SPACE)
+
+
 def test_same_name_check_catches_two_different_cells():
     a, b = gdstk.Cell("twin"), gdstk.Cell("twin")
     rect(a, "met1", (0.0, 0.0, 1.0, 1.0))

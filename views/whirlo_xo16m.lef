@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 202.765 BY 305.910 ;
+  SIZE 202.765 BY 301.310 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 160.120 0.720 161.320 ;
+        RECT 0.000 156.440 0.720 157.640 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 301.770 0.720 302.970 ;
+        RECT 0.000 297.170 0.720 298.370 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 165.100 0.720 166.640 ;
+        RECT 0.000 159.580 0.720 161.120 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 166.780 0.720 167.980 ;
+        RECT 0.000 158.240 0.720 159.440 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 161.460 0.720 161.780 ;
+        RECT 0.000 157.780 0.720 158.100 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 57.800 0.720 58.120 ;
+        RECT 0.000 52.780 0.720 53.100 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 57.340 0.720 57.660 ;
+        RECT 0.000 53.240 0.720 53.560 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 56.880 0.720 57.200 ;
+        RECT 0.000 53.700 0.720 54.020 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 56.420 0.720 56.740 ;
+        RECT 0.000 54.160 0.720 54.480 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 55.960 0.720 56.280 ;
+        RECT 0.000 54.620 0.720 54.940 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 301.310 0.720 301.630 ;
+        RECT 0.000 296.710 0.720 297.030 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 168.120 0.720 168.440 ;
+        RECT 0.000 155.980 0.720 156.300 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 11.900 8.925 198.365 300.185 ;
+      RECT 11.900 8.925 198.365 295.585 ;
     LAYER met1 ;
-      RECT 0.000 1.000 199.985 303.910 ;
+      RECT 0.000 1.000 199.985 299.310 ;
     LAYER met2 ;
-      RECT 0.860 1.000 200.010 303.910 ;
+      RECT 0.860 1.000 200.010 299.310 ;
     LAYER met3 ;
-      RECT 11.580 3.520 201.905 300.310 ;
+      RECT 11.580 3.520 201.905 295.710 ;
     LAYER met4 ;
-      RECT 11.860 3.800 201.625 300.310 ;
+      RECT 11.860 3.800 201.625 295.710 ;
   END
 END whirlo_xo16m
 

@@ -10,7 +10,8 @@ to the track (via1 on a met2 pin and at the track); top -> Hr, bottom -> H(r+1):
 track (via1 on a met1 pin and at the track); a met4 pin gets a met4 stub and a via3/via2 stack at the track.
 A V track joins its row's channel above (only if the net has anything beyond that V channel), or the one
 below when everything else of the net lies below the row (top_floor._falls). Nets on more than one H
-channel run through the trunk from the highest to the lowest (and on to their trunk pins). Top-level pins are met2 pads at the
+channel run through the trunk from the highest to the lowest (and on to their trunk pins). Nets of a channel
+whose tracks do not overlap may share a row (Chan.rows; top_floor.share decides). Top-level pins are met2 pads at the
 left edge at the end of a channel track (the caller draws them).
 `check()` holds every drawn routing shape against every other of another net and against the block
 outlines (spacing on the same layer), so a floorplan that would short fails here with the nets named,
@@ -126,20 +127,34 @@ class Chan:
     nets: list = field(default_factory=list)
     at: float = 0.0
     tracks: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)     # net -> row (nets with disjoint spans share one); {}: one each
+
+    def _rows(self, widths: dict) -> list[tuple[list, float]]:
+        """[(nets, row height)] low to high across: `rows` if set, else one row per net in `nets` order."""
+        if not self.rows:
+            return [([n], widths.get(n, TW)) for n in self.nets]
+        out = []
+        for r in range(max(self.rows.values()) + 1):
+            ns = [n for n in self.nets if self.rows[n] == r]
+            out.append((ns, max(widths.get(n, TW) for n in ns)))
+        return out
 
     def size(self, widths: dict) -> float:
-        """Width across (um): the tracks with spacing plus CLEAR on both sides."""
+        """Width across (um): the track rows with spacing plus CLEAR on both sides."""
         if not self.nets:
             return snap(2 * CLEAR)
-        return snap(2 * CLEAR + sum(widths.get(n, TW) for n in self.nets) + SPACE * (len(self.nets) - 1))
+        rows = self._rows(widths)
+        return snap(2 * CLEAR + sum(h for _, h in rows) + SPACE * (len(rows) - 1))
 
     def lay(self, widths: dict) -> None:
-        """Place the tracks from `at` upward (H) or rightward (V)."""
+        """Place the tracks from `at` upward (H) or rightward (V), each centred in its row."""
         pos = snap(self.at + CLEAR)
-        for n in self.nets:
-            w = widths.get(n, TW)
-            self.tracks[n] = (pos, snap(pos + w))
-            pos = snap(pos + w + SPACE)
+        for ns, h in self._rows(widths):
+            for n in ns:
+                w = widths.get(n, TW)
+                lo = snap(pos + (h - w) / 2)
+                self.tracks[n] = (lo, snap(lo + w))
+            pos = snap(pos + h + SPACE)
 
 
 @dataclass

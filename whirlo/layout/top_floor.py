@@ -9,6 +9,7 @@ from dataclasses import dataclass
 import gdstk
 
 from whirlo.layout import channels as C
+from whirlo.layout.channel import assign_rows
 from whirlo.layout.geom import Box, snap
 
 
@@ -202,6 +203,46 @@ def place(insts: dict, rows: list[list[str]], pl: Plan, st: "Style", shift: dict
         c.at = snap(c.at + dy)
     pl.trunk.at = 0.0
     return (0.0, 0.0, snap(x1 + st.margin), snap(dy))
+
+
+# ---- shared track rows -----------------------------------------------------------------------------
+def share(insts: dict, rows: list[list[str]], pl: Plan, io: list[str], st: "Style") -> None:
+    """After a first place(): let the nets of each H channel whose tracks do not overlap in x share a row
+    (channel.assign_rows: a stub from below and one from above closer than a stub pitch keep the lower
+    net's track below; None on a cycle keeps one row per net). Only y changes: place() again after it."""
+    for c in [*pl.v.values(), pl.trunk]:
+        c.lay(st.wide)
+    for k, c in enumerate(pl.h):
+        below, above, xs = [], [], {}
+
+        def add(net: str, x0: float, x1: float, sides: str) -> None:
+            xs.setdefault(net, []).append((x0, x1))
+            for side, out in (("b", below), ("a", above)):
+                if side in sides:
+                    out.append((net, (x0 + x1) / 2, x1 - x0))
+
+        for name in [n for row in rows for n in row_names(row)]:
+            for p in insts[name].pins():
+                if pl.pin_chan[(name, p.pin)] is c:
+                    add(p.net, *_across(p.box[0], p.box[2], p.net, st), "b" if p.side == "T" else "a")
+        for (r, i), vc in pl.v.items():
+            chan = pl.trunk if i == 0 else vc
+            for joins, kk, side in ((pl.rises, r, "b"), (pl.falls, r + 1, "a")):
+                for net in joins.get((r, i), set()) if kk == k else ():
+                    if not (i == 0 and net in pl.trunk_span):
+                        add(net, *chan.tracks[net], side)
+        for net in pl.trunk_span:
+            if net in c.nets:
+                add(net, *pl.trunk.tracks[net], "ab")           # the trunk may pass through the channel
+        for net in io:
+            if pl.io_chan[net] == k:
+                add(net, 0.0, st.io_pad, "")
+        spans = {n: (min(a for a, _ in v) - C.SPACE / 2, max(b for _, b in v) + C.SPACE / 2) for n, v in xs.items()}
+        got = assign_rows(below, above, spans, {n: 0.0 for n in spans}) if set(spans) == set(c.nets) else None
+        if got is not None:
+            group = {n: g for g, n in enumerate(c.nets)}          # rows keep _h_order within a row's nets
+            c.rows = got
+            c.nets = sorted(c.nets, key=lambda n: (got[n], group[n]))
 
 
 # ---- routing ---------------------------------------------------------------------------------------

@@ -150,6 +150,8 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     for inst in rinsts.values():
         inst.origin = (0.0, 0.0)
     pl = F.plan(rinsts, rows, io, STYLE)
+    F.place(rinsts, rows, pl, STYLE)
+    F.share(rinsts, rows, pl, io, STYLE)
     die = F.place(rinsts, rows, pl, STYLE)
     top = gdstk.Cell(CELL)
     for inst in rinsts.values():

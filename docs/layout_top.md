@@ -106,10 +106,12 @@ plates' drops to trim_sw and the amplifier is not in these.
 | plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 363 |
 | not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
 | footprints | 42 568 |
-| die (202.8 x 305.9 um) | 62 028 (0.0620 mm^2; 0.0801 before the area work) |
+| die (202.8 x 301.3 um) | 61 095 (0.0611 mm^2; 0.0801 before the area work) |
 
-Where the rest goes: channels ~15k um^2 (the trunk 11.7 um wide, H channels 40 um in all across the die,
-V channels 10-25 um per row) and ~5k of row slack. A V track falls into the channel below its row when the
+Where the rest goes: channels ~14k um^2 (the trunk 11.7 um wide, H channels 35 um in all across the die,
+V channels 10-25 um per row) and ~5k of row slack. Nets of an H channel whose tracks do not overlap share a
+row (top_floor.share, with the block generator's assign_rows: facing stubs keep their order): H2 20.3 ->
+16.6 um, H1 11.2 -> 10.3 um. A V track falls into the channel below its row when the
 rest of its net lies below (the detector's DET, REF, REFV go straight down to the loop and valid: neither
 the trunk nor the top channel carries them).
 
