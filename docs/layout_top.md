@@ -40,8 +40,8 @@ the rails. Cost: the open gates add 62-68 fF to XOUT (spec c_dev_xout_f 0.2 -> 0
 
 One plate per bit instead of 2^k units: the plates are sized for the kit's nominal edge term dw (C = Ca (W +
 dw)(H + dw)); at the dw corners (0.055 / 0.245 um) a plate's edge term differs from 2^k units' by Ca dw (W +
-H) per plate, the worst step error is 0.039 LSB (at the 15 -> 16 carry; limit 0.5 LSB in
-cap_bank_plan.dnl_errors). MiM mismatch (sw_mm_cmim 0.47 % um / sqrt(area)) is < 0.1 fF per plate.
+H) per plate, the worst step error is 0.048 LSB (at the 15 -> 16 carry, low dw corner; 0.039 with the
+plates' earlier, squarer shapes; limit 0.5 LSB in cap_bank_plan.dnl_errors). MiM mismatch (sw_mm_cmim 0.47 % um / sqrt(area)) is < 0.1 fF per plate.
 
 ## Plates as frames, islands under them
 
