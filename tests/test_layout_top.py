@@ -48,6 +48,44 @@ def test_router_check_catches_a_planted_overlap():
     assert C.check([shapes[0], C.Shape("met1", (0.0, 0.46, 5.0, 0.78), "B")], {}, []) == []
 
 
+def test_a_v_track_falls_only_when_every_other_place_is_below_its_row():
+    """top_floor: a net leaving a V channel of row r joins H[r + 1] (no trunk, no track in H[r]) only when
+    the rest of it lies below H[r]; a port alone decides nothing."""
+    from whirlo.layout.top_floor import _falls
+
+    assert _falls({("h", 1), ("v", (1, 2))}, 0)                # the row below, and H1
+    assert _falls({("v", (0, 3))}, 0)                           # the same row: both fall
+    assert not _falls({("h", 0), ("h", 2)}, 0)                  # H0 above the row
+    assert not _falls({("v", (0, 1)), ("v", (1, 1))}, 1)        # a V channel of the row above
+    assert not _falls({("io",)}, 0)
+
+
+def test_facing_stubs_in_a_v_channel_order_their_tracks():
+    """top_floor._untangle: a stub from the left block's right edge and one of another net from the right
+    block's left edge at the same height put the left one's track first; a cycle leaves the order."""
+    from whirlo.layout.top_floor import _untangle
+
+    def stub(net, side, y):
+        return C.PinRef("x", net, net, "met1", (0.0, y, 1.0, y + 0.3), side), (y, y + 0.3)
+
+    c = C.Chan("V", "V", nets=["B", "A", "D"])
+    _untangle(c, [stub("A", "R", 0.0), stub("B", "L", 0.0), stub("D", "L", 5.0)])
+    assert c.nets.index("A") < c.nets.index("B")
+    c = C.Chan("V", "V", nets=["B", "A"])
+    _untangle(c, [stub("A", "R", 0.0), stub("B", "L", 0.0), stub("B", "R", 2.0), stub("A", "L", 2.0)])
+    assert c.nets == ["B", "A"]
+
+
+def test_channel_rows_shared_by_disjoint_tracks():
+    """channels.Chan.rows: nets in one row share a height (the widest track's) and sit side by side."""
+    c = C.Chan("H", "H", nets=["A", "B", "W"], rows={"A": 0, "B": 0, "W": 1})
+    wide = {"W": 1.2}
+    assert c.size(wide) == pytest.approx(2 * C.CLEAR + C.TW + C.SPACE + 1.2)
+    c.lay(wide)
+    assert c.tracks["A"] == c.tracks["B"] and c.tracks["W"][0] == pytest.approx(c.tracks["A"][1] + C.SPACE)
+    assert C.Chan("H", "H", nets=["A", "B"]).size({}) == pytest.approx(2 * C.CLEAR + 2 * C.TW + C.SPACE)
+
+
 def test_same_name_check_catches_two_different_cells():
     a, b = gdstk.Cell("twin"), gdstk.Cell("twin")
     rect(a, "met1", (0.0, 0.0, 1.0, 1.0))

@@ -6,14 +6,14 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 231.600 BY 346.055 ;
+  SIZE 202.765 BY 301.310 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 334.795 0.720 335.995 ;
+        RECT 0.000 156.440 0.720 157.640 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO whirlo_xo16m
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 0.000 338.895 0.720 340.095 ;
+        RECT 0.000 297.170 0.720 298.370 ;
     END
   END VSS
   PIN XIN
@@ -29,7 +29,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 340.235 0.720 341.775 ;
+        RECT 0.000 159.580 0.720 161.120 ;
     END
   END XIN
   PIN XOUT
@@ -37,7 +37,7 @@ MACRO whirlo_xo16m
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 0.000 342.855 0.720 344.055 ;
+        RECT 0.000 158.240 0.720 159.440 ;
     END
   END XOUT
   PIN EN
@@ -45,7 +45,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 336.595 0.720 336.915 ;
+        RECT 0.000 157.780 0.720 158.100 ;
     END
   END EN
   PIN TRIM0
@@ -53,7 +53,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 85.080 0.720 85.400 ;
+        RECT 0.000 52.780 0.720 53.100 ;
     END
   END TRIM0
   PIN TRIM1
@@ -61,7 +61,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 84.620 0.720 84.940 ;
+        RECT 0.000 53.240 0.720 53.560 ;
     END
   END TRIM1
   PIN TRIM2
@@ -69,7 +69,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 84.160 0.720 84.480 ;
+        RECT 0.000 53.700 0.720 54.020 ;
     END
   END TRIM2
   PIN TRIM3
@@ -77,7 +77,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 83.700 0.720 84.020 ;
+        RECT 0.000 54.160 0.720 54.480 ;
     END
   END TRIM3
   PIN TRIM4
@@ -85,7 +85,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 83.240 0.720 83.560 ;
+        RECT 0.000 54.620 0.720 54.940 ;
     END
   END TRIM4
   PIN CLK
@@ -93,7 +93,7 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 78.680 0.720 79.000 ;
+        RECT 0.000 296.710 0.720 297.030 ;
     END
   END CLK
   PIN VALID
@@ -101,20 +101,20 @@ MACRO whirlo_xo16m
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 336.135 0.720 336.455 ;
+        RECT 0.000 155.980 0.720 156.300 ;
     END
   END VALID
   OBS
     LAYER li1 ;
-      RECT 18.360 26.635 223.270 333.210 ;
+      RECT 11.900 8.925 198.365 295.585 ;
     LAYER met1 ;
-      RECT 0.000 1.000 227.990 344.055 ;
+      RECT 0.000 1.000 199.985 299.310 ;
     LAYER met2 ;
-      RECT 0.860 1.000 227.990 344.055 ;
+      RECT 0.860 1.000 200.010 299.310 ;
     LAYER met3 ;
-      RECT 14.775 3.200 230.740 333.335 ;
+      RECT 11.580 3.520 201.905 295.710 ;
     LAYER met4 ;
-      RECT 14.420 3.480 230.460 333.335 ;
+      RECT 11.860 3.800 201.625 295.710 ;
   END
 END whirlo_xo16m
 

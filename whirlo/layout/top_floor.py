@@ -9,6 +9,7 @@ from dataclasses import dataclass
 import gdstk
 
 from whirlo.layout import channels as C
+from whirlo.layout.channel import assign_rows
 from whirlo.layout.geom import Box, snap
 
 
@@ -49,7 +50,8 @@ def _order(nets, st: "Style") -> list[str]:
 def _h_order(nets, came: dict, st: "Style") -> list[str]:
     """H channel track order, low to high: nets reached only from below, then from both sides (or only by
     the trunk), then only from above. A stub then crosses only tracks of its own side's group, so stubs
-    from above and below can meet only in the middle group (check() names any that do)."""
+    from above and below can meet only in the middle group (check() names any that do). A V channel
+    between two blocks is ordered alike, left to right ("below": the left block's right-edge pins)."""
     group = {n: (0 if came.get(n) == {"below"} else 2 if came.get(n) == {"above"} else 1) for n in nets}
     return sorted(_order(nets, st), key=lambda n: group[n])
 
@@ -64,6 +66,7 @@ class Plan:
     rises: dict               # (row, i) -> nets whose V track rises into H[row]
     trunk_span: dict          # net -> (first, last) H channel index
     io_chan: dict             # port -> H channel index of its pin (the first channel the net is on)
+    falls: dict               # (row, i) -> nets whose V track descends into H[row + 1]
 
 
 def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan:
@@ -100,10 +103,15 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
         net_places.setdefault(p.net, set()).add(("h", 0))
     for net in io:
         net_places.setdefault(net, set()).add(("io",))     # a port always leaves its V channel
-    rises = {}
+    rises, falls = {}, {}
     for key, ps in v_pins.items():
         for p in ps:
             if net_places[p.net] != {("v", key)}:           # the net leaves this V channel
+                if _falls(net_places[p.net] - {("v", key)}, key[0]):
+                    falls.setdefault(key, set()).add(p.net)
+                    h_nets[key[0] + 1].add(p.net)
+                    came[key[0] + 1].setdefault(p.net, set()).add("above")
+                    continue
                 rises.setdefault(key, set()).add(p.net)
                 h_nets[key[0]].add(p.net)
                 came[key[0]].setdefault(p.net, set()).add("below")
@@ -111,13 +119,14 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
     for net in set().union(*h_nets):
         idx = [k for k, s in enumerate(h_nets) if net in s]
         if len(idx) > 1:
-            span[net] = (min(idx), max(idx))
-            for k in range(min(idx), max(idx) + 1):
-                h_nets[k].add(net)
+            span[net] = (min(idx), max(idx))       # the trunk joins only the channels the net is on
     for k, c in enumerate(h):
         c.nets = _h_order(h_nets[k], came[k], st)
     for key, c in v.items():
-        c.nets = _order({p.net for p in v_pins.get(key, [])}, st)
+        sides = {}
+        for p in v_pins.get(key, []):
+            sides.setdefault(p.net, set()).add("below" if p.side == "R" else "above")
+        c.nets = _h_order(sides, sides, st)
     trunk.nets = _order(set(span).union(*(v[(r, 0)].nets for r in range(n))), st)
     io_chan = {}
     for net in io:
@@ -125,7 +134,16 @@ def plan(insts: dict, rows: list[list[str]], io: list[str], st: "Style") -> Plan
         if k is None:
             raise ValueError(f"port {net} reaches no channel (no block pin on it)")
         io_chan[net] = k
-    return Plan(h, v, trunk, pin_chan, rises, span, io_chan)
+    return Plan(h, v, trunk, pin_chan, rises, span, io_chan, falls)
+
+
+def _falls(others: set, r: int) -> bool:
+    """A net leaving a V channel of row r joins the H channel below the row (not the one above) when every
+    other place of it lies below H[r]: H channels from H[r + 1], V channels of this row (they fall as well)
+    or of rows below (a port's pin goes wherever its track is). It then reaches them without the trunk
+    and without a track in H[r]."""
+    rows = [k if kind == "h" else k[0] + 1 for kind, *rest in others if kind != "io" for k in rest]
+    return bool(rows) and min(rows) > r
 
 
 # ---- placement -------------------------------------------------------------------------------------
@@ -187,7 +205,65 @@ def place(insts: dict, rows: list[list[str]], pl: Plan, st: "Style", shift: dict
     return (0.0, 0.0, snap(x1 + st.margin), snap(dy))
 
 
+# ---- shared track rows -----------------------------------------------------------------------------
+def share(insts: dict, rows: list[list[str]], pl: Plan, io: list[str], st: "Style") -> None:
+    """After a first place(): let the nets of each H channel whose tracks do not overlap in x share a row
+    (channel.assign_rows: a stub from below and one from above closer than a stub pitch keep the lower
+    net's track below; None on a cycle keeps one row per net). Only y changes: place() again after it."""
+    for c in [*pl.v.values(), pl.trunk]:
+        c.lay(st.wide)
+    for k, c in enumerate(pl.h):
+        below, above, xs = [], [], {}
+
+        def add(net: str, x0: float, x1: float, sides: str) -> None:
+            xs.setdefault(net, []).append((x0, x1))
+            for side, out in (("b", below), ("a", above)):
+                if side in sides:
+                    out.append((net, (x0 + x1) / 2, x1 - x0))
+
+        for name in [n for row in rows for n in row_names(row)]:
+            for p in insts[name].pins():
+                if pl.pin_chan[(name, p.pin)] is c:
+                    add(p.net, *_across(p.box[0], p.box[2], p.net, st), "b" if p.side == "T" else "a")
+        for (r, i), vc in pl.v.items():
+            chan = pl.trunk if i == 0 else vc
+            for joins, kk, side in ((pl.rises, r, "b"), (pl.falls, r + 1, "a")):
+                for net in joins.get((r, i), set()) if kk == k else ():
+                    if not (i == 0 and net in pl.trunk_span):
+                        add(net, *chan.tracks[net], side)
+        for net in pl.trunk_span:
+            if net in c.nets:
+                add(net, *pl.trunk.tracks[net], "ab")           # the trunk may pass through the channel
+        for net in io:
+            if pl.io_chan[net] == k:
+                add(net, 0.0, st.io_pad, "")
+        spans = {n: (min(a for a, _ in v) - C.SPACE / 2, max(b for _, b in v) + C.SPACE / 2) for n, v in xs.items()}
+        got = assign_rows(below, above, spans, {n: 0.0 for n in spans}) if set(spans) == set(c.nets) else None
+        if got is not None:
+            group = {n: g for g, n in enumerate(c.nets)}          # rows keep _h_order within a row's nets
+            c.rows = got
+            c.nets = sorted(c.nets, key=lambda n: (got[n], group[n]))
+
+
 # ---- routing ---------------------------------------------------------------------------------------
+def _untangle(c: C.Chan, stubs: list) -> None:
+    """Reorder a V channel's tracks (same nets, so the same width) so that no stub from its left block's
+    right-edge pins runs past the track of another net whose stub, from the right block's left-edge pins,
+    lies at the same height: such a pair fixes their order (the left one's track first). Stubs are
+    [(pin, (y0, y1))]. Kept as it was where the constraints form a cycle (check() names what meets)."""
+    near = [(a.net, b.net) for a, (a0, a1) in stubs if a.side == "R" for b, (b0, b1) in stubs
+            if b.side == "L" and a.net != b.net and a0 < b1 + C.SPACE and b0 < a1 + C.SPACE]
+    before = {n: {a for a, b in near if b == n} for n in c.nets}
+    out, left = [], list(c.nets)
+    while left:
+        free = [n for n in left if not before[n] - set(out)]
+        if not free:
+            return
+        out.append(free[0])
+        left.remove(free[0])
+    c.nets = out
+
+
 def _width(net: str, st: "Style") -> float:
     return st.wide.get(net, C.TW)
 
@@ -196,6 +272,10 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
           io: list[str], st: "Style") -> tuple[C.Router, dict]:
     """Draw every track, stub and via; return the router (shapes) and the top-level pin boxes."""
     rt = C.Router(top)
+    for (r, i), c in pl.v.items():
+        if i > 0:
+            _untangle(c, [(p, _across(p.box[1], p.box[3], p.net, st)) for nm in row_names(rows[r])
+                          for p in insts[nm].pins() if pl.pin_chan[(nm, p.pin)] is c])
     for c in [*pl.h, *pl.v.values(), pl.trunk]:
         c.lay(st.wide)
     reach: dict[tuple[str, str], list] = {}        # (H channel, net) -> x ranges touching it
@@ -212,6 +292,7 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
                 touch(c, p.net, p.box[0], p.box[2])
     # V channels: horizontal stubs, tracks, risers
     trunk_lo: dict[str, float] = {}
+    trunk_hi: dict[str, float] = {}
     for (r, i), c in pl.v.items():
         chan = pl.trunk if i == 0 else c
         ys: dict[str, list] = {}
@@ -220,24 +301,26 @@ def route(top: gdstk.Cell, insts: dict, rows: list[list[str]], pl: Plan, die: Bo
                 if pl.pin_chan[(nm, p.pin)] is c:
                     ys.setdefault(p.net, []).append(_hstub(rt, p, chan, st))
         for net, spans in ys.items():
-            if i == 0 and net in pl.trunk_span:     # drawn with the trunk, down to this pin
+            if i == 0 and net in pl.trunk_span:     # drawn with the trunk, down (or up) to this pin
                 trunk_lo[net] = min(trunk_lo.get(net, spans[0][0]), *(s[0] for s in spans))
+                trunk_hi[net] = max(trunk_hi.get(net, spans[0][1]), *(s[1] for s in spans))
                 continue
             lo = min(s[0] for s in spans)
             hi = max(s[1] for s in spans)
-            if net in pl.rises.get((r, i), set()):
-                hc = pl.h[r]
-                hi = max(hi, hc.tracks[net][1])
-                x0, x1 = chan.tracks[net]
-                touch(hc, net, x0, x1)
-                rt.via1((x0, hc.tracks[net][0], x1, hc.tracks[net][1]), net)
+            for joins, hc in ((pl.rises, pl.h[r]), (pl.falls, pl.h[r + 1])):
+                if net in joins.get((r, i), set()):
+                    lo, hi = min(lo, hc.tracks[net][0]), max(hi, hc.tracks[net][1])
+                    x0, x1 = chan.tracks[net]
+                    touch(hc, net, x0, x1)
+                    rt.via1((x0, hc.tracks[net][0], x1, hc.tracks[net][1]), net)
             x0, x1 = chan.tracks[net]
             rt.box("met2", (x0, lo, x1, hi), net)
     # trunk: from the lowest to the highest H channel of each multi-channel net (and its trunk pins)
     for net, (a, b) in pl.trunk_span.items():
         x0, x1 = pl.trunk.tracks[net]
-        hi, lo = pl.h[a].tracks[net][1], min(pl.h[b].tracks[net][0], trunk_lo.get(net, pl.h[b].tracks[net][0]))
-        for k in range(a, b + 1):
+        hi = max(pl.h[a].tracks[net][1], trunk_hi.get(net, pl.h[a].tracks[net][1]))
+        lo = min(pl.h[b].tracks[net][0], trunk_lo.get(net, pl.h[b].tracks[net][0]))
+        for k in [k for k in range(a, b + 1) if net in pl.h[k].tracks]:
             t = pl.h[k].tracks[net]
             touch(pl.h[k], net, x0, x1)
             rt.via1((x0, t[0], x1, t[1]), net)

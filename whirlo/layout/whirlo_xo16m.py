@@ -36,10 +36,13 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # nodes); under C1a (XIN) the core amplifier, whose gate is XIN; under C2P (XOUT) the valid comparator;
 # under T4 the boost (off in steady state); under T3 trim_sw (static gates, next to the plates it switches).
 # Outside the plates: the detectors rms_det and rms_sense (their MiM strips), the chirp cell and the squarer
-# (their MiMs) and xo_ctrl (met3). The squarer (CLK, the one 16 MHz digital edge) sits at the left end of
-# the bottom row, by the trunk where CLK leaves, with rms_sense (the readback, test only) under it; the
-# chirp cell (static after the hand-over) and the detector share the top row; no XIN plate is beside the
-# squarer.
+# (their MiMs) and xo_ctrl (met3). The squarer (CLK, the one 16 MHz digital edge) sits at the top edge of
+# the top row, on the detector's stack (both mirrored: their pins face the V channel they share with the
+# trim plates T2/T1, whose only pins are their strips), CLK leaving along H0 (the die's top channel); its
+# neighbours are the chirp cell (static after the hand-over), T2 and the detector's device rows; no XIN
+# plate is beside it. rms_sense (the readback, test only) sits in the bottom row between trim_sw and C1a.
+# valid and trim_sw are mirrored: their pins share a V channel with the next block's (C1b, rms_sense).
+# Rows are packed for area (docs/layout_top.md): row heights ~128 / 87 / 48 um, each row ~202-212 um wide.
 # Every island lies under its plate's VSS bottom plate, which shields it from the plate's top.
 # A row is a list of slots left to right; a slot is one instance, a plate of the bank (a frame, with the
 # blocks CANOPY puts under it) or a tuple stacked top to bottom (blocks in a stack may have pins only on
@@ -47,11 +50,11 @@ CAP = "Xbank"                                   # the load bank: its plates are 
 # are on its strip's edge, STRIPS). A block drops in under a plate by naming it in CANOPY (it must draw
 # nothing above met2; frames.py), anywhere else by naming it in FLOOR.
 CANOPY = {"T4": ("Xboost",), "C1b": ("Xloop", "Xbias"), "C1a": ("Xcore",), "C2P": ("Xvalid",), "T3": ("Xtsw",)}
-STRIPS = {"T1": "B"}
-FLOOR = (("Xchirp", "Xdet", ("T2", "T1")),
+STRIPS = {"T1": "B", "T0": "B", "T4": "B"}
+FLOOR = (("Xchirp", ("Xsq", "Xdet"), ("T2", "T1")),
          ("T4", "C2P", "C1b"),
-         (("Xsq", "Xdeto"), "Xctrl", "C1a", "T3", "T0"))
-FLIP_X = set()
+         (("Xctrl", "T0"), "T3", "Xdeto", "C1a"))
+FLIP_X = {"Xsq", "Xdet", "Xvalid", "Xtsw"}
 # Track widths (um) of the supply, crystal and trim-plate nets (others: C.TW): NTk carries bit k's 16 MHz
 # current (0.6 mA peak for bit 4) in series with its switch (Ron 33-74 ohm), so its tracks are wide.
 # Track order in every channel from the top: the crystal and plate nets first, the clock last, supplies
@@ -147,6 +150,8 @@ def whirlo_xo16m(strict: bool = True, netlist: Path | None = None) -> Top:
     for inst in rinsts.values():
         inst.origin = (0.0, 0.0)
     pl = F.plan(rinsts, rows, io, STYLE)
+    F.place(rinsts, rows, pl, STYLE)
+    F.share(rinsts, rows, pl, io, STYLE)
     die = F.place(rinsts, rows, pl, STYLE)
     top = gdstk.Cell(CELL)
     for inst in rinsts.values():
