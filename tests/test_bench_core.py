@@ -177,10 +177,11 @@ def test_planted_chirp_off_injects_nothing(startup, chirp_fig):
 
 def test_t_valid_predicted_from_the_core_run_meets_the_row(chirp_fig):
     """The row t_valid (limit from the spec) predicted from the core run's release, fitted growth and injected
-    current (whirlo/benches/core_startup.py); the whole top measures it directly in tests/slow_tb_startup.py."""
+    current, times TOP_OVER_CORE for what the core run leaves out (whirlo/benches/core_startup.py); the whole
+    top measures it directly in tests/slow_tb_startup.py."""
     t = cs.t_valid_predicted_s(chirp_fig["t_rel_s"], chirp_fig["tau_fit_s"], chirp_fig["im_rel_a"])
     FIGURES["t_valid_predicted_s"] = t
-    assert SPEC.row("t_valid").passes(t), t
+    assert SPEC.row("t_valid").passes(t * cs.TOP_OVER_CORE), t
 
 
 def test_planted_chirp_off_fails_the_t_valid_prediction(startup, chirp_fig):

@@ -4,7 +4,8 @@ A whole-top transient costs ~13 s of one core per simulated us, and VALID comes 
 so the fault flow reads the two start-up figures from smaller circuits, each with the bench interface of
 whirlo.benches (jobs(ctx), rows(ctx, results) -> objects with .row and .value):
   core_startup  t_valid predicted from the core start-up run (whirlo/benches/core_startup.py): the amplifier,
-                chirp and load with the full-Q crystal; nan when nothing grows after the release.
+                chirp and load with the full-Q crystal, times TOP_OVER_CORE; nan when nothing grows after
+                the release.
   valid_flag    valid_edge_s: the first rise of VALID (s from EN) in bench/tb_valid.spice, the valid cell
                 through the real ptat_bias and rms_det with a 16 MHz XIN swing stepped and ramped through the
                 valid band (0.25 -> 0.8 Vpp); nan when VALID never rises while EN is high.
@@ -47,7 +48,7 @@ class CoreStartup:
 
     @staticmethod
     def rows(ctx: Context, results) -> list[Figure]:
-        return [Figure("t_valid", cs.prediction(results[0], ctx.corner.vdd_v)["t_valid_s"])]
+        return [Figure("t_valid", cs.prediction(results[0], ctx.corner.vdd_v)["t_valid_s"] * cs.TOP_OVER_CORE)]
 
 
 class ValidFlag:

@@ -8,6 +8,9 @@ cover the chirp (~25 us), the hand-over and ~20 us of growth, about 1 CPU-min ag
 with the release t_rel (the chirp cell's E2), the growth time constant tau fitted after it, the motional
 current Im_rel left at the release, Im_valid the motional current of the VALID swing (w C1 V, spec
 vxin_valid_pp_v) and t_detect the detector and valid delay (spec t_detect_s). Times in s from EN, currents A.
+The core run leaves out the bias block's start-up, the boost's real reference and the loop, so it is
+optimistic: at tt/27C/1.80V it predicts 180 us where the whole top measures 250.6 us (x1.39; ss/125C/1.62V
+top 271.3 us). TOP_OVER_CORE carries that with margin when CI holds the row on the prediction.
 """
 from __future__ import annotations
 
@@ -26,6 +29,7 @@ from whirlo.spec import load_spec
 T_EN_S, T_STOP_S = 0.1e-6, 45e-6    # chirp to ~25 us, then ~20 us of growth at full Q
 T_MAX_S = 1e-9                      # max step: 62 points per period
 E2 = "v(xchirp.e2)"                 # the chirp cell's release node in the core deck
+TOP_OVER_CORE = 1.5                 # whole top / core prediction: 1.39 measured at tt (module docstring)
 
 
 def job(name: str, netlist: Path | None = None, corner=None) -> Job:
