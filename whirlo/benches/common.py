@@ -14,6 +14,18 @@ from whirlo.pdk import build_dir, repo_root
 CODES = 32
 
 
+# Whole-top transients: ~13 s of one core per simulated us at tt (1 us of tb_startup, idle host); ss/125C and a
+# host running one ngspice per core take up to ~3x that, so a deck's timeout allows 4x.
+TOP_CPU_S_PER_US = 13.0
+TOP_TIMEOUT_MARGIN = 4.0
+
+
+def top_timeout_s(t_stop_s: float, floor_s: float = 3600.0) -> float:
+    """Timeout (s) of a whole-top transient deck running to t_stop_s (s): TOP_TIMEOUT_MARGIN x the measured
+    cost per simulated us, at least floor_s."""
+    return max(floor_s, TOP_TIMEOUT_MARGIN * TOP_CPU_S_PER_US * t_stop_s * 1e6)
+
+
 def gates(code: int, vdd_v: float = 1.8, prefix: str = "G") -> dict[str, float]:
     """Gate or pin voltages {prefix}0..4 (V) for a trim code 0..31 (bit k high = vdd_v)."""
     if not 0 <= code < CODES:

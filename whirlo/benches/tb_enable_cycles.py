@@ -35,7 +35,7 @@ import numpy as np
 
 from whirlo import measure as m
 from whirlo.benches import Context
-from whirlo.benches.common import crystal_include, gates
+from whirlo.benches.common import crystal_include, gates, top_timeout_s
 from whirlo.pdk import repo_root
 from whirlo.rows import measurement
 from whirlo.sim import Job, SimError
@@ -82,7 +82,7 @@ def jobs(ctx: Context, on_s: float = T_ON_S, off_s: tuple = OFF_TIMES_S) -> list
     params = {"CRYSTAL": crystal_include("reduced_q"), "ENPWL": enpwl(cycles, c.vdd_v), "TSTOP": t_stop,
               "TMAX": T_MAX_S, "TOP": TOP, **gates(CODE, c.vdd_v, prefix="T"), **ctx.base_params()}
     return [Job(repo_root() / "bench" / "tb_enable_cycles.spice", c.process, c.temp_c, c.vdd_v,
-                tuple(params.items()), name=ctx.name(NAME), timeout_s=2400)]
+                tuple(params.items()), name=ctx.name(NAME), timeout_s=top_timeout_s(t_stop))]
 
 
 def cycle_figures(t: np.ndarray, en: np.ndarray, valid: np.ndarray, vdd_v: float, cycles) -> list[dict]:

@@ -38,7 +38,7 @@ import numpy as np
 
 from whirlo import measure as m
 from whirlo.benches import Context, tb_trim
-from whirlo.benches.common import crystal_include
+from whirlo.benches.common import crystal_include, top_timeout_s
 from whirlo.crystal import load_crystals
 from whirlo.pdk import repo_root
 from whirlo.rows import measurement
@@ -94,7 +94,7 @@ def jobs(ctx: Context) -> list[Job]:
     params = {"CRYSTAL": crystal_include("reduced_q"), "VPWL": vpwl, "TEN": T_EN_S, "TSTOP": t_stop,
               "TMAX": T_MAX_S, "TOP": TOP, **bits, **ctx.base_params()}
     return [Job(repo_root() / "bench" / "tb_linestep.spice", c.process, c.temp_c, c.vdd_v,
-                tuple(params.items()), name=ctx.name(NAME), timeout_s=3600)] + push
+                tuple(params.items()), name=ctx.name(NAME), timeout_s=top_timeout_s(t_stop))] + push
 
 
 def settle_time(tc: np.ndarray, pp: np.ndarray, ref: float, t0: float, t1: float, band: float) -> float:

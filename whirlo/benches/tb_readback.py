@@ -28,7 +28,7 @@ import math
 import numpy as np
 
 from whirlo.benches import Context
-from whirlo.benches.common import CODES
+from whirlo.benches.common import CODES, top_timeout_s
 from whirlo.benches.tb_trim import I_BST_A, I_REG_A
 from whirlo.crystal import load_crystals
 from whirlo.oscfreq import nonmonotonic_steps
@@ -98,7 +98,7 @@ def jobs(ctx: Context, codes: list[int] | None = None) -> list[Job]:
                   **pwl, **ctx.base_params()}
         out.append(Job(repo_root() / "bench" / "tb_readback.spice", c.process, c.temp_c, c.vdd_v,
                        tuple(params.items()), name=ctx.name(NAME, f"p{i}" if codes is None else ""),
-                       timeout_s=3600))
+                       timeout_s=top_timeout_s(t_stop)))
     return out
 
 

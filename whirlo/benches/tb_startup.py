@@ -23,7 +23,7 @@ import numpy as np
 
 from whirlo import measure as m
 from whirlo.benches import Context
-from whirlo.benches.common import crystal_include, for_netlist, gates
+from whirlo.benches.common import crystal_include, for_netlist, gates, top_timeout_s
 from whirlo.benches.startup_core import MOTIONAL, chirp_figures, energy_to_s
 from whirlo.crystal import load_crystals
 from whirlo.pdk import repo_root
@@ -58,9 +58,11 @@ def jobs(ctx: Context) -> list[Job]:
     """The full-Q run to VALID and the reduced-Q run to regulation, at one corner."""
     c = ctx.corner
     full = Job(_deck("tb_startup_fullq.spice", ctx), c.process, c.temp_c, c.vdd_v,
-               tuple(_params(ctx, "nominal", T_FULL_S).items()), name=ctx.name(NAME, "fullq"), timeout_s=20000)
+               tuple(_params(ctx, "nominal", T_FULL_S).items()), name=ctx.name(NAME, "fullq"),
+               timeout_s=top_timeout_s(T_FULL_S))
     reduced = Job(_deck("tb_startup.spice", ctx), c.process, c.temp_c, c.vdd_v,
-                  tuple(_params(ctx, "reduced_q", T_STOP_S).items()), name=ctx.name(NAME), timeout_s=3600)
+                  tuple(_params(ctx, "reduced_q", T_STOP_S).items()), name=ctx.name(NAME),
+                  timeout_s=top_timeout_s(T_STOP_S))
     return [full, reduced]
 
 
