@@ -9,7 +9,7 @@ from whirlo.layout.flat import flat_devices, reference
 from whirlo.verify.layout_geom import edge_pins_ok, layers_above_met2
 from whirlo.verify.signoff import signoff
 
-AREA_MAX_UM2 = 1800.0              # measured 1636 um^2, 45.5 x 36 um (1733 with CT a MiM over the rows)
+AREA_MAX_UM2 = 3000.0              # measured 2782 um^2, 67.4 x 41.3 um (1636 with the W 0.42 pair)
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,7 @@ batch of ngspice runs shared by all tests of this file (WHIRLO_JOBS wide).
 
 Planted faults (netlist copies under build/faults/, whirlo.benches.common.planted_netlist):
   ota_offset    amp_loop OTA pair MB W 4 -> 1 um: ~50 mV input offset, regulation set point out of range
-  cmp_offset    valid comparator pair MB m 20 -> 14: ~13 mV offset, VALID threshold out of range
+  cmp_offset    valid comparator pair MB W 40 nf 20 -> W 28 nf 14: ~12 mV offset, VALID threshold out of range
   sq_trip       squarer replica NR W 1.08 -> 4.32 um (4x): replica trip below stage 1's, duty out of 45-55 %
 """
 from dataclasses import replace
@@ -29,8 +29,8 @@ VALID_GUARD_V = 0.02              # XIN V pp: steps this close to the predicted 
 FAULTS = {
     "ota_offset": ("amp_loop.spice", "XMB VC REF TL VDD sky130_fd_pr__pfet_01v8 W=4 L=1",
                    "XMB VC REF TL VDD sky130_fd_pr__pfet_01v8 W=1 L=1", "vxin_pp"),
-    "cmp_offset": ("valid.spice", "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=20",
-                   "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=14", "vxin_valid_pp"),
+    "cmp_offset": ("valid.spice", "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=20",
+                   "XMB O1 REFV TL VDD sky130_fd_pr__pfet_01v8 W=28 L=2 nf=14", "vxin_valid_pp"),
     "sq_trip": ("squarer.spice", "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=1.08 L=0.65 m=1",
                 "XNR VR VR FR VSS sky130_fd_pr__nfet_01v8 W=4.32 L=0.65 m=1", "duty_pct"),
 }
@@ -76,13 +76,16 @@ def test_statistics_cover_every_mc_row(batch):
     assert {s.row for s in stats} == set(mc.ROWS_STATIC) and all(s.seeds == 20 for s in stats)
 
 
-# VALID's threshold is mismatch-limited: at the threshold DET sits only ~15 mV above REFV, while the
-# detector replicas (DET0 - REFV sigma 5.1 mV) and the comparator (sigma 11.5 mV: its input pair is
-# minimum width) add offsets of that size. Over these 20 seeds: mean 0.361 Vpp, sigma 0.178 Vpp; seeds 3,
-# 15, 17 assert with no swing at all, seed 5 at 0.242 Vpp, 11 seeds above the 0.40 V limit (seed 16:
-# 0.561 Vpp): 15 of 20 fail. A design fix (larger comparator and replica devices, or a larger detector
-# signal at the threshold) turns this into a pass (strict xfail).
-KNOWN_FAILING = {"vxin_valid_pp": "VALID threshold mismatch-limited: sigma 0.18 Vpp over 20 seeds (design issue)"}
+# VALID's threshold is mismatch-limited: it sits ~15 mV of DET shift above the no-swing level (DET0 - REFV),
+# where the detector law gives ~83 mV per V pp, so 1 mV of offset moves it ~12 mV pp (window -4.1..+4.2 mV).
+# The kit draws mismatch once per instance (an m= array shares one draw). Before: comparator pair W 0.42 L 1
+# m 20, offset sigma 11.5 mV; threshold mean 0.361, sigma 0.178 V pp, 15 of 20 seeds out, seeds 3, 15, 17
+# asserting with no swing. Comparator resized (netlist/valid.spice header: 1.06 mV sigma): mean 0.354, sigma
+# 0.064 V pp, 0.257 (seed 13) .. 0.445 (seed 16), 11 of 20 out (2 4 5 8 9 11 13 15 16 17 18), none at zero
+# swing. What is left is the detector replicas, DET0 - REFV sigma 5.05 mV (rms_det.spice header: diodes
+# 3.68, bias units 2.20 mV); a design fix there turns this into a pass (strict xfail).
+KNOWN_FAILING = {"vxin_valid_pp": "VALID threshold mismatch-limited: sigma 0.064 Vpp over 20 seeds, detector "
+                                  "replicas DET0 - REFV 5.05 mV (design issue)"}
 
 
 @pytest.mark.parametrize("row_id", [pytest.param(r, marks=pytest.mark.xfail(strict=True, reason=KNOWN_FAILING[r]))
