@@ -42,6 +42,19 @@
 * order-of-magnitude estimate for the ~4 nm oxide at 1.8 V is below 1e-5 A/cm^2, i.e. < 0.1 pA/um^2, < 15 pA
 * for the largest device here; the channel-side nodes add n+ junction leakage below the simulator's gmin
 * current (~1 pA at 125 C). Both are far below one bias unit (0.2 uA).
+* Mismatch (VALID threshold, kit tt_mm, 20 CI seeds, mismatch switched on per device group): DET0 - REFV
+* sigma 5.05 mV, of which the diodes M1/M3 (lvt W 5 L 1: 2.44 mV each) 3.68 mV, the bias units B1/B3 (W 1
+* L 4) 2.20 mV, the pnp divider 0.27 mV, ptat_bias 0.24 mV, filters and MiMs < 0.02 mV. With ~83 mV of DET
+* per V pp at the threshold (window -4.1..+4.2 mV) this alone is ~0.06 V pp sigma: the threshold needs this
+* term near 1 mV. Tried (not kept): diodes lvt W 14 L 7 nf 2 (98 um^2) and bias pfets W 7.5 L 12 with CP
+* cut to 15 x 15 um (the coupling restored) and RC L 9.6 (the set point restored) gave DET0 - REFV 1.34 mV
+* and, with the resized comparator, 0.351 V pp mean, 0.017 sigma, 0.312-0.376 over the 20 seeds; but a
+* large diode on tap VS couples the 16 MHz gate signal into VS through its Cgs (VS ripple 3 % -> 11 % of
+* G1's with DS 1 pF), and without the short channel's DIBL its apparent slope factor rises: n fitted
+* 1.72 -> 2.48 (27 C) and 2.5+ at -40 C (test_detector holds 1.2-2.2), so regulation and readback gains move
+* away from rms_sense's. W 10 L 5 (50 um^2) with DS 31 x 31 um still fitted n 2.20 at -40 C. A fix needs
+* the replica offset away from the large diode's source (e.g. a larger VS decoupling or a buffered tap) or
+* a larger detector signal at the threshold (coupling ratio), not only area.
 .subckt rms_det VDD VSS PBIAS XIN DET REF REFV
 * sensing detector
 XCS XIN G1 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
