@@ -20,7 +20,8 @@
 * tail 0.04 mV. A 160 um^2 pair (W 80, fingers of 4) read 0.86 mV but its gate load on DET and REFV slowed
 * VALID past tests/test_valid.py's windows (not high through a high window at tt; the no-hysteresis fault
 * no longer caught), so the pair stays at 80 um^2. Cost: pair and mirror gates 160 + 128 um^2 (was 17 + 8);
-* the cell 45.5 x 36 -> 67.4 x 41.3 um (1636 -> 2782 um^2).
+* the cell 45.5 x 36 -> 67.4 x 41.3 um (1636 -> 2782 um^2), redrawn narrow for plate C2P with the pair over
+* four rows: 40.5 x 61.1 um (2476 um^2, whirlo/layout/valid.py).
 * Stage 2: nfet N2 with a 1-unit PMOS load, O2 high when O1 low.
 * Hysteresis: an 11th unit device MA2 on the DET side is steered into the mirror diode D1 while VALID is high
 * and to a dummy diode otherwise, so the trip moves from DET = REFV (asserting) to DET - REFV = n*UT*ln(1.1)

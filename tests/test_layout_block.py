@@ -38,23 +38,25 @@ def test_overlapping_spans_never_share_a_row():
     assert len(set(rows.values())) == 3
 
 
+def _with_mirror_row(bottom) -> list:
+    """valid's plan with the bottom row of the band holding the mirror M3 (first entry) replaced."""
+    k = next(i for i, b in enumerate(V.PLAN) if b.bottom[:1] == ["XM3"])
+    return [*V.PLAN[:k], dataclasses.replace(V.PLAN[k], bottom=bottom(V.PLAN[k].bottom)), *V.PLAN[k + 1:]]
+
+
 def test_a_device_left_out_of_the_plan_is_an_error():
-    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], bottom=V.PLAN[1].bottom[1:]), *V.PLAN[2:]]
     with pytest.raises(ValueError, match="XM3"):
-        block("valid", plan)
+        block("valid", _with_mirror_row(lambda row: row[1:]))
 
 
 def test_a_device_drawn_twice_is_an_error():
-    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], bottom=V.PLAN[1].bottom + ["XM3"]), *V.PLAN[2:]]
     with pytest.raises(ValueError, match="XM3"):
-        block("valid", plan)
+        block("valid", _with_mirror_row(lambda row: row + ["XM3"]))
 
 
 def test_a_split_that_changes_the_size_is_refused():
-    plan = [V.PLAN[0], dataclasses.replace(V.PLAN[1], bottom=["XM3:3", "XM3:3", "XM3:3"] + V.PLAN[1].bottom[1:]),
-            *V.PLAN[2:]]
     with pytest.raises(ValueError, match="XM3"):
-        block("valid", plan)
+        block("valid", _with_mirror_row(lambda row: ["XM3:3", "XM3:3", "XM3:3"] + row[1:]))
 
 
 def test_edge_pin_check_catches_an_inner_pin():

@@ -1,7 +1,7 @@
 """valid layout (netlist-driven block generator, logic gates flattened): DRC-clean in KLayout (mr
 deck, feol/beol/offgrid) and Magic drc(full), LVS-clean against netlist/valid.spice with the logic
 cells' files, pins at the edge, nothing above met2 (CT is a MOS capacitor), the input pair in common
-centroid; a planted fault (the hysteresis unit MA2 drawn wider) fails LVS."""
+centroid over four rows; a planted fault (the hysteresis unit MA2 drawn wider) fails LVS."""
 import pytest
 
 from whirlo.layout import valid as V
@@ -9,7 +9,7 @@ from whirlo.layout.flat import flat_devices, reference
 from whirlo.verify.layout_geom import edge_pins_ok, layers_above_met2
 from whirlo.verify.signoff import signoff
 
-AREA_MAX_UM2 = 3000.0              # measured 2782 um^2, 67.4 x 41.3 um (1636 with the W 0.42 pair)
+AREA_MAX_UM2 = 2700.0              # measured 2476 um^2, 40.5 x 61.1 um (2782 in two bands, 1636 with the W 0.42 pair)
 
 
 @pytest.fixture(scope="module")
@@ -38,12 +38,21 @@ def test_nothing_above_met2(drawn):
 
 
 def test_input_pair_is_common_centroid():
-    """Each row of the pair holds A and B quarters on one centroid (so both rows together do)."""
-    for row in (V.PAIR_TOP, V.PAIR_BOTTOM):
-        names = [e.strip("[]") for e in row]
-        pos = {n: [i for i, e in enumerate(names) if e == n] for n in ("XMA:4", "XMB:4")}
-        assert len(pos["XMA:4"]) == len(pos["XMB:4"]) == 2
-        assert sum(pos["XMA:4"]) == sum(pos["XMB:4"])
+    """The pair's four rows (bottom to top) each hold one quarter of A and one of B in the first two
+    columns (MA2 only after them); A's (column, row) centroid is B's, and each side has two quarters in
+    upright (bottom) rows and two in mirrored (top) rows; the rows are the plan's first two bands."""
+    rows = [[e.strip("[]") for e in r] for r in V.PAIR_ROWS]
+    assert len(rows) == 4
+    assert [V.PLAN[0].bottom, V.PLAN[0].top, V.PLAN[1].bottom, V.PLAN[1].top] == V.PAIR_ROWS
+    cells = {"XMA:4": [], "XMB:4": []}
+    for r, names in enumerate(rows):
+        assert sorted(names[:2]) == ["XMA:4", "XMB:4"] and all(n == "XMA2" for n in names[2:])
+        for c, n in enumerate(names[:2]):
+            cells[n].append((c, r))
+    for axis in (0, 1):
+        assert sum(p[axis] for p in cells["XMA:4"]) == sum(p[axis] for p in cells["XMB:4"])
+    for n, ps in cells.items():
+        assert sorted(r % 2 for _, r in ps) == [0, 0, 1, 1], n
 
 
 def test_lvs_catches_a_hysteresis_unit_of_other_width():

@@ -54,5 +54,11 @@ its MiMs (the ring's XC1-XC3, the hand-over delay's XCD) in the white space righ
 (`Band(bottom=..., top=..., caps=[...], cap_x=...)`: nothing under them but the band's met2 tracks; the
 generator refuses a `cap_x` that reaches the rows).
 
+Matched pairs over several rows: `valid` draws its comparator pair (W 40 L 2 nf 20 per side) as quarters
+of 5 fingers, one quarter of each side per row over four rows (its first two bands, `PAIR_ROWS`: A B / B A h /
+B A / A B), so the sides share one centroid and each has two upright and two mirrored quarters; the cell is
+40.5 x 61.1 um (2476 um^2), narrow enough for plate C2P (48.5 um less 2 PAD), where the pair in one band
+of two rows made it 67.4 x 41.3 um.
+
 LVS note: the kit's netgen setup adds parallel MOS widths (`parallel {w add}`), so LVS checks the total W of
 parallel fingers, not the finger width itself; the generator takes finger widths from the netlist.

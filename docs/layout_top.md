@@ -61,7 +61,8 @@ top cell (top_canopy.draw_bank); netgen flattens the reference's cap_bank instan
 | T2, T1, T0 | 20.8 x 62, 10.3 x 62, 13.3 x 24 | NT2..NT0 | - | |
 
 Plate heights (PLATE_H) are chosen for the rows: T4 and C2P about as tall as C1b, as narrow as their
-islands allow (boost 57.9 um + 2 PAD in 61.3, valid 45.5 um + 2 PAD in 48.5), T2 over T1 as tall as the
+islands allow (boost 57.9 um + 2 PAD in 61.3; valid 40.5 x 61.1 um + 2 PAD in 48.5 x 79.4, its
+pair over four rows since the pair grew to W 40 L 2 per side), T2 over T1 as tall as the
 top row, T0 under xo_ctrl (its strip at the bottom) beside trim_sw. T4's strip is at its bottom: NT4 (a
 2 um track) drops straight into the channel of trim_sw's row, off the trunk. Each
 plate keeps its capacitance (its width follows), so netlist/cap_bank.spice changes only in W and L.
@@ -103,7 +104,7 @@ plates' drops to trim_sw and the amplifier is not in these.
 
 | | um^2 |
 |---|---|
-| plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 1636, core 1399, bias 1169) | 22 363 |
+| plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 2476, core 1399, bias 1169) | 22 363 |
 | not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
 | footprints | 42 568 |
 | die (202.8 x 301.3 um) | 61 095 (0.0611 mm^2; 0.0801 before the area work) |
@@ -118,5 +119,5 @@ the trunk nor the top channel carries them).
 The 0.04 mm^2 row is not met. What blocks it: the plates alone are 22.4k um^2 (their capacitance), and the
 blocks that carry MiMs of their own cannot lie under a plate (capm over capm, capm.10): xo_chirp, rms_det,
 rms_sense and squarer, 20.1k um^2 of footprint, of which only ~3.8k is their MiMs. The plates' free room
-(21.7k of capm less 12.9k of islands, ~8.8k, in pieces) cannot take them whole. Even perfect packing of
+(21.7k of capm less 13.8k of islands, ~7.9k, in pieces) cannot take them whole. Even perfect packing of
 today's footprints is 42.6k before any routing.
