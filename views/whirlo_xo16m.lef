@@ -6,7 +6,7 @@ MACRO whirlo_xo16m
   CLASS BLOCK ;
   FOREIGN whirlo_xo16m 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 202.765 BY 301.310 ;
+  SIZE 199.835 BY 301.310 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
@@ -106,15 +106,15 @@ MACRO whirlo_xo16m
   END VALID
   OBS
     LAYER li1 ;
-      RECT 11.900 8.925 198.365 295.585 ;
+      RECT 11.900 8.925 195.435 295.585 ;
     LAYER met1 ;
-      RECT 0.000 1.000 199.985 299.310 ;
+      RECT 0.000 1.000 197.055 299.310 ;
     LAYER met2 ;
-      RECT 0.860 1.000 200.010 299.310 ;
+      RECT 0.860 1.000 197.080 299.310 ;
     LAYER met3 ;
-      RECT 11.580 3.520 201.905 295.710 ;
+      RECT 11.580 3.520 198.975 295.710 ;
     LAYER met4 ;
-      RECT 11.860 3.800 201.625 295.710 ;
+      RECT 11.860 3.800 198.695 295.710 ;
   END
 END whirlo_xo16m
 

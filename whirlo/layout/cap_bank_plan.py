@@ -39,7 +39,7 @@ ASPECT_MAX = 20.0         # capm.6: plate length / width at most (no published v
 
 # ---- plates: floorplan choices (um). A plate's height is chosen for the islands it hosts in the top
 # cell (whirlo_xo16m.CANOPY); its width follows from its capacitance. --------------------------------
-PLATE_H = {"C2P": 79.4, "C1a": 46.0, "C1b": 78.5, "T4": 84.5, "T3": 42.0, "T2": 62.0, "T1": 62.0, "T0": 24.0}
+PLATE_H = {"C2P": 84.5, "C1a": 46.0, "C1b": 78.5, "T4": 84.5, "T3": 46.0, "T2": 62.0, "T1": 62.0, "T0": 24.0}
 C1_SPLIT = (0.2947, 0.7053)   # C1 plates C1a, C1b as fractions of C1
 SPLIT_TOL = 1e-9          # C1_SPLIT must add up to 1 within this
 DNL_MAX_LSB = 0.5         # worst step error of the trim over the kit's dw corners (a step < 0 LSB would

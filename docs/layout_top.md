@@ -40,8 +40,8 @@ the rails. Cost: the open gates add 62-68 fF to XOUT (spec c_dev_xout_f 0.2 -> 0
 
 One plate per bit instead of 2^k units: the plates are sized for the kit's nominal edge term dw (C = Ca (W +
 dw)(H + dw)); at the dw corners (0.055 / 0.245 um) a plate's edge term differs from 2^k units' by Ca dw (W +
-H) per plate, the worst step error is 0.048 LSB (at the 15 -> 16 carry, low dw corner; 0.039 with the
-plates' earlier, squarer shapes; limit 0.5 LSB in cap_bank_plan.dnl_errors). MiM mismatch (sw_mm_cmim 0.47 % um / sqrt(area)) is < 0.1 fF per plate.
+H) per plate, the worst step error is 0.048 LSB (at the 15 -> 16 carry, high dw corner, 0.048 at the low one
+since T3 is 46 um tall; 0.039 with the plates' earlier, squarer shapes; limit 0.5 LSB in cap_bank_plan.dnl_errors). MiM mismatch (sw_mm_cmim 0.47 % um / sqrt(area)) is < 0.1 fF per plate.
 
 ## Plates as frames, islands under them
 
@@ -55,15 +55,15 @@ top cell (top_canopy.draw_bank); netgen flattens the reference's cap_bank instan
 |---|---|---|---|---|
 | C1b | 70.1 x 78.5 | XIN | amp_loop, ptat_bias | quiet analog, slow nodes |
 | C1a | 49.9 x 46 | XIN | xo_core | its gate is XIN |
-| C2P | 48.5 x 79.4 | XOUT | valid | comparator, switches once |
+| C2P | 45.6 x 84.5 | XOUT | valid | comparator, switches once |
 | T4 | 61.3 x 84.5 | NT4 | xo_boost | off in steady state |
-| T3 | 61.5 x 42 | NT3 | trim_sw | static gates, beside the plates they switch |
+| T3 | 56.2 x 46 | NT3 | trim_sw | static gates, beside the plates they switch |
 | T2, T1, T0 | 20.8 x 62, 10.3 x 62, 13.3 x 24 | NT2..NT0 | - | |
 
-Plate heights (PLATE_H) are chosen for the rows: T4 and C2P about as tall as C1b, as narrow as their
-islands allow (boost 57.9 um + 2 PAD in 61.3; valid 40.5 x 61.1 um + 2 PAD in 48.5 x 79.4, its
-pair over four rows since the pair grew to W 40 L 2 per side), T2 over T1 as tall as the
-top row, T0 under xo_ctrl (its strip at the bottom) beside trim_sw. T4's strip is at its bottom: NT4 (a
+Plate heights (PLATE_H) are chosen for the rows: T4 and C2P as tall as their row (84.5 um, C1b 78.5), as
+narrow as their islands allow (boost 57.9 um + 2 PAD in 61.3; valid 40.5 x 61.1 um + 2 PAD in 45.6 x 84.5,
+its pair over four rows since the pair grew to W 40 L 2 per side), T3 as tall as C1a (46 um: trim_sw 52.2 um
++ 2 PAD in 56.2), T2 over T1 as tall as the top row, T0 under xo_ctrl (its strip at the bottom) beside trim_sw. T4's strip is at its bottom: NT4 (a
 2 um track) drops straight into the channel of trim_sw's row, off the trunk. Each
 plate keeps its capacitance (its width follows), so netlist/cap_bank.spice changes only in W and L.
 
@@ -104,10 +104,10 @@ plates' drops to trim_sw and the amplifier is not in these.
 
 | | um^2 |
 |---|---|
-| plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 2476, core 1399, bias 1169) | 22 363 |
+| plates' frames (capm 21 651, with islands boost 3928, loop 2829, trim_sw 1984, valid 2476, core 1399, bias 1169) | 22 345 |
 | not under a plate: xo_chirp 9587, rms_det 7227, rms_sense 1895, squarer 1410, xo_ctrl 86 | 20 205 |
-| footprints | 42 568 |
-| die (202.8 x 301.3 um) | 61 095 (0.0611 mm^2; 0.0801 before the area work) |
+| footprints | 42 550 |
+| die (199.8 x 301.3 um) | 60 212 (0.0602 mm^2; 0.0611 with C2P 48.5 x 79.4 and T3 61.5 x 42; 0.0801 before the area work) |
 
 Where the rest goes: channels ~14k um^2 (the trunk 11.7 um wide, H channels 35 um in all across the die,
 V channels 10-25 um per row) and ~5k of row slack. Nets of an H channel whose tracks do not overlap share a
@@ -116,7 +116,7 @@ row (top_floor.share, with the block generator's assign_rows: facing stubs keep 
 rest of its net lies below (the detector's DET, REF, REFV go straight down to the loop and valid: neither
 the trunk nor the top channel carries them).
 
-The 0.04 mm^2 row is not met. What blocks it: the plates alone are 22.4k um^2 (their capacitance), and the
+The 0.04 mm^2 row is not met. What blocks it: the plates alone are 22.3k um^2 (their capacitance), and the
 blocks that carry MiMs of their own cannot lie under a plate (capm over capm, capm.10): xo_chirp, rms_det,
 rms_sense and squarer, 20.1k um^2 of footprint, of which only ~3.8k is their MiMs. The plates' free room
 (21.7k of capm less 13.8k of islands, ~7.9k, in pieces) cannot take them whole. Even perfect packing of
