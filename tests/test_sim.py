@@ -68,3 +68,15 @@ def test_non_converging_deck_raises_with_name():
 def test_deck_with_no_output_raises():
     with pytest.raises(SimError, match="no output"):
         run(Job("empty\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", name="t_empty"))
+
+
+def test_singular_warning_inside_completed_stepping_is_not_a_failure():
+    """The op search's own warning passes when the stepping completes; planted: the same warning with the
+    stepping never completed, or outside any stepping, fails."""
+    from whirlo.sim import _check_log
+    ok = "Note: Starting source stepping\nWarning: singular matrix:  check node x.n1\nNote: Source stepping completed\n"
+    _check_log("t", ok, 0)
+    with pytest.raises(SimError, match="stepping never completed"):
+        _check_log("t", "Note: Starting source stepping\nWarning: singular matrix:  check node x.n1\n", 0)
+    with pytest.raises(SimError, match="singular matrix"):
+        _check_log("t", "Warning: singular matrix:  check node x.n1\n", 0)

@@ -111,10 +111,27 @@ def _read_raws(folder: Path) -> dict[str, dict[str, np.ndarray]]:
 
 
 def _check_log(name: str, log: str, rc: int) -> None:
-    """Raise SimError if the console text or exit code shows a failed analysis."""
+    """Raise SimError if the console text or exit code shows a failed analysis.
+
+    A singular-matrix warning met while ngspice steps gmin or the sources to find an operating point is part
+    of that search: it counts only if the stepping does not end with "... stepping completed" (seen at
+    ss/125C in tb_readback: a node of the disabled boost is singular at the first source step)."""
+    stepping, pending = False, None
     for line in log.splitlines():
-        if any(key in line.lower() for key in _FAILURES):
+        low = line.lower()
+        if "stepping" in low and "starting" in low:
+            stepping, pending = True, None
+            continue
+        if stepping and "stepping completed" in low:
+            stepping, pending = False, None
+            continue
+        if stepping and "singular matrix" in low and pending is None:
+            pending = line
+            continue
+        if any(key in low for key in _FAILURES):
             raise SimError(f"deck {name}: ngspice reports '{line.strip()}'")
+    if pending is not None:
+        raise SimError(f"deck {name}: ngspice reports '{pending.strip()}' (stepping never completed)")
     if rc != 0:
         raise SimError(f"deck {name}: ngspice exit code {rc}; last lines:\n" + "\n".join(log.splitlines()[-8:]))
 

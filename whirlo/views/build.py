@@ -15,16 +15,12 @@ from whirlo.views.pins import TOP_CELL
 
 
 def main() -> int:
-    """Write views/<top>.sym and views/<top>.v; exit 1 if the measured rows needed are missing."""
+    """Write views/<top>.sym, views/<top>.lef (from the drawn top) and views/<top>.v (from the measured rows);
+    exit 1 if the rows the Verilog model needs are missing (the symbol and LEF are written first: they do
+    not depend on measurements)."""
     out = repo_root() / "views"
     symbol.write(out / f"{TOP_CELL}.sym")
     print(f"views: wrote views/{TOP_CELL}.sym")
-    try:
-        verilog.write(build_dir("results") / "rows.csv", out / f"{TOP_CELL}.v")
-        print(f"views: wrote views/{TOP_CELL}.v")
-    except (SpecError, OSError) as exc:
-        print(f"views: Verilog model not written: {exc}", file=sys.stderr)
-        return 1
     from whirlo.layout.whirlo_xo16m import whirlo_xo16m
     from whirlo.views import lef
 
@@ -32,9 +28,15 @@ def main() -> int:
     if top.missing or top.problems:
         print(f"views: LEF not built: the top cell lacks {' '.join(top.missing) or '-'}"
               f"{' and has routing problems' if top.problems else ''}")
-        return 0
-    lef.write(top.drawn, top.boundary, out / f"{TOP_CELL}.lef")
-    print(f"views: wrote views/{TOP_CELL}.lef")
+    else:
+        lef.write(top.drawn, top.boundary, out / f"{TOP_CELL}.lef")
+        print(f"views: wrote views/{TOP_CELL}.lef")
+    try:
+        verilog.write(build_dir("results") / "rows.csv", out / f"{TOP_CELL}.v")
+        print(f"views: wrote views/{TOP_CELL}.v")
+    except (SpecError, OSError) as exc:
+        print(f"views: Verilog model not written: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 
