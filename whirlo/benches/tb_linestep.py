@@ -50,7 +50,9 @@ TOP = "whirlo_xo16m"
 CODE = 13                  # trim code at the crystal's nominal CL (as tb_startup)
 F_HZ = 16e6
 T_EN_S = 0.1e-6
-T_REG_S = 30e-6            # q 100: VALID ~10 us, loop current settled by ~24 us at tt
+T_REG_S = 100e-6           # q 100 with the chirp: XIN rail to rail after the injection, VALID from the
+                           # fallback timer at 31-35 us, the swing falls to regulation: XIN envelope drift over
+                           # 2 us at 80 us: tt +0.8 %, ss/125C +0.1 %, ff/-40C -5.3 % (tb_startup's reduced-Q run)
 T_EDGE_S = 1e-6            # supply step edges (the brief's 1 us)
 T_DWELL_S = 8e-6           # each supply level, edge included (tt: swing back within 2 % in < 0.2 us)
 REF_S = 2e-6               # reference and settled-frequency windows
