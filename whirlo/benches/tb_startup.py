@@ -35,7 +35,9 @@ TOP = "whirlo_xo16m"
 CODE = 13                  # trim code at the crystal's nominal CL = 10 pF (docs/sizing.md)
 T_EN_S = 0.1e-6            # enable edge
 T_FULL_S = 320e-6          # full-Q run: stops at VALID (~0.2 ms); VALID later than this is a failed row anyway
-T_STOP_S = 80e-6           # reduced-Q run: chirp ~25 us, fallback VALID ~45 us, regulated by ~75 us
+T_STOP_S = 110e-6          # reduced-Q run: chirp ~25 us, fallback VALID 31-35 us, then the swing falls to
+                           # regulation: envelope drift over 2 us at 80 us tt +0.8 %, ss/125C +0.1 %, but
+                           # ff/-40C -5.3 % (0.68 Vpp, still falling): 80 us was not steady at ff
 T_MAX_S = 1e-9             # max step: 62 points per 16 MHz period
 WINDOW_S = 2e-6            # steady-state read window at the end of the reduced-Q run
 E2 = "v(xdut.xchirp.e2)"   # chirp cell's release node (pin short opens)
