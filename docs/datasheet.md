@@ -23,29 +23,57 @@ Whirlo is a 16 MHz Pierce crystal oscillator for SKY130 (1.8 V core devices only
 
 ## Conditions
 
-Supply 1.62 V .. 1.98 V, junction temperature -40 C .. 125 C. Corners measured: ff/-40C/1.62V, ff/-40C/1.80V, ff/-40C/1.98V, ff/125C/1.62V, ff/125C/1.80V, ff/125C/1.98V, ff/27C/1.62V, ff/27C/1.80V, ff/27C/1.98V, fs/-40C/1.62V, fs/-40C/1.80V, fs/-40C/1.98V, fs/125C/1.62V, fs/125C/1.80V, fs/125C/1.98V, fs/27C/1.62V, fs/27C/1.80V, fs/27C/1.98V, sf/-40C/1.62V, sf/-40C/1.80V, sf/-40C/1.98V, sf/125C/1.62V, sf/125C/1.80V, sf/125C/1.98V, sf/27C/1.62V, sf/27C/1.80V, sf/27C/1.98V, ss/-40C/1.62V, ss/-40C/1.80V, ss/-40C/1.98V, ss/125C/1.62V, ss/125C/1.80V, ss/125C/1.98V, ss/27C/1.62V, ss/27C/1.80V, ss/27C/1.98V, tt/-40C/1.62V, tt/-40C/1.80V, tt/-40C/1.98V, tt/125C/1.62V, tt/125C/1.80V, tt/125C/1.98V, tt/27C/1.62V, tt/27C/1.80V, tt/27C/1.98V.
+Supply 1.62 V .. 1.98 V, junction temperature -40 C .. 125 C. Corners measured: ff/-40C/1.98V, ss/125C/1.62V, tt/27C/1.80V.
 
 ## Specification
 
-| row | brief | limit | netlist | min | typ | max | corners | status |
-|---|---|---|---|---:|---:|---:|---:|---|
-| Supply voltage (condition) | 1.8 V +/-10 % | 1.62 V .. 1.98 V | schematic | 1.8 V | 1.8 V | 1.8 V | 1 | pass |
-| Junction temperature (condition) | -40 to 125 C | -40 C .. 125 C | schematic | 27 C | 27 C | 27 C | 1 | pass |
-| Enable to clock-valid | <= 250 us | <= 500 us | schematic | 516 us | 516 us | 516 us | 1 | **FAIL** |
-| Negative resistance at start-up over max ESR | >= 5x ESR | >= 5 x | schematic | 24.58 x | 25.09 x | 25.22 x | 45 | pass |
-| Steady supply current | <= 150 uA | <= 150 uA | schematic | 43.32 uA | 43.32 uA | 43.32 uA | 1 | pass |
-| Regulated XIN swing | 0.4 to 0.8 Vpp | 400 mV .. 800 mV | schematic | 582.8 mV | 582.8 mV | 582.8 mV | 1 | pass |
-| Disabled supply leakage | <= 50 nA at 27 C | <= 50 nA | - | - | - | - | 0 | **no value** |
-| CLK duty cycle | 45 to 55 % | 45 % .. 55 % | schematic | 49.66 % | 49.66 % | 49.66 % | 1 | pass |
-| Core area | <= 0.04 mm2 | <= 0.04 mm2 | - | - | - | - | 0 | **no value** |
-| Frequency error after trim (nominal crystal, best code) | (added) | -2 ppm .. 2 ppm | schematic | -0.3236 ppm | -0.3236 ppm | 0.2431 ppm | 3 | pass |
-| Trim range (code 0 to 31) | (added) | >= 25 ppm | schematic | 42.58 ppm | 45.16 ppm | 47.36 ppm | 3 | pass |
-| Trim readback non-monotonic steps (32 codes) | (added) | <= 0 count | schematic | 0 count | 0 count | 0 count | 3 | pass |
-| Crystal drive level | (added) | <= 100 uW | schematic | 4.226 uW | 4.226 uW | 4.226 uW | 1 | pass |
-| Start-up energy (enable to valid) | (added) | <= 1 uJ | schematic | 698 nJ | 698 nJ | 698 nJ | 1 | pass |
-| Period jitter (rms) | (added) | <= 10 ps | schematic | 17.26 ps | 28.45 ps | 30.84 ps | 3 | **FAIL** |
-| VALID deassert after EN falls | (added) | <= 1 us | - | - | - | - | 0 | **no value** |
+| row | brief | limit | min | typ | max | corners | status |
+|---|---|---|---:|---:|---:|---:|---|
+| Supply voltage (condition) | 1.8 V +/-10 % | 1.62 V .. 1.98 V | 1.62 V | 1.8 V | 1.98 V | 3 | pass |
+| Junction temperature (condition) | -40 to 125 C | -40 C .. 125 C | -40 C | 27 C | 125 C | 3 | pass |
+| Enable to clock-valid | <= 250 us | <= 500 us | 250.6 us | 250.6 us | 271.3 us | 3 | pass |
+| Negative resistance at start-up over max ESR | >= 5x ESR | >= 5 x | 24.76 x | 25.24 x | 25.24 x | 3 | pass |
+| Steady supply current | <= 150 uA | <= 150 uA | 21.68 uA | 46.14 uA | 51.64 uA | 3 | pass |
+| Regulated XIN swing | 0.4 to 0.8 Vpp | 400 mV .. 800 mV | 588.2 mV | 588.2 mV | 698.7 mV | 3 | pass |
+| VALID assert threshold (XIN swing) | (added) | 300 mV .. 400 mV | 346.1 mV | 352.3 mV | 353.8 mV | 3 | pass |
+| Disabled supply leakage | <= 50 nA at 27 C | <= 50 nA | - | - | - | 0 | **no value** |
+| CLK duty cycle | 45 to 55 % | 45 % .. 55 % | 49.84 % | 50.01 % | 51.07 % | 3 | pass |
+| Core area | <= 0.04 mm2 | <= 0.04 mm2 | 0.06021 mm2 | 0.06021 mm2 | 0.06021 mm2 | 1 | **FAIL** |
+| Frequency error after trim (nominal crystal, best code) | (added) | -2 ppm .. 2 ppm | -0.2385 ppm | 0.4625 ppm | 0.4625 ppm | 3 | pass |
+| Trim range (code 0 to 31) | (added) | >= 25 ppm | 43.24 ppm | 45.84 ppm | 48.06 ppm | 3 | pass |
+| Trim readback non-monotonic steps (32 codes) | (added) | <= 0 count | 0 count | 0 count | 0 count | 3 | pass |
+| Crystal drive level | (added) | <= 100 uW | 4.3 uW | 4.3 uW | 6.099 uW | 3 | pass |
+| Start-up energy (enable to valid) | (added) | <= 1 uJ | 413.2 nJ | 413.2 nJ | 482.8 nJ | 3 | pass |
+| Period jitter (rms) | (added) | <= 10 ps | 6.656 ps | 6.665 ps | 8.352 ps | 3 | pass |
+| VALID deassert after EN falls | (added) | <= 1 us | - | - | - | 0 | **no value** |
+| VALID drops on full-range supply steps | (added) | <= 0 count | nan count | nan count | nan count | 3 | **FAIL** |
+| XIN swing excursion on full-range supply steps | (added) | <= 10 % | nan % | nan % | nan % | 3 | **FAIL** |
+| Supply pushing over the supply range | (added) | -1 ppm .. 1 ppm | -0.2713 ppm | 0.1025 ppm | 0.1025 ppm | 3 | pass |
+| Enable cycles with a VALID fault (5 cycles) | (added) | <= 0 count | - | - | - | 0 | **no value** |
+
+## Plots
+
+![Start-up: XIN envelope and VALID (tb_startup, typical corner)](img/startup.png)
+
+*Start-up: XIN envelope and VALID (tb_startup, typical corner)*
+
+![Re(Z) across the crystal pins at the start-up bias (tb_negres, typical corner)](img/negres.png)
+
+*Re(Z) across the crystal pins at the start-up bias (tb_negres, typical corner)*
+
+![Detector transfer: DET, REF and REFV versus XIN swing (tb_detector, typical corner)](img/detector.png)
+
+*Detector transfer: DET, REF and REFV versus XIN swing (tb_detector, typical corner)*
+
+![Trim: frequency error of the nominal crystal versus code (tb_trim, typical corner)](img/trim.png)
+
+*Trim: frequency error of the nominal crystal versus code (tb_trim, typical corner)*
+
+![CLK period spread of the noisy run; the jitter row removes the noiseless run's numerical floor in quadrature (tb_jitter, typical corner)](img/jitter.png)
+
+*CLK period spread of the noisy run; the jitter row removes the noiseless run's numerical floor in quadrature (tb_jitter, typical corner)*
+
 
 ## Limits that differ from the brief
 
-- **Enable to clock-valid**: brief <= 250 us, limit <= 500 us. Revised from 250 us. With the ABM8 (Lm 55.6 mH) the fastest possible growth is at |Rn|max: tau_min = 2 Lm / (|Rn|max - Rm) = 53 us even at the reduced start-up load (C2 at code 0), and growth from the enable kick (~0.2 uA motional) to the valid swing (~0.32 mA) takes ln(1500) = 7.3 tau, so >= 400 us by negative resistance alone at any gm (docs/sizing.md). Only injection or a crystal with a larger motional C reaches 250 us; injection needs an on-chip 16 MHz source within ~0.3 % over PVT, which is outside this block. 500 us leaves 20 % for corners and still beats the Microchip SAM XOSC (425 us typ, 906 us max) on the maximum.
+- **Enable to clock-valid**: brief <= 250 us, limit <= 500 us. Revised from 250 us. With the ABM8 (Lm 55.6 mH) the fastest possible growth is at |Rn|max: tau_min = 2 Lm / (|Rn|max - Rm) = 53 us even at the reduced start-up load (C2 at code 0), and growth from the enable kick (~0.2 uA motional) to the valid swing (~0.32 mA) takes ln(1500) = 7.3 tau, so >= 400 us by negative resistance alone at any gm (docs/sizing.md). Only injection or a crystal with a larger motional C reaches 250 us; injection needs an on-chip 16 MHz source within ~0.3 % over PVT, which is outside this block. 500 us leaves 20 % for corners and still beats the Microchip SAM XOSC (425 us typ, 906 us max) on the maximum. Since then the block injects with a swept RC ring (xo_chirp), which needs no accurate on-chip source: whole-top full-Q runs measure 250.6 / 271.3 / 261.0 us at tt / ss 125 C 1.62 V / ff -40 C 1.98 V, 0.2-8.5 % above the brief's 250 us, so the 500 us limit stands until a corner set meets 250 us with margin.
