@@ -16,6 +16,7 @@ ROWS = repo_root() / "tests" / "cases" / "rows_pass.csv"
 NETLIST = repo_root() / "netlist" / f"{P.TOP_CELL}.spice"
 SYMBOL = repo_root() / "views" / f"{P.TOP_CELL}.sym"
 LEF = repo_root() / "views" / f"{P.TOP_CELL}.lef"
+VERILOG = repo_root() / "views" / f"{P.TOP_CELL}.v"
 TOP_GENERATOR = f"whirlo.layout.{P.TOP_CELL}"
 
 
@@ -65,3 +66,9 @@ def test_lef_pins_agree():
     _top_generator()
     assert LEF.exists(), f"the top generator exists but {LEF.name} does not"
     assert P.differences("lef", P.from_lef(LEF.read_text()), ordered=False) == []
+
+
+def test_committed_verilog_model_pins_agree():
+    """The committed model (make views, from the measured rows) has the pin list too."""
+    assert VERILOG.exists(), f"{VERILOG.name} is not in views/ (make views writes it from the measured rows)"
+    assert P.differences("verilog", P.from_verilog(VERILOG.read_text()), ordered=True) == []
