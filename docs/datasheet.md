@@ -33,22 +33,22 @@ Supply 1.62 V .. 1.98 V, junction temperature -40 C .. 125 C. Corners measured: 
 | Junction temperature (condition) | -40 to 125 C | -40 C .. 125 C | -40 C | 27 C | 125 C | 3 | pass |
 | Enable to clock-valid | <= 250 us | <= 500 us | 250.6 us | 250.6 us | 271.3 us | 3 | pass |
 | Negative resistance at start-up over max ESR | >= 5x ESR | >= 5 x | 24.76 x | 25.24 x | 25.24 x | 3 | pass |
-| Steady supply current | <= 150 uA | <= 150 uA | 21.68 uA | 46.14 uA | 51.64 uA | 3 | pass |
-| Regulated XIN swing | 0.4 to 0.8 Vpp | 400 mV .. 800 mV | 588.2 mV | 588.2 mV | 698.7 mV | 3 | pass |
+| Steady supply current | <= 150 uA | <= 150 uA | 46.14 uA | 46.14 uA | 51.64 uA | 3 | pass |
+| Regulated XIN swing | 0.4 to 0.8 Vpp | 400 mV .. 800 mV | 587.2 mV | 588.2 mV | 591.2 mV | 3 | pass |
 | VALID assert threshold (XIN swing) | (added) | 300 mV .. 400 mV | 346.1 mV | 352.3 mV | 353.8 mV | 3 | pass |
 | Disabled supply leakage | <= 50 nA at 27 C | <= 50 nA | 3.707 nA | 3.707 nA | 3.707 nA | 1 | pass |
-| CLK duty cycle | 45 to 55 % | 45 % .. 55 % | 49.84 % | 50.01 % | 51.07 % | 3 | pass |
+| CLK duty cycle | 45 to 55 % | 45 % .. 55 % | 49.84 % | 50.01 % | 51.15 % | 3 | pass |
 | Core area | <= 0.04 mm2 | <= 0.04 mm2 | 0.06021 mm2 | 0.06021 mm2 | 0.06021 mm2 | 1 | **FAIL** |
 | Frequency error after trim (nominal crystal, best code) | (added) | -2 ppm .. 2 ppm | -0.2385 ppm | 0.4625 ppm | 0.4625 ppm | 3 | pass |
 | Trim range (code 0 to 31) | (added) | >= 25 ppm | 43.24 ppm | 45.84 ppm | 48.06 ppm | 3 | pass |
 | Trim readback non-monotonic steps (32 codes) | (added) | <= 0 count | 0 count | 0 count | 0 count | 3 | pass |
-| Crystal drive level | (added) | <= 100 uW | 4.3 uW | 4.3 uW | 6.099 uW | 3 | pass |
+| Crystal drive level | (added) | <= 100 uW | 4.202 uW | 4.3 uW | 4.39 uW | 3 | pass |
 | Start-up energy (enable to valid) | (added) | <= 1 uJ | 413.2 nJ | 413.2 nJ | 482.8 nJ | 3 | pass |
 | Period jitter (rms) | (added) | <= 10 ps | 6.656 ps | 6.665 ps | 8.352 ps | 3 | pass |
 | VALID deassert after EN falls | (added) | <= 1 us | 537.4 ps | 537.4 ps | 724.5 ps | 2 | pass |
-| VALID drops on full-range supply steps | (added) | <= 0 count | 0 count | 0 count | 0 count | 2 | pass |
-| XIN swing excursion on full-range supply steps | (added) | <= 10 % | 7.988 % | 7.988 % | 9.626 % | 2 | pass |
-| Supply pushing over the supply range | (added) | -1 ppm .. 1 ppm | 0.08643 ppm | 0.1025 ppm | 0.1025 ppm | 2 | pass |
+| VALID drops on full-range supply steps | (added) | <= 0 count | 0 count | 0 count | 1 count | 3 | **FAIL** |
+| XIN swing excursion on full-range supply steps | (added) | <= 10 % | 7.988 % | 7.988 % | 15.13 % | 3 | **FAIL** |
+| Supply pushing over the supply range | (added) | -1 ppm .. 1 ppm | -0.2713 ppm | 0.1025 ppm | 0.1025 ppm | 3 | pass |
 | Enable cycles with a VALID fault (5 cycles) | (added) | <= 0 count | 0 count | 0 count | 0 count | 2 | pass |
 
 ## Plots
