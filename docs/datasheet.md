@@ -46,9 +46,9 @@ Supply 1.62 V .. 1.98 V, junction temperature -40 C .. 125 C. Corners measured: 
 | Start-up energy (enable to valid) | (added) | <= 1 uJ | 413.2 nJ | 413.2 nJ | 482.8 nJ | 3 | pass |
 | Period jitter (rms) | (added) | <= 10 ps | 6.656 ps | 6.665 ps | 8.352 ps | 3 | pass |
 | VALID deassert after EN falls | (added) | <= 1 us | 425.7 ps | 537.4 ps | 724.5 ps | 3 | pass |
-| VALID drops on full-range supply steps | (added) | <= 0 count | 0 count | 0 count | 1 count | 3 | **FAIL** |
-| XIN swing excursion on full-range supply steps | (added) | <= 10 % | 7.988 % | 7.988 % | 15.13 % | 3 | **FAIL** |
-| Supply pushing over the supply range | (added) | -1 ppm .. 1 ppm | -0.2713 ppm | 0.1025 ppm | 0.1025 ppm | 3 | pass |
+| VALID drops on full-range supply steps | (added) | <= 0 count | 0 count | 0 count | 0 count | 3 | pass |
+| XIN swing excursion on full-range supply steps | (added) | <= 10 % | 7.988 % | 7.988 % | 11.73 % | 3 | **FAIL** |
+| Supply pushing over the supply range | (added) | -1 ppm .. 1 ppm | -0.2712 ppm | 0.1025 ppm | 0.1025 ppm | 3 | pass |
 | Enable cycles with a VALID fault (5 cycles) | (added) | <= 0 count | 0 count | 0 count | 0 count | 3 | pass |
 
 ## Plots

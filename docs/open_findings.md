@@ -26,14 +26,15 @@ PVT. Either way it is a netlist change.
   carry no `mult=`, so an array gets the mismatch of a single unit, sqrt(m) too much. Adding `mult=<m>`
   where `m=` is given is the kit's own convention (its xschem symbols emit both).
 
-## 3. VALID drop on a supply step at ff/-40C/1.98V (tb_linestep)
-- On the second 1.98 -> 1.62 V step (1 us edge, at 116-117 us), VALID falls at 117.14 us and is back at
-  117.88 us, while XIN is at 0.56 Vpp, far above the threshold.
-- XIN then overshoots to 0.66 Vpp, an excursion of 15.1 % against the 10 % row.
-- tt and ss/125C/1.62V pass (0 drops; 7.99 % and 9.63 %).
-- Measured on the netlist before the comparator resize (commit 1d817a3).
-- A supply step couples into DET/REF/REFV or into the comparator differently. The filters CF1-3 are
-  referenced to VDD, so look there first.
+## 3. Swing excursion on a supply step at ff/-40C/1.98V (tb_linestep)
+- Before the comparator resize (commit 1d817a3): VALID fell for 0.74 us at 117.1 us, on the second
+  1.98 -> 1.62 V step (1 us edge), with XIN at 0.56 Vpp. XIN then overshot to 0.66 Vpp: a 15.1 %
+  excursion.
+- On the resized comparator (final tree, one run at ff/-40C): VALID does not drop (0). The swing
+  excursion is still 11.7 % against the 10 % row, so the row fails.
+- tt and ss/125C/1.62V (before the resize) pass: 0 drops, 7.99 % and 9.63 %.
+- The loop's recovery from a supply step at cold and fast is what to work on: amp_loop's gain and
+  bandwidth, and the filters CF1-3, which are referenced to VDD.
 
 ## 4. t_valid against the brief
 Whole-top full-Q runs: 250.6 / 271.3 / 261.0 us at tt / ss 125 C 1.62 V / ff -40 C 1.98 V. That is within
